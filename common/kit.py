@@ -1,0 +1,70 @@
+"""Where the process kit lives, and a clear `nokit` error when it does not.
+
+Every stage asks this module for kit paths, so an unknown or missing kit is
+reported the same way everywhere: `nokit: ...` on stderr and exit code 3.
+"""
+import os
+import sys
+from pathlib import Path
+
+NOKIT_EXIT = 3
+
+
+class NoKit(Exception):
+    """The process kit named by PDK_ROOT/PDK is missing or unknown."""
+
+    def __str__(self):
+        return "nokit: " + super().__str__()
+
+
+def kit_root() -> Path:
+    """The kit folder ($PDK_ROOT/$PDK), checked for the files the flow needs."""
+    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    pdk = os.environ.get("PDK", "sky130A")
+    if pdk != "sky130A":
+        raise NoKit(f"unknown kit '{pdk}' (this library is drawn for sky130A only)")
+    path = Path(root) / pdk
+    needed = [
+        "libs.tech/magic/sky130A.magicrc",
+        "libs.tech/netgen/sky130A_setup.tcl",
+        "libs.tech/klayout/drc/sky130A.lydrc",
+        "libs.tech/combined/sky130.lib.spice",
+        "libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds",
+    ]
+    missing = [n for n in needed if not (path / n).exists()]
+    if missing:
+        raise NoKit(f"kit '{path}' is missing {missing[0]} (set PDK_ROOT and PDK)")
+    return path
+
+
+def magicrc() -> Path:
+    return kit_root() / "libs.tech/magic/sky130A.magicrc"
+
+
+def netgen_setup() -> Path:
+    return kit_root() / "libs.tech/netgen/sky130A_setup.tcl"
+
+
+def klayout_deck() -> Path:
+    return kit_root() / "libs.tech/klayout/drc/sky130A.lydrc"
+
+
+def spice_lib() -> Path:
+    """The combined model library: loads several times faster than libs.tech/ngspice."""
+    return kit_root() / "libs.tech/combined/sky130.lib.spice"
+
+
+def hd(*parts) -> Path:
+    """A file of the kit's sky130_fd_sc_hd library, used by reference, never copied."""
+    return kit_root().joinpath("libs.ref/sky130_fd_sc_hd", *parts)
+
+
+def main_guard(fn):
+    """Run a stage's main(); turn NoKit into a one-line error and exit 3."""
+    def wrapped(*a, **k):
+        try:
+            return fn(*a, **k)
+        except NoKit as e:
+            print(e, file=sys.stderr)
+            sys.exit(NOKIT_EXIT)
+    return wrapped

@@ -1,0 +1,20 @@
+"""Project folders, so every stage finds sources and build output the same way."""
+import os
+from pathlib import Path
+
+REPO = Path(__file__).resolve().parent.parent
+CELLS = REPO / "cells"
+BUILD = Path(os.environ.get("EC_BUILD", REPO / "build"))
+REPORTS = REPO / "reports"
+
+
+def cell_src(cell: str) -> Path:
+    """Committed sources and views of one cell: stick, Verilog, LEF, Liberty."""
+    return CELLS / cell
+
+
+def cell_build(cell: str) -> Path:
+    """Generated, uncommitted output of one cell (GDS, extraction, reports)."""
+    d = BUILD / cell
+    d.mkdir(parents=True, exist_ok=True)
+    return d

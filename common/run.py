@@ -1,0 +1,24 @@
+"""Run an EDA tool in a folder, keep its log, and fail with a readable message."""
+import subprocess
+from pathlib import Path
+
+
+class ToolError(Exception):
+    pass
+
+
+def run(cmd, cwd: Path, log: str, check=True, env=None, stdin=None):
+    """Run cmd in cwd, writing stdout+stderr to cwd/log; return the text."""
+    cwd = Path(cwd)
+    cwd.mkdir(parents=True, exist_ok=True)
+    try:
+        p = subprocess.run(cmd, cwd=cwd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                           text=True, env=env, input=stdin)
+    except FileNotFoundError as e:
+        raise ToolError(f"{cmd[0]}: not installed ({e})")
+    (cwd / log).write_text(p.stdout)
+    if check and p.returncode != 0:
+        tail = "\n".join(p.stdout.splitlines()[-15:])
+        raise ToolError(f"{' '.join(map(str, cmd[:3]))}... exited {p.returncode}; "
+                        f"log {cwd / log}:\n{tail}")
+    return p.stdout
