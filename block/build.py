@@ -1,0 +1,355 @@
+"""Build the routed 4-stage C-element FIFO block and sign it off.
+
+    python3 -m block.build OUTDIR [--cell auto|ec_c2_1|maj3] [--util 40]
+
+Stages (each timed; the table is printed and written to OUTDIR/timings.txt):
+  netlist   block/fifo4.v with the C-element mapped onto the chosen cell (block/celement.cfg)
+  openroad  block/flow.tcl: floorplan, taps, PDN, place, global + detailed route, fill, DEF,
+            power-pin Verilog (its own sub-stages are timed too)
+  merge     ORFS util/def2stream.py under `klayout -zz`: DEF + kit GDS + our cell GDS
+  drc_magic Magic `drc(full)` on the merged GDS, `drc list count total`
+  drc_klayout  the kit's sky130A.lydrc, items counted in the lyrdb
+  extract   Magic extraction to SPICE (ext2spice lvs)
+  lvs       netgen against the power-pin Verilog, kit SPICE and our cell's reference SPICE
+
+Writes OUTDIR/block_report.txt; exits 1 on any failure (route violations, DRC errors,
+LVS mismatch, tool error) and 3 (`nokit: ...`) when the kit is missing.
+All outputs stay in OUTDIR: nothing is written into the repository.
+"""
+import argparse
+import configparser
+import json
+import os
+import re
+import sys
+import time
+import xml.etree.ElementTree as ET
+from pathlib import Path
+
+from common import kit
+from common.paths import REPO, BUILD
+from common.run import run, ToolError
+
+HERE = Path(__file__).resolve().parent
+TOP = "fifo4"
+CFG = HERE / "celement.cfg"
+FILL_CELLS = ["sky130_fd_sc_hd__fill_1", "sky130_fd_sc_hd__fill_2",
+              "sky130_fd_sc_hd__fill_4", "sky130_fd_sc_hd__fill_8"]
+TAP_CELL = "sky130_fd_sc_hd__tapvpwrvgnd_1"
+
+
+def flow_home() -> Path:
+    return Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+
+
+# ---------------------------------------------------------------- C-element choice
+
+def load_celement(choice="auto"):
+    """The C-element section of block/celement.cfg, with paths resolved.
+
+    auto: the first section whose files all exist (ec_c2_1 once the lead has drawn it,
+    else the maj3 stand-in)."""
+    cp = configparser.ConfigParser()
+    cp.read(CFG)
+    subst = {"repo": str(REPO), "build": str(BUILD), "hd": str(kit.hd())}
+    sections = cp.sections() if choice == "auto" else [choice]
+    for name in sections:
+        if name not in cp:
+            raise SystemExit(f"block.build: no section [{name}] in {CFG}")
+        sec = cp[name]
+        files = {k: (Path(sec.get(k, "").format(**subst)) if sec.get(k, "").strip() else None)
+                 for k in ("lef", "lib", "gds", "spice")}
+        missing = [str(p) for p in files.values() if p is not None and not p.exists()]
+        if missing:
+            if choice != "auto":
+                raise SystemExit(f"block.build: cell [{name}] is missing {missing}")
+            continue
+        pins = {}
+        for item in sec["pins"].split():
+            k, v = item.split("=")
+            pins[k] = v.split(",")
+        return dict(name=name, cell=sec["cell"], pins=pins, **files)
+    raise SystemExit(f"block.build: no C-element in {CFG} has all its files")
+
+
+def map_netlist(src: Path, ce: dict) -> str:
+    """block/fifo4.v with each ec_c2_1 instance rewritten for the chosen cell."""
+    text = src.read_text()
+    inst = re.compile(r"\bec_c2_1\s+(\w+)\s*\(([^;]*)\)\s*;", re.S)
+
+    def repl(m):
+        conns = dict(re.findall(r"\.(\w+)\s*\(\s*([\w\[\]]+)\s*\)", m.group(2)))
+        out = []
+        for pin in ("A", "B", "Y"):
+            for target in ce["pins"][pin]:
+                out.append(f".{target}({conns[pin]})")
+        return f"{ce['cell']} {m.group(1)} ({', '.join(out)});"
+
+    mapped, n = inst.subn(repl, text)
+    if n != 4:
+        raise SystemExit(f"block.build: expected 4 ec_c2_1 instances in {src}, found {n}")
+    return mapped
+
+
+# ---------------------------------------------------------------- stages
+
+class Timer:
+    def __init__(self):
+        self.rows = []
+
+    def add(self, name, seconds):
+        self.rows.append((name, seconds))
+
+    def table(self):
+        w = max(len(n) for n, _ in self.rows)
+        lines = [f"{'stage':<{w}}  seconds"]
+        lines += [f"{n:<{w}}  {s:7.2f}" for n, s in self.rows]
+        return "\n".join(lines)
+
+
+def timed(timer, name, fn, *a, **k):
+    t = time.monotonic()
+    try:
+        return fn(*a, **k)
+    finally:
+        timer.add(name, time.monotonic() - t)
+
+
+def openroad(out: Path, verilog: Path, ce: dict, util, timer):
+    env = dict(os.environ)
+    env.update(PDK_ROOT=str(kit.kit_root().parent), FLOW_HOME=str(flow_home()),
+               EC_VERILOG=str(verilog), EC_TOP=TOP, EC_OUT=str(out),
+               EC_CELL_LEF=str(ce["lef"] or ""), EC_CELL_LIB=str(ce["lib"] or ""),
+               EC_CORE_UTIL=str(util))
+    env.setdefault("EC_ADDITIONAL_SITES", "")
+    log = run(["openroad", "-exit", "-no_init", "-threads", "3", str(HERE / "flow.tcl")],
+              cwd=out, log="openroad.log", env=env)
+    info = {}
+    for line in log.splitlines():
+        f = line.split()
+        if not f:
+            continue
+        if f[0] == "EC_STAGE":
+            timer.add("  or:" + f[1], float(f[2]))
+        elif f[0] == "EC_DIE":
+            info["die"] = [float(x) for x in f[1:5]]
+        elif f[0] == "EC_CORE":
+            info["core"] = [float(x) for x in f[1:5]]
+    rpt = out / "route_drc.rpt"
+    info["route_violations"] = (len(re.findall(r"violation type", rpt.read_text()))
+                                if rpt.exists() else None)
+    m = re.findall(r"Total number of violations\s*=?\s*(\d+)", log)
+    if m and info["route_violations"] is not None:
+        info["route_violations"] = max(info["route_violations"], int(m[-1]))
+    return info
+
+
+def merge_gds(out: Path, ce: dict) -> Path:
+    """DEF + kit GDS + our cell GDS -> OUTDIR/fifo4.gds, through ORFS's def2stream.py."""
+    fh = flow_home()
+    lefs = [kit.hd("techlef", "sky130_fd_sc_hd__nom.tlef"), kit.hd("lef", "sky130_fd_sc_hd.lef")]
+    if ce["lef"]:
+        lefs.append(ce["lef"])
+    lyt = out / "klayout.lyt"
+    run([sys.executable, str(fh / "util/generate_klayout_tech.py"),
+         "--template", str(fh / "platforms/sky130hd/sky130hd.lyt"), "--output", str(lyt),
+         "--lef-files", *map(str, lefs), "--reference-dir", str(out)],
+        cwd=out, log="klayout_tech.log")
+    gdss = [str(kit.hd("gds", "sky130_fd_sc_hd.gds"))]
+    if ce["gds"]:
+        gdss.append(str(ce["gds"]))
+    gds = out / f"{TOP}.gds"
+    log = run(["klayout", "-zz", "-rd", f"design_name={TOP}",
+               "-rd", f"in_def={out / (TOP + '.def')}", "-rd", f"in_files={' '.join(gdss)}",
+               "-rd", "seal_file=", "-rd", f"out_file={gds}", "-rd", f"tech_file={lyt}",
+               "-rd", "layer_map=", "-r", str(fh / "util/def2stream.py")],
+              cwd=out, log="merge.log")
+    if "[ERROR]" in log or not gds.exists():
+        raise ToolError(f"GDS merge failed, see {out / 'merge.log'}")
+    return gds
+
+
+def magic(out: Path, script: str, log: str):
+    tcl = out / (Path(log).stem + ".tcl")
+    tcl.write_text(script)
+    return run(["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc()), str(tcl)],
+               cwd=out, log=log, stdin="")
+
+
+def drc_magic(out: Path, gds: Path) -> int:
+    text = magic(out, f"""
+gds read {gds}
+load {TOP}
+select top cell
+drc style drc(full)
+drc check
+drc catchup
+set n [drc list count total]
+puts "EC_MAGIC_DRC $n"
+set fh [open magic_drc.txt w]
+foreach {{why boxes}} [drc listall why] {{ puts $fh "$why: [llength $boxes]" }}
+close $fh
+quit -noprompt
+""", "magic_drc.log")
+    m = re.findall(r"^EC_MAGIC_DRC (\d+)", text, re.M)
+    if not m:
+        raise ToolError(f"Magic DRC printed no count, see {out / 'magic_drc.log'}")
+    return int(m[-1])
+
+
+def drc_klayout(out: Path, gds: Path) -> int:
+    rdb = out / f"{TOP}_klayout.lyrdb"
+    run(["klayout", "-b", "-r", str(kit.klayout_deck()), "-rd", f"input={gds}",
+         "-rd", f"report={rdb}", "-rd", f"topcell={TOP}"], cwd=out, log="klayout_drc.log")
+    if not rdb.exists():
+        raise ToolError(f"KLayout deck wrote no report, see {out / 'klayout_drc.log'}")
+    root = ET.parse(rdb).getroot()
+    items = root.find("items")
+    return 0 if items is None else len(items.findall("item"))
+
+
+def extract(out: Path, gds: Path) -> Path:
+    sp = out / f"{TOP}_extracted.spice"
+    (out / "ext").mkdir(exist_ok=True)
+    magic(out, f"""
+gds read {gds}
+load {TOP}
+select top cell
+extract path {out / 'ext'}
+extract all
+ext2spice lvs
+ext2spice -p {out / 'ext'} -o {sp}
+quit -noprompt
+""", "magic_extract.log")
+    if not sp.exists():
+        raise ToolError(f"Magic extraction wrote no netlist, see {out / 'magic_extract.log'}")
+    return sp
+
+
+def lvs_netgen(out: Path, layout_spice: Path, ref_verilog: Path, ref_spices, cell=TOP,
+               log="lvs.log", report="lvs.txt"):
+    """netgen LVS of layout_spice against a power-pin Verilog netlist plus leaf SPICE.
+
+    Returns (ok, summary). ok only when the last `Final result:` is `Circuits match
+    uniquely.` and no property errors were found (netgen exits 0 on a mismatch)."""
+    rpt = out / report
+    script = out / (Path(log).stem + ".tcl")
+    lines = [f"set c1 [readnet spice {layout_spice}]"]
+    first, *rest = ref_spices
+    lines.append(f"set c2 [readnet spice {first}]")
+    lines += [f"readnet spice {s} $c2" for s in rest]
+    lines.append(f"readnet verilog {ref_verilog} $c2")
+    lines.append(f'lvs "$c1 {cell}" "$c2 {cell}" {kit.netgen_setup()} {rpt} -json')
+    lines.append("quit")
+    script.write_text("\n".join(lines) + "\n")
+    run(["netgen", "-batch", "source", str(script)], cwd=out, log=log, stdin="")
+    if not rpt.exists():
+        return False, "netgen wrote no report"
+    text = rpt.read_text()
+    finals = re.findall(r"Final result:\s*(.*)", text)
+    final = finals[-1].strip() if finals else "no final result"
+    prop = "Property errors were found" in text
+    ok = final.startswith("Circuits match uniquely") and not prop
+    return ok, final + (" (property errors)" if prop else "")
+
+
+def lvs(out: Path, layout_spice: Path, ref_verilog: Path, ce: dict, **kw):
+    refs = [str(kit.hd("spice", "sky130_fd_sc_hd.spice"))]
+    if ce["spice"]:
+        refs.append(str(ce["spice"]))
+    return lvs_netgen(out, layout_spice, ref_verilog, refs, **kw)
+
+
+# ---------------------------------------------------------------- main
+
+def build(out: Path, cell="auto", util=40):
+    out = Path(out).resolve()
+    out.mkdir(parents=True, exist_ok=True)
+    timer = Timer()
+    ce = load_celement(cell)
+    kit.kit_root()
+    t_all = time.monotonic()
+
+    verilog = out / f"{TOP}.v"
+    timed(timer, "netlist", lambda: verilog.write_text(map_netlist(HERE / "fifo4.v", ce)))
+    info = timed(timer, "openroad", openroad, out, verilog, ce, util, timer)
+    gds = timed(timer, "merge", merge_gds, out, ce)
+    drc_m = timed(timer, "drc_magic", drc_magic, out, gds)
+    drc_k = timed(timer, "drc_klayout", drc_klayout, out, gds)
+    sp = timed(timer, "extract", extract, out, gds)
+    ok, final = timed(timer, "lvs", lvs, out, sp, out / f"{TOP}_pwr.v", ce)
+    timer.add("total", time.monotonic() - t_all)
+
+    die, core = info["die"], info["core"]
+    dw, dh = die[2] - die[0], die[3] - die[1]
+    cw, ch = core[2] - core[0], core[3] - core[1]
+    counts = cell_counts(out / f"{TOP}.def")
+    res = dict(
+        celement=ce["cell"], config=ce["name"],
+        die_um=[dw, dh], die_area_um2=round(dw * dh, 4),
+        core_um=[cw, ch], core_area_um2=round(cw * ch, 4),
+        cells=counts, route_violations=info["route_violations"],
+        drc_magic=drc_m, drc_klayout=drc_k, lvs=final, lvs_ok=ok,
+        timings={n.strip(): round(s, 3) for n, s in timer.rows})
+    res["pass"] = (res["route_violations"] == 0 and drc_m == 0 and drc_k == 0 and ok)
+    write_report(out, res, timer)
+    return res
+
+
+def cell_counts(def_path: Path) -> dict:
+    """Instances by kind, from the COMPONENTS section of the routed DEF."""
+    text = def_path.read_text()
+    comp = text[text.index("COMPONENTS"):text.index("END COMPONENTS")]
+    masters = re.findall(r"^\s*-\s+\S+\s+(\S+)", comp, re.M)
+    kinds = {"tap": 0, "fill": 0, "logic": 0}
+    for m in masters:
+        if m == TAP_CELL:
+            kinds["tap"] += 1
+        elif m in FILL_CELLS:
+            kinds["fill"] += 1
+        else:
+            kinds["logic"] += 1
+    kinds["total"] = len(masters)
+    return kinds
+
+
+def write_report(out: Path, r: dict, timer: Timer):
+    c = r["cells"]
+    lines = [
+        f"block {TOP}: 4-stage C-element FIFO control",
+        f"C-element cell      {r['celement']} (config [{r['config']}])",
+        f"die                 {r['die_um'][0]:.3f} x {r['die_um'][1]:.3f} um = {r['die_area_um2']:.3f} um2",
+        f"core                {r['core_um'][0]:.3f} x {r['core_um'][1]:.3f} um = {r['core_area_um2']:.3f} um2",
+        f"cells               {c['total']} ({c['logic']} logic, {c['tap']} tap, {c['fill']} fill)",
+        f"route violations    {r['route_violations']}",
+        f"DRC Magic drc(full) {r['drc_magic']}",
+        f"DRC KLayout sky130A {r['drc_klayout']}",
+        f"LVS netgen          {r['lvs']}",
+        f"result              {'PASS' if r['pass'] else 'FAIL'}",
+        "",
+        timer.table(),
+        "",
+    ]
+    (out / "block_report.txt").write_text("\n".join(lines))
+    (out / "block_report.json").write_text(json.dumps(r, indent=1) + "\n")
+    (out / "timings.txt").write_text(timer.table() + "\n")
+    print("\n".join(lines))
+
+
+@kit.main_guard
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("outdir")
+    ap.add_argument("--cell", default="auto", help="section of block/celement.cfg (default: auto)")
+    ap.add_argument("--util", type=float, default=40, help="core utilization in percent")
+    a = ap.parse_args(argv)
+    try:
+        r = build(Path(a.outdir), a.cell, a.util)
+    except ToolError as e:
+        print(f"block.build: {e}", file=sys.stderr)
+        return 1
+    return 0 if r["pass"] else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,118 @@
+"""Magic in batch: DRC (full style), GDS, extraction and LEF of one cell.
+
+    python3 -m signoff.magic drc CELL FOLDER      # FOLDER holds CELL.mag
+    python3 -m signoff.magic extract CELL FOLDER
+    python3 -m signoff.magic lef CELL FOLDER
+
+DRC runs on the two placements of signoff/arrange.py; a cell passes only
+when both report zero errors. The count is `drc list count total` (plain
+`drc count` prints a wrong total, see KIT-NOTES).
+"""
+import re
+import sys
+from pathlib import Path
+
+from common.kit import magicrc, main_guard
+from common.run import run
+from .arrange import write_arrangements
+
+MAG_UNITS_PER_UM = 200
+
+
+def magic(folder, script, log):
+    """Run a Tcl script in Magic, in folder; return Magic's output."""
+    folder = Path(folder)
+    (folder / f"{log}.tcl").write_text(script + "\nquit -noprompt\n")
+    return run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), f"{log}.tcl"],
+               folder, f"{log}.log")
+
+
+def cell_width(folder, cell):
+    """Width in Magic units, from the cell's FIXED_BBOX."""
+    text = (Path(folder) / f"{cell}.mag").read_text()
+    m = re.search(r"string FIXED_BBOX 0 0 (\d+) (\d+)", text)
+    if not m:
+        raise ValueError(f"{cell}.mag has no FIXED_BBOX")
+    return int(m.group(1))
+
+
+DRC_TCL = """
+load {top}
+select top cell
+drc style drc(full)
+drc check
+drc catchup
+puts "DRC_COUNT {top} [drc list count total]"
+foreach {{why boxes}} [drc listall why] {{
+    foreach b $boxes {{ puts "DRC_ERROR {top} $why at [join $b {{ }}]" }}
+}}
+gds write {top}.gds
+"""
+
+
+def drc(cell, folder):
+    """Magic full DRC on both placements; returns {placement: [error texts]}."""
+    tops = write_arrangements(cell, cell_width(folder, cell), folder)
+    out = magic(folder, "\n".join(DRC_TCL.format(top=t) for t in tops), "drc")
+    result = {}
+    for t in tops:
+        m = re.search(rf"DRC_COUNT {t} (\d+)", out)
+        if not m:
+            raise RuntimeError(f"Magic gave no DRC count for {t}; see {folder}/drc.log")
+        errs = [l.split(" ", 2)[2] for l in out.splitlines() if l.startswith(f"DRC_ERROR {t} ")]
+        if int(m.group(1)) and not errs:
+            errs = [f"{m.group(1)} errors"]
+        result[t] = errs
+    return result
+
+
+EXTRACT_TCL = """
+load {cell}
+select top cell
+gds write {cell}.gds
+extract do local
+extract all
+ext2spice lvs
+ext2spice -o {cell}.lvs.spice
+ext2spice cthresh 0
+ext2spice -o {cell}.pex.spice
+"""
+
+
+def extract(cell, folder):
+    """GDS, an LVS netlist and a netlist with parasitic capacitances."""
+    magic(folder, EXTRACT_TCL.format(cell=cell), "extract")
+    return Path(folder) / f"{cell}.lvs.spice", Path(folder) / f"{cell}.pex.spice"
+
+
+LEF_TCL = """
+load {cell}
+lef write {cell}.lef
+"""
+
+
+def lef(cell, folder):
+    magic(folder, LEF_TCL.format(cell=cell), "lef")
+    return Path(folder) / f"{cell}.lef"
+
+
+@main_guard
+def main(argv):
+    if len(argv) != 3 or argv[0] not in ("drc", "extract", "lef"):
+        print(__doc__, file=sys.stderr)
+        return 2
+    step, cell, folder = argv
+    if step == "drc":
+        bad = 0
+        for top, errs in drc(cell, folder).items():
+            print(f"{top}: {len(errs)} Magic DRC errors")
+            for e in errs[:20]:
+                print("   ", e)
+            bad += len(errs)
+        return 1 if bad else 0
+    print(*(extract(cell, folder) if step == "extract" else [lef(cell, folder)]))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

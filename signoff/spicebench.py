@@ -1,0 +1,126 @@
+"""Shared ngspice bench plumbing: corners, port mapping, run folders, measure parsing.
+
+Every run folder gets a .spiceinit (hsa, nomodcheck, one thread). One ngspice
+process is one session: the models are loaded once per corner and the
+.control block loops over its points with alterparam/reset.
+"""
+import re
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from common import kit
+from common.run import run
+
+# Corner -> (model section, supply V, temperature C). The ss point matches the
+# kit's sky130_fd_sc_hd__ss_100C_1v60 Liberty corner, tt its tt_025C_1v80.
+CORNERS = {
+    "tt": ("tt", 1.80, 25.0),
+    "ss": ("ss", 1.60, 100.0),
+    "ff": ("ff", 1.95, -40.0),
+}
+
+MAX_PARALLEL = 2  # ngspice runs at once, never more
+
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+SUPPLY_PORTS = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0", "VSUBS": "0"}
+
+
+class BenchError(Exception):
+    pass
+
+
+def subckt_ports(netlist: Path, cell: str) -> list:
+    """Port names of `.subckt cell ...` in netlist, continuation lines included."""
+    lines = Path(netlist).read_text().splitlines()
+    for i, line in enumerate(lines):
+        tok = line.split()
+        if len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1] == cell:
+            ports = tok[2:]
+            j = i + 1
+            while j < len(lines) and lines[j].lstrip().startswith("+"):
+                ports += lines[j].lstrip()[1:].split()
+                j += 1
+            return [p for p in ports if "=" not in p]
+    raise BenchError(f"{netlist}: no .subckt {cell}")
+
+
+def instance_line(netlist: Path, cell: str, name: str, signals: dict) -> str:
+    """`Xname n1 n2 ... cell`, nodes in the subckt's own port order.
+
+    signals maps A, B, Y (case-insensitive) to bench nodes; supplies go to
+    vdd/0. An unknown port is an error, not a silent float.
+    """
+    nodes = []
+    sig = {k.upper(): v for k, v in signals.items()}
+    for p in subckt_ports(netlist, cell):
+        u = p.upper()
+        if u in sig:
+            nodes.append(sig[u])
+        elif u in SUPPLY_PORTS:
+            nodes.append(SUPPLY_PORTS[u])
+        else:
+            raise BenchError(f"{netlist}: port {p} of {cell} has no bench connection")
+    return f"X{name} {' '.join(nodes)} {cell}"
+
+
+def header(corner: str, netlist: Path, with_hd: bool) -> str:
+    """Title, models, temperature, the cell netlist (and the kit hd SPICE)."""
+    section, vdd, temp = CORNERS[corner]
+    out = [f"* ec bench, corner {corner}: {vdd} V, {temp} C",
+           f".lib {kit.spice_lib()} {section}",
+           f".temp {temp}",
+           f".include {Path(netlist).resolve()}"]
+    if with_hd:
+        out.append(f".include {kit.hd('spice', 'sky130_fd_sc_hd.spice')}")
+    out.append(f"Vdd vdd 0 {vdd}")
+    return "\n".join(out) + "\n"
+
+
+def run_deck(folder: Path, deck: str, name="deck") -> str:
+    """Write folder/.spiceinit and folder/name.sp, run ngspice batch, return its log."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / f"{name}.sp").write_text(deck)
+    out = run(["ngspice", "-b", f"{name}.sp"], folder, f"{name}.log")
+    for bad in ("Error on line", "unknown subckt", "Could not find", "singular matrix",
+                "Timestep too small", "simulation(s) aborted"):
+        if bad.lower() in out.lower():
+            raise BenchError(f"ngspice in {folder}: '{bad}' (see {folder}/{name}.log)")
+    return out
+
+
+def run_parallel(jobs):
+    """Run callables (no arguments) with at most MAX_PARALLEL at a time."""
+    with ThreadPoolExecutor(max_workers=MAX_PARALLEL) as ex:
+        futs = [ex.submit(j) for j in jobs]
+        return [f.result() for f in futs]
+
+
+_MEAS = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)")
+_FAILED = re.compile(r"meas\w*\s+\w+\s+(\w+)\b.*failed", re.I)
+
+
+def parse_blocks(log: str) -> dict:
+    """Split a log on `@@RUN key` echo lines; per key, measure name -> value or None (failed)."""
+    blocks, key = {}, None
+    for line in log.splitlines():
+        s = line.strip()
+        if s.startswith("@@RUN "):
+            key = s[6:].strip()
+            blocks[key] = {}
+            continue
+        if key is None:
+            continue
+        m = _MEAS.match(s)
+        if m:
+            try:
+                blocks[key][m.group(1).lower()] = float(m.group(2))
+            except ValueError:
+                pass
+            continue
+        m = _FAILED.search(s)
+        if m:
+            blocks[key][m.group(1).lower()] = None
+    return blocks
