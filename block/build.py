@@ -36,6 +36,10 @@ CFG = HERE / "celement.cfg"
 FILL_CELLS = ["sky130_fd_sc_hd__fill_1", "sky130_fd_sc_hd__fill_2",
               "sky130_fd_sc_hd__fill_4", "sky130_fd_sc_hd__fill_8"]
 TAP_CELL = "sky130_fd_sc_hd__tapvpwrvgnd_1"
+# Core of the block in unithd rows x sites (0.46 x 2.72 um each), chosen by a sweep
+# (see the module docstring); override with --rows/--sites or --util.
+DEFAULT_ROWS = 2
+DEFAULT_SITES = 26
 
 
 def flow_home() -> Path:
@@ -115,12 +119,12 @@ def timed(timer, name, fn, *a, **k):
         timer.add(name, time.monotonic() - t)
 
 
-def openroad(out: Path, verilog: Path, ce: dict, util, timer):
+def openroad(out: Path, verilog: Path, ce: dict, fp: dict, timer):
     env = dict(os.environ)
     env.update(PDK_ROOT=str(kit.kit_root().parent), FLOW_HOME=str(flow_home()),
                EC_VERILOG=str(verilog), EC_TOP=TOP, EC_OUT=str(out),
                EC_CELL_LEF=str(ce["lef"] or ""), EC_CELL_LIB=str(ce["lib"] or ""),
-               EC_CORE_UTIL=str(util))
+               **{k: str(v) for k, v in fp.items() if v is not None})
     env.setdefault("EC_ADDITIONAL_SITES", "")
     log = run(["openroad", "-exit", "-no_init", "-threads", "3", str(HERE / "flow.tcl")],
               cwd=out, log="openroad.log", env=env)
@@ -197,14 +201,35 @@ quit -noprompt
     return int(m[-1])
 
 
-def drc_klayout(out: Path, gds: Path) -> int:
+def klayout_deck_feol() -> Path:
+    """The kit's KLayout deck with its FEOL group switched on.
+
+    The kit ships sky130A.lydrc with `FEOL = false` hard-coded (only BEOL and OFFGRID
+    run; -rd cannot change it), so as shipped it cannot see diff, poly, implant or well
+    errors. This writes a run-time copy under build/ with `FEOL = true`; nothing else
+    changes, and the kit file is only read."""
+    src = kit.klayout_deck()
+    text, n = re.subn(r"^FEOL(\s*)=\s*false", r"FEOL\1= true", src.read_text(), flags=re.M)
+    if n != 1:
+        raise ToolError(f"{src}: expected one `FEOL = false` line, found {n}")
+    dst = BUILD / "klayout" / "sky130A_feol.lydrc"
+    dst.parent.mkdir(parents=True, exist_ok=True)
+    if not dst.exists() or dst.read_text() != text:
+        dst.write_text(text)
+    return dst
+
+
+def drc_klayout(out: Path, gds: Path, feol=True) -> int:
+    """Items in the lyrdb of the kit deck (FEOL switched on unless feol=False)."""
+    deck = klayout_deck_feol() if feol else kit.klayout_deck()
     rdb = out / f"{TOP}_klayout.lyrdb"
-    run(["klayout", "-b", "-r", str(kit.klayout_deck()), "-rd", f"input={gds}",
+    if rdb.exists():
+        rdb.unlink()
+    run(["klayout", "-b", "-r", str(deck), "-rd", f"input={gds}",
          "-rd", f"report={rdb}", "-rd", f"topcell={TOP}"], cwd=out, log="klayout_drc.log")
     if not rdb.exists():
         raise ToolError(f"KLayout deck wrote no report, see {out / 'klayout_drc.log'}")
-    root = ET.parse(rdb).getroot()
-    items = root.find("items")
+    items = ET.parse(rdb).getroot().find("items")
     return 0 if items is None else len(items.findall("item"))
 
 
@@ -262,7 +287,11 @@ def lvs(out: Path, layout_spice: Path, ref_verilog: Path, ce: dict, **kw):
 
 # ---------------------------------------------------------------- main
 
-def build(out: Path, cell="auto", util=40):
+def build(out: Path, cell="auto", rows=DEFAULT_ROWS, sites=DEFAULT_SITES, util=None,
+          margin_x=0.46, margin_y=0.0):
+    """Run every stage into out; return the result dict (also written to block_report.*).
+
+    The core is rows x sites of unithd, or sized by util (percent) when util is given."""
     out = Path(out).resolve()
     out.mkdir(parents=True, exist_ok=True)
     timer = Timer()
@@ -272,7 +301,9 @@ def build(out: Path, cell="auto", util=40):
 
     verilog = out / f"{TOP}.v"
     timed(timer, "netlist", lambda: verilog.write_text(map_netlist(HERE / "fifo4.v", ce)))
-    info = timed(timer, "openroad", openroad, out, verilog, ce, util, timer)
+    fp = (dict(EC_CORE_UTIL=util) if util else
+          dict(EC_CORE_ROWS=rows, EC_CORE_SITES=sites, EC_MARGIN_X=margin_x, EC_MARGIN_Y=margin_y))
+    info = timed(timer, "openroad", openroad, out, verilog, ce, fp, timer)
     gds = timed(timer, "merge", merge_gds, out, ce)
     drc_m = timed(timer, "drc_magic", drc_magic, out, gds)
     drc_k = timed(timer, "drc_klayout", drc_klayout, out, gds)
@@ -323,7 +354,7 @@ def write_report(out: Path, r: dict, timer: Timer):
         f"cells               {c['total']} ({c['logic']} logic, {c['tap']} tap, {c['fill']} fill)",
         f"route violations    {r['route_violations']}",
         f"DRC Magic drc(full) {r['drc_magic']}",
-        f"DRC KLayout sky130A {r['drc_klayout']}",
+        f"DRC KLayout sky130A {r['drc_klayout']} (kit deck, FEOL switched on)",
         f"LVS netgen          {r['lvs']}",
         f"result              {'PASS' if r['pass'] else 'FAIL'}",
         "",
@@ -341,10 +372,16 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("outdir")
     ap.add_argument("--cell", default="auto", help="section of block/celement.cfg (default: auto)")
-    ap.add_argument("--util", type=float, default=40, help="core utilization in percent")
+    ap.add_argument("--rows", type=int, default=DEFAULT_ROWS, help="core rows of unithd")
+    ap.add_argument("--sites", type=int, default=DEFAULT_SITES, help="core width in unithd sites")
+    ap.add_argument("--margin-x", type=float, default=0.46, help="die margin left and right, um")
+    ap.add_argument("--margin-y", type=float, default=0.0,
+                    help="die margin below and above, um (rows snap to 2.72 um steps)")
+    ap.add_argument("--util", type=float, default=None,
+                    help="size the core by utilization (percent) instead of rows x sites")
     a = ap.parse_args(argv)
     try:
-        r = build(Path(a.outdir), a.cell, a.util)
+        r = build(Path(a.outdir), a.cell, a.rows, a.sites, a.util, a.margin_x, a.margin_y)
     except ToolError as e:
         print(f"block.build: {e}", file=sys.stderr)
         return 1

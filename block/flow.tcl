@@ -5,7 +5,8 @@
 #   EC_OUT                  output folder (DEF, power-pin Verilog, reports)
 #   EC_CELL_LEF, EC_CELL_LIB  extra LEF/Liberty of the project's cells (space separated, may be empty)
 #   EC_ADDITIONAL_SITES     e.g. "unithddbl" once double-height cells are used (may be empty)
-#   EC_CORE_UTIL, EC_ASPECT, EC_CORE_SPACE  floorplan knobs
+#   EC_CORE_ROWS, EC_CORE_SITES, EC_MARGIN_X, EC_MARGIN_Y  explicit core (rows x unithd sites)
+#   EC_CORE_UTIL, EC_ASPECT, EC_CORE_SPACE  floorplan by utilization (when no explicit core)
 # Every stage prints "EC_STAGE <name> <seconds>" so the caller can time it.
 
 proc envor {name default} {
@@ -46,17 +47,51 @@ link_design $top
 stage read
 
 # ---- floorplan
-set fp_args [list -utilization $util -aspect_ratio $aspect -core_space $core_sp -site unithd]
+set rows  [envor EC_CORE_ROWS ""]
+set sites [envor EC_CORE_SITES ""]
+if {$rows ne "" && $sites ne ""} {
+  # explicit core: rows x sites of unithd, with a margin of EC_MARGIN_X um beside it
+  # and EC_MARGIN_Y um above and below (room for the rails' outer halves and the pins)
+  set mx [envor EC_MARGIN_X 0.46]
+  set my [envor EC_MARGIN_Y 0.48]
+  set cw [expr {$sites * 0.46}]
+  set ch [expr {$rows * 2.72}]
+  set fp_args [list -die_area [list 0 0 [expr {$cw + 2*$mx}] [expr {$ch + 2*$my}]] \
+                    -core_area [list $mx $my [expr {$mx + $cw}] [expr {$my + $ch}]] -site unithd]
+} else {
+  set fp_args [list -utilization $util -aspect_ratio $aspect -core_space $core_sp -site unithd]
+}
 if {$additional_sites ne ""} { lappend fp_args -additional_sites $additional_sites }
 initialize_floorplan {*}$fp_args
 source $platform/make_tracks.tcl
 place_pins -hor_layers met3 -ver_layers met2 -min_distance 0.92
-# tapcell puts no tap in a row shorter than -distance (measured: 0 taps at 14 um in an
-# 11.5 um core), so shrink the distance for small cores, then require a tap in every row.
+# tapcell puts no tap in a row shorter than its -distance (measured: 0 taps at 14 um in
+# an 11.5 um core, odd rows left empty at other distances), so a core narrower than
+# 2 x 14 um gets its taps placed here: one at the left end of every row, and one at the
+# right end too when the row is wider than 14 um. Wider cores use tapcell as ORFS does.
 set core [ord::get_core_area]
 set core_w [expr {[lindex $core 2] - [lindex $core 0]}]
-set tap_dist [expr {min(14.0, floor($core_w / 2.0))}]
-tapcell -distance $tap_dist -tapcell_master $tap_cell
+if {$core_w >= 28.0} {
+  tapcell -distance 14 -tapcell_master $tap_cell
+} else {
+  set block [ord::get_db_block]
+  set tap_master [[ord::get_db] findMaster $tap_cell]
+  set tap_w [$tap_master getWidth]
+  set k 0
+  foreach row [$block getRows] {
+    set bb [$row getBBox]
+    set xs [list [$bb xMin]]
+    if {$core_w > 14.0} { lappend xs [expr {[$bb xMax] - $tap_w}] }
+    foreach x $xs {
+      set inst [odb::dbInst_create $block $tap_master "TAP_$k"]
+      $inst setOrient [$row getOrient]
+      $inst setLocation $x [$bb yMin]
+      $inst setPlacementStatus FIRM
+      incr k
+    }
+  }
+  puts "EC_TAPS $k placed by flow.tcl"
+}
 set rows_with_tap {}
 foreach inst [[ord::get_db_block] getInsts] {
   if {[[$inst getMaster] getName] eq $tap_cell} {

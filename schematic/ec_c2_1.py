@@ -10,13 +10,14 @@ majority gate and holds when A != B with no fighting keeper.
   pull-up:   the same six with p2, p1 and VPWR (a mirror, not a dual).
   INV:       Y = NOT X.
 
-Why not the classic weak-keeper C-element (series A,B stacks plus a keeper
-inverter)? In the sky130 standard-cell row at W 0.36/0.42 the keeper cannot be
-made weaker than the 2-high stack it must lose to without a long L: measured
-by `python -m schematic.topology_choice` (reports/ec_c2_1_topology.md), the
-minimum-size keeper version never flips on 11->00 (the 2-high PMOS stack
-loses to the keeper's NMOS), while the mirror switches both ways with no
-contention.
+Why not the classic weak-keeper C-element (series A,B stacks onto X, output
+inverter, keeper inverter)? At the cell row's minimum sizes the keeper cannot
+be made weaker than the 2-high stack it must overpower without a long L.
+Measured by `python -m schematic.topology_choice` (reports/ec_c2_1_topology.md;
+tt, 1.8 V, 2 fF on Y): with a minimum keeper, 00->11 works (Y rises in 149 ps)
+but 11->00 never switches (X stays at 0.05 V: the 2-high PMOS stack loses to
+the keeper's NMOS). The 12T mirror has no contention and switches both ways:
+Y rises in 151 ps, falls in 244 ps.
 NMOS: sky130_fd_pr__special_nfet_01v8 W 0.36 L 0.15 (the cell-row device that
 allows W < 0.42); PMOS: sky130_fd_pr__pfet_01v8_hvt W 0.42 L 0.15.
 
