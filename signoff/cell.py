@@ -1,0 +1,158 @@
+"""Sign off one cell, from its stick diagram to its views.
+
+    python -m signoff.cell CELL            # check: committed views must match
+    python -m signoff.cell CELL --update   # build: rewrite the committed LEF and Liberty
+
+Stages, each a failing exit on a miss:
+  compile  stick diagram -> .mag (our compiler)
+  drc      Magic drc(full): cell between kit taps, and the abutment array
+  extract  GDS (+ kit-style implant bands), LVS netlist, netlist with parasitic C
+  klayout  the kit's KLayout deck (FEOL on) on both placements
+  lvs      netgen: extraction vs the hand-written Hdl21 schematic
+  sim      extracted netlist at tt and ss against the cell's logic model
+  lef      Magic LEF; pins checked against the layout; equal to the committed one
+  liberty  characterized on the extracted netlist; committed figures within 1% (or 0.5 ps)
+  arc      one arc re-simulated within 5% (or 2 ps) of the committed table
+  report   area beside the kit's cells
+Stage times go to build/CELL/stage_times.txt for bench/bench.py.
+"""
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from common.kit import main_guard
+from common.paths import REPO, cell_build, cell_src
+from stick.compile import compile_stick
+from stick.geometry import HEIGHT, SITE
+from . import magic
+from .implants import add_bands
+from .klayout_drc import klayout_drc
+from .lef_check import check as lef_check
+from .lvs import lvs
+
+PY = sys.executable
+
+
+class StageFailed(Exception):
+    pass
+
+
+def py(*args, cwd=REPO):
+    """Run one of our modules as a separate process; fail with its output."""
+    p = subprocess.run([PY, "-m", *map(str, args)], cwd=cwd, text=True,
+                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    if p.returncode:
+        raise StageFailed(f"{args[0]} exited {p.returncode}:\n{p.stdout[-3000:]}")
+    return p.stdout
+
+
+class Signoff:
+    def __init__(self, cell, update=False):
+        self.cell, self.update = cell, update
+        self.src, self.out = cell_src(cell), cell_build(cell)
+        self.stick = self.src / f"{cell}.stick"
+        self.width_um = None
+
+    def compile(self):
+        st = compile_stick(self.stick, self.out / f"{self.cell}.mag")
+        self.width_um = st.sites * SITE * 0.005
+
+    def drc(self):
+        res = magic.drc(self.cell, self.out)
+        bad = {k: v for k, v in res.items() if v}
+        if bad:
+            raise StageFailed("Magic DRC: " + "; ".join(f"{k}: {len(v)} errors, first: {v[0]}"
+                                                        for k, v in bad.items()))
+
+    def extract(self):
+        magic.extract(self.cell, self.out)
+        for gds in [self.cell, f"{self.cell}_tapped", f"{self.cell}_array"]:
+            path = self.out / f"{gds}.gds"
+            add_bands(path, path, self.cell, self.width_um)
+
+    def klayout(self):
+        for top in (f"{self.cell}_tapped", f"{self.cell}_array"):
+            errs = klayout_drc(self.out / f"{top}.gds", self.out / "klayout")
+            if errs:
+                raise StageFailed(f"KLayout DRC {top}: {len(errs)} items, first: {errs[0]}")
+
+    def lvs(self):
+        ref = self.out / "ref.spice"
+        py(f"schematic.{self.cell}", ref)
+        ok, why = lvs(self.out / f"{self.cell}.lvs.spice", ref, self.cell, self.out / "lvs")
+        if not ok:
+            raise StageFailed(f"LVS: {why}")
+
+    def sim(self):
+        print(py("signoff.sim_cell", self.out / f"{self.cell}.pex.spice", self.cell,
+                 self.out / "sim", "--corners", "tt,ss"), end="")
+
+    def lef(self):
+        new = magic.lef(self.cell, self.out)
+        problems = lef_check(self.stick, new)
+        if problems:
+            raise StageFailed("LEF: " + "; ".join(problems))
+        self._commit_or_compare(new, self.src / f"{self.cell}.lef", exact=True)
+
+    def liberty(self):
+        new = self.out / f"{self.cell}.lib"
+        py("views.liberty", self.out / f"{self.cell}.pex.spice", self.cell, new,
+           "--area", f"{self.width_um * HEIGHT * 0.005:.4f}")
+        self._commit_or_compare(new, self.src / f"{self.cell}.lib", exact=False)
+
+    def arc(self):
+        print(py("signoff.arc_check", self.src / f"{self.cell}.lib",
+                 self.out / f"{self.cell}.pex.spice", self.cell), end="")
+
+    def report(self):
+        py("views.area_report")
+
+    def _commit_or_compare(self, new, committed, exact):
+        if self.update:
+            shutil.copyfile(new, committed)
+            return
+        if not committed.exists():
+            raise StageFailed(f"{committed} is not committed: run the build command")
+        if exact:
+            if new.read_text() != committed.read_text():
+                raise StageFailed(f"{committed} differs from the regenerated {new}")
+        else:
+            py("views.lib_compare", committed, new)
+
+    STAGES = ["compile", "drc", "extract", "klayout", "lvs", "sim", "lef", "liberty", "arc",
+              "report"]
+
+    def run(self, only=None):
+        times = []
+        for name in self.STAGES:
+            if only and name not in only:
+                continue
+            t0 = time.time()
+            print(f"[{self.cell}] {name} ...", flush=True)
+            getattr(self, name)()
+            times.append((name, time.time() - t0))
+            print(f"[{self.cell}] {name} ok ({times[-1][1]:.1f} s)", flush=True)
+        (self.out / "stage_times.txt").write_text(
+            "".join(f"{n} {t:.2f}\n" for n, t in times))
+        return times
+
+
+@main_guard
+def main(argv):
+    args = [a for a in argv if not a.startswith("--")]
+    if len(args) != 1:
+        print(__doc__, file=sys.stderr)
+        return 2
+    try:
+        Signoff(args[0], update="--update" in argv).run()
+    except StageFailed as e:
+        print(f"[{args[0]}] FAIL: {e}", file=sys.stderr)
+        return 1
+    print(f"[{args[0]}] signed off")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

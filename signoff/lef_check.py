@@ -1,0 +1,77 @@
+"""Check a cell's LEF against its layout.
+
+Every PIN rectangle must lie on layout geometry of the same net and layer,
+every signal pin of the stick diagram must be in the LEF, and SIZE must be
+the cell's size. A pin moved off its shape fails here.
+
+    python3 -m signoff.lef_check CELL.stick CELL.lef
+"""
+import re
+import sys
+
+import klayout.db as db
+
+from stick.geometry import HEIGHT, SITE, build
+from stick.grammar import parse
+
+LEF_LAYERS = {"li1": ("li", "ndiffc", "pdiffc", "polycont", "viali"), "met1": ("m1", "viali")}
+DBU = 0.005
+
+
+def read_lef_pins(text):
+    """{pin: [(layer, x0, y0, x1, y1)]} for li1/met1 port shapes, and SIZE (w, h)."""
+    size = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", text)
+    pins = {}
+    for m in re.finditer(r"PIN (\S+)(.*?)END \1", text, re.S):
+        layer, shapes = None, []
+        for line in m.group(2).splitlines():
+            t = line.split()
+            if t[:1] == ["LAYER"]:
+                layer = t[1]
+            elif t[:1] == ["RECT"] and layer in LEF_LAYERS:
+                shapes.append((layer,) + tuple(float(v) for v in t[1:5]))
+        pins[m.group(1)] = shapes
+    return pins, (float(size.group(1)), float(size.group(2))) if size else None
+
+
+def _region(rects):
+    r = db.Region()
+    for x in rects:
+        r.insert(db.Box(x.x0, x.y0, x.x1, x.y1))
+    return r.merged()
+
+
+def check(stick_path, lef_path):
+    """Return a list of problems; empty when the LEF matches the layout."""
+    st = parse(stick_path)
+    rects = build(st)
+    pins, size = read_lef_pins(open(lef_path).read())
+    problems = []
+    want = (st.sites * SITE * DBU, HEIGHT * DBU)
+    if size is None or any(abs(a - b) > 1e-6 for a, b in zip(size, want)):
+        problems.append(f"SIZE {size} is not the cell's {want}")
+    for p in st.pins + ["VGND", "VPWR"]:
+        if not pins.get(p):
+            problems.append(f"pin {p} has no li1/met1 shape in the LEF")
+    for pin, shapes in pins.items():
+        for layer, x0, y0, x1, y1 in shapes:
+            own = _region([r for r in rects if r.net == pin and r.layer in LEF_LAYERS[layer]])
+            box = db.Region(db.Box(round(x0 / DBU), round(y0 / DBU), round(x1 / DBU), round(y1 / DBU)))
+            if not (box - own).is_empty():
+                problems.append(f"pin {pin} {layer} RECT {x0} {y0} {x1} {y1} is off its layout shape")
+    return problems
+
+
+def main(argv):
+    if len(argv) != 2:
+        print(__doc__, file=sys.stderr)
+        return 2
+    problems = check(*argv)
+    for p in problems:
+        print("LEF:", p)
+    print(f"{argv[1]}: {'pass' if not problems else 'FAIL'}")
+    return 1 if problems else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
