@@ -64,7 +64,10 @@ if {$rows ne "" && $sites ne ""} {
 if {$additional_sites ne ""} { lappend fp_args -additional_sites $additional_sites }
 initialize_floorplan {*}$fp_args
 source $platform/make_tracks.tcl
-place_pins -hor_layers met3 -ver_layers met2 -min_distance 0.92
+# Signal pins on the left and right edges only: with no margin below and above the rows,
+# a met2 pin on the bottom edge landed on the met2 pad of a rail-to-met4 via stack and
+# shorted to VGND; detailed_route still reported 0 violations (LVS caught it).
+place_pins -hor_layers met3 -ver_layers met2 -min_distance 0.68 -exclude top:* -exclude bottom:*
 # tapcell puts no tap in a row shorter than its -distance (measured: 0 taps at 14 um in
 # an 11.5 um core, odd rows left empty at other distances), so a core narrower than
 # 2 x 14 um gets its taps placed here: one at the left end of every row, and one at the

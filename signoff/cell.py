@@ -49,10 +49,13 @@ def py(*args, cwd=REPO):
 
 
 class Signoff:
-    def __init__(self, cell, update=False):
+    def __init__(self, cell, update=False, stick=None, out=None):
+        """stick and out override the cell's own files, for planted-fault copies."""
         self.cell, self.update = cell, update
-        self.src, self.out = cell_src(cell), cell_build(cell)
-        self.stick = self.src / f"{cell}.stick"
+        self.src = cell_src(cell)
+        self.out = Path(out) if out else cell_build(cell)
+        self.out.mkdir(parents=True, exist_ok=True)
+        self.stick = Path(stick) if stick else self.src / f"{cell}.stick"
         self.width_um = None
 
     def compile(self):

@@ -46,7 +46,6 @@ puts "DRC_COUNT {top} [drc list count total]"
 foreach {{why boxes}} [drc listall why] {{
     foreach b $boxes {{ puts "DRC_ERROR {top} $why at [join $b {{ }}]" }}
 }}
-gds write {top}.gds
 """
 
 
@@ -67,6 +66,10 @@ def drc(cell, folder):
 
 
 EXTRACT_TCL = """
+load {tapped}
+gds write {tapped}.gds
+load {array}
+gds write {array}.gds
 load {cell}
 select top cell
 gds write {cell}.gds
@@ -80,8 +83,9 @@ ext2spice -o {cell}.pex.spice
 
 
 def extract(cell, folder):
-    """GDS, an LVS netlist and a netlist with parasitic capacitances."""
-    magic(folder, EXTRACT_TCL.format(cell=cell), "extract")
+    """GDS of the cell and its two placements, an LVS netlist, a netlist with parasitic C."""
+    tapped, array = write_arrangements(cell, cell_width(folder, cell), folder)
+    magic(folder, EXTRACT_TCL.format(cell=cell, tapped=tapped, array=array), "extract")
     return Path(folder) / f"{cell}.lvs.spice", Path(folder) / f"{cell}.pex.spice"
 
 

@@ -28,6 +28,8 @@ SAMPLE_AT = 0.9       # fraction of the period where Y is sampled
 CLEAN_HI, CLEAN_LO = 0.9, 0.1
 
 VECTORS = ((0, 0), (0, 1), (1, 0), (1, 1))
+# (inputs, Y) states that rely on the cell holding: checked at DC as well
+HOLD_STATES = (((0, 1), 0), ((0, 1), 1), ((1, 0), 0), ((1, 0), 1))
 
 
 def c_element(a: int, b: int, y):
@@ -135,9 +137,20 @@ def deck(netlist, cell, corner, seq):
     d += f"XDA an 0 0 vdd vdd a {inv}\nXDB bn 0 0 vdd vdd b {inv}\n"
     d += sb.instance_line(netlist, cell, "DUT", {"A": "a", "B": "b", "Y": "y"}) + "\n"
     d += f"XLD y 0 0 vdd vdd yl {inv}\n"
+    # Static-hold copies: DC inputs that differ, Y started near each level by
+    # .nodeset. The initial operating point is a true DC solution, so a cell
+    # that holds only by charge on a floating node (keeper missing) cannot keep
+    # both levels there, however long the transient would have to run.
+    for k, ((a, b), y) in enumerate(HOLD_STATES):
+        d += f"Vh{k}a h{k}an 0 {(1 - a) * vdd}\nVh{k}b h{k}bn 0 {(1 - b) * vdd}\n"
+        d += f"XH{k}A h{k}an 0 0 vdd vdd h{k}a {inv}\nXH{k}B h{k}bn 0 0 vdd vdd h{k}b {inv}\n"
+        d += sb.instance_line(netlist, cell, f"H{k}", {"A": f"h{k}a", "B": f"h{k}b",
+                                                        "Y": f"h{k}y"}) + "\n"
+        d += f"XH{k}L h{k}y 0 0 vdd vdd h{k}l {inv}\n.nodeset v(h{k}y)={y * vdd}\n"
     d += (".control\nset wr_singlescale\nset wr_vecnames\n"
           f"tran 2p {tstop}n 0 10p\n"
-          f"wrdata sim_{corner}.dat v(a) v(b) v(y)\n.endc\n.end\n")
+          f"wrdata sim_{corner}.dat v(a) v(b) v(y) "
+          + " ".join(f"v(h{k}y)" for k in range(len(HOLD_STATES))) + "\n.endc\n.end\n")
     return d
 
 
@@ -192,6 +205,16 @@ def check_wave(t, cols, seq, vdd):
         ok = not why
         ok_all &= ok
         rows.append((i, a, b, exp[i], ys, min(win), max(win), ok, "; ".join(why)))
+    for k, ((a, b), y) in enumerate(HOLD_STATES):
+        col = [c[3 + k] for c in cols]
+        why = []
+        for v in (col[0], col[-1]):
+            if not ((y and v > CLEAN_HI * vdd) or (not y and v < CLEAN_LO * vdd)):
+                why.append(f"DC hold lost ({v:.3f} V)")
+                break
+        ok = not why
+        ok_all &= ok
+        rows.append((f"H{k}", a, b, y, col[-1], min(col), max(col), ok, "; ".join(why)))
     return rows, ok_all
 
 

@@ -1,0 +1,77 @@
+"""Planted faults in ec_c2_1's layout and views: each sign-off check must fail."""
+import os
+import subprocess
+import sys
+
+import pytest
+
+from common.paths import REPO
+from signoff.cell import Signoff, StageFailed
+from signoff.lef_check import check as lef_check
+
+CELL = "ec_c2_1"
+STICK = REPO / "cells" / CELL / f"{CELL}.stick"
+
+
+def faulted(tmp_path, old, new):
+    """A copy of the cell's stick diagram with one line changed."""
+    text = STICK.read_text()
+    assert old in text, f"fault anchor '{old}' not in {STICK}"
+    path = tmp_path / f"{CELL}.stick"
+    path.write_text(text.replace(old, new, 1))
+    return Signoff(CELL, stick=path, out=tmp_path / "build")
+
+
+def test_spacing_cut_fails_both_drc_decks(tmp_path):
+    # the Y strap 0.08 um from the n2 strap: li1 spacing is 0.17 um
+    s = faulted(tmp_path, "level L2 1.20", "level L2 1.11")
+    s.compile()
+    with pytest.raises(StageFailed, match="Magic DRC"):
+        s.drc()
+    s.extract()
+    with pytest.raises(StageFailed, match="KLayout DRC"):
+        s.klayout()
+
+
+def test_only_contact_of_a_node_removed_fails_lvs(tmp_path):
+    # the shared VGND source of the first A and B nfets has one contact
+    s = faulted(tmp_path, "cont n 4  VGND\n", "")
+    s.compile()
+    s.extract()
+    with pytest.raises(StageFailed, match="LVS"):
+        s.lvs()
+
+
+def test_inner_node_cut_fails_lvs(tmp_path):
+    # X's met1 spine cut between its n contact and the rest of X
+    s = faulted(tmp_path, "m1 X 13,n 13,p", "m1 X 13,n 13,L2\nm1 X 13,L4 13,p")
+    s.compile()
+    s.extract()
+    with pytest.raises(StageFailed, match="LVS"):
+        s.lvs()
+
+
+def test_lef_pin_moved_off_its_shape_fails(tmp_path):
+    lef = (REPO / "cells" / CELL / f"{CELL}.lef").read_text()
+    assert not lef_check(STICK, REPO / "cells" / CELL / f"{CELL}.lef")
+    start = lef.index("PIN A")
+    rect = lef.index(" RECT ", start) + 1
+    end = lef.index(";", rect)
+    x0, y0, x1, y1 = map(float, lef[rect + 4:end].split())
+    moved = f"RECT {x0:.3f} {y0 + 0.5:.3f} {x1:.3f} {y1 + 0.5:.3f} "
+    bad = tmp_path / "moved.lef"
+    bad.write_text(lef[:rect] + moved + lef[end:])
+    problems = lef_check(STICK, bad)
+    assert any("pin A" in p and "off its layout shape" in p for p in problems)
+
+
+def test_unknown_kit_is_nokit(tmp_path):
+    env = dict(os.environ, PDK_ROOT=str(tmp_path / "nokit"), EC_BUILD=str(tmp_path / "b"))
+    p = subprocess.run([sys.executable, "-m", "signoff.cell", CELL], cwd=REPO, env=env,
+                       capture_output=True, text=True)
+    assert p.returncode == 3
+    assert "nokit" in p.stderr and "Traceback" not in p.stderr
+    env["PDK_ROOT"], env["PDK"] = "/opt/pdk", "gf180mcuD"
+    p = subprocess.run([sys.executable, "-m", "signoff.cell", CELL], cwd=REPO, env=env,
+                       capture_output=True, text=True)
+    assert p.returncode == 3 and "nokit: unknown kit" in p.stderr
