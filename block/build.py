@@ -10,7 +10,8 @@ Stages (each timed; the table is printed and written to OUTDIR/timings.txt):
   drc_magic Magic `drc(full)` on the merged GDS, `drc list count total`
   drc_klayout  the kit's sky130A.lydrc, items counted in the lyrdb
   extract   Magic extraction to SPICE (ext2spice lvs)
-  lvs       netgen against the power-pin Verilog, kit SPICE and our cell's reference SPICE
+  lvs       signoff.lvs (netgen) against the power-pin Verilog, kit SPICE and our cell's
+            reference SPICE
 
 Writes OUTDIR/block_report.txt; exits 1 on any failure (route violations, DRC errors,
 LVS mismatch, tool error) and 3 (`nokit: ...`) when the kit is missing.
@@ -29,6 +30,7 @@ from pathlib import Path
 from common import kit
 from common.paths import REPO, BUILD
 from common.run import run, ToolError
+from signoff.lvs import lvs as signoff_lvs
 
 HERE = Path(__file__).resolve().parent
 TOP = "fifo4"
@@ -36,10 +38,7 @@ CFG = HERE / "celement.cfg"
 FILL_CELLS = ["sky130_fd_sc_hd__fill_1", "sky130_fd_sc_hd__fill_2",
               "sky130_fd_sc_hd__fill_4", "sky130_fd_sc_hd__fill_8"]
 TAP_CELL = "sky130_fd_sc_hd__tapvpwrvgnd_1"
-# Core of the block in unithd rows x sites (0.46 x 2.72 um each), chosen by a sweep
-# (see the module docstring); override with --rows/--sites or --util.
-DEFAULT_ROWS = 2
-DEFAULT_SITES = 26
+SITE_W = 0.46
 
 
 def flow_home() -> Path:
@@ -72,8 +71,29 @@ def load_celement(choice="auto"):
         for item in sec["pins"].split():
             k, v = item.split("=")
             pins[k] = v.split(",")
-        return dict(name=name, cell=sec["cell"], pins=pins, **files)
+        core = sec.get("core", "").strip()
+        return dict(name=name, cell=sec["cell"], pins=pins,
+                    core=tuple(int(x) for x in core.split("x")) if core else None, **files)
     raise SystemExit(f"block.build: no C-element in {CFG} has all its files")
+
+
+def lef_width(lef: Path, macro: str) -> float:
+    """SIZE x of one MACRO in a LEF file, in um."""
+    m = re.search(r"^MACRO\s+%s\s*$(.*?)^END\s+%s" % (re.escape(macro), re.escape(macro)),
+                  lef.read_text(), re.M | re.S)
+    if not m:
+        raise SystemExit(f"block.build: no MACRO {macro} in {lef}")
+    return float(re.search(r"SIZE\s+([\d.]+)\s+BY", m.group(1)).group(1))
+
+
+def auto_core(ce: dict):
+    """(rows, sites) for a cell with no `core` in celement.cfg: two rows holding the four
+    C-elements and four inv_1, one tap per row and 5 spare sites per row, which is what
+    the sweep found for maj3 (2 x 27: 2 x 26 routes but leaves a row without fill)."""
+    w_c = lef_width(ce["lef"] or kit.hd("lef", "sky130_fd_sc_hd.lef"), ce["cell"])
+    w_i = lef_width(kit.hd("lef", "sky130_fd_sc_hd.lef"), "sky130_fd_sc_hd__inv_1")
+    logic = 4 * round(w_c / SITE_W) + 4 * round(w_i / SITE_W)
+    return 2, -(-logic // 2) + 5
 
 
 def map_netlist(src: Path, ce: dict) -> str:
@@ -126,8 +146,17 @@ def openroad(out: Path, verilog: Path, ce: dict, fp: dict, timer):
                EC_CELL_LEF=str(ce["lef"] or ""), EC_CELL_LIB=str(ce["lib"] or ""),
                **{k: str(v) for k, v in fp.items() if v is not None})
     env.setdefault("EC_ADDITIONAL_SITES", "")
-    log = run(["openroad", "-exit", "-no_init", "-threads", "3", str(HERE / "flow.tcl")],
-              cwd=out, log="openroad.log", env=env)
+    try:
+        log = run(["openroad", "-exit", "-no_init", "-threads", "3", str(HERE / "flow.tcl")],
+                  cwd=out, log="openroad.log", env=env)
+    except ToolError as e:
+        text = (out / "openroad.log").read_text() if (out / "openroad.log").exists() else ""
+        noacc = sorted(set(re.findall(r"No access point for (\S+ \(\S+\))", text)))
+        if noacc:
+            raise ToolError(f"detailed_route found no access point for {', '.join(noacc)}: "
+                            f"the pin cannot be reached from met1 in the cell's LEF "
+                            f"(log {out / 'openroad.log'})") from e
+        raise
     info = {}
     for line in log.splitlines():
         f = line.split()
@@ -251,47 +280,23 @@ quit -noprompt
     return sp
 
 
-def lvs_netgen(out: Path, layout_spice: Path, ref_verilog: Path, ref_spices, cell=TOP,
-               log="lvs.log", report="lvs.txt"):
-    """netgen LVS of layout_spice against a power-pin Verilog netlist plus leaf SPICE.
-
-    Returns (ok, summary). ok only when the last `Final result:` is `Circuits match
-    uniquely.` and no property errors were found (netgen exits 0 on a mismatch)."""
-    rpt = out / report
-    script = out / (Path(log).stem + ".tcl")
-    lines = [f"set c1 [readnet spice {layout_spice}]"]
-    first, *rest = ref_spices
-    lines.append(f"set c2 [readnet spice {first}]")
-    lines += [f"readnet spice {s} $c2" for s in rest]
-    lines.append(f"readnet verilog {ref_verilog} $c2")
-    lines.append(f'lvs "$c1 {cell}" "$c2 {cell}" {kit.netgen_setup()} {rpt} -json')
-    lines.append("quit")
-    script.write_text("\n".join(lines) + "\n")
-    run(["netgen", "-batch", "source", str(script)], cwd=out, log=log, stdin="")
-    if not rpt.exists():
-        return False, "netgen wrote no report"
-    text = rpt.read_text()
-    finals = re.findall(r"Final result:\s*(.*)", text)
-    final = finals[-1].strip() if finals else "no final result"
-    prop = "Property errors were found" in text
-    ok = final.startswith("Circuits match uniquely") and not prop
-    return ok, final + (" (property errors)" if prop else "")
-
-
-def lvs(out: Path, layout_spice: Path, ref_verilog: Path, ce: dict, **kw):
+def lvs(out: Path, layout_spice: Path, ref_verilog: Path, ce: dict, subdir="lvs"):
+    """signoff.lvs: layout netlist against the power-pin Verilog, read after the kit's
+    SPICE and our cell's reference SPICE. Returns (ok, reason)."""
     refs = [str(kit.hd("spice", "sky130_fd_sc_hd.spice"))]
     if ce["spice"]:
         refs.append(str(ce["spice"]))
-    return lvs_netgen(out, layout_spice, ref_verilog, refs, **kw)
+    return signoff_lvs(layout_spice, ref_verilog, TOP, out / subdir, ref_extra=refs)
 
 
 # ---------------------------------------------------------------- main
 
-def build(out: Path, cell="auto", rows=DEFAULT_ROWS, sites=DEFAULT_SITES, util=None,
+def build(out: Path, cell="auto", rows=None, sites=None, util=None,
           margin_x=0.46, margin_y=0.0):
     """Run every stage into out; return the result dict (also written to block_report.*).
 
-    The core is rows x sites of unithd, or sized by util (percent) when util is given."""
+    The core is rows x sites of unithd (default: `core` of the cell's section in
+    celement.cfg, else auto_core), or sized by util (percent) when util is given."""
     out = Path(out).resolve()
     out.mkdir(parents=True, exist_ok=True)
     timer = Timer()
@@ -301,6 +306,8 @@ def build(out: Path, cell="auto", rows=DEFAULT_ROWS, sites=DEFAULT_SITES, util=N
 
     verilog = out / f"{TOP}.v"
     timed(timer, "netlist", lambda: verilog.write_text(map_netlist(HERE / "fifo4.v", ce)))
+    if not (rows and sites):
+        rows, sites = ce["core"] or auto_core(ce)
     fp = (dict(EC_CORE_UTIL=util) if util else
           dict(EC_CORE_ROWS=rows, EC_CORE_SITES=sites, EC_MARGIN_X=margin_x, EC_MARGIN_Y=margin_y))
     info = timed(timer, "openroad", openroad, out, verilog, ce, fp, timer)
@@ -322,25 +329,27 @@ def build(out: Path, cell="auto", rows=DEFAULT_ROWS, sites=DEFAULT_SITES, util=N
         cells=counts, route_violations=info["route_violations"],
         drc_magic=drc_m, drc_klayout=drc_k, lvs=final, lvs_ok=ok,
         timings={n.strip(): round(s, 3) for n, s in timer.rows})
-    res["pass"] = (res["route_violations"] == 0 and drc_m == 0 and drc_k == 0 and ok)
+    res["pass"] = (res["route_violations"] == 0 and drc_m == 0 and drc_k == 0 and ok
+                   and not counts["rows_without_tap"] and not counts["rows_without_fill"])
     write_report(out, res, timer)
     return res
 
 
 def cell_counts(def_path: Path) -> dict:
-    """Instances by kind, from the COMPONENTS section of the routed DEF."""
+    """Instances by kind, and the rows lacking a tap or a fill, from the routed DEF."""
     text = def_path.read_text()
+    rows = sorted({int(y) for y in re.findall(r"^ROW\s+\S+\s+\S+\s+-?\d+\s+(-?\d+)", text, re.M)})
     comp = text[text.index("COMPONENTS"):text.index("END COMPONENTS")]
-    masters = re.findall(r"^\s*-\s+\S+\s+(\S+)", comp, re.M)
-    kinds = {"tap": 0, "fill": 0, "logic": 0}
-    for m in masters:
-        if m == TAP_CELL:
-            kinds["tap"] += 1
-        elif m in FILL_CELLS:
-            kinds["fill"] += 1
-        else:
-            kinds["logic"] += 1
-    kinds["total"] = len(masters)
+    kinds = {"tap": 0, "fill": 0, "logic": 0, "total": 0}
+    per_row = {y: set() for y in rows}
+    for master, y in re.findall(r"^\s*-\s+\S+\s+(\S+)[^;]*?\(\s*-?\d+\s+(-?\d+)\s*\)", comp, re.M):
+        kind = "tap" if master == TAP_CELL else "fill" if master in FILL_CELLS else "logic"
+        kinds[kind] += 1
+        kinds["total"] += 1
+        per_row.setdefault(int(y), set()).add(kind)
+    kinds["rows"] = len(rows)
+    kinds["rows_without_tap"] = [y for y in rows if "tap" not in per_row[y]]
+    kinds["rows_without_fill"] = [y for y in rows if "fill" not in per_row[y]]
     return kinds
 
 
@@ -351,7 +360,11 @@ def write_report(out: Path, r: dict, timer: Timer):
         f"C-element cell      {r['celement']} (config [{r['config']}])",
         f"die                 {r['die_um'][0]:.3f} x {r['die_um'][1]:.3f} um = {r['die_area_um2']:.3f} um2",
         f"core                {r['core_um'][0]:.3f} x {r['core_um'][1]:.3f} um = {r['core_area_um2']:.3f} um2",
-        f"cells               {c['total']} ({c['logic']} logic, {c['tap']} tap, {c['fill']} fill)",
+        f"cells               {c['total']} ({c['logic']} logic, {c['tap']} tap, {c['fill']} fill)"
+        f" in {c['rows']} rows",
+        f"rows without tap    {len(c['rows_without_tap'])}  without fill {len(c['rows_without_fill'])}"
+        + (f"  (y dbu: tap {c['rows_without_tap']} fill {c['rows_without_fill']})"
+           if c["rows_without_tap"] or c["rows_without_fill"] else ""),
         f"route violations    {r['route_violations']}",
         f"DRC Magic drc(full) {r['drc_magic']}",
         f"DRC KLayout sky130A {r['drc_klayout']} (kit deck, FEOL switched on)",
@@ -372,8 +385,8 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("outdir")
     ap.add_argument("--cell", default="auto", help="section of block/celement.cfg (default: auto)")
-    ap.add_argument("--rows", type=int, default=DEFAULT_ROWS, help="core rows of unithd")
-    ap.add_argument("--sites", type=int, default=DEFAULT_SITES, help="core width in unithd sites")
+    ap.add_argument("--rows", type=int, help="core rows of unithd (default: celement.cfg core)")
+    ap.add_argument("--sites", type=int, help="core width in unithd sites")
     ap.add_argument("--margin-x", type=float, default=0.46, help="die margin left and right, um")
     ap.add_argument("--margin-y", type=float, default=0.0,
                     help="die margin below and above, um (rows snap to 2.72 um steps)")

@@ -82,6 +82,7 @@ if {$core_w >= 28.0} {
   set tap_w [$tap_master getWidth]
   set k 0
   foreach row [$block getRows] {
+    if {[[$row getSite] getName] ne "unithd"} { continue }   ;# taps go in single rows only
     set bb [$row getBBox]
     set xs [list [$bb xMin]]
     if {$core_w > 14.0} { lappend xs [expr {[$bb xMax] - $tap_w}] }
@@ -102,6 +103,7 @@ foreach inst [[ord::get_db_block] getInsts] {
   }
 }
 foreach row [[ord::get_db_block] getRows] {
+  if {[[$row getSite] getName] ne "unithd"} { continue }
   set y [lindex [$row getOrigin] 1]
   if {![dict exists $rows_with_tap $y]} {
     utl::error FLW 1 "row [$row getName] at y=$y has no tap cell"
@@ -118,10 +120,31 @@ global_connect
 set_voltage_domain -name CORE -power VPWR -ground VGND
 define_pdn_grid -name grid -voltage_domains CORE -pins met4
 add_pdn_stripe -grid grid -layer met1 -width 0.48 -followpins
-set strap_pitch [expr {max(6.0, $core_w / 2.0)}]
-add_pdn_stripe -grid grid -layer met4 -width 1.6 -pitch $strap_pitch -offset [expr {$strap_pitch / 4.0}]
+# strap pitch and offset in whole unithd sites (0.46 um), so they stay on the 5 nm grid
+set strap_pitch [expr {0.46 * max(10, int($core_w / 2.0 / 0.46))}]
+set strap_offset [expr {0.46 * max(1, int($strap_pitch / 4.0 / 0.46))}]
+add_pdn_stripe -grid grid -layer met4 -width 1.6 -pitch $strap_pitch -offset $strap_offset
 add_pdn_connect -grid grid -layers {met1 met4}
+# KIT-NOTES: followpins take each rail's net from the row orientation, and double rows
+# would put VPWR on VGND boundaries (a short the router does not report). Take the
+# double rows out while pdngen runs and put them back after.
+set saved_rows {}
+if {$additional_sites ne ""} {
+  foreach row [[ord::get_db_block] getRows] {
+    set site [$row getSite]
+    if {[lsearch -exact $additional_sites [$site getName]] >= 0} {
+      lappend saved_rows [list [$row getName] $site {*}[$row getOrigin] [$row getOrient] \
+                          [$row getDirection] [$row getSiteCount] [$row getSpacing]]
+      odb::dbRow_destroy $row
+    }
+  }
+}
 pdngen
+foreach r $saved_rows {
+  lassign $r name site x y orient dir count spacing
+  odb::dbRow_create [ord::get_db_block] $name $site $x $y $orient $dir $count $spacing
+}
+if {[llength $saved_rows]} { puts "EC_DOUBLE_ROWS [llength $saved_rows] restored after pdngen" }
 check_power_grid -net VPWR
 check_power_grid -net VGND
 stage pdn

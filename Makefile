@@ -1,0 +1,38 @@
+# ectype-ring: SKY130 test-structure cells.
+#   make library          every cell through sign-off, its views and reports, and the routed block
+#   make test             the test suite (planted faults included)
+#   make cell CELL=name   sign off one cell by name (check mode: committed views must match)
+#   make block            place, route and sign off the block
+#   make bench            print the wall time of each stage
+# Each target first makes the project's venv (scripts/setup_venv.sh).
+
+CELLS ?= ec_c2_1
+CELL ?= ec_c2_1
+VPY := .venv/bin/python
+export PYTHONPATH := $(CURDIR)
+
+.PHONY: venv library cell block test bench reports
+
+venv:
+	bash scripts/setup_venv.sh
+
+library: venv
+	for c in $(CELLS); do $(VPY) -m signoff.cell $$c --update || exit 1; done
+	$(VPY) -m block.build build/block
+	$(MAKE) reports
+
+reports: venv
+	$(VPY) -m views.area_report > /dev/null
+	$(VPY) -m schematic.topology_choice
+
+cell: venv
+	$(VPY) -m signoff.cell $(CELL)
+
+block: venv
+	$(VPY) -m block.build build/block
+
+test: venv
+	$(VPY) -m pytest -q -p no:cacheprovider tests
+
+bench: venv
+	$(VPY) -m bench.bench
