@@ -291,7 +291,7 @@ def lvs(out: Path, layout_spice: Path, ref_verilog: Path, ce: dict, subdir="lvs"
 
 # ---------------------------------------------------------------- main
 
-def build(out: Path, cell="auto", rows=None, sites=None, util=None,
+def build(out: Path, cell="ec_c2_1", rows=None, sites=None, util=None,
           margin_x=0.46, margin_y=0.0):
     """Run every stage into out; return the result dict (also written to block_report.*).
 
@@ -384,7 +384,7 @@ def write_report(out: Path, r: dict, timer: Timer):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("outdir")
-    ap.add_argument("--cell", default="auto", help="section of block/celement.cfg (default: auto)")
+    ap.add_argument("--cell", default="ec_c2_1", help="section of block/celement.cfg, or auto")
     ap.add_argument("--rows", type=int, help="core rows of unithd (default: celement.cfg core)")
     ap.add_argument("--sites", type=int, help="core width in unithd sites")
     ap.add_argument("--margin-x", type=float, default=0.46, help="die margin left and right, um")

@@ -12,6 +12,7 @@ Stages, each a failing exit on a miss:
   sim      extracted netlist at tt and ss against the cell's logic model
   lef      Magic LEF; pins checked against the layout; equal to the committed one
   liberty  characterized on the extracted netlist; committed figures within 1% (or 0.5 ps)
+  sta      OpenSTA reads the Liberty file and times a small netlist of the cell
   arc      one arc re-simulated within 5% (or 2 ps) of the committed table
   report   area beside the kit's cells
 Stage times go to build/CELL/stage_times.txt for bench/bench.py.
@@ -105,6 +106,9 @@ class Signoff:
            "--area", f"{self.width_um * HEIGHT * 0.005:.4f}")
         self._commit_or_compare(new, self.src / f"{self.cell}.lib", exact=False)
 
+    def sta(self):
+        print(py("signoff.sta_read", self.src / f"{self.cell}.lib", self.cell), end="")
+
     def arc(self):
         print(py("signoff.arc_check", self.src / f"{self.cell}.lib",
                  self.out / f"{self.cell}.pex.spice", self.cell), end="")
@@ -124,8 +128,8 @@ class Signoff:
         else:
             py("views.lib_compare", committed, new)
 
-    STAGES = ["compile", "drc", "extract", "klayout", "lvs", "sim", "lef", "liberty", "arc",
-              "report"]
+    STAGES = ["compile", "drc", "extract", "klayout", "lvs", "sim", "lef", "liberty", "sta",
+              "arc", "report"]
 
     def run(self, only=None):
         times = []

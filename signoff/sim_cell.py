@@ -148,7 +148,7 @@ def deck(netlist, cell, corner, seq):
                                                         "Y": f"h{k}y"}) + "\n"
         d += f"XH{k}L h{k}y 0 0 vdd vdd h{k}l {inv}\n.nodeset v(h{k}y)={y * vdd}\n"
     d += (".control\nset wr_singlescale\nset wr_vecnames\n"
-          f"tran 2p {tstop}n 0 10p\n"
+          f"tran 5p {tstop}n 0 25p\n"
           f"wrdata sim_{corner}.dat v(a) v(b) v(y) "
           + " ".join(f"v(h{k}y)" for k in range(len(HOLD_STATES))) + "\n.endc\n.end\n")
     return d

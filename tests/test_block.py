@@ -1,28 +1,22 @@
 """Routed 4-stage C-element FIFO block: route, DRC (Magic + KLayout), LVS, and a planted fault.
 
-The block is built once per session into a tmp folder (about 20 s). The C-element is
-chosen as `python3 -m block.build` chooses it: ec_c2_1 once its views exist, else the
-maj3 stand-in. Set EC_BLOCK_CELL=maj3 to force the stand-in.
+The block is built once per session into a tmp folder (about 20 s), from the views that
+the `signed_off` fixture rebuilt for ec_c2_1. Set EC_BLOCK_CELL=maj3 to try the flow
+on the kit's maj3 stand-in instead.
 """
 import os
 import re
 
 import pytest
 
-from common import kit
-
-build = pytest.importorskip("block.build")
+from block import build
 
 
 @pytest.fixture(scope="module")
-def block(tmp_path_factory):
-    try:
-        kit.kit_root()
-    except kit.NoKit as e:
-        pytest.skip(str(e))
+def block(tmp_path_factory, signed_off):
     out = tmp_path_factory.mktemp("block")
     try:
-        res = build.build(out, cell=os.environ.get("EC_BLOCK_CELL", "auto"))
+        res = build.build(out, cell=os.environ.get("EC_BLOCK_CELL", "ec_c2_1"))
     except build.ToolError as e:
         pytest.fail(f"block build failed: {e}")
     print("\n" + (out / "block_report.txt").read_text())

@@ -24,7 +24,7 @@ def faulted(tmp_path, old, new):
 
 def test_spacing_cut_fails_both_drc_decks(tmp_path):
     # the Y strap 0.08 um from the n2 strap: li1 spacing is 0.17 um
-    s = faulted(tmp_path, "level L2 1.20", "level L2 1.11")
+    s = faulted(tmp_path, "level L2 1.19", "level L2 1.10")
     s.compile()
     with pytest.raises(StageFailed, match="Magic DRC"):
         s.drc()

@@ -16,17 +16,6 @@ NFET = "sky130_fd_pr__special_nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8_hvt"
 
 
-def have_kit():
-    try:
-        kit.kit_root()
-        return True
-    except kit.NoKit:
-        return False
-
-
-needs_kit = pytest.mark.skipif(not have_kit(), reason="no sky130A kit")
-
-
 def py(*args, env=None):
     return subprocess.run([sys.executable, "-m", *args], cwd=REPO, env=env,
                           capture_output=True, text=True)
@@ -120,7 +109,6 @@ def _widen_one_pmos(text):
     return text[:j] + "w='0.84'" + text[j + len("w='0.42'"):]
 
 
-@needs_kit
 def test_lvs_self_compare_passes(ref, tmp_path):
     from signoff.lvs import lvs
     ok, reason = lvs(ref, ref, CELL, tmp_path / "self")
@@ -130,7 +118,6 @@ def test_lvs_self_compare_passes(ref, tmp_path):
     assert (tmp_path / "cli" / "lvs.report").exists()
 
 
-@needs_kit
 @pytest.mark.parametrize("breaker, why", [(_swap_gates, "do not match"),
                                           (_widen_one_pmos, "property errors")])
 def test_lvs_fails_on_broken_copy(ref, tmp_path, breaker, why):

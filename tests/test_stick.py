@@ -28,11 +28,11 @@ def _edit(text, old, new):
 BROKEN = [
     ("unknown token", ("gate 3  X", "gaet 3  X"), "unknown token 'gaet'"),
     ("gate off the grid", ("gate 3  X", "gate 3.5  X"), "off the grid"),
-    ("level off the grid", ("level L1 0.86", "level L1 0.863"), "off the 0.005 um grid"),
+    ("level off the grid", ("level L1 0.85", "level L1 0.853"), "off the 0.005 um grid"),
     ("unknown device", ("nfet_01v8     w", "nfet_lvt     w"), "unknown device 'nfet_lvt'"),
     ("strap to nowhere", ("li VGND 8,n 8,VGND", "li VGND 16,L2 16,L3"), "reaches nothing"),
     ("missing pin", ("pin Y 1,L2", "# pin removed"), "missing pin 'Y'"),
-    ("short", ("level L2 1.20", "level L2 0.90"), "short between"),
+    ("short", ("level L2 1.19", "level L2 0.90"), "short between"),
     ("unknown level", ("pin Y 1,L2", "pin Y 1,L9"), "unknown level 'L9'"),
 ]
 

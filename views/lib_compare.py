@@ -15,18 +15,17 @@ REL, ABS_NS = 0.01, 0.0005
 
 
 def numbers(text):
-    """[(value, is_time_table_entry)] and the text with numbers blanked."""
+    """[(value, is_delay_table_entry)] and the text with numbers blanked."""
     out = []
-    in_table = False
+    in_table = in_values = False
     for line in text.splitlines():
         if TABLES.search(line):
             in_table = True
         if in_table and "values" in line:
-            out += [(float(v), True) for v in NUM.findall(line)]
-        else:
-            out += [(float(v), False) for v in NUM.findall(line)]
-        if line.strip() == "}":
-            in_table = False
+            in_values = True
+        out += [(float(v), in_values) for v in NUM.findall(line)]
+        if in_values and ");" in line:
+            in_table = in_values = False
     return out, NUM.sub("#", text)
 
 

@@ -12,7 +12,8 @@ Bench: the related pin is an ideal linear ramp whose 20-80% time is the table's
 input transition; Y drives a plain capacitor. Delay 50%-50%, transition
 20-80% (the kit's thresholds, slew_derate 1.0). Input capacitance is the
 charge an input ramp (0.1 ns) draws while Y holds, divided by VDD. Leakage is
-the VPWR current in the four held states and the two agreeing states.
+the VPWR current at DC (op) in each of the six reachable (A, B, Y) states;
+a .nodeset on Y selects the held level where the inputs differ.
 All points run in one ngspice session (models loaded once, alterparam/reset).
 
 The cell's state is written as a Liberty statetable (internal node IQ,
@@ -35,6 +36,8 @@ MID = (2, 2)                                 # the arc_check point
 T_SET = 0.1    # ns: the other input changes
 T0 = 2.0       # ns: the related input starts its ramp
 CAP_SLEW = 0.1  # ns, for the pin capacitance ramps
+# every reachable (inputs, Y) state, solved at DC (.nodeset picks the held level)
+LEAK_STATES = (((0, 0), 0), ((1, 1), 1), ((0, 1), 0), ((0, 1), 1), ((1, 0), 0), ((1, 0), 1))
 KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
@@ -70,18 +73,26 @@ def deck(netlist, cell, points):
     ('arc' or 'cap')."""
     vdd = sb.CORNERS[CORNER][1]
     d = sb.header(CORNER, netlist, with_hd=False)
-    d += ".param a0=0 a1=0 a2=0 b0=0 b1=0 b2=0 trf=0.1n cl=1f\n"
+    d += ".param a0=0 a1=0 a2=0 b0=0 b1=0 b2=0 trf=0.1n cl=1f ny=0\n"
     for p in ("a", "b"):
         d += (f"V{p} {p} 0 pwl(0 {{{p}0*{vdd}}} {T_SET}n {{{p}0*{vdd}}} {T_SET + 0.02}n "
               f"{{{p}1*{vdd}}} {T0}n {{{p}1*{vdd}}} {{{T0}n+trf}} {{{p}2*{vdd}}})\n")
     d += sb.instance_line(netlist, cell, "DUT", {"A": "a", "B": "b", "Y": "y"}) + "\n"
-    d += "Cl y 0 {cl}\n.control\n"
+    d += "Cl y 0 {cl}\n.nodeset v(y)={ny}\n.control\n"
     for pt in points:
+        if pt["mode"] == "leak":
+            (a, b), y = pt["state"]
+            for k, v in _params((a,) * 3, (b,) * 3, 0.1, LOADS[0]).items():
+                d += f"alterparam {k}={v}\n"
+            d += f"alterparam ny={y * vdd}\nreset\necho @@RUN {pt['key']}\nop\n"
+            d += "let ileak = i(vdd)\nlet yop = v(y)\nprint ileak yop\n"
+            continue
         pin, edge, slew, load = pt["pin"], pt["edge"], pt["slew"], pt["load"]
         a, b = point_waves(pin, edge, hold_other=(pt["mode"] == "cap"))
         trf = full_ramp(slew)
         for k, v in _params(a, b, trf, load).items():
             d += f"alterparam {k}={v}\n"
+        d += f"alterparam ny={a[0] * vdd}\n"  # inputs agree at t=0: Y = A
         d += "reset\n"
         tstop = T0 + trf + 3.0 + 250.0 * load
         d += f"echo @@RUN {pt['key']}\n"
@@ -95,9 +106,6 @@ def deck(netlist, cell, points):
                 d += f"meas tran tr trig v(y) val={lo} rise=1 targ v(y) val={hi} rise=1\n"
             else:
                 d += f"meas tran tr trig v(y) val={hi} fall=1 targ v(y) val={lo} fall=1\n"
-            if pt.get("leak"):
-                d += f"meas tran ihold avg i(vdd) from={T0 - 0.4}n to={T0 - 0.05}n\n"
-                d += f"meas tran iagree avg i(vdd) from=0.02n to={T_SET - 0.01}n\n"
         else:
             d += (f"meas tran q integ i(v{r}) from={T0 - 0.05}n to={T0 + trf + 0.5:.4f}n\n"
                   f"meas tran ymax max v(y) from={T_SET}n to={tstop:.4f}n\n"
@@ -133,9 +141,11 @@ def characterize(netlist, cell, folder):
             for i, s in enumerate(SLEWS):
                 for j, c in enumerate(LOADS):
                     pts.append(dict(key=f"arc_{pin}_{edge}_{i}_{j}", pin=pin, edge=edge,
-                                    slew=s, load=c, mode="arc", leak=(i == 0 and j == 0)))
+                                    slew=s, load=c, mode="arc"))
             pts.append(dict(key=f"cap_{pin}_{edge}", pin=pin, edge=edge, slew=CAP_SLEW,
                             load=LOADS[0], mode="cap"))
+    for k, st in enumerate(LEAK_STATES):
+        pts.append(dict(key=f"leak_{k}", mode="leak", state=st))
     res = simulate(netlist, cell, pts, folder)
     data = {"vdd": vdd, "arcs": {}, "cap": {}, "leak": {}}
     for pin in ("A", "B"):
@@ -152,15 +162,13 @@ def characterize(netlist, cell, folder):
                 raise sb.BenchError(f"{pin} {edge} with Y held: Y moved ({r})")
             data["cap"][f"{edge}"] = data["cap"].get(edge, {})
             data["cap"][edge][pin] = abs(r["q"]) / vdd * 1e12  # pF
-            # leakage states, from the first point of each arc
-            l0 = res[f"arc_{pin}_{edge}_0_0"]
-            a, b = point_waves(pin, edge)
-            y0 = 0 if edge == "rise" else 1
-            held = f"{'' if a[1] else '!'}A&{'' if b[1] else '!'}B&{'' if y0 else '!'}Y"
-            agree = f"{'' if a[0] else '!'}A&{'' if b[0] else '!'}B&{'' if y0 else '!'}Y"
-            data["leak"][held] = abs(l0["ihold"]) * vdd * 1e9    # nW
-            data["leak"][agree] = abs(l0["iagree"]) * vdd * 1e9
         data["arcs"][pin] = arc
+    for k, ((a, b), y) in enumerate(LEAK_STATES):
+        r = res[f"leak_{k}"]
+        if abs(r["yop"] - y * vdd) > 0.1 * vdd:
+            raise sb.BenchError(f"leakage state {a}{b} Y={y}: DC Y={r['yop']:.3f} V")
+        when = f"{'' if a else '!'}A&{'' if b else '!'}B&{'' if y else '!'}Y"
+        data["leak"][when] = abs(r["ileak"]) * vdd * 1e9   # nW
     return data
 
 

@@ -1,0 +1,91 @@
+"""OpenSTA reads a cell's Liberty file and times a two-instance netlist of it.
+
+    python3 -m signoff.sta_read LIB CELL [--pins A,B --out Y]
+
+The kit's sky130_fd_sc_hd tt Liberty is read first, so the cell library is
+checked the way a block uses it: beside the kit's, in one STA session.
+Netlist (written to build/<cell>/sta/): u1 drives input A of u2; the path
+in1 -> u1 -> u2 -> out is reported. Fails (exit 1) on any Error or Warning
+from sta, on a missing path, or on a non-positive arrival time.
+"""
+import argparse
+import re
+import sys
+from pathlib import Path
+
+from common import kit
+from common.kit import main_guard
+from common.paths import cell_build
+from common.run import run
+
+
+def verilog(cell, pins, out):
+    a, b = pins
+    return (f"module {cell}_pair (in1, in2, in3, out);\n"
+            "  input in1, in2, in3;\n  output out;\n  wire n1;\n"
+            f"  {cell} u1 (.{a}(in1), .{b}(in2), .{out}(n1));\n"
+            f"  {cell} u2 (.{a}(n1), .{b}(in3), .{out}(out));\n"
+            "endmodule\n")
+
+
+def tcl(kit_lib, lib, vfile, top):
+    return f"""read_liberty {kit_lib}
+read_liberty {Path(lib).resolve()}
+read_verilog {vfile}
+link_design {top}
+create_clock -name vclk -period 10
+set_input_delay 0 -clock vclk [all_inputs]
+set_output_delay 0 -clock vclk [all_outputs]
+set_input_transition 0.05 [all_inputs]
+set_load 0.005 [get_ports out]
+report_checks -from [get_ports in1] -to [get_ports out] -path_delay max -fields {{slew cap}} -digits 4
+report_checks -from [get_ports in1] -to [get_ports out] -path_delay min -digits 4
+"""
+
+
+def check(lib, cell, pins=("A", "B"), out="Y"):
+    """Run sta; return (ok, problems, report text)."""
+    folder = cell_build(cell) / "sta"
+    folder.mkdir(parents=True, exist_ok=True)
+    top = f"{cell}_pair"
+    (folder / f"{top}.v").write_text(verilog(cell, pins, out))
+    kit_lib = kit.hd("lib", "sky130_fd_sc_hd__tt_025C_1v80.lib")
+    (folder / "read.tcl").write_text(tcl(kit_lib, lib, f"{top}.v", top))
+    text = run(["sta", "-no_init", "-no_splash", "-exit", "read.tcl"], folder, "sta.log",
+               check=False)
+    problems = [l for l in text.splitlines() if re.search(r"\b(Error|Warning)\b", l)]
+    # first "data arrival time" of each reported path (the later one is negated)
+    arr = []
+    for part in text.split("Path Type:")[1:]:
+        m = re.search(r"([-0-9.]+)\s+data arrival time", part)
+        if m:
+            arr.append(float(m.group(1)))
+    if len(arr) < 2:
+        problems.append("no max/min path reported from in1 to out")
+    elif min(arr) <= 0:
+        problems.append(f"non-positive arrival time {arr}")
+    for inst in ("u1/", "u2/"):
+        if inst not in text:
+            problems.append(f"path does not pass through {inst[:-1]}")
+    return not problems, problems, text
+
+
+@main_guard
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("lib")
+    ap.add_argument("cell")
+    ap.add_argument("--pins", default="A,B", help="the two inputs, the first one chained")
+    ap.add_argument("--out", default="Y")
+    a = ap.parse_args(argv)
+    kit.kit_root()
+    ok, problems, text = check(a.lib, a.cell, tuple(a.pins.split(",")), a.out)
+    print(text)
+    for p in problems:
+        print("sta_read problem:", p)
+    print("sta_read:", "PASS" if ok else "FAIL")
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

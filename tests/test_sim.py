@@ -1,0 +1,141 @@
+"""ngspice functional check, Liberty arc re-simulation, OpenSTA read, nokit.
+
+Netlists: the hand stand-in tests/cases/ec_c2_1_standin.spice, and the
+Magic-extracted netlist with parasitics that the `signed_off` fixture builds;
+the committed Liberty file is generated from, and arc-checked against, that one.
+"""
+import os
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from common.paths import REPO
+from signoff import sim_cell
+from views import liberty
+
+CELL = "ec_c2_1"
+STANDIN = REPO / "tests/cases/ec_c2_1_standin.spice"
+LIB = REPO / "cells" / CELL / f"{CELL}.lib"
+
+
+@pytest.fixture(scope="module")
+def pex(signed_off):
+    return signed_off.out / f"{CELL}.pex.spice"
+
+
+def cli(args, tmp_path, **env):
+    e = dict(os.environ, EC_BUILD=str(tmp_path / "build"), **env)
+    return subprocess.run([sys.executable, "-m", *map(str, args)], cwd=REPO, env=e,
+                          capture_output=True, text=True)
+
+
+def test_stimulus_covers_every_change_from_every_state():
+    seq = sim_cell.stimulus()
+    assert sim_cell.all_edges() <= sim_cell.edges_of(seq)
+    assert len(sim_cell.all_edges()) == 18
+    ys = sim_cell.model(seq)
+    held = {(v, y) for v, y in zip(seq, ys) if v[0] != v[1]}
+    assert held == {((0, 1), 0), ((0, 1), 1), ((1, 0), 0), ((1, 0), 1)}
+
+
+def test_model_truth():
+    assert sim_cell.model([(0, 0), (0, 1), (1, 0), (1, 1), (1, 0), (0, 1), (0, 0)]) == \
+        [0, 0, 0, 1, 1, 1, 0]
+
+
+def test_sim_standin_tt_ss(tmp_path):
+    ok, texts = sim_cell.check(STANDIN, CELL, tmp_path, ("tt", "ss"))
+    assert ok, texts
+    assert (tmp_path / "sim_tt.txt").exists() and (tmp_path / "sim_ss.txt").exists()
+
+
+def test_sim_extracted_tt_ss(tmp_path, pex):
+    ok, texts = sim_cell.check(pex, CELL, tmp_path, ("tt", "ss"))
+    assert ok, texts
+
+
+# Planted faults on the stand-in, each at tt (two ngspice runs side by side):
+#  xsplit: node X cut between the NMOS and PMOS networks (the PMOS pull-up
+#          drives a floating node), so Y can never fall;
+#  keeper: the Y-gated feedback devices' drains cut off X, so X holds only by
+#          charge. The 4 ns transient vectors do NOT see this; the DC hold
+#          copies in the bench do.
+FAULTS = {"xsplit": ["XMP3", "XMP5"], "keeper": ["XMN3", "XMP3"]}
+
+
+def test_sim_planted_faults_fail(tmp_path):
+    src = STANDIN.read_text()
+
+    def one(name):
+        d = tmp_path / name
+        d.mkdir()
+        net = d / "cut.spice"
+        net.write_text(sim_cell.cut_net(src, "X", FAULTS[name]))
+        assert net.read_text() != src
+        return name, sim_cell.check(net, CELL, d, ("tt",))
+
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        res = dict(ex.map(one, FAULTS))
+    for name, (ok, texts) in res.items():
+        assert not ok, f"{name} cut was not caught:\n{texts['tt']}"
+    assert "DC hold lost" in res["keeper"][1]["tt"]
+
+
+def test_sim_cli_exit_code(tmp_path):
+    net = tmp_path / "cut.spice"
+    net.write_text(sim_cell.cut_net(STANDIN.read_text(), "X", FAULTS["xsplit"]))
+    r = cli(["signoff.sim_cell", net, CELL, tmp_path / "out", "--corners", "tt"], tmp_path)
+    assert r.returncode == 1, r.stdout + r.stderr
+    assert "FAIL" in r.stdout
+
+
+def test_arc_check_passes_and_halved_delay_fails(tmp_path, pex):
+    half = tmp_path / "half.lib"
+    half.write_text(liberty.scale_table(LIB.read_text(), CELL, "A", "cell_rise", 0.5))
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        good, bad = ex.map(lambda lib: cli(["signoff.arc_check", lib, pex, CELL],
+                                           tmp_path / lib.stem),
+                           [LIB, half])
+    assert good.returncode == 0, good.stdout + good.stderr
+    assert bad.returncode == 1, bad.stdout + bad.stderr
+    assert "FAIL" in bad.stdout
+
+
+def test_sta_reads_lib(tmp_path):
+    r = cli(["signoff.sta_read", LIB, CELL], tmp_path)
+    assert r.returncode == 0, r.stdout + r.stderr
+    assert "u2/Y (ec_c2_1)" in r.stdout
+
+
+def test_sta_rejects_broken_lib(tmp_path):
+    bad = tmp_path / "bad.lib"
+    bad.write_text(LIB.read_text().replace('function : "IQ"', 'function : "IQQ"'))
+    r = cli(["signoff.sta_read", bad, CELL], tmp_path)
+    assert r.returncode == 1
+
+
+@pytest.mark.parametrize("args", [
+    ["signoff.sim_cell", STANDIN, CELL, "OUT"],
+    ["views.liberty", STANDIN, CELL, "OUT.lib", "--area", "11.2608"],
+    ["signoff.arc_check", LIB, STANDIN, CELL],
+    ["signoff.sta_read", LIB, CELL],
+], ids=["sim_cell", "liberty", "arc_check", "sta_read"])
+def test_nokit(args, tmp_path):
+    args = [tmp_path / a if a in ("OUT", "OUT.lib") else a for a in args]
+    r = cli(args, tmp_path, PDK_ROOT="/nonexistent")
+    assert r.returncode == 3, r.stdout + r.stderr
+    assert "nokit" in r.stderr
+
+
+def test_instance_follows_subckt_port_order(tmp_path):
+    from signoff import spicebench as sb
+    net = tmp_path / "r.spice"
+    net.write_text(".subckt ec_c2_1 Y a VPWR\n+ B VGND VPB VNB\n.ends\n")
+    line = sb.instance_line(net, CELL, "DUT", {"A": "na", "B": "nb", "Y": "ny"})
+    assert line == "XDUT ny na vdd nb 0 vdd 0 ec_c2_1"
+    net.write_text(".subckt ec_c2_1 A B Y VPWR VGND EXTRA\n.ends\n")
+    with pytest.raises(sb.BenchError):
+        sb.instance_line(net, CELL, "DUT", {"A": "na", "B": "nb", "Y": "ny"})

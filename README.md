@@ -1,0 +1,73 @@
+# ectype-ring
+
+Compact sequential and handshake standard cells for SKY130 (`sky130A`), drawn
+from text stick diagrams, signed off with the open tools, and placed in routed
+test blocks for a university shuttle. The cells abut `sky130_fd_sc_hd`: 2.72 um
+rows, 0.46 um sites, met1 rails 0.48 um, pins on li1.
+
+Today the library holds one cell, `ec_c2_1` (a static two-input Muller
+C-element), and one routed block, a 4-stage C-element FIFO control.
+
+## The two commands
+
+On a fresh machine of the project's kind (Magic, netgen, KLayout, ngspice,
+OpenROAD/OpenSTA, Icarus Verilog and the sky130A kit at `$PDK_ROOT`, as on the
+`chip` image), from the repository root:
+
+```
+make library    # every cell through sign-off, its views and reports, and the routed block
+make test       # the test suite, planted faults included (about 4 minutes on 2 cores)
+```
+
+Both first make the project's venv (`.venv`, Python 3.11, Hdl21 7.0.0 with
+sky130-hdl21 7.0.0, pinned in `scripts/requirements.txt`) with
+`scripts/setup_venv.sh`. Every package the mission names is served; none had
+to be replaced.
+
+Other targets:
+
+```
+make cell CELL=ec_c2_1   # sign off one cell by name; committed LEF/Liberty must match
+make block               # place, route and sign off the FIFO block (build/block)
+make bench               # print the wall time of each stage
+```
+
+`make library` rewrites the committed views (`cells/<cell>/<cell>.lef`,
+`.lib`) and `reports/`; GDS, extraction, DEF and logs stay under `build/`,
+which git ignores.
+
+## Folders, one per stage
+
+| folder | what |
+|---|---|
+| `cells/<cell>/` | the cell's stick diagram (source), Verilog model, committed LEF and Liberty |
+| `schematic/` | reference schematics in Hdl21, written by hand from the circuit (never from the layout) |
+| `stick/` | our stick-diagram compiler (`GRAMMAR.md` is its grammar): `.stick` -> Magic `.mag` |
+| `signoff/` | Magic DRC and extraction, the kit's KLayout deck, netgen LVS, ngspice checks, LEF check, Liberty arc check, OpenSTA read; `signoff/cell.py` runs them in order |
+| `views/` | Liberty characterization, Liberty comparison, area report |
+| `block/` | the routed FIFO block: Verilog, OpenROAD Tcl, GDS merge, block DRC and LVS |
+| `bench/` | stage timings (prints, asserts nothing) |
+| `tests/` | pytest; inputs we write in `tests/cases/`, files from elsewhere in `tests/fixtures/` |
+| `reports/` | generated reports that are committed (area, topology choice) |
+
+## Sign-off of a cell (`signoff/cell.py`)
+
+1. compile the stick diagram to `.mag` (same input, same bytes; a bad file gets `FILE:LINE: message` and no output);
+2. Magic `drc(full)`, zero errors, on the cell between two kit tap cells and on an abutment array (itself, a mirrored copy, kit `inv_1` and `fill_1`, two rows with the second flipped to share VPWR);
+3. extraction: GDS (with the kit's full-width implant bands added), an LVS netlist and a netlist with parasitic capacitances;
+4. the kit's KLayout deck, zero items, on the GDS of both arrangements. The installed deck ships with its front-end rules off (`FEOL = false`); we run a run-time copy with them on, which is stricter;
+5. netgen LVS against the Hdl21 schematic: `Circuits match uniquely` and no property errors;
+6. ngspice on the extracted netlist at tt (1.80 V, 25 C) and ss (1.60 V, 100 C), one session per corner, inputs through kit inverters: every input state from both output states matches the logic model, and DC hold checks in the held states;
+7. LEF from Magic, each pin checked against its layout shape, equal to the committed one;
+8. Liberty characterized on the extracted netlist at tt; each committed figure within 1% (or 0.5 ps for delays) of the new one; OpenSTA reads it;
+9. one arc (A->Y cell_rise, middle of the table) re-simulated within 5% or 2 ps;
+10. the area report, `reports/area.md`.
+
+Figures not yet met are rows of `UNMET.md`, which CI prints; nothing else is skipped.
+
+## Environment
+
+- `PDK_ROOT` (default `/opt/pdk`) and `PDK` (must be `sky130A`). A missing or
+  unknown kit stops every stage with `nokit: ...` and exit code 3.
+- `EC_BUILD` moves the build folder (default `build/`).
+- ngspice runs with one thread and fixed stimuli; at most two ngspice runs at once.
