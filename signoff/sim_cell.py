@@ -6,7 +6,8 @@ Bench (one ngspice session per corner, at most two at once): ideal sources ->
 kit sky130_fd_sc_hd__inv_1 -> A, B of the cell; Y loaded by a kit inv_1.
 The stimulus walks every input change from every reachable (inputs, Y) state,
 so 01 and 10 are each held with Y=0 and with Y=1. Y is sampled at 90% of each
-vector period and must equal the model (Y=A if A==B else hold) at a clean
+vector period and must equal the cell's Verilog model (run in Icarus on the
+same vectors; Y=A if A==B else hold) at a clean
 level (>90% or <10% of VDD); where the model holds, Y must also never cross
 50% of VDD during the whole period. Exit 1 on any mismatch.
 
@@ -21,6 +22,7 @@ from pathlib import Path
 from common import kit
 from common.kit import main_guard
 from signoff import spicebench as sb
+from signoff.verilog_model import run_model
 
 PERIOD_NS = 4.0       # one input vector
 EDGE_NS = 0.05        # ideal-source edge before the kit inverters
@@ -177,9 +179,9 @@ def interp(t, y, x):
     return y[i - 1] + f * (y[i] - y[i - 1])
 
 
-def check_wave(t, cols, seq, vdd):
-    """Rows (i, a, b, expected, y_sampled, y_min, y_max, ok, why) and pass flag."""
-    exp = model(seq)
+def check_wave(t, cols, seq, vdd, exp):
+    """Rows (i, a, b, expected, y_sampled, y_min, y_max, ok, why) and pass flag;
+    exp is the expected Y after each vector (from the cell's Verilog model)."""
     rows, ok_all = [], True
     ycol = [c[2] for c in cols]
     for i, (a, b) in enumerate(seq):
@@ -234,13 +236,14 @@ def format_table(corner, rows, ok):
 def simulate(netlist, cell, outdir, corner, seq=None):
     """Run one corner; return (pass, table text). Writes outdir/sim_<corner>.txt."""
     seq = seq or stimulus()
+    exp = run_model(cell, seq)
     outdir = Path(outdir)
     folder = outdir / f"sim_{corner}"
     sb.run_deck(folder, deck(netlist, cell, corner, seq), name=f"sim_{corner}")
     t, cols = read_wave(folder / f"sim_{corner}.dat")
     if not t:
         raise sb.BenchError(f"no waveform in {folder}")
-    rows, ok = check_wave(t, cols, seq, sb.CORNERS[corner][1])
+    rows, ok = check_wave(t, cols, seq, sb.CORNERS[corner][1], exp)
     text = format_table(corner, rows, ok)
     (outdir / f"sim_{corner}.txt").write_text(text)
     return ok, text
@@ -254,6 +257,8 @@ def check(netlist, cell, outdir, corners=("tt", "ss")):
     missing = all_edges() - edges_of(seq)
     if missing:
         raise AssertionError(f"stimulus misses {sorted(missing)}")
+    if run_model(cell, seq) != model(seq):
+        raise AssertionError(f"the Verilog model of {cell} disagrees with the C-element truth")
     res = sb.run_parallel([lambda c=c: simulate(netlist, cell, outdir, c, seq) for c in corners])
     return all(r[0] for r in res), {c: r[1] for c, r in zip(corners, res)}
 

@@ -139,3 +139,12 @@ def test_instance_follows_subckt_port_order(tmp_path):
     net.write_text(".subckt ec_c2_1 A B Y VPWR VGND EXTRA\n.ends\n")
     with pytest.raises(sb.BenchError):
         sb.instance_line(net, CELL, "DUT", {"A": "na", "B": "nb", "Y": "ny"})
+
+
+def test_verilog_model_is_the_reference(tmp_path):
+    from signoff.verilog_model import run_model
+    seq = sim_cell.stimulus()
+    assert run_model(CELL, seq) == sim_cell.model(seq)
+    wrong = tmp_path / "or.v"   # an OR gate is no C-element: the samples must disagree
+    wrong.write_text("module ec_c2_1(input A, input B, output Y); assign Y = A | B; endmodule\n")
+    assert run_model(CELL, seq, src=wrong) != sim_cell.model(seq)
