@@ -1,6 +1,6 @@
 """Build the routed 4-stage C-element FIFO block and sign it off.
 
-    python3 -m block.build OUTDIR [--cell auto|ec_c2_1|maj3] [--util 40]
+    python3 -m block.build OUTDIR [--cell ec_c2_1] [--util 40]
 
 Stages (each timed; the table is printed and written to OUTDIR/timings.txt):
   netlist   block/fifo4.v with the C-element mapped onto the chosen cell (block/celement.cfg)
@@ -47,34 +47,27 @@ def flow_home() -> Path:
 
 # ---------------------------------------------------------------- C-element choice
 
-def load_celement(choice="auto"):
-    """The C-element section of block/celement.cfg, with paths resolved.
-
-    auto: the first section whose files all exist (ec_c2_1 once the lead has drawn it,
-    else the maj3 stand-in)."""
+def load_celement(name="ec_c2_1"):
+    """The C-element section of block/celement.cfg, with paths resolved."""
     cp = configparser.ConfigParser()
     cp.read(CFG)
+    if name not in cp:
+        raise SystemExit(f"block.build: no section [{name}] in {CFG}")
     subst = {"repo": str(REPO), "build": str(BUILD), "hd": str(kit.hd())}
-    sections = cp.sections() if choice == "auto" else [choice]
-    for name in sections:
-        if name not in cp:
-            raise SystemExit(f"block.build: no section [{name}] in {CFG}")
-        sec = cp[name]
-        files = {k: (Path(sec.get(k, "").format(**subst)) if sec.get(k, "").strip() else None)
-                 for k in ("lef", "lib", "gds", "spice")}
-        missing = [str(p) for p in files.values() if p is not None and not p.exists()]
-        if missing:
-            if choice != "auto":
-                raise SystemExit(f"block.build: cell [{name}] is missing {missing}")
-            continue
-        pins = {}
-        for item in sec["pins"].split():
-            k, v = item.split("=")
-            pins[k] = v.split(",")
-        core = sec.get("core", "").strip()
-        return dict(name=name, cell=sec["cell"], pins=pins,
-                    core=tuple(int(x) for x in core.split("x")) if core else None, **files)
-    raise SystemExit(f"block.build: no C-element in {CFG} has all its files")
+    sec = cp[name]
+    files = {k: (Path(sec.get(k, "").format(**subst)) if sec.get(k, "").strip() else None)
+             for k in ("lef", "lib", "gds", "spice")}
+    missing = [str(p) for p in files.values() if p is not None and not p.exists()]
+    if missing:
+        raise SystemExit(f"block.build: cell [{name}] is missing {missing} "
+                         f"(sign the cell off first: make cell CELL={sec['cell']})")
+    pins = {}
+    for item in sec["pins"].split():
+        k, v = item.split("=")
+        pins[k] = v.split(",")
+    core = sec.get("core", "").strip()
+    return dict(name=name, cell=sec["cell"], pins=pins,
+                core=tuple(int(x) for x in core.split("x")) if core else None, **files)
 
 
 def lef_width(lef: Path, macro: str) -> float:
@@ -89,7 +82,7 @@ def lef_width(lef: Path, macro: str) -> float:
 def auto_core(ce: dict):
     """(rows, sites) for a cell with no `core` in celement.cfg: two rows holding the four
     C-elements and four inv_1, one tap per row and 5 spare sites per row, which is what
-    the sweep found for maj3 (2 x 27: 2 x 26 routes but leaves a row without fill)."""
+    a sweep found to route with a fill cell in every row."""
     w_c = lef_width(ce["lef"] or kit.hd("lef", "sky130_fd_sc_hd.lef"), ce["cell"])
     w_i = lef_width(kit.hd("lef", "sky130_fd_sc_hd.lef"), "sky130_fd_sc_hd__inv_1")
     logic = 4 * round(w_c / SITE_W) + 4 * round(w_i / SITE_W)
@@ -384,7 +377,7 @@ def write_report(out: Path, r: dict, timer: Timer):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("outdir")
-    ap.add_argument("--cell", default="ec_c2_1", help="section of block/celement.cfg, or auto")
+    ap.add_argument("--cell", default="ec_c2_1", help="section of block/celement.cfg")
     ap.add_argument("--rows", type=int, help="core rows of unithd (default: celement.cfg core)")
     ap.add_argument("--sites", type=int, help="core width in unithd sites")
     ap.add_argument("--margin-x", type=float, default=0.46, help="die margin left and right, um")

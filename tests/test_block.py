@@ -1,10 +1,8 @@
 """Routed 4-stage C-element FIFO block: route, DRC (Magic + KLayout), LVS, and a planted fault.
 
 The block is built once per session into a tmp folder (about 20 s), from the views that
-the `signed_off` fixture rebuilt for ec_c2_1. Set EC_BLOCK_CELL=maj3 to try the flow
-on the kit's maj3 stand-in instead.
+the `signed_off` fixture rebuilt for ec_c2_1.
 """
-import os
 import re
 
 import pytest
@@ -16,7 +14,7 @@ from block import build
 def block(tmp_path_factory, signed_off):
     out = tmp_path_factory.mktemp("block")
     try:
-        res = build.build(out, cell=os.environ.get("EC_BLOCK_CELL", "ec_c2_1"))
+        res = build.build(out)
     except build.ToolError as e:
         pytest.fail(f"block build failed: {e}")
     print("\n" + (out / "block_report.txt").read_text())
