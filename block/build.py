@@ -28,6 +28,7 @@ import xml.etree.ElementTree as ET
 from pathlib import Path
 
 from common import kit
+from common.lef import lef_sizes
 from common.paths import REPO, BUILD
 from common.run import run, ToolError
 from signoff.lvs import lvs as signoff_lvs
@@ -72,11 +73,10 @@ def load_celement(name="ec_c2_1"):
 
 def lef_width(lef: Path, macro: str) -> float:
     """SIZE x of one MACRO in a LEF file, in um."""
-    m = re.search(r"^MACRO\s+%s\s*$(.*?)^END\s+%s" % (re.escape(macro), re.escape(macro)),
-                  lef.read_text(), re.M | re.S)
-    if not m:
+    size = lef_sizes(lef.read_text()).get(macro)
+    if not size:
         raise SystemExit(f"block.build: no MACRO {macro} in {lef}")
-    return float(re.search(r"SIZE\s+([\d.]+)\s+BY", m.group(1)).group(1))
+    return size[0]
 
 
 def auto_core(ce: dict):

@@ -11,6 +11,7 @@ import sys
 
 import klayout.db as db
 
+from common.lef import lef_sizes
 from stick.geometry import HEIGHT, SITE, build
 from stick.grammar import parse
 
@@ -20,7 +21,6 @@ DBU = 0.005
 
 def read_lef_pins(text):
     """{pin: [(layer, x0, y0, x1, y1)]} for li1/met1 port shapes, and SIZE (w, h)."""
-    size = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", text)
     pins = {}
     for m in re.finditer(r"PIN (\S+)(.*?)END \1", text, re.S):
         layer, shapes = None, []
@@ -31,7 +31,8 @@ def read_lef_pins(text):
             elif t[:1] == ["RECT"] and layer in LEF_LAYERS:
                 shapes.append((layer,) + tuple(float(v) for v in t[1:5]))
         pins[m.group(1)] = shapes
-    return pins, (float(size.group(1)), float(size.group(2))) if size else None
+    sizes = lef_sizes(text)
+    return pins, next(iter(sizes.values())) if len(sizes) == 1 else None
 
 
 def _region(rects):

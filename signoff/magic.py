@@ -16,8 +16,6 @@ from common.kit import magicrc, main_guard
 from common.run import run
 from .arrange import write_arrangements
 
-MAG_UNITS_PER_UM = 200
-
 
 def magic(folder, script, log):
     """Run a Tcl script in Magic, in folder; return Magic's output."""

@@ -5,20 +5,14 @@
 Sizes come from the committed LEF files and from the kit's LEF, so the
 report cannot drift from the views.
 """
-import re
 import sys
 
 from common.kit import hd, main_guard
+from common.lef import lef_sizes
 from common.paths import CELLS, REPORTS
 
 KIT_REFERENCE = ["sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__maj3_1", "sky130_fd_sc_hd__inv_1"]
 SITE_W = 0.46
-
-
-def lef_sizes(text):
-    """{macro: (width, height)} from LEF text."""
-    return {m.group(1): (float(m.group(2)), float(m.group(3)))
-            for m in re.finditer(r"MACRO (\S+).*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", text, re.S)}
 
 
 def rows():

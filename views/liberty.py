@@ -26,6 +26,7 @@ from pathlib import Path
 
 from common import kit
 from common.kit import main_guard
+from common.lef import lef_sizes
 from common.paths import cell_build, cell_src
 from signoff import spicebench as sb
 
@@ -362,8 +363,8 @@ def lef_area(cell):
     lef = cell_src(cell) / f"{cell}.lef"
     if not lef.exists():
         return None
-    m = re.search(r"SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)", lef.read_text())
-    return float(m.group(1)) * float(m.group(2)) if m else None
+    size = lef_sizes(lef.read_text()).get(cell)
+    return size[0] * size[1] if size else None
 
 
 @main_guard
