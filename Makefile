@@ -3,15 +3,17 @@
 #   make test             the test suite (planted faults included)
 #   make cell CELL=name   sign off one cell by name (check mode: committed views must match)
 #   make block            place, route and sign off the block
+#   make harness CELL=c   the flip-flop harness at tt and ss: prints its table, writes its report
 #   make bench            print the wall time of each stage
 # Each target first makes the project's venv (scripts/setup_venv.sh).
 
 CELLS ?= ec_c2_1
 CELL ?= ec_c2_1
+HARNESS_CELLS ?= sky130_fd_sc_hd__dfxtp_1
 VPY := .venv/bin/python
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: venv library cell block test bench reports
+.PHONY: venv library cell block harness test bench reports
 
 venv:
 	bash scripts/setup_venv.sh
@@ -24,12 +26,16 @@ library: venv
 reports: venv
 	$(VPY) -m views.area_report > /dev/null
 	$(VPY) -m schematic.topology_choice
+	for c in $(HARNESS_CELLS); do $(VPY) -m harness.run $$c --report || exit 1; done
 
 cell: venv
 	$(VPY) -m signoff.cell $(CELL)
 
 block: venv
 	$(VPY) -m block.build build/block
+
+harness: venv
+	$(VPY) -m harness.run $(CELL) --report
 
 test: venv
 	$(VPY) -m pytest -q -p no:cacheprovider tests

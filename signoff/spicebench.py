@@ -23,7 +23,8 @@ MAX_PARALLEL = 2  # ngspice runs at once, never more
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
-SUPPLY_PORTS = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0", "VSUBS": "0"}
+POWER_PORTS = ("VPWR", "VPB")
+GROUND_PORTS = ("VGND", "VNB", "VSUBS")
 
 
 class BenchError(Exception):
@@ -45,11 +46,12 @@ def subckt_ports(netlist: Path, cell: str) -> list:
     raise BenchError(f"{netlist}: no .subckt {cell}")
 
 
-def instance_line(netlist: Path, cell: str, name: str, signals: dict) -> str:
+def instance_line(netlist: Path, cell: str, name: str, signals: dict, supply="vdd") -> str:
     """`Xname n1 n2 ... cell`, nodes in the subckt's own port order.
 
-    signals maps A, B, Y (case-insensitive) to bench nodes; supplies go to
-    vdd/0. An unknown port is an error, not a silent float.
+    signals maps A, B, Y (case-insensitive) to bench nodes; VPWR and VPB go to
+    the supply node, VGND, VNB and VSUBS to 0. An unknown port is an error,
+    not a silent float.
     """
     nodes = []
     sig = {k.upper(): v for k, v in signals.items()}
@@ -57,8 +59,10 @@ def instance_line(netlist: Path, cell: str, name: str, signals: dict) -> str:
         u = p.upper()
         if u in sig:
             nodes.append(sig[u])
-        elif u in SUPPLY_PORTS:
-            nodes.append(SUPPLY_PORTS[u])
+        elif u in POWER_PORTS:
+            nodes.append(supply)
+        elif u in GROUND_PORTS:
+            nodes.append("0")
         else:
             raise BenchError(f"{netlist}: port {p} of {cell} has no bench connection")
     return f"X{name} {' '.join(nodes)} {cell}"
@@ -84,11 +88,21 @@ def run_deck(folder: Path, deck: str, name="deck") -> str:
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / f"{name}.sp").write_text(deck)
     out = run(["ngspice", "-b", f"{name}.sp"], folder, f"{name}.log")
-    for bad in ("Error on line", "unknown subckt", "Could not find", "singular matrix",
-                "Timestep too small", "simulation(s) aborted"):
-        if bad.lower() in out.lower():
-            raise BenchError(f"ngspice in {folder}: '{bad}' (see {folder}/{name}.log)")
+    check_log(out, folder, f"{name}.log")
     return out
+
+
+# ngspice's own words for a run that did not complete (its exit code says nothing)
+FATAL = ("error on line", "unknown subckt", "could not find", "singular matrix",
+         "timestep too small", "simulation(s) aborted", "no such vector")
+
+
+def check_log(text, folder, log):
+    """Raise BenchError if ngspice's output holds one of the FATAL words."""
+    low = text.lower()
+    for bad in FATAL:
+        if bad in low:
+            raise BenchError(f"ngspice in {folder}: '{bad}' (see {Path(folder) / log})")
 
 
 def run_parallel(jobs):

@@ -29,6 +29,7 @@ from common.kit import main_guard
 from common.lef import lef_sizes
 from common.paths import cell_build, cell_src
 from signoff import spicebench as sb
+from . import libread
 
 CORNER = "tt"
 SLEWS = (0.01, 0.05, 0.2, 0.6, 1.5)         # ns, 20-80% input transition
@@ -302,40 +303,10 @@ def write_liberty(data, cell, area, source=""):
 
 # ---------------------------------------------------------------- reading
 
-def arc_table(text, cell, related, kind):
-    """(index_1, index_2, values) of one table of pin Y's timing() from `related`,
+def arc_table(text, cell, related, kind, pin="Y"):
+    """(index_1, index_2, values) of one table of pin's timing() from `related`,
     read from Liberty text written in the layout above or the kit's."""
-    m = re.search(r'cell\s*\(\s*"?%s"?\s*\)' % re.escape(cell), text)
-    if not m:
-        raise ValueError(f"no cell {cell}")
-    body = text[m.end():]
-    for t in re.finditer(r"timing\s*\(\s*\)\s*\{", body):
-        blk = _group(body, t.end() - 1)
-        if not re.search(r'related_pin\s*:\s*"?%s"?\s*;' % re.escape(related), blk):
-            continue
-        k = re.search(r"\b%s\s*\([^)]*\)\s*\{" % kind, blk)
-        if not k:
-            continue
-        tb = _group(blk, k.end() - 1)
-        nums = lambda s: [float(x) for x in re.findall(r"[-+0-9.eE]+", s)]
-        i1 = nums(re.search(r"index_1\s*\(([^)]*)\)", tb).group(1))
-        i2 = nums(re.search(r"index_2\s*\(([^)]*)\)", tb).group(1))
-        v = nums(re.search(r"values\s*\(([^)]*)\)", tb, re.S).group(1).replace("\\", " "))
-        return i1, i2, [v[r * len(i2):(r + 1) * len(i2)] for r in range(len(i1))]
-    raise ValueError(f"no {kind} table related to {related} in {cell}")
-
-
-def _group(text, brace):
-    """Text of the {...} group whose opening brace is at index brace."""
-    depth = 0
-    for i in range(brace, len(text)):
-        if text[i] == "{":
-            depth += 1
-        elif text[i] == "}":
-            depth -= 1
-            if depth == 0:
-                return text[brace:i + 1]
-    raise ValueError("unbalanced braces")
+    return libread.lut(libread.timing(libread.cell(text, cell), pin, related), kind)
 
 
 def scale_table(text, cell, related, kind, factor):
@@ -345,7 +316,7 @@ def scale_table(text, cell, related, kind, factor):
     base = m.end()
     for t in re.finditer(r"timing\s*\(\s*\)\s*\{", text[base:]):
         start = base + t.end() - 1
-        blk = _group(text, start)
+        blk = libread.group(text, start)
         if not re.search(r'related_pin\s*:\s*"?%s"?\s*;' % re.escape(related), blk):
             continue
         k = re.search(r"\b%s\s*\([^)]*\)\s*\{" % kind, blk)

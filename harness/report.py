@@ -1,0 +1,153 @@
+"""The committed harness report, reports/harness_NAME.md, from the results of
+every netlist and corner of one cell. Figures only: no run times (those are
+`make bench`'s), so the same inputs give the same report."""
+from common.paths import REPO, REPORTS
+from . import checks, netlists, power
+from .sweep import Counts, PUSHOUT
+
+EDGES = ("rise", "fall")
+ORDER = {"extracted": 0, "given": 1, "bare": 2}
+
+
+def name(cell):
+    return cell[len(netlists.KIT_PREFIX):] if cell.startswith(netlists.KIT_PREFIX) else cell
+
+
+def report_path(cell):
+    return REPORTS / f"harness_{name(cell)}.md"
+
+
+def ps(v):
+    return "-" if v is None else f"{v * 1e3:.1f}"
+
+
+def liberty_hold(h):
+    """The hold that goes to Liberty: the later (larger) of the minimum of
+    hold + Clk-to-Q and the 10 % push-out edge. A hold is a safety limit."""
+    cands = [v for v in (h["opt_offset"], h["stable_boundary"]) if v is not None]
+    return max(cands)
+
+
+def kit_checks(results):
+    return [row for r in results if r["variant"] == "extracted" for row in checks.kit_checks(r)]
+
+
+def checks_text(rows):
+    out = ["| check | measured | reference | limit | result |", "|---|---|---|---|---|"]
+    for r in rows:
+        out.append(f"| {r['check']} | {r['measured']:.4f} | {r['reference']:.4f} | "
+                   f"{r['limit']} | {'ok' if r['ok'] else 'FAIL'} |")
+    return "\n".join(out)
+
+
+def _sorted(results):
+    return sorted(results, key=lambda r: (r["corner"] != "tt", r["corner"],
+                                          ORDER.get(r["variant"], 9)))
+
+
+def build_path(res, suffix):
+    from .run import result_path
+    p = result_path(res["cell"], res["variant"], res["corner"]).with_suffix(suffix)
+    try:
+        return p.relative_to(REPO)
+    except ValueError:
+        return p.name
+
+
+def text(cell, results):
+    results = _sorted(results)
+    r0 = results[0]
+    b = r0["bench"]
+    c = Counts()
+    L = [f"# Flip-flop harness: {cell}", "",
+         f"Written by `make harness CELL={cell}` (harness/run.py); do not edit. "
+         "The method is Stojanovic & Oklobdzija (1999), sections II and III: delay is the "
+         "minimum D-to-Q, the optimum setup is the D-to-Clk offset at that minimum; "
+         "power is split into internal, local clock and local data power.", "",
+         "## Bench", "",
+         f"- CLK and D: ideal PWL sources ({b['edge_ns'] * 1e3:.0f} ps ramps) -> "
+         f"`{b['shaper']}` -> driver on its own supply (CLK `{b['clk_driver']}`, "
+         f"D `{b['d_driver']}`) -> DUT pin; each driver has an unloaded replica in the "
+         "same transient.",
+         f"- Q load: one `{b['q_load_cell']}` input plus {b['q_load_ff']:g} fF.",
+         "- Netlists: **extracted** = Magic extraction of the kit GDS with parasitic "
+         "capacitances, made at run time under build/; **bare** = the cell's subckt in the "
+         "kit's SPICE, which has no wiring parasitics.",
+         "- Times at the DUT pins at 50 % VDD; slews 20-80 %. One ngspice session per "
+         "netlist and corner.",
+         f"- Points per sweep: {c.coarse} coarse, {c.edge} bisecting the failure edge, "
+         f"{c.stable} bisecting the {PUSHOUT:.0%} push-out edge, {c.minimum} golden-section "
+         "points for the minimum.",
+         "- Regions: failure = Q does not settle within 10 % of VDD of its new rail; "
+         f"metastable = it settles but Clk-to-Q exceeds the stable value by more than "
+         f"{PUSHOUT:.0%}; stable = otherwise (the stable value: the sweep's upper end, flat "
+         "within 1 %).", "",
+         "| corner | netlist | CLK rise | CLK fall | D rise | D fall | transients |",
+         "|---|---|---|---|---|---|---|"]
+    for r in results:
+        s = r["slews_ns"]
+        L.append(f"| {r['corner']} | {r['variant']} | {ps(s['clk_rise'])} | {ps(s['clk_fall'])} "
+                 f"| {ps(s['d_rise'])} | {ps(s['d_fall'])} | {r['transients']} |")
+    L += ["", "Slews in ps.", "",
+          "## Setup: minimum D-to-Q (ps)", "",
+          "D edge = the data edge before the clock. Offset = Clk - D.", "",
+          "| corner | netlist | D edge | min D-to-Q | optimum setup | Clk-to-Q there | "
+          "stable Clk-to-Q | fails below | 10 % push-out edge |",
+          "|---|---|---|---|---|---|---|---|---|"]
+    for r in results:
+        for e in EDGES:
+            s = r["setup"][e]
+            L.append(f"| {r['corner']} | {r['variant']} | {e} | **{ps(s['min_metric'])}** | "
+                     f"{ps(s['opt_offset'])} | {ps(s['clk_q_at_opt'])} | {ps(s['stable_clk_q'])} "
+                     f"| {ps(s['failure_boundary'])} | {ps(s['stable_boundary'])} |")
+    L += ["", "Delay of the flip-flop = the worse (larger) of its two minimum D-to-Q: "
+          + ", ".join(f"{r['corner']} {r['variant']} {ps(r['delay_ns'])}" for r in results)
+          + " ps.", "",
+          "## Hold (ps)", "",
+          "Trailing edge = the data edge after the clock (D returns to its old level); "
+          "offset = D - Clk. \"rise\" is Liberty's hold rise_constraint.", "",
+          "**Liberty hold** = the later (larger) of the offset that minimizes hold + Clk-to-Q "
+          "(the setup's rule, applied to the trailing edge) and the 10 % push-out edge: a hold "
+          "is a safety limit, so the later of the two.", "",
+          "| corner | netlist | trailing edge | min hold + Clk-to-Q at | 10 % push-out edge | "
+          "fails below | stable Clk-to-Q | **Liberty hold** |",
+          "|---|---|---|---|---|---|---|---|"]
+    for r in results:
+        for e in EDGES:
+            h = r["hold"][e]
+            L.append(f"| {r['corner']} | {r['variant']} | {e} | {ps(h['opt_offset'])} | "
+                     f"{ps(h['stable_boundary'])} | {ps(h['failure_boundary'])} | "
+                     f"{ps(h['stable_clk_q'])} | **{ps(liberty_hold(h))}** |")
+    L += ["", f"## Power at {1e3 / b['period_ns']:.0f} MHz", "",
+          "16-cycle patterns; output-load energy excluded. Power in uW, PDP = delay x total "
+          "power in fJ.", "",
+          "| corner | netlist | pattern | internal | local clock | local data | total | PDP |",
+          "|---|---|---|---|---|---|---|---|"]
+    for r in results:
+        for pat in power.PATTERNS:
+            p = r["power"][pat]
+            w = p["power_uW"]
+            L.append(f"| {r['corner']} | {r['variant']} | {pat} | {w['internal']:.2f} | "
+                     f"{w['clock']:.2f} | {w['data']:.2f} | {w['total']:.2f} | "
+                     f"{p['pdp_fJ']:.3f} |")
+    L += ["", "Patterns: " + ", ".join(f"{k} `{v}`" for k, v in power.PATTERNS.items())
+          + " (the pseudorandom one is the order-4 de Bruijn sequence).", ""]
+    if cell.startswith(netlists.KIT_PREFIX):
+        L += ["## Checks against the kit's Liberty (extracted netlist)", "",
+              "Clk-to-Q interpolated at the measured CLK rise slew and the Q load; setup at "
+              "the measured CLK and D slews; CLK internal_power rise at the CLK rise slew "
+              "plus fall at the CLK fall slew. Times in ns, energy in fJ, power in uW. The "
+              "kit's setup and hold come from a 10 % Clk-to-Q push-out, not from the "
+              "minimum D-to-Q, so they are not compared in value.", "",
+              checks_text(kit_checks(results)), ""]
+    L += ["## Plots", "",
+          "Clk-to-Q and D-to-Q (or hold + Clk-to-Q) against the offset, regions shaded, "
+          "minimum marked:", ""]
+    L += [f"- {r['corner']} {r['variant']}: `{build_path(r, '.png')}`" for r in results]
+    return "\n".join(L) + "\n"
+
+
+def write(cell, results):
+    path = report_path(cell)
+    path.write_text(text(cell, results))
+    return path

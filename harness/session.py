@@ -1,0 +1,74 @@
+"""One ngspice session over its pipe: the models load once, then Python sends
+each point (new source waveforms, a transient, its measures) and reads the
+answers before it chooses the next point.
+
+The batch `.control` loop of signoff/ cannot choose a point from the previous
+result; the harness's refinement (bisection, golden section) needs to.
+Every command and every answer goes to the session's log in its run folder.
+"""
+import subprocess
+from pathlib import Path
+
+from signoff import spicebench as sb
+
+class Session:
+    """ngspice -p on deck_text, in folder (which gets its .spiceinit: one thread)."""
+
+    def __init__(self, folder, deck_text, name="bench"):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / ".spiceinit").write_text(sb.SPICEINIT)
+        (self.folder / f"{name}.sp").write_text(deck_text)
+        self.log = open(self.folder / f"{name}.log", "w")
+        self.proc = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=self.folder,
+                                     stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                     stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.transients = 0
+        self._tag = 0
+        self.send([])   # wait for the deck and its models to load
+
+    def send(self, commands):
+        """Send commands; return ngspice's output lines up to our end marker."""
+        self._tag += 1
+        end = f"@@END{self._tag}"
+        text = "\n".join(commands + [f"echo {end}"]) + "\n"
+        self.log.write(text)
+        try:
+            self.proc.stdin.write(text)
+            self.proc.stdin.flush()
+        except BrokenPipeError:
+            pass
+        out = []
+        for line in self.proc.stdout:
+            self.log.write(line)
+            if line.strip() == end:
+                break
+            out.append(line.rstrip("\n"))
+        else:
+            self.log.flush()
+            raise sb.BenchError(f"ngspice stopped in {self.folder} (see {self.log.name})")
+        self.log.flush()
+        sb.check_log("\n".join(out), self.folder, Path(self.log.name).name)
+        return out
+
+    def transient(self, alters, tran, measures):
+        """Set sources, run one transient, return {measure: value or None (failed)}."""
+        self.transients += 1
+        out = self.send(alters + [tran, "echo @@RUN p"] + measures + ["destroy all"])
+        return sb.parse_blocks("\n".join(out)).get("p", {})
+
+    def close(self):
+        if self.proc.poll() is None:
+            try:
+                self.proc.stdin.write("quit\n")
+                self.proc.stdin.flush()
+            except BrokenPipeError:
+                pass
+            self.proc.wait()
+        self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()
