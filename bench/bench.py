@@ -1,8 +1,11 @@
-"""Wall time of each stage, for ec_c2_1 and for the routed block. Prints, asserts nothing.
+"""Wall time of each stage, for ec_c2_1, the routed block and the flip-flop
+harness on the kit's dfxtp_1. Prints, asserts nothing.
 
     python -m bench.bench [OUTDIR]     (default build/bench)
 
 The cell runs in check mode (committed views are compared, not rewritten).
+The harness runs its four sessions (two netlists x tt, ss) two at a time, so
+each session's time is that of one ngspice process on one core.
 """
 import sys
 import time
@@ -11,7 +14,11 @@ from pathlib import Path
 from block import build as block
 from common.kit import main_guard
 from common.paths import BUILD
+from harness import bench as hbench
+from harness import run as harness
 from signoff.cell import Signoff
+
+HARNESS_CELL = "sky130_fd_sc_hd__dfxtp_1"
 
 
 @main_guard
@@ -22,6 +29,8 @@ def main(argv):
     t1 = time.monotonic()
     block.build(out / "block")
     t2 = time.monotonic()
+    results = harness.run_cell(HARNESS_CELL, ["tt", "ss"], hbench.Spec())
+    t3 = time.monotonic()
     print("\nstage                       seconds")
     for name, t in cell_times:
         print(f"ec_c2_1 {name:<20}{t:8.2f}")
@@ -29,6 +38,14 @@ def main(argv):
     for line in (out / "block" / "timings.txt").read_text().splitlines()[1:]:
         print(f"block   {line}")
     print(f"block   {'(with python)':<20}{t2 - t1:8.2f}")
+    print(f"\nharness {HARNESS_CELL}, one session per netlist and corner:")
+    print(f"  {'netlist':<10}{'corner':<7}{'seconds':>8}{'model load':>11}{'transients':>11}"
+          f"{'s/transient':>12}")
+    for r in results:
+        per = (r["seconds"] - r["model_load_seconds"]) / r["transients"]
+        print(f"  {r['variant']:<10}{r['corner']:<7}{r['seconds']:8.1f}"
+              f"{r['model_load_seconds']:11.1f}{r['transients']:11d}{per:12.3f}")
+    print(f"  {'all, two at a time (with extraction and plots)':<47}{t3 - t2:8.1f}")
     return 0
 
 

@@ -1,5 +1,11 @@
 """One PNG per cell, netlist and corner: the four sweeps, regions shaded, minimum marked."""
-import matplotlib
+import os
+
+from common.paths import BUILD
+
+# matplotlib keeps a font cache; keep it in the build folder, not in HOME
+os.environ.setdefault("MPLCONFIGDIR", str(BUILD / "matplotlib"))
+import matplotlib  # noqa: E402
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402

@@ -1,8 +1,10 @@
 """The committed harness report, reports/harness_NAME.md, from the results of
 every netlist and corner of one cell. Figures only: no run times (those are
 `make bench`'s), so the same inputs give the same report."""
-from common.paths import REPO, REPORTS
-from . import checks, netlists, power
+import re
+
+from common.paths import BUILD, REPORTS
+from . import checks, netlists, power, recheck
 from .sweep import Counts, PUSHOUT
 
 EDGES = ("rise", "fall")
@@ -32,6 +34,14 @@ def kit_checks(results):
     return [row for r in results if r["variant"] == "extracted" for row in checks.kit_checks(r)]
 
 
+def all_checks(results):
+    """The independent re-simulation's rows, and for a kit cell the Liberty checks."""
+    rows = [row for r in _sorted(results) for row in r["recheck"]]
+    if results and results[0]["cell"].startswith(netlists.KIT_PREFIX):
+        rows += kit_checks(_sorted(results))
+    return rows
+
+
 def checks_text(rows):
     out = ["| check | measured | reference | limit | result |", "|---|---|---|---|---|"]
     for r in rows:
@@ -46,12 +56,10 @@ def _sorted(results):
 
 
 def build_path(res, suffix):
+    """Named by its place in the build folder, wherever EC_BUILD puts that."""
     from .run import result_path
     p = result_path(res["cell"], res["variant"], res["corner"]).with_suffix(suffix)
-    try:
-        return p.relative_to(REPO)
-    except ValueError:
-        return p.name
+    return f"build/{p.relative_to(BUILD).as_posix()}"
 
 
 def text(cell, results):
@@ -132,14 +140,19 @@ def text(cell, results):
                      f"{p['pdp_fJ']:.3f} |")
     L += ["", "Patterns: " + ", ".join(f"{k} `{v}`" for k, v in power.PATTERNS.items())
           + " (the pseudorandom one is the order-4 de Bruijn sequence).", ""]
+    L += ["## Checks", "",
+          "An independent re-simulation (harness/recheck.py: its own deck, timeline, step "
+          "and ngspice trig/targ measures) of D-to-Q at each optimum and half a coarse "
+          "step on either side of it, and of the stable Clk-to-Q, on the "
+          + ("extracted" if cell.startswith(netlists.KIT_PREFIX) else "measured")
+          + f" netlist: within {recheck.TOL_REL:.0%} or {recheck.TOL_ABS * 1e3:.0f} ps."]
     if cell.startswith(netlists.KIT_PREFIX):
-        L += ["## Checks against the kit's Liberty (extracted netlist)", "",
-              "Clk-to-Q interpolated at the measured CLK rise slew and the Q load; setup at "
-              "the measured CLK and D slews; CLK internal_power rise at the CLK rise slew "
-              "plus fall at the CLK fall slew. Times in ns, energy in fJ, power in uW. The "
-              "kit's setup and hold come from a 10 % Clk-to-Q push-out, not from the "
-              "minimum D-to-Q, so they are not compared in value.", "",
-              checks_text(kit_checks(results)), ""]
+        L += ["Against the kit's Liberty: Clk-to-Q interpolated at the measured CLK rise slew "
+              "and the Q load; setup at the measured CLK and D slews; CLK internal_power rise "
+              "at the CLK rise slew plus fall at the CLK fall slew. The kit's setup and hold "
+              "come from a 10 % Clk-to-Q push-out, not from the minimum D-to-Q, so they are "
+              "compared in order, not in value."]
+    L += ["Times in ns, energy in fJ, power in uW.", "", checks_text(all_checks(results)), ""]
     L += ["## Plots", "",
           "Clk-to-Q and D-to-Q (or hold + Clk-to-Q) against the offset, regions shaded, "
           "minimum marked:", ""]
@@ -151,3 +164,26 @@ def write(cell, results):
     path = report_path(cell)
     path.write_text(text(cell, results))
     return path
+
+
+_NUM = re.compile(r"-?\d+(?:\.\d+)?")
+
+
+def differences(committed, fresh, rel=0.01):
+    """Where two report texts disagree: the words must be equal, integers equal,
+    and each decimal figure within 1 % or two units of its last printed digit."""
+    if _NUM.split(committed) != _NUM.split(fresh):
+        for a, b in zip(committed.splitlines(), fresh.splitlines()):
+            if _NUM.split(a) != _NUM.split(b):
+                return [f"text differs: '{a}' / '{b}'"]
+        return ["text differs in length"]
+    out = []
+    for a, b in zip(_NUM.findall(committed), _NUM.findall(fresh)):
+        if "." not in a:
+            ok = a == b
+        else:
+            unit = 10.0 ** -len(a.split(".")[1])
+            ok = abs(float(a) - float(b)) <= max(rel * abs(float(b)), 2 * unit) + 1e-9 * unit
+        if not ok:
+            out.append(f"{a} now {b}")
+    return out

@@ -28,6 +28,7 @@ from common.paths import BUILD
 from common.run import ToolError
 from signoff import spicebench as sb
 from . import bench, netlists, power, timing
+from .recheck import recheck
 from .session import Session
 from .sweep import Counts, SweepError, find
 
@@ -101,11 +102,17 @@ def write_json(path, data):
     os.replace(tmp, path)
 
 
+# netlists whose figures are re-simulated independently (the bare kit netlist
+# is shown for comparison only)
+RECHECKED = ("extracted", "given")
+
+
 def run_one(cell, variant, make_netlist, corner, spec, counts):
     folder = out_dir(cell) / f"{variant}_{corner}"
     netlist = make_netlist(folder)
     res = characterize(netlist, cell, corner, folder, spec, counts)
     res["variant"] = variant
+    res["recheck"] = recheck(res, folder / "recheck") if variant in RECHECKED else []
     write_json(result_path(cell, variant, corner), res)
     return res
 
@@ -135,6 +142,34 @@ def table(res):
     return "\n".join(L)
 
 
+def run_cell(cell, corners, spec, netlist=None, variants=None, counts=Counts()):
+    """Every netlist of the cell at every corner, two sessions at a time; the
+    results, each also written as JSON with its PNG."""
+    for c in corners:
+        if c not in sb.CORNERS:
+            raise HarnessError(f"unknown corner {c} (known: {', '.join(sb.CORNERS)})")
+    for c in spec.kit_cells():
+        netlists.kit_subckt(c)
+    for c in (spec.shaper, spec.clk_driver, spec.d_driver):
+        if "__inv_" not in c:   # two inverters keep each pin in phase with its source
+            raise HarnessError(f"{c}: shapers and drivers must be kit inverters")
+    vs = netlists.variants(cell, netlist)
+    if variants:
+        vs = {k: v for k, v in vs.items() if k in variants}
+    if netlist:
+        netlists.check_pins(netlist, cell, spec.pins.values())
+    jobs = [(v, c) for v in vs for c in corners]
+    out_dir(cell).mkdir(parents=True, exist_ok=True)
+    for v, c in jobs:   # no stale result may pass for a new one
+        result_path(cell, v, c).unlink(missing_ok=True)
+    results = sb.run_parallel([lambda v=v, c=c: run_one(cell, v, vs[v], c, spec, counts)
+                               for v, c in jobs])
+    from . import plot
+    for r in results:
+        plot.plot(r, result_path(cell, r["variant"], r["corner"]).with_suffix(".png"))
+    return results
+
+
 @main_guard
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
@@ -151,45 +186,25 @@ def main(argv=None):
     a = ap.parse_args(argv)
     kit.kit_root()   # nokit before anything else
     try:
-        corners = [c for c in a.corners.split(",") if c]
-        for c in corners:
-            if c not in sb.CORNERS:
-                raise HarnessError(f"unknown corner {c} (known: {', '.join(sb.CORNERS)})")
         pins = a.pins.split(",")
         if len(pins) != 3:
             raise HarnessError(f"--pins wants three names CLK,D,Q, not {a.pins}")
         spec = bench.Spec(clk_driver=a.clk_driver, d_driver=a.d_driver,
                           q_load_cell=a.q_load_cell, q_load_ff=a.q_load_ff,
                           pins=dict(zip(("CLK", "D", "Q"), pins)))
-        for c in spec.kit_cells():
-            netlists.kit_subckt(c)
-        vs = netlists.variants(a.cell, a.netlist)
-        if a.variants:
-            vs = {k: v for k, v in vs.items() if k in a.variants.split(",")}
-        if a.netlist:
-            netlists.check_pins(a.netlist, a.cell, spec.pins.values())
-        jobs = [(v, c) for v in vs for c in corners]
-        out_dir(a.cell).mkdir(parents=True, exist_ok=True)
-        for v, c in jobs:   # no stale result may pass for a new one
-            result_path(a.cell, v, c).unlink(missing_ok=True)
-        results = sb.run_parallel([lambda v=v, c=c: run_one(a.cell, v, vs[v], c, spec, Counts())
-                                   for v, c in jobs])
+        results = run_cell(a.cell, [c for c in a.corners.split(",") if c], spec, a.netlist,
+                           a.variants.split(",") if a.variants else None)
     except (HarnessError, netlists.UnknownCell, sb.BenchError, ToolError) as e:
         print(f"harness: {str(e).splitlines()[0]}", file=sys.stderr)
         return 2
     for r in results:
         print(table(r) + "\n")
-    from . import plot, report
-    for r in results:
-        plot.plot(r, result_path(a.cell, r["variant"], r["corner"]).with_suffix(".png"))
-    ok = True
-    if a.cell.startswith(netlists.KIT_PREFIX):
-        rows = report.kit_checks(results)
-        print(report.checks_text(rows))
-        ok = all(r["ok"] for r in rows)
+    from . import report
+    rows = report.all_checks(results)
+    print(report.checks_text(rows))
+    ok = all(r["ok"] for r in rows)
     if a.report:
-        path = report.write(a.cell, results)
-        print("wrote", path)
+        print("wrote", report.write(a.cell, results))
     return 0 if ok else 1
 
 

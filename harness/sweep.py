@@ -142,6 +142,7 @@ def find(measure, lo, hi, counts=Counts()):
     return {
         "stable_clk_q": stable,
         "min_metric": opt.metric,
+        "opt_x": best,
         "opt_offset": opt.offset,
         "clk_q_at_opt": opt.clk_q,
         "opt_region": opt.region,

@@ -109,9 +109,9 @@ def point(session, vdd, tl: Timeline, kind, edge, x, slews=False, tmax=None):
     new = new_level(kind, edge)
     qpre, qend = r.get("qpre"), r.get("qend")
     if qpre is None or abs(qpre - (1 - new) * vdd) > bench.SETTLED * vdd:
-        raise sb.BenchError(f"Q did not take D's old level {1 - new} at the loading clock pulse "
-                            f"(Q = {qpre} V): is this a rising-edge D flip-flop on these pins? "
-                            f"(see {session.log.name})")
+        raise sb.BenchError(f"Q is not D's old level {1 - new} just before the capturing clock "
+                            f"edge (Q = {qpre} V): is this a rising-edge D flip-flop on these "
+                            f"pins? (see {session.log.name})")
     if r.get("tclk") is None or r.get("td") is None:
         raise sb.BenchError(f"CLK or D did not switch at the DUT pins (see {session.log.name})")
     captured = qend is not None and abs(qend - new * vdd) <= bench.SETTLED * vdd \

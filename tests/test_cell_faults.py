@@ -71,7 +71,7 @@ def test_unknown_kit_is_nokit(tmp_path):
                        capture_output=True, text=True)
     assert p.returncode == 3
     assert "nokit" in p.stderr and "Traceback" not in p.stderr
-    env["PDK_ROOT"], env["PDK"] = "/opt/pdk", "gf180mcuD"
+    env["PDK_ROOT"], env["PDK"] = "/opt/pdk", "nokit"
     p = subprocess.run([sys.executable, "-m", "signoff.cell", CELL], cwd=REPO, env=env,
                        capture_output=True, text=True)
     assert p.returncode == 3 and "nokit: unknown kit" in p.stderr

@@ -1,0 +1,110 @@
+"""An independent re-simulation of the harness's headline timing figures.
+
+It shares no measurement code with harness/timing.py and harness/sweep.py:
+its own deck (waveforms written in the deck, offsets set with alterparam, its
+own timeline and a 2 ps step), one ngspice batch run per result, and
+ngspice's trig/targ measures instead of crossing times subtracted in Python.
+Only the circuit around the DUT is the same (the result's drivers and load),
+and the source offset x of each point, since that fixes the offset at the pins.
+
+Per D edge it checks:
+  - D-to-Q at the reported optimum equals the reported minimum;
+  - neither neighbour (x +- half a coarse step) is faster than that minimum
+    (a maximum or any non-minimum reported as the minimum fails here);
+  - Clk-to-Q at the sweep's upper end equals the reported stable Clk-to-Q.
+"""
+from pathlib import Path
+
+from common import kit
+from signoff import spicebench as sb
+from . import checks, netlists
+
+TOL_REL, TOL_ABS = 0.01, 0.002   # ns: a re-simulated figure within 1 % or 2 ps
+T_LOAD = 0.2                     # ns: the loading clock pulse
+STEP = 0.002                     # ns
+
+
+def deck(res, kitcells):
+    corner, b, vdd = res["corner"], res["bench"], res["vdd"]
+    section, _, temp = sb.CORNERS[corner]
+    pins = {k: v.upper() for k, v in b["pins"].items()}
+    cell, net = res["cell"], Path(res["netlist"])
+    inv = lambda n, c, a, y, s: sb.instance_line(kitcells, c, n, {"A": a, "Y": y}, supply=s)
+    # its own timeline, in the result's unit (the stable Clk-to-Q)
+    u = b["unit_ns"]
+    w_load = 3 * u
+    t_cap = T_LOAD + w_load + 1.5 * u + res["setup"]["rise"]["range"][1]
+    t_end = t_cap + 5 * u
+    e = 0.05
+    clk = (f"pwl(0 0 {T_LOAD}n 0 {T_LOAD + e}n {vdd} {T_LOAD + w_load:.5f}n {vdd} "
+           f"{T_LOAD + w_load + e:.5f}n 0 {t_cap:.5f}n 0 {t_cap + e:.5f}n {vdd})")
+    d = (f"pwl(0 {{dold*{vdd}}} {{{t_cap:.5f}n-x}} {{dold*{vdd}}} {{{t_cap + e:.5f}n-x}} "
+         f"{{(1-dold)*{vdd}}})")
+    lines = [f"* independent re-check of the harness: {cell} {corner}",
+             f".lib {kit.spice_lib()} {section}", f".temp {temp}",
+             f".include {Path(kitcells).resolve()}", f".include {net.resolve()}",
+             ".param x=0.5n dold=0",
+             f"Vs vs 0 {vdd}", f"Vdut vdut 0 {vdd}",
+             f"Vc c0 0 {clk}", f"Vd d0 0 {d}",
+             inv("C1", b["shaper"], "c0", "c1", "vs"), inv("C2", b["clk_driver"], "c1", "clk", "vs"),
+             inv("D1", b["shaper"], "d0", "d1", "vs"), inv("D2", b["d_driver"], "d1", "d", "vs"),
+             sb.instance_line(net, cell, "DUT", {pins["CLK"]: "clk", pins["D"]: "d",
+                                                 pins["Q"]: "q"}, supply="vdut"),
+             inv("L", b["q_load_cell"], "q", "ql", "vs"), f"Cq q 0 {b['q_load_ff']}f",
+             ".control"]
+    vh = vdd / 2
+    for edge in ("rise", "fall"):
+        s = res["setup"][edge]
+        half = s["coarse_step"] / 2
+        for tag, x in (("opt", s["opt_x"]), ("left", s["opt_x"] - half),
+                       ("right", s["opt_x"] + half), ("top", s["range"][1])):
+            lines += [f"alterparam x={x:.6f}n", f"alterparam dold={0 if edge == 'rise' else 1}",
+                      "reset", f"echo @@RUN {edge}_{tag}",
+                      f"tran {STEP}n {t_end:.5f}n 0 {STEP}n",
+                      f"meas tran dq trig v(d) val={vh} {edge}=1 targ v(q) val={vh} {edge}=1",
+                      f"meas tran cq trig v(clk) val={vh} rise=2 targ v(q) val={vh} {edge}=1"]
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+def simulate(res, folder):
+    """{edge_point: {dq, cq}} in ns, from one ngspice batch run."""
+    folder = Path(folder)
+    b = res["bench"]
+    kitcells = netlists.write_kit_subckts(
+        sorted({b["shaper"], b["clk_driver"], b["d_driver"], b["q_load_cell"]}),
+        folder / "kitcells.spice")
+    got = sb.parse_blocks(sb.run_deck(folder, deck(res, kitcells), name="recheck"))
+    for edge in ("rise", "fall"):
+        if got.get(f"{edge}_opt", {}).get("dq") is None or \
+                got.get(f"{edge}_top", {}).get("cq") is None:
+            raise sb.BenchError(f"re-check of {edge}: a measure failed (see {folder}/recheck.log)")
+    return {k: {m: (v * 1e9 if v is not None else None) for m, v in ms.items()}   # s -> ns
+            for k, ms in got.items()}
+
+
+def tolerance(v):
+    return max(TOL_REL * abs(v), TOL_ABS)
+
+
+def rows(res, got):
+    """Check rows: the result's setup figures against the re-simulated ones."""
+    c = res["corner"]
+    out = []
+    for edge in ("rise", "fall"):
+        s = res["setup"][edge]
+        g = {t: got.get(f"{edge}_{t}", {}) for t in ("opt", "left", "right", "top")}
+        m = s["min_metric"]
+        out.append(checks.abs_gate(f"{c}: D-to-Q at the optimum, D {edge}, re-simulated (ns)",
+                                   g["opt"]["dq"], m, tolerance(m)))
+        # a neighbour that fails to capture has no D-to-Q: it is not faster
+        near = [v["dq"] for v in (g["left"], g["right"]) if v.get("dq") is not None]
+        out.append(checks.greater_gate(
+            f"{c}: fastest neighbour of the optimum, D {edge}, re-simulated, is not faster (ns)",
+            min(near, default=float("inf")), m - tolerance(m)))
+        out.append(checks.abs_gate(f"{c}: stable Clk-to-Q, Q {edge}, re-simulated (ns)",
+                                   g["top"]["cq"], s["stable_clk_q"], tolerance(s["stable_clk_q"])))
+    return out
+
+
+def recheck(res, folder):
+    return rows(res, simulate(res, folder))

@@ -6,7 +6,9 @@ test blocks for a university shuttle. The cells abut `sky130_fd_sc_hd`: 2.72 um
 rows, 0.46 um sites, met1 rails 0.48 um, pins on li1.
 
 Today the library holds one cell, `ec_c2_1` (a static two-input Muller
-C-element), and one routed block, a 4-stage C-element FIFO control.
+C-element), one routed block, a 4-stage C-element FIFO control, and the
+flip-flop harness that will compare our flip-flops with the kit's
+`sky130_fd_sc_hd__dfxtp_1` (proven on that cell: `reports/harness_dfxtp_1.md`).
 
 ## The two commands
 
@@ -15,12 +17,13 @@ OpenROAD/OpenSTA, Icarus Verilog and the sky130A kit at `$PDK_ROOT`, as on the
 `chip` image), from the repository root:
 
 ```
-make library    # every cell through sign-off, its views and reports, and the routed block
+make library    # every cell through sign-off, its views and reports (harness included), and the routed block
 make test       # the test suite, planted faults included (3.3 minutes on 8 cores, fresh venv included)
 ```
 
 Both first make the project's venv (`.venv`, Python 3.11, Hdl21 7.0.0 with
-sky130-hdl21 7.0.0, pinned in `scripts/requirements.txt`) with
+sky130-hdl21 7.0.0, and matplotlib for the harness's plots, pinned in
+`scripts/requirements.txt`) with
 `scripts/setup_venv.sh`. Every package the mission names is served; none had
 to be replaced.
 
@@ -29,7 +32,10 @@ Other targets:
 ```
 make cell CELL=ec_c2_1   # sign off one cell by name; committed LEF/Liberty must match
 make block               # place, route and sign off the FIFO block (build/block)
-make bench               # print the wall time of each stage
+make harness CELL=sky130_fd_sc_hd__dfxtp_1
+                         # the flip-flop harness at tt and ss: prints its table, writes
+                         # reports/harness_dfxtp_1.md, JSON and plots under build/harness/
+make bench               # print the wall time of each stage (harness included)
 ```
 
 `make library` rewrites the committed views (`cells/<cell>/<cell>.lef`,
@@ -44,7 +50,8 @@ which git ignores.
 | `schematic/` | reference schematics in Hdl21, written by hand from the circuit (never from the layout) |
 | `stick/` | our stick-diagram compiler (`GRAMMAR.md` is its grammar): `.stick` -> Magic `.mag` |
 | `signoff/` | Magic DRC and extraction, the kit's KLayout deck, netgen LVS, ngspice checks, LEF check, Liberty arc check, OpenSTA read; `signoff/cell.py` runs them in order |
-| `views/` | Liberty characterization, Liberty comparison, area report |
+| `views/` | Liberty characterization, Liberty reading and comparison, area report |
+| `harness/` | the flip-flop harness: bench, ngspice session, sweeps, power, checks, report, plots |
 | `block/` | the routed FIFO block: Verilog, OpenROAD Tcl, GDS merge, block DRC and LVS |
 | `bench/` | stage timings (prints, asserts nothing) |
 | `tests/` | pytest; inputs we write in `tests/cases/`, files from elsewhere in `tests/fixtures/` |
@@ -64,6 +71,34 @@ which git ignores.
 10. the area report, `reports/area.md`.
 
 Figures not yet met are rows of `UNMET.md`, which CI prints; nothing else is skipped.
+
+## The flip-flop harness (`harness/run.py`)
+
+The method of Stojanovic & Oklobdzija (1999), for any rising-edge D flip-flop
+netlist (pins CLK, D, Q, or `--pins`):
+
+- bench (their Fig. 12): ideal PWL sources with 50 ps ramps drive CLK and D
+  through a kit `inv_1` shaper and a kit `inv_1` driver on its own supply, with
+  an unloaded replica of each driver in the same transient; Q drives a kit
+  `inv_1` input plus 2 fF (`--clk-driver`, `--d-driver`, `--q-load-cell`,
+  `--q-load-ff`);
+- timing: for D rising and falling, the D-to-Clk offset is swept (15 coarse
+  points, 5 bisecting the failure edge, 4 bisecting the 10 % Clk-to-Q push-out
+  edge, 10 golden-section points for the minimum); each point is stable,
+  metastable or failure. Delay = the minimum D-to-Q, optimum setup = the offset
+  there. Hold is swept the same way on the trailing data edge; the hold for
+  Liberty is the later of the minimum of hold + Clk-to-Q and the 10 % push-out edge;
+- power: internal (DUT supply less the energy charging Q's load), local clock
+  and local data (driver loaded minus its unloaded replica), for the
+  alternating, all-ones, all-zeros and pseudorandom 16-cycle patterns at
+  250 MHz, and PDP = delay x total power;
+- one ngspice session per netlist and corner (tt 1.80 V 25 C, ss 1.60 V
+  100 C), fed point by point over its pipe, two at a time, each in its own folder.
+
+A kit cell is measured on the harness's own Magic extraction of the kit GDS
+(with parasitic capacitances) and, for comparison, on its bare kit netlist; the
+extraction is checked against the kit's Liberty (Clk-to-Q, setup order, CLK
+internal energy, the sense of the patterns).
 
 ## Environment
 
