@@ -145,13 +145,13 @@ def text(cell, results):
           "and ngspice trig/targ measures) of D-to-Q at each optimum and half a coarse "
           "step on either side of it, and of the stable Clk-to-Q, on the "
           + ("extracted" if cell.startswith(netlists.KIT_PREFIX) else "measured")
-          + f" netlist: within {recheck.TOL_REL:.0%} or {recheck.TOL_ABS * 1e3:.0f} ps."]
+          + f" netlist: within {recheck.TOL_REL:.0%} or {recheck.TOL_ABS * 1e3:.0f} ps.", ""]
     if cell.startswith(netlists.KIT_PREFIX):
         L += ["Against the kit's Liberty: Clk-to-Q interpolated at the measured CLK rise slew "
               "and the Q load; setup at the measured CLK and D slews; CLK internal_power rise "
               "at the CLK rise slew plus fall at the CLK fall slew. The kit's setup and hold "
               "come from a 10 % Clk-to-Q push-out, not from the minimum D-to-Q, so they are "
-              "compared in order, not in value."]
+              "compared in order, not in value.", ""]
     L += ["Times in ns, energy in fJ, power in uW.", "", checks_text(all_checks(results)), ""]
     L += ["## Plots", "",
           "Clk-to-Q and D-to-Q (or hold + Clk-to-Q) against the offset, regions shaded, "

@@ -12,8 +12,9 @@ One ngspice session per netlist and corner (models loaded once, points sent
 over its pipe, one thread), at most two at once, each in its own folder
 build/harness/CELL/VARIANT_CORNER/. Results: build/harness/CELL/CELL_VARIANT_CORNER.json
 and .png; the table is printed; --report writes reports/harness_NAME.md.
-Exit 0 done, 1 a check against the kit's Liberty failed, 2 bad input or a
-failed bench (one line: `harness: ...`), 3 nokit.
+Exit 0 done, 1 a check failed (the independent re-simulation, or for a kit
+cell its Liberty), 2 bad input or a failed bench (one line: `harness: ...`),
+3 nokit.
 """
 import argparse
 import json

@@ -79,12 +79,28 @@ Trailing edge = the data edge after the clock (D returns to its old level); offs
 
 Patterns: alternating `0101010101010101`, all ones `1111111111111111`, all zeros `0000000000000000`, pseudorandom `0000100110101111` (the pseudorandom one is the order-4 de Bruijn sequence).
 
-## Checks against the kit's Liberty (extracted netlist)
+## Checks
 
-Clk-to-Q interpolated at the measured CLK rise slew and the Q load; setup at the measured CLK and D slews; CLK internal_power rise at the CLK rise slew plus fall at the CLK fall slew. Times in ns, energy in fJ, power in uW. The kit's setup and hold come from a 10 % Clk-to-Q push-out, not from the minimum D-to-Q, so they are not compared in value.
+An independent re-simulation (harness/recheck.py: its own deck, timeline, step and ngspice trig/targ measures) of D-to-Q at each optimum and half a coarse step on either side of it, and of the stable Clk-to-Q, on the extracted netlist: within 1% or 2 ps.
+
+Against the kit's Liberty: Clk-to-Q interpolated at the measured CLK rise slew and the Q load; setup at the measured CLK and D slews; CLK internal_power rise at the CLK rise slew plus fall at the CLK fall slew. The kit's setup and hold come from a 10 % Clk-to-Q push-out, not from the minimum D-to-Q, so they are compared in order, not in value.
+
+Times in ns, energy in fJ, power in uW.
 
 | check | measured | reference | limit | result |
 |---|---|---|---|---|
+| tt: D-to-Q at the optimum, D rise, re-simulated (ns) | 0.4113 | 0.4115 | within 0.004115 | ok |
+| tt: fastest neighbour of the optimum, D rise, re-simulated, is not faster (ns) | 0.4368 | 0.4074 | greater | ok |
+| tt: stable Clk-to-Q, Q rise, re-simulated (ns) | 0.3113 | 0.3114 | within 0.003114 | ok |
+| tt: D-to-Q at the optimum, D fall, re-simulated (ns) | 0.4455 | 0.4461 | within 0.004461 | ok |
+| tt: fastest neighbour of the optimum, D fall, re-simulated, is not faster (ns) | 0.4765 | 0.4416 | greater | ok |
+| tt: stable Clk-to-Q, Q fall, re-simulated (ns) | 0.3153 | 0.3153 | within 0.003153 | ok |
+| ss: D-to-Q at the optimum, D rise, re-simulated (ns) | 0.7016 | 0.7017 | within 0.007017 | ok |
+| ss: fastest neighbour of the optimum, D rise, re-simulated, is not faster (ns) | 0.7437 | 0.6947 | greater | ok |
+| ss: stable Clk-to-Q, Q rise, re-simulated (ns) | 0.5134 | 0.5140 | within 0.00514 | ok |
+| ss: D-to-Q at the optimum, D fall, re-simulated (ns) | 0.7781 | 0.7782 | within 0.007782 | ok |
+| ss: fastest neighbour of the optimum, D fall, re-simulated, is not faster (ns) | 0.8274 | 0.7705 | greater | ok |
+| ss: stable Clk-to-Q, Q fall, re-simulated (ns) | 0.5313 | 0.5315 | within 0.005315 | ok |
 | tt: stable Clk-to-Q, Q rise (ns) vs the kit's cell_rise | 0.3114 | 0.3022 | within 15% | ok |
 | tt: stable Clk-to-Q, Q fall (ns) vs the kit's cell_fall | 0.3153 | 0.2901 | within 15% | ok |
 | tt: optimum setup, D fall > D rise (ns) | 0.1157 | 0.0763 | greater | ok |
