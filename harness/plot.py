@@ -25,7 +25,7 @@ def _panel(ax, kind, edge, s):
     cap = [p for p in pts if p["captured"]]
     x = [p["offset"] * 1e3 for p in cap]
     ax.plot(x, [p["clk_q"] * 1e3 for p in cap], ".-", label="Clk-to-Q")
-    ax.plot(x, [(p["offset"] + p["clk_q"]) * 1e3 for p in cap], ".-", label=METRIC[kind])
+    ax.plot(x, [p["metric"] * 1e3 for p in cap], ".-", label=METRIC[kind])
     ax.plot([s["opt_offset"] * 1e3], [s["min_metric"] * 1e3], "k*", ms=12,
             label=f"minimum {s['min_metric'] * 1e3:.1f} ps at {s['opt_offset'] * 1e3:.1f} ps")
     ax.axvline(s["opt_offset"] * 1e3, color="k", lw=0.6, ls=":")

@@ -9,8 +9,8 @@ and the source offset x of each point, since that fixes the offset at the pins.
 
 Per D edge it checks:
   - D-to-Q at the reported optimum equals the reported minimum;
-  - neither neighbour (x +- half a coarse step) is faster than that minimum
-    (a maximum or any non-minimum reported as the minimum fails here);
+  - neither neighbour (x +- half a coarse step) that captures D is faster than
+    that minimum (a maximum or any non-minimum reported as the minimum fails here);
   - Clk-to-Q at the sweep's upper end equals the reported stable Clk-to-Q.
 """
 from pathlib import Path
@@ -62,7 +62,8 @@ def deck(res, kitcells):
                       "reset", f"echo @@RUN {edge}_{tag}",
                       f"tran {STEP}n {t_end:.5f}n 0 {STEP}n",
                       f"meas tran dq trig v(d) val={vh} {edge}=1 targ v(q) val={vh} {edge}=1",
-                      f"meas tran cq trig v(clk) val={vh} rise=2 targ v(q) val={vh} {edge}=1"]
+                      f"meas tran cq trig v(clk) val={vh} rise=2 targ v(q) val={vh} {edge}=1",
+                      f"meas tran qend find v(q) at={t_end - 5 * STEP:.5f}n"]
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
@@ -78,8 +79,8 @@ def simulate(res, folder):
         if got.get(f"{edge}_opt", {}).get("dq") is None or \
                 got.get(f"{edge}_top", {}).get("cq") is None:
             raise sb.BenchError(f"re-check of {edge}: a measure failed (see {folder}/recheck.log)")
-    return {k: {m: (v * 1e9 if v is not None else None) for m, v in ms.items()}   # s -> ns
-            for k, ms in got.items()}
+    return {k: {m: (v * 1e9 if v is not None and m != "qend" else v)   # s -> ns
+                for m, v in ms.items()} for k, ms in got.items()}
 
 
 def tolerance(v):
@@ -96,8 +97,10 @@ def rows(res, got):
         m = s["min_metric"]
         out.append(checks.abs_gate(f"{c}: D-to-Q at the optimum, D {edge}, re-simulated (ns)",
                                    g["opt"]["dq"], m, tolerance(m)))
-        # a neighbour that fails to capture has no D-to-Q: it is not faster
-        near = [v["dq"] for v in (g["left"], g["right"]) if v.get("dq") is not None]
+        # a neighbour that fails to capture (Q not at its new rail at the end) is not faster
+        new = res["vdd"] if edge == "rise" else 0.0
+        near = [v["dq"] for v in (g["left"], g["right"]) if v.get("dq") is not None
+                and v.get("qend") is not None and abs(v["qend"] - new) <= 0.1 * res["vdd"]]
         out.append(checks.greater_gate(
             f"{c}: fastest neighbour of the optimum, D {edge}, re-simulated, is not faster (ns)",
             min(near, default=float("inf")), m - tolerance(m)))

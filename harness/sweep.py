@@ -155,5 +155,7 @@ def find(measure, lo, hi, counts=Counts()):
         "range": [lo, hi],
         "coarse_step": (hi - lo) / (counts.coarse - 1),
         "transients": len(pts),
-        "points": [asdict(pts[x]) for x in sorted(pts)],
+        # each point with its figure of merit (D-to-Q for a setup sweep; None on failure)
+        "points": [{**asdict(pts[x]), "metric": pts[x].metric if pts[x].captured else None}
+                   for x in sorted(pts)],
     }

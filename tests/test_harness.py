@@ -223,12 +223,15 @@ def test_report_comparison():
 
 def rechecked(ref_dq=0.41, ref_cq=0.31):
     """A result and re-simulated figures equal to it (neighbours slower)."""
-    res = {"corner": "tt", "setup": {e: {"min_metric": ref_dq, "stable_clk_q": ref_cq}
-                                     for e in ("rise", "fall")}}
+    res = {"corner": "tt", "vdd": 1.8,
+           "setup": {e: {"min_metric": ref_dq, "stable_clk_q": ref_cq} for e in ("rise", "fall")}}
     got = {}
     for e in ("rise", "fall"):
-        got.update({f"{e}_opt": {"dq": ref_dq}, f"{e}_left": {"dq": ref_dq + 0.05},
-                    f"{e}_right": {"dq": ref_dq + 0.02}, f"{e}_top": {"cq": ref_cq}})
+        q = 1.8 if e == "rise" else 0.0
+        got.update({f"{e}_opt": {"dq": ref_dq, "qend": q},
+                    f"{e}_left": {"dq": ref_dq + 0.05, "qend": q},
+                    f"{e}_right": {"dq": ref_dq + 0.02, "qend": q},
+                    f"{e}_top": {"cq": ref_cq, "qend": q}})
     return res, got
 
 
@@ -264,6 +267,10 @@ def test_recheck_neighbour_gate(edge, which):
         assert recheck_row(res, got, "fastest neighbour", edge)["ok"] is ok, margin
     res, got = rechecked()
     got[f"{edge}_left"]["dq"] = None     # a neighbour that fails to capture is not faster
+    assert recheck_row(res, got, "fastest neighbour", edge)["ok"]
+    res, got = rechecked()               # nor one whose Q only glitched across 50 %
+    got[f"{edge}_{which}"]["dq"] = 0.1
+    got[f"{edge}_{which}"]["qend"] = 1.8 - got[f"{edge}_{which}"]["qend"]
     assert recheck_row(res, got, "fastest neighbour", edge)["ok"]
 
 
@@ -374,8 +381,8 @@ def test_resimulation_catches_a_halved_delay_and_a_maximum(dfxtp, tmp_path):
     doubled["setup"]["fall"]["stable_clk_q"] *= 2
     slowest = json.loads(json.dumps(good))
     s = slowest["setup"]["rise"]
-    worst = max((p for p in s["points"] if p["captured"]), key=lambda p: p["offset"] + p["clk_q"])
-    s["opt_x"], s["min_metric"] = worst["x"], worst["offset"] + worst["clk_q"]
+    worst = max((p for p in s["points"] if p["captured"]), key=lambda p: p["metric"])
+    s["opt_x"], s["min_metric"] = worst["x"], worst["metric"]
     from concurrent.futures import ThreadPoolExecutor
     with ThreadPoolExecutor(max_workers=2) as ex:
         got_good, got_slowest = ex.map(lambda a: recheck.simulate(*a),
