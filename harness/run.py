@@ -28,7 +28,7 @@ from common.kit import main_guard
 from common.paths import BUILD
 from common.run import ToolError
 from signoff import spicebench as sb
-from . import bench, netlists, power, timing
+from . import bench, netlists, power, report, timing
 from .recheck import recheck
 from .session import Session
 from .sweep import Counts, SweepError, find
@@ -120,7 +120,7 @@ def run_one(cell, variant, make_netlist, corner, spec, counts):
 
 def table(res):
     """Plain-text summary of one result (ps, uW, fJ)."""
-    ps = lambda v: "-" if v is None else f"{v * 1e3:.1f}"
+    ps = report.ps
     L = [f"{res['cell']} ({res['variant']}), {res['corner']} {res['vdd']} V {res['temp']} C: "
          f"{res['transients']} transients, {res['seconds']:.1f} s"]
     L.append(f"  slews (20-80 %, ps): " + ", ".join(
@@ -200,7 +200,6 @@ def main(argv=None):
         return 2
     for r in results:
         print(table(r) + "\n")
-    from . import report
     rows = report.all_checks(results)
     print(report.checks_text(rows))
     ok = all(r["ok"] for r in rows)
