@@ -33,7 +33,12 @@ class Spec:
     pins: dict = field(default_factory=lambda: {"CLK": "CLK", "D": "D", "Q": "Q"})
 
     def kit_cells(self):
-        return sorted({self.clk_driver, self.d_driver, self.shaper, self.q_load_cell})
+        return kit_cells(self.__dict__)
+
+
+def kit_cells(spec):
+    """The kit cells a bench uses, from a Spec's fields (or a result's "bench")."""
+    return sorted({spec["clk_driver"], spec["d_driver"], spec["shaper"], spec["q_load_cell"]})
 
 
 # Supplies, one source each so that each power is read alone.

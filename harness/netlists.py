@@ -95,8 +95,8 @@ def variants(cell, netlist=None):
 
 def check_pins(netlist, cell, pins):
     """Every named pin must be a port of the netlist's subckt."""
-    ports = [p.upper() for p in sb.subckt_ports(netlist, cell)]
-    missing = [p for p in pins if p.upper() not in ports]
+    ports = sb.subckt_ports(netlist, cell)
+    missing = [p for p in pins if p.upper() not in {q.upper() for q in ports}]
     if missing:
         raise sb.BenchError(f"{netlist}: .subckt {cell} has no pin {', '.join(missing)} "
-                            f"(its pins: {' '.join(sb.subckt_ports(netlist, cell))})")
+                            f"(its pins: {' '.join(ports)})")

@@ -27,7 +27,7 @@ PATTERNS = {
     "all zeros": "0000000000000000",
     "pseudorandom": "0000100110101111",
 }
-SUPPLIES = ("vdut", "vckd", "vckr", "vdd_d", "vddr")
+SUPPLIES = tuple(s for s in bench.SUPPLIES if s != "vsh")   # vsh is not counted
 
 
 def bits_of(pattern):

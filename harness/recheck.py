@@ -17,7 +17,7 @@ from pathlib import Path
 
 from common import kit
 from signoff import spicebench as sb
-from . import checks, netlists
+from . import bench, checks, netlists
 
 TOL_REL, TOL_ABS = 0.01, 0.002   # ns: a re-simulated figure within 1 % or 2 ps
 T_LOAD = 0.2                     # ns: the loading clock pulse
@@ -71,9 +71,7 @@ def simulate(res, folder):
     """{edge_point: {dq, cq}} in ns, from one ngspice batch run."""
     folder = Path(folder)
     b = res["bench"]
-    kitcells = netlists.write_kit_subckts(
-        sorted({b["shaper"], b["clk_driver"], b["d_driver"], b["q_load_cell"]}),
-        folder / "kitcells.spice")
+    kitcells = netlists.write_kit_subckts(bench.kit_cells(b), folder / "kitcells.spice")
     got = sb.parse_blocks(sb.run_deck(folder, deck(res, kitcells), name="recheck"))
     for edge in ("rise", "fall"):
         if got.get(f"{edge}_opt", {}).get("dq") is None or \

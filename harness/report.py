@@ -55,6 +55,12 @@ def _sorted(results):
                                           ORDER.get(r["variant"], 9)))
 
 
+def _edge_rows(results, kind, cells):
+    """A table row per result and edge: corner, netlist, edge, then cells(that sweep)."""
+    return [f"| {r['corner']} | {r['variant']} | {e} | " + " | ".join(cells(r[kind][e])) + " |"
+            for r in results for e in EDGES]
+
+
 def build_path(res, suffix):
     """Named by its place in the build folder, wherever EC_BUILD puts that."""
     from .run import result_path
@@ -102,12 +108,9 @@ def text(cell, results):
           "| corner | netlist | D edge | min D-to-Q | optimum setup | Clk-to-Q there | "
           "stable Clk-to-Q | fails below | 10 % push-out edge |",
           "|---|---|---|---|---|---|---|---|---|"]
-    for r in results:
-        for e in EDGES:
-            s = r["setup"][e]
-            L.append(f"| {r['corner']} | {r['variant']} | {e} | **{ps(s['min_metric'])}** | "
-                     f"{ps(s['opt_offset'])} | {ps(s['clk_q_at_opt'])} | {ps(s['stable_clk_q'])} "
-                     f"| {ps(s['failure_boundary'])} | {ps(s['stable_boundary'])} |")
+    L += _edge_rows(results, "setup", lambda s: [
+        f"**{ps(s['min_metric'])}**", ps(s["opt_offset"]), ps(s["clk_q_at_opt"]),
+        ps(s["stable_clk_q"]), ps(s["failure_boundary"]), ps(s["stable_boundary"])])
     L += ["", "Delay of the flip-flop = the worse (larger) of its two minimum D-to-Q: "
           + ", ".join(f"{r['corner']} {r['variant']} {ps(r['delay_ns'])}" for r in results)
           + " ps.", "",
@@ -120,12 +123,9 @@ def text(cell, results):
           "| corner | netlist | trailing edge | min hold + Clk-to-Q at | 10 % push-out edge | "
           "fails below | stable Clk-to-Q | **Liberty hold** |",
           "|---|---|---|---|---|---|---|---|"]
-    for r in results:
-        for e in EDGES:
-            h = r["hold"][e]
-            L.append(f"| {r['corner']} | {r['variant']} | {e} | {ps(h['opt_offset'])} | "
-                     f"{ps(h['stable_boundary'])} | {ps(h['failure_boundary'])} | "
-                     f"{ps(h['stable_clk_q'])} | **{ps(liberty_hold(h))}** |")
+    L += _edge_rows(results, "hold", lambda h: [
+        ps(h["opt_offset"]), ps(h["stable_boundary"]), ps(h["failure_boundary"]),
+        ps(h["stable_clk_q"]), f"**{ps(liberty_hold(h))}**"])
     L += ["", f"## Power at {1e3 / b['period_ns']:.0f} MHz", "",
           "16-cycle patterns; output-load energy excluded. Power in uW, PDP = delay x total "
           "power in fJ.", "",

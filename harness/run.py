@@ -53,8 +53,8 @@ def characterize(netlist, cell, corner, folder, spec, counts=Counts(), period=po
     """All figures of one netlist at one corner, from one ngspice session."""
     vdd = sb.CORNERS[corner][1]
     folder = Path(folder)
-    kitcells = netlists.write_kit_subckts(spec.kit_cells(), folder / "kitcells.spice")
     netlists.check_pins(netlist, cell, spec.pins.values())
+    kitcells = netlists.write_kit_subckts(spec.kit_cells(), folder / "kitcells.spice")
     t0 = time.monotonic()
     with Session(folder, bench.deck(netlist, cell, kitcells, corner, spec)) as s:
         load_s = time.monotonic() - t0
@@ -157,8 +157,6 @@ def run_cell(cell, corners, spec, netlist=None, variants=None, counts=Counts()):
     vs = netlists.variants(cell, netlist)
     if variants:
         vs = {k: v for k, v in vs.items() if k in variants}
-    if netlist:
-        netlists.check_pins(netlist, cell, spec.pins.values())
     jobs = [(v, c) for v in vs for c in corners]
     out_dir(cell).mkdir(parents=True, exist_ok=True)
     for v, c in jobs:   # no stale result may pass for a new one

@@ -309,24 +309,18 @@ def arc_table(text, cell, related, kind, pin="Y"):
     return libread.lut(libread.timing(libread.cell(text, cell), pin, related), kind)
 
 
-def scale_table(text, cell, related, kind, factor):
+def scale_table(text, cell, related, kind, factor, pin="Y"):
     """Copy of Liberty text with one arc table's values multiplied by factor
-    (a planted fault: e.g. a delay halved)."""
-    m = re.search(r'cell\s*\(\s*"?%s"?\s*\)' % re.escape(cell), text)
-    base = m.end()
-    for t in re.finditer(r"timing\s*\(\s*\)\s*\{", text[base:]):
-        start = base + t.end() - 1
-        blk = libread.group(text, start)
-        if not re.search(r'related_pin\s*:\s*"?%s"?\s*;' % re.escape(related), blk):
-            continue
-        k = re.search(r"\b%s\s*\([^)]*\)\s*\{" % kind, blk)
-        v = re.search(r"values\s*\(([^)]*)\)", blk[k.end():], re.S)
-        a = start + k.end() + v.start(1)
-        b = start + k.end() + v.end(1)
-        new = re.sub(r"[-+]?\d+\.\d+(?:[eE][-+]?\d+)?",
-                     lambda x: f"{float(x.group(0)) * factor:.7f}", text[a:b])
-        return text[:a] + new + text[b:]
-    raise ValueError(f"no {kind} table related to {related}")
+    (a planted fault: e.g. a delay halved). The table is the one arc_table reads."""
+    cell_text = libread.cell(text, cell)
+    blk = libread.timing(cell_text, pin, related)
+    tb = libread.one(blk, kind)
+    start = text.index(cell_text) + cell_text.index(blk) + blk.index(tb)
+    v = re.search(r"values\s*\(([^)]*)\)", tb, re.S)
+    a, b = start + v.start(1), start + v.end(1)
+    new = re.sub(r"[-+]?\d+\.\d+(?:[eE][-+]?\d+)?",
+                 lambda x: f"{float(x.group(0)) * factor:.7f}", text[a:b])
+    return text[:a] + new + text[b:]
 
 
 def lef_area(cell):
