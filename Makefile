@@ -7,7 +7,8 @@
 #   make bench            print the wall time of each stage
 # Each target first makes the project's venv (scripts/setup_venv.sh).
 
-CELLS ?= ec_c2_1
+# every folder of cells/ that holds a description is a cell of the library
+CELLS ?= $(patsubst cells/%/,%,$(sort $(dir $(wildcard cells/*/*.toml))))
 CELL ?= ec_c2_1
 HARNESS_CELLS ?= sky130_fd_sc_hd__dfxtp_1
 VPY := .venv/bin/python

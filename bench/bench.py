@@ -1,9 +1,9 @@
-"""Wall time of each stage, for ec_c2_1, the routed block and the flip-flop
-harness on the kit's dfxtp_1. Prints, asserts nothing.
+"""Wall time of each stage, for every cell of the library, the routed block and
+the flip-flop harness on the kit's dfxtp_1. Prints, asserts nothing.
 
     python -m bench.bench [OUTDIR]     (default build/bench)
 
-The cell runs in check mode (committed views are compared, not rewritten).
+The cells run in check mode (committed views are compared, not rewritten).
 The harness runs its four sessions (two netlists x tt, ss) two at a time, so
 each session's time is that of one ngspice process on one core.
 """
@@ -13,7 +13,7 @@ from pathlib import Path
 
 from block import build as block
 from common.kit import main_guard
-from common.paths import BUILD
+from common.paths import BUILD, CELLS
 from harness import bench as hbench
 from harness import run as harness
 from signoff.cell import Signoff
@@ -24,20 +24,23 @@ HARNESS_CELL = "sky130_fd_sc_hd__dfxtp_1"
 @main_guard
 def main(argv):
     out = Path(argv[0]) if argv else BUILD / "bench"
-    t0 = time.monotonic()
-    cell_times = Signoff("ec_c2_1").run()
+    cells = sorted(p.name for p in CELLS.iterdir() if (p / f"{p.name}.toml").exists())
+    cell_times = {}
+    for cell in cells:
+        t0 = time.monotonic()
+        cell_times[cell] = Signoff(cell).run() + [("total", time.monotonic() - t0)]
     t1 = time.monotonic()
     block.build(out / "block")
     t2 = time.monotonic()
     results = harness.run_cell(HARNESS_CELL, ["tt", "ss"], hbench.Spec())
     t3 = time.monotonic()
     print("\nstage                       seconds")
-    for name, t in cell_times:
-        print(f"ec_c2_1 {name:<20}{t:8.2f}")
-    print(f"ec_c2_1 {'total':<20}{t1 - t0:8.2f}")
+    for cell, times in cell_times.items():
+        for name, t in times:
+            print(f"{cell:<10} {name:<17}{t:8.2f}")
     for line in (out / "block" / "timings.txt").read_text().splitlines()[1:]:
-        print(f"block   {line}")
-    print(f"block   {'(with python)':<20}{t2 - t1:8.2f}")
+        print(f"{'block':<10} {line}")
+    print(f"{'block':<10} {'(with python)':<17}{t2 - t1:8.2f}")
     print(f"\nharness {HARNESS_CELL}, one session per netlist and corner:")
     print(f"  {'netlist':<10}{'corner':<7}{'seconds':>8}{'model load':>11}{'transients':>11}"
           f"{'s/transient':>12}")

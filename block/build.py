@@ -9,6 +9,7 @@ Stages (each timed; the table is printed and written to OUTDIR/timings.txt):
   merge     ORFS util/def2stream.py under `klayout -zz`: DEF + kit GDS + our cell GDS
   drc_magic Magic `drc(full)` on the merged GDS, `drc list count total`
   drc_klayout  the kit's sky130A.lydrc, items counted in the lyrdb
+  drc_mr    the kit's second deck sky130A_mr.drc (signoff.klayout_drc.mr_drc), top cell fifo4
   extract   Magic extraction to SPICE (ext2spice lvs)
   lvs       signoff.lvs (netgen) against the power-pin Verilog, kit SPICE and our cell's
             reference SPICE
@@ -24,13 +25,15 @@ import os
 import re
 import sys
 import time
-import xml.etree.ElementTree as ET
 from pathlib import Path
+
+import klayout.db as db
 
 from common import kit
 from common.lef import lef_sizes
 from common.paths import REPO, BUILD
 from common.run import run, ToolError
+from signoff.klayout_drc import klayout_drc, mr_drc
 from signoff.lvs import lvs as signoff_lvs
 
 HERE = Path(__file__).resolve().parent
@@ -192,7 +195,29 @@ def merge_gds(out: Path, ce: dict) -> Path:
               cwd=out, log="merge.log")
     if "[ERROR]" in log or not gds.exists():
         raise ToolError(f"GDS merge failed, see {out / 'merge.log'}")
+    pins_to_drawing(gds)
     return gds
+
+
+# sky130 metals li1, met1..met5: GDS layer numbers, pin and drawing datatypes
+METALS, PIN_DT, DRAWING_DT = range(67, 73), 16, 20
+
+
+def pins_to_drawing(gds: Path):
+    """Copy every top-cell metal pin shape (datatype 16) onto the drawing datatype (20).
+
+    def2stream writes the block's IO and power pins on the pin datatype only. They are
+    real metal, and sky130A.lydrc and Magic count them as such, but sky130A_mr.drc counts
+    only datatype 20: a route ending at a pin then leaves a short stub there (m3.6,
+    met3 minimum area). Drawing the pins as metal is the truth, not a waiver."""
+    ly = db.Layout()
+    ly.read(str(gds))
+    top = ly.cell(TOP)
+    for layer in METALS:
+        pin = ly.find_layer(layer, PIN_DT)
+        if pin is not None:
+            top.shapes(ly.layer(layer, DRAWING_DT)).insert(top.shapes(pin))
+    ly.write(str(gds))
 
 
 def magic(out: Path, script: str, log: str):
@@ -223,36 +248,16 @@ quit -noprompt
     return int(m[-1])
 
 
-def klayout_deck_feol() -> Path:
-    """The kit's KLayout deck with its FEOL group switched on.
-
-    The kit ships sky130A.lydrc with `FEOL = false` hard-coded (only BEOL and OFFGRID
-    run; -rd cannot change it), so as shipped it cannot see diff, poly, implant or well
-    errors. This writes a run-time copy under build/ with `FEOL = true`; nothing else
-    changes, and the kit file is only read."""
-    src = kit.klayout_deck()
-    text, n = re.subn(r"^FEOL(\s*)=\s*false", r"FEOL\1= true", src.read_text(), flags=re.M)
-    if n != 1:
-        raise ToolError(f"{src}: expected one `FEOL = false` line, found {n}")
-    dst = BUILD / "klayout" / "sky130A_feol.lydrc"
-    dst.parent.mkdir(parents=True, exist_ok=True)
-    if not dst.exists() or dst.read_text() != text:
-        dst.write_text(text)
-    return dst
+def drc_klayout(out: Path, gds: Path) -> int:
+    """Items of the kit's sky130A.lydrc with its front-end rules on (signoff.klayout_drc,
+    the same run-time copy of the deck as a cell's sign-off)."""
+    return len(klayout_drc(gds, out / "drc_klayout"))
 
 
-def drc_klayout(out: Path, gds: Path, feol=True) -> int:
-    """Items in the lyrdb of the kit deck (FEOL switched on unless feol=False)."""
-    deck = klayout_deck_feol() if feol else kit.klayout_deck()
-    rdb = out / f"{TOP}_klayout.lyrdb"
-    if rdb.exists():
-        rdb.unlink()
-    run(["klayout", "-b", "-r", str(deck), "-rd", f"input={gds}",
-         "-rd", f"report={rdb}", "-rd", f"topcell={TOP}"], cwd=out, log="klayout_drc.log")
-    if not rdb.exists():
-        raise ToolError(f"KLayout deck wrote no report, see {out / 'klayout_drc.log'}")
-    items = ET.parse(rdb).getroot().find("items")
-    return 0 if items is None else len(items.findall("item"))
+def drc_mr(out: Path, gds: Path) -> int:
+    """Items of sky130A_mr.drc (feol, beol, offgrid on): it counts only the drawing
+    datatype of each metal and checks rules sky130A.lydrc lacks."""
+    return len(mr_drc(gds, out / "drc_mr", top=TOP))
 
 
 def extract(out: Path, gds: Path) -> Path:
@@ -307,6 +312,7 @@ def build(out: Path, cell="ec_c2_1", rows=None, sites=None, util=None,
     gds = timed(timer, "merge", merge_gds, out, ce)
     drc_m = timed(timer, "drc_magic", drc_magic, out, gds)
     drc_k = timed(timer, "drc_klayout", drc_klayout, out, gds)
+    drc_r = timed(timer, "drc_mr", drc_mr, out, gds)
     sp = timed(timer, "extract", extract, out, gds)
     ok, final = timed(timer, "lvs", lvs, out, sp, out / f"{TOP}_pwr.v", ce)
     timer.add("total", time.monotonic() - t_all)
@@ -320,9 +326,9 @@ def build(out: Path, cell="ec_c2_1", rows=None, sites=None, util=None,
         die_um=[dw, dh], die_area_um2=round(dw * dh, 4),
         core_um=[cw, ch], core_area_um2=round(cw * ch, 4),
         cells=counts, route_violations=info["route_violations"],
-        drc_magic=drc_m, drc_klayout=drc_k, lvs=final, lvs_ok=ok,
+        drc_magic=drc_m, drc_klayout=drc_k, drc_mr=drc_r, lvs=final, lvs_ok=ok,
         timings={n.strip(): round(s, 3) for n, s in timer.rows})
-    res["pass"] = (res["route_violations"] == 0 and drc_m == 0 and drc_k == 0 and ok
+    res["pass"] = (res["route_violations"] == 0 and drc_m == 0 and drc_k == 0 and drc_r == 0 and ok
                    and not counts["rows_without_tap"] and not counts["rows_without_fill"])
     write_report(out, res, timer)
     return res
@@ -361,6 +367,7 @@ def write_report(out: Path, r: dict, timer: Timer):
         f"route violations    {r['route_violations']}",
         f"DRC Magic drc(full) {r['drc_magic']}",
         f"DRC KLayout sky130A {r['drc_klayout']} (kit deck, FEOL switched on)",
+        f"DRC KLayout MR      {r['drc_mr']} (kit sky130A_mr.drc, feol beol offgrid)",
         f"LVS netgen          {r['lvs']}",
         f"result              {'PASS' if r['pass'] else 'FAIL'}",
         "",

@@ -28,6 +28,7 @@ def kit_root() -> Path:
         "libs.tech/magic/sky130A.magicrc",
         "libs.tech/netgen/sky130A_setup.tcl",
         "libs.tech/klayout/drc/sky130A.lydrc",
+        "libs.tech/klayout/drc/sky130A_mr.drc",
         "libs.tech/combined/sky130.lib.spice",
         "libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds",
     ]
@@ -47,6 +48,11 @@ def netgen_setup() -> Path:
 
 def klayout_deck() -> Path:
     return kit_root() / "libs.tech/klayout/drc/sky130A.lydrc"
+
+
+def mr_deck() -> Path:
+    """The kit's second KLayout deck: rules sky130A.lydrc lacks (e.g. implant notches)."""
+    return kit_root() / "libs.tech/klayout/drc/sky130A_mr.drc"
 
 
 def spice_lib() -> Path:

@@ -71,9 +71,9 @@ def deck(mirror_subckt):
 def mirror_netlist():
     import io
     import hdl21 as h
-    from schematic.ec_c2_1 import ec_c2_1
+    from schematic.netlist import load
     buf = io.StringIO()
-    h.netlist(ec_c2_1, dest=buf, fmt="spice")
+    h.netlist(load("ec_c2_1"), dest=buf, fmt="spice")
     return buf.getvalue()
 
 

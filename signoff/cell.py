@@ -3,17 +3,21 @@
     python -m signoff.cell CELL            # check: committed views must match
     python -m signoff.cell CELL --update   # build: rewrite the committed LEF and Liberty
 
+Everything the flow knows of the cell comes from cells/CELL/: its description
+CELL.toml (pins, kind, logic), stick diagram, schematic, Verilog model.
 Stages, each a failing exit on a miss:
-  compile  stick diagram -> .mag (our compiler)
+  compile  stick diagram -> .mag (our compiler); its pins checked against the description
   drc      Magic drc(full): cell between kit taps, and the abutment array
   extract  GDS (+ kit-style implant bands), LVS netlist, netlist with parasitic C
-  klayout  the kit's KLayout deck (FEOL on) on both placements
-  lvs      netgen: extraction vs the hand-written Hdl21 schematic
-  sim      extracted netlist at tt and ss against the cell's logic model
+  klayout  both of the kit's KLayout decks on both placements: sky130A.lydrc (FEOL on)
+           and sky130A_mr.drc (feol, beol, offgrid)
+  lvs      the schematic's ports against the description; netgen: extraction vs the
+           hand-written Hdl21 schematic
+  sim      extracted netlist at tt and ss against the description (and the Verilog model)
   lef      Magic LEF; pins checked against the layout; equal to the committed one
   liberty  characterized on the extracted netlist; committed figures within 1% (or 0.5 ps)
   sta      OpenSTA reads the Liberty file and times a small netlist of the cell
-  arc      one arc re-simulated within 5% (or 2 ps) of the committed table
+  arc      every arc table re-simulated at its middle point within 5% (or 2 ps)
   report   area beside the kit's cells
 Stage times go to build/CELL/stage_times.txt for bench/bench.py.
 """
@@ -23,15 +27,18 @@ import sys
 import time
 from pathlib import Path
 
+from common import description
 from common.kit import main_guard
 from common.paths import REPO, cell_build, cell_src
 from stick.compile import compile_stick
+from stick.grammar import StickError
 from stick.geometry import HEIGHT, SITE
 from . import magic
 from .implants import add_bands
-from .klayout_drc import klayout_drc
+from .klayout_drc import klayout_drc, mr_drc
 from .lef_check import check as lef_check
 from .lvs import lvs
+from .spicebench import subckt_ports
 
 PY = sys.executable
 
@@ -50,17 +57,26 @@ def py(*args, cwd=REPO):
 
 
 class Signoff:
-    def __init__(self, cell, update=False, stick=None, out=None):
-        """stick and out override the cell's own files, for planted-fault copies."""
+    def __init__(self, cell, update=False, stick=None, out=None, desc=None):
+        """stick, desc and out override the cell's own files, for planted-fault copies."""
         self.cell, self.update = cell, update
         self.src = cell_src(cell)
+        # the description first: a bad one stops the run before anything is written
+        self.desc_path = Path(desc) if desc else description.path_of(cell)
+        try:
+            self.desc = description.load(self.desc_path, cell)
+        except description.DescriptionError as e:
+            raise StageFailed(f"description: {e}")
         self.out = Path(out) if out else cell_build(cell)
         self.out.mkdir(parents=True, exist_ok=True)
         self.stick = Path(stick) if stick else self.src / f"{cell}.stick"
         self.width_um = None
 
     def compile(self):
-        st = compile_stick(self.stick, self.out / f"{self.cell}.mag")
+        try:
+            st = compile_stick(self.stick, self.out / f"{self.cell}.mag", self.desc)
+        except StickError as e:
+            raise StageFailed(f"stick: {e}")
         self.width_um = st.sites * SITE * 0.005
 
     def drc(self):
@@ -77,21 +93,30 @@ class Signoff:
             add_bands(path, path, self.cell, self.width_um)
 
     def klayout(self):
+        """Both of the kit's KLayout decks on both arrangements: both are sign-off."""
         for top in (f"{self.cell}_tapped", f"{self.cell}_array"):
-            errs = klayout_drc(self.out / f"{top}.gds", self.out / "klayout")
-            if errs:
-                raise StageFailed(f"KLayout DRC {top}: {len(errs)} items, first: {errs[0]}")
+            gds = self.out / f"{top}.gds"
+            for deck, errs in (("sky130A.lydrc", klayout_drc(gds, self.out / "klayout")),
+                               ("sky130A_mr.drc", mr_drc(gds, self.out / "klayout_mr"))):
+                if errs:
+                    raise StageFailed(f"KLayout DRC ({deck}) {top}: {len(errs)} items, "
+                                      f"first: {errs[0]}")
 
     def lvs(self):
         ref = self.out / "ref.spice"
-        py(f"schematic.{self.cell}", ref)
+        py("schematic.netlist", self.cell, ref)
+        ports = subckt_ports(ref, self.cell)
+        want = list(self.desc.pins)
+        if sorted(ports) != sorted(want):
+            raise StageFailed(f"the schematic's ports {ports} are not the pins {want} of "
+                              f"the description {self.desc_path}")
         ok, why = lvs(self.out / f"{self.cell}.lvs.spice", ref, self.cell, self.out / "lvs")
         if not ok:
             raise StageFailed(f"LVS: {why}")
 
     def sim(self):
         print(py("signoff.sim_cell", self.out / f"{self.cell}.pex.spice", self.cell,
-                 self.out / "sim", "--corners", "tt,ss"), end="")
+                 self.out / "sim", "--corners", "tt,ss", "--desc", self.desc_path), end="")
 
     def lef(self):
         new = magic.lef(self.cell, self.out)
@@ -103,15 +128,16 @@ class Signoff:
     def liberty(self):
         new = self.out / f"{self.cell}.lib"
         py("views.liberty", self.out / f"{self.cell}.pex.spice", self.cell, new,
-           "--area", f"{self.width_um * HEIGHT * 0.005:.4f}")
+           "--area", f"{self.width_um * HEIGHT * 0.005:.4f}", "--desc", self.desc_path)
         self._commit_or_compare(new, self.src / f"{self.cell}.lib", exact=False)
 
     def sta(self):
-        print(py("signoff.sta_read", self.src / f"{self.cell}.lib", self.cell), end="")
+        print(py("signoff.sta_read", self.src / f"{self.cell}.lib", self.cell,
+                 "--desc", self.desc_path), end="")
 
     def arc(self):
         print(py("signoff.arc_check", self.src / f"{self.cell}.lib",
-                 self.out / f"{self.cell}.pex.spice", self.cell), end="")
+                 self.out / f"{self.cell}.pex.spice", self.cell, "--desc", self.desc_path), end="")
 
     def report(self):
         py("views.area_report")

@@ -1,18 +1,24 @@
-"""The kit's KLayout DRC deck on a GDS file; zero items to pass.
+"""The kit's KLayout DRC decks on a GDS file; zero items to pass.
 
-The installed deck ships with FEOL = false (front-end rules off). We run a
-run-time copy with the front-end rules switched on and one thread, so the
-implant, diffusion and poly rules are checked too; nothing is waived.
+sky130A.lydrc: the installed deck ships with FEOL = false (front-end rules off).
+We run a run-time copy with the front-end rules switched on and one thread, so
+the implant, diffusion and poly rules are checked too; nothing is waived.
 
-    python3 -m signoff.klayout_drc FILE.gds OUTDIR
+sky130A_mr.drc: the kit's second deck, run as installed with every rule group
+that -rd can switch on (feol, beol, offgrid). It checks rules the first deck
+lacks, e.g. nsdm/psdm notches at cell edges, and counts only the drawing
+datatype of each metal (20), where sky130A.lydrc also counts pin shapes (16).
+
+    python3 -m signoff.klayout_drc FILE.gds OUTDIR [--deck lydrc|mr] [--top CELL]
 """
+import argparse
 import sys
 import xml.etree.ElementTree as ET
 from collections import Counter
 from pathlib import Path
 
-from common.kit import klayout_deck, main_guard
-from common.run import run
+from common.kit import klayout_deck, main_guard, mr_deck
+from common.run import run, ToolError
 
 
 def deck_copy(folder: Path) -> Path:
@@ -26,6 +32,13 @@ def deck_copy(folder: Path) -> Path:
     return deck
 
 
+def report_items(report: Path):
+    """'rule in cell' for each item of a KLayout report database."""
+    root = ET.parse(report).getroot()
+    return [f"{i.findtext('category').strip(chr(39))} in {i.findtext('cell')}"
+            for i in root.iter("item")]
+
+
 def klayout_drc(gds, outdir):
     """Return a list of 'rule in cell' strings, one per violation."""
     outdir = Path(outdir).resolve()
@@ -34,18 +47,42 @@ def klayout_drc(gds, outdir):
     report = outdir / (gds.stem + ".lyrdb")
     run(["klayout", "-b", "-r", str(deck_copy(outdir)), "-rd", f"input={gds}",
          "-rd", f"report={report}"], outdir, gds.stem + "_klayout.log")
-    root = ET.parse(report).getroot()
-    return [f"{i.findtext('category').strip(chr(39))} in {i.findtext('cell')}"
-            for i in root.iter("item")]
+    return report_items(report)
+
+
+def mr_drc(gds, outdir, top=None):
+    """sky130A_mr.drc on gds (top cell `top`, default the file's stem); 'rule in cell' list.
+
+    The deck is run as installed: its groups are switched on with -rd (it reads
+    `top_cell`, not `topcell`), and `thr=1` is its own thread option, so it stays on
+    one core like the other tools. The report path is given absolute because the deck
+    would otherwise resolve it against the layout's folder."""
+    outdir = Path(outdir).resolve()
+    outdir.mkdir(parents=True, exist_ok=True)
+    gds = Path(gds).resolve()
+    report = outdir / (gds.stem + "_mr.lyrdb")
+    if report.exists():
+        report.unlink()   # never count a stale report
+    run(["klayout", "-b", "-r", str(mr_deck()), "-rd", f"input={gds}",
+         "-rd", f"report={report}", "-rd", f"top_cell={top or gds.stem}",
+         "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1", "-rd", "thr=1"],
+        outdir, gds.stem + "_mr.log")
+    if not report.exists():
+        raise ToolError(f"{mr_deck()} wrote no report, see {outdir / (gds.stem + '_mr.log')}")
+    return report_items(report)
 
 
 @main_guard
 def main(argv):
-    if len(argv) != 2:
-        print(__doc__, file=sys.stderr)
-        return 2
-    errs = klayout_drc(*argv)
-    print(f"{argv[0]}: {len(errs)} KLayout DRC items")
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("gds")
+    ap.add_argument("outdir")
+    ap.add_argument("--deck", choices=("lydrc", "mr"), default="lydrc",
+                    help="lydrc: sky130A.lydrc with FEOL on (default); mr: sky130A_mr.drc")
+    ap.add_argument("--top", help="top cell for the mr deck (default: the file's stem)")
+    a = ap.parse_args(argv)
+    errs = mr_drc(a.gds, a.outdir, a.top) if a.deck == "mr" else klayout_drc(a.gds, a.outdir)
+    print(f"{a.gds}: {len(errs)} KLayout DRC items ({a.deck})")
     for rule, n in Counter(errs).most_common(20):
         print(f"    {n} x {rule}")
     return 1 if errs else 0

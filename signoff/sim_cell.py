@@ -1,15 +1,19 @@
-"""Functional check of a two-input C-element netlist against its logic model.
+"""Functional check of a cell's netlist against its description and its Verilog model.
 
-    python3 -m signoff.sim_cell NETLIST CELL OUTDIR [--corners tt,ss]
+    python3 -m signoff.sim_cell NETLIST CELL OUTDIR [--corners tt,ss] [--desc FILE]
 
+The logic comes from the cell's description (cells/<cell>/<cell>.toml, see
+common/description.py); no cell is known here by name.
 Bench (one ngspice session per corner, at most two at once): ideal sources ->
-kit sky130_fd_sc_hd__inv_1 -> A, B of the cell; Y loaded by a kit inv_1.
-The stimulus walks every input change from every reachable (inputs, Y) state,
-so 01 and 10 are each held with Y=0 and with Y=1. Y is sampled at 90% of each
-vector period and must equal the cell's Verilog model (run in Icarus on the
-same vectors; Y=A if A==B else hold) at a clean
-level (>90% or <10% of VDD); where the model holds, Y must also never cross
-50% of VDD during the whole period. Exit 1 on any mismatch.
+kit sky130_fd_sc_hd__inv_1 -> each input of the cell; each output loaded by a
+kit inv_1. The stimulus walks every input change from every stable
+(inputs, outputs) state of the description, so a cell that holds is driven
+into each holding vector from each of its output levels. Each output is
+sampled at 90% of each vector period and must equal the description's next
+state at a clean level (>90% or <10% of VDD); where it holds, it must also
+never cross 50% of VDD during the whole period. The cell's Verilog model is
+run (Icarus) on the same vectors and must agree with the description first.
+Exit 1 on any mismatch.
 
 Corners: tt = 1.80 V, 25 C; ss = 1.60 V, 100 C (the kit's ss_100C_1v60 point).
 """
@@ -19,73 +23,75 @@ import sys
 from collections import deque
 from pathlib import Path
 
-from common import kit
+from common import description, kit
 from common.kit import main_guard
 from signoff import spicebench as sb
-from signoff.verilog_model import run_model
+from signoff.verilog_model import ModelError, run_model
 
 PERIOD_NS = 4.0       # one input vector
 EDGE_NS = 0.05        # ideal-source edge before the kit inverters
-SAMPLE_AT = 0.9       # fraction of the period where Y is sampled
+SAMPLE_AT = 0.9       # fraction of the period where outputs are sampled
 CLEAN_HI, CLEAN_LO = 0.9, 0.1
-
-VECTORS = ((0, 0), (0, 1), (1, 0), (1, 1))
-# (inputs, Y) states that rely on the cell holding: checked at DC as well
-HOLD_STATES = (((0, 1), 0), ((0, 1), 1), ((1, 0), 0), ((1, 0), 1))
+INV = "sky130_fd_sc_hd__inv_1"
 
 
-def c_element(a: int, b: int, y):
-    """The cell's logic: Y follows the inputs when they agree, else holds."""
-    return a if a == b else y
+def hold_states(desc):
+    """Stable states whose vector holds: checked at DC as well as in the transient."""
+    return [(v, s) for v, s in desc.states() if desc.holding(v)]
 
 
-def model(seq, y0=None):
-    """Expected Y after each vector of seq. The first vector must set Y (A==B)
-    unless y0 is given."""
-    y, out = y0, []
-    for a, b in seq:
-        y = c_element(a, b, y)
-        if y is None:
-            raise ValueError("stimulus must start with inputs equal (Y undefined)")
-        out.append(y)
+def model(desc, seq, state=None):
+    """Expected outputs (tuples) after each vector of seq. The first vector must
+    set every output unless the starting state is given."""
+    state = state or tuple(None for _ in desc.outputs)
+    out = []
+    for v in seq:
+        state = desc.next(v, state)
+        if None in state:
+            raise ValueError(f"{desc.path}: the stimulus must start with a vector that "
+                             f"sets every output (not {v})")
+        out.append(state)
     return out
 
 
-def edges_of(seq, y0=None):
-    """Set of covered ((a,b), y_before, (a2,b2)) input changes."""
-    ys = model(seq, y0)
-    return {(seq[i - 1], ys[i - 1], seq[i]) for i in range(1, len(seq))
-            if seq[i] != seq[i - 1]}
+def edges_of(desc, seq):
+    """Set of covered (vector, state before, next vector) input changes."""
+    ys = model(desc, seq)
+    return {(seq[i - 1], ys[i - 1], seq[i]) for i in range(1, len(seq)) if seq[i] != seq[i - 1]}
 
 
-def all_edges():
-    """Every input change from every reachable state (18 for a 2-input C-element)."""
-    states = [(v, y) for v in VECTORS for y in (0, 1) if v[0] != v[1] or v[0] == y]
-    return {(v, y, w) for (v, y) in states for w in VECTORS if w != v}
+def all_edges(desc):
+    """Every input change from every stable state."""
+    return {(v, s, w) for v, s in desc.states() for w in desc.vectors() if w != v}
 
 
-def stimulus():
-    """Fixed vector sequence from 00 covering all_edges(): at each step take the
+def stimulus(desc):
+    """Fixed vector sequence covering all_edges(): it starts with the first vector
+    (in counting order) that sets the outputs, then at each step takes the
     shortest walk to the nearest state that still has an untaken input change."""
-    todo = all_edges()
-    seq, state = [(0, 0)], ((0, 0), 0)
+    start = next((v for v in desc.vectors() if not desc.holding(v)), None)
+    if start is None:
+        raise ValueError(f"{desc.path}: no input vector sets the outputs")
+    state = (start, desc.next(start, tuple(None for _ in desc.outputs)))
+    todo, seq = all_edges(desc), [start]
     while todo:
         # breadth-first over states, neighbours in a fixed order
         prev = {state: None}
         q, goal = deque([state]), None
         while q and goal is None:
             s = q.popleft()
-            for w in VECTORS:
+            for w in desc.vectors():
                 if w == s[0]:
                     continue
-                e = (s[0], s[1], w)
-                if e in todo:
+                if (s[0], s[1], w) in todo:
                     goal = (s, w)
                     break
-                n = (w, c_element(w[0], w[1], s[1]))
+                n = (w, desc.next(w, s[1]))
                 if n not in prev:
                     prev[n] = (s, w)
                     q.append(n)
+        if goal is None:
+            raise ValueError(f"{desc.path}: input changes {sorted(todo)[:3]} cannot be reached")
         s, w = goal
         path = [w]
         while prev[s] is not None:
@@ -94,7 +100,7 @@ def stimulus():
         for v in reversed(path):
             todo.discard((state[0], state[1], v))
             seq.append(v)
-            state = (v, c_element(v[0], v[1], state[1]))
+            state = (v, desc.next(v, state[1]))
     return seq
 
 
@@ -129,30 +135,42 @@ def pwl(values, vdd, invert):
     return "pwl(" + " ".join(f"{t:.4f}n {v * vdd:.3f}" for t, v in pts) + ")"
 
 
-def deck(netlist, cell, corner, seq):
+def _copy(netlist, desc, name, ins, outs, drive):
+    """One DUT with its input inverters and output loads; ins/outs: pin -> node.
+    drive: pin -> the source text of the node before its inverter."""
+    d = ""
+    for p, node in ins.items():
+        d += f"V{name}{p} {node}n 0 {drive[p]}\nX{name}D{p} {node}n 0 0 vdd vdd {node} {INV}\n"
+    d += sb.instance_line(netlist, desc.name, name, {**ins, **outs}) + "\n"
+    for p, node in outs.items():
+        d += f"X{name}L{p} {node} 0 0 vdd vdd {node}l {INV}\n"
+    return d
+
+
+def deck(netlist, desc, corner, seq):
     vdd = sb.CORNERS[corner][1]
     tstop = len(seq) * PERIOD_NS
     d = sb.header(corner, netlist, with_hd=True)
-    inv = "sky130_fd_sc_hd__inv_1"
-    d += f"Van an 0 {pwl([v[0] for v in seq], vdd, True)}\n"
-    d += f"Vbn bn 0 {pwl([v[1] for v in seq], vdd, True)}\n"
-    d += f"XDA an 0 0 vdd vdd a {inv}\nXDB bn 0 0 vdd vdd b {inv}\n"
-    d += sb.instance_line(netlist, cell, "DUT", {"A": "a", "B": "b", "Y": "y"}) + "\n"
-    d += f"XLD y 0 0 vdd vdd yl {inv}\n"
-    # Static-hold copies: DC inputs that differ, Y started near each level by
-    # .nodeset. The initial operating point is a true DC solution, so a cell
-    # that holds only by charge on a floating node (keeper missing) cannot keep
-    # both levels there, however long the transient would have to run.
-    for k, ((a, b), y) in enumerate(HOLD_STATES):
-        d += f"Vh{k}a h{k}an 0 {(1 - a) * vdd}\nVh{k}b h{k}bn 0 {(1 - b) * vdd}\n"
-        d += f"XH{k}A h{k}an 0 0 vdd vdd h{k}a {inv}\nXH{k}B h{k}bn 0 0 vdd vdd h{k}b {inv}\n"
-        d += sb.instance_line(netlist, cell, f"H{k}", {"A": f"h{k}a", "B": f"h{k}b",
-                                                        "Y": f"h{k}y"}) + "\n"
-        d += f"XH{k}L h{k}y 0 0 vdd vdd h{k}l {inv}\n.nodeset v(h{k}y)={y * vdd}\n"
+    ins = {p: p.lower() for p in desc.inputs}
+    outs = {p: p.lower() for p in desc.outputs}
+    d += _copy(netlist, desc, "DUT", ins, outs,
+               {p: pwl([v[i] for v in seq], vdd, True) for i, p in enumerate(desc.inputs)})
+    # Static-hold copies: DC inputs at a holding vector, outputs started near each
+    # level by .nodeset. The initial operating point is a true DC solution, so a
+    # cell that holds only by charge on a floating node (keeper missing) cannot
+    # keep both levels there, however long the transient would have to run.
+    hold_nodes = []
+    for k, (v, s) in enumerate(hold_states(desc)):
+        hi = {p: f"h{k}{p.lower()}" for p in desc.inputs}
+        ho = {p: f"h{k}{p.lower()}" for p in desc.outputs}
+        d += _copy(netlist, desc, f"H{k}", hi, ho,
+                   {p: f"{(1 - b) * vdd}" for p, b in zip(desc.inputs, v)})
+        d += "".join(f".nodeset v({ho[p]})={b * vdd}\n" for p, b in zip(desc.outputs, s))
+        hold_nodes += [ho[p] for p in desc.outputs]
+    nodes = [ins[p] for p in desc.inputs] + [outs[p] for p in desc.outputs] + hold_nodes
     d += (".control\nset wr_singlescale\nset wr_vecnames\n"
           f"tran 5p {tstop}n 0 25p\n"
-          f"wrdata sim_{corner}.dat v(a) v(b) v(y) "
-          + " ".join(f"v(h{k}y)" for k in range(len(HOLD_STATES))) + "\n.endc\n.end\n")
+          f"wrdata sim_{corner}.dat " + " ".join(f"v({n})" for n in nodes) + "\n.endc\n.end\n")
     return d
 
 
@@ -179,87 +197,101 @@ def interp(t, y, x):
     return y[i - 1] + f * (y[i] - y[i - 1])
 
 
-def check_wave(t, cols, seq, vdd, exp):
-    """Rows (i, a, b, expected, y_sampled, y_min, y_max, ok, why) and pass flag;
-    exp is the expected Y after each vector (from the cell's Verilog model)."""
+def _level(v, vdd):
+    return 1 if v > CLEAN_HI * vdd else 0 if v < CLEAN_LO * vdd else None
+
+
+def check_wave(t, cols, desc, seq, vdd, exp):
+    """Rows (label, vector, output, expected, sampled V, min V, max V, ok, why) and
+    a pass flag; exp holds the expected outputs after each vector."""
     rows, ok_all = [], True
-    ycol = [c[2] for c in cols]
-    for i, (a, b) in enumerate(seq):
-        t0, t1 = i * PERIOD_NS * 1e-9, (i + 1) * PERIOD_NS * 1e-9
-        ys = interp(t, ycol, t0 + SAMPLE_AT * PERIOD_NS * 1e-9)
-        win = [ycol[k] for k in range(len(t)) if t0 <= t[k] <= t1] or [ys]
-        why = []
-        if ys > CLEAN_HI * vdd:
-            got = 1
-        elif ys < CLEAN_LO * vdd:
-            got = 0
-        else:
-            got = None
-            why.append("not a clean level")
-        if got is not None and got != exp[i]:
-            why.append(f"expected {exp[i]}")
-        holding = i > 0 and exp[i] == exp[i - 1]
-        if holding:
-            if exp[i] == 1 and min(win) < 0.5 * vdd:
-                why.append("glitch below VDD/2 while holding")
-            if exp[i] == 0 and max(win) > 0.5 * vdd:
-                why.append("glitch above VDD/2 while holding")
-        ok = not why
-        ok_all &= ok
-        rows.append((i, a, b, exp[i], ys, min(win), max(win), ok, "; ".join(why)))
-    for k, ((a, b), y) in enumerate(HOLD_STATES):
-        col = [c[3 + k] for c in cols]
-        why = []
-        for v in (col[0], col[-1]):
-            if not ((y and v > CLEAN_HI * vdd) or (not y and v < CLEAN_LO * vdd)):
-                why.append(f"DC hold lost ({v:.3f} V)")
-                break
-        ok = not why
-        ok_all &= ok
-        rows.append((f"H{k}", a, b, y, col[-1], min(col), max(col), ok, "; ".join(why)))
+    ni, no = len(desc.inputs), len(desc.outputs)
+    for k, o in enumerate(desc.outputs):
+        col = [c[ni + k] for c in cols]
+        for i, v in enumerate(seq):
+            t0, t1 = i * PERIOD_NS * 1e-9, (i + 1) * PERIOD_NS * 1e-9
+            ys = interp(t, col, t0 + SAMPLE_AT * PERIOD_NS * 1e-9)
+            win = [col[j] for j in range(len(t)) if t0 <= t[j] <= t1] or [ys]
+            want, got, why = exp[i][k], _level(ys, vdd), []
+            if got is None:
+                why.append("not a clean level")
+            elif got != want:
+                why.append(f"expected {want}")
+            if i > 0 and want == exp[i - 1][k]:      # holding: no glitch across VDD/2
+                if want == 1 and min(win) < 0.5 * vdd:
+                    why.append("glitch below VDD/2 while holding")
+                if want == 0 and max(win) > 0.5 * vdd:
+                    why.append("glitch above VDD/2 while holding")
+            ok_all &= not why
+            rows.append((i, v, o, want, ys, min(win), max(win), not why, "; ".join(why)))
+    j = ni + no
+    for k, (v, st) in enumerate(hold_states(desc)):
+        for o, want in zip(desc.outputs, st):
+            col = [c[j] for c in cols]
+            j += 1
+            why = [f"DC hold lost ({x:.3f} V)" for x in (col[0], col[-1])
+                   if _level(x, vdd) != want][:1]
+            ok_all &= not why
+            rows.append((f"H{k}", v, o, want, col[-1], min(col), max(col), not why, "; ".join(why)))
     return rows, ok_all
 
 
-def format_table(corner, rows, ok):
+def format_table(desc, corner, rows, ok):
     vdd = sb.CORNERS[corner][1]
     out = [f"corner {corner} ({vdd} V, {sb.CORNERS[corner][2]} C), period {PERIOD_NS} ns, "
            f"sample at {SAMPLE_AT:.0%}",
-           f"{'#':>3} {'A':>2} {'B':>2} {'exp':>4} {'Y(V)':>7} {'min':>7} {'max':>7}  result"]
-    for i, a, b, e, ys, lo, hi, good, why in rows:
-        out.append(f"{i:>3} {a:>2} {b:>2} {e:>4} {ys:7.3f} {lo:7.3f} {hi:7.3f}  "
-                   + ("ok" if good else "FAIL " + why))
+           f"{'#':>3} " + " ".join(f"{p:>2}" for p in desc.inputs)
+           + f" {'out':>3} {'exp':>4} {'V':>7} {'min':>7} {'max':>7}  result"]
+    for i, v, o, e, ys, lo, hi, good, why in rows:
+        out.append(f"{i:>3} " + " ".join(f"{b:>2}" for b in v)
+                   + f" {o:>3} {e:>4} {ys:7.3f} {lo:7.3f} {hi:7.3f}  " + ("ok" if good else "FAIL " + why))
     bad = sum(1 for r in rows if not r[7])
-    out.append(f"{corner}: {'PASS' if ok else 'FAIL'} ({len(rows)} vectors, {bad} bad)")
+    out.append(f"{corner}: {'PASS' if ok else 'FAIL'} ({len(rows)} samples, {bad} bad)"
+               + ("" if ok else f": the netlist does not obey {desc.path}"))
     return "\n".join(out) + "\n"
 
 
-def simulate(netlist, cell, outdir, corner, seq=None):
+def simulate(netlist, desc, outdir, corner, seq, exp):
     """Run one corner; return (pass, table text). Writes outdir/sim_<corner>.txt."""
-    seq = seq or stimulus()
-    exp = run_model(cell, seq)
     outdir = Path(outdir)
     folder = outdir / f"sim_{corner}"
-    sb.run_deck(folder, deck(netlist, cell, corner, seq), name=f"sim_{corner}")
+    sb.run_deck(folder, deck(netlist, desc, corner, seq), name=f"sim_{corner}")
     t, cols = read_wave(folder / f"sim_{corner}.dat")
     if not t:
         raise sb.BenchError(f"no waveform in {folder}")
-    rows, ok = check_wave(t, cols, seq, sb.CORNERS[corner][1], exp)
-    text = format_table(corner, rows, ok)
+    rows, ok = check_wave(t, cols, desc, seq, sb.CORNERS[corner][1], exp)
+    text = format_table(desc, corner, rows, ok)
     (outdir / f"sim_{corner}.txt").write_text(text)
     return ok, text
 
 
-def check(netlist, cell, outdir, corners=("tt", "ss")):
+class ModelMismatch(Exception):
+    pass
+
+
+def check_model(desc, seq, verilog=None):
+    """The cell's Verilog model must give the description's outputs on seq."""
+    want = model(desc, seq)
+    got, src = run_model(desc, seq, verilog)
+    for i, (w, g) in enumerate(zip(want, got)):
+        if w != g:
+            raise ModelMismatch(f"{src} disagrees with {desc.path} at vector {i} "
+                                f"({' '.join(f'{p}={b}' for p, b in zip(desc.inputs, seq[i]))}): "
+                                f"model {g}, description {w}")
+    return want
+
+
+def check(netlist, desc, outdir, corners=("tt", "ss"), verilog=None):
     """All corners (two ngspice at most at once); return (pass, {corner: text})."""
     outdir = Path(outdir)
     outdir.mkdir(parents=True, exist_ok=True)
-    seq = stimulus()
-    missing = all_edges() - edges_of(seq)
+    seq = stimulus(desc)
+    missing = all_edges(desc) - edges_of(desc, seq)
     if missing:
         raise AssertionError(f"stimulus misses {sorted(missing)}")
-    if run_model(cell, seq) != model(seq):
-        raise AssertionError(f"the Verilog model of {cell} disagrees with the C-element truth")
-    res = sb.run_parallel([lambda c=c: simulate(netlist, cell, outdir, c, seq) for c in corners])
+    exp = check_model(desc, seq, verilog)
+    res = sb.run_parallel([lambda c=c: simulate(netlist, desc, outdir, c, seq, exp)
+                           for c in corners])
     return all(r[0] for r in res), {c: r[1] for c, r in zip(corners, res)}
 
 
@@ -270,16 +302,23 @@ def main(argv=None):
     ap.add_argument("cell")
     ap.add_argument("outdir")
     ap.add_argument("--corners", default="tt,ss")
+    ap.add_argument("--desc", help="the cell description (default cells/CELL/CELL.toml)")
+    ap.add_argument("--verilog", help="the Verilog model (default cells/CELL/CELL.v)")
     a = ap.parse_args(argv)
     kit.kit_root()  # nokit before any work
     corners = [c for c in a.corners.split(",") if c]
     for c in corners:
         if c not in sb.CORNERS:
             ap.error(f"unknown corner {c} (known: {', '.join(sb.CORNERS)})")
-    ok, texts = check(a.netlist, a.cell, a.outdir, corners)
+    try:
+        desc = description.load(a.desc or description.path_of(a.cell), a.cell)
+        ok, texts = check(a.netlist, desc, a.outdir, corners, a.verilog)
+    except (description.DescriptionError, ModelMismatch, ModelError, ValueError) as e:
+        print(f"sim_cell: FAIL: {e}", file=sys.stderr)
+        return 1
     for c in corners:
         print(texts[c])
-    print("sim_cell:", "PASS" if ok else "FAIL")
+    print("sim_cell:", "PASS" if ok else f"FAIL: {a.netlist} does not obey {desc.path}")
     return 0 if ok else 1
 
 

@@ -1,31 +1,38 @@
 """OpenSTA reads a cell's Liberty file and times a two-instance netlist of it.
 
-    python3 -m signoff.sta_read LIB CELL [--pins A,B --out Y]
+    python3 -m signoff.sta_read LIB CELL [--desc FILE]
 
 The kit's sky130_fd_sc_hd tt Liberty is read first, so the cell library is
 checked the way a block uses it: beside the kit's, in one STA session.
-Netlist (written to build/<cell>/sta/): u1 drives input A of u2; the path
-in1 -> u1 -> u2 -> out is reported. Fails (exit 1) on any Error or Warning
-from sta, on a missing path, or on a non-positive arrival time.
+Netlist (written to build/<cell>/sta/): the output of u1 drives u2's first
+input that has an arc to that output (from the cell's description); every
+other input is a port. The path in1 -> u1 -> u2 -> out is reported. Fails
+(exit 1) on any Error or Warning from sta, on a missing path, or on a
+non-positive arrival time.
 """
 import argparse
 import re
 import sys
 from pathlib import Path
 
-from common import kit
+from common import description, kit
 from common.kit import main_guard
 from common.paths import cell_build
 from common.run import run
 
 
-def verilog(cell, pins, out):
-    a, b = pins
-    return (f"module {cell}_pair (in1, in2, in3, out);\n"
-            "  input in1, in2, in3;\n  output out;\n  wire n1;\n"
-            f"  {cell} u1 (.{a}(in1), .{b}(in2), .{out}(n1));\n"
-            f"  {cell} u2 (.{a}(n1), .{b}(in3), .{out}(out));\n"
-            "endmodule\n")
+def verilog(desc):
+    arc = desc.arcs()[0]
+    chained, out = arc.pin, arc.out
+    others = [p for p in desc.inputs if p != chained]
+    ports = ["in1"] + [f"s{k}_{p}" for k in (1, 2) for p in others] + ["out"]
+    lines = [f"module {desc.name}_pair ({', '.join(ports)});",
+             f"  input {', '.join(ports[:-1])};", "  output out;", "  wire n1;"]
+    for k, (src, dst) in enumerate((("in1", "n1"), ("n1", "out")), 1):
+        conn = [f".{chained}({src})"] + [f".{p}(s{k}_{p})" for p in others] + [f".{out}({dst})"]
+        conn += [f".{o}()" for o in desc.outputs if o != out]
+        lines.append(f"  {desc.name} u{k} ({', '.join(conn)});")
+    return "\n".join(lines) + "\nendmodule\n"
 
 
 def tcl(kit_lib, lib, vfile, top):
@@ -43,12 +50,12 @@ report_checks -from [get_ports in1] -to [get_ports out] -path_delay min -digits 
 """
 
 
-def check(lib, cell, pins=("A", "B"), out="Y"):
+def check(lib, desc):
     """Run sta; return (ok, problems, report text)."""
-    folder = cell_build(cell) / "sta"
+    folder = cell_build(desc.name) / "sta"
     folder.mkdir(parents=True, exist_ok=True)
-    top = f"{cell}_pair"
-    (folder / f"{top}.v").write_text(verilog(cell, pins, out))
+    top = f"{desc.name}_pair"
+    (folder / f"{top}.v").write_text(verilog(desc))
     kit_lib = kit.hd("lib", "sky130_fd_sc_hd__tt_025C_1v80.lib")
     (folder / "read.tcl").write_text(tcl(kit_lib, lib, f"{top}.v", top))
     text = run(["sta", "-no_init", "-no_splash", "-exit", "read.tcl"], folder, "sta.log",
@@ -75,11 +82,15 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("lib")
     ap.add_argument("cell")
-    ap.add_argument("--pins", default="A,B", help="the two inputs, the first one chained")
-    ap.add_argument("--out", default="Y")
+    ap.add_argument("--desc", help="the cell description (default cells/CELL/CELL.toml)")
     a = ap.parse_args(argv)
     kit.kit_root()
-    ok, problems, text = check(a.lib, a.cell, tuple(a.pins.split(",")), a.out)
+    try:
+        desc = description.load(a.desc or description.path_of(a.cell), a.cell)
+    except description.DescriptionError as e:
+        print(f"sta_read: {e}", file=sys.stderr)
+        return 1
+    ok, problems, text = check(a.lib, desc)
     print(text)
     for p in problems:
         print("sta_read problem:", p)

@@ -32,6 +32,7 @@ class Stick:
     sites: int = 0
     pins: list = field(default_factory=list)          # signal pins, inputs then outputs
     outputs: list = field(default_factory=list)
+    pin_lines: dict = field(default_factory=dict)     # signal pin -> line declaring it
     levels: dict = field(default_factory=dict)       # name -> y units
     rows: dict = field(default_factory=dict)         # name -> (kind, w units, y units, line)
     diffs: list = field(default_factory=list)        # Stmt(row, from, to)
@@ -108,6 +109,7 @@ def parse(path) -> Stick:
             if not a:
                 raise StickError(path, ln, f"expected: {kw} NAME ...")
             st.pins += list(a)
+            st.pin_lines.update({n: ln for n in a})
             if kw == "outputs":
                 st.outputs += list(a)
         elif kw == "level":

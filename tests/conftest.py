@@ -6,15 +6,25 @@ import pytest
 # run from anywhere: the repo root holds the stage packages
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from common.paths import CELLS  # noqa: E402
 from signoff.cell import Signoff  # noqa: E402
+
+# Every folder of cells/ is a cell of the library: adding a folder adds its sign-off.
+LIBRARY = sorted(p.name for p in CELLS.iterdir() if (p / f"{p.name}.toml").exists())
+_signed = {}
+
+
+def signoff_of(cell):
+    """The cell rebuilt from its sources through every sign-off stage, in check mode
+    (committed LEF and Liberty must match), into build/<cell>, once per session. The
+    extracted netlist, GDS and reference SPICE it leaves are what later tests use."""
+    if cell not in _signed:
+        s = Signoff(cell)
+        s.times = s.run()
+        _signed[cell] = s
+    return _signed[cell]
 
 
 @pytest.fixture(scope="session")
 def signed_off():
-    """ec_c2_1 rebuilt from its stick diagram through every sign-off stage, in
-    check mode (committed LEF and Liberty must match), into build/ec_c2_1.
-    The extracted netlist, GDS and reference SPICE it leaves are what the
-    simulation and block tests use."""
-    s = Signoff("ec_c2_1")
-    s.times = s.run()
-    return s
+    return signoff_of("ec_c2_1")

@@ -1,13 +1,16 @@
-"""Routed 4-stage C-element FIFO block: route, DRC (Magic + KLayout), LVS, and a planted fault.
+"""Routed 4-stage C-element FIFO block: route, DRC (Magic + both KLayout decks), LVS, and
+planted faults.
 
 The block is built once per session into a tmp folder (about 20 s), from the views that
 the `signed_off` fixture rebuilt for ec_c2_1.
 """
 import re
 
+import klayout.db as db
 import pytest
 
 from block import build
+from signoff.klayout_drc import mr_drc
 
 
 @pytest.fixture(scope="module")
@@ -41,6 +44,70 @@ def test_magic_drc_clean(block):
 def test_klayout_drc_clean(block):
     _, r = block
     assert r["drc_klayout"] == 0
+
+
+def test_klayout_mr_drc_clean(block):
+    _, r = block
+    assert r["drc_mr"] == 0
+
+
+MET3, MET3_PIN = (70, 20), (70, 16)   # sky130 met3: drawing and pin datatypes
+
+
+def with_met3(gds, dst, shapes):
+    """Copy gds to dst with met3 rectangles added in the top cell, all from one lower-left
+    corner where no met3 lies within 0.6 um (so nothing merges with them or is too close).
+    shapes: ((layer, datatype), width, height) in um."""
+    ly = db.Layout()
+    ly.read(str(gds))
+    top = ly.cell(build.TOP)
+    m3 = db.Region()
+    for ld in (MET3, MET3_PIN):
+        li = ly.find_layer(*ld)
+        if li is not None:
+            m3.insert(top.begin_shapes_rec(li))
+    size = max(max(w, h) for _, w, h in shapes)
+    bb = top.dbbox()
+    for i in range(int(bb.height() / 0.5)):
+        for j in range(int(bb.width() / 0.5)):
+            x, y = bb.left + 0.5 * j, bb.bottom + 0.5 * i
+            near = db.DBox(x, y, x + size, y + size).enlarged(0.6, 0.6)
+            if near.inside(bb) and m3.interacting(db.Region(near.to_itype(ly.dbu))).is_empty():
+                for ld, w, h in shapes:
+                    top.shapes(ly.layer(*ld)).insert(db.DBox(x, y, x + w, y + h))
+                ly.write(str(dst))
+                return dst
+    raise AssertionError(f"no spot free of met3 in {gds}")
+
+
+def test_planted_fault_small_met3_fails_mr_drc(block, tmp_path):
+    """An isolated 0.30 x 0.30 um met3 (0.09 um2, width at the 0.30 minimum) must fail
+    m3.6 (area >= 0.24 um2) in sky130A_mr.drc; the untouched block has no item at all.
+    (sky130A.lydrc has m3.6 too and also sees this one: see the pin-stub test.)"""
+    out, r = block
+    assert r["drc_mr"] == 0
+    bad = with_met3(out / f"{build.TOP}.gds", tmp_path / "small.gds", [(MET3, 0.30, 0.30)])
+    assert "m3.6 in fifo4" in mr_drc(bad, tmp_path, top=build.TOP)
+
+
+def test_met3_just_above_min_area_passes_mr_drc(block, tmp_path):
+    """0.49 x 0.49 um = 0.2401 um2, just above the m3.6 limit: no m3.6 item."""
+    out, _ = block
+    ok = with_met3(out / f"{build.TOP}.gds", tmp_path / "inside.gds", [(MET3, 0.49, 0.49)])
+    assert "m3.6 in fifo4" not in mr_drc(ok, tmp_path, top=build.TOP)
+
+
+def test_planted_fault_pin_stub_only_mr_drc_sees(block, tmp_path):
+    """The fault only sky130A_mr.drc sees, as def2stream left it at ack_out: a 0.30 x 0.30
+    um met3 stub (drawing) on a 0.30 x 1.00 um shape drawn on the pin datatype only.
+    sky130A.lydrc counts pin shapes as metal (0.30 um2, clean); the MR deck counts only
+    the drawing datatype (0.09 um2, m3.6)."""
+    out, r = block
+    assert r["drc_mr"] == 0
+    bad = with_met3(out / f"{build.TOP}.gds", tmp_path / "stub.gds",
+                    [(MET3_PIN, 0.30, 1.00), (MET3, 0.30, 0.30)])
+    assert "m3.6 in fifo4" in mr_drc(bad, tmp_path, top=build.TOP)
+    assert build.drc_klayout(tmp_path, bad) == 0
 
 
 def test_lvs_matches(block):

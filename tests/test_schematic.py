@@ -1,4 +1,4 @@
-"""ec_c2_1 reference schematic, Verilog model and the LVS wrapper."""
+"""Reference schematics (ec_c2_1, ec_c2a_1), a Verilog model and the LVS wrapper."""
 import os
 import re
 import subprocess
@@ -24,7 +24,7 @@ def py(*args, env=None):
 @pytest.fixture(scope="module")
 def ref(tmp_path_factory):
     out = tmp_path_factory.mktemp("ref") / "ec_c2_1.spice"
-    p = py("schematic.ec_c2_1", str(out))
+    p = py("schematic.netlist", "ec_c2_1", str(out))
     assert p.returncode == 0, p.stderr
     return out
 
@@ -64,6 +64,22 @@ def test_ports_and_devices(ref):
     got_n = {tuple(n[:3]) for n, m, _ in devs.values() if m == NFET}
     got_p = {tuple(n[:3]) for n, m, _ in devs.values() if m == PFET}
     assert got_n == want_n and got_p == want_p
+
+
+def test_asymmetric_c_element_topology(tmp_path):
+    """ec_c2a_1: X = NOT(A & (B | Y)) with Y fed back, Y = NOT X; 8 minimum devices."""
+    out = tmp_path / "ec_c2a_1.spice"
+    p = py("schematic.netlist", "ec_c2a_1", str(out))
+    assert p.returncode == 0, p.stderr
+    sub = next(c for c in cards(out) if c[0].upper() == ".SUBCKT")
+    assert sub[1] == "ec_c2a_1" and sub[2:] == PORTS
+    devs = devices(out)
+    got = {(m, tuple(n[:3])) for n, m, _ in devs.values()}
+    assert got == {(NFET, ("n1", "A", "VGND")), (NFET, ("X", "B", "n1")), (NFET, ("X", "Y", "n1")),
+                   (NFET, ("Y", "X", "VGND")), (PFET, ("X", "A", "VPWR")), (PFET, ("X", "B", "p1")),
+                   (PFET, ("p1", "Y", "VPWR")), (PFET, ("Y", "X", "VPWR"))}
+    for nets, model, prm in devs.values():
+        assert float(prm["w"]) == (0.36 if model == NFET else 0.42) and float(prm["l"]) == 0.15
 
 
 TB = """

@@ -12,6 +12,7 @@ from pathlib import Path
 
 import pytest
 
+from common import description
 from common.paths import REPO
 from signoff import sim_cell
 from views import liberty
@@ -19,6 +20,7 @@ from views import liberty
 CELL = "ec_c2_1"
 STANDIN = REPO / "tests/cases/ec_c2_1_standin.spice"
 LIB = REPO / "cells" / CELL / f"{CELL}.lib"
+DESC = description.of_cell(CELL)
 
 
 @pytest.fixture(scope="module")
@@ -33,27 +35,27 @@ def cli(args, tmp_path, **env):
 
 
 def test_stimulus_covers_every_change_from_every_state():
-    seq = sim_cell.stimulus()
-    assert sim_cell.all_edges() <= sim_cell.edges_of(seq)
-    assert len(sim_cell.all_edges()) == 18
-    ys = sim_cell.model(seq)
-    held = {(v, y) for v, y in zip(seq, ys) if v[0] != v[1]}
+    seq = sim_cell.stimulus(DESC)
+    assert sim_cell.all_edges(DESC) <= sim_cell.edges_of(DESC, seq)
+    assert len(sim_cell.all_edges(DESC)) == 18
+    ys = sim_cell.model(DESC, seq)
+    held = {(v, y[0]) for v, y in zip(seq, ys) if v[0] != v[1]}
     assert held == {((0, 1), 0), ((0, 1), 1), ((1, 0), 0), ((1, 0), 1)}
 
 
 def test_model_truth():
-    assert sim_cell.model([(0, 0), (0, 1), (1, 0), (1, 1), (1, 0), (0, 1), (0, 0)]) == \
-        [0, 0, 0, 1, 1, 1, 0]
+    seq = [(0, 0), (0, 1), (1, 0), (1, 1), (1, 0), (0, 1), (0, 0)]
+    assert [y for (y,) in sim_cell.model(DESC, seq)] == [0, 0, 0, 1, 1, 1, 0]
 
 
 def test_sim_standin_tt_ss(tmp_path):
-    ok, texts = sim_cell.check(STANDIN, CELL, tmp_path, ("tt", "ss"))
+    ok, texts = sim_cell.check(STANDIN, DESC, tmp_path, ("tt", "ss"))
     assert ok, texts
     assert (tmp_path / "sim_tt.txt").exists() and (tmp_path / "sim_ss.txt").exists()
 
 
 def test_sim_extracted_tt_ss(tmp_path, pex):
-    ok, texts = sim_cell.check(pex, CELL, tmp_path, ("tt", "ss"))
+    ok, texts = sim_cell.check(pex, DESC, tmp_path, ("tt", "ss"))
     assert ok, texts
 
 
@@ -75,7 +77,7 @@ def test_sim_planted_faults_fail(tmp_path):
         net = d / "cut.spice"
         net.write_text(sim_cell.cut_net(src, "X", FAULTS[name]))
         assert net.read_text() != src
-        return name, sim_cell.check(net, CELL, d, ("tt",))
+        return name, sim_cell.check(net, DESC, d, ("tt",))
 
     with ThreadPoolExecutor(max_workers=2) as ex:
         res = dict(ex.map(one, FAULTS))
@@ -110,6 +112,19 @@ def test_sta_reads_lib(tmp_path):
     assert "u2/Y (ec_c2_1)" in r.stdout
 
 
+def test_sta_reads_lib_with_one_sided_arc(tmp_path):
+    """A Liberty file whose B->Y arc has rise tables only (ec_c2a_1's kind of arc)
+    is read by OpenSTA without a warning."""
+    text = LIB.read_text()
+    blk = liberty.libread.timing(liberty.libread.cell(text, CELL), "Y", "B")
+    fall = next(liberty.libread.groups(blk, "cell_fall"))
+    tr = next(liberty.libread.groups(blk, "fall_transition"))
+    one_sided = tmp_path / "one_sided.lib"
+    one_sided.write_text(text.replace(blk, blk.replace(fall, "").replace(tr, "")))
+    r = cli(["signoff.sta_read", one_sided, CELL], tmp_path)
+    assert r.returncode == 0, r.stdout + r.stderr
+
+
 def test_sta_rejects_broken_lib(tmp_path):
     bad = tmp_path / "bad.lib"
     bad.write_text(LIB.read_text().replace('function : "IQ"', 'function : "IQQ"'))
@@ -141,10 +156,34 @@ def test_instance_follows_subckt_port_order(tmp_path):
         sb.instance_line(net, CELL, "DUT", {"A": "na", "B": "nb", "Y": "ny"})
 
 
-def test_verilog_model_is_the_reference(tmp_path):
-    from signoff.verilog_model import run_model
-    seq = sim_cell.stimulus()
-    assert run_model(CELL, seq) == sim_cell.model(seq)
-    wrong = tmp_path / "or.v"   # an OR gate is no C-element: the samples must disagree
+def test_verilog_model_is_checked_against_the_description(tmp_path):
+    seq = sim_cell.stimulus(DESC)
+    assert sim_cell.check_model(DESC, seq) == sim_cell.model(DESC, seq)
+    wrong = tmp_path / "or.v"   # an OR gate is no C-element: the model check must fail
     wrong.write_text("module ec_c2_1(input A, input B, output Y); assign Y = A | B; endmodule\n")
-    assert run_model(CELL, seq, src=wrong) != sim_cell.model(seq)
+    with pytest.raises(sim_cell.ModelMismatch, match="or.v disagrees with .*ec_c2_1.toml"):
+        sim_cell.check_model(DESC, seq, wrong)
+    r = cli(["signoff.sim_cell", STANDIN, CELL, tmp_path / "out", "--corners", "tt",
+             "--verilog", wrong], tmp_path)
+    assert r.returncode == 1 and "disagrees with" in r.stderr and "Traceback" not in r.stderr
+    extra = tmp_path / "extra.v"   # a port the description does not have
+    extra.write_text("module ec_c2_1(input A, input B, input C, output Y); assign Y = A; endmodule\n")
+    with pytest.raises(sim_cell.ModelError, match="not the signal pins"):
+        sim_cell.check_model(DESC, seq, extra)
+
+
+def test_netlist_that_disobeys_the_description_fails_naming_it(tmp_path):
+    """ec_c2_1's netlist against a description with ec_c2a_1's logic: the extracted
+    simulation must fail and name the description file."""
+    text = description.path_of(CELL).read_text()
+    rows = "L L : - : L\nH H : - : H\nL H : - : N\nH L : - : N\n"
+    assert rows in text
+    bad = tmp_path / "ec_c2_1.toml"
+    bad.write_text(text.replace(rows, "L - : - : L\nH H : - : H\nH L : - : N\n"))
+    # the model check comes first: give it a model that agrees with the bad description
+    (tmp_path / "c2a.v").write_text(
+        (REPO / "cells/ec_c2a_1/ec_c2a_1.v").read_text().replace("ec_c2a_1", CELL))
+    r = cli(["signoff.sim_cell", STANDIN, CELL, tmp_path / "out", "--corners", "tt",
+             "--desc", bad, "--verilog", tmp_path / "c2a.v"], tmp_path)
+    assert r.returncode == 1, r.stdout + r.stderr
+    assert f"does not obey {bad}" in r.stdout

@@ -1,30 +1,35 @@
-"""Liberty view of a two-input C-element, characterized with ngspice at tt.
+"""Liberty view of a cell, characterized with ngspice at tt from its description.
 
-    python3 -m views.liberty NETLIST CELL OUT.lib [--area UM2]
+    python3 -m views.liberty NETLIST CELL OUT.lib [--area UM2] [--desc FILE]
 
-Arcs A->Y and B->Y (positive unate), NLDM 5x5 cell_rise, cell_fall,
-rise_transition, fall_transition over input transition x output load.
-For each arc the other input is set first so that the arc toggles Y:
-Y rising: both inputs 0 (Y=0), the other input rises, then the related pin
-ramps 0->1; Y falling: both 1, the other falls, the related pin ramps 1->0.
+The arcs come from the cell's description (common/description.py): an input
+has an arc to an output where an edge of that input alone moves the output,
+with the output edges it can cause and the timing sense that follows. Only the
+tables of those edges are written (NLDM 5x5 over input transition x output
+load: cell_rise/rise_transition, cell_fall/fall_transition).
+For each arc edge the bench starts from an input vector that sets the outputs
+(the one closest to the arc's start state), moves the side inputs to the start
+state at T_SET, then ramps the related pin at T0. Where several side states
+sensitize the same edge, each is simulated and the table keeps the larger
+value at each point (the slower case, for a max-delay STA).
 
 Bench: the related pin is an ideal linear ramp whose 20-80% time is the table's
-input transition; Y drives a plain capacitor. Delay 50%-50%, transition
-20-80% (the kit's thresholds, slew_derate 1.0). Input capacitance is the
-charge an input ramp (0.1 ns) draws while Y holds, divided by VDD. Leakage is
-the VPWR current at DC (op) in each of the six reachable (A, B, Y) states;
-a .nodeset on Y selects the held level where the inputs differ.
+input transition; each output drives a plain capacitor. Delay 50%-50%,
+transition 20-80% (the kit's thresholds, slew_derate 1.0). Input capacitance is
+the charge an input ramp (0.1 ns) draws in a state where the outputs hold,
+divided by VDD. Leakage is the VPWR current at DC (op) in every stable state of
+the description; a .nodeset on each output selects the held level.
 All points run in one ngspice session (models loaded once, alterparam/reset).
 
-The cell's state is written as a Liberty statetable (internal node IQ,
-Y = IQ), the construct the kit itself uses for its clock-gate latches.
+A state-holding cell's state is written as a Liberty statetable (internal
+node IQ, output = IQ), the construct the kit uses for its clock-gate latches.
 """
 import argparse
 import re
 import sys
 from pathlib import Path
 
-from common import kit
+from common import description, kit
 from common.kit import main_guard
 from common.lef import lef_sizes
 from common.paths import cell_build, cell_src
@@ -35,11 +40,9 @@ CORNER = "tt"
 SLEWS = (0.01, 0.05, 0.2, 0.6, 1.5)         # ns, 20-80% input transition
 LOADS = (0.0005, 0.002, 0.008, 0.03, 0.1)    # pF
 MID = (2, 2)                                 # the arc_check point
-T_SET = 0.1    # ns: the other input changes
+T_SET = 0.1    # ns: the side inputs move to the arc's start state
 T0 = 2.0       # ns: the related input starts its ramp
 CAP_SLEW = 0.1  # ns, for the pin capacitance ramps
-# every reachable (inputs, Y) state, solved at DC (.nodeset picks the held level)
-LEAK_STATES = (((0, 0), 0), ((1, 1), 1), ((0, 1), 0), ((0, 1), 1), ((1, 0), 0), ((1, 0), 1))
 KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
@@ -48,77 +51,95 @@ def full_ramp(slew_ns):
     return slew_ns / 0.6
 
 
-def point_waves(pin, out_edge, hold_other=False):
-    """Levels (initial, after T_SET, after T0) of A and B.
-
-    out_edge 'rise': start 00, other input -> 1, related 0->1 (Y rises).
-    out_edge 'fall': start 11, other input -> 0, related 1->0 (Y falls).
-    hold_other: the other input stays put, so the related edge leaves Y held
-    (used for input capacitance)."""
-    v0 = 0 if out_edge == "rise" else 1
-    other = v0 if hold_other else 1 - v0
-    rel = (v0, v0, 1 - v0)
-    oth = (v0, other, other)
-    return (rel, oth) if pin == "A" else (oth, rel)
+def _closest(candidates, target):
+    """The first candidate with the fewest bits different from target."""
+    return min(candidates, key=lambda c: sum(a != b for a, b in zip(c, target)))
 
 
-def _params(a, b, trf, cl):
-    names = ("a0", "a1", "a2", "b0", "b1", "b2")
-    vals = list(a) + list(b)
-    out = {n: v for n, v in zip(names, vals)}
-    out.update(trf=f"{trf:.6g}n", cl=f"{cl:.6g}p")
-    return out
+def start_vector(desc, vec, state):
+    """The input vector the bench starts from: it sets the outputs to `state`."""
+    forcing = desc.forcing(state)
+    if not forcing:
+        raise sb.BenchError(f"{desc.path}: no input vector sets the outputs to {state}")
+    return _closest(forcing, vec)
 
 
-def deck(netlist, cell, points):
-    """One session; points: list of dicts with key, pin, edge, slew, load, mode
-    ('arc' or 'cap')."""
+def cap_state(desc, pin, edge):
+    """A stable state where an edge of pin leaves every output where it is, closest to
+    all inputs and outputs at the pin's level before the edge."""
+    i, pre = desc.inputs.index(pin), 0 if edge == "rise" else 1
+    cands = [(v, s) for v, s in desc.states() if v[i] == pre
+             and desc.next(v[:i] + (1 - pre,) + v[i + 1:], s) == s]
+    if not cands:
+        raise sb.BenchError(f"{desc.path}: no state where {pin} {edge}s and the outputs hold")
+    n = len(desc.inputs) + len(desc.outputs)
+    best = _closest([v + s for v, s in cands], (pre,) * n)
+    return best[:len(desc.inputs)], best[len(desc.inputs):]
+
+
+def levels(desc, pin, vec, state):
+    """Per input: (level at t=0, after T_SET, after T0). vec holds pin before its edge."""
+    init = start_vector(desc, vec, state)
+    i = desc.inputs.index(pin)
+    return {p: (init[k], vec[k], (1 - vec[k]) if k == i else vec[k])
+            for k, p in enumerate(desc.inputs)}
+
+
+def deck(netlist, desc, points):
+    """One session; points: list of dicts with key, mode ('arc', 'cap' or 'leak') and,
+    for arc and cap, pin, levels, slew, load, out and edges."""
     vdd = sb.CORNERS[CORNER][1]
     d = sb.header(CORNER, netlist, with_hd=False)
-    d += ".param a0=0 a1=0 a2=0 b0=0 b1=0 b2=0 trf=0.1n cl=1f ny=0\n"
-    for p in ("a", "b"):
+    names = [f"{p.lower()}{k}" for p in desc.inputs for k in range(3)]
+    d += ".param " + " ".join(f"{n}=0" for n in names) + " trf=0.1n cl=1f " \
+         + " ".join(f"n{o.lower()}=0" for o in desc.outputs) + "\n"
+    for p in (x.lower() for x in desc.inputs):
         d += (f"V{p} {p} 0 pwl(0 {{{p}0*{vdd}}} {T_SET}n {{{p}0*{vdd}}} {T_SET + 0.02}n "
               f"{{{p}1*{vdd}}} {T0}n {{{p}1*{vdd}}} {{{T0}n+trf}} {{{p}2*{vdd}}})\n")
-    d += sb.instance_line(netlist, cell, "DUT", {"A": "a", "B": "b", "Y": "y"}) + "\n"
-    d += "Cl y 0 {cl}\n.nodeset v(y)={ny}\n.control\n"
+    sig = {p: p.lower() for p in desc.inputs + desc.outputs}
+    d += sb.instance_line(netlist, desc.name, "DUT", sig) + "\n"
+    for o in (x.lower() for x in desc.outputs):
+        d += f"Cl{o} {o} 0 {{cl}}\n.nodeset v({o})={{n{o}}}\n"
+    d += ".control\n"
     for pt in points:
+        lv, state = pt["levels"], pt["state"]
+        for p, (a, b, c) in lv.items():
+            p = p.lower()
+            d += f"alterparam {p}0={a}\nalterparam {p}1={b}\nalterparam {p}2={c}\n"
+        trf = full_ramp(pt.get("slew", CAP_SLEW))
+        d += f"alterparam trf={trf:.6g}n\nalterparam cl={pt.get('load', LOADS[0]):.6g}p\n"
+        for o, b in zip(desc.outputs, state):
+            d += f"alterparam n{o.lower()}={b * vdd}\n"
+        d += f"reset\necho @@RUN {pt['key']}\n"
         if pt["mode"] == "leak":
-            (a, b), y = pt["state"]
-            for k, v in _params((a,) * 3, (b,) * 3, 0.1, LOADS[0]).items():
-                d += f"alterparam {k}={v}\n"
-            d += f"alterparam ny={y * vdd}\nreset\necho @@RUN {pt['key']}\nop\n"
-            d += "let ileak = i(vdd)\nlet yop = v(y)\nprint ileak yop\n"
+            d += "op\nlet ileak = i(vdd)\n" + "".join(
+                f"let op_{o.lower()} = v({o.lower()})\n" for o in desc.outputs)
+            d += "print ileak " + " ".join(f"op_{o.lower()}" for o in desc.outputs) + "\n"
             continue
-        pin, edge, slew, load = pt["pin"], pt["edge"], pt["slew"], pt["load"]
-        a, b = point_waves(pin, edge, hold_other=(pt["mode"] == "cap"))
-        trf = full_ramp(slew)
-        for k, v in _params(a, b, trf, load).items():
-            d += f"alterparam {k}={v}\n"
-        d += f"alterparam ny={a[0] * vdd}\n"  # inputs agree at t=0: Y = A
-        d += "reset\n"
-        tstop = T0 + trf + 3.0 + 250.0 * load
-        d += f"echo @@RUN {pt['key']}\n"
+        tstop = T0 + trf + 3.0 + 250.0 * pt.get("load", LOADS[0])
         d += f"tran 1p {tstop:.4f}n 0 {max(2.0, min(20.0, trf * 1000 / 20)):.1f}p\n"
-        r = pin.lower()
+        r = pt["pin"].lower()
         if pt["mode"] == "arc":
-            d += (f"meas tran dly trig v({r}) val={vdd / 2} {edge}=1 "
-                  f"targ v(y) val={vdd / 2} {edge}=1\n")
+            y, e_in, e_out = pt["out"].lower(), pt["in_edge"], pt["edge"]
+            d += (f"meas tran dly trig v({r}) val={vdd / 2} {e_in}=1 "
+                  f"targ v({y}) val={vdd / 2} {e_out}=1\n")
             lo, hi = 0.2 * vdd, 0.8 * vdd
-            if edge == "rise":
-                d += f"meas tran tr trig v(y) val={lo} rise=1 targ v(y) val={hi} rise=1\n"
+            if e_out == "rise":
+                d += f"meas tran tr trig v({y}) val={lo} rise=1 targ v({y}) val={hi} rise=1\n"
             else:
-                d += f"meas tran tr trig v(y) val={hi} fall=1 targ v(y) val={lo} fall=1\n"
+                d += f"meas tran tr trig v({y}) val={hi} fall=1 targ v({y}) val={lo} fall=1\n"
         else:
-            d += (f"meas tran q integ i(v{r}) from={T0 - 0.05}n to={T0 + trf + 0.5:.4f}n\n"
-                  f"meas tran ymax max v(y) from={T_SET}n to={tstop:.4f}n\n"
-                  f"meas tran ymin min v(y) from={T_SET}n to={tstop:.4f}n\n")
+            d += f"meas tran q integ i(v{r}) from={T0 - 0.05}n to={T0 + trf + 0.5:.4f}n\n"
+            for o in (x.lower() for x in desc.outputs):
+                d += (f"meas tran max_{o} max v({o}) from={T_SET}n to={tstop:.4f}n\n"
+                      f"meas tran min_{o} min v({o}) from={T_SET}n to={tstop:.4f}n\n")
     d += ".endc\n.end\n"
     return d
 
 
-def simulate(netlist, cell, points, folder):
+def simulate(netlist, desc, points, folder):
     """Run points in one ngspice session; return {key: {measure: value}}."""
-    log = sb.run_deck(folder, deck(netlist, cell, points), name="char")
+    log = sb.run_deck(folder, deck(netlist, desc, points), name="char")
     res = sb.parse_blocks(log)
     bad = [(k, m) for k, v in res.items() for m, x in v.items() if x is None]
     missing = [p["key"] for p in points if p["key"] not in res]
@@ -127,50 +148,80 @@ def simulate(netlist, cell, points, folder):
     return res
 
 
-def simulate_point(netlist, cell, pin, edge, slew, load, folder):
-    """Re-simulate one arc point; return (delay_ns, transition_ns)."""
-    pt = dict(key="p", pin=pin, edge=edge, slew=slew, load=load, mode="arc")
-    r = simulate(netlist, cell, [pt], folder)["p"]
-    return r["dly"] * 1e9, r["tr"] * 1e9
+def arc_points(desc, arc, edge, slew, load, tag):
+    """One point per start state that sensitizes this arc edge."""
+    i = desc.inputs.index(arc.pin)
+    pts = []
+    for c, (v, s) in enumerate(arc.edges[edge]):
+        pts.append(dict(key=f"{tag}_{c}", mode="arc", pin=arc.pin, out=arc.out, edge=edge,
+                        in_edge="rise" if v[i] == 0 else "fall", slew=slew, load=load,
+                        levels=levels(desc, arc.pin, v, s), state=s))
+    return pts
 
 
-def characterize(netlist, cell, folder):
+def worst(res, pts, measure):
+    """The largest value of a measure over the start states of one point (in ns)."""
+    return max(res[p["key"]][measure] for p in pts) * 1e9
+
+
+def simulate_points(netlist, desc, wanted, folder):
+    """Re-simulate arc points in one session. wanted: [(pin, out, edge, slew, load)];
+    returns {that tuple: (delay_ns, transition_ns)}, each the worst over the
+    arc's start states."""
+    arcs = {(a.pin, a.out): a for a in desc.arcs()}
+    pts, by = [], {}
+    for n, (pin, out, edge, slew, load) in enumerate(wanted):
+        by[n] = arc_points(desc, arcs[(pin, out)], edge, slew, load, f"p{n}")
+        pts += by[n]
+    res = simulate(netlist, desc, pts, folder)
+    return {w: (worst(res, by[n], "dly"), worst(res, by[n], "tr")) for n, w in enumerate(wanted)}
+
+
+def characterize(netlist, desc, folder):
     """All tables, capacitances and leakage: a data dict for write_liberty."""
     vdd = sb.CORNERS[CORNER][1]
-    pts = []
-    for pin in ("A", "B"):
-        for edge in ("rise", "fall"):
+    arcs = desc.arcs()
+    pts, grid = [], {}
+    for arc in arcs:
+        for edge in arc.edges:
             for i, s in enumerate(SLEWS):
                 for j, c in enumerate(LOADS):
-                    pts.append(dict(key=f"arc_{pin}_{edge}_{i}_{j}", pin=pin, edge=edge,
-                                    slew=s, load=c, mode="arc"))
-            pts.append(dict(key=f"cap_{pin}_{edge}", pin=pin, edge=edge, slew=CAP_SLEW,
-                            load=LOADS[0], mode="cap"))
-    for k, st in enumerate(LEAK_STATES):
-        pts.append(dict(key=f"leak_{k}", mode="leak", state=st))
-    res = simulate(netlist, cell, pts, folder)
-    data = {"vdd": vdd, "arcs": {}, "cap": {}, "leak": {}}
-    for pin in ("A", "B"):
-        arc = {}
+                    tag = f"arc_{arc.pin}_{arc.out}_{edge}_{i}_{j}"
+                    grid[tag] = arc_points(desc, arc, edge, s, c, tag)
+                    pts += grid[tag]
+    caps = {}
+    for pin in desc.inputs:
         for edge in ("rise", "fall"):
-            dl = [[res[f"arc_{pin}_{edge}_{i}_{j}"]["dly"] * 1e9 for j in range(len(LOADS))]
-                  for i in range(len(SLEWS))]
-            tr = [[res[f"arc_{pin}_{edge}_{i}_{j}"]["tr"] * 1e9 for j in range(len(LOADS))]
-                  for i in range(len(SLEWS))]
-            arc[f"cell_{edge}"] = dl
-            arc[f"{edge}_transition"] = tr
-            r = res[f"cap_{pin}_{edge}"]
-            if r["ymax"] - r["ymin"] > 0.5 * vdd:
-                raise sb.BenchError(f"{pin} {edge} with Y held: Y moved ({r})")
-            data["cap"][f"{edge}"] = data["cap"].get(edge, {})
-            data["cap"][edge][pin] = abs(r["q"]) / vdd * 1e12  # pF
-        data["arcs"][pin] = arc
-    for k, ((a, b), y) in enumerate(LEAK_STATES):
+            v, s = cap_state(desc, pin, edge)
+            caps[(pin, edge)] = dict(key=f"cap_{pin}_{edge}", mode="cap", pin=pin, state=s,
+                                     levels=levels(desc, pin, v, s))
+            pts.append(caps[(pin, edge)])
+    leaks = desc.states()
+    for k, (v, s) in enumerate(leaks):
+        pts.append(dict(key=f"leak_{k}", mode="leak", state=s,
+                        levels={p: (b, b, b) for p, b in zip(desc.inputs, v)}))
+    res = simulate(netlist, desc, pts, folder)
+    data = {"vdd": vdd, "arcs": {}, "cap": {"rise": {}, "fall": {}}, "leak": {}}
+    for arc in arcs:
+        tab = {}
+        for edge in arc.edges:
+            for kind, m in ((f"cell_{edge}", "dly"), (f"{edge}_transition", "tr")):
+                tab[kind] = [[worst(res, grid[f"arc_{arc.pin}_{arc.out}_{edge}_{i}_{j}"], m)
+                              for j in range(len(LOADS))] for i in range(len(SLEWS))]
+        data["arcs"][(arc.pin, arc.out)] = dict(tables=tab, sense=arc.sense)
+    for (pin, edge), pt in caps.items():
+        r = res[pt["key"]]
+        for o in desc.outputs:
+            if r[f"max_{o.lower()}"] - r[f"min_{o.lower()}"] > 0.5 * vdd:
+                raise sb.BenchError(f"{pin} {edge} with {o} held: {o} moved ({r})")
+        data["cap"][edge][pin] = abs(r["q"]) / vdd * 1e12  # pF
+    for k, (v, s) in enumerate(leaks):
         r = res[f"leak_{k}"]
-        if abs(r["yop"] - y * vdd) > 0.1 * vdd:
-            raise sb.BenchError(f"leakage state {a}{b} Y={y}: DC Y={r['yop']:.3f} V")
-        when = f"{'' if a else '!'}A&{'' if b else '!'}B&{'' if y else '!'}Y"
-        data["leak"][when] = abs(r["ileak"]) * vdd * 1e9   # nW
+        for o, b in zip(desc.outputs, s):
+            if abs(r[f"op_{o.lower()}"] - b * vdd) > 0.1 * vdd:
+                raise sb.BenchError(f"leakage state {desc.when(v, s)}: DC {o}="
+                                    f"{r[f'op_{o.lower()}']:.3f} V")
+        data["leak"][desc.when(v, s)] = abs(r["ileak"]) * vdd * 1e9   # nW
     return data
 
 
@@ -190,7 +241,17 @@ def _table(kind, tab, ind=16):
             f'{sp}}}\n')
 
 
-def write_liberty(data, cell, area, source=""):
+def internal_nodes(desc):
+    """output -> the statetable's internal node (IQ, as the kit names it), if the cell holds."""
+    if desc.table is None:
+        return {}
+    if len(desc.outputs) == 1:
+        return {desc.outputs[0]: "IQ"}
+    return {o: f"IQ_{o}" for o in desc.outputs}
+
+
+def write_liberty(data, desc, area, source=""):
+    cell = desc.name
     vdd = data["vdd"]
     temp = sb.CORNERS[CORNER][2]
     name = f"{cell}__tt_025C_1v80"
@@ -225,8 +286,10 @@ def write_liberty(data, cell, area, source=""):
     w(f'    nom_process : 1.0000000000;')
     w(f'    nom_temperature : {temp:.9f};')
     w(f'    nom_voltage : {vdd:.10f};')
-    for net, v in (("VGND", 0.0), ("VNB", 0.0), ("VPB", vdd), ("VPWR", vdd)):
-        w(f'    voltage_map("{net}", {v:.10f});')
+    sup = desc.supplies          # power, ground, nwell, pwell -> pin name
+    level = {sup["power"]: vdd, sup["nwell"]: vdd, sup["ground"]: 0.0, sup["pwell"]: 0.0}
+    for net in sorted(level):
+        w(f'    voltage_map("{net}", {level[net]:.10f});')
     for k in ("input_threshold_pct_fall", "input_threshold_pct_rise",
               "output_threshold_pct_fall", "output_threshold_pct_rise"):
         w(f'    {k} : 50.000000000;')
@@ -249,53 +312,60 @@ def write_liberty(data, cell, area, source=""):
     w(f'        area : {area:.10f};')
     if leak:
         w(f'        cell_leakage_power : {sum(leak.values()) / len(leak):.10f};')
-    for pg, typ, extra in (("VGND", "primary_ground", 'related_bias_pin : "VNB";'),
-                           ("VNB", "pwell", 'physical_connection : "device_layer";'),
-                           ("VPB", "nwell", 'physical_connection : "device_layer";'),
-                           ("VPWR", "primary_power", 'related_bias_pin : "VPB";')):
+    pg_pins = {sup["ground"]: ("primary_ground", f'related_bias_pin : "{sup["pwell"]}";'),
+               sup["pwell"]: ("pwell", 'physical_connection : "device_layer";'),
+               sup["nwell"]: ("nwell", 'physical_connection : "device_layer";'),
+               sup["power"]: ("primary_power", f'related_bias_pin : "{sup["nwell"]}";')}
+    for pg in sorted(pg_pins):
+        typ, extra = pg_pins[pg]
         w(f'        pg_pin ("{pg}") {{')
         w(f'            pg_type : "{typ}";')
         w(f'            {extra}')
         w(f'            voltage_name : "{pg}";')
         w('        }')
-    for pin in ("A", "B"):
+    related = (f'            related_ground_pin : "{sup["ground"]}";',
+               f'            related_power_pin : "{sup["power"]}";')
+    for pin in desc.inputs:
         cr, cf = caps["rise"][pin], caps["fall"][pin]
         w(f'        pin ("{pin}") {{')
         w(f'            capacitance : {(cr + cf) / 2:.10f};')
         w('            direction : "input";')
         w(f'            fall_capacitance : {cf:.10f};')
         w(f'            max_transition : {SLEWS[-1]:.10f};')
-        w('            related_ground_pin : "VGND";')
-        w('            related_power_pin : "VPWR";')
+        L.extend(related)
         w(f'            rise_capacitance : {cr:.10f};')
         w('        }')
-    w('        pin ("IQ") {')
-    w('            direction : "internal";')
-    w('            internal_node : "IQ";')
-    w('            related_ground_pin : "VGND";')
-    w('            related_power_pin : "VPWR";')
-    w('        }')
-    w('        pin ("Y") {')
-    w('            direction : "output";')
-    w('            function : "IQ";')
-    w(f'            max_capacitance : {LOADS[-1]:.10f};')
-    w(f'            max_transition : {SLEWS[-1]:.10f};')
-    w('            power_down_function : "(!VPWR + VGND)";')
-    w('            related_ground_pin : "VGND";')
-    w('            related_power_pin : "VPWR";')
-    for pin in ("A", "B"):
-        arc = data["arcs"][pin]
-        w('            timing () {')
-        for kind in KINDS:
-            L.append(_table(kind, arc[kind]).rstrip("\n"))
-        w(f'                related_pin : "{pin}";')
-        w('                timing_sense : "positive_unate";')
-        w('                timing_type : "combinational";')
-        w('            }')
-    w('        }')
-    w('        statetable ("A B", "IQ") {')
-    w('            table : "L L : - : L, H H : - : H, L H : - : N, H L : - : N";')
-    w('        }')
+    nodes = internal_nodes(desc)
+    for node in nodes.values():
+        w(f'        pin ("{node}") {{')
+        w('            direction : "internal";')
+        w(f'            internal_node : "{node}";')
+        L.extend(related)
+        w('        }')
+    for out in desc.outputs:
+        w(f'        pin ("{out}") {{')
+        w('            direction : "output";')
+        w(f'            function : "{nodes.get(out) or desc.expressions[out]}";')
+        w(f'            max_capacitance : {LOADS[-1]:.10f};')
+        w(f'            max_transition : {SLEWS[-1]:.10f};')
+        w(f'            power_down_function : "(!{sup["power"]} + {sup["ground"]})";')
+        L.extend(related)
+        for (pin, o), arc in data["arcs"].items():
+            if o != out:
+                continue
+            w('            timing () {')
+            for kind in KINDS:
+                if kind in arc["tables"]:
+                    L.append(_table(kind, arc["tables"][kind]).rstrip("\n"))
+            w(f'                related_pin : "{pin}";')
+            w(f'                timing_sense : "{arc["sense"]}";')
+            w('                timing_type : "combinational";')
+            w('            }')
+        w('        }')
+    if nodes:
+        w(f'        statetable ("{" ".join(desc.table_inputs)}", "{" ".join(nodes.values())}") {{')
+        w(f'            table : "{desc.statetable_text()}";')
+        w('        }')
     w('    }')
     w('}')
     return "\n".join(L) + "\n"
@@ -339,27 +409,29 @@ def main(argv=None):
     ap.add_argument("cell")
     ap.add_argument("out")
     ap.add_argument("--area", type=float, help="um2 (default: SIZE of cells/CELL/CELL.lef)")
+    ap.add_argument("--desc", help="the cell description (default cells/CELL/CELL.toml)")
     a = ap.parse_args(argv)
     kit.kit_root()
+    try:
+        desc = description.load(a.desc or description.path_of(a.cell), a.cell)
+    except description.DescriptionError as e:
+        print(f"views.liberty: {e}", file=sys.stderr)
+        return 1
     area = a.area if a.area is not None else lef_area(a.cell)
     if area is None:
         ap.error("no --area and no LEF with SIZE to read it from")
     folder = cell_build(a.cell) / "liberty"
-    data = characterize(a.netlist, a.cell, folder)
-    src = Path(a.netlist)
-    try:
-        src = src.resolve().relative_to(Path.cwd())
-    except ValueError:
-        src = src.name
+    data = characterize(a.netlist, desc, folder)
+    # the file name only: the committed view must not depend on where the build folder is
+    src = Path(a.netlist).name
     Path(a.out).parent.mkdir(parents=True, exist_ok=True)
-    Path(a.out).write_text(write_liberty(data, a.cell, area, str(src)))
+    Path(a.out).write_text(write_liberty(data, desc, area, str(src)))
     i, j = MID
-    for pin in ("A", "B"):
-        arc = data["arcs"][pin]
-        print(f"{pin}->Y  cell_rise[{i}][{j}]={arc['cell_rise'][i][j]*1e3:.1f} ps  "
-              f"cell_fall[{i}][{j}]={arc['cell_fall'][i][j]*1e3:.1f} ps  "
-              f"at smallest point: rise {arc['cell_rise'][0][0]*1e3:.1f} ps "
-              f"fall {arc['cell_fall'][0][0]*1e3:.1f} ps")
+    for (pin, out), arc in data["arcs"].items():
+        tab = arc["tables"]
+        print(f"{pin}->{out} ({arc['sense']}) " + "  ".join(
+            f"{k}[{i}][{j}]={tab[k][i][j] * 1e3:.1f} ps (smallest point {tab[k][0][0] * 1e3:.1f} ps)"
+            for k in ("cell_rise", "cell_fall") if k in tab))
     print("caps (pF):", {e: {p: round(v, 5) for p, v in c.items()} for e, c in data["cap"].items()})
     print("leakage (nW):", {k: round(v, 4) for k, v in data["leak"].items()})
     print("wrote", a.out)

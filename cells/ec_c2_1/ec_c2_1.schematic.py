@@ -21,22 +21,11 @@ Y rises in 151 ps, falls in 244 ps.
 NMOS: sky130_fd_pr__special_nfet_01v8 W 0.36 L 0.15 (the cell-row device that
 allows W < 0.42); PMOS: sky130_fd_pr__pfet_01v8_hvt W 0.42 L 0.15.
 
-Usage: python -m schematic.ec_c2_1 OUT.spice
+Netlist it with: python -m schematic.netlist ec_c2_1 OUT.spice
 """
-import sys
-
 import hdl21 as h
-from sky130_hdl21 import MosParams
-from sky130_hdl21.primitives import PMOS_1p8V_HIGH
 
-# Not among sky130-hdl21's primitives: the W < 0.42 NMOS of the cell rows.
-SpecialNfet = h.ExternalModule(
-    name="sky130_fd_pr__special_nfet_01v8",
-    port_list=[h.Inout(name=n) for n in "dgsb"],
-    paramtype=MosParams,
-)
-NP = MosParams(w=0.36, l=0.15)
-PP = MosParams(w=0.42, l=0.15)
+from schematic.devices import NP, PP, Pfet, SpecialNfet
 
 
 @h.module
@@ -55,25 +44,10 @@ class ec_c2_1:
     MNB2 = SpecialNfet(NP)(d=X, g=B, s=n1, b=VNB)
     MNINV = SpecialNfet(NP)(d=Y, g=X, s=VGND, b=VNB)
     # Mirror pull-up: the same six with VPWR.
-    MPA1 = PMOS_1p8V_HIGH(PP)(d=p2, g=A, s=VPWR, b=VPB)
-    MPB1 = PMOS_1p8V_HIGH(PP)(d=p2, g=B, s=VPWR, b=VPB)
-    MPY = PMOS_1p8V_HIGH(PP)(d=X, g=Y, s=p2, b=VPB)
-    MPA2 = PMOS_1p8V_HIGH(PP)(d=p1, g=A, s=VPWR, b=VPB)
-    MPB2 = PMOS_1p8V_HIGH(PP)(d=X, g=B, s=p1, b=VPB)
-    MPINV = PMOS_1p8V_HIGH(PP)(d=Y, g=X, s=VPWR, b=VPB)
+    MPA1 = Pfet(PP)(d=p2, g=A, s=VPWR, b=VPB)
+    MPB1 = Pfet(PP)(d=p2, g=B, s=VPWR, b=VPB)
+    MPY = Pfet(PP)(d=X, g=Y, s=p2, b=VPB)
+    MPA2 = Pfet(PP)(d=p1, g=A, s=VPWR, b=VPB)
+    MPB2 = Pfet(PP)(d=X, g=B, s=p1, b=VPB)
+    MPINV = Pfet(PP)(d=Y, g=X, s=VPWR, b=VPB)
 
-
-def write(path):
-    with open(path, "w") as f:
-        h.netlist(ec_c2_1, dest=f, fmt="spice")
-
-
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1:
-        sys.exit("usage: python -m schematic.ec_c2_1 OUT.spice")
-    write(argv[0])
-
-
-if __name__ == "__main__":
-    main()

@@ -1,0 +1,382 @@
+"""A cell's plain-text description, cells/<cell>/<cell>.toml: what the flow knows of a cell.
+
+    kind = "state-holding"          # combinational | state-holding | flip-flop | arbiter
+    rows = 1                        # height in 2.72 um rows
+    [pins]                          # NAME = "DIRECTION ROLE [SUPPLY]"
+    A = "input data"
+    Y = "output data"
+    VPWR = "inout supply power"
+    [statetable]                    # next outputs from inputs and outputs, as Liberty writes it
+    inputs = "A B"
+    state  = "Y"
+    table  = '''
+    L L : - : L
+    H H : - : H
+    L H : - : N
+    H L : - : N
+    '''
+
+A combinational cell gives `[function]` with `Y = "!(A & B)"` (Liberty's operators
+! ' & * | + ^, parentheses, 0 and 1) instead of a statetable.
+
+From it the flow derives the stimulus of the extracted simulation, its expected
+values, the Liberty arcs and the statetable. Any fault is a DescriptionError
+"FILE:LINE: message"; a description is checked whole when it is read, so a
+stage never starts on a half-understood cell.
+"""
+import itertools
+import re
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from common.paths import cell_src
+
+KINDS = ("combinational", "state-holding", "flip-flop", "arbiter")
+DIRECTIONS = ("input", "output", "inout")
+ROLES = ("data", "clock", "request", "grant", "supply")
+SUPPLIES = ("power", "ground", "nwell", "pwell")
+LEVEL = {"L": 0, "H": 1}
+
+
+class DescriptionError(Exception):
+    def __init__(self, path, line, msg):
+        super().__init__(f"{path}:{line}: {msg}")
+
+
+@dataclass
+class Pin:
+    name: str
+    direction: str
+    role: str
+    supply: str = ""
+
+
+@dataclass
+class Arc:
+    """Input `pin` moves output `out`. edges: {out_edge: [(vector, state) start states]},
+    the vector holding the pin at its level before the edge."""
+    pin: str
+    out: str
+    edges: dict = field(default_factory=dict)
+    sense: str = ""
+
+
+@dataclass
+class Description:
+    path: Path
+    name: str
+    kind: str
+    rows: int
+    pins: dict                       # name -> Pin, in file order
+    inputs: list                     # signal inputs, in order
+    outputs: list                    # signal outputs, in order
+    function: dict = None            # combinational: output -> parsed expression
+    table: list = None               # state-holding: [(line, ins, states, nexts, text)]
+    table_inputs: list = None
+    expressions: dict = None         # output -> Liberty function text
+
+    # ------------------------------------------------------------ logic
+    def next(self, vec, state):
+        """Next outputs (a tuple of 0/1) from input vector and present outputs.
+        vec and state are tuples in the order of self.inputs and self.outputs;
+        a state entry may be None (unknown) where the logic does not read it."""
+        env = dict(zip(self.inputs, vec))
+        if self.function is not None:
+            return tuple(_eval(self.function[o], env) for o in self.outputs)
+        row = self._row(vec, state)
+        if row is None:
+            return tuple(None for _ in self.outputs)
+        out = []
+        for o, s, n in zip(self.outputs, state, row[3]):
+            out.append(s if n == "N" else LEVEL[n])
+        return tuple(out)
+
+    def _row(self, vec, state):
+        env = dict(zip(self.inputs, vec))
+        senv = dict(zip(self.outputs, state))
+        for row in self.table:
+            if all(c == "-" or env[p] == LEVEL[c] for p, c in zip(self.table_inputs, row[1])) and \
+               all(c == "-" or (senv[o] is not None and senv[o] == LEVEL[c])
+                   for o, c in zip(self.outputs, row[2])):
+                return row
+        return None
+
+    def vectors(self):
+        """Every input vector, in counting order (first input most significant)."""
+        return list(itertools.product((0, 1), repeat=len(self.inputs)))
+
+    def states(self):
+        """Every stable (vector, outputs) pair: the states the cell can rest in."""
+        out = []
+        for v in self.vectors():
+            for s in itertools.product((0, 1), repeat=len(self.outputs)):
+                if self.next(v, s) == s:
+                    out.append((v, s))
+        return out
+
+    def holding(self, vec):
+        """True where the outputs at vec depend on the present outputs (the cell holds)."""
+        return len({self.next(vec, s) for s in itertools.product((0, 1), repeat=len(self.outputs))}) > 1
+
+    def arcs(self):
+        """Every (input, output) pair where an edge of the input alone moves the output,
+        with the output edges it causes, their start states, and the timing sense."""
+        arcs = []
+        states = self.states()
+        for i, p in enumerate(self.inputs):
+            for k, o in enumerate(self.outputs):
+                arc = Arc(p, o)
+                senses = set()
+                for v, s in states:
+                    w = v[:i] + (1 - v[i],) + v[i + 1:]
+                    n = self.next(w, s)
+                    if n[k] == s[k]:
+                        continue
+                    out_edge = "rise" if n[k] else "fall"
+                    arc.edges.setdefault(out_edge, []).append((v, s))
+                    senses.add("positive_unate" if n[k] == w[i] else "negative_unate")
+                if arc.edges:
+                    arc.sense = senses.pop() if len(senses) == 1 else "non_unate"
+                    arc.edges = {e: arc.edges[e] for e in ("rise", "fall") if e in arc.edges}
+                    arcs.append(arc)
+        return arcs
+
+    def forcing(self, state):
+        """Input vectors that set the outputs to `state` whatever they were."""
+        return [v for v in self.vectors() if not self.holding(v) and self.next(v, state) == state]
+
+    def when(self, vec, state):
+        """A Liberty `when` string for one state, e.g. !A&B&Y."""
+        return "&".join(("" if b else "!") + n for n, b in
+                        zip(self.inputs + self.outputs, tuple(vec) + tuple(state)))
+
+    def statetable_text(self):
+        """Liberty's statetable table string: rows joined by ', '."""
+        return ", ".join(r[4] for r in self.table)
+
+    @property
+    def supplies(self):
+        return {p.supply: p.name for p in self.pins.values() if p.role == "supply"}
+
+
+# ---------------------------------------------------------------- reading
+
+def path_of(cell):
+    return cell_src(cell) / f"{cell}.toml"
+
+
+def _line(text, pattern, default=1):
+    """Line number of the first line matching pattern (for messages)."""
+    for i, l in enumerate(text.splitlines(), 1):
+        if re.search(pattern, l):
+            return i
+    return default
+
+
+def load(path, name=None):
+    """Read and check a description; name defaults to the file's stem."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as e:
+        raise DescriptionError(path, 0, f"cannot read: {e.strerror}")
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as e:
+        m = re.search(r"line (\d+)", str(e))
+        raise DescriptionError(path, m.group(1) if m else 1, f"not TOML: {e}")
+    name = name or path.stem
+
+    def err(key, msg):
+        k = re.escape(key)
+        raise DescriptionError(path, _line(text, rf"^\s*(\[{k}\]|{k}\s*=)"), msg)
+
+    known = {"kind", "rows", "pins", "function", "statetable"}
+    for k in data:
+        if k not in known:
+            err(k, f"unknown key '{k}' (known: {', '.join(sorted(known))})")
+    kind = data.get("kind")
+    if kind not in KINDS:
+        err("kind", f"kind must be one of {', '.join(KINDS)}, not {kind!r}")
+    rows = data.get("rows")
+    if not isinstance(rows, int) or isinstance(rows, bool) or rows not in (1, 2):
+        err("rows", f"rows must be 1 or 2 (cell rows of 2.72 um), not {rows!r}")
+    if not isinstance(data.get("pins"), dict) or not data["pins"]:
+        raise DescriptionError(path, _line(text, r"^\s*\[pins\]"), "no [pins] table")
+    pins = {}
+    for pname, spec in data["pins"].items():
+        words = spec.split() if isinstance(spec, str) else []
+        if len(words) not in (2, 3) or words[0] not in DIRECTIONS or words[1] not in ROLES:
+            err(pname, f"pin {pname}: expected \"DIRECTION ROLE\" with DIRECTION in "
+                       f"{'/'.join(DIRECTIONS)} and ROLE in {'/'.join(ROLES)}, not {spec!r}")
+        if (words[1] == "supply") != (len(words) == 3) or (len(words) == 3 and words[2] not in SUPPLIES):
+            err(pname, f"pin {pname}: a supply pin names one of {'/'.join(SUPPLIES)} "
+                       f"(e.g. \"inout supply power\"), other pins do not")
+        pins[pname] = Pin(pname, words[0], words[1], words[2] if len(words) == 3 else "")
+    supplies = [p.supply for p in pins.values() if p.role == "supply"]
+    for s in SUPPLIES:
+        if supplies.count(s) != 1:
+            raise DescriptionError(path, _line(text, r"^\s*\[pins\]"),
+                                   f"needs exactly one supply pin of kind {s}, has {supplies.count(s)}")
+    inputs = [p.name for p in pins.values() if p.role != "supply" and p.direction == "input"]
+    outputs = [p.name for p in pins.values() if p.role != "supply" and p.direction == "output"]
+    if not inputs or not outputs:
+        raise DescriptionError(path, _line(text, r"^\s*\[pins\]"), "needs an input and an output pin")
+    d = Description(path, name, kind, rows, pins, inputs, outputs)
+
+    has_f, has_t = "function" in data, "statetable" in data
+    if kind == "combinational" and not has_f or kind != "combinational" and not has_t or has_f and has_t:
+        err("kind", f"kind {kind} takes " + ("a [function] table" if kind == "combinational"
+                                              else "a [statetable]") + " (and not the other)")
+    if has_f:
+        d.function, d.expressions = {}, {}
+        for o in outputs:
+            if o not in data["function"]:
+                raise DescriptionError(path, _line(text, r"^\s*\[function\]"), f"no function for output {o}")
+        for o, expr in data["function"].items():
+            if o not in outputs:
+                err(o, f"function for {o}, which is not an output pin")
+            try:
+                d.function[o] = _parse(expr, inputs)
+            except ValueError as e:
+                err(o, f"function of {o}: {e}")
+            d.expressions[o] = expr
+    else:
+        _read_statetable(d, data["statetable"], text, err)
+    return d
+
+
+def _read_statetable(d, st, text, err):
+    path = d.path
+    for key in ("inputs", "state", "table"):
+        if not isinstance(st.get(key), str):
+            raise DescriptionError(path, _line(text, r"^\s*\[statetable\]"), f"[statetable] needs '{key}' (a string)")
+    d.table_inputs = st["inputs"].split()
+    if sorted(d.table_inputs) != sorted(d.inputs):
+        err("inputs", f"statetable inputs {d.table_inputs} are not the input pins {d.inputs}")
+    if d.table_inputs != d.inputs:
+        err("inputs", f"statetable inputs must be in pin order {d.inputs}")
+    if st["state"].split() != d.outputs:
+        err("state", f"statetable state {st['state'].split()} must be the output pins {d.outputs}")
+    first = _line(text, r"^\s*table\s*=") + 1
+    ni, no = len(d.inputs), len(d.outputs)
+    d.table = []
+    for k, raw in enumerate(st["table"].split("\n")):
+        row = raw.split("#", 1)[0].strip()
+        if not row:
+            continue
+        line = first + k - (1 if st["table"].startswith("\n") else 0)
+        cols = [c.split() for c in row.split(":")]
+        if len(cols) != 3 or [len(c) for c in cols] != [ni, no, no]:
+            raise DescriptionError(path, line, f"row '{row}': expected {ni} inputs : {no} states : "
+                                               f"{no} next states")
+        ins, cur, nxt = cols
+        if any(c not in "LH-" for c in ins + cur) or any(c not in ("L", "H", "N") for c in nxt):
+            raise DescriptionError(path, line, f"row '{row}': inputs and states are L, H or -; "
+                                               f"next states L, H or N (no change)")
+        d.table.append((line, ins, cur, nxt, f"{' '.join(ins)} : {' '.join(cur)} : {' '.join(nxt)}"))
+    if not d.table:
+        err("table", "the statetable has no rows")
+    # every (inputs, state) must match exactly one row: no gap, no contradiction
+    for v in d.vectors():
+        for s in itertools.product((0, 1), repeat=no):
+            hits = [r for r in d.table if all(c == "-" or LEVEL[c] == x for c, x in zip(r[1] + r[2], v + s))]
+            where = " ".join(f"{n}={x}" for n, x in zip(d.inputs + d.outputs, v + s))
+            if not hits:
+                err("table", f"no statetable row for {where}")
+            if len(hits) > 1:
+                raise DescriptionError(path, hits[1][0], f"rows at lines {hits[0][0]} and {hits[1][0]} "
+                                                         f"both match {where}")
+
+
+# ---------------------------------------------------------------- Liberty Boolean functions
+
+def _tokens(expr):
+    toks = re.findall(r"\s*([A-Za-z_]\w*|[01]|[!'&*|+^()])", expr)
+    if "".join(toks).replace(" ", "") != re.sub(r"\s+", "", expr):
+        raise ValueError(f"cannot read {expr!r}")
+    return toks
+
+
+def _parse(expr, names):
+    """Parse a Liberty function into nested tuples; names are the allowed inputs."""
+    toks = _tokens(expr)
+    pos = [0]
+
+    def peek():
+        return toks[pos[0]] if pos[0] < len(toks) else None
+
+    def take():
+        pos[0] += 1
+        return toks[pos[0] - 1]
+
+    def orx():
+        e = xor()
+        while peek() in ("|", "+"):
+            take()
+            e = ("|", e, xor())
+        return e
+
+    def xor():
+        e = andx()
+        while peek() == "^":
+            take()
+            e = ("^", e, andx())
+        return e
+
+    def andx():
+        e = unary()
+        while peek() in ("&", "*") or (peek() not in (None, ")", "|", "+", "^", "'")):
+            if peek() in ("&", "*"):
+                take()
+            e = ("&", e, unary())
+        return e
+
+    def unary():
+        if peek() == "!":
+            take()
+            return ("!", unary())
+        e = atom()
+        while peek() == "'":
+            take()
+            e = ("!", e)
+        return e
+
+    def atom():
+        t = take() if peek() is not None else None
+        if t == "(":
+            e = orx()
+            if peek() != ")":
+                raise ValueError(f"unbalanced parentheses in {expr!r}")
+            take()
+            return e
+        if t in ("0", "1"):
+            return ("const", int(t))
+        if t and re.match(r"[A-Za-z_]", t):
+            if t not in names:
+                raise ValueError(f"{t} is not an input pin")
+            return ("pin", t)
+        raise ValueError(f"unexpected {t!r} in {expr!r}")
+
+    e = orx()
+    if peek() is not None:
+        raise ValueError(f"unexpected {peek()!r} in {expr!r}")
+    return e
+
+
+def _eval(e, env):
+    op = e[0]
+    if op == "const":
+        return e[1]
+    if op == "pin":
+        return env[e[1]]
+    if op == "!":
+        return 1 - _eval(e[1], env)
+    a, b = _eval(e[1], env), _eval(e[2], env)
+    return {"&": a & b, "|": a | b, "^": a ^ b}[op]
+
+
+def of_cell(cell):
+    """The description of a cell of the library."""
+    return load(path_of(cell), cell)

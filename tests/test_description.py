@@ -1,0 +1,125 @@
+"""The cell description (cells/<cell>/<cell>.toml): reading, logic, derived arcs,
+and a clear FILE:LINE error for every kind of bad input."""
+import subprocess
+import sys
+
+import pytest
+
+from common import description
+from common.description import DescriptionError
+from common.paths import REPO
+from signoff.cell import Signoff, StageFailed
+
+C2 = description.path_of("ec_c2_1")
+
+
+def edited(tmp_path, old, new, src=C2):
+    text = src.read_text()
+    assert old in text, old
+    p = tmp_path / src.name
+    p.write_text(text.replace(old, new, 1))
+    return p, text.replace(old, new, 1)
+
+
+def test_c_element_arcs_both_edges():
+    d = description.of_cell("ec_c2_1")
+    assert d.kind == "state-holding" and d.rows == 1
+    assert d.inputs == ["A", "B"] and d.outputs == ["Y"]
+    arcs = {(a.pin, a.out): a for a in d.arcs()}
+    assert set(arcs) == {("A", "Y"), ("B", "Y")}
+    for a in arcs.values():
+        assert list(a.edges) == ["rise", "fall"] and a.sense == "positive_unate"
+    assert arcs[("A", "Y")].edges["rise"] == [((0, 1), (0,))]    # B=1, Y=0, then A rises
+    assert d.supplies == {"power": "VPWR", "ground": "VGND", "nwell": "VPB", "pwell": "VNB"}
+
+
+def test_asymmetric_c_element_b_acts_on_the_rise_only():
+    d = description.of_cell("ec_c2a_1")
+    arcs = {(a.pin, a.out): a for a in d.arcs()}
+    assert list(arcs[("A", "Y")].edges) == ["rise", "fall"]
+    assert list(arcs[("B", "Y")].edges) == ["rise"]
+    # A falling drops Y whatever B is: two start states sensitize it
+    assert arcs[("A", "Y")].edges["fall"] == [((1, 0), (1,)), ((1, 1), (1,))]
+    assert [d.next(v, (y,)) for v in d.vectors() for y in (0, 1)] == \
+        [(0,), (0,), (0,), (0,), (0,), (1,), (1,), (1,)]       # next Y = A & (B | Y)
+    assert [v for v in d.vectors() if d.holding(v)] == [(1, 0)]
+
+
+def test_combinational_function(tmp_path):
+    p, _ = edited(tmp_path, 'kind = "state-holding"', 'kind = "combinational"')
+    text = p.read_text()
+    text = text[:text.index("[statetable]")] + '[function]\nY = "!(A & B)"\n'
+    p.write_text(text)
+    d = description.load(p, "ec_c2_1")
+    assert [d.next(v, (None,)) for v in d.vectors()] == [(1,), (1,), (1,), (0,)]
+    assert {a.sense for a in d.arcs()} == {"negative_unate"}
+    for expr, want in (("A'+B'", [1, 1, 1, 0]), ("A B", [0, 0, 0, 1]), ("A^B", [0, 1, 1, 0]),
+                       ("!A*(B|0)", [0, 1, 0, 0])):
+        p.write_text(text.replace("!(A & B)", expr))
+        d = description.load(p, "ec_c2_1")
+        assert [d.next(v, (None,))[0] for v in d.vectors()] == want, expr
+
+
+# (what is broken, old text, new text, expected words, line of the fault or None)
+BROKEN = [
+    ("not TOML", 'rows = 1 ', 'rows = = 1 ', "not TOML", 4),
+    ("unknown kind", '"state-holding"', '"latchy"', "kind must be one of", 3),
+    ("rows", "rows = 1", "rows = 3", "rows must be 1 or 2", 4),
+    ("unknown role", 'A    = "input data"', 'A    = "input dat"', "pin A: expected", 7),
+    ("supply kind", 'VNB  = "inout supply pwell"', 'VNB  = "inout supply"', "supply pin names", 13),
+    ("two powers", 'VPB  = "inout supply nwell"', 'VPB  = "inout supply power"', "exactly one supply", 6),
+    ("unknown key", "rows = 1", "rows = 1\nheight = 1", "unknown key 'height'", 5),
+    ("table width", "H L : - : N", "H L : - : N N", "expected 2 inputs : 1 states : 1 next", 24),
+    ("bad symbol", "H L : - : N", "H L : - : X", "next states L, H or N", 24),
+    ("gap", "H L : - : N\n", "", "no statetable row for A=1 B=0 Y=0", 20),
+    ("overlap", "H L : - : N", "H - : - : N", "rows at lines 22 and 24 both match", 24),
+    ("state name", 'state  = "Y"', 'state  = "Q"', "must be the output pins", 19),
+    ("no logic", "[statetable]", "[statetablex]", "unknown key", 17),
+]
+
+
+@pytest.mark.parametrize("what,old,new,words,line", BROKEN, ids=[b[0] for b in BROKEN])
+def test_bad_description_names_file_and_line(tmp_path, what, old, new, words, line):
+    p, _ = edited(tmp_path, old, new)
+    with pytest.raises(DescriptionError) as e:
+        description.load(p, "ec_c2_1")
+    assert words in str(e.value)
+    assert str(e.value).startswith(f"{p}:{line}:"), str(e.value)
+
+
+def test_bad_description_stops_signoff_before_any_output(tmp_path):
+    p, _ = edited(tmp_path, 'A    = "input data"', 'A    = "input dat"')
+    out = tmp_path / "build"
+    with pytest.raises(StageFailed, match=f"description: {p}:7:"):
+        Signoff("ec_c2_1", desc=p, out=out)
+    assert not out.exists()
+    r = subprocess.run([sys.executable, "-m", "signoff.cell", "nocell"], cwd=REPO,
+                       capture_output=True, text=True)
+    assert r.returncode == 1 and "nocell.toml:0: cannot read" in r.stderr
+    assert "Traceback" not in r.stderr
+
+
+def test_description_contradicting_the_stick_fails_at_compile(tmp_path):
+    """A stick diagram whose input B is called C: the description has no pin C."""
+    stick = REPO / "cells/ec_c2_1/ec_c2_1.stick"
+    text = stick.read_text()
+    assert "inputs A B\n" in text and "pin B 5,L3" in text
+    bad = tmp_path / "ec_c2_1.stick"
+    bad.write_text(text.replace("inputs A B\n", "inputs A C\n").replace("pin B 5,L3", "pin C 5,L3"))
+    line = text.splitlines().index("inputs A B") + 1
+    with pytest.raises(StageFailed, match=rf"{bad}:{line}: pin 'C' is not a signal pin of "
+                                          rf"the description {C2}"):
+        Signoff("ec_c2_1", stick=bad, out=tmp_path / "b").compile()
+    assert not (tmp_path / "b" / "ec_c2_1.mag").exists()
+    r = subprocess.run([sys.executable, "-m", "stick.compile", str(bad), str(tmp_path / "x.mag"),
+                        str(C2)], cwd=REPO, capture_output=True, text=True)
+    assert r.returncode == 1 and f"{bad}:{line}: pin 'C'" in r.stderr
+    assert not (tmp_path / "x.mag").exists()
+
+
+def test_description_contradicting_the_schematic_fails_at_lvs(tmp_path):
+    """A description whose supply pin has another name than the schematic's port."""
+    p, _ = edited(tmp_path, 'VNB  = "inout supply pwell"', 'VSUB = "inout supply pwell"')
+    s = Signoff("ec_c2_1", desc=p, out=tmp_path / "b")
+    with pytest.raises(StageFailed, match=f"not the pins .* of the description {p}"):
+        s.lvs()

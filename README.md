@@ -5,9 +5,10 @@ from text stick diagrams, signed off with the open tools, and placed in routed
 test blocks for a university shuttle. The cells abut `sky130_fd_sc_hd`: 2.72 um
 rows, 0.46 um sites, met1 rails 0.48 um, pins on li1.
 
-Today the library holds one cell, `ec_c2_1` (a static two-input Muller
-C-element), one routed block, a 4-stage C-element FIFO control, and the
-flip-flop harness that will compare our flip-flops with the kit's
+Today the library holds two cells, `ec_c2_1` (a static two-input Muller
+C-element) and `ec_c2a_1` (a static asymmetric C-element: B acts on the rise
+only), one routed block, a 4-stage C-element FIFO control, and the flip-flop
+harness that will compare our flip-flops with the kit's
 `sky130_fd_sc_hd__dfxtp_1` (proven on that cell: `reports/harness_dfxtp_1.md`).
 
 ## The two commands
@@ -46,8 +47,9 @@ which git ignores.
 
 | folder | what |
 |---|---|
-| `cells/<cell>/` | the cell's stick diagram (source), Verilog model, committed LEF and Liberty |
-| `schematic/` | reference schematics in Hdl21, written by hand from the circuit (never from the layout) |
+| `cells/<cell>/` | everything of one cell: its description (`.toml`), stick diagram (`.stick`), hand-written Hdl21 schematic (`.schematic.py`), Verilog model (`.v`), committed LEF and Liberty |
+| `common/` | kit paths (`nokit`), build folders, the cell-description reader (`description.py`) |
+| `schematic/` | devices shared by the schematics, the netlister (`python -m schematic.netlist CELL OUT`), the ec_c2_1 topology study |
 | `stick/` | our stick-diagram compiler (`GRAMMAR.md` is its grammar): `.stick` -> Magic `.mag` |
 | `signoff/` | Magic DRC and extraction, the kit's KLayout deck, netgen LVS, ngspice checks, LEF check, Liberty arc check, OpenSTA read; `signoff/cell.py` runs them in order |
 | `views/` | Liberty characterization, Liberty reading and comparison, area report |
@@ -57,17 +59,55 @@ which git ignores.
 | `tests/` | pytest; inputs we write in `tests/cases/`, files from elsewhere in `tests/fixtures/` |
 | `reports/` | generated reports that are committed (area, topology choice) |
 
+## A cell is a folder
+
+A new cell of a known kind is a new folder `cells/<cell>/` and nothing else:
+`make library`, the tests and the bench find every folder that holds a
+description. The description is plain TOML that the flow reads (stick compile
+checks its pins, the extracted simulation takes its stimulus and expected
+values from it, the characterizer its arcs, the Verilog model is checked
+against it). `cells/ec_c2a_1/ec_c2a_1.toml`:
+
+```toml
+kind = "state-holding"    # combinational | state-holding | flip-flop | arbiter
+rows = 1                  # height in 2.72 um cell rows
+
+[pins]                    # NAME = "DIRECTION ROLE [SUPPLY]"
+A    = "input data"
+B    = "input data"
+Y    = "output data"
+VPWR = "inout supply power"
+VGND = "inout supply ground"
+VPB  = "inout supply nwell"
+VNB  = "inout supply pwell"
+
+# Next Y from A, B and Y, as Liberty's statetable writes it:
+# L low, H high, - either, N no change (Y holds).
+[statetable]
+inputs = "A B"
+state  = "Y"
+table  = """
+L - : - : L
+H H : - : H
+H L : - : N
+"""
+```
+
+A combinational cell gives `[function]` with `Y = "!(A & B)"` instead. Every
+(inputs, state) pair must match exactly one row; a bad description gets
+`FILE:LINE: message` before any stage writes a file.
+
 ## Sign-off of a cell (`signoff/cell.py`)
 
-1. compile the stick diagram to `.mag` (same input, same bytes; a bad file gets `FILE:LINE: message` and no output);
+1. compile the stick diagram to `.mag`, its pins checked against the description (same input, same bytes; a bad file gets `FILE:LINE: message` and no output);
 2. Magic `drc(full)`, zero errors, on the cell between two kit tap cells and on an abutment array (itself, a mirrored copy, kit `inv_1` and `fill_1`, two rows with the second flipped to share VPWR);
 3. extraction: GDS (with the kit's full-width implant bands added), an LVS netlist and a netlist with parasitic capacitances;
-4. the kit's KLayout deck, zero items, on the GDS of both arrangements. The installed deck ships with its front-end rules off (`FEOL = false`); we run a run-time copy with them on, which is stricter;
-5. netgen LVS against the Hdl21 schematic: `Circuits match uniquely` and no property errors;
-6. ngspice on the extracted netlist at tt (1.80 V, 25 C) and ss (1.60 V, 100 C), one session per corner, inputs through kit inverters: every input state from both output states matches the logic model, and DC hold checks in the held states;
+4. both of the kit's KLayout decks, zero items each, on the GDS of both arrangements. `sky130A.lydrc`: The installed deck ships with its front-end rules off (`FEOL = false`); we run a run-time copy with them on, which is stricter. The kit's second deck, `sky130A_mr.drc` (`python3 -m signoff.klayout_drc GDS OUT --deck mr`: run as installed with `feol`, `beol`, `offgrid` on; it adds rules such as implant notches and counts only the drawing datatype of each metal), also gives zero items on both: both decks are sign-off, for every cell and for the block (`drc_mr`);
+5. the schematic's ports equal the description's pins; netgen LVS against the Hdl21 schematic: `Circuits match uniquely` and no property errors;
+6. the Verilog model agrees with the description on the stimulus; ngspice on the extracted netlist at tt (1.80 V, 25 C) and ss (1.60 V, 100 C), one session per corner, inputs through kit inverters: every input change from every stable state of the description matches its next state, and DC hold checks at each holding vector from both output levels;
 7. LEF from Magic, each pin checked against its layout shape, equal to the committed one;
-8. Liberty characterized on the extracted netlist at tt; each committed figure within 1% (or 0.5 ps for delays) of the new one; OpenSTA reads it;
-9. one arc (A->Y cell_rise, middle of the table) re-simulated within 5% or 2 ps;
+8. Liberty characterized on the extracted netlist at tt, with only the arcs and edges the description allows (an input edge that moves the output alone; where several side states do, the slower is kept) and a statetable for a cell that holds; each committed figure within 1% (or 0.5 ps for delays) of the new one; OpenSTA reads it;
+9. every arc table re-simulated at its middle point within 5% or 2 ps, and no table for an edge the description rules out;
 10. the area report, `reports/area.md`.
 
 Figures not yet met are rows of `UNMET.md`, which CI prints; nothing else is skipped.

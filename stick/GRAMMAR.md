@@ -1,9 +1,11 @@
 # Stick diagram grammar
 
 One `.stick` text file per cell, one statement per line, `#` starts a comment.
-`python3 -m stick.compile CELL.stick OUT.mag` turns it into a Magic `.mag`
+`python3 -m stick.compile CELL.stick OUT.mag [CELL.toml]` turns it into a Magic `.mag`
 (sky130A, `magscale 1 2`). The same input gives the same bytes. Any fault gives
-`error: FILE:LINE: message`, exit code 1, and no output file.
+`error: FILE:LINE: message`, exit code 1, and no output file. The cell's
+description (`CELL.toml` beside the stick file unless given) must declare the
+same signal pins with the same directions.
 
 ## Grid
 - Horizontal positions are **slots**: whole numbers, slot `s` is at `s × 0.23 um`
@@ -42,7 +44,8 @@ name order, and `FIXED_BBOX`/`LEFsite unithd` properties.
 - a strap that reaches nothing of its own net (one end may be a bare pad);
 - a contact or via that connects to nothing;
 - two nets touching on poly, li1 or met1 (a short);
-- a declared pin never placed, or a pin not on li1 of its own net.
+- a declared pin never placed, or a pin not on li1 of its own net;
+- a pin that the cell's description lacks or gives another direction, or a description pin missing here.
 
 DRC, LVS and the extracted simulation remain the judges of the layout; these
 checks only catch drawing mistakes early and point at the line.
