@@ -75,3 +75,49 @@ def test_unknown_kit_is_nokit(tmp_path):
     p = subprocess.run([sys.executable, "-m", "signoff.cell", CELL], cwd=REPO, env=env,
                        capture_output=True, text=True)
     assert p.returncode == 3 and "nokit: unknown kit" in p.stderr
+
+
+# ---------------------------------------------------------------- ec_c2a_1
+
+C2A = "ec_c2a_1"
+C2A_STICK = REPO / "cells" / C2A / f"{C2A}.stick"
+NET_STATEMENTS = ("gate", "cont", "pcont", "bridge", "li", "m1", "via", "pin")
+
+
+def swap_a_b(text):
+    """The stick diagram with nets A and B exchanged on every shape and pin label (the
+    declared pins stay): the A gate becomes B's and the B gate A's."""
+    out = []
+    for line in text.splitlines():
+        code, _, comment = line.partition("#")
+        tok = code.split()
+        if tok and tok[0] in NET_STATEMENTS:
+            tok = [{"A": "B", "B": "A"}.get(t, t) for t in tok]
+            line = " ".join(tok) + (f"  #{comment}" if comment else "")
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+@pytest.fixture(scope="module")
+def c2a_swapped(tmp_path_factory):
+    """ec_c2a_1 compiled and extracted from a copy of its stick diagram with A and B swapped."""
+    d = tmp_path_factory.mktemp("c2a_swap")
+    text = C2A_STICK.read_text()
+    bad = swap_a_b(text)
+    assert bad != text
+    (d / f"{C2A}.stick").write_text(bad)
+    s = Signoff(C2A, stick=d / f"{C2A}.stick", out=d / "build")
+    s.compile()
+    s.extract()
+    return s
+
+
+def test_c2a_swapped_inputs_fail_lvs(c2a_swapped):
+    with pytest.raises(StageFailed, match="LVS"):
+        c2a_swapped.lvs()
+
+
+def test_c2a_swapped_inputs_fail_extracted_simulation(c2a_swapped):
+    """On its own: the extracted netlist of the swapped layout, against the description."""
+    with pytest.raises(StageFailed, match="does not obey .*ec_c2a_1.toml"):
+        c2a_swapped.sim()

@@ -187,3 +187,32 @@ def test_netlist_that_disobeys_the_description_fails_naming_it(tmp_path):
              "--desc", bad, "--verilog", tmp_path / "c2a.v"], tmp_path)
     assert r.returncode == 1, r.stdout + r.stderr
     assert f"does not obey {bad}" in r.stdout
+
+
+def test_c2a_liberty_has_only_the_arcs_that_exist():
+    """ec_c2a_1: A->Y both edges, B->Y rise only, positive unate, and a statetable."""
+    from views import libread
+    text = (REPO / "cells/ec_c2a_1/ec_c2a_1.lib").read_text()
+    cell = libread.cell(text, "ec_c2a_1")
+    has = {(rel, k) for rel in ("A", "B") for k in liberty.KINDS
+           if next(libread.groups(libread.timing(cell, "Y", rel), k), None)}
+    assert has == {("A", k) for k in liberty.KINDS} | {("B", "cell_rise"), ("B", "rise_transition")}
+    for rel in ("A", "B"):
+        assert libread.attr(libread.timing(cell, "Y", rel), "timing_sense") == "positive_unate"
+    assert 'table : "L - : - : L, H H : - : H, H L : - : N";' in cell
+    assert len(list(libread.groups(cell, "leakage_power"))) == 5    # the five stable states
+
+
+def test_arc_check_rejects_a_table_the_description_rules_out():
+    """A B->Y fall table in ec_c2a_1's Liberty (B cannot make Y fall) is an error."""
+    from common import description
+    from signoff.arc_check import extra_tables
+    from views import libread
+    d = description.of_cell("ec_c2a_1")
+    text = (REPO / "cells/ec_c2a_1/ec_c2a_1.lib").read_text()
+    assert extra_tables(text, d) == []
+    cell = libread.cell(text, "ec_c2a_1")
+    a_fall = next(libread.groups(libread.timing(cell, "Y", "A"), "cell_fall"))
+    b_blk = libread.timing(cell, "Y", "B")
+    bad = text.replace(b_blk, b_blk.replace("related_pin", a_fall + "\n                related_pin"))
+    assert any("B cannot make Y fall" in m for m in extra_tables(bad, d))
