@@ -214,5 +214,6 @@ def test_arc_check_rejects_a_table_the_description_rules_out():
     cell = libread.cell(text, "ec_c2a_1")
     a_fall = next(libread.groups(libread.timing(cell, "Y", "A"), "cell_fall"))
     b_blk = libread.timing(cell, "Y", "B")
-    bad = text.replace(b_blk, b_blk.replace("related_pin", a_fall + "\n                related_pin"))
+    fall_table = f'cell_fall ("del_1_5_5") {a_fall}\n                '   # groups() gives the body
+    bad = text.replace(b_blk, b_blk.replace("related_pin", fall_table + "related_pin"))
     assert any("B cannot make Y fall" in m for m in extra_tables(bad, d))

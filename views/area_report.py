@@ -11,8 +11,8 @@ from common.kit import hd, main_guard
 from common.lef import lef_sizes
 from common.paths import CELLS, REPORTS
 
-# dfxtp_1 is the yardstick; maj3_1 is ec_c2_1's class (a majority gate with feedback),
-# a21o_1 / o21a_1 ec_c2a_1's (an OR-AND gate with feedback and an output inverter).
+# dfxtp_1 is the yardstick; maj3_1 is the two-input C-element's class (a majority gate
+# with feedback), a21o_1 / o21a_1 the asymmetric one's (an OR-AND gate and an inverter).
 KIT_REFERENCE = ["sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__maj3_1", "sky130_fd_sc_hd__a21o_1",
                  "sky130_fd_sc_hd__o21a_1", "sky130_fd_sc_hd__inv_1"]
 SITE_W = 0.46
