@@ -13,7 +13,8 @@ from pathlib import Path
 
 from block import build as block
 from common.kit import main_guard
-from common.paths import BUILD, CELLS
+from common.description import library
+from common.paths import BUILD
 from harness import bench as hbench
 from harness import run as harness
 from signoff.cell import Signoff
@@ -24,9 +25,8 @@ HARNESS_CELL = "sky130_fd_sc_hd__dfxtp_1"
 @main_guard
 def main(argv):
     out = Path(argv[0]) if argv else BUILD / "bench"
-    cells = sorted(p.name for p in CELLS.iterdir() if (p / f"{p.name}.toml").exists())
     cell_times = {}
-    for cell in cells:
+    for cell in library():
         t0 = time.monotonic()
         cell_times[cell] = Signoff(cell).run() + [("total", time.monotonic() - t0)]
     t1 = time.monotonic()

@@ -35,6 +35,7 @@ from common.paths import REPO, BUILD
 from common.run import run, ToolError
 from signoff.klayout_drc import klayout_drc, mr_drc
 from signoff.lvs import lvs as signoff_lvs
+from signoff.magic import magic
 
 HERE = Path(__file__).resolve().parent
 TOP = "fifo4"
@@ -220,13 +221,6 @@ def pins_to_drawing(gds: Path):
     ly.write(str(gds))
 
 
-def magic(out: Path, script: str, log: str):
-    tcl = out / (Path(log).stem + ".tcl")
-    tcl.write_text(script)
-    return run(["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc()), str(tcl)],
-               cwd=out, log=log, stdin="")
-
-
 def drc_magic(out: Path, gds: Path) -> int:
     text = magic(out, f"""
 gds read {gds}
@@ -240,8 +234,7 @@ puts "EC_MAGIC_DRC $n"
 set fh [open magic_drc.txt w]
 foreach {{why boxes}} [drc listall why] {{ puts $fh "$why: [llength $boxes]" }}
 close $fh
-quit -noprompt
-""", "magic_drc.log")
+""", "magic_drc")
     m = re.findall(r"^EC_MAGIC_DRC (\d+)", text, re.M)
     if not m:
         raise ToolError(f"Magic DRC printed no count, see {out / 'magic_drc.log'}")
@@ -271,8 +264,7 @@ extract path {out / 'ext'}
 extract all
 ext2spice lvs
 ext2spice -p {out / 'ext'} -o {sp}
-quit -noprompt
-""", "magic_extract.log")
+""", "magic_extract")
     if not sp.exists():
         raise ToolError(f"Magic extraction wrote no netlist, see {out / 'magic_extract.log'}")
     return sp

@@ -26,11 +26,12 @@ stage never starts on a half-understood cell.
 """
 import itertools
 import re
+import sys
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from common.paths import cell_src
+from common.paths import CELLS, cell_src
 
 KINDS = ("combinational", "state-holding", "flip-flop", "arbiter")
 DIRECTIONS = ("input", "output", "inout")
@@ -164,6 +165,11 @@ class Description:
 
 def path_of(cell):
     return cell_src(cell) / f"{cell}.toml"
+
+
+def library():
+    """The library's cells: every folder of cells/ that holds a description."""
+    return sorted(p.name for p in CELLS.iterdir() if path_of(p.name).exists())
 
 
 def _line(text, pattern, default=1):
@@ -380,3 +386,13 @@ def _eval(e, env):
 def of_cell(cell):
     """The description of a cell of the library."""
     return load(path_of(cell), cell)
+
+
+def load_or_exit(cell, path, prog):
+    """For a stage's main(): the description (path, else the cell's own), or its
+    FILE:LINE error on stderr and exit 1."""
+    try:
+        return load(path or path_of(cell), cell)
+    except DescriptionError as e:
+        print(f"{prog}: {e}", file=sys.stderr)
+        raise SystemExit(1)

@@ -77,11 +77,7 @@ def main(argv=None):
     ap.add_argument("--desc", help="the cell description (default cells/CELL/CELL.toml)")
     a = ap.parse_args(argv)
     kit.kit_root()
-    try:
-        desc = description.load(a.desc or description.path_of(a.cell), a.cell)
-    except description.DescriptionError as e:
-        print(f"arc_check: {e}", file=sys.stderr)
-        return 1
+    desc = description.load_or_exit(a.cell, a.desc, "arc_check")
     ok, msgs = check(a.lib, a.netlist, desc, a.related, a.kind)
     print("\n".join(msgs))
     print("arc_check:", "PASS" if ok else "FAIL")

@@ -18,11 +18,12 @@ from .arrange import write_arrangements
 
 
 def magic(folder, script, log):
-    """Run a Tcl script in Magic, in folder; return Magic's output."""
+    """Run a Tcl script in Magic, in folder (folder/log.tcl, folder/log.log); return
+    Magic's output. stdin is empty, so Magic never waits on a terminal."""
     folder = Path(folder)
     (folder / f"{log}.tcl").write_text(script + "\nquit -noprompt\n")
     return run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), f"{log}.tcl"],
-               folder, f"{log}.log")
+               folder, f"{log}.log", stdin="")
 
 
 def cell_width(folder, cell):

@@ -310,10 +310,10 @@ def main(argv=None):
     for c in corners:
         if c not in sb.CORNERS:
             ap.error(f"unknown corner {c} (known: {', '.join(sb.CORNERS)})")
+    desc = description.load_or_exit(a.cell, a.desc, "sim_cell")
     try:
-        desc = description.load(a.desc or description.path_of(a.cell), a.cell)
         ok, texts = check(a.netlist, desc, a.outdir, corners, a.verilog)
-    except (description.DescriptionError, ModelMismatch, ModelError, ValueError) as e:
+    except (ModelMismatch, ModelError, ValueError) as e:
         print(f"sim_cell: FAIL: {e}", file=sys.stderr)
         return 1
     for c in corners:

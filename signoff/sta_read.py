@@ -85,11 +85,7 @@ def main(argv=None):
     ap.add_argument("--desc", help="the cell description (default cells/CELL/CELL.toml)")
     a = ap.parse_args(argv)
     kit.kit_root()
-    try:
-        desc = description.load(a.desc or description.path_of(a.cell), a.cell)
-    except description.DescriptionError as e:
-        print(f"sta_read: {e}", file=sys.stderr)
-        return 1
+    desc = description.load_or_exit(a.cell, a.desc, "sta_read")
     ok, problems, text = check(a.lib, desc)
     print(text)
     for p in problems:

@@ -6,11 +6,11 @@ import pytest
 # run from anywhere: the repo root holds the stage packages
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from common.paths import CELLS  # noqa: E402
+from common.description import library  # noqa: E402
 from signoff.cell import Signoff  # noqa: E402
 
-# Every folder of cells/ is a cell of the library: adding a folder adds its sign-off.
-LIBRARY = sorted(p.name for p in CELLS.iterdir() if (p / f"{p.name}.toml").exists())
+# Every folder of cells/ with a description is a cell: adding a folder adds its sign-off.
+LIBRARY = library()
 _signed = {}
 
 

@@ -412,11 +412,7 @@ def main(argv=None):
     ap.add_argument("--desc", help="the cell description (default cells/CELL/CELL.toml)")
     a = ap.parse_args(argv)
     kit.kit_root()
-    try:
-        desc = description.load(a.desc or description.path_of(a.cell), a.cell)
-    except description.DescriptionError as e:
-        print(f"views.liberty: {e}", file=sys.stderr)
-        return 1
+    desc = description.load_or_exit(a.cell, a.desc, "views.liberty")
     area = a.area if a.area is not None else lef_area(a.cell)
     if area is None:
         ap.error("no --area and no LEF with SIZE to read it from")
