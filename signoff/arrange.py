@@ -1,32 +1,39 @@
 """The two placements every cell is checked in, written as Magic .mag files.
 
-- tapped: the cell between two kit tap cells (a lone cell fails the well-tap
-  rules, which is not the cell's fault).
+- tapped: the cell between kit tap cells, one in each row it spans (a lone cell
+  fails the well-tap rules, which is not the cell's fault).
 - array: the cell beside itself, beside a mirrored copy, beside kit inv_1 and
-  fill_1, between taps, in two rows with the second flipped to share VPWR.
+  fill_1, between taps; a second row (a second double row for a double-height
+  cell) on top, flipped so that it shares the rail between them.
+A double-height cell has kit single-height cells beside it in both of its
+rows, the upper one flipped, as a placer puts them.
 
 Kit cells are used by name; Magic finds them on the kit's search path.
 """
 from pathlib import Path
 
 TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
-KIT_WIDTH = {TAP: 92, "sky130_fd_sc_hd__inv_1": 276, "sky130_fd_sc_hd__fill_1": 92}
-HEIGHT = 544
+INV = "sky130_fd_sc_hd__inv_1"
+FILL = "sky130_fd_sc_hd__fill_1"
+KIT_WIDTH = {TAP: 92, INV: 276, FILL: 92}
+ROW = 544           # 2.72 um
 
 
-def _row(cell, width):
-    """One row: (name, width, mirrored in x)."""
-    w = lambda n: width if n == cell else KIT_WIDTH[n]
-    seq = [(TAP, False), (cell, False), (cell, False), (cell, True),
-           ("sky130_fd_sc_hd__inv_1", False), ("sky130_fd_sc_hd__fill_1", False), (TAP, False)]
-    return [(n, w(n), m) for n, m in seq]
-
-
-def _use(name, inst, width, x, y, mirror_x=False, flip_y=False):
+def _use(name, inst, width, height, x, y, mirror_x=False, flip_y=False):
     a, c = (-1, x + width) if mirror_x else (1, x)
-    e, f = (-1, y + HEIGHT) if flip_y else (1, y)
+    e, f = (-1, y + height) if flip_y else (1, y)
     return [f"use {name} {inst}", "timestamp 0",
-            f"transform {a} 0 {c} 0 {e} {f}", f"box 0 0 {width} {HEIGHT}"]
+            f"transform {a} 0 {c} 0 {e} {f}", f"box 0 0 {width} {height}"]
+
+
+def _kit(name, inst, x, y, rows, flip):
+    """A kit single-height cell in each of `rows` rows from y up, the upper of two
+    flipped (VPWR shared in the middle); a single one flipped when flip is set."""
+    out = []
+    for k in range(rows):
+        out += _use(name, f"{inst}_{k}", KIT_WIDTH[name], ROW, x, y + k * ROW,
+                    flip_y=(k == 1) != flip)
+    return out
 
 
 def _write(path, lines):
@@ -34,19 +41,28 @@ def _write(path, lines):
                                     + lines + ["<< end >>"]) + "\n")
 
 
-def write_arrangements(cell, width, folder):
-    """Write <cell>_tapped.mag and <cell>_array.mag into folder; return their names."""
-    tapped = []
-    x = 0
-    for i, (n, w) in enumerate([(TAP, KIT_WIDTH[TAP]), (cell, width), (TAP, KIT_WIDTH[TAP])]):
-        tapped += _use(n, f"t{i}", w, x, 0)
-        x += w
+def write_arrangements(cell, width, folder, rows=1):
+    """Write <cell>_tapped.mag and <cell>_array.mag into folder; return their names.
+    rows: the cell's height in 2.72 um rows (1 or 2)."""
+    height = rows * ROW
+    tapped = _kit(TAP, "t0", 0, 0, rows, False)
+    tapped += _use(cell, "t1", width, height, KIT_WIDTH[TAP], 0)
+    tapped += _kit(TAP, "t2", KIT_WIDTH[TAP] + width, 0, rows, False)
     array = []
     for r in range(2):
+        # the second row flipped: it shares VPWR with a single-height row below, VGND
+        # with a double-height one (whose kit neighbours keep the same orientations)
+        y, flip = r * height, r == 1
+        seq = [(TAP, False), (cell, False), (cell, False), (cell, True), (INV, False),
+               (FILL, False), (TAP, False)]
         x = 0
-        for i, (n, w, m) in enumerate(_row(cell, width)):
-            array += _use(n, f"r{r}_{i}", w, x, r * HEIGHT, mirror_x=m, flip_y=r == 1)
-            x += w
+        for i, (n, m) in enumerate(seq):
+            if n == cell:
+                array += _use(cell, f"r{r}_{i}", width, height, x, y, mirror_x=m, flip_y=flip)
+                x += width
+            else:
+                array += _kit(n, f"r{r}_{i}", x, y, rows, flip and rows == 1)
+                x += KIT_WIDTH[n]
     names = [f"{cell}_tapped", f"{cell}_array"]
     _write(Path(folder) / f"{names[0]}.mag", tapped)
     _write(Path(folder) / f"{names[1]}.mag", array)

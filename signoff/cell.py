@@ -32,7 +32,7 @@ from common.kit import main_guard
 from common.paths import REPO, cell_build, cell_src
 from stick.compile import compile_stick
 from stick.grammar import StickError
-from stick.geometry import HEIGHT, SITE
+from stick.geometry import SITE, ROW_H
 from . import magic
 from .implants import add_bands
 from .klayout_drc import klayout_drc, mr_drc
@@ -90,7 +90,7 @@ class Signoff:
         magic.extract(self.cell, self.out)
         for gds in [self.cell, f"{self.cell}_tapped", f"{self.cell}_array"]:
             path = self.out / f"{gds}.gds"
-            add_bands(path, path, self.cell, self.width_um)
+            add_bands(path, path, self.cell, self.width_um, self.desc.rows)
 
     def klayout(self):
         """Both of the kit's KLayout decks on both arrangements: both are sign-off."""
@@ -128,7 +128,7 @@ class Signoff:
     def liberty(self):
         new = self.out / f"{self.cell}.lib"
         py("views.liberty", self.out / f"{self.cell}.pex.spice", self.cell, new,
-           "--area", f"{self.width_um * HEIGHT * 0.005:.4f}", "--desc", self.desc_path)
+           "--area", f"{self.width_um * self.desc.rows * ROW_H * 0.005:.4f}", "--desc", self.desc_path)
         self._commit_or_compare(new, self.src / f"{self.cell}.lib", exact=False)
 
     def sta(self):

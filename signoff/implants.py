@@ -9,25 +9,32 @@ import sys
 
 import klayout.db as db
 
-# (layer, datatype): (y0, y1) in um, each spanning the cell's full width
+# (layer, datatype): [(y0, y1)] in um, each spanning the cell's full width, by cell height
+NSDM, PSDM, HVTP = (93, 44), (94, 20), (78, 44)
 BANDS = {
-    (93, 44): (-0.19, 1.015),   # nsdm under the n row and the VGND rail
-    (94, 20): (1.355, 2.91),    # psdm over the p row and the VPWR rail
-    (78, 44): (1.25, 2.72),     # hvtp: the p devices are pfet_01v8_hvt
+    1: {NSDM: [(-0.19, 1.015)],                 # under the n row and the VGND rail
+        PSDM: [(1.355, 2.91)],                  # over the p row and the VPWR rail
+        HVTP: [(1.25, 2.72)]},                  # the p devices are pfet_01v8_hvt
+    # double height: n rows at both VGND edges, p rows on both sides of VPWR
+    2: {NSDM: [(-0.19, 1.015), (4.425, 5.63)],
+        PSDM: [(1.355, 4.085)],
+        HVTP: [(1.25, 4.19)]},
 }
 
 
-def add_bands(gds_in, gds_out, cell, width_um):
+def add_bands(gds_in, gds_out, cell, width_um, rows=1):
     ly = db.Layout()
     ly.read(str(gds_in))
     target = ly.cell(cell)
     if target is None:
         raise ValueError(f"{gds_in} has no cell {cell}")
-    for (layer, dt), (y0, y1) in BANDS.items():
+    for (layer, dt), bands in BANDS[rows].items():
         li = ly.layer(layer, dt)
-        target.shapes(li).insert(db.DBox(0, y0, width_um, y1))
+        for y0, y1 in bands:
+            target.shapes(li).insert(db.DBox(0, y0, width_um, y1))
     ly.write(str(gds_out))
 
 
 if __name__ == "__main__":
-    add_bands(sys.argv[1], sys.argv[2], sys.argv[3], float(sys.argv[4]))
+    add_bands(sys.argv[1], sys.argv[2], sys.argv[3], float(sys.argv[4]),
+              int(sys.argv[5]) if len(sys.argv) > 5 else 1)

@@ -12,7 +12,7 @@ import sys
 import klayout.db as db
 
 from common.lef import lef_sizes
-from stick.geometry import HEIGHT, SITE, build
+from stick.geometry import SITE, build, height
 from stick.grammar import parse
 
 LEF_LAYERS = {"li1": ("li", "ndiffc", "pdiffc", "polycont", "viali"), "met1": ("m1", "viali")}
@@ -48,7 +48,7 @@ def check(stick_path, lef_path):
     rects = build(st)
     pins, size = read_lef_pins(open(lef_path).read())
     problems = []
-    want = (st.sites * SITE * DBU, HEIGHT * DBU)
+    want = (st.sites * SITE * DBU, height(st) * DBU)
     if size is None or any(abs(a - b) > 1e-6 for a, b in zip(size, want)):
         problems.append(f"SIZE {size} is not the cell's {want}")
     for p in st.pins + ["VGND", "VPWR"]:

@@ -26,13 +26,18 @@ def magic(folder, script, log):
                folder, f"{log}.log", stdin="")
 
 
-def cell_width(folder, cell):
-    """Width in Magic units, from the cell's FIXED_BBOX."""
+def cell_size(folder, cell):
+    """(width in Magic units, height in 2.72 um rows), from the cell's FIXED_BBOX."""
     text = (Path(folder) / f"{cell}.mag").read_text()
     m = re.search(r"string FIXED_BBOX 0 0 (\d+) (\d+)", text)
     if not m:
         raise ValueError(f"{cell}.mag has no FIXED_BBOX")
-    return int(m.group(1))
+    return int(m.group(1)), int(m.group(2)) // 544
+
+
+def arrangements(cell, folder):
+    w, rows = cell_size(folder, cell)
+    return write_arrangements(cell, w, folder, rows)
 
 
 DRC_TCL = """
@@ -50,7 +55,7 @@ foreach {{why boxes}} [drc listall why] {{
 
 def drc(cell, folder):
     """Magic full DRC on both placements; returns {placement: [error texts]}."""
-    tops = write_arrangements(cell, cell_width(folder, cell), folder)
+    tops = arrangements(cell, folder)
     out = magic(folder, "\n".join(DRC_TCL.format(top=t) for t in tops), "drc")
     result = {}
     for t in tops:
@@ -83,7 +88,7 @@ ext2spice -o {cell}.pex.spice
 
 def extract(cell, folder):
     """GDS of the cell and its two placements, an LVS netlist, a netlist with parasitic C."""
-    tapped, array = write_arrangements(cell, cell_width(folder, cell), folder)
+    tapped, array = arrangements(cell, folder)
     magic(folder, EXTRACT_TCL.format(cell=cell, tapped=tapped, array=array), "extract")
     return Path(folder) / f"{cell}.lvs.spice", Path(folder) / f"{cell}.pex.spice"
 

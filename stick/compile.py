@@ -36,6 +36,9 @@ def check_pins(st, desc):
     if st.name != desc.name:
         raise StickError(st.path, 1, f"cell '{st.name}' but the description {desc.path} "
                                      f"is of '{desc.name}'")
+    if st.cell_rows != desc.rows:
+        raise StickError(st.path, 1, f"cell '{st.name}' is {st.cell_rows} row(s) tall but "
+                                     f"{desc.rows} in the description {desc.path}")
 
 
 def compile_stick(src, dest, desc=None):

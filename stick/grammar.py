@@ -9,9 +9,27 @@ from pathlib import Path
 
 UNIT = 0.005            # um: the manufacturing grid, and Magic's internal unit
 SLOT = 46               # 0.23 um in units: half a placement site
+ROW_H = 544             # 2.72 um: one cell row
 DEVICES = {"nfet_01v8": "n", "pfet_01v8_hvt": "p"}
-RAILS = {"VGND": 0, "VPWR": 544}   # rail centres in units (2.72 um cell)
 NUDGES = {"left": -4, "right": 4}  # poly contact shift, 0.02 um
+MAX_NUDGE = 8                      # 0.04 um: the contact still overlaps its gate
+# poly contact shapes: "wide" turns the poly pad (0.27 x 0.33 um) a quarter turn,
+# "v" the li1 pad (0.33 x 0.17 um); each keeps its 0.08 um overlap in one direction
+PCONT_SHAPES = ("wide", "v")
+
+
+def rails(cell_rows):
+    """Rail centres in units: VGND at the bottom, VPWR above it; a double-height
+    cell has VPWR in the middle and a second VGND on its top edge."""
+    r = {"VGND": 0, "VPWR": ROW_H}
+    if cell_rows == 2:
+        r["VGND_TOP"] = 2 * ROW_H
+    return r
+
+
+def show_x(x):
+    """A horizontal position for messages: its slot, or um when between slots."""
+    return f"slot {x // SLOT}" if x % SLOT == 0 else f"x {x * UNIT:g} um"
 
 
 class StickError(Exception):
@@ -30,19 +48,23 @@ class Stick:
     path: str
     name: str = ""
     sites: int = 0
+    cell_rows: int = 1                                # height in 2.72 um rows (1 or 2)
+    rails: dict = field(default_factory=lambda: rails(1))
+    columns: dict = field(default_factory=dict)      # name -> x units
     pins: list = field(default_factory=list)          # signal pins, inputs then outputs
     outputs: list = field(default_factory=list)
     pin_lines: dict = field(default_factory=dict)     # signal pin -> line declaring it
     levels: dict = field(default_factory=dict)       # name -> y units
     rows: dict = field(default_factory=dict)         # name -> (kind, w units, y units, line)
     diffs: list = field(default_factory=list)        # Stmt(row, from, to)
-    gates: list = field(default_factory=list)        # Stmt(slot, net)
-    conts: list = field(default_factory=list)        # Stmt(row, slot, net, pad h|v)
-    pconts: list = field(default_factory=list)       # Stmt(slot, y, net, nudge)
-    bridges: list = field(default_factory=list)      # Stmt(from, to, y, net)
-    paths: list = field(default_factory=list)        # Stmt(layer, net, [(slot, y)])
-    vias: list = field(default_factory=list)         # Stmt(net, slot, y)
-    pinlabels: list = field(default_factory=list)    # Stmt(name, slot, y)
+    gates: list = field(default_factory=list)        # Stmt(x, net, rows or () for every row)
+    conts: list = field(default_factory=list)        # Stmt(row, x, net, pad h|v)
+    pconts: list = field(default_factory=list)       # Stmt(x, y, net, nudge, shape options)
+    bridges: list = field(default_factory=list)      # Stmt(x from, x to, y, net, thin)
+    paths: list = field(default_factory=list)        # Stmt(layer, net, [(x, y)])
+    vias: list = field(default_factory=list)         # Stmt(net, x, y)
+    pinlabels: list = field(default_factory=list)    # Stmt(name, x, y)
+    # every x and y above is in units of 0.005 um
 
 
 def _units(text, path, line, what):
@@ -57,12 +79,22 @@ def _units(text, path, line, what):
     return u
 
 
-def _slot(text, path, line, what="slot"):
-    """A horizontal position: a whole number of 0.23 um slots."""
+def _count(text, path, line, what):
     try:
         return int(text)
     except ValueError:
-        raise StickError(path, line, f"{what} '{text}' is off the grid (a whole number of 0.23 um slots)")
+        raise StickError(path, line, f"{what} '{text}' is not a whole number")
+
+
+def _x(st, text, line, what="slot"):
+    """A horizontal position in units: a whole number of 0.23 um slots, or a column name."""
+    if text in st.columns:
+        return st.columns[text]
+    try:
+        return int(text) * SLOT
+    except ValueError:
+        raise StickError(st.path, line, f"{what} '{text}' is off the grid "
+                                        f"(a whole number of 0.23 um slots, or a column name)")
 
 
 def _height(st, text, line):
@@ -71,8 +103,8 @@ def _height(st, text, line):
         return st.levels[text]
     if text in st.rows:
         return st.rows[text][2]
-    if text in RAILS:
-        return RAILS[text]
+    if text in st.rails:
+        return st.rails[text]
     raise StickError(st.path, line, f"unknown level '{text}'")
 
 
@@ -80,7 +112,7 @@ def _point(st, text, line):
     if text.count(",") != 1:
         raise StickError(st.path, line, f"point '{text}' must be SLOT,LEVEL")
     s, lv = text.split(",")
-    return (_slot(s, st.path, line), _height(st, lv, line))
+    return (_x(st, s, line), _height(st, lv, line))
 
 
 def _expect(toks, n, path, line, usage):
@@ -101,10 +133,20 @@ def parse(path) -> Stick:
             continue
         kw, a = toks[0], toks[1:]
         if kw == "cell":
-            _expect(a, 3, path, ln, "cell NAME sites N")
-            if a[1] != "sites":
-                raise StickError(path, ln, "expected: cell NAME sites N")
-            st.name, st.sites = a[0], _slot(a[2], path, ln, "sites")
+            usage = "cell NAME sites N [rows 1|2]"
+            if len(a) not in (3, 5) or a[1] != "sites" or (len(a) == 5 and a[3] != "rows"):
+                raise StickError(path, ln, f"expected: {usage}")
+            st.name, st.sites = a[0], _count(a[2], path, ln, "sites")
+            if len(a) == 5:
+                st.cell_rows = _count(a[4], path, ln, "rows")
+                if st.cell_rows not in (1, 2):
+                    raise StickError(path, ln, f"rows {st.cell_rows}: a cell is 1 or 2 rows tall")
+            st.rails = rails(st.cell_rows)
+        elif kw == "column":
+            _expect(a, 2, path, ln, "column NAME X")
+            if a[0] in st.columns or a[0].lstrip("-").isdigit():
+                raise StickError(path, ln, f"column '{a[0]}': a new name, not a number")
+            st.columns[a[0]] = _units(a[1], path, ln, "column")
         elif kw in ("inputs", "outputs"):
             if not a:
                 raise StickError(path, ln, f"expected: {kw} NAME ...")
@@ -127,37 +169,55 @@ def parse(path) -> Stick:
             _expect(a, 3, path, ln, "diff ROW FROM TO")
             if a[0] not in st.rows:
                 raise StickError(path, ln, f"unknown row '{a[0]}'")
-            st.diffs.append(Stmt(ln, (a[0], _slot(a[1], path, ln), _slot(a[2], path, ln))))
+            st.diffs.append(Stmt(ln, (a[0], _x(st, a[1], ln), _x(st, a[2], ln))))
         elif kw == "gate":
-            _expect(a, 2, path, ln, "gate SLOT NET")
-            st.gates.append(Stmt(ln, (_slot(a[0], path, ln, "gate"), a[1])))
+            if len(a) < 2:
+                raise StickError(path, ln, "expected: gate SLOT NET [ROW ...]")
+            for r in a[2:]:
+                if r not in st.rows:
+                    raise StickError(path, ln, f"unknown row '{r}'")
+            if len(set(a[2:])) != len(a[2:]):
+                raise StickError(path, ln, "a row named twice")
+            st.gates.append(Stmt(ln, (_x(st, a[0], ln, "gate"), a[1], tuple(a[2:]))))
         elif kw == "cont":
             if len(a) not in (3, 4) or (len(a) == 4 and a[3] not in ("h", "v")):
                 raise StickError(path, ln, "expected: cont ROW SLOT NET [h|v]")
             if a[0] not in st.rows:
                 raise StickError(path, ln, f"unknown row '{a[0]}'")
             pad = a[3] if len(a) == 4 else "v"
-            st.conts.append(Stmt(ln, (a[0], _slot(a[1], path, ln), a[2], pad)))
+            st.conts.append(Stmt(ln, (a[0], _x(st, a[1], ln), a[2], pad)))
         elif kw == "pcont":
-            if len(a) not in (3, 4):
-                raise StickError(path, ln, "expected: pcont SLOT LEVEL NET [left|right]")
-            nudge = 0
-            if len(a) == 4:
-                if a[3] not in NUDGES:
-                    raise StickError(path, ln, f"unknown nudge '{a[3]}' (left or right)")
-                nudge = NUDGES[a[3]]
-            st.pconts.append(Stmt(ln, (_slot(a[0], path, ln), _height(st, a[1], ln), a[2], nudge)))
+            usage = "pcont SLOT LEVEL NET [left|right|DX] [wide] [v]"
+            if len(a) < 3:
+                raise StickError(path, ln, f"expected: {usage}")
+            nudge, shape = 0, set()
+            for o in a[3:]:
+                if o in NUDGES:
+                    nudge = NUDGES[o]
+                elif o in PCONT_SHAPES:
+                    shape.add(o)
+                elif o[:1] in "+-" and o[1:2].isdigit():
+                    nudge = _units(o, path, ln, "nudge")
+                    if abs(nudge) > MAX_NUDGE:
+                        raise StickError(path, ln, f"nudge {o} um: at most {MAX_NUDGE * UNIT:g} um, "
+                                                   f"so the contact stays on its gate")
+                else:
+                    raise StickError(path, ln, f"unknown option '{o}' (expected: {usage})")
+            st.pconts.append(Stmt(ln, (_x(st, a[0], ln), _height(st, a[1], ln), a[2], nudge,
+                                       frozenset(shape))))
         elif kw == "bridge":
-            _expect(a, 4, path, ln, "bridge FROM TO LEVEL NET")
-            st.bridges.append(Stmt(ln, (_slot(a[0], path, ln), _slot(a[1], path, ln),
-                                        _height(st, a[2], ln), a[3])))
+            if len(a) not in (4, 5) or (len(a) == 5 and a[4] != "thin"):
+                raise StickError(path, ln, "expected: bridge FROM TO LEVEL NET [thin]")
+            st.bridges.append(Stmt(ln, (_x(st, a[0], ln), _x(st, a[1], ln),
+                                        _height(st, a[2], ln), a[3], len(a) == 5)))
         elif kw in ("li", "m1"):
             if len(a) < 3:
                 raise StickError(path, ln, f"expected: {kw} NET POINT POINT ...")
             pts = [_point(st, p, ln) for p in a[1:]]
             for (x0, y0), (x1, y1) in zip(pts, pts[1:]):
                 if x0 != x1 and y0 != y1:
-                    raise StickError(path, ln, f"{kw} segment {x0},{y0}->{x1},{y1} is not straight")
+                    raise StickError(path, ln, f"{kw} segment from {show_x(x0)}, y {y0 * UNIT:g} um "
+                                               f"to {show_x(x1)}, y {y1 * UNIT:g} um is not straight")
             st.paths.append(Stmt(ln, (kw, a[0], pts)))
         elif kw == "via":
             _expect(a, 2, path, ln, "via NET SLOT,LEVEL")

@@ -8,7 +8,7 @@ same byte for byte for the same input.
 """
 from bisect import bisect_left
 
-from .geometry import HEIGHT, SITE
+from .geometry import SITE, height, rail_net
 
 # plane -> (magic layer, logical layers drawn as it), highest priority first
 PLANES = [
@@ -65,22 +65,26 @@ def _plane_tiles(rects, layers):
     return {layers[p][0]: sorted(t, key=lambda r: (r[1], r[0])) for p, t in tiles.items()}
 
 
+SITES = {1: "unithd", 2: "ec_dbl"}   # the LEF site of each cell height (tech/ec_sites.lef)
+
+
 def _labels(st, width):
-    """Port labels; port numbers in name order, as the kit numbers them."""
-    from .grammar import SLOT
+    """Port labels; port numbers in name order, as the kit numbers them. Every rail
+    carries its net's label, so a double-height cell's VGND port has two shapes."""
     ports = sorted(st.pins + ["VGND", "VNB", "VPB", "VPWR"])
     lines = []
     for p in st.pinlabels:
-        name, slot, y = p.args
-        x = slot * SLOT
+        name, x, y = p.args
         use = "output" if name in st.outputs else "input"
         lines += [f"flabel locali s {x - 17} {y - 17} {x + 17} {y + 17} 0 FreeSans 200 0 0 0 {name}",
                   f"port {ports.index(name) + 1} nsew signal {use}"]
     half = SITE // 2
-    power = [("metal1", 0, -48, width, 48, "VGND", "ground bidirectional abutment"),
-             ("metal1", 0, HEIGHT - 48, width, HEIGHT + 48, "VPWR", "power bidirectional abutment"),
-             ("nwell", half - 17, HEIGHT - 17, half + 17, HEIGHT + 17, "VPB", "power bidirectional"),
-             ("pwell", half - 17, -17, half + 17, 17, "VNB", "ground bidirectional")]
+    use = {"VGND": "ground bidirectional abutment", "VPWR": "power bidirectional abutment"}
+    power = [("metal1", 0, y - 48, width, y + 48, rail_net(level), use[rail_net(level)])
+             for level, y in st.rails.items()]
+    power += [("nwell", half - 17, st.rails["VPWR"] - 17, half + 17, st.rails["VPWR"] + 17,
+               "VPB", "power bidirectional"),
+              ("pwell", half - 17, -17, half + 17, 17, "VNB", "ground bidirectional")]
     for layer, x0, y0, x1, y1, name, use in power:
         lines += [f"flabel {layer} s {x0} {y0} {x1} {y1} 0 FreeSans 200 0 0 0 {name}",
                   f"port {ports.index(name) + 1} nsew {use}"]
@@ -101,9 +105,9 @@ def mag_text(st, rects):
     out.append("<< labels >>")
     out += _labels(st, width)
     out += ["<< properties >>",
-            f"string FIXED_BBOX 0 0 {width} {HEIGHT}",
+            f"string FIXED_BBOX 0 0 {width} {height(st)}",
             "string LEFclass CORE",
-            "string LEFsite unithd",
+            f"string LEFsite {SITES[st.cell_rows]}",
             "string LEFsymmetry X Y",
             "<< end >>"]
     return "\n".join(out) + "\n"
