@@ -83,8 +83,10 @@ def _labels(st, width):
     power = [("metal1", 0, y - 48, width, y + 48, rail_net(level), use[rail_net(level)])
              for level, y in st.rails.items()]
     power += [("nwell", half - 17, st.rails["VPWR"] - 17, half + 17, st.rails["VPWR"] + 17,
-               "VPB", "power bidirectional"),
-              ("pwell", half - 17, -17, half + 17, 17, "VNB", "ground bidirectional")]
+               "VPB", "power bidirectional")]
+    # a p-well under each VGND rail (two in a double-height cell)
+    power += [("pwell", half - 17, y - 17, half + 17, y + 17, "VNB", "ground bidirectional")
+              for level, y in st.rails.items() if rail_net(level) == "VGND"]
     for layer, x0, y0, x1, y1, name, use in power:
         lines += [f"flabel {layer} s {x0} {y0} {x1} {y1} 0 FreeSans 200 0 0 0 {name}",
                   f"port {ports.index(name) + 1} nsew {use}"]

@@ -58,3 +58,66 @@ def test_bad_input_names_file_and_line(tmp_path, what, edit, words):
 def test_unreadable_file_is_an_error(tmp_path):
     with pytest.raises(StickError, match="cannot read"):
         compile_stick(tmp_path / "none.stick", tmp_path / "x.mag")
+
+
+# ---------------------------------------------------------------- double height
+
+DFF = REPO / "cells/ec_dff_c2mos_1/ec_dff_c2mos_1.stick"
+
+# (what is broken, replacement on the double-height stick file, expected words);
+# each fault is reported at the line that was changed
+BROKEN_DOUBLE = [
+    ("three rows tall", ("sites 7 rows 2", "sites 7 rows 3"), "a cell is 1 or 2 rows tall"),
+    ("column off the grid", ("column a  1.35", "column a  1.352"), "off the 0.005 um grid"),
+    ("column named twice", ("column X  0.93", "column a  0.93"), "column 'a': a new name"),
+    ("gate of an unknown row", ("gate a  CK  n1", "gate a  CK  n9"), "unknown row 'n9'"),
+    ("gate names a row twice", ("gate a  CKB p1 p2", "gate a  CKB p1 p1"), "a row named twice"),
+    ("gate across a row it does not name", ("gate g5 D   n1 p1", "gate g5 D   n1 p2"),
+     "runs across row p1, which it does not list"),
+    ("two gates in one row", ("gate a  CK  n2", "gate a  CK  p2"), "second gate at x 1.35 um in row p2"),
+    ("unknown contact option", ("pcont a HI CKB wide", "pcont a HI CKB wider"), "unknown option 'wider'"),
+    ("nudge too far", ("pcont g2 LO MB", "pcont g2 LO MB +0.05"), "at most 0.04 um"),
+    ("bridge option", ("bridge a b BR  CK thin", "bridge a b BR  CK thick"), "expected: bridge"),
+    ("bridge backwards", ("bridge a b BR  CK thin", "bridge b a BR  CK thin"), "must be left of"),
+    ("row outside the cell", ("row n2 nfet_01v8     w 0.36 y 5.02", "row n2 nfet_01v8     w 0.36 y 5.30"),
+     "row n2 runs outside the cell"),
+    ("top rail in a single-height cell", ("sites 7 rows 2", "sites 7"), "unknown level 'VGND_TOP'"),
+]
+
+
+@pytest.mark.parametrize("what,edit,words", BROKEN_DOUBLE, ids=[b[0] for b in BROKEN_DOUBLE])
+def test_bad_double_height_input_names_file_and_line(tmp_path, what, edit, words):
+    src = tmp_path / "bad.stick"
+    text = _edit(DFF.read_text(), *edit)
+    src.write_text(text)
+    out = tmp_path / "out" / "bad.mag"
+    p = subprocess.run([sys.executable, "-m", "stick.compile", str(src), str(out)],
+                       cwd=REPO, capture_output=True, text=True)
+    assert p.returncode == 1, p.stdout
+    assert words in p.stderr
+    if what == "top rail in a single-height cell":   # reported where the rail is used
+        bad_line = next(i for i, l in enumerate(text.splitlines(), 1) if "VGND_TOP" in l)
+    else:
+        bad_line = next(i for i, l in enumerate(text.splitlines(), 1) if edit[1] in l)
+    assert f"{src}:{bad_line}:" in p.stderr and "Traceback" not in p.stderr
+    assert not out.parent.exists() or not any(out.parent.iterdir()), "output left behind"
+
+
+def test_height_must_match_the_description(tmp_path):
+    from common import description
+    desc = description.of_cell("ec_dff_c2mos_1")
+    src = tmp_path / "ec_dff_c2mos_1.stick"
+    text = DFF.read_text().replace("sites 7 rows 2", "sites 7", 1)
+    src.write_text(text.replace("VGND_TOP", "VGND"))
+    with pytest.raises(StickError, match=r"ec_dff_c2mos_1.stick:1: .* 1 row\(s\) tall but 2"):
+        compile_stick(src, tmp_path / "x.mag", desc)
+    assert not (tmp_path / "x.mag").exists()
+
+
+def test_double_height_mag(tmp_path):
+    """Rails on both edges and in the middle, the ec_dbl site, labels on every rail."""
+    compile_stick(DFF, tmp_path / "d.mag")
+    text = (tmp_path / "d.mag").read_text()
+    assert "string FIXED_BBOX 0 0 644 1088" in text and "string LEFsite ec_dbl" in text
+    labels = [l.split()[-1] for l in text.splitlines() if l.startswith("flabel metal1")]
+    assert sorted(labels) == ["VGND", "VGND", "VPWR"]
