@@ -1,8 +1,9 @@
 """Check a cell's LEF against its layout.
 
 Every PIN rectangle must lie on layout geometry of the same net and layer,
-every signal pin of the stick diagram must be in the LEF, and SIZE must be
-the cell's size. A pin moved off its shape fails here.
+every signal pin of the stick diagram must be in the LEF, SIZE must be the
+cell's size and SITE the site of its height (unithd, or ec_dbl of
+tech/ec_sites.lef for a double-height cell). A pin moved off its shape fails here.
 
     python3 -m signoff.lef_check CELL.stick CELL.lef
 """
@@ -14,6 +15,7 @@ import klayout.db as db
 from common.lef import lef_sizes
 from stick.geometry import SITE, build, height
 from stick.grammar import parse
+from stick.magic import SITES
 
 LEF_LAYERS = {"li1": ("li", "ndiffc", "pdiffc", "polycont", "viali"), "met1": ("m1", "viali")}
 DBU = 0.005
@@ -51,6 +53,10 @@ def check(stick_path, lef_path):
     want = (st.sites * SITE * DBU, height(st) * DBU)
     if size is None or any(abs(a - b) > 1e-6 for a, b in zip(size, want)):
         problems.append(f"SIZE {size} is not the cell's {want}")
+    sites = re.findall(r"^\s*SITE\s+(\S+)\s*;", open(lef_path).read(), re.M)
+    if sites != [SITES[st.cell_rows]]:
+        problems.append(f"SITE {sites} is not [{SITES[st.cell_rows]!r}], the site of a "
+                        f"{st.cell_rows}-row cell")
     for p in st.pins + ["VGND", "VPWR"]:
         if not pins.get(p):
             problems.append(f"pin {p} has no li1/met1 shape in the LEF")
