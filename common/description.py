@@ -17,7 +17,15 @@
     '''
 
 A combinational cell gives `[function]` with `Y = "!(A & B)"` (Liberty's operators
-! ' & * | + ^, parentheses, 0 and 1) instead of a statetable.
+! ' & * | + ^, parentheses, 0 and 1) instead of a statetable. A flip-flop gives
+`[ff]`, as Liberty's ff group writes it:
+
+    [ff]
+    clocked_on = "CLK"              # an input pin of role clock
+    next_state = "D"                # a function of the other inputs
+
+its one output takes next_state (evaluated on the inputs before the edge) at
+each rising edge of clocked_on and holds at any other time.
 
 From it the flow derives the stimulus of the extracted simulation, its expected
 values, the Liberty arcs and the statetable. Any fault is a DescriptionError
@@ -56,11 +64,13 @@ class Pin:
 @dataclass
 class Arc:
     """Input `pin` moves output `out`. edges: {out_edge: [(vector, state) start states]},
-    the vector holding the pin at its level before the edge."""
+    the vector holding the pin at its level before the edge. timing_type as Liberty
+    writes it: combinational, or rising_edge for a flip-flop's clock."""
     pin: str
     out: str
     edges: dict = field(default_factory=dict)
     sense: str = ""
+    timing_type: str = "combinational"
 
 
 @dataclass
@@ -76,13 +86,19 @@ class Description:
     table: list = None               # state-holding: [(line, ins, states, nexts, text)]
     table_inputs: list = None
     expressions: dict = None         # output -> Liberty function text
+    clock: str = None                # flip-flop: the clocked_on pin
+    next_state: tuple = None         # flip-flop: parsed next_state
+    ff: dict = None                  # flip-flop: the [ff] texts, for Liberty's ff group
 
     # ------------------------------------------------------------ logic
     def next(self, vec, state):
         """Next outputs (a tuple of 0/1) from input vector and present outputs.
         vec and state are tuples in the order of self.inputs and self.outputs;
-        a state entry may be None (unknown) where the logic does not read it."""
+        a state entry may be None (unknown) where the logic does not read it.
+        A flip-flop holds at any fixed vector: it moves on an edge only (step)."""
         env = dict(zip(self.inputs, vec))
+        if self.clock is not None:
+            return tuple(state)
         if self.function is not None:
             return tuple(_eval(self.function[o], env) for o in self.outputs)
         row = self._row(vec, state)
@@ -102,6 +118,24 @@ class Description:
                    for o, c in zip(self.outputs, row[2])):
                 return row
         return None
+
+    def step(self, prev, vec, state):
+        """Outputs after the inputs move from vector prev (None: none before) to vec.
+        A level-sensitive cell reads vec only; a flip-flop takes next_state of prev
+        on a rising edge of its clock and holds otherwise."""
+        if self.clock is None:
+            return self.next(vec, state)
+        k = self.inputs.index(self.clock)
+        if prev is not None and prev[k] == 0 and vec[k] == 1:
+            return (_eval(self.next_state, dict(zip(self.inputs, prev))),)
+        return tuple(state)
+
+    def dc_selects(self, vec):
+        """True where a .nodeset on the outputs alone selects a held state at DC with
+        the inputs at vec: everywhere for a level-sensitive cell (the output is on
+        its own feedback loop); for a flip-flop with the clock low only (the output
+        latch holds; with the clock high the state sits in the master, out of reach)."""
+        return self.clock is None or vec[self.inputs.index(self.clock)] == 0
 
     def vectors(self):
         """Every input vector, in counting order (first input most significant)."""
@@ -127,11 +161,11 @@ class Description:
         states = self.states()
         for i, p in enumerate(self.inputs):
             for k, o in enumerate(self.outputs):
-                arc = Arc(p, o)
+                arc = Arc(p, o, timing_type="rising_edge" if p == self.clock else "combinational")
                 senses = set()
                 for v, s in states:
                     w = v[:i] + (1 - v[i],) + v[i + 1:]
-                    n = self.next(w, s)
+                    n = self.step(v, w, s)
                     if n[k] == s[k]:
                         continue
                     out_edge = "rise" if n[k] else "fall"
@@ -198,7 +232,7 @@ def load(path, name=None):
         k = re.escape(key)
         raise DescriptionError(path, _line(text, rf"^\s*(\[{k}\]|{k}\s*=)"), msg)
 
-    known = {"kind", "rows", "pins", "function", "statetable"}
+    known = {"kind", "rows", "pins", "function", "statetable", "ff"}
     for k in data:
         if k not in known:
             err(k, f"unknown key '{k}' (known: {', '.join(sorted(known))})")
@@ -232,6 +266,9 @@ def load(path, name=None):
     d = Description(path, name, kind, rows, pins, inputs, outputs)
 
     has_f, has_t = "function" in data, "statetable" in data
+    if kind == "flip-flop" or "ff" in data:
+        _read_ff(d, data, text, err)
+        return d
     if kind == "combinational" and not has_f or kind != "combinational" and not has_t or has_f and has_t:
         err("kind", f"kind {kind} takes " + ("a [function] table" if kind == "combinational"
                                               else "a [statetable]") + " (and not the other)")
@@ -251,6 +288,51 @@ def load(path, name=None):
     else:
         _read_statetable(d, data["statetable"], text, err)
     return d
+
+
+def _read_ff(d, data, text, err):
+    """The [ff] table of a flip-flop: clocked_on, next_state; its one output is the state."""
+    path = d.path
+    if d.kind != "flip-flop":
+        err("ff", f"an [ff] table belongs to kind flip-flop, not {d.kind}")
+    for other in ("function", "statetable"):
+        if other in data:
+            err(other, f"kind flip-flop takes an [ff] table, not a [{other}]")
+    if not isinstance(data.get("ff"), dict):
+        err("kind", "kind flip-flop takes an [ff] table (clocked_on, next_state)")
+    ff = data["ff"]
+    for k in ff:
+        if k not in ("clocked_on", "next_state"):
+            err(k, f"unknown key '{k}' in [ff] (known: clocked_on, next_state)")
+    for k in ("clocked_on", "next_state"):
+        if not isinstance(ff.get(k), str):
+            raise DescriptionError(path, _line(text, r"^\s*\[ff\]"), f"[ff] needs '{k}' (a string)")
+    if len(d.outputs) != 1:
+        raise DescriptionError(path, _line(text, r"^\s*\[pins\]"),
+                               f"a flip-flop has one output for now, not {d.outputs}")
+    clk = ff["clocked_on"].strip()
+    pin = d.pins.get(clk)
+    if clk not in d.inputs:
+        err("clocked_on", f"clocked_on {clk!r} is not an input pin {d.inputs}")
+    if pin.role != "clock":
+        err("clocked_on", f"clocked_on {clk} is an input of role {pin.role}, not clock")
+    for p in d.inputs:
+        if p != clk and d.pins[p].role == "clock":
+            err(p, f"pin {p} has role clock, but the flip-flop is clocked_on {clk}")
+    try:
+        d.next_state = _parse(ff["next_state"], d.inputs)
+    except ValueError as e:
+        err("next_state", f"next_state: {e}")
+    if ("pin", clk) in _leaves(d.next_state):
+        err("next_state", f"next_state names the clock {clk}: it is read at the clock's edge")
+    d.clock, d.ff = clk, {"clocked_on": clk, "next_state": ff["next_state"]}
+
+
+def _leaves(e):
+    """Every ('pin', name) and ('const', v) of a parsed function."""
+    if e[0] in ("pin", "const"):
+        return [e]
+    return [x for a in e[1:] for x in _leaves(a)]
 
 
 def _read_statetable(d, st, text, err):

@@ -15,12 +15,22 @@ never cross 50% of VDD during the whole period. The cell's Verilog model is
 run (Icarus) on the same vectors and must agree with the description first.
 Exit 1 on any mismatch.
 
+A flip-flop (kind = "flip-flop", see FF_DATA) takes a stated data sequence
+instead, one input moving per vector: each clock cycle the clock falls, the
+data inputs take their next value, the clock rises. Its output is unknown up
+to the first rising edge and checked as above after it. Its static-hold copies
+have the clock stopped low and stopped high, the output at 0 and at 1, every
+data input toggling for HOLD_NS; the output must stay within 10% of its rail
+for the whole run, and still at the end of a second transient, long enough to
+end at DC (see ff_holds).
+
 Corners: tt = 1.80 V, 25 C; ss = 1.60 V, 100 C (the kit's ss_100C_1v60 point).
 """
 import argparse
 import re
 import sys
 from collections import deque
+from dataclasses import dataclass
 from pathlib import Path
 
 from common import description, kit
@@ -34,6 +44,25 @@ SAMPLE_AT = 0.9       # fraction of the period where outputs are sampled
 CLEAN_HI, CLEAN_LO = 0.9, 0.1
 INV = "sky130_fd_sc_hd__inv_1"
 
+# A flip-flop's data, one value per clock cycle: 0->1, 1->0, and repeats of both,
+# 17 rising edges.
+FF_DATA = (0, 1, 1, 0, 0, 1, 0, 1, 1, 1, 0, 0, 0, 1, 1, 0, 1)
+HOLD_CLOCK_NS = 1.0   # flip-flop static hold: the clock-high copies raise their clock here,
+HOLD_START_NS = 3.0   # the data inputs start toggling here,
+HOLD_HALF_NS = 2.0    # every 2 ns (a 4 ns period),
+HOLD_NS = 200.0       # for this long.
+
+
+@dataclass
+class Hold:
+    """A static-hold copy of the cell: it must keep `state` on its outputs."""
+    label: str
+    shown: tuple       # input levels for the table, '~' where an input toggles
+    state: tuple
+    drive: dict        # input -> source text before its kit inverter
+    whole_run: bool    # outputs checked at every sample and at DC after the run,
+                       # else at DC (t=0) and the end
+
 
 def hold_states(desc):
     """Stable states whose vector holds: checked at DC as well as in the transient."""
@@ -42,15 +71,17 @@ def hold_states(desc):
 
 def model(desc, seq, state=None):
     """Expected outputs (tuples) after each vector of seq. The first vector must
-    set every output unless the starting state is given."""
+    set every output unless the starting state is given; a flip-flop's stay
+    None (unknown) up to its first clock edge."""
     state = state or tuple(None for _ in desc.outputs)
-    out = []
+    out, prev = [], None
     for v in seq:
-        state = desc.next(v, state)
-        if None in state:
+        state = desc.step(prev, v, state)
+        if None in state and desc.clock is None:
             raise ValueError(f"{desc.path}: the stimulus must start with a vector that "
                              f"sets every output (not {v})")
         out.append(state)
+        prev = v
     return out
 
 
@@ -104,12 +135,47 @@ def stimulus(desc):
     return seq
 
 
+def ff_stimulus(desc, data=FF_DATA):
+    """A flip-flop's vectors: data input j takes data shifted by j cycles. The clock
+    starts low, then per cycle it rises, falls, and each data input takes its next
+    value (one vector each, a repeat where the value repeats). One input moves at a
+    time, so neither the netlist nor the Verilog model sees a race."""
+    k = desc.inputs.index(desc.clock)
+    ins = [i for i in range(len(desc.inputs)) if i != k]
+    cur = [0] * len(desc.inputs)
+    for j, i in enumerate(ins):
+        cur[i] = data[j % len(data)]
+    seq = [tuple(cur)]
+    for c in range(1, len(data)):
+        cur[k] = 1
+        seq.append(tuple(cur))
+        cur[k] = 0
+        seq.append(tuple(cur))
+        for j, i in enumerate(ins):
+            cur[i] = data[(c + j) % len(data)]
+            seq.append(tuple(cur))
+    cur[k] = 1
+    seq.append(tuple(cur))
+    return seq
+
+
+def _logical_lines(text):
+    """Netlist lines with their '+' continuation lines joined on."""
+    out = []
+    for line in text.splitlines():
+        if line.startswith("+") and out:
+            out[-1] += " " + line[1:].strip()
+        else:
+            out.append(line)
+    return out
+
+
 def cut_net(text: str, net: str, instances) -> str:
     """Damage a netlist: on the named device instances, rename node `net` to
     `net`_cut (a new node that none of the other devices touch)."""
     names = {i.upper() for i in instances}
     out = []
-    for line in text.splitlines():
+    for line in _logical_lines(text):
         tok = line.split()
         if tok and tok[0].upper() in names:
             # nodes run up to the model name (first token with a letter model)
@@ -147,30 +213,75 @@ def _copy(netlist, desc, name, ins, outs, drive):
     return d
 
 
+def ff_holds(desc, vdd):
+    """A flip-flop's static-hold copies: the clock stopped low and stopped high, the
+    output at 0 and at 1, every data input toggling every HOLD_HALF_NS for HOLD_NS.
+    Each starts at DC with the clock low, the data at a vector whose next_state is
+    the state, and the output selected by .nodeset: a true DC solution there, as
+    the output latch holds. With the clock high the state sits in the master,
+    which no .nodeset on the output reaches: those copies raise the clock at
+    HOLD_CLOCK_NS, capturing the state they hold, and the DC end of the deck's
+    second transient is where a master without its keeper loses one level."""
+    k = desc.inputs.index(desc.clock)
+    holds = []
+    for clk in (0, 1):
+        for s in ((0,), (1,)):
+            u = next(v for v in desc.vectors() if desc.dc_selects(v)
+                     and desc.step(v, v[:k] + (1,) + v[k + 1:], s) == s)
+            drive, shown = {}, []
+            for i, p in enumerate(desc.inputs):     # source levels are inverted
+                if i == k and clk == 0:
+                    drive[p] = f"{vdd}"
+                elif i == k:
+                    drive[p] = (f"pwl(0 {vdd} {HOLD_CLOCK_NS}n {vdd} "
+                                f"{HOLD_CLOCK_NS + EDGE_NS}n 0)")
+                else:
+                    drive[p] = (f"pulse({(1 - u[i]) * vdd} {u[i] * vdd} {HOLD_START_NS}n "
+                                f"{EDGE_NS}n {EDGE_NS}n {HOLD_HALF_NS - EDGE_NS}n "
+                                f"{2 * HOLD_HALF_NS}n {HOLD_NS / (2 * HOLD_HALF_NS):.0f})")
+                shown.append(clk if i == k else "~")
+            holds.append(Hold(f"H{len(holds)}", tuple(shown), s, drive, True))
+    return holds
+
+
+def hold_copies(desc, vdd):
+    """The static-hold copies. A level-sensitive cell: DC inputs at each holding
+    vector, from each output level."""
+    if desc.clock is not None:
+        return ff_holds(desc, vdd)
+    return [Hold(f"H{k}", v, s, {p: f"{(1 - b) * vdd}" for p, b in zip(desc.inputs, v)}, False)
+            for k, (v, s) in enumerate(hold_states(desc))]
+
+
 def deck(netlist, desc, corner, seq):
     vdd = sb.CORNERS[corner][1]
-    tstop = len(seq) * PERIOD_NS
+    holds = hold_copies(desc, vdd)
+    tstop = max([len(seq) * PERIOD_NS] + [HOLD_START_NS + HOLD_NS for h in holds if h.whole_run])
     d = sb.header(corner, netlist, with_hd=True)
     ins = {p: p.lower() for p in desc.inputs}
     outs = {p: p.lower() for p in desc.outputs}
     d += _copy(netlist, desc, "DUT", ins, outs,
                {p: pwl([v[i] for v in seq], vdd, True) for i, p in enumerate(desc.inputs)})
-    # Static-hold copies: DC inputs at a holding vector, outputs started near each
-    # level by .nodeset. The initial operating point is a true DC solution, so a
-    # cell that holds only by charge on a floating node (keeper missing) cannot
-    # keep both levels there, however long the transient would have to run.
+    # Static-hold copies: outputs started near each level by .nodeset. The initial
+    # operating point is a true DC solution, so a cell that holds only by charge
+    # on a floating node (keeper missing) cannot keep both levels there, however
+    # long the transient would have to run.
     hold_nodes = []
-    for k, (v, s) in enumerate(hold_states(desc)):
+    for k, h in enumerate(holds):
         hi = {p: f"h{k}{p.lower()}" for p in desc.inputs}
         ho = {p: f"h{k}{p.lower()}" for p in desc.outputs}
-        d += _copy(netlist, desc, f"H{k}", hi, ho,
-                   {p: f"{(1 - b) * vdd}" for p, b in zip(desc.inputs, v)})
-        d += "".join(f".nodeset v({ho[p]})={b * vdd}\n" for p, b in zip(desc.outputs, s))
+        d += _copy(netlist, desc, f"H{k}", hi, ho, h.drive)
+        d += "".join(f".nodeset v({ho[p]})={b * vdd}\n" for p, b in zip(desc.outputs, h.state))
         hold_nodes += [ho[p] for p in desc.outputs]
     nodes = [ins[p] for p in desc.inputs] + [outs[p] for p in desc.outputs] + hold_nodes
     d += (".control\nset wr_singlescale\nset wr_vecnames\n"
           f"tran 5p {tstop}n 0 25p\n"
-          f"wrdata sim_{corner}.dat " + " ".join(f"v({n})" for n in nodes) + "\n.endc\n.end\n")
+          f"wrdata sim_{corner}.dat " + " ".join(f"v({n})" for n in nodes) + "\n")
+    if any(h.whole_run for h in holds):
+        # the same copies again, on to DC (the data stop toggling after HOLD_NS)
+        d += sb.dc_end_tran() + f"wrdata sim_{corner}_dc.dat " + " ".join(
+            f"v({n})" for n in hold_nodes) + "\n"
+    d += ".endc\n.end\n"
     return d
 
 
@@ -201,9 +312,10 @@ def _level(v, vdd):
     return 1 if v > CLEAN_HI * vdd else 0 if v < CLEAN_LO * vdd else None
 
 
-def check_wave(t, cols, desc, seq, vdd, exp):
+def check_wave(t, cols, desc, seq, vdd, exp, holds, dc_end=None):
     """Rows (label, vector, output, expected, sampled V, min V, max V, ok, why) and
-    a pass flag; exp holds the expected outputs after each vector."""
+    a pass flag; exp holds the expected outputs after each vector (None: unknown,
+    not checked); dc_end the hold outputs at the end of the DC run, in order."""
     rows, ok_all = [], True
     ni, no = len(desc.inputs), len(desc.outputs)
     for k, o in enumerate(desc.outputs):
@@ -213,7 +325,9 @@ def check_wave(t, cols, desc, seq, vdd, exp):
             ys = interp(t, col, t0 + SAMPLE_AT * PERIOD_NS * 1e-9)
             win = [col[j] for j in range(len(t)) if t0 <= t[j] <= t1] or [ys]
             want, got, why = exp[i][k], _level(ys, vdd), []
-            if got is None:
+            if want is None:
+                pass
+            elif got is None:
                 why.append("not a clean level")
             elif got != want:
                 why.append(f"expected {want}")
@@ -224,15 +338,22 @@ def check_wave(t, cols, desc, seq, vdd, exp):
                     why.append("glitch above VDD/2 while holding")
             ok_all &= not why
             rows.append((i, v, o, want, ys, min(win), max(win), not why, "; ".join(why)))
-    j = ni + no
-    for k, (v, st) in enumerate(hold_states(desc)):
-        for o, want in zip(desc.outputs, st):
-            col = [c[j] for c in cols]
-            j += 1
+    hold_outs = [(h, o, want) for h in holds for o, want in zip(desc.outputs, h.state)]
+    for m, (h, o, want) in enumerate(hold_outs):
+        col = [c[ni + no + m] for c in cols]
+        if h.whole_run:     # within 10% of its rail at every sample, and at DC
+            worst, end = (min(col) if want else max(col)), dc_end[m]
+            why = []
+            if _level(worst, vdd) != want:
+                why.append(f"static hold lost ({worst:.3f} V)")
+            if _level(end, vdd) != want:
+                why.append(f"DC hold lost ({end:.3f} V at {sb.DC_END_S:g} s)")
+            col = col + [end]       # the table's V is the DC end
+        else:
             why = [f"DC hold lost ({x:.3f} V)" for x in (col[0], col[-1])
                    if _level(x, vdd) != want][:1]
-            ok_all &= not why
-            rows.append((f"H{k}", v, o, want, col[-1], min(col), max(col), not why, "; ".join(why)))
+        ok_all &= not why
+        rows.append((h.label, h.shown, o, want, col[-1], min(col), max(col), not why, "; ".join(why)))
     return rows, ok_all
 
 
@@ -244,7 +365,7 @@ def format_table(desc, corner, rows, ok):
            + f" {'out':>3} {'exp':>4} {'V':>7} {'min':>7} {'max':>7}  result"]
     for i, v, o, e, ys, lo, hi, good, why in rows:
         out.append(f"{i:>3} " + " ".join(f"{b:>2}" for b in v)
-                   + f" {o:>3} {e:>4} {ys:7.3f} {lo:7.3f} {hi:7.3f}  " + ("ok" if good else "FAIL " + why))
+                   + f" {o:>3} {'-' if e is None else e:>4} {ys:7.3f} {lo:7.3f} {hi:7.3f}  " + ("ok" if good else "FAIL " + why))
     bad = sum(1 for r in rows if not r[7])
     out.append(f"{corner}: {'PASS' if ok else 'FAIL'} ({len(rows)} samples, {bad} bad)"
                + ("" if ok else f": the netlist does not obey {desc.path}"))
@@ -255,11 +376,16 @@ def simulate(netlist, desc, outdir, corner, seq, exp):
     """Run one corner; return (pass, table text). Writes outdir/sim_<corner>.txt."""
     outdir = Path(outdir)
     folder = outdir / f"sim_{corner}"
+    vdd = sb.CORNERS[corner][1]
+    holds = hold_copies(desc, vdd)
+    dc = folder / f"sim_{corner}_dc.dat"
+    dc.unlink(missing_ok=True)
     sb.run_deck(folder, deck(netlist, desc, corner, seq), name=f"sim_{corner}")
     t, cols = read_wave(folder / f"sim_{corner}.dat")
-    if not t:
+    dc_end = read_wave(dc)[1][-1:] if any(h.whole_run for h in holds) else [None]
+    if not t or not dc_end:
         raise sb.BenchError(f"no waveform in {folder}")
-    rows, ok = check_wave(t, cols, desc, seq, sb.CORNERS[corner][1], exp)
+    rows, ok = check_wave(t, cols, desc, seq, vdd, exp, holds, dc_end[0])
     text = format_table(desc, corner, rows, ok)
     (outdir / f"sim_{corner}.txt").write_text(text)
     return ok, text
@@ -274,10 +400,10 @@ def check_model(desc, seq, verilog=None):
     want = model(desc, seq)
     got, src = run_model(desc, seq, verilog)
     for i, (w, g) in enumerate(zip(want, got)):
-        if w != g:
+        if None not in w and w != g:
             raise ModelMismatch(f"{src} disagrees with {desc.path} at vector {i} "
                                 f"({' '.join(f'{p}={b}' for p, b in zip(desc.inputs, seq[i]))}): "
-                                f"model {g}, description {w}")
+                                f"model {tuple('x' if b is None else b for b in g)}, description {w}")
     return want
 
 
@@ -285,10 +411,13 @@ def check(netlist, desc, outdir, corners=("tt", "ss"), verilog=None):
     """All corners (two ngspice at most at once); return (pass, {corner: text})."""
     outdir = Path(outdir)
     outdir.mkdir(parents=True, exist_ok=True)
-    seq = stimulus(desc)
-    missing = all_edges(desc) - edges_of(desc, seq)
-    if missing:
-        raise AssertionError(f"stimulus misses {sorted(missing)}")
+    if desc.clock is not None:
+        seq = ff_stimulus(desc)
+    else:
+        seq = stimulus(desc)
+        missing = all_edges(desc) - edges_of(desc, seq)
+        if missing:
+            raise AssertionError(f"stimulus misses {sorted(missing)}")
     exp = check_model(desc, seq, verilog)
     res = sb.run_parallel([lambda c=c: simulate(netlist, desc, outdir, c, seq, exp)
                            for c in corners])

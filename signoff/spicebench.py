@@ -21,6 +21,12 @@ CORNERS = {
 
 MAX_PARALLEL = 2  # ngspice runs at once, never more
 
+# A transient this long ends at DC: nodes that float between off devices (stack
+# nodes, a latch without its keeper) settle with leakage-sized currents, over
+# microseconds and more. Gear for this run only: the trapezoidal rule rings at
+# the last, long steps (a current alternating in sign, far above leakage).
+DC_END_S = 1.0
+
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 POWER_PORTS = ("VPWR", "VPB")
@@ -79,6 +85,11 @@ def header(corner: str, netlist: Path, with_hd: bool) -> str:
         out.append(f".include {kit.hd('spice', 'sky130_fd_sc_hd.spice')}")
     out.append(f"Vdd vdd 0 {vdd}")
     return "\n".join(out) + "\n"
+
+
+def dc_end_tran() -> str:
+    """.control lines: a transient from the op to DC_END_S (Gear), trap restored after."""
+    return f"option method=gear\ntran 1p {DC_END_S:g} 0 {DC_END_S / 10:g}\noption method=trap\n"
 
 
 def run_deck(folder: Path, deck: str, name="deck") -> str:

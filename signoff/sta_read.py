@@ -6,9 +6,11 @@ The kit's sky130_fd_sc_hd tt Liberty is read first, so the cell library is
 checked the way a block uses it: beside the kit's, in one STA session.
 Netlist (written to build/<cell>/sta/): the output of u1 drives u2's first
 input that has an arc to that output (from the cell's description); every
-other input is a port. The path in1 -> u1 -> u2 -> out is reported. Fails
-(exit 1) on any Error or Warning from sta, on a missing path, or on a
-non-positive arrival time.
+other input is a port. The path in1 -> u1 -> u2 -> out is reported. A
+flip-flop's output drives u2's first data input instead, both clocked from one
+port clk: the path clk -> u1/CLK -> u1/Q -> u2/D is reported (unconstrained
+until the Liberty has setup and hold). Fails (exit 1) on any Error or Warning
+from sta, on a missing path, or on a non-positive arrival time.
 """
 import argparse
 import re
@@ -21,21 +23,33 @@ from common.paths import cell_build
 from common.run import run
 
 
-def verilog(desc):
+def chain(desc):
+    """(u1's output, u2's input it drives): an arc's two ends, or for a flip-flop its
+    output and first data input (its only arc starts at the clock)."""
+    if desc.clock is not None:
+        return desc.outputs[0], next(p for p in desc.inputs if p != desc.clock)
     arc = desc.arcs()[0]
-    chained, out = arc.pin, arc.out
-    others = [p for p in desc.inputs if p != chained]
-    ports = ["in1"] + [f"s{k}_{p}" for k in (1, 2) for p in others] + ["out"]
+    return arc.out, arc.pin
+
+
+def verilog(desc):
+    out, chained = chain(desc)
+    clock = [desc.clock] if desc.clock else []      # one port for both instances
+    others = [p for p in desc.inputs if p != chained and p not in clock]
+    ports = ["in1"] + ["clk"] * len(clock) + [f"s{k}_{p}" for k in (1, 2) for p in others] + ["out"]
     lines = [f"module {desc.name}_pair ({', '.join(ports)});",
              f"  input {', '.join(ports[:-1])};", "  output out;", "  wire n1;"]
     for k, (src, dst) in enumerate((("in1", "n1"), ("n1", "out")), 1):
-        conn = [f".{chained}({src})"] + [f".{p}(s{k}_{p})" for p in others] + [f".{out}({dst})"]
+        conn = [f".{chained}({src})"] + [f".{c}(clk)" for c in clock] \
+            + [f".{p}(s{k}_{p})" for p in others] + [f".{out}({dst})"]
         conn += [f".{o}()" for o in desc.outputs if o != out]
         lines.append(f"  {desc.name} u{k} ({', '.join(conn)});")
     return "\n".join(lines) + "\nendmodule\n"
 
 
-def tcl(kit_lib, lib, vfile, top):
+def tcl(kit_lib, lib, vfile, top, desc):
+    if desc.clock is not None:
+        return clocked_tcl(kit_lib, lib, vfile, top, desc)
     return f"""read_liberty {kit_lib}
 read_liberty {Path(lib).resolve()}
 read_verilog {vfile}
@@ -50,6 +64,25 @@ report_checks -from [get_ports in1] -to [get_ports out] -path_delay min -digits 
 """
 
 
+def clocked_tcl(kit_lib, lib, vfile, top, desc):
+    """A real clock on port clk; the reported path runs from u1's clock pin through
+    u1's output to u2's data input."""
+    out, chained = chain(desc)
+    through = f"-through [get_pins u1/{out}] -through [get_pins u2/{chained}] -unconstrained"
+    return f"""read_liberty {kit_lib}
+read_liberty {Path(lib).resolve()}
+read_verilog {vfile}
+link_design {top}
+create_clock -name clk -period 10 [get_ports clk]
+set_input_delay 0 -clock clk [delete_from_list [all_inputs] [get_ports clk]]
+set_output_delay 0 -clock clk [all_outputs]
+set_input_transition 0.05 [all_inputs]
+set_load 0.005 [get_ports out]
+report_checks {through} -path_delay max -fields {{slew cap}} -digits 4
+report_checks {through} -path_delay min -digits 4
+"""
+
+
 def check(lib, desc):
     """Run sta; return (ok, problems, report text)."""
     folder = cell_build(desc.name) / "sta"
@@ -57,7 +90,7 @@ def check(lib, desc):
     top = f"{desc.name}_pair"
     (folder / f"{top}.v").write_text(verilog(desc))
     kit_lib = kit.hd("lib", "sky130_fd_sc_hd__tt_025C_1v80.lib")
-    (folder / "read.tcl").write_text(tcl(kit_lib, lib, f"{top}.v", top))
+    (folder / "read.tcl").write_text(tcl(kit_lib, lib, f"{top}.v", top, desc))
     text = run(["sta", "-no_init", "-no_splash", "-exit", "read.tcl"], folder, "sta.log",
                check=False)
     problems = [l for l in text.splitlines() if re.search(r"\b(Error|Warning)\b", l)]
@@ -68,7 +101,7 @@ def check(lib, desc):
         if m:
             arr.append(float(m.group(1)))
     if len(arr) < 2:
-        problems.append("no max/min path reported from in1 to out")
+        problems.append("no max/min path reported through u1 and u2")
     elif min(arr) <= 0:
         problems.append(f"non-positive arrival time {arr}")
     for inst in ("u1/", "u2/"):

@@ -46,8 +46,10 @@ def testbench(desc, seq):
 
 
 def run_model(desc, seq, src=None):
-    """(outputs after each vector as 0/1 tuples, model path); an X or Z is an error,
-    and so is a port list that is not the description's signal pins."""
+    """(outputs after each vector as 0/1 tuples, None for an X or Z, model path); a
+    port list that is not the description's signal pins is an error. An X is
+    right only where the description does not know the output either (a
+    flip-flop before its first clock edge): the caller compares."""
     src = Path(src) if src else cell_src(desc.name) / f"{desc.name}.v"
     got = ports(src, desc.name)
     if sorted(got) != sorted(desc.inputs + desc.outputs):
@@ -63,6 +65,6 @@ def run_model(desc, seq, src=None):
         out = subprocess.run(["vvp", "-n", f"{d}/sim"], capture_output=True, text=True).stdout
     rows = [l.split()[1:] for l in out.splitlines() if l.startswith("@ ")]
     vals = [tuple(w.split("=")[1] for w in r) for r in rows]
-    if len(vals) != len(seq) or any(x not in ("0", "1") for r in vals for x in r):
+    if len(vals) != len(seq) or any(x not in ("0", "1", "x", "z") for r in vals for x in r):
         raise ModelError(f"Verilog model {src} gave {vals[:8]} for {len(seq)} vectors")
-    return [tuple(int(x) for x in r) for r in vals], src
+    return [tuple(int(x) if x in "01" else None for x in r) for r in vals], src

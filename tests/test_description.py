@@ -123,3 +123,82 @@ def test_description_contradicting_the_schematic_fails_at_lvs(tmp_path):
     s = Signoff("ec_c2_1", desc=p, out=tmp_path / "b")
     with pytest.raises(StageFailed, match=f"not the pins .* of the description {p}"):
         s.lvs()
+
+
+# ---------------------------------------------------------------- flip-flops
+
+DFF = description.path_of("ec_dff_c2mos_1")
+
+
+def test_flip_flop_steps_on_the_rising_clock_edge_only():
+    d = description.of_cell("ec_dff_c2mos_1")
+    assert d.kind == "flip-flop" and d.clock == "CLK" and d.outputs == ["Q"]
+    assert d.ff == {"clocked_on": "CLK", "next_state": "D"}
+    # (CLK, D): Q takes D of the vector before the rising edge, holds otherwise
+    assert d.step((0, 1), (1, 1), (0,)) == (1,)
+    assert d.step((0, 0), (1, 0), (1,)) == (0,)
+    assert d.step((1, 1), (0, 1), (0,)) == (0,)         # falling edge: holds
+    assert d.step((0, 0), (0, 1), (0,)) == (0,)         # D moves, clock low: holds
+    assert d.step((1, 0), (1, 1), (0,)) == (0,)         # D moves, clock high: holds
+    assert d.step(None, (1, 1), (None,)) == (None,)     # no vector before: no edge
+    assert len(d.states()) == 8 and all(d.holding(v) for v in d.vectors())
+    assert [d.dc_selects(v) for v in d.vectors()] == [True, True, False, False]
+
+
+def test_flip_flop_arc_is_clock_to_q_both_edges():
+    d = description.of_cell("ec_dff_c2mos_1")
+    (arc,) = d.arcs()
+    assert (arc.pin, arc.out, arc.timing_type, arc.sense) == ("CLK", "Q", "rising_edge", "non_unate")
+    # clock low, D at the new value, Q at the old one, then the clock rises
+    assert arc.edges == {"rise": [((0, 1), (0,))], "fall": [((0, 0), (1,))]}
+    assert description.of_cell("ec_c2_1").arcs()[0].timing_type == "combinational"
+
+
+def test_flip_flop_next_state_function(tmp_path):
+    p, _ = edited(tmp_path, 'D    = "input data"', 'D    = "input data"\nE    = "input data"', DFF)
+    p.write_text(p.read_text().replace('next_state = "D"', 'next_state = "D & !E"'))
+    d = description.load(p, "ec_dff_c2mos_1")
+    assert d.inputs == ["CLK", "D", "E"]
+    assert [d.step(v, (1,) + v[1:], (None,))[0] for v in d.vectors() if v[0] == 0] == [0, 0, 1, 0]
+
+
+# (what is broken, old text, new text, expected words, line of the fault)
+BROKEN_FF = [
+    ("no [ff]", "[ff]\nclocked_on", "[ffx]\nclocked_on", "unknown key 'ffx'", 19),
+    ("[ff] missing", "[ff]\nclocked_on = \"CLK\"\nnext_state = \"D\"\n", "",
+     "kind flip-flop takes an [ff] table", 5),
+    ("unknown key in [ff]", 'next_state = "D"', 'next_state = "D"\nclear = "R"',
+     "unknown key 'clear' in [ff]", 22),
+    ("next_state missing", 'next_state = "D"', "", "[ff] needs 'next_state'", 19),
+    ("clocked_on not an input", 'clocked_on = "CLK"', 'clocked_on = "Q"',
+     "clocked_on 'Q' is not an input pin", 20),
+    ("clocked_on unknown", 'clocked_on = "CLK"', 'clocked_on = "CK"',
+     "clocked_on 'CK' is not an input pin", 20),
+    ("clocked_on not a clock", 'clocked_on = "CLK"', 'clocked_on = "D"',
+     "clocked_on D is an input of role data, not clock", 20),
+    ("two clocks", 'D    = "input data"', 'D    = "input clock"',
+     "pin D has role clock, but the flip-flop is clocked_on CLK", 10),
+    ("next_state unknown pin", 'next_state = "D"', 'next_state = "D & E"',
+     "next_state: E is not an input pin", 21),
+    ("next_state names the clock", 'next_state = "D"', 'next_state = "D & CLK"',
+     "next_state names the clock CLK", 21),
+    ("next_state unreadable", 'next_state = "D"', 'next_state = "D &"', "next_state: unexpected", 21),
+    ("[ff] with a [statetable]", 'next_state = "D"',
+     'next_state = "D"\n[statetable]\ninputs = "CLK D"\nstate = "Q"\ntable = "- - : - : N"',
+     "kind flip-flop takes an [ff] table, not a [statetable]", 22),
+    ("[ff] with a [function]", 'next_state = "D"', 'next_state = "D"\n[function]\nQ = "D"',
+     "kind flip-flop takes an [ff] table, not a [function]", 22),
+    ("[ff] in another kind", 'kind = "flip-flop"', 'kind = "state-holding"',
+     "an [ff] table belongs to kind flip-flop, not state-holding", 19),
+    ("two outputs", 'Q    = "output data"', 'Q    = "output data"\nQN   = "output data"',
+     "a flip-flop has one output for now, not ['Q', 'QN']", 8),
+]
+
+
+@pytest.mark.parametrize("what,old,new,words,line", BROKEN_FF, ids=[b[0] for b in BROKEN_FF])
+def test_bad_flip_flop_description_names_file_and_line(tmp_path, what, old, new, words, line):
+    p, _ = edited(tmp_path, old, new, DFF)
+    with pytest.raises(DescriptionError) as e:
+        description.load(p, "ec_dff_c2mos_1")
+    assert words in str(e.value)
+    assert str(e.value).startswith(f"{p}:{line}:"), str(e.value)

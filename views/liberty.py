@@ -9,20 +9,29 @@ tables of those edges are written (NLDM 5x5 over input transition x output
 load: cell_rise/rise_transition, cell_fall/fall_transition).
 For each arc edge the bench starts from an input vector that sets the outputs
 (the one closest to the arc's start state), moves the side inputs to the start
-state at T_SET, then ramps the related pin at T0. Where several side states
-sensitize the same edge, each is simulated and the table keeps the larger
-value at each point (the slower case, for a max-delay STA).
+state at T_SET, then ramps the related pin at T0. Where no vector sets the
+outputs (a flip-flop), a .nodeset on the outputs selects the start state at DC
+with the clock low (its output latch holds it there); a state with the clock
+high is reached by raising the clock from such a start at T_SET. Where several
+side states sensitize the same edge, each is simulated and the table keeps the
+larger value at each point (the slower case, for a max-delay STA).
 
 Bench: the related pin is an ideal linear ramp whose 20-80% time is the table's
 input transition; each output drives a plain capacitor. Delay 50%-50%,
 transition 20-80% (the kit's thresholds, slew_derate 1.0). Input capacitance is
 the charge an input ramp (0.1 ns) draws in a state where the outputs hold,
 divided by VDD. Leakage is the VPWR current at DC (op) in every stable state of
-the description; a .nodeset on each output selects the held level.
+the description; a .nodeset on each output selects the held level. A state the
+.nodeset cannot select (a flip-flop with the clock high: its state is in the
+master latch) is reached from one it can along the same path as above, and its
+leakage is read at the end of a transient long enough to end at DC
+(spicebench.DC_END_S).
 All points run in one ngspice session (models loaded once, alterparam/reset).
 
 A state-holding cell's state is written as a Liberty statetable (internal
 node IQ, output = IQ), the construct the kit uses for its clock-gate latches.
+A flip-flop's as an ff group (IQ, IQN; output = IQ) with its clock pin marked
+`clock : "true"` and rising_edge arcs, the form of the kit's dfxtp_1.
 """
 import argparse
 import re
@@ -56,12 +65,25 @@ def _closest(candidates, target):
     return min(candidates, key=lambda c: sum(a != b for a, b in zip(c, target)))
 
 
-def start_vector(desc, vec, state):
-    """The input vector the bench starts from: it sets the outputs to `state`."""
+def dc_path(desc, vec, state):
+    """Input vectors from the bench's DC start to vec with the outputs at `state`:
+    [a vector that sets the outputs (the closest to vec), vec]; where none does,
+    [vec] if the .nodeset selects the state there; else (a flip-flop, clock high)
+    vec with the clock low and a next_state that keeps the state, the clock
+    raised, then vec (one input moving at each step)."""
     forcing = desc.forcing(state)
-    if not forcing:
-        raise sb.BenchError(f"{desc.path}: no input vector sets the outputs to {state}")
-    return _closest(forcing, vec)
+    if forcing:
+        return [_closest(forcing, vec), vec]
+    if desc.dc_selects(vec):
+        return [vec]
+    k = desc.inputs.index(desc.clock)
+    low = [u for u in desc.vectors() if desc.dc_selects(u)
+           and desc.step(u, u[:k] + (1,) + u[k + 1:], state) == state]
+    if not low:
+        raise sb.BenchError(f"{desc.path}: no way to set the outputs to {state}")
+    u = _closest(low, vec)
+    path = [u, u[:k] + (1,) + u[k + 1:], vec]
+    return [v for i, v in enumerate(path) if i == 0 or v != path[i - 1]]
 
 
 def cap_state(desc, pin, edge):
@@ -69,7 +91,7 @@ def cap_state(desc, pin, edge):
     all inputs and outputs at the pin's level before the edge."""
     i, pre = desc.inputs.index(pin), 0 if edge == "rise" else 1
     cands = [(v, s) for v, s in desc.states() if v[i] == pre
-             and desc.next(v[:i] + (1 - pre,) + v[i + 1:], s) == s]
+             and desc.step(v, v[:i] + (1 - pre,) + v[i + 1:], s) == s]
     if not cands:
         raise sb.BenchError(f"{desc.path}: no state where {pin} {edge}s and the outputs hold")
     n = len(desc.inputs) + len(desc.outputs)
@@ -79,15 +101,30 @@ def cap_state(desc, pin, edge):
 
 def levels(desc, pin, vec, state):
     """Per input: (level at t=0, after T_SET, after T0). vec holds pin before its edge."""
-    init = start_vector(desc, vec, state)
+    path = dc_path(desc, vec, state)
+    if len(path) > 2:
+        raise sb.BenchError(f"{desc.path}: {vec} with outputs {state} takes more than one "
+                            f"step from the DC start {path[0]}")
+    init = path[0]
     i = desc.inputs.index(pin)
     return {p: (init[k], vec[k], (1 - vec[k]) if k == i else vec[k])
             for k, p in enumerate(desc.inputs)}
 
 
+def leak_point(desc, key, vec, state):
+    """Leakage at DC in one stable state: an op where the .nodeset selects the state,
+    else a long transient along dc_path (see the docstring)."""
+    if desc.dc_selects(vec):
+        return dict(key=key, mode="leak", state=state,
+                    levels={p: (b, b, b) for p, b in zip(desc.inputs, vec)})
+    path = dc_path(desc, vec, state)
+    return dict(key=key, mode="leak_tran", state=state,
+                levels={p: (path[0][k], path[1][k], path[-1][k]) for k, p in enumerate(desc.inputs)})
+
+
 def deck(netlist, desc, points):
-    """One session; points: list of dicts with key, mode ('arc', 'cap' or 'leak') and,
-    for arc and cap, pin, levels, slew, load, out and edges."""
+    """One session; points: list of dicts with key, mode ('arc', 'cap', 'leak' or
+    'leak_tran') and, for arc and cap, pin, levels, slew, load, out and edges."""
     vdd = sb.CORNERS[CORNER][1]
     d = sb.header(CORNER, netlist, with_hd=False)
     names = [f"{p.lower()}{k}" for p in desc.inputs for k in range(3)]
@@ -111,6 +148,11 @@ def deck(netlist, desc, points):
         for o, b in zip(desc.outputs, state):
             d += f"alterparam n{o.lower()}={b * vdd}\n"
         d += f"reset\necho @@RUN {pt['key']}\n"
+        if pt["mode"] == "leak_tran":
+            d += (sb.dc_end_tran() + "let last = length(time) - 1\nlet ileak = i(vdd)[last]\n" + "".join(
+                      f"let op_{o.lower()} = v({o.lower()})[last]\n" for o in desc.outputs))
+            d += "print ileak " + " ".join(f"op_{o.lower()}" for o in desc.outputs) + "\n"
+            continue
         if pt["mode"] == "leak":
             d += "op\nlet ileak = i(vdd)\n" + "".join(
                 f"let op_{o.lower()} = v({o.lower()})\n" for o in desc.outputs)
@@ -198,8 +240,7 @@ def characterize(netlist, desc, folder):
             pts.append(caps[(pin, edge)])
     leaks = desc.states()
     for k, (v, s) in enumerate(leaks):
-        pts.append(dict(key=f"leak_{k}", mode="leak", state=s,
-                        levels={p: (b, b, b) for p, b in zip(desc.inputs, v)}))
+        pts.append(leak_point(desc, f"leak_{k}", v, s))
     res = simulate(netlist, desc, pts, folder)
     data = {"vdd": vdd, "arcs": {}, "cap": {"rise": {}, "fall": {}}, "leak": {}}
     for arc in arcs:
@@ -208,7 +249,7 @@ def characterize(netlist, desc, folder):
             for kind, m in ((f"cell_{edge}", "dly"), (f"{edge}_transition", "tr")):
                 tab[kind] = [[worst(res, grid[f"arc_{arc.pin}_{arc.out}_{edge}_{i}_{j}"], m)
                               for j in range(len(LOADS))] for i in range(len(SLEWS))]
-        data["arcs"][(arc.pin, arc.out)] = dict(tables=tab, sense=arc.sense)
+        data["arcs"][(arc.pin, arc.out)] = dict(tables=tab, sense=arc.sense, type=arc.timing_type)
     for (pin, edge), pt in caps.items():
         r = res[pt["key"]]
         for o in desc.outputs:
@@ -239,6 +280,13 @@ def _table(kind, tab, ind=16):
             f'{sp}    index_2("{_row(LOADS)}");\n'
             f'{sp}    values({rows});\n'
             f'{sp}}}\n')
+
+
+def output_function(desc, out, nodes):
+    """The Liberty function of an output: its statetable node, the ff's IQ, or its expression."""
+    if desc.clock is not None:
+        return "IQ"
+    return nodes.get(out) or desc.expressions[out]
 
 
 def internal_nodes(desc):
@@ -312,6 +360,11 @@ def write_liberty(data, desc, area, source=""):
     w(f'        area : {area:.10f};')
     if leak:
         w(f'        cell_leakage_power : {sum(leak.values()) / len(leak):.10f};')
+    if desc.ff:
+        w('        ff ("IQ","IQN") {')
+        w(f'            clocked_on : "{desc.ff["clocked_on"]}";')
+        w(f'            next_state : "{desc.ff["next_state"]}";')
+        w('        }')
     pg_pins = {sup["ground"]: ("primary_ground", f'related_bias_pin : "{sup["pwell"]}";'),
                sup["pwell"]: ("pwell", 'physical_connection : "device_layer";'),
                sup["nwell"]: ("nwell", 'physical_connection : "device_layer";'),
@@ -329,6 +382,8 @@ def write_liberty(data, desc, area, source=""):
         cr, cf = caps["rise"][pin], caps["fall"][pin]
         w(f'        pin ("{pin}") {{')
         w(f'            capacitance : {(cr + cf) / 2:.10f};')
+        if pin == desc.clock:
+            w('            clock : "true";')
         w('            direction : "input";')
         w(f'            fall_capacitance : {cf:.10f};')
         w(f'            max_transition : {SLEWS[-1]:.10f};')
@@ -345,7 +400,7 @@ def write_liberty(data, desc, area, source=""):
     for out in desc.outputs:
         w(f'        pin ("{out}") {{')
         w('            direction : "output";')
-        w(f'            function : "{nodes.get(out) or desc.expressions[out]}";')
+        w(f'            function : "{output_function(desc, out, nodes)}";')
         w(f'            max_capacitance : {LOADS[-1]:.10f};')
         w(f'            max_transition : {SLEWS[-1]:.10f};')
         w(f'            power_down_function : "(!{sup["power"]} + {sup["ground"]})";')
@@ -359,7 +414,7 @@ def write_liberty(data, desc, area, source=""):
                     L.append(_table(kind, arc["tables"][kind]).rstrip("\n"))
             w(f'                related_pin : "{pin}";')
             w(f'                timing_sense : "{arc["sense"]}";')
-            w('                timing_type : "combinational";')
+            w(f'                timing_type : "{arc["type"]}";')
             w('            }')
         w('        }')
     if nodes:

@@ -1,0 +1,148 @@
+"""A flip-flop (kind = "flip-flop") through the stages: extracted-netlist simulation
+with its static-hold test, Verilog model check, Liberty, arc check and OpenSTA.
+
+The netlist under test is the reference schematic's SPICE (Hdl21), netlisted once
+per module; planted faults: the slave keeper cut (caught by the static-hold
+copies only: the sequence alone passes it), the master keeper cut (caught at the
+DC end of the clock-high copies), a negedge model, a halved CLK->Q table.
+"""
+import os
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import pytest
+
+from common import description
+from common.paths import REPO
+from signoff import arc_check, sim_cell
+from views import libread, liberty
+
+CELL = "ec_dff_c2mos_1"
+DESC = description.of_cell(CELL)
+# the feedback devices of each latch, whose drains are the latch's storage node
+SLAVE_KEEPER = ("S", ["xMN_SF_C", "xMP_SF_C"])
+MASTER_KEEPER = ("M", ["xMN_MF_C", "xMP_MF_C"])
+
+
+def cli(args, tmp_path):
+    env = dict(os.environ, EC_BUILD=str(tmp_path / "build"))
+    return subprocess.run([sys.executable, "-m", *map(str, args)], cwd=REPO, env=env,
+                          capture_output=True, text=True)
+
+
+@pytest.fixture(scope="module")
+def netlist(tmp_path_factory):
+    out = tmp_path_factory.mktemp("dff") / f"{CELL}.spice"
+    r = cli(["schematic.netlist", CELL, out], out.parent)
+    assert r.returncode == 0, r.stdout + r.stderr
+    return out
+
+
+@pytest.fixture(scope="module")
+def lib(netlist, tmp_path_factory):
+    """Liberty characterized on the schematic netlist (area: any, there is no LEF yet)."""
+    folder = tmp_path_factory.mktemp("lib")
+    data = liberty.characterize(netlist, DESC, folder / "char")
+    path = folder / f"{CELL}.lib"
+    path.write_text(liberty.write_liberty(data, DESC, 20.0, netlist.name))
+    return path
+
+
+def test_stimulus_one_input_at_a_time_with_every_data_change():
+    seq = sim_cell.ff_stimulus(DESC)
+    assert all(sum(a != b for a, b in zip(u, v)) <= 1 for u, v in zip(seq, seq[1:]))
+    rises = [i for i in range(1, len(seq)) if seq[i - 1][0] == 0 and seq[i][0] == 1]
+    captured = [seq[i][1] for i in rises]
+    assert len(rises) >= 16 and tuple(captured) == sim_cell.FF_DATA
+    assert {(a, b) for a, b in zip(captured, captured[1:])} == {(0, 1), (1, 0), (0, 0), (1, 1)}
+    ys = sim_cell.model(DESC, seq)
+    assert ys[0] == (None,) and [ys[i] for i in rises] == [(b,) for b in captured]
+
+
+def test_cut_net_on_a_multi_line_netlist(netlist):
+    text = sim_cell.cut_net(netlist.read_text(), *SLAVE_KEEPER)
+    cut = [line.split()[0] for line in text.splitlines() if " S_cut " in line]
+    assert cut == SLAVE_KEEPER[1]
+
+
+def test_sim_schematic_tt_ss(netlist, tmp_path):
+    ok, texts = sim_cell.check(netlist, DESC, tmp_path, ("tt", "ss"))
+    assert ok, texts
+    for c in ("tt", "ss"):
+        assert f"{c}: PASS (54 samples, 0 bad)" in texts[c]      # 50 vectors, 4 hold copies
+
+
+def test_keeper_cuts_fail_the_static_hold(netlist, tmp_path):
+    """Slave keeper cut: the clock-low copies lose Q=1 at DC while every row of the
+    D sequence passes. Master keeper cut: the clock-high copy loses Q=1 at DC."""
+    src = netlist.read_text()
+
+    def one(fault):
+        d = tmp_path / fault[0]
+        d.mkdir()
+        net = d / "cut.spice"
+        net.write_text(sim_cell.cut_net(src, *fault))
+        return sim_cell.check(net, DESC, d, ("tt",))
+
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        (s_ok, s_txt), (m_ok, m_txt) = ex.map(one, [SLAVE_KEEPER, MASTER_KEEPER])
+    fails = lambda t: [l.split()[0] for l in t.splitlines() if "  FAIL " in l]   # table rows
+    assert not s_ok and not m_ok
+    assert fails(s_txt["tt"]) == ["H1", "H3"], s_txt["tt"]     # Q=1 with the clock low / high
+    assert "static hold lost" in s_txt["tt"]
+    assert fails(m_txt["tt"]) == ["H3"], m_txt["tt"]
+    assert "DC hold lost" in m_txt["tt"]
+
+
+def test_verilog_model_is_checked_on_the_clock_edge(tmp_path):
+    seq = sim_cell.ff_stimulus(DESC)
+    model = (REPO / "cells" / CELL / f"{CELL}.v").read_text()
+    negedge = tmp_path / "negedge.v"
+    negedge.write_text(model.replace("posedge CLK", "negedge CLK"))
+    with pytest.raises(sim_cell.ModelMismatch, match="negedge.v disagrees with"):
+        sim_cell.check_model(DESC, seq, negedge)
+    unset = tmp_path / "unset.v"       # no power-up value: X before the first edge is right
+    unset.write_text(model.replace("initial Q = 1'b0;", ""))
+    assert sim_cell.run_model(DESC, seq, unset)[0][0] == (None,)
+    assert sim_cell.check_model(DESC, seq, unset) == sim_cell.model(DESC, seq)
+
+
+def test_liberty_has_the_ff_form(lib):
+    cell = libread.cell(lib.read_text(), CELL)
+    ff = libread.one(cell, "ff", None)
+    assert 'ff ("IQ","IQN")' in cell
+    assert libread.attr(ff, "clocked_on") == "CLK" and libread.attr(ff, "next_state") == "D"
+    assert libread.attr(libread.one(cell, "pin", "CLK"), "clock") == "true"
+    assert libread.attr(libread.one(cell, "pin", "D"), "clock") is None
+    q = libread.one(cell, "pin", "Q")
+    assert libread.attr(q, "function") == "IQ"
+    t = libread.timing(cell, "Q", "CLK", "rising_edge")
+    assert libread.attr(t, "timing_sense") == "non_unate"
+    for kind in liberty.KINDS:
+        i1, i2, vals = libread.lut(t, kind)
+        assert (i1, i2) == (list(liberty.SLEWS), list(liberty.LOADS))
+        assert all(0 < v < 5 for row in vals for v in row)
+    assert len(list(libread.groups(cell, "timing"))) == 1 and "statetable" not in cell
+    assert len(list(libread.groups(cell, "leakage_power"))) == 8      # every (CLK, D, Q)
+    for pin in ("CLK", "D"):
+        assert 0.0003 < float(libread.attr(libread.one(cell, "pin", pin), "capacitance")) < 0.003
+
+
+def test_arc_check_passes_and_halved_clock_to_q_fails(lib, netlist, tmp_path):
+    half = tmp_path / "half.lib"
+    half.write_text(liberty.scale_table(lib.read_text(), CELL, "CLK", "cell_rise", 0.5, pin="Q"))
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        good, bad = ex.map(lambda l: arc_check.check(l, netlist, DESC, folder=tmp_path / l.stem),
+                           [lib, half])
+    assert good[0], good[1]
+    assert not bad[0]
+    assert [m for m in bad[1] if m.startswith("FAIL")] == \
+        [m for m in bad[1] if "CLK->Q cell_rise" in m]
+
+
+def test_sta_reads_the_liberty(lib, tmp_path):
+    r = cli(["signoff.sta_read", lib, CELL], tmp_path)
+    assert r.returncode == 0, r.stdout + r.stderr
+    assert "u1/CLK (ec_dff_c2mos_1)" in r.stdout and "u1/Q (ec_dff_c2mos_1)" in r.stdout
+    assert "u2/D (ec_dff_c2mos_1)" in r.stdout
