@@ -442,7 +442,7 @@ def main(argv=None):
     desc = description.load_or_exit(a.cell, a.desc, "sim_cell")
     try:
         ok, texts = check(a.netlist, desc, a.outdir, corners, a.verilog)
-    except (ModelMismatch, ModelError, ValueError) as e:
+    except (ModelMismatch, ModelError, ValueError, sb.BenchError) as e:
         print(f"sim_cell: FAIL: {e}", file=sys.stderr)
         return 1
     for c in corners:

@@ -55,3 +55,38 @@ def test_end_cap_near_the_top_edge_fails_the_stacked_double_rows(tmp_path):
         assert any(e.startswith("poly.2") for e in deck), deck[:5]
     with pytest.raises(StageFailed, match="Magic DRC"):
         s.drc()
+
+
+# The slave's keeper (its clocked feedback, Q -> S) cut from Q in a copy of the
+# stick diagram: the cut line is modelled stuck at 0, its gate on VGND (a gate
+# left floating has no DC solution, and would fail the bench, not the cell).
+KEEPER_CUT = [("gate g5 Q   p2 n2", "gate g5 VGND p2 n2"),
+              ("li Q RM,UHI g5,UHI\npcont g5 UHI Q\n",
+               "pcont g5 UHI VGND\nli VGND g5,UHI g5,VGND_TOP\n")]
+
+
+@pytest.fixture(scope="module")
+def keeper_cut(tmp_path_factory):
+    d = tmp_path_factory.mktemp("keeper_cut")
+    text = STICK.read_text()
+    for old, new in KEEPER_CUT:
+        assert old in text, old
+        text = text.replace(old, new, 1)
+    (d / f"{CELL}.stick").write_text(text)
+    s = Signoff(CELL, stick=d / f"{CELL}.stick", out=d / "build")
+    s.compile()
+    s.extract()
+    return s
+
+
+def test_keeper_cut_fails_lvs(keeper_cut):
+    with pytest.raises(StageFailed, match="LVS"):
+        keeper_cut.lvs()
+
+
+def test_keeper_cut_fails_the_static_hold(keeper_cut):
+    """On its own: the clock stopped low, the slave must hold Q at 1 without its keeper."""
+    with pytest.raises(StageFailed) as e:
+        keeper_cut.sim()
+    hold_rows = [l for l in str(e.value).splitlines() if l.strip().startswith("H")]
+    assert any("static hold lost" in l for l in hold_rows), str(e.value)[-2000:]
