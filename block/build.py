@@ -1,21 +1,25 @@
-"""Build the routed 4-stage C-element FIFO block and sign it off.
+"""Build the routed 4-stage C-element FIFO block (with one double-height flip-flop beside
+it) and sign it off.
 
-    python3 -m block.build OUTDIR [--cell ec_c2_1] [--util 40]
+    python3 -m block.build OUTDIR [--cell ec_c2_1] [--flipflop ec_dff_c2mos_1] [--util 40]
 
 Stages (each timed; the table is printed and written to OUTDIR/timings.txt):
-  netlist   block/fifo4.v with the C-element mapped onto the chosen cell (block/celement.cfg)
-  openroad  block/flow.tcl: floorplan, taps, PDN, place, global + detailed route, fill, DEF,
-            power-pin Verilog (its own sub-stages are timed too)
-  merge     ORFS util/def2stream.py under `klayout -zz`: DEF + kit GDS + our cell GDS
+  netlist   block/fifo4.v with the C-element and the flip-flop mapped onto the chosen cells
+            (block/celement.cfg, block/flipflop.cfg)
+  openroad  block/flow.tcl: floorplan (single rows and the flip-flop's double rows), taps,
+            PDN, check_power_grid of VPWR and VGND, place, global + detailed route, fill,
+            DEF, power-pin Verilog (its own sub-stages are timed too)
+  merge     ORFS util/def2stream.py under `klayout -zz`: DEF + kit GDS + our cells' GDS
   drc_magic Magic `drc(full)` on the merged GDS, `drc list count total`
   drc_klayout  the kit's sky130A.lydrc, items counted in the lyrdb
   drc_mr    the kit's second deck sky130A_mr.drc (signoff.klayout_drc.mr_drc), top cell fifo4
   extract   Magic extraction to SPICE (ext2spice lvs)
-  lvs       signoff.lvs (netgen) against the power-pin Verilog, kit SPICE and our cell's
+  lvs       signoff.lvs (netgen) against the power-pin Verilog, kit SPICE and our cells'
             reference SPICE
 
-Writes OUTDIR/block_report.txt; exits 1 on any failure (route violations, DRC errors,
-LVS mismatch, tool error) and 3 (`nokit: ...`) when the kit is missing.
+Writes OUTDIR/block_report.txt; exits 1 on any failure (route violations, a power grid
+check that fails, a double-height cell off its double row, DRC errors, LVS mismatch, tool
+error) and 3 (`nokit: ...`) when the kit is missing.
 All outputs stay in OUTDIR: nothing is written into the repository.
 """
 import argparse
@@ -40,6 +44,10 @@ from signoff.magic import magic
 HERE = Path(__file__).resolve().parent
 TOP = "fifo4"
 CFG = HERE / "celement.cfg"
+FF_CFG = HERE / "flipflop.cfg"
+# Sites of our own (ec_dbl, the double-height site): read after the kit's tech LEF.
+SITES_LEF = REPO / "tech" / "ec_sites.lef"
+ROW_H = 2.72
 FILL_CELLS = ["sky130_fd_sc_hd__fill_1", "sky130_fd_sc_hd__fill_2",
               "sky130_fd_sc_hd__fill_4", "sky130_fd_sc_hd__fill_8"]
 TAP_CELL = "sky130_fd_sc_hd__tapvpwrvgnd_1"
@@ -50,29 +58,42 @@ def flow_home() -> Path:
     return Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 
 
-# ---------------------------------------------------------------- C-element choice
+# ---------------------------------------------------------------- cell choice
 
-def load_celement(name="ec_c2_1"):
-    """The C-element section of block/celement.cfg, with paths resolved."""
+def load_section(cfg: Path, name: str) -> dict:
+    """One cell's section of celement.cfg or flipflop.cfg, with paths resolved."""
     cp = configparser.ConfigParser()
-    cp.read(CFG)
+    if not cp.read(cfg):
+        raise SystemExit(f"block.build: no config file {cfg}")
     if name not in cp:
-        raise SystemExit(f"block.build: no section [{name}] in {CFG}")
+        raise SystemExit(f"block.build: no section [{name}] in {cfg}")
     subst = {"repo": str(REPO), "build": str(BUILD), "hd": str(kit.hd())}
     sec = cp[name]
     files = {k: (Path(sec.get(k, "").format(**subst)) if sec.get(k, "").strip() else None)
              for k in ("lef", "lib", "gds", "spice")}
     missing = [str(p) for p in files.values() if p is not None and not p.exists()]
     if missing:
-        raise SystemExit(f"block.build: cell [{name}] is missing {missing} "
-                         f"(sign the cell off first: make cell CELL={sec['cell']})")
+        raise SystemExit(f"block.build: cell [{name}] of {cfg} is missing {missing} "
+                         f"(sign the cell off first: make cell CELL={sec['cell']}, or for a "
+                         f"new cell python -m signoff.cell {sec['cell']} --update)")
     pins = {}
     for item in sec["pins"].split():
         k, v = item.split("=")
         pins[k] = v.split(",")
     core = sec.get("core", "").strip()
-    return dict(name=name, cell=sec["cell"], pins=pins,
+    return dict(name=name, cell=sec["cell"], pins=pins, site=sec.get("site", "unithd").strip(),
                 core=tuple(int(x) for x in core.split("x")) if core else None, **files)
+
+
+def load_celement(name="ec_c2_1"):
+    """The C-element section of block/celement.cfg."""
+    return load_section(CFG, name)
+
+
+def load_flipflop(name="ec_dff_c2mos_1", cfg=None):
+    """The flip-flop section of block/flipflop.cfg (or of another file with the same form,
+    e.g. a stand-in's views)."""
+    return load_section(Path(cfg or FF_CFG), name)
 
 
 def lef_width(lef: Path, macro: str) -> float:
@@ -83,33 +104,43 @@ def lef_width(lef: Path, macro: str) -> float:
     return size[0]
 
 
-def auto_core(ce: dict):
-    """(rows, sites) for a cell with no `core` in celement.cfg: two rows holding the four
-    C-elements and four inv_1, one tap per row and 5 spare sites per row, which is what
-    a sweep found to route with a fill cell in every row."""
+def auto_core(ce: dict, ff: dict):
+    """(rows, sites) for a cell with no `core` in celement.cfg: two rows (one double row)
+    holding the four C-elements and four inv_1, the flip-flop across both rows, 5 spare
+    sites per row, and the taps: one per row, two when the row is wider than 14 um
+    (flow.tcl then puts one at each end). A sweep with a stand-in flip-flop of 7 sites
+    routed at 37 to 39 and 42 to 46 sites, not at 40 and 41 (global route congestion
+    by the pins on the left edge)."""
     w_c = lef_width(ce["lef"] or kit.hd("lef", "sky130_fd_sc_hd.lef"), ce["cell"])
     w_i = lef_width(kit.hd("lef", "sky130_fd_sc_hd.lef"), "sky130_fd_sc_hd__inv_1")
     logic = 4 * round(w_c / SITE_W) + 4 * round(w_i / SITE_W)
-    return 2, -(-logic // 2) + 5
+    sites = -(-logic // 2) + round(lef_width(ff["lef"], ff["cell"]) / SITE_W) + 5
+    return 2, sites + (1 if sites * SITE_W > 14.0 else 0)
 
 
-def map_netlist(src: Path, ce: dict) -> str:
-    """block/fifo4.v with each ec_c2_1 instance rewritten for the chosen cell."""
-    text = src.read_text()
-    inst = re.compile(r"\bec_c2_1\s+(\w+)\s*\(([^;]*)\)\s*;", re.S)
+def map_cell(text: str, src_cell: str, pins, sec: dict, count: int) -> str:
+    """text with each src_cell instance rewritten for the cell of config section sec."""
+    inst = re.compile(r"\b%s\s+(\w+)\s*\(([^;]*)\)\s*;" % src_cell, re.S)
 
     def repl(m):
         conns = dict(re.findall(r"\.(\w+)\s*\(\s*([\w\[\]]+)\s*\)", m.group(2)))
         out = []
-        for pin in ("A", "B", "Y"):
-            for target in ce["pins"][pin]:
+        for pin in pins:
+            for target in sec["pins"][pin]:
                 out.append(f".{target}({conns[pin]})")
-        return f"{ce['cell']} {m.group(1)} ({', '.join(out)});"
+        return f"{sec['cell']} {m.group(1)} ({', '.join(out)});"
 
     mapped, n = inst.subn(repl, text)
-    if n != 4:
-        raise SystemExit(f"block.build: expected 4 ec_c2_1 instances in {src}, found {n}")
+    if n != count:
+        raise SystemExit(f"block.build: expected {count} {src_cell} instances, found {n}")
     return mapped
+
+
+def map_netlist(src: Path, ce: dict, ff: dict) -> str:
+    """block/fifo4.v with the ec_c2_1 and ec_dff_c2mos_1 instances rewritten for the
+    chosen cells."""
+    text = map_cell(src.read_text(), "ec_c2_1", ("A", "B", "Y"), ce, 4)
+    return map_cell(text, "ec_dff_c2mos_1", ("CLK", "D", "Q"), ff, 1)
 
 
 # ---------------------------------------------------------------- stages
@@ -136,15 +167,20 @@ def timed(timer, name, fn, *a, **k):
         timer.add(name, time.monotonic() - t)
 
 
-def openroad(out: Path, verilog: Path, ce: dict, fp: dict, timer):
+def openroad(out: Path, verilog: Path, cells: list, fp: dict, timer, keep_double_rows=False):
+    """block/flow.tcl on the mapped netlist; cells are the config sections of our cells
+    (their LEF, Liberty and, for a double-height cell, its site). keep_double_rows skips
+    the pdngen workaround (planted fault only)."""
     env = dict(os.environ)
     env.update(PDK_ROOT=str(kit.kit_root().parent), FLOW_HOME=str(flow_home()),
-               EC_VERILOG=str(verilog), EC_TOP=TOP, EC_OUT=str(out),
-               EC_CELL_LEF=str(ce["lef"] or ""), EC_CELL_LIB=str(ce["lib"] or ""),
+               EC_VERILOG=str(verilog), EC_TOP=TOP, EC_OUT=str(out), EC_SITES_LEF=str(SITES_LEF),
+               EC_CELL_LEF=" ".join(str(c["lef"]) for c in cells if c["lef"]),
+               EC_CELL_LIB=" ".join(str(c["lib"]) for c in cells if c["lib"]),
+               EC_ADDITIONAL_SITES=" ".join(sorted({c["site"] for c in cells} - {"unithd"})),
+               EC_PDN_KEEP_DOUBLE_ROWS="1" if keep_double_rows else "0",
                **{k: str(v) for k, v in fp.items() if v is not None})
-    env.setdefault("EC_ADDITIONAL_SITES", "")
     try:
-        log = run(["openroad", "-exit", "-no_init", "-threads", "3", str(HERE / "flow.tcl")],
+        log = run(["openroad", "-exit", "-no_init", "-threads", "2", str(HERE / "flow.tcl")],
                   cwd=out, log="openroad.log", env=env)
     except ToolError as e:
         text = (out / "openroad.log").read_text() if (out / "openroad.log").exists() else ""
@@ -154,13 +190,15 @@ def openroad(out: Path, verilog: Path, ce: dict, fp: dict, timer):
                             f"the pin cannot be reached from met1 in the cell's LEF "
                             f"(log {out / 'openroad.log'})") from e
         raise
-    info = {}
+    info = {"power_grid": {}}
     for line in log.splitlines():
         f = line.split()
         if not f:
             continue
         if f[0] == "EC_STAGE":
             timer.add("  or:" + f[1], float(f[2]))
+        elif f[0] == "EC_PGRID":
+            info["power_grid"][f[1]] = " ".join(f[2:])
         elif f[0] == "EC_DIE":
             info["die"] = [float(x) for x in f[1:5]]
         elif f[0] == "EC_CORE":
@@ -174,20 +212,24 @@ def openroad(out: Path, verilog: Path, ce: dict, fp: dict, timer):
     return info
 
 
-def merge_gds(out: Path, ce: dict) -> Path:
-    """DEF + kit GDS + our cell GDS -> OUTDIR/fifo4.gds, through ORFS's def2stream.py."""
+def power_grid_ok(pg: dict) -> bool:
+    """check_power_grid passed for both nets (a net with no verdict line fails too)."""
+    return all(pg.get(net) == "ok" for net in ("VPWR", "VGND"))
+
+
+def merge_gds(out: Path, cells: list) -> Path:
+    """DEF + kit GDS + our cells' GDS -> OUTDIR/fifo4.gds, through ORFS's def2stream.py."""
     fh = flow_home()
-    lefs = [kit.hd("techlef", "sky130_fd_sc_hd__nom.tlef"), kit.hd("lef", "sky130_fd_sc_hd.lef")]
-    if ce["lef"]:
-        lefs.append(ce["lef"])
+    lefs = [kit.hd("techlef", "sky130_fd_sc_hd__nom.tlef"), SITES_LEF,
+            kit.hd("lef", "sky130_fd_sc_hd.lef")]
+    lefs += [c["lef"] for c in cells if c["lef"]]
     lyt = out / "klayout.lyt"
     run([sys.executable, str(fh / "util/generate_klayout_tech.py"),
          "--template", str(fh / "platforms/sky130hd/sky130hd.lyt"), "--output", str(lyt),
          "--lef-files", *map(str, lefs), "--reference-dir", str(out)],
         cwd=out, log="klayout_tech.log")
     gdss = [str(kit.hd("gds", "sky130_fd_sc_hd.gds"))]
-    if ce["gds"]:
-        gdss.append(str(ce["gds"]))
+    gdss += [str(c["gds"]) for c in cells if c["gds"]]
     gds = out / f"{TOP}.gds"
     log = run(["klayout", "-zz", "-rd", f"design_name={TOP}",
                "-rd", f"in_def={out / (TOP + '.def')}", "-rd", f"in_files={' '.join(gdss)}",
@@ -270,43 +312,49 @@ ext2spice -p {out / 'ext'} -o {sp}
     return sp
 
 
-def lvs(out: Path, layout_spice: Path, ref_verilog: Path, ce: dict, subdir="lvs"):
+def lvs(out: Path, layout_spice: Path, ref_verilog: Path, cell_spices, subdir="lvs"):
     """signoff.lvs: layout netlist against the power-pin Verilog, read after the kit's
-    SPICE and our cell's reference SPICE. Returns (ok, reason)."""
-    refs = [str(kit.hd("spice", "sky130_fd_sc_hd.spice"))]
-    if ce["spice"]:
-        refs.append(str(ce["spice"]))
+    SPICE and our cells' reference SPICE (cell_spices). Returns (ok, reason)."""
+    refs = [str(kit.hd("spice", "sky130_fd_sc_hd.spice")), *map(str, cell_spices)]
     return signoff_lvs(layout_spice, ref_verilog, TOP, out / subdir, ref_extra=refs)
 
 
 # ---------------------------------------------------------------- main
 
 def build(out: Path, cell="ec_c2_1", rows=None, sites=None, util=None,
-          margin_x=0.46, margin_y=0.0):
+          margin_x=0.46, margin_y=0.0, flipflop="ec_dff_c2mos_1", ff_cfg=None,
+          keep_double_rows=False):
     """Run every stage into out; return the result dict (also written to block_report.*).
 
     The core is rows x sites of unithd (default: `core` of the cell's section in
-    celement.cfg, else auto_core), or sized by util (percent) when util is given."""
+    celement.cfg, else auto_core), or sized by util (percent) when util is given; rows
+    must be a whole number of double rows. flipflop is a section of ff_cfg (default
+    block/flipflop.cfg).
+    keep_double_rows=True runs pdngen without its workaround (planted fault)."""
     out = Path(out).resolve()
     out.mkdir(parents=True, exist_ok=True)
     timer = Timer()
     ce = load_celement(cell)
+    ff = load_flipflop(flipflop, ff_cfg)
+    cells = [ce, ff]
     kit.kit_root()
     t_all = time.monotonic()
 
     verilog = out / f"{TOP}.v"
-    timed(timer, "netlist", lambda: verilog.write_text(map_netlist(HERE / "fifo4.v", ce)))
+    timed(timer, "netlist", lambda: verilog.write_text(map_netlist(HERE / "fifo4.v", ce, ff)))
     if not (rows and sites):
-        rows, sites = ce["core"] or auto_core(ce)
+        rows, sites = ce["core"] or auto_core(ce, ff)
     fp = (dict(EC_CORE_UTIL=util) if util else
           dict(EC_CORE_ROWS=rows, EC_CORE_SITES=sites, EC_MARGIN_X=margin_x, EC_MARGIN_Y=margin_y))
-    info = timed(timer, "openroad", openroad, out, verilog, ce, fp, timer)
-    gds = timed(timer, "merge", merge_gds, out, ce)
+    info = timed(timer, "openroad", openroad, out, verilog, cells, fp, timer, keep_double_rows)
+    placed = double_height_placement(out / f"{TOP}.def", {ff["cell"]})
+    gds = timed(timer, "merge", merge_gds, out, cells)
     drc_m = timed(timer, "drc_magic", drc_magic, out, gds)
     drc_k = timed(timer, "drc_klayout", drc_klayout, out, gds)
     drc_r = timed(timer, "drc_mr", drc_mr, out, gds)
     sp = timed(timer, "extract", extract, out, gds)
-    ok, final = timed(timer, "lvs", lvs, out, sp, out / f"{TOP}_pwr.v", ce)
+    spices = [str(c["spice"]) for c in cells if c["spice"]]
+    ok, final = timed(timer, "lvs", lvs, out, sp, out / f"{TOP}_pwr.v", spices)
     timer.add("total", time.monotonic() - t_all)
 
     die, core = info["die"], info["core"]
@@ -314,16 +362,73 @@ def build(out: Path, cell="ec_c2_1", rows=None, sites=None, util=None,
     cw, ch = core[2] - core[0], core[3] - core[1]
     counts = cell_counts(out / f"{TOP}.def")
     res = dict(
-        celement=ce["cell"], config=ce["name"],
+        celement=ce["cell"], config=ce["name"], flipflop=ff["cell"], cell_spices=spices,
+        pdn_workaround=not keep_double_rows,
         die_um=[dw, dh], die_area_um2=round(dw * dh, 4),
         core_um=[cw, ch], core_area_um2=round(cw * ch, 4),
         cells=counts, route_violations=info["route_violations"],
+        power_grid=info["power_grid"], double_height=placed,
         drc_magic=drc_m, drc_klayout=drc_k, drc_mr=drc_r, lvs=final, lvs_ok=ok,
         timings={n.strip(): round(s, 3) for n, s in timer.rows})
-    res["pass"] = (res["route_violations"] == 0 and drc_m == 0 and drc_k == 0 and drc_r == 0 and ok
+    res["pass"] = (res["route_violations"] == 0 and power_grid_ok(info["power_grid"])
+                   and len(placed) == 1 and all(p["ok"] for p in placed)
+                   and drc_m == 0 and drc_k == 0 and drc_r == 0 and ok
                    and not counts["rows_without_tap"] and not counts["rows_without_fill"])
     write_report(out, res, timer)
     return res
+
+
+def def_rows(text: str) -> list:
+    """ROW lines of a DEF: dicts of name, site, x, y (dbu), orient, count, step."""
+    return [dict(name=m[0], site=m[1], x=int(m[2]), y=int(m[3]), orient=m[4], count=int(m[5]),
+                 step=int(m[6]))
+            for m in re.findall(r"^ROW\s+(\S+)\s+(\S+)\s+(-?\d+)\s+(-?\d+)\s+(\S+)\s+DO\s+(\d+)"
+                                r"\s+BY\s+\d+\s+STEP\s+(\d+)", text, re.M)]
+
+
+def followpins(text: str) -> dict:
+    """{net: [(x0, x1, y)]}: the met1 followpin rails of each special net, in dbu."""
+    spec = text[text.index("\nSPECIALNETS"):text.index("END SPECIALNETS")]
+    rails = {}
+    for net in re.split(r"\n\s+- ", spec)[1:]:
+        name = net.split()[0]
+        rails[name] = [(min(int(a), int(c)), max(int(a), int(c)), int(b))
+                       for a, b, c, _ in re.findall(
+                           r"met1 \d+ \+ SHAPE FOLLOWPIN \( (-?\d+) (-?\d+) \) \( (-?\d+) (-?\d+) \)",
+                           net)]
+    return rails
+
+
+def double_height_placement(def_path: Path, masters) -> list:
+    """Where each instance of a double-height cell (masters) sits in the routed DEF, and
+    whether that is right: on a row of its own site at its y, on a site of that row, in N
+    or FS (the cell's VGND rails then lie on the row's outer edges), and the PDN's met1
+    rails under it are VGND at its bottom and top edges and VPWR in its middle."""
+    text = def_path.read_text()
+    units = int(re.search(r"UNITS DISTANCE MICRONS (\d+)", text).group(1))
+    rows = def_rows(text)
+    rails = followpins(text)
+    comp = text[text.index("COMPONENTS"):text.index("END COMPONENTS")]
+    h = round(2 * ROW_H * units)   # double height
+
+    def rail(net, x, y):
+        return any(x0 <= x < x1 and y_ == y for x0, x1, y_ in rails.get(net, []))
+
+    found = []
+    for inst, master, x, y, orient in re.findall(
+            r"^\s*-\s+(\S+)\s+(\S+)[^;]*?\(\s*(-?\d+)\s+(-?\d+)\s*\)\s+(\S+)", comp, re.M):
+        if master not in masters:
+            continue
+        x, y = int(x), int(y)
+        row = next((r for r in rows if r["y"] == y and r["site"] != "unithd"
+                    and r["x"] <= x < r["x"] + r["count"] * r["step"]
+                    and (x - r["x"]) % r["step"] == 0), None)
+        rails_ok = rail("VGND", x, y) and rail("VGND", x, y + h) and rail("VPWR", x, y + h // 2)
+        found.append(dict(inst=inst, master=master, x_um=x / units, y_um=y / units,
+                          orient=orient, row=row["name"] if row else None,
+                          site=row["site"] if row else None, rails_ok=rails_ok,
+                          ok=bool(row) and orient in ("N", "FS") and rails_ok))
+    return found
 
 
 def cell_counts(def_path: Path) -> dict:
@@ -344,11 +449,19 @@ def cell_counts(def_path: Path) -> dict:
     return kinds
 
 
+def placement_line(p: dict) -> str:
+    return (f"{p['inst']} ({p['master']}) at ({p['x_um']:.3f}, {p['y_um']:.3f}) um {p['orient']}, "
+            f"row {p['row']} ({p['site']}), rails VGND/VPWR/VGND {'yes' if p['rails_ok'] else 'NO'}"
+            f": {'ok' if p['ok'] else 'WRONG'}")
+
+
 def write_report(out: Path, r: dict, timer: Timer):
     c = r["cells"]
     lines = [
-        f"block {TOP}: 4-stage C-element FIFO control",
+        f"block {TOP}: 4-stage C-element FIFO control and a double-height flip-flop",
         f"C-element cell      {r['celement']} (config [{r['config']}])",
+        f"flip-flop cell      {r['flipflop']}"
+        + ("" if r["pdn_workaround"] else "  (pdngen workaround OFF: planted fault)"),
         f"die                 {r['die_um'][0]:.3f} x {r['die_um'][1]:.3f} um = {r['die_area_um2']:.3f} um2",
         f"core                {r['core_um'][0]:.3f} x {r['core_um'][1]:.3f} um = {r['core_area_um2']:.3f} um2",
         f"cells               {c['total']} ({c['logic']} logic, {c['tap']} tap, {c['fill']} fill)"
@@ -356,7 +469,11 @@ def write_report(out: Path, r: dict, timer: Timer):
         f"rows without tap    {len(c['rows_without_tap'])}  without fill {len(c['rows_without_fill'])}"
         + (f"  (y dbu: tap {c['rows_without_tap']} fill {c['rows_without_fill']})"
            if c["rows_without_tap"] or c["rows_without_fill"] else ""),
+        *[f"double height       {placement_line(p)}" for p in r["double_height"]],
+        *([] if r["double_height"] else ["double height       no instance found: WRONG"]),
         f"route violations    {r['route_violations']}",
+        *[f"check_power_grid    {net} {r['power_grid'].get(net, 'no verdict')}"
+          for net in ("VPWR", "VGND")],
         f"DRC Magic drc(full) {r['drc_magic']}",
         f"DRC KLayout sky130A {r['drc_klayout']} (kit deck, FEOL switched on)",
         f"DRC KLayout MR      {r['drc_mr']} (kit sky130A_mr.drc, feol beol offgrid)",
@@ -377,16 +494,22 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("outdir")
     ap.add_argument("--cell", default="ec_c2_1", help="section of block/celement.cfg")
-    ap.add_argument("--rows", type=int, help="core rows of unithd (default: celement.cfg core)")
+    ap.add_argument("--rows", type=int,
+                    help="core rows of unithd, even: whole double rows (default: celement.cfg core)")
     ap.add_argument("--sites", type=int, help="core width in unithd sites")
     ap.add_argument("--margin-x", type=float, default=0.46, help="die margin left and right, um")
     ap.add_argument("--margin-y", type=float, default=0.0,
                     help="die margin below and above, um (rows snap to 2.72 um steps)")
     ap.add_argument("--util", type=float, default=None,
                     help="size the core by utilization (percent) instead of rows x sites")
+    ap.add_argument("--flipflop", default="ec_dff_c2mos_1", help="section of the flip-flop config")
+    ap.add_argument("--ff-cfg", help="flip-flop config file (default block/flipflop.cfg)")
+    ap.add_argument("--keep-double-rows", action="store_true",
+                    help="planted fault: run pdngen with the double rows in place")
     a = ap.parse_args(argv)
     try:
-        r = build(Path(a.outdir), a.cell, a.rows, a.sites, a.util, a.margin_x, a.margin_y)
+        r = build(Path(a.outdir), a.cell, a.rows, a.sites, a.util, a.margin_x, a.margin_y,
+                  a.flipflop, a.ff_cfg, a.keep_double_rows)
     except ToolError as e:
         print(f"block.build: {e}", file=sys.stderr)
         return 1

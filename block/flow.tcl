@@ -4,9 +4,11 @@
 #   EC_VERILOG, EC_TOP      structural netlist and its top module
 #   EC_OUT                  output folder (DEF, power-pin Verilog, reports)
 #   EC_CELL_LEF, EC_CELL_LIB  extra LEF/Liberty of the project's cells (space separated, may be empty)
-#   EC_ADDITIONAL_SITES     e.g. "unithddbl" once double-height cells are used (may be empty)
+#   EC_SITES_LEF            LEF of the project's own sites (tech/ec_sites.lef), read after the kit tech LEF
+#   EC_ADDITIONAL_SITES     double-height sites of the cells used, e.g. "ec_dbl" (may be empty)
 #   EC_CORE_ROWS, EC_CORE_SITES, EC_MARGIN_X, EC_MARGIN_Y  explicit core (rows x unithd sites)
 #   EC_CORE_UTIL, EC_ASPECT, EC_CORE_SPACE  floorplan by utilization (when no explicit core)
+#   EC_PDN_KEEP_DOUBLE_ROWS  1: leave the double rows in place while pdngen runs (planted fault)
 # Every stage prints "EC_STAGE <name> <seconds>" so the caller can time it.
 
 proc envor {name default} {
@@ -38,6 +40,7 @@ proc stage {name} {
 
 # ---- read
 read_lef $hd/techlef/sky130_fd_sc_hd__nom.tlef
+foreach f [envor EC_SITES_LEF ""] { read_lef $f }
 read_lef $hd/lef/sky130_fd_sc_hd.lef
 foreach f $cell_lefs { read_lef $f }
 read_liberty $hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
@@ -63,6 +66,19 @@ if {$rows ne "" && $sites ne ""} {
 }
 if {$additional_sites ne ""} { lappend fp_args -additional_sites $additional_sites }
 initialize_floorplan {*}$fp_args
+# A double-height cell needs the core to be a whole number of its rows (KIT-NOTES): with an
+# odd number of single rows the top one has no double row over it.
+foreach s $additional_sites {
+  set n_single 0; set n_multi 0
+  foreach row [[ord::get_db_block] getRows] {
+    set site [$row getSite]
+    if {[$site getName] eq "unithd"} { incr n_single; set h1 [$site getHeight] }
+    if {[$site getName] eq $s} { incr n_multi; set hs [$site getHeight] }
+  }
+  if {$n_multi == 0 || $n_single * $h1 != $n_multi * $hs} {
+    utl::error FLW 2 "core of $n_single unithd rows is not a whole number of $s rows ($n_multi)"
+  }
+}
 source $platform/make_tracks.tcl
 # Signal pins on the left and right edges only: with no margin below and above the rows,
 # a met2 pin on the bottom edge landed on the met2 pad of a rail-to-met4 via stack and
@@ -128,8 +144,9 @@ add_pdn_connect -grid grid -layers {met1 met4}
 # KIT-NOTES: followpins take each rail's net from the row orientation, and double rows
 # would put VPWR on VGND boundaries (a short the router does not report). Take the
 # double rows out while pdngen runs and put them back after.
+# EC_PDN_KEEP_DOUBLE_ROWS=1 skips the workaround: only for the planted-fault test.
 set saved_rows {}
-if {$additional_sites ne ""} {
+if {$additional_sites ne "" && [envor EC_PDN_KEEP_DOUBLE_ROWS 0] == 0} {
   foreach row [[ord::get_db_block] getRows] {
     set site [$row getSite]
     if {[lsearch -exact $additional_sites [$site getName]] >= 0} {
@@ -145,8 +162,17 @@ foreach r $saved_rows {
   odb::dbRow_create [ord::get_db_block] $name $site $x $y $orient $dir $count $spacing
 }
 if {[llength $saved_rows]} { puts "EC_DOUBLE_ROWS [llength $saved_rows] restored after pdngen" }
-check_power_grid -net VPWR
-check_power_grid -net VGND
+# check_power_grid stops the script with an error on a fault: catch it, so the caller
+# gets a verdict line per net (EC_PGRID NET ok|fail) and the flow still writes the DEF
+# (the faulty block can then go through LVS too). block/build.py fails the build on
+# a "fail" or a missing line.
+foreach net {VPWR VGND} {
+  if {[catch {check_power_grid -net $net -error_file $out/pgrid_$net.rpt} msg]} {
+    puts "EC_PGRID $net fail $msg"
+  } else {
+    puts "EC_PGRID $net ok"
+  }
+}
 stage pdn
 
 # ---- place

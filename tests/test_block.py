@@ -1,20 +1,31 @@
-"""Routed 4-stage C-element FIFO block: route, DRC (Magic + both KLayout decks), LVS, and
-planted faults.
+"""Routed 4-stage C-element FIFO block with one double-height flip-flop: route, power
+grid, the flip-flop's double row, DRC (Magic + both KLayout decks), LVS, and planted faults.
 
 The block is built once per session into a tmp folder (about 20 s), from the views that
-the `signed_off` fixture rebuilt for ec_c2_1.
+the `signed_off` fixture rebuilt for ec_c2_1 and the sign-off of the flip-flop
+(block/flipflop.cfg).
 """
+import json
 import re
 
 import klayout.db as db
 import pytest
 
+import conftest
 from block import build
 from signoff.klayout_drc import mr_drc
 
+FLIPFLOP = "ec_dff_c2mos_1"   # section of block/flipflop.cfg
+
 
 @pytest.fixture(scope="module")
-def block(tmp_path_factory, signed_off):
+def flipflop_signed_off():
+    """The flip-flop's views (LEF, Liberty, GDS, reference SPICE) from its sign-off."""
+    return conftest.signoff_of(FLIPFLOP)
+
+
+@pytest.fixture(scope="module")
+def block(tmp_path_factory, signed_off, flipflop_signed_off):
     out = tmp_path_factory.mktemp("block")
     try:
         res = build.build(out)
@@ -33,7 +44,7 @@ def test_taps_and_fill_in_every_row(block):
     _, r = block
     assert r["cells"]["rows_without_tap"] == []
     assert r["cells"]["rows_without_fill"] == []
-    assert r["cells"]["logic"] == 8
+    assert r["cells"]["logic"] == 9   # 4 C-elements, 4 inv_1, the flip-flop
 
 
 def test_magic_drc_clean(block):
@@ -138,14 +149,97 @@ def test_planted_fault_swapped_nets_fail_lvs(block):
     untouched copy must pass, so the failure comes from the swap alone. netgen only:
     about a second."""
     out, r = block
-    ce = build.load_celement(r["config"])
     layout = out / f"{build.TOP}_extracted.spice"
     good = (out / f"{build.TOP}_pwr.v").read_text()
     bad = swap_nets(good, "i_0", "i_1", "A")
     assert bad != good
     (out / "fault_ok.v").write_text(good)
     (out / "fault_swap.v").write_text(bad)
-    ok, why = build.lvs(out, layout, out / "fault_ok.v", ce, subdir="lvs_fault_ok")
+    ok, why = build.lvs(out, layout, out / "fault_ok.v", r["cell_spices"], subdir="lvs_fault_ok")
     assert ok, why
-    ok, why = build.lvs(out, layout, out / "fault_swap.v", ce, subdir="lvs_fault_swap")
+    ok, why = build.lvs(out, layout, out / "fault_swap.v", r["cell_spices"],
+                        subdir="lvs_fault_swap")
     assert not ok, "LVS matched a netlist with two nets swapped"
+
+
+# ---------------------------------------------------------------- the double-height row
+
+def test_power_grid_checked_for_both_nets(block):
+    """check_power_grid of VPWR and VGND after pdngen (with its double-row workaround)."""
+    _, r = block
+    assert r["power_grid"] == {"VPWR": "ok", "VGND": "ok"}
+
+
+def test_flipflop_on_double_row(block):
+    """The flip-flop sits on an ec_dbl row in N or FS, VGND rails on its two outer edges
+    and VPWR in its middle (check_placement in flow.tcl passed too, or no DEF)."""
+    _, r = block
+    [p] = r["double_height"]
+    assert p["master"] == r["flipflop"]
+    assert p["site"] == "ec_dbl" and p["orient"] in ("N", "FS") and p["rails_ok"], p
+    assert p["ok"]
+
+
+def test_planted_fault_flipflop_off_double_row(block, tmp_path):
+    """The routed DEF with the flip-flop moved up one single row (its top half then sits
+    above the core), or turned to S on its own row (VGND rail through its middle), must
+    be reported as wrong. Text only: no tool runs."""
+    out, r = block
+    text = (out / f"{build.TOP}.def").read_text()
+    p = r["double_height"][0]
+    m = re.search(r"(- %s %s \+ \w+ \( -?\d+ )(-?\d+)( \) )(\w+)" % (p["inst"], p["master"]),
+                  text)
+    assert m, "flip-flop not found in the DEF"
+    for y, orient in ((int(m.group(2)) + 2720, "FS"), (int(m.group(2)), "S")):
+        bad = tmp_path / f"moved_{orient}.def"
+        bad.write_text(text[:m.start()] + f"{m.group(1)}{y}{m.group(3)}{orient}" + text[m.end():])
+        [q] = build.double_height_placement(bad, {p["master"]})
+        assert not q["ok"], (y, orient, q)
+
+
+def test_planted_fault_no_taps_fails_magic_drc(block, tmp_path):
+    """The merged block with its tap cells taken out fails Magic's latch-up rules (LU.2,
+    LU.3): the taps that flow.tcl puts in both single rows the flip-flop spans are what
+    keeps its double row clean."""
+    out, _ = block
+    ly = db.Layout()
+    ly.read(str(out / f"{build.TOP}.gds"))
+    tap = ly.cell(build.TAP_CELL)
+    for inst in list(ly.cell(build.TOP).each_inst()):
+        if inst.cell_index == tap.cell_index():
+            inst.delete()
+    ly.delete_cell(tap.cell_index())
+    ly.write(str(tmp_path / f"{build.TOP}.gds"))
+    assert build.drc_magic(tmp_path, tmp_path / f"{build.TOP}.gds") > 0
+    why = (tmp_path / "magic_drc.txt").read_text()
+    assert "(LU.2)" in why and "(LU.3)" in why, why
+
+
+def test_planted_fault_pdngen_without_workaround(block, tmp_path):
+    """pdngen with the double rows left in place puts VPWR on the top rail, where the
+    cells have VGND: the supplies short. The router (0 violations) and the three DRC
+    decks do not see it; check_power_grid -net VGND and LVS both do, and the build fails
+    (exit 1). About 20 s: one more block run."""
+    rc = build.main([str(tmp_path), "--keep-double-rows"])
+    r = json.loads((tmp_path / "block_report.json").read_text())
+    assert rc == 1 and not r["pass"]
+    assert r["power_grid"]["VPWR"] == "ok"
+    assert r["power_grid"]["VGND"].startswith("fail"), r["power_grid"]
+    assert not r["lvs_ok"], r["lvs"]
+    assert not r["double_height"][0]["rails_ok"]
+    assert r["route_violations"] == 0
+    assert (r["drc_magic"], r["drc_klayout"], r["drc_mr"]) == (0, 0, 0)
+
+
+def test_core_of_odd_rows_is_refused(block, tmp_path):
+    """Three single rows are one and a half double rows: flow.tcl stops at the floorplan."""
+    with pytest.raises(build.ToolError, match="not a whole number of ec_dbl rows"):
+        build.build(tmp_path, rows=3, sites=37)
+
+
+def test_missing_flipflop_views_say_sign_off_first(tmp_path):
+    cfg = tmp_path / "ff.cfg"
+    cfg.write_text(f"[{FLIPFLOP}]\ncell = {FLIPFLOP}\nsite = ec_dbl\n"
+                   f"lef = {tmp_path}/none.lef\npins = CLK=CLK D=D Q=Q\n")
+    with pytest.raises(SystemExit, match="sign the cell off first"):
+        build.load_flipflop(FLIPFLOP, cfg)

@@ -32,7 +32,8 @@ Other targets:
 
 ```
 make cell CELL=ec_c2_1   # sign off one cell by name; committed LEF/Liberty must match
-make block               # place, route and sign off the FIFO block (build/block)
+make block               # place, route and sign off the FIFO block and its double-height
+                         # flip-flop ec_dff_c2mos_1, signed off first (build/block)
 make harness CELL=sky130_fd_sc_hd__dfxtp_1
                          # the flip-flop harness at tt and ss: prints its table, writes
                          # reports/harness_dfxtp_1.md, JSON and plots under build/harness/
@@ -54,7 +55,7 @@ which git ignores.
 | `signoff/` | Magic DRC and extraction, the kit's KLayout deck, netgen LVS, ngspice checks, LEF check, Liberty arc check, OpenSTA read; `signoff/cell.py` runs them in order |
 | `views/` | Liberty characterization, Liberty reading and comparison, area report |
 | `harness/` | the flip-flop harness: bench, ngspice session, sweeps, power, checks, report, plots |
-| `block/` | the routed FIFO block: Verilog, OpenROAD Tcl, GDS merge, block DRC and LVS |
+| `block/` | the routed FIFO block with one double-height flip-flop: Verilog, OpenROAD Tcl, GDS merge, block DRC and LVS |
 | `bench/` | stage timings (prints, asserts nothing) |
 | `tests/` | pytest; inputs we write in `tests/cases/`, files from elsewhere in `tests/fixtures/` |
 | `reports/` | generated reports that are committed (area, topology choice) |
