@@ -146,3 +146,34 @@ def test_sta_reads_the_liberty(lib, tmp_path):
     assert r.returncode == 0, r.stdout + r.stderr
     assert "u1/CLK (ec_dff_c2mos_1)" in r.stdout and "u1/Q (ec_dff_c2mos_1)" in r.stdout
     assert "u2/D (ec_dff_c2mos_1)" in r.stdout
+
+
+# The static-hold gate: Q within 10% of its rail at every sample and at the DC end.
+# Synthetic waveforms, no simulation: each hold copy's output is flat at one level
+# except one sample (or the DC end) set just inside or just past the limit.
+@pytest.mark.parametrize("vdd", [1.8, 1.6])                     # tt and ss supplies
+@pytest.mark.parametrize("where", ["run", "dc_end"])
+@pytest.mark.parametrize("margin,ok", [(+0.001, True), (-0.001, False)])
+def test_static_hold_limit_is_ten_percent_of_the_rail(vdd, where, margin, ok):
+    holds = sim_cell.ff_holds(DESC, vdd)
+    ni, no = len(DESC.inputs), len(DESC.outputs)
+    for m, h in enumerate(holds):
+        (want,) = h.state
+        # the rail-side bound: 0.9 VDD for Q at 1, 0.1 VDD for Q at 0; margin > 0 is inside
+        edge = (0.9 * vdd + margin) if want else (0.1 * vdd - margin)
+        flat = want * vdd
+        t = [0.0, 1e-9, 2e-9]
+        run = [flat, edge if where == "run" else flat, flat]
+        levels = [hh.state[0] * vdd for hh in holds]
+        cols = [[0.0] * (ni + no) + levels for _ in t]
+        for j in range(len(t)):
+            cols[j][ni + no + m] = run[j]
+        dc_end = list(levels)
+        if where == "dc_end":
+            dc_end[m] = edge
+        rows, good = sim_cell.check_wave(t, cols, DESC, [], vdd, [], holds, dc_end)
+        assert good == ok, (h.label, want, edge, rows)
+        if not ok:
+            bad = [r for r in rows if not r[7]]
+            assert [r[0] for r in bad] == [h.label]
+            assert ("static hold lost" if where == "run" else "DC hold lost") in bad[0][8]

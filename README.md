@@ -3,13 +3,19 @@
 Compact sequential and handshake standard cells for SKY130 (`sky130A`), drawn
 from text stick diagrams, signed off with the open tools, and placed in routed
 test blocks for a university shuttle. The cells abut `sky130_fd_sc_hd`: 2.72 um
-rows, 0.46 um sites, met1 rails 0.48 um, pins on li1.
+rows, 0.46 um sites, met1 rails 0.48 um, pins on li1. Large cells are double
+height (5.44 um) on a site of our own, `ec_dbl` (0.46 x 5.44 um, in
+`tech/ec_sites.lef`): VGND on both outer rails, VPWR in the middle.
 
-Today the library holds two cells, `ec_c2_1` (a static two-input Muller
-C-element) and `ec_c2a_1` (a static asymmetric C-element: B acts on the rise
-only), one routed block, a 4-stage C-element FIFO control, and the flip-flop
-harness that will compare our flip-flops with the kit's
-`sky130_fd_sc_hd__dfxtp_1` (proven on that cell: `reports/harness_dfxtp_1.md`).
+Today the library holds three cells: `ec_c2_1` (a static two-input Muller
+C-element), `ec_c2a_1` (a static asymmetric C-element: B acts on the rise
+only), and `ec_dff_c2mos_1`, a positive-edge D flip-flop (the modified C2MOS
+master-slave latch of the flip-flop comparison paper, 24 transistors, double
+height, 7 sites: 17.52 um2 against the kit's `sky130_fd_sc_hd__dfxtp_1` at
+20.02 um2; `reports/area.md`). One routed block holds a 4-stage C-element FIFO
+control and one flip-flop on a double-height row. The flip-flop harness
+(`reports/harness_dfxtp_1.md`, proven on `dfxtp_1`) will compare our flip-flops
+with the kit's.
 
 ## The two commands
 
@@ -96,18 +102,46 @@ H L : - : N
 
 A combinational cell gives `[function]` with `Y = "!(A & B)"` instead. Every
 (inputs, state) pair must match exactly one row; a bad description gets
-`FILE:LINE: message` before any stage writes a file.
+`FILE:LINE: message` before any stage writes a file. A flip-flop
+(`cells/ec_dff_c2mos_1/ec_dff_c2mos_1.toml`, `rows = 2`) gives Liberty's ff
+group instead:
+
+```toml
+kind = "flip-flop"
+rows = 2
+[pins]
+CLK  = "input clock"
+D    = "input data"
+Q    = "output data"
+# VPWR, VGND, VPB, VNB as above
+[ff]                      # at each rising edge of clocked_on, Q takes next_state
+clocked_on = "CLK"
+next_state = "D"
+```
+
+## Double height
+
+A cell with `rows = 2` is drawn with `cell NAME sites N rows 2` in its stick
+diagram (`stick/GRAMMAR.md`, "Double height"): two tiers of device rows, the
+upper one mirrored, gates that serve some rows only (a clocked stack with CK on
+its nfet and CKB on its pfet), nets crossing the middle rail in poly. Its LEF
+is on `ec_dbl`; it is checked between kit taps in both of its rows, beside
+itself, a mirrored copy and kit cells in both rows (the upper flipped), and
+under a second double row stacked on top sharing VGND. In the block, OpenROAD
+gets the site with `initialize_floorplan -additional_sites ec_dbl`; `pdngen`
+runs with the double rows taken out (KIT-NOTES), which `check_power_grid` on
+VPWR and VGND, a check of the rails under the placed flip-flop and LVS prove.
 
 ## Sign-off of a cell (`signoff/cell.py`)
 
 1. compile the stick diagram to `.mag`, its pins checked against the description (same input, same bytes; a bad file gets `FILE:LINE: message` and no output);
-2. Magic `drc(full)`, zero errors, on the cell between two kit tap cells and on an abutment array (itself, a mirrored copy, kit `inv_1` and `fill_1`, two rows with the second flipped to share VPWR);
+2. Magic `drc(full)`, zero errors, on the cell between kit tap cells (one in each row it spans) and on an abutment array (itself, a mirrored copy, kit `inv_1` and `fill_1`, two rows with the second flipped to share VPWR; for a double-height cell, kit cells in both of its rows and a second double row on top sharing VGND);
 3. extraction: GDS (with the kit's full-width implant bands added), an LVS netlist and a netlist with parasitic capacitances;
 4. both of the kit's KLayout decks, zero items each, on the GDS of both arrangements. `sky130A.lydrc`: The installed deck ships with its front-end rules off (`FEOL = false`); we run a run-time copy with them on, which is stricter. The kit's second deck, `sky130A_mr.drc` (`python3 -m signoff.klayout_drc GDS OUT --deck mr`: run as installed with `feol`, `beol`, `offgrid` on; it adds rules such as implant notches and counts only the drawing datatype of each metal), also gives zero items on both: both decks are sign-off, for every cell and for the block (`drc_mr`);
 5. the schematic's ports equal the description's pins; netgen LVS against the Hdl21 schematic: `Circuits match uniquely` and no property errors;
-6. the Verilog model agrees with the description on the stimulus; ngspice on the extracted netlist at tt (1.80 V, 25 C) and ss (1.60 V, 100 C), one session per corner, inputs through kit inverters: every input change from every stable state of the description matches its next state, and DC hold checks at each holding vector from both output levels;
-7. LEF from Magic, each pin checked against its layout shape, equal to the committed one;
-8. Liberty characterized on the extracted netlist at tt, with only the arcs and edges the description allows (an input edge that moves the output alone; where several side states do, the slower is kept) and a statetable for a cell that holds; each committed figure within 1% (or 0.5 ps for delays) of the new one; OpenSTA reads it;
+6. the Verilog model agrees with the description on the stimulus; ngspice on the extracted netlist at tt (1.80 V, 25 C) and ss (1.60 V, 100 C), one session per corner, inputs through kit inverters: every input change from every stable state of the description matches its next state, and DC hold checks at each holding vector from both output levels. A flip-flop takes a stated D sequence (17 rising edges: 0->1, 1->0 and repeats) and a static-hold test: the clock stopped low and stopped high, Q at 0 and at 1, D toggling for 200 ns, Q within 10% of its rail throughout and still at the end of a run on to DC;
+7. LEF from Magic, each pin checked against its layout shape, on the site of the cell's height, equal to the committed one;
+8. Liberty characterized on the extracted netlist at tt, with only the arcs and edges the description allows (an input edge that moves the output alone; where several side states do, the slower is kept), a statetable for a cell that holds, an `ff` group and rising-edge CLK->Q tables for a flip-flop (setup and hold not yet); each committed figure within 1% (or 0.5 ps for delays) of the new one; OpenSTA reads it;
 9. every arc table re-simulated at its middle point within 5% or 2 ps, and no table for an edge the description rules out;
 10. the area report, `reports/area.md`.
 
