@@ -7,6 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from common.description import library  # noqa: E402
+from common.paths import CELLS  # noqa: E402
 from signoff.cell import Signoff  # noqa: E402
 
 # Every folder of cells/ with a description is a cell: adding a folder adds its sign-off.
@@ -28,3 +29,24 @@ def signoff_of(cell):
 @pytest.fixture(scope="session")
 def signed_off():
     return signoff_of("ec_c2_1")
+
+
+def extracted_copy(folder, cell, text):
+    """A Signoff of `cell` from a faulted copy of its stick diagram (text), written into
+    folder, compiled and extracted: the later stages run on demand."""
+    stick = folder / f"{cell}.stick"
+    stick.write_text(text)
+    s = Signoff(cell, stick=stick, out=folder / "build")
+    s.compile()
+    s.extract()
+    return s
+
+
+def faulted(tmp_path, cell, old, new):
+    """A Signoff of `cell` from a copy of its stick diagram with one piece changed
+    (old must be there), into tmp_path; no stage has run yet."""
+    text = (CELLS / cell / f"{cell}.stick").read_text()
+    assert old in text, f"fault anchor '{old}' not in {cell}.stick"
+    path = tmp_path / f"{cell}.stick"
+    path.write_text(text.replace(old, new, 1))
+    return Signoff(cell, stick=path, out=tmp_path / "build")

@@ -6,25 +6,19 @@ import sys
 import pytest
 
 from common.paths import REPO
-from signoff.cell import Signoff, StageFailed
+from signoff.cell import StageFailed
 from signoff.lef_check import check as lef_check
+from conftest import extracted_copy, faulted
 
 CELL = "ec_c2_1"
 STICK = REPO / "cells" / CELL / f"{CELL}.stick"
 
 
-def faulted(tmp_path, old, new):
-    """A copy of the cell's stick diagram with one line changed."""
-    text = STICK.read_text()
-    assert old in text, f"fault anchor '{old}' not in {STICK}"
-    path = tmp_path / f"{CELL}.stick"
-    path.write_text(text.replace(old, new, 1))
-    return Signoff(CELL, stick=path, out=tmp_path / "build")
 
 
 def test_spacing_cut_fails_both_drc_decks(tmp_path):
     # the Y strap 0.08 um from the n2 strap: li1 spacing is 0.17 um
-    s = faulted(tmp_path, "level L2 1.19", "level L2 1.10")
+    s = faulted(tmp_path, CELL, "level L2 1.19", "level L2 1.10")
     s.compile()
     with pytest.raises(StageFailed, match="Magic DRC"):
         s.drc()
@@ -35,7 +29,7 @@ def test_spacing_cut_fails_both_drc_decks(tmp_path):
 
 def test_only_contact_of_a_node_removed_fails_lvs(tmp_path):
     # the shared VGND source of the first A and B nfets has one contact
-    s = faulted(tmp_path, "cont n 4  VGND\n", "")
+    s = faulted(tmp_path, CELL, "cont n 4  VGND\n", "")
     s.compile()
     s.extract()
     with pytest.raises(StageFailed, match="LVS"):
@@ -44,7 +38,7 @@ def test_only_contact_of_a_node_removed_fails_lvs(tmp_path):
 
 def test_inner_node_cut_fails_lvs(tmp_path):
     # X's met1 spine cut between its n contact and the rest of X
-    s = faulted(tmp_path, "m1 X 13,n 13,p", "m1 X 13,n 13,L2\nm1 X 13,L4 13,p")
+    s = faulted(tmp_path, CELL, "m1 X 13,n 13,p", "m1 X 13,n 13,L2\nm1 X 13,L4 13,p")
     s.compile()
     s.extract()
     with pytest.raises(StageFailed, match="LVS"):
@@ -101,15 +95,10 @@ def swap_a_b(text):
 @pytest.fixture(scope="module")
 def c2a_swapped(tmp_path_factory):
     """ec_c2a_1 compiled and extracted from a copy of its stick diagram with A and B swapped."""
-    d = tmp_path_factory.mktemp("c2a_swap")
     text = C2A_STICK.read_text()
     bad = swap_a_b(text)
     assert bad != text
-    (d / f"{C2A}.stick").write_text(bad)
-    s = Signoff(C2A, stick=d / f"{C2A}.stick", out=d / "build")
-    s.compile()
-    s.extract()
-    return s
+    return extracted_copy(tmp_path_factory.mktemp("c2a_swap"), C2A, bad)
 
 
 def test_c2a_swapped_inputs_fail_lvs(c2a_swapped):

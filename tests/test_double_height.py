@@ -6,22 +6,16 @@ import pytest
 
 from common.paths import REPO
 from signoff import magic
-from signoff.cell import Signoff, StageFailed
+from signoff.cell import StageFailed
 from signoff.klayout_drc import klayout_drc, mr_drc
 from signoff.lef_check import check as lef_check
+from conftest import extracted_copy, faulted
 
 CELL = "ec_dff_c2mos_1"
 SRC = REPO / "cells" / CELL
 STICK = SRC / f"{CELL}.stick"
 
 
-def faulted(tmp_path, old, new):
-    """A copy of the cell's stick diagram with one piece changed, signed off into tmp_path."""
-    text = STICK.read_text()
-    assert old in text, f"fault anchor '{old}' not in {STICK}"
-    path = tmp_path / f"{CELL}.stick"
-    path.write_text(text.replace(old, new, 1))
-    return Signoff(CELL, stick=path, out=tmp_path / "build")
 
 
 def test_site_lef_defines_the_double_site():
@@ -46,7 +40,7 @@ def test_lef_on_the_single_site_fails(tmp_path):
 def test_end_cap_near_the_top_edge_fails_the_stacked_double_rows(tmp_path):
     # the upper n row 0.04 um nearer the top edge: its poly end caps come 0.13 um
     # from those of the double row stacked above (poly spacing 0.21 um)
-    s = faulted(tmp_path, "row n2 nfet_01v8     w 0.36 y 5.02", "row n2 nfet_01v8     w 0.36 y 5.06")
+    s = faulted(tmp_path, CELL, "row n2 nfet_01v8     w 0.36 y 5.02", "row n2 nfet_01v8     w 0.36 y 5.06")
     s.compile()
     assert magic.drc(CELL, s.out)[f"{CELL}_array"]
     s.extract()
@@ -67,16 +61,11 @@ KEEPER_CUT = [("gate g5 Q   p2 n2", "gate g5 VGND p2 n2"),
 
 @pytest.fixture(scope="module")
 def keeper_cut(tmp_path_factory):
-    d = tmp_path_factory.mktemp("keeper_cut")
     text = STICK.read_text()
     for old, new in KEEPER_CUT:
         assert old in text, old
         text = text.replace(old, new, 1)
-    (d / f"{CELL}.stick").write_text(text)
-    s = Signoff(CELL, stick=d / f"{CELL}.stick", out=d / "build")
-    s.compile()
-    s.extract()
-    return s
+    return extracted_copy(tmp_path_factory.mktemp("keeper_cut"), CELL, text)
 
 
 def test_keeper_cut_fails_lvs(keeper_cut):

@@ -37,15 +37,22 @@ BROKEN = [
 ]
 
 
-@pytest.mark.parametrize("what,edit,words", BROKEN, ids=[b[0] for b in BROKEN])
-def test_bad_input_names_file_and_line(tmp_path, what, edit, words):
+def compile_broken(tmp_path, original, edit):
+    """Compile a copy of a stick file with one edit through the CLI; return
+    (edited text, its path, the output path, the finished process)."""
     src = tmp_path / "bad.stick"
-    text = _edit(CELL.read_text(), *edit)
+    text = _edit(original.read_text(), *edit)
     src.write_text(text)
     out = tmp_path / "out" / "bad.mag"
     p = subprocess.run([sys.executable, "-m", "stick.compile", str(src), str(out)],
                        cwd=REPO, capture_output=True, text=True)
-    assert p.returncode == 1
+    assert p.returncode == 1, p.stdout
+    return text, src, out, p
+
+
+@pytest.mark.parametrize("what,edit,words", BROKEN, ids=[b[0] for b in BROKEN])
+def test_bad_input_names_file_and_line(tmp_path, what, edit, words):
+    text, src, out, p = compile_broken(tmp_path, CELL, edit)
     assert words in p.stderr
     assert f"{src}:" in p.stderr and "Traceback" not in p.stderr
     if what != "missing pin":     # a missing pin is a whole-file fault, reported at line 1
@@ -87,13 +94,7 @@ BROKEN_DOUBLE = [
 
 @pytest.mark.parametrize("what,edit,words", BROKEN_DOUBLE, ids=[b[0] for b in BROKEN_DOUBLE])
 def test_bad_double_height_input_names_file_and_line(tmp_path, what, edit, words):
-    src = tmp_path / "bad.stick"
-    text = _edit(DFF.read_text(), *edit)
-    src.write_text(text)
-    out = tmp_path / "out" / "bad.mag"
-    p = subprocess.run([sys.executable, "-m", "stick.compile", str(src), str(out)],
-                       cwd=REPO, capture_output=True, text=True)
-    assert p.returncode == 1, p.stdout
+    text, src, out, p = compile_broken(tmp_path, DFF, edit)
     assert words in p.stderr
     if what == "top rail in a single-height cell":   # reported where the rail is used
         bad_line = next(i for i, l in enumerate(text.splitlines(), 1) if "VGND_TOP" in l)
