@@ -137,6 +137,17 @@ class Description:
         latch holds; with the clock high the state sits in the master, out of reach)."""
         return self.clock is None or vec[self.inputs.index(self.clock)] == 0
 
+    def clock_high(self, vec):
+        """vec with a flip-flop's clock at 1."""
+        k = self.inputs.index(self.clock)
+        return vec[:k] + (1,) + vec[k + 1:]
+
+    def capturing(self, state):
+        """A flip-flop's vectors where a .nodeset selects `state` at DC and a rising clock
+        edge keeps it: the start from which a bench reaches `state` with the clock high."""
+        return [v for v in self.vectors() if self.dc_selects(v)
+                and self.step(v, self.clock_high(v), state) == state]
+
     def vectors(self):
         """Every input vector, in counting order (first input most significant)."""
         return list(itertools.product((0, 1), repeat=len(self.inputs)))

@@ -226,8 +226,7 @@ def ff_holds(desc, vdd):
     holds = []
     for clk in (0, 1):
         for s in ((0,), (1,)):
-            u = next(v for v in desc.vectors() if desc.dc_selects(v)
-                     and desc.step(v, v[:k] + (1,) + v[k + 1:], s) == s)
+            u = desc.capturing(s)[0]
             drive, shown = {}, []
             for i, p in enumerate(desc.inputs):     # source levels are inverted
                 if i == k and clk == 0:

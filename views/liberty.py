@@ -76,13 +76,11 @@ def dc_path(desc, vec, state):
         return [_closest(forcing, vec), vec]
     if desc.dc_selects(vec):
         return [vec]
-    k = desc.inputs.index(desc.clock)
-    low = [u for u in desc.vectors() if desc.dc_selects(u)
-           and desc.step(u, u[:k] + (1,) + u[k + 1:], state) == state]
+    low = desc.capturing(state)
     if not low:
         raise sb.BenchError(f"{desc.path}: no way to set the outputs to {state}")
     u = _closest(low, vec)
-    path = [u, u[:k] + (1,) + u[k + 1:], vec]
+    path = [u, desc.clock_high(u), vec]
     return [v for i, v in enumerate(path) if i == 0 or v != path[i - 1]]
 
 
