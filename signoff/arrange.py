@@ -12,11 +12,12 @@ Kit cells are used by name; Magic finds them on the kit's search path.
 """
 from pathlib import Path
 
+from stick.grammar import ROW_H   # 2.72 um in Magic units
+
 TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
 INV = "sky130_fd_sc_hd__inv_1"
 FILL = "sky130_fd_sc_hd__fill_1"
 KIT_WIDTH = {TAP: 92, INV: 276, FILL: 92}
-ROW = 544           # 2.72 um
 
 
 def _use(name, inst, width, height, x, y, mirror_x=False, flip_y=False):
@@ -31,7 +32,7 @@ def _kit(name, inst, x, y, rows, flip):
     flipped (VPWR shared in the middle); a single one flipped when flip is set."""
     out = []
     for k in range(rows):
-        out += _use(name, f"{inst}_{k}", KIT_WIDTH[name], ROW, x, y + k * ROW,
+        out += _use(name, f"{inst}_{k}", KIT_WIDTH[name], ROW_H, x, y + k * ROW_H,
                     flip_y=(k == 1) != flip)
     return out
 
@@ -44,7 +45,7 @@ def _write(path, lines):
 def write_arrangements(cell, width, folder, rows=1):
     """Write <cell>_tapped.mag and <cell>_array.mag into folder; return their names.
     rows: the cell's height in 2.72 um rows (1 or 2)."""
-    height = rows * ROW
+    height = rows * ROW_H
     tapped = _kit(TAP, "t0", 0, 0, rows, False)
     tapped += _use(cell, "t1", width, height, KIT_WIDTH[TAP], 0)
     tapped += _kit(TAP, "t2", KIT_WIDTH[TAP] + width, 0, rows, False)

@@ -9,6 +9,7 @@ tech/ec_sites.lef for a double-height cell). A pin moved off its shape fails her
 """
 import re
 import sys
+from pathlib import Path
 
 import klayout.db as db
 
@@ -48,12 +49,13 @@ def check(stick_path, lef_path):
     """Return a list of problems; empty when the LEF matches the layout."""
     st = parse(stick_path)
     rects = build(st)
-    pins, size = read_lef_pins(open(lef_path).read())
+    lef = Path(lef_path).read_text()
+    pins, size = read_lef_pins(lef)
     problems = []
     want = (st.sites * SITE * DBU, height(st) * DBU)
     if size is None or any(abs(a - b) > 1e-6 for a, b in zip(size, want)):
         problems.append(f"SIZE {size} is not the cell's {want}")
-    sites = re.findall(r"^\s*SITE\s+(\S+)\s*;", open(lef_path).read(), re.M)
+    sites = re.findall(r"^\s*SITE\s+(\S+)\s*;", lef, re.M)
     if sites != [SITES[st.cell_rows]]:
         problems.append(f"SITE {sites} is not [{SITES[st.cell_rows]!r}], the site of a "
                         f"{st.cell_rows}-row cell")

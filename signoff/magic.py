@@ -14,6 +14,7 @@ from pathlib import Path
 
 from common.kit import magicrc, main_guard
 from common.run import run
+from stick.grammar import ROW_H
 from .arrange import write_arrangements
 
 
@@ -32,7 +33,7 @@ def cell_size(folder, cell):
     m = re.search(r"string FIXED_BBOX 0 0 (\d+) (\d+)", text)
     if not m:
         raise ValueError(f"{cell}.mag has no FIXED_BBOX")
-    return int(m.group(1)), int(m.group(2)) // 544
+    return int(m.group(1)), int(m.group(2)) // ROW_H
 
 
 def arrangements(cell, folder):
