@@ -12,3 +12,13 @@ SpecialNfet = h.ExternalModule(
 Pfet = PMOS_1p8V_HIGH
 NP = MosParams(w=0.36, l=0.15)   # the cell rows' minimum NMOS
 PP = MosParams(w=0.42, l=0.15)   # the minimum pfet_01v8_hvt
+
+
+def nfet(d, g, s, b):
+    """A minimum cell-row NMOS (W 0.36, L 0.15)."""
+    return SpecialNfet(NP)(d=d, g=g, s=s, b=b)
+
+
+def pfet(d, g, s, b):
+    """A minimum PMOS (pfet_01v8_hvt W 0.42, L 0.15)."""
+    return Pfet(PP)(d=d, g=g, s=s, b=b)

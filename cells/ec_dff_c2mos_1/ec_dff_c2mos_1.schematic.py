@@ -25,15 +25,7 @@ Netlist it with: python -m schematic.netlist ec_dff_c2mos_1 OUT.spice
 """
 import hdl21 as h
 
-from schematic.devices import NP, PP, Pfet, SpecialNfet
-
-
-def nfet(d, g, s, b):
-    return SpecialNfet(NP)(d=d, g=g, s=s, b=b)
-
-
-def pfet(d, g, s, b):
-    return Pfet(PP)(d=d, g=g, s=s, b=b)
+from schematic.devices import nfet, pfet
 
 
 @h.module
