@@ -39,6 +39,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from common.errors import FileLineError
 from common.paths import CELLS, cell_src
 
 KINDS = ("combinational", "state-holding", "flip-flop", "arbiter")
@@ -48,9 +49,8 @@ SUPPLIES = ("power", "ground", "nwell", "pwell")
 LEVEL = {"L": 0, "H": 1}
 
 
-class DescriptionError(Exception):
-    def __init__(self, path, line, msg):
-        super().__init__(f"{path}:{line}: {msg}")
+class DescriptionError(FileLineError):
+    """A fault in the file at one line."""
 
 
 @dataclass

@@ -7,6 +7,8 @@ Stick whose lists keep the source line of every statement.
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from common.errors import FileLineError
+
 UNIT = 0.005            # um: the manufacturing grid, and Magic's internal unit
 SLOT = 46               # 0.23 um in units: half a placement site
 ROW_H = 544             # 2.72 um: one cell row
@@ -32,9 +34,8 @@ def show_x(x):
     return f"slot {x // SLOT}" if x % SLOT == 0 else f"x {x * UNIT:g} um"
 
 
-class StickError(Exception):
-    def __init__(self, path, line, msg):
-        super().__init__(f"{path}:{line}: {msg}")
+class StickError(FileLineError):
+    """A fault in the file at one line."""
 
 
 @dataclass
