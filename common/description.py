@@ -2,6 +2,7 @@
 
     kind = "state-holding"          # combinational | state-holding | flip-flop | arbiter
     rows = 1                        # height in 2.72 um rows
+    kit_peer = "sky130_fd_sc_hd__maj3_1"   # the nearest kit cell, for the area report
     [pins]                          # NAME = "DIRECTION ROLE [SUPPLY]"
     A = "input data"
     Y = "output data"
@@ -89,6 +90,7 @@ class Description:
     clock: str = None                # flip-flop: the clocked_on pin
     next_state: tuple = None         # flip-flop: parsed next_state
     ff: dict = None                  # flip-flop: the [ff] texts, for Liberty's ff group
+    kit_peer: str = ""               # the nearest kit cell (views/area_report.py)
 
     # ------------------------------------------------------------ logic
     def next(self, vec, state):
@@ -243,7 +245,7 @@ def load(path, name=None):
         k = re.escape(key)
         raise DescriptionError(path, _line(text, rf"^\s*(\[{k}\]|{k}\s*=)"), msg)
 
-    known = {"kind", "rows", "pins", "function", "statetable", "ff"}
+    known = {"kind", "rows", "kit_peer", "pins", "function", "statetable", "ff"}
     for k in data:
         if k not in known:
             err(k, f"unknown key '{k}' (known: {', '.join(sorted(known))})")
@@ -274,7 +276,10 @@ def load(path, name=None):
     outputs = [p.name for p in pins.values() if p.role != "supply" and p.direction == "output"]
     if not inputs or not outputs:
         raise DescriptionError(path, _line(text, r"^\s*\[pins\]"), "needs an input and an output pin")
-    d = Description(path, name, kind, rows, pins, inputs, outputs)
+    peer = data.get("kit_peer", "")
+    if not isinstance(peer, str) or (peer and not re.fullmatch(r"sky130_fd_sc_hd__\w+", peer)):
+        err("kit_peer", f"kit_peer must name a sky130_fd_sc_hd cell, not {peer!r}")
+    d = Description(path, name, kind, rows, pins, inputs, outputs, kit_peer=peer)
 
     has_f, has_t = "function" in data, "statetable" in data
     if kind == "flip-flop" or "ff" in data:

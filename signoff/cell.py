@@ -6,7 +6,8 @@
 Everything the flow knows of the cell comes from cells/CELL/: its description
 CELL.toml (pins, kind, logic), stick diagram, schematic, Verilog model.
 Stages, each a failing exit on a miss:
-  compile  stick diagram -> .mag (our compiler); its pins checked against the description
+  compile  stick diagram -> .mag (our compiler); its pins checked against the description,
+           its width against the floor of its device rows (stick/floor.py)
   drc      Magic drc(full): cell between kit taps, and the abutment array
   extract  GDS (+ kit-style implant bands), LVS netlist, netlist with parasitic C
   klayout  both of the kit's KLayout decks on both placements: sky130A.lydrc (FEOL on)
@@ -18,7 +19,8 @@ Stages, each a failing exit on a miss:
   liberty  characterized on the extracted netlist; committed figures within 1% (or 0.5 ps)
   sta      OpenSTA reads the Liberty file and times a small netlist of the cell
   arc      every arc table re-simulated at its middle point within 5% (or 2 ps)
-  report   area beside the kit's cells
+  report   area beside its floor and the kit's cells (reports/area.md: written, or in
+           check mode equal to a fresh one)
 Stage times go to build/CELL/stage_times.txt for bench/bench.py.
 """
 import shutil
@@ -140,7 +142,8 @@ class Signoff:
                  self.out / f"{self.cell}.pex.spice", self.cell, "--desc", self.desc_path), end="")
 
     def report(self):
-        py("views.area_report")
+        # check mode: the committed report must equal a fresh one, as the LEF must
+        py("views.area_report", *([] if self.update else ["--check"]))
 
     def _commit_or_compare(self, new, committed, exact):
         if self.update:

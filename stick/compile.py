@@ -13,6 +13,7 @@ import tempfile
 from pathlib import Path
 
 from common import description
+from . import floor
 from .geometry import build
 from .grammar import StickError, parse
 from .magic import mag_text
@@ -46,6 +47,7 @@ def compile_stick(src, dest, desc=None):
     st = parse(src)
     if desc is not None:
         check_pins(st, desc)
+    floor.check(st)              # narrower than its device rows allow: no cell to draw
     text = mag_text(st, build(st))
     dest = Path(dest)
     dest.parent.mkdir(parents=True, exist_ok=True)

@@ -49,6 +49,7 @@ class Stick:
     path: str
     name: str = ""
     sites: int = 0
+    cell_line: int = 1                                # the line of the 'cell' statement
     cell_rows: int = 1                                # height in 2.72 um rows (1 or 2)
     rails: dict = field(default_factory=lambda: rails(1))
     columns: dict = field(default_factory=dict)      # name -> x units
@@ -137,7 +138,7 @@ def parse(path) -> Stick:
             usage = "cell NAME sites N [rows 1|2]"
             if len(a) not in (3, 5) or a[1] != "sites" or (len(a) == 5 and a[3] != "rows"):
                 raise StickError(path, ln, f"expected: {usage}")
-            st.name, st.sites = a[0], _count(a[2], path, ln, "sites")
+            st.name, st.sites, st.cell_line = a[0], _count(a[2], path, ln, "sites"), ln
             if len(a) == 5:
                 st.cell_rows = _count(a[4], path, ln, "rows")
                 if st.cell_rows not in (1, 2):
