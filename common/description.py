@@ -214,9 +214,9 @@ def path_of(cell):
     return cell_src(cell) / f"{cell}.toml"
 
 
-def library():
+def library(cells=CELLS):
     """The library's cells: every folder of cells/ that holds a description."""
-    return sorted(p.name for p in CELLS.iterdir() if path_of(p.name).exists())
+    return sorted(p.name for p in Path(cells).iterdir() if (p / f"{p.name}.toml").exists())
 
 
 def _line(text, pattern, default=1):

@@ -6,6 +6,8 @@ REPO = Path(__file__).resolve().parent.parent
 CELLS = REPO / "cells"
 BUILD = Path(os.environ.get("EC_BUILD", REPO / "build"))
 REPORTS = REPO / "reports"
+# the steering folder beside the repository: the mission (MISSION.md), kit notes, seeds
+SHARED = Path(os.environ.get("EC_SHARED", REPO.parent / "shared"))
 
 
 def cell_src(cell: str) -> Path:

@@ -1,0 +1,168 @@
+"""UNMET.md against the library and the mission: the list must be whole and true.
+
+    python -m views.unmet      # one line per problem and exit 1, or the row counts
+
+UNMET.md has two tables. "Figures not met": figure | target | now | where.
+"Not built yet": what | kind | where in the mission | mission says | now, where
+"mission says" quotes the mission's own words. The checks:
+- every folder of cells/ holds its description, so CI signs it off (tests/test_library.py
+  signs off every such folder), and cells/planned.txt lists it;
+- a cell of cells/planned.txt (the mission's cells) has a row of kind "cell" under
+  "Not built yet" exactly when it has no folder;
+- every "Not built yet" row has a known kind, a place in the mission, and words that
+  are the mission's (../shared/MISSION.md, whitespace aside);
+- a cell whose sites exceed its floor (stick/floor.py) by a site or more has one
+  figure row "<cell> area above floor" whose "now" says "<N> sites, floor <F> sites";
+  a cell within a site of its floor has no area row.
+"""
+import re
+import sys
+from pathlib import Path
+
+from common.description import library
+from common.errors import FileLineError
+from common.paths import CELLS, REPO, SHARED
+from stick.floor import floor_of
+from stick.grammar import parse
+
+FIGURES = ("figure", "target", "now", "where")
+NOT_BUILT = ("what", "kind", "where in the mission", "mission says", "now")
+TABLES = {"Figures not met": FIGURES, "Not built yet": NOT_BUILT}
+KINDS = ("cell", "block", "structure", "view", "proof", "planted fault", "CI check", "next")
+
+
+class UnmetError(FileLineError):
+    """UNMET.md or cells/planned.txt that cannot be read as a list."""
+
+
+def read_tables(path, text):
+    """{heading: [(line, {column: text})]} for the two tables under their ## headings."""
+    out, heading, columns = {}, None, None
+    for ln, raw in enumerate(text.splitlines(), 1):
+        line = raw.strip()
+        if line.startswith("## "):
+            heading, columns = line[3:].strip(), None
+            if heading in TABLES:
+                out[heading] = []
+            continue
+        if heading not in TABLES or not line.startswith("|"):
+            continue
+        cells = [c.strip() for c in line.strip("|").split("|")]
+        if columns is None:
+            if tuple(cells) != TABLES[heading]:
+                raise UnmetError(path, ln, f"table '{heading}' must have the columns "
+                                           f"{' | '.join(TABLES[heading])}")
+            columns = cells
+        elif set(line) <= set("|-: "):
+            continue
+        elif len(cells) != len(columns):
+            raise UnmetError(path, ln, f"{len(cells)} columns, table '{heading}' has {len(columns)}")
+        else:
+            out[heading].append((ln, dict(zip(columns, cells))))
+    for h in TABLES:
+        if h not in out:
+            raise UnmetError(path, 1, f"no '## {h}' table")
+    return out
+
+
+def read_planned(path):
+    """{cell: line} from cells/planned.txt (NAME RELEASE a line, # comments)."""
+    planned = {}
+    for ln, raw in enumerate(Path(path).read_text().splitlines(), 1):
+        words = raw.split("#", 1)[0].split()
+        if not words:
+            continue
+        if len(words) != 2 or not words[1].isdigit() or words[0] in planned:
+            raise UnmetError(path, ln, "expected: NAME RELEASE (a cell named once)")
+        planned[words[0]] = ln
+    return planned
+
+
+def _words(text):
+    return " ".join(text.split())
+
+
+def problems(unmet=REPO / "UNMET.md", planned=CELLS / "planned.txt", cells=CELLS,
+             mission=SHARED / "MISSION.md"):
+    """Every way UNMET.md disagrees with the library or the mission, as 'FILE:LINE: text'."""
+    unmet, planned, cells, mission = map(Path, (unmet, planned, cells, mission))
+    if not mission.exists():
+        raise UnmetError(mission, 0, "the mission is missing (a copy of shared/ beside the repository)")
+    tables = read_tables(unmet, unmet.read_text())
+    plan = read_planned(planned)
+    said = _words(mission.read_text())
+    built = library(cells)
+    out = []
+
+    for d in sorted(p for p in cells.iterdir() if p.is_dir()):
+        if d.name not in built:
+            out.append(f"{d}: no description {d.name}.toml, so CI does not sign this cell off")
+    for c in built:
+        if c not in plan:
+            out.append(f"{planned}:1: cells/{c} is not listed: the list names every cell")
+
+    rows = tables["Not built yet"]
+    seen = {}
+    for ln, r in rows:
+        if r["what"] in seen:
+            out.append(f"{unmet}:{ln}: '{r['what']}' is listed twice (line {seen[r['what']]})")
+        seen.setdefault(r["what"], ln)
+        if r["kind"] not in KINDS:
+            out.append(f"{unmet}:{ln}: kind '{r['kind']}' is not one of {', '.join(KINDS)}")
+        quote = r["mission says"]
+        if not (len(quote) > 2 and quote[0] == quote[-1] == '"' and _words(quote[1:-1]) in said):
+            out.append(f"{unmet}:{ln}: mission says {quote}: not the words of {mission}, in quotes")
+        for col in ("where in the mission", "now"):
+            if not r[col]:
+                out.append(f"{unmet}:{ln}: empty '{col}'")
+    cell_rows = {r["what"]: ln for ln, r in rows if r["kind"] == "cell"}
+    for c, ln in cell_rows.items():
+        if c in built:
+            out.append(f"{unmet}:{ln}: {c} is listed as not built, but cells/{c} is signed off in CI")
+        elif c not in plan:
+            out.append(f"{unmet}:{ln}: cell {c} is not in {planned}")
+    for c, ln in plan.items():
+        if c not in built and c not in cell_rows:
+            out.append(f"{unmet}: no 'cell' row for {c} ({planned}:{ln}), which has no folder")
+
+    figures = tables["Figures not met"]
+    for c in built:
+        st = parse(cells / c / f"{c}.stick")
+        f = floor_of(st)
+        mine = [(ln, r) for ln, r in figures if re.match(rf"{re.escape(c)} area\b", r["figure"])]
+        if st.sites - f.sites >= 1:
+            want = f"{st.sites} sites, floor {f.sites} sites"
+            ok = [ln for ln, r in mine if r["figure"] == f"{c} area above floor" and want in r["now"]]
+            if len(mine) != 1 or not ok:
+                out.append(f"{unmet}: {c} is {st.sites} sites, its floor {f.sites} sites "
+                           f"({f.um:.2f} um): one figure row '{c} area above floor' whose "
+                           f"'now' says '{want}'")
+        for ln, r in mine if st.sites - f.sites < 1 else []:
+            out.append(f"{unmet}:{ln}: {c} is {st.sites} sites, within a site of its floor "
+                       f"({f.sites} sites): no area row")
+    return out
+
+
+def counts(unmet=REPO / "UNMET.md"):
+    """(figures not met, things not built yet): the rows of each table."""
+    t = read_tables(unmet, Path(unmet).read_text())
+    return len(t["Figures not met"]), len(t["Not built yet"])
+
+
+def main(argv):
+    try:
+        found = problems()
+        n_fig, n_built = counts()
+    except FileLineError as e:
+        print(f"unmet: {e}", file=sys.stderr)
+        return 1
+    for p in found:
+        print(p, file=sys.stderr)
+    if found:
+        return 1
+    print(f"UNMET.md: {n_fig} figures not met, {n_built} things not built yet")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

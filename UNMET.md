@@ -1,7 +1,58 @@
-# Figures not yet met
+# What the library does not do yet
 
-One row per figure the library does not meet yet. CI prints this file; a release is tagged only when the table is empty.
+The one list of what the library does not do yet, against the mission
+(`../shared/MISSION.md`). CI prints this file; a release is tagged only when both
+tables are empty. A row goes when CI checks the thing, never before.
+`python -m views.unmet` (run by `tests/test_unmet.py`) keeps the list honest: the
+mission's cells (`cells/planned.txt`) against the folders of `cells/`, each cell's
+sites against its floor (`stick/floor.py`), and each row's words against the mission.
+
+## Figures not met
 
 | figure | target | now | where |
 |---|---|---|---|
-| ec_dff_c2mos_1 area | 6 double-height sites (15.01 um2, 0.75 x dfxtp_1) | 7 sites (17.51 um2, 0.87 x dfxtp_1) | cells/ec_dff_c2mos_1/ec_dff_c2mos_1.stick: 24 transistors in 6 columns a tier; even at the minimum pitches (gate to contact 0.21 um, stacked gates 0.36 um) a tier needs a cell 2.92 um wide; 6 sites are 2.76 um |
+| ec_c2_1 area above floor | its floor: 7 sites (2.98 um for its device rows) | 9 sites, floor 7 sites | cells/ec_c2_1/ec_c2_1.stick: the two rows of 6 gates and 6 contacts need 2.98 um; the 0.23 um slot grid, the poly contacts between the rows and the li1/met1 routing take the other 1.16 um |
+| ec_c2a_1 area above floor | its floor: 5 sites (2.20 um for its device rows) | 6 sites, floor 5 sites | cells/ec_c2a_1/ec_c2a_1.stick: 4 gates with contacts between need 2.20 um at 0.21 um contact-to-gate pitch; drawn on the 0.23 um slot grid they take slots 2..10 (2.76 um) |
+
+## Not built yet
+
+Kinds: cell, block, structure, view, proof, planted fault, CI check, next.
+
+| what | kind | where in the mission | mission says | now |
+|---|---|---|---|---|
+| ec_mutex_1 | cell | Release 1: central cells | "ec_mutex_1: cross-coupled NAND arbiter with metastability filter, double height." | no folder |
+| ec_dff_ppc603_1 | cell | Release 2: remaining cells | "Cells: ec_dff_ppc603_1" | no folder |
+| ec_dff_hlff_1 | cell | Release 2: remaining cells | "ec_dff_hlff_1" | no folder |
+| ec_dff_sdff_1 | cell | Release 2: remaining cells | "ec_dff_sdff_1" | no folder |
+| ec_dff_sstc_1 | cell | Release 2: remaining cells | "ec_dff_sstc_1" | no folder |
+| ec_dff_saff_1 | cell | Release 2: remaining cells | "ec_dff_saff_1 (differential, sense-amplifier style)" | no folder |
+| ec_c2r_1 | cell | Release 2: remaining cells | "ec_c2r_1 (with reset)" | no folder |
+| ec_c3_1 | cell | Release 2: remaining cells | "ec_c3_1" | no folder |
+| ec_latch_1 | cell | Release 2: remaining cells | "ec_latch_1" | no folder |
+| ec_dff_c2mos_2 | cell | Release 2: remaining cells | "ec_dff_c2mos_2" | no folder |
+| Release 1 block: 8-bit shift register | block | Release 1: central cells | "Routed block: 8-bit shift register, a 4-stage C-element FIFO and one arbiter, placed with initialize_floorplan -additional_sites." | the block holds the 4-stage FIFO (ec_c2_1) and one ec_dff_c2mos_1; no shift register |
+| Release 1 block: one arbiter | block | Release 1: central cells | "Routed block: 8-bit shift register, a 4-stage C-element FIFO and one arbiter" | no arbiter (ec_mutex_1 is not built) |
+| a routed block that uses every cell | CI check | CI | "OpenROAD places and routes a block that uses every cell, whose merged GDS passes DRC and LVS" | the block uses ec_c2_1 and ec_dff_c2mos_1, not ec_c2a_1 |
+| kit tap, fill and inverter cells in every row | block | Template | "Kit tap, fill and inverter cells are used in every row." | the block checks a kit tap and fill in every single-height row (the double-height row overlaps two of them); no check asks for a kit inverter in every row |
+| self-timed ring of C-elements | structure | Release 3: shuttle structures | "Self-timed ring of C-elements with a selectable token count." | not built |
+| reference inverter ring | structure | Release 3: shuttle structures | "Reference inverter ring from kit cells." | not built |
+| D-to-Clk offset macro | structure | Release 3: shuttle structures | "D-to-Clk offset macro: tapped kit-buffer delay line and mux feeding any DUT flip-flop." | not built |
+| mutex skew macro | structure | Release 3: shuttle structures | "Mutex skew macro." | not built |
+| addressable 8x8 DUT flip-flop array | structure | Release 3: shuttle structures | "Addressable 8x8 array of mixed DUT flip-flops with scan readout and a ring divider." | not built |
+| Liberty setup and hold arcs from the minimum-D-to-Q method | view | Release 2: timing views | "Liberty setup and hold arcs taken from the minimum-D-to-Q method" | ec_dff_c2mos_1.lib has CLK->Q tables only |
+| Liberty at more than one corner | view | Method; Next | "more corners under make" | one Liberty per cell, at tt only |
+| Verilog with specify blocks, delays from Liberty | view | Release 2: timing views; CI | "Verilog delays come from the Liberty file" | the Verilog models carry no delays |
+| a one-page datasheet per cell | view | Release 2: timing views | "a one-page datasheet per cell" | none |
+| KLayout XOR against the kit's cells | CI check | CI | "a KLayout XOR of diffusion, poly and first metal finds no cell equal to a kit cell" | not built |
+| stated swing of reduced-swing cells | CI check | CI | "reduced-swing cells must also reach a stated swing" | no such check (no reduced-swing cell yet; ec_dff_saff_1 may be one) |
+| CI order: central cells and block first | CI check | CI | "the central cells and, for row cells, the routed block come first, sequential cells with their Liberty arcs, and more cells only after these pass" | pytest runs every test; no stage stops the later ones when the central cells fail |
+| harness on ec_dff_c2mos_1 | proof | Release 1: central cells | "The harness runs on these cells and on dfxtp_1." | the harness runs in CI on dfxtp_1 only |
+| harness on ec_c2_1 and ec_c2a_1 | proof | Release 1: central cells | "The harness runs on these cells and on dfxtp_1." | not built: the input-offset sweep of a two-input handshake cell |
+| mutex skew-sweep proof | proof | Release 1: proof | "The mutex never raises both grants over a request-skew sweep through zero." | not built |
+| mutex filter removed | planted fault | Release 1: proof | "the mutex filter removed, which must produce a glitch on both grants" | not built |
+| hold-race test of the hybrid cells | proof | Release 2: timing views | "Hybrid cells (HLFF, SDFF) get a hold-race test: a back-to-back shift pair with zero logic between the stages." | not built |
+| ring period prediction | proof | Release 3: proof | "Ring period predicted post-extraction at both corners." | not built |
+| offset macro's setup match | proof | Release 3: proof | "The offset macro's measured setup matches the cell's Liberty value within the macro's tap step." | not built |
+| sizing sweep for the PDP minimum | next | Next | "a generalized-width sizing sweep for the PDP minimum per cell" | not built |
+| more corners under make | next | Next | "more corners under make" | make runs tt and ss only (sim, harness); ff, sf and fs under no target |
+| pad-limited floorplan | next | Next | "a pad-limited floorplan" | not built |
