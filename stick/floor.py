@@ -100,11 +100,13 @@ class Floor:
 
 
 def strip_order(st, row, x0, x1):
-    """The contacts and gates along one strip of `row` (x0..x1), left to right."""
-    items = [(c.args[1], "C") for c in st.conts if c.args[0] == row and x0 <= c.args[1] <= x1]
-    items += [(g.args[0], "G") for g in st.gates
-              if (not g.args[2] or row in g.args[2]) and x0 <= g.args[0] <= x1]
-    return "".join(k for _, k in sorted(items))
+    """The contacts and gates along one strip of `row` (x0..x1), left to right. Things
+    drawn at one position count once (two there is a drawing fault that the compiler
+    names at its line), a gate before a contact."""
+    at = {c.args[1]: "C" for c in st.conts if c.args[0] == row and x0 <= c.args[1] <= x1}
+    at.update({g.args[0]: "G" for g in st.gates
+               if (not g.args[2] or row in g.args[2]) and x0 <= g.args[0] <= x1})
+    return "".join(at[x] for x in sorted(at))
 
 
 def strip_width(order):

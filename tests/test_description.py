@@ -65,16 +65,17 @@ BROKEN = [
     ("not TOML", 'rows = 1 ', 'rows = = 1 ', "not TOML", 4),
     ("unknown kind", '"state-holding"', '"latchy"', "kind must be one of", 3),
     ("rows", "rows = 1", "rows = 3", "rows must be 1 or 2", 4),
-    ("unknown role", 'A    = "input data"', 'A    = "input dat"', "pin A: expected", 7),
-    ("supply kind", 'VNB  = "inout supply pwell"', 'VNB  = "inout supply"', "supply pin names", 13),
-    ("two powers", 'VPB  = "inout supply nwell"', 'VPB  = "inout supply power"', "exactly one supply", 6),
+    ("unknown role", 'A    = "input data"', 'A    = "input dat"', "pin A: expected", 8),
+    ("supply kind", 'VNB  = "inout supply pwell"', 'VNB  = "inout supply"', "supply pin names", 14),
+    ("two powers", 'VPB  = "inout supply nwell"', 'VPB  = "inout supply power"', "exactly one supply", 7),
     ("unknown key", "rows = 1", "rows = 1\nheight = 1", "unknown key 'height'", 5),
-    ("table width", "H L : - : N", "H L : - : N N", "expected 2 inputs : 1 states : 1 next", 24),
-    ("bad symbol", "H L : - : N", "H L : - : X", "next states L, H or N", 24),
-    ("gap", "H L : - : N\n", "", "no statetable row for A=1 B=0 Y=0", 20),
-    ("overlap", "H L : - : N", "H - : - : N", "rows at lines 22 and 24 both match", 24),
-    ("state name", 'state  = "Y"', 'state  = "Q"', "must be the output pins", 19),
-    ("no logic", "[statetable]", "[statetablex]", "unknown key", 17),
+    ("table width", "H L : - : N", "H L : - : N N", "expected 2 inputs : 1 states : 1 next", 25),
+    ("bad symbol", "H L : - : N", "H L : - : X", "next states L, H or N", 25),
+    ("gap", "H L : - : N\n", "", "no statetable row for A=1 B=0 Y=0", 21),
+    ("overlap", "H L : - : N", "H - : - : N", "rows at lines 23 and 25 both match", 25),
+    ("state name", 'state  = "Y"', 'state  = "Q"', "must be the output pins", 20),
+    ("kit_peer", '"sky130_fd_sc_hd__maj3_1"', '"maj3_1"', "kit_peer must name a sky130_fd_sc_hd cell", 5),
+    ("no logic", "[statetable]", "[statetablex]", "unknown key", 18),
 ]
 
 
@@ -90,7 +91,7 @@ def test_bad_description_names_file_and_line(tmp_path, what, old, new, words, li
 def test_bad_description_stops_signoff_before_any_output(tmp_path):
     p, _ = edited(tmp_path, 'A    = "input data"', 'A    = "input dat"')
     out = tmp_path / "build"
-    with pytest.raises(StageFailed, match=f"description: {p}:7:"):
+    with pytest.raises(StageFailed, match=f"description: {p}:8:"):
         Signoff("ec_c2_1", desc=p, out=out)
     assert not out.exists()
     r = subprocess.run([sys.executable, "-m", "signoff.cell", "nocell"], cwd=REPO,
@@ -164,34 +165,34 @@ def test_flip_flop_next_state_function(tmp_path):
 
 # (what is broken, old text, new text, expected words, line of the fault)
 BROKEN_FF = [
-    ("no [ff]", "[ff]\nclocked_on", "[ffx]\nclocked_on", "unknown key 'ffx'", 19),
+    ("no [ff]", "[ff]\nclocked_on", "[ffx]\nclocked_on", "unknown key 'ffx'", 20),
     ("[ff] missing", "[ff]\nclocked_on = \"CLK\"\nnext_state = \"D\"\n", "",
      "kind flip-flop takes an [ff] table", 5),
     ("unknown key in [ff]", 'next_state = "D"', 'next_state = "D"\nclear = "R"',
-     "unknown key 'clear' in [ff]", 22),
-    ("next_state missing", 'next_state = "D"', "", "[ff] needs 'next_state'", 19),
+     "unknown key 'clear' in [ff]", 23),
+    ("next_state missing", 'next_state = "D"', "", "[ff] needs 'next_state'", 20),
     ("clocked_on not an input", 'clocked_on = "CLK"', 'clocked_on = "Q"',
-     "clocked_on 'Q' is not an input pin", 20),
+     "clocked_on 'Q' is not an input pin", 21),
     ("clocked_on unknown", 'clocked_on = "CLK"', 'clocked_on = "CK"',
-     "clocked_on 'CK' is not an input pin", 20),
+     "clocked_on 'CK' is not an input pin", 21),
     ("clocked_on not a clock", 'clocked_on = "CLK"', 'clocked_on = "D"',
-     "clocked_on D is an input of role data, not clock", 20),
+     "clocked_on D is an input of role data, not clock", 21),
     ("two clocks", 'D    = "input data"', 'D    = "input clock"',
-     "pin D has role clock, but the flip-flop is clocked_on CLK", 10),
+     "pin D has role clock, but the flip-flop is clocked_on CLK", 11),
     ("next_state unknown pin", 'next_state = "D"', 'next_state = "D & E"',
-     "next_state: E is not an input pin", 21),
+     "next_state: E is not an input pin", 22),
     ("next_state names the clock", 'next_state = "D"', 'next_state = "D & CLK"',
-     "next_state names the clock CLK", 21),
-    ("next_state unreadable", 'next_state = "D"', 'next_state = "D &"', "next_state: unexpected", 21),
+     "next_state names the clock CLK", 22),
+    ("next_state unreadable", 'next_state = "D"', 'next_state = "D &"', "next_state: unexpected", 22),
     ("[ff] with a [statetable]", 'next_state = "D"',
      'next_state = "D"\n[statetable]\ninputs = "CLK D"\nstate = "Q"\ntable = "- - : - : N"',
-     "kind flip-flop takes an [ff] table, not a [statetable]", 22),
+     "kind flip-flop takes an [ff] table, not a [statetable]", 23),
     ("[ff] with a [function]", 'next_state = "D"', 'next_state = "D"\n[function]\nQ = "D"',
-     "kind flip-flop takes an [ff] table, not a [function]", 22),
+     "kind flip-flop takes an [ff] table, not a [function]", 23),
     ("[ff] in another kind", 'kind = "flip-flop"', 'kind = "state-holding"',
-     "an [ff] table belongs to kind flip-flop, not state-holding", 19),
+     "an [ff] table belongs to kind flip-flop, not state-holding", 20),
     ("two outputs", 'Q    = "output data"', 'Q    = "output data"\nQN   = "output data"',
-     "a flip-flop has one output for now, not ['Q', 'QN']", 8),
+     "a flip-flop has one output for now, not ['Q', 'QN']", 9),
 ]
 
 

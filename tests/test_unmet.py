@@ -40,6 +40,12 @@ def _copy(tmp_path, old, new):
     return path
 
 
+def _without_row(tmp_path, start):
+    """A copy of UNMET.md without the row that starts with `start`."""
+    line = next(l for l in UNMET.read_text().splitlines(keepends=True) if l.startswith(start))
+    return _copy(tmp_path, line, "")
+
+
 def _row(what, kind="cell"):
     return f'| {what} | {kind} | Release 1: central cells | "ec_c2a_1" | no folder |\n'
 
@@ -51,9 +57,7 @@ def test_built_cell_listed_as_not_built_fails(tmp_path):
 
 
 def test_dropped_row_of_an_unbuilt_cell_fails(tmp_path):
-    text = UNMET.read_text()
-    line = next(l for l in text.splitlines(keepends=True) if l.startswith("| ec_c3_1 | cell"))
-    path = _copy(tmp_path, line, "")
+    path = _without_row(tmp_path, "| ec_c3_1 | cell")
     assert any("no 'cell' row for ec_c3_1" in p for p in unmet.problems(unmet=path))
 
 
@@ -109,9 +113,7 @@ def test_bad_not_built_row_fails(tmp_path, old, new, words):
 
 
 def test_area_row_of_a_cell_above_its_floor_is_required(tmp_path):
-    text = UNMET.read_text()
-    line = next(l for l in text.splitlines(keepends=True) if l.startswith("| ec_c2_1 area above floor"))
-    path = _copy(tmp_path, line, "")
+    path = _without_row(tmp_path, "| ec_c2_1 area above floor")
     assert any("ec_c2_1 is 9 sites, its floor 7 sites" in p for p in unmet.problems(unmet=path))
 
 

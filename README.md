@@ -12,7 +12,7 @@ C-element), `ec_c2a_1` (a static asymmetric C-element: B acts on the rise
 only), and `ec_dff_c2mos_1`, a positive-edge D flip-flop (the modified C2MOS
 master-slave latch of the flip-flop comparison paper, 24 transistors, double
 height, 7 sites: 17.52 um2 against the kit's `sky130_fd_sc_hd__dfxtp_1` at
-20.02 um2; `reports/area.md`). One routed block holds a 4-stage C-element FIFO
+20.02 um2, and at its floor; `reports/area.md`). One routed block holds a 4-stage C-element FIFO
 control and one flip-flop on a double-height row. The flip-flop harness
 (`reports/harness_dfxtp_1.md`, proven on `dfxtp_1`) will compare our flip-flops
 with the kit's.
@@ -55,11 +55,12 @@ which git ignores.
 | folder | what |
 |---|---|
 | `cells/<cell>/` | everything of one cell: its description (`.toml`), stick diagram (`.stick`), hand-written Hdl21 schematic (`.schematic.py`), Verilog model (`.v`), committed LEF and Liberty |
+| `cells/planned.txt` | every cell the mission names, built or not (read by the `UNMET.md` check) |
 | `common/` | kit paths (`nokit`), build folders, the cell-description reader (`description.py`) |
 | `schematic/` | devices shared by the schematics, the netlister (`python -m schematic.netlist CELL OUT`), the ec_c2_1 topology study |
-| `stick/` | our stick-diagram compiler (`GRAMMAR.md` is its grammar): `.stick` -> Magic `.mag` |
+| `stick/` | our stick-diagram compiler (`GRAMMAR.md` is its grammar): `.stick` -> Magic `.mag`; `floor.py`, the least width the kit's rules allow for a cell's device rows |
 | `signoff/` | Magic DRC and extraction, the kit's KLayout deck, netgen LVS, ngspice checks, LEF check, Liberty arc check, OpenSTA read; `signoff/cell.py` runs them in order |
-| `views/` | Liberty characterization, Liberty reading and comparison, area report |
+| `views/` | Liberty characterization, Liberty reading and comparison, area report, the `UNMET.md` check (`unmet.py`) |
 | `harness/` | the flip-flop harness: bench, ngspice session, sweeps, power, checks, report, plots |
 | `block/` | the routed FIFO block with one double-height flip-flop: Verilog, OpenROAD Tcl, GDS merge, block DRC and LVS |
 | `bench/` | stage timings (prints, asserts nothing) |
@@ -78,6 +79,7 @@ against it). `cells/ec_c2a_1/ec_c2a_1.toml`:
 ```toml
 kind = "state-holding"    # combinational | state-holding | flip-flop | arbiter
 rows = 1                  # height in 2.72 um cell rows
+kit_peer = "sky130_fd_sc_hd__o21a_1"   # the nearest kit cell, beside it in the area report
 
 [pins]                    # NAME = "DIRECTION ROLE [SUPPLY]"
 A    = "input data"
@@ -134,7 +136,7 @@ VPWR and VGND, a check of the rails under the placed flip-flop and LVS prove.
 
 ## Sign-off of a cell (`signoff/cell.py`)
 
-1. compile the stick diagram to `.mag`, its pins checked against the description (same input, same bytes; a bad file gets `FILE:LINE: message` and no output);
+1. compile the stick diagram to `.mag`, its pins checked against the description and its width against its floor (below; same input, same bytes; a bad file gets `FILE:LINE: message` and no output);
 2. Magic `drc(full)`, zero errors, on the cell between kit tap cells (one in each row it spans) and on an abutment array (itself, a mirrored copy, kit `inv_1` and `fill_1`, two rows with the second flipped to share VPWR; for a double-height cell, kit cells in both of its rows and a second double row on top sharing VGND);
 3. extraction: GDS (with the kit's full-width implant bands added), an LVS netlist and a netlist with parasitic capacitances;
 4. both of the kit's KLayout decks, zero items each, on the GDS of both arrangements. `sky130A.lydrc`: The installed deck ships with its front-end rules off (`FEOL = false`); we run a run-time copy with them on, which is stricter. The kit's second deck, `sky130A_mr.drc` (`python3 -m signoff.klayout_drc GDS OUT --deck mr`: run as installed with `feol`, `beol`, `offgrid` on; it adds rules such as implant notches and counts only the drawing datatype of each metal), also gives zero items on both: both decks are sign-off, for every cell and for the block (`drc_mr`);
@@ -143,9 +145,33 @@ VPWR and VGND, a check of the rails under the placed flip-flop and LVS prove.
 7. LEF from Magic, each pin checked against its layout shape, on the site of the cell's height, equal to the committed one;
 8. Liberty characterized on the extracted netlist at tt, with only the arcs and edges the description allows (an input edge that moves the output alone; where several side states do, the slower is kept), a statetable for a cell that holds, an `ff` group and rising-edge CLK->Q tables for a flip-flop (setup and hold not yet); each committed figure within 1% (or 0.5 ps for delays) of the new one; OpenSTA reads it;
 9. every arc table re-simulated at its middle point within 5% or 2 ps, and no table for an edge the description rules out;
-10. the area report, `reports/area.md`.
+10. the area report, `reports/area.md`: each cell's sites, floor, area, and ratios to dfxtp_1 and to its nearest kit cell (in check mode it must equal a fresh one).
 
-Figures not yet met are rows of `UNMET.md`, which CI prints; nothing else is skipped.
+## The floor of a cell (`stick/floor.py`)
+
+`python -m stick.floor cells/ec_dff_c2mos_1/ec_dff_c2mos_1.stick` prints, for each
+device row as drawn, its order of diffusion contacts (C) and gates (G) along each
+strip and the least width the kit's rules allow for it; the cell's floor is its
+widest row, rounded up to whole sites. Steps, centre to centre: contact to gate
+0.21 um (half licon.1, licon.11a, half poly.1a), stacked gates 0.36 (poly.1a +
+poly.2), contact to contact 0.34 (licon.1 + licon.2); an end contact 0.26 from the
+cell edge (half licon.1, licon.5, half difftap.3), an end gate 0.46 (half poly.1a,
+poly.7, half difftap.3). The rule values sit in one table, tested against the kit's
+deck. Poly contacts, li1 and met1 routing, pins and the alignment of gates between
+rows are not counted, so the floor is a lower bound: the compiler refuses a cell
+narrower than it, and a cell a site or more above it is a row of `UNMET.md`.
+`reports/area.md` gives every cell's floor beside its sites.
+
+## What is not done yet (`UNMET.md`)
+
+`UNMET.md`, which CI prints, is the one list of what the library does not do yet,
+in two tables: figures not met, and every cell, block, structure, view, proof,
+planted fault and CI check that the mission names and CI does not check yet, each
+with the mission's own words. `python -m views.unmet` (in the tests) keeps it
+honest: a cell of `cells/planned.txt` has a "not built" row exactly when it has no
+folder, every folder of `cells/` is signed off in CI, each quote is the mission's,
+and each cell a site or more above its floor has its area row. Nothing else is
+skipped.
 
 ## The flip-flop harness (`harness/run.py`)
 

@@ -73,6 +73,8 @@ and `FIXED_BBOX`/`LEFsite` (`unithd` or `ec_dbl`) properties.
 - a declared pin never placed, or a pin not on li1 of its own net;
 - a pin that the cell's description lacks or gives another direction, or a description pin missing here;
 - a height (rows) other than the description's.
+- a cell narrower than the floor of its device rows (`stick/floor.py`: the least
+  width the kit's rules allow for the contacts and gates along each strip).
 
 DRC, LVS and the extracted simulation remain the judges of the layout; these
 checks only catch drawing mistakes early and point at the line.
