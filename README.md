@@ -11,11 +11,11 @@ Today the library holds three cells: `ec_c2_1` (a static two-input Muller
 C-element), `ec_c2a_1` (a static asymmetric C-element: B acts on the rise
 only), and `ec_dff_c2mos_1`, a positive-edge D flip-flop (the modified C2MOS
 master-slave latch of the flip-flop comparison paper, 24 transistors, double
-height, 7 sites: 17.52 um2 against the kit's `sky130_fd_sc_hd__dfxtp_1` at
-20.02 um2, and at its floor; `reports/area.md`). One routed block holds a 4-stage C-element FIFO
-control and one flip-flop on a double-height row. The flip-flop harness
-(`reports/harness_dfxtp_1.md`, proven on `dfxtp_1`) will compare our flip-flops
-with the kit's.
+height, 7 sites, at its floor: 17.52 um2 against the kit's
+`sky130_fd_sc_hd__dfxtp_1` at 20.02 um2; `reports/area.md`). One routed block
+holds a 4-stage C-element FIFO control and one flip-flop on a double-height
+row. The flip-flop harness (`reports/harness_dfxtp_1.md`, proven on `dfxtp_1`)
+will compare our flip-flops with the kit's.
 
 ## The two commands
 
