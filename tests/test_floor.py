@@ -103,3 +103,17 @@ def test_cli_bad_input_names_file_and_line(tmp_path):
     line = next(i for i, l in enumerate(src.read_text().splitlines(), 1) if "nfet_lvt" in l)
     assert p.returncode == 1
     assert f"{src}:{line}: unknown device 'nfet_lvt'" in p.stderr and "Traceback" not in p.stderr
+
+
+def test_area_report_is_current_and_its_check_catches_a_change(tmp_path, monkeypatch):
+    """reports/area.md equals a fresh report; a copy with one floor changed fails the check
+    that sign-off runs (views.area_report --check)."""
+    from views import area_report
+    committed = (REPO / "reports" / "area.md").read_text()
+    assert area_report.report_text() == committed
+    assert "| ec_dff_c2mos_1 | 7 (double) | 2.92 | 7 |" in committed
+    monkeypatch.setattr(area_report, "REPORTS", tmp_path)
+    (tmp_path / "area.md").write_text(committed)
+    assert area_report.main(["--check"]) == 0
+    (tmp_path / "area.md").write_text(committed.replace("| 2.92 | 7 |", "| 2.76 | 6 |", 1))
+    assert area_report.main(["--check"]) == 1
