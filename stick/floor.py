@@ -56,9 +56,10 @@ def _half(rule):
 
 
 # least centre-to-centre steps between neighbours, and from an end element to the edge
+_CONTACT_TO_GATE = _half("licon.1") + _u("licon.11a") + _half("poly.1a")
 STEP = {
-    ("C", "G"): _half("licon.1") + _u("licon.11a") + _half("poly.1a"),
-    ("G", "C"): _half("licon.1") + _u("licon.11a") + _half("poly.1a"),
+    ("C", "G"): _CONTACT_TO_GATE,
+    ("G", "C"): _CONTACT_TO_GATE,
     ("G", "G"): _u("poly.1a") + _u("poly.2"),
     ("C", "C"): _u("licon.1") + _u("licon.2"),
 }

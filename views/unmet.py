@@ -22,7 +22,7 @@ from pathlib import Path
 from common.description import library
 from common.errors import FileLineError
 from common.paths import CELLS, REPO, SHARED
-from stick.floor import floor_of
+from stick.floor import floor_of, sites_above
 from stick.grammar import parse
 
 FIGURES = ("figure", "target", "now", "where")
@@ -125,21 +125,26 @@ def problems(unmet=REPO / "UNMET.md", planned=CELLS / "planned.txt", cells=CELLS
         if c not in built and c not in cell_rows:
             out.append(f"{unmet}: no 'cell' row for {c} ({planned}:{ln}), which has no folder")
 
-    figures = tables["Figures not met"]
+    return out + _area_problems(unmet, tables["Figures not met"], cells, built)
+
+
+def _area_problems(unmet, figures, cells, built):
+    """A cell a site or more above its floor has its one area row; any other has none."""
+    out = []
     for c in built:
         st = parse(cells / c / f"{c}.stick")
         f = floor_of(st)
         mine = [(ln, r) for ln, r in figures if re.match(rf"{re.escape(c)} area\b", r["figure"])]
-        if st.sites - f.sites >= 1:
+        if sites_above(st.sites, f) >= 1:
             want = f"{st.sites} sites, floor {f.sites} sites"
             ok = [ln for ln, r in mine if r["figure"] == f"{c} area above floor" and want in r["now"]]
             if len(mine) != 1 or not ok:
                 out.append(f"{unmet}: {c} is {st.sites} sites, its floor {f.sites} sites "
                            f"({f.um:.2f} um): one figure row '{c} area above floor' whose "
                            f"'now' says '{want}'")
-        for ln, r in mine if st.sites - f.sites < 1 else []:
-            out.append(f"{unmet}:{ln}: {c} is {st.sites} sites, within a site of its floor "
-                       f"({f.sites} sites): no area row")
+        else:
+            out += [f"{unmet}:{ln}: {c} is {st.sites} sites, within a site of its floor "
+                    f"({f.sites} sites): no area row" for ln, _ in mine]
     return out
 
 
