@@ -4,6 +4,7 @@
 #   make cell CELL=name   sign off one cell by name (check mode: committed views must match)
 #   make block            place, route and sign off the block
 #   make harness CELL=c   the flip-flop harness at tt and ss: prints its table, writes its report
+#   make reports          area, topology, harness of dfxtp_1, our flip-flops beside it
 #   make bench            print the wall time of each stage
 # Each target first makes the project's venv (scripts/setup_venv.sh).
 
@@ -28,6 +29,7 @@ reports: venv
 	$(VPY) -m views.area_report > /dev/null
 	$(VPY) -m schematic.topology_choice
 	for c in $(HARNESS_CELLS); do $(VPY) -m harness.run $$c --report || exit 1; done
+	$(VPY) -m harness.compare --run
 
 cell: venv
 	$(VPY) -m signoff.cell $(CELL)

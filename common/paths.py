@@ -2,6 +2,8 @@
 import os
 from pathlib import Path
 
+from common.kit import LIB_CORNERS
+
 REPO = Path(__file__).resolve().parent.parent
 CELLS = REPO / "cells"
 BUILD = Path(os.environ.get("EC_BUILD", REPO / "build"))
@@ -20,3 +22,9 @@ def cell_build(cell: str) -> Path:
     d = BUILD / cell
     d.mkdir(parents=True, exist_ok=True)
     return d
+
+
+def cell_lib(cell: str, corner: str) -> Path:
+    """The committed Liberty view of one cell at one corner (tt, ss...), named
+    after the kit's corner: cells/<cell>/<cell>__tt_025C_1v80.lib."""
+    return CELLS / cell / f"{cell}__{LIB_CORNERS[corner]}.lib"

@@ -10,6 +10,7 @@ charge going into the load. The DUT has its own supply.
 The source waveforms are set per point with `alter @vclk[pwl]`; the circuit,
 and so the models, load once per session.
 """
+import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -89,13 +90,13 @@ def pwl(points, vdd):
     return "[ " + " ".join(f"{t:.5f}n {v * vdd:.4f}" for t, v in points) + " ]"
 
 
-def levels(changes, start):
+def levels(changes, start, ramp=EDGE):
     """Corner points of a 0/1 wave: start level, then (time, new level) changes,
-    each a linear ramp of EDGE ns."""
+    each a linear ramp of `ramp` ns (0-100 %) starting at its time."""
     pts, lvl = [(0.0, start)], start
     for t, v in sorted(changes):
         if v != lvl:
-            pts += [(t, lvl), (t + EDGE, v)]
+            pts += [(t, lvl), (t + ramp, v)]
             lvl = v
     return pts
 
@@ -105,4 +106,9 @@ def alters(clk_pts, d_pts, vdd):
 
 
 def tran(tstop, tmax):
-    return f"tran {tmax:.4f}n {tstop:.4f}n 0 {tmax:.4f}n"
+    """A transient to tstop (ns), at most tmax per step. tstop is taken up to a
+    whole number of steps: ngspice 45 can stop with "timestep too small" on a last
+    step far shorter than the others (seen at 13.1561 ns with 0.011 ns steps)."""
+    tmax = round(tmax, 4)
+    steps = math.ceil(round(tstop / tmax, 6))
+    return f"tran {tmax:.4f}n {steps * tmax:.4f}n 0 {tmax:.4f}n"

@@ -12,9 +12,7 @@ from common import kit
 from views import libread
 
 # the kit Liberty of each bench corner (same voltage and temperature)
-KIT_LIBS = {"tt": "sky130_fd_sc_hd__tt_025C_1v80.lib",
-            "ss": "sky130_fd_sc_hd__ss_100C_1v60.lib",
-            "ff": "sky130_fd_sc_hd__ff_n40C_1v95.lib"}
+KIT_LIBS = {c: f"sky130_fd_sc_hd__{n}.lib" for c, n in kit.LIB_CORNERS.items()}
 CLKQ_REL = {"tt": 0.15, "ss": 0.20}   # stable Clk-to-Q against the kit's table
 ENERGY_FACTOR = 1.5                    # all-zeros energy against CLK internal_power
 

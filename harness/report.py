@@ -5,7 +5,7 @@ import re
 
 from common.paths import BUILD, REPORTS
 from . import checks, netlists, power, recheck
-from .sweep import Counts, PUSHOUT
+from .sweep import Counts, PUSHOUT, liberty_hold, liberty_setup
 
 EDGES = ("rise", "fall")
 ORDER = {"extracted": 0, "given": 1, "bare": 2}
@@ -21,13 +21,6 @@ def report_path(cell):
 
 def ps(v):
     return "-" if v is None else f"{v * 1e3:.1f}"
-
-
-def liberty_hold(h):
-    """The hold that goes to Liberty: the later (larger) of the minimum of
-    hold + Clk-to-Q and the 10 % push-out edge. A hold is a safety limit."""
-    cands = [v for v in (h["opt_offset"], h["stable_boundary"]) if v is not None]
-    return max(cands)
 
 
 def kit_checks(results):
@@ -105,21 +98,26 @@ def text(cell, results):
     L += ["", "Slews in ps.", "",
           "## Setup: minimum D-to-Q (ps)", "",
           "D edge = the data edge before the clock. Offset = Clk - D.", "",
+          "**Liberty setup** = the optimum setup, but no earlier than the 10 % push-out edge: "
+          "STA adds the stable Clk-to-Q after the clock, which holds only where Q is not "
+          "pushed out past 10 %.", "",
           "| corner | netlist | D edge | min D-to-Q | optimum setup | Clk-to-Q there | "
-          "stable Clk-to-Q | fails below | 10 % push-out edge |",
-          "|---|---|---|---|---|---|---|---|---|"]
+          "stable Clk-to-Q | fails below | 10 % push-out edge | **Liberty setup** |",
+          "|---|---|---|---|---|---|---|---|---|---|"]
     L += _edge_rows(results, "setup", lambda s: [
         f"**{ps(s['min_metric'])}**", ps(s["opt_offset"]), ps(s["clk_q_at_opt"]),
-        ps(s["stable_clk_q"]), ps(s["failure_boundary"]), ps(s["stable_boundary"])])
+        ps(s["stable_clk_q"]), ps(s["failure_boundary"]), ps(s["stable_boundary"]),
+        f"**{ps(liberty_setup(s))}**"])
     L += ["", "Delay of the flip-flop = the worse (larger) of its two minimum D-to-Q: "
           + ", ".join(f"{r['corner']} {r['variant']} {ps(r['delay_ns'])}" for r in results)
           + " ps.", "",
           "## Hold (ps)", "",
           "Trailing edge = the data edge after the clock (D returns to its old level); "
           "offset = D - Clk. \"rise\" is Liberty's hold rise_constraint.", "",
-          "**Liberty hold** = the later (larger) of the offset that minimizes hold + Clk-to-Q "
-          "(the setup's rule, applied to the trailing edge) and the 10 % push-out edge: a hold "
-          "is a safety limit, so the later of the two.", "",
+          "**Liberty hold** = the 10 % push-out edge, the end of the paper's hold zone (its "
+          "Fig. 4: a late data transition may come after it). The offset that minimizes "
+          "hold + Clk-to-Q (the setup's rule, applied to the trailing edge) is shown beside "
+          "it.", "",
           "| corner | netlist | trailing edge | min hold + Clk-to-Q at | 10 % push-out edge | "
           "fails below | stable Clk-to-Q | **Liberty hold** |",
           "|---|---|---|---|---|---|---|---|"]

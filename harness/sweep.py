@@ -159,3 +159,22 @@ def find(measure, lo, hi, counts=Counts()):
         "points": [{**asdict(pts[x]), "metric": pts[x].metric if pts[x].captured else None}
                    for x in sorted(pts)],
     }
+
+
+
+def liberty_setup(s):
+    """The setup that goes to Liberty, from a setup sweep's figures: the optimum
+    setup (the offset at the minimum D-to-Q), but no earlier than the 10 %
+    push-out edge. STA adds the table's stable Clk-to-Q after the clock edge, which
+    holds only where Q is not pushed out past 10 %; the paper's optimum can lie
+    inside that metastable zone (its Fig. 4)."""
+    return max(v for v in (s["opt_offset"], s["stable_boundary"]) if v is not None)
+
+
+def liberty_hold(h):
+    """The hold that goes to Liberty, from a hold sweep's figures: its 10 % push-out
+    edge, the end of the paper's hold zone (Fig. 4: a late data transition may come
+    after it). The minimum of hold + Clk-to-Q, found the way the optimum setup is,
+    lies later still where Q is stable (7 to 30 ps on ec_dff_c2mos_1): it is
+    reported beside this, not used. With no unstable point in the sweep, the minimum."""
+    return h["stable_boundary"] if h["stable_boundary"] is not None else h["opt_offset"]

@@ -30,18 +30,38 @@ STEPS_PER_U = 40   # maximum time step = u / 40 (8 ps for u = 0.31 ns)
 @dataclass
 class Timeline:
     u: float
+    # 0-100 % ramps of the CLK and D sources (ns): the harness's own bench keeps
+    # bench.EDGE behind its inverters; the Liberty bench (harness/constraints.py)
+    # drives the pins with the table's slews. Every term below that a longer ramp
+    # adds is zero at EDGE, so the harness's windows do not depend on it.
+    clk_ramp: float = bench.EDGE
+    d_ramp: float = bench.EDGE
+
+    @property
+    def _xc(self):
+        return max(0.0, self.clk_ramp - bench.EDGE)
+
+    @property
+    def _xd(self):
+        return max(0.0, self.d_ramp - bench.EDGE)
+
+    @property
+    def skew(self):
+        """D's edges start this much after their nominal time, so that x is the
+        offset between the 50 % points of the two source ramps."""
+        return (self.clk_ramp - self.d_ramp) / 2
 
     @property
     def w_high(self):
-        return 2 * self.u
+        return 2 * self.u + self._xc
 
     @property
     def setup_range(self):
-        return (-1.5 * self.u, 2.5 * self.u)
+        return (-1.5 * self.u - (self._xc + self._xd) / 2, 2.5 * self.u + (self._xc + self._xd) / 2)
 
     @property
     def hold_range(self):
-        return (-2.0 * self.u, 2.0 * self.u)
+        return (-2.0 * self.u - (self._xc + self._xd) / 2, 2.0 * self.u + (self._xc + self._xd) / 2)
 
     def sweep_range(self, kind):
         return self.setup_range if kind == "setup" else self.hold_range
@@ -50,11 +70,11 @@ class Timeline:
     def t_cap(self):
         """The capturing clock edge at the source: D's earliest edge comes 1 u
         after the loading pulse has ended."""
-        return T_INIT + self.w_high + self.u + self.setup_range[1]
+        return T_INIT + self.w_high + self.u + self.setup_range[1] + self._xc + self._xd
 
     @property
     def tstop(self):
-        return self.t_cap + 4 * self.u
+        return self.t_cap + 4 * self.u + self._xc + self._xd
 
     @property
     def tmax(self):
@@ -72,11 +92,13 @@ def waves(kind, edge, x, tl: Timeline):
     """Corner points of the CLK and D source waves for one point."""
     new = new_level(kind, edge)
     old = 1 - new
-    clk = bench.levels([(T_INIT, 1), (T_INIT + tl.w_high, 0), (tl.t_cap, 1)], 0)
+    clk = bench.levels([(T_INIT, 1), (T_INIT + tl.w_high, 0), (tl.t_cap, 1)], 0, tl.clk_ramp)
+    k = tl.skew
     if kind == "setup":
-        d = bench.levels([(tl.t_cap - x, new)], old)
+        d = bench.levels([(tl.t_cap - x + k, new)], old, tl.d_ramp)
     else:
-        d = bench.levels([(tl.t_cap - tl.setup_range[1], new), (tl.t_cap + x, old)], old)
+        d = bench.levels([(tl.t_cap - tl.setup_range[1] + k, new), (tl.t_cap + x + k, old)], old,
+                         tl.d_ramp)
     return clk, d
 
 
@@ -121,10 +143,10 @@ def point(session, vdd, tl: Timeline, kind, edge, x, slews=False, tmax=None):
     return Point(x, offset=offset * 1e9, clk_q=clk_q, captured=captured), r
 
 
-def probe(session, vdd, edge):
+def probe(session, vdd, edge, clk_ramp=bench.EDGE, d_ramp=bench.EDGE):
     """A setup point far from the edge on a generous timeline: the stable
     Clk-to-Q that sets u, and the bench's measured slews (ns)."""
-    tl = Timeline(PROBE_U)
+    tl = Timeline(PROBE_U, clk_ramp, d_ramp)
     p, r = point(session, vdd, tl, "setup", edge, tl.setup_range[1], slews=True, tmax=PROBE_TMAX)
     if not p.captured:
         raise sb.BenchError(f"Q did not follow D ({edge}) even with a setup of "

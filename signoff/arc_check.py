@@ -4,7 +4,8 @@
 
 For every arc that the cell's description gives (input -> output, each output
 edge it causes) and each of its tables (cell_ and _transition), the point
-index_1[mid], index_2[mid] is simulated on the bench of views/liberty.py.
+index_1[mid], index_2[mid] is simulated on the bench of views/liberty.py, at the
+corner the Liberty file names (its default_operating_conditions).
 Pass when |sim - table| <= max(5% of table, 2 ps) for every table; exit 1 otherwise.
 A table the description does not call for (an edge an input cannot cause) fails too.
 """
@@ -39,7 +40,8 @@ def check(lib, netlist, desc, related=None, kind=None, folder=None):
     """Every table of every arc at its middle point, in one ngspice session.
     Return (ok, [messages])."""
     text = Path(lib).read_text()
-    folder = Path(folder or cell_build(desc.name) / "arc_check")
+    corner = libread.corner(text)
+    folder = Path(folder or cell_build(desc.name) / f"arc_check_{corner}")
     msgs = extra_tables(text, desc)
     tables = []          # (arc, kind, mid index, slew, load, table value)
     for arc in desc.arcs():
@@ -51,7 +53,8 @@ def check(lib, netlist, desc, related=None, kind=None, folder=None):
             i, j = len(i1) // 2, len(i2) // 2
             tables.append((arc, k, edge, (i, j), i1[i], i2[j], vals[i][j]))
     sims = liberty.simulate_points(
-        netlist, desc, sorted({(a.pin, a.out, e, s, c) for a, _, e, _, s, c, _ in tables}), folder)
+        netlist, desc, sorted({(a.pin, a.out, e, s, c) for a, _, e, _, s, c, _ in tables}), folder,
+        corner)
     ok = not msgs
     for arc, k, edge, (i, j), slew, load, want in tables:
         dly, tr = sims[(arc.pin, arc.out, edge, slew, load)]
@@ -60,7 +63,7 @@ def check(lib, netlist, desc, related=None, kind=None, folder=None):
         good = abs(got - want) <= tol
         ok &= good
         msgs.append(("" if good else "FAIL ") +
-                    f"{desc.name} {arc.pin}->{arc.out} {k} [{i}][{j}] (slew {slew} ns, load {load} pF): "
+                    f"{desc.name} {corner} {arc.pin}->{arc.out} {k} [{i}][{j}] (slew {slew} ns, load {load} pF): "
                     f"table {want * 1e3:.2f} ps, simulated {got * 1e3:.2f} ps, "
                     f"diff {(got - want) * 1e3:+.2f} ps, tolerance {tol * 1e3:.2f} ps")
     return ok, msgs

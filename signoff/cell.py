@@ -16,9 +16,13 @@ Stages, each a failing exit on a miss:
            hand-written Hdl21 schematic
   sim      extracted netlist at tt and ss against the description (and the Verilog model)
   lef      Magic LEF; pins checked against the layout; equal to the committed one
-  liberty  characterized on the extracted netlist; committed figures within 1% (or 0.5 ps)
-  sta      OpenSTA reads the Liberty file and times a small netlist of the cell
+  liberty  characterized on the extracted netlist at tt and ss (a flip-flop's setup and
+           hold by the harness's method); committed figures within 1% (or 0.5 ps)
+  sta      OpenSTA reads each corner's Liberty file and times a small netlist of the cell
+           (a flip-flop: a reg-to-reg pair, hold met, setup as its table)
   arc      every arc table re-simulated at its middle point within 5% (or 2 ps)
+  ffcheck  a flip-flop's setup, hold and CLK->Q re-simulated by a fixed-offset bench of
+           its own (signoff/ff_check.py); nothing to do for other cells
   report   area beside its floor and the kit's cells (reports/area.md: written, or in
            check mode equal to a fresh one)
 Stage times go to build/CELL/stage_times.txt for bench/bench.py.
@@ -27,11 +31,12 @@ import shutil
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from common import description
 from common.kit import main_guard
-from common.paths import REPO, cell_build, cell_src
+from common.paths import REPO, cell_build, cell_lib, cell_src
 from stick.compile import compile_stick
 from stick.grammar import StickError
 from stick.geometry import SITE, ROW_H
@@ -43,6 +48,8 @@ from .lvs import lvs
 from .spicebench import subckt_ports
 
 PY = sys.executable
+# Liberty corners of every cell: a block needs setup at the slow corner
+LIB_CORNERS = ("tt", "ss")
 
 
 class StageFailed(Exception):
@@ -128,18 +135,36 @@ class Signoff:
         self._commit_or_compare(new, self.src / f"{self.cell}.lef", exact=True)
 
     def liberty(self):
-        new = self.out / f"{self.cell}.lib"
-        py("views.liberty", self.out / f"{self.cell}.pex.spice", self.cell, new,
-           "--area", f"{self.width_um * self.desc.rows * ROW_H * 0.005:.4f}", "--desc", self.desc_path)
-        self._commit_or_compare(new, self.src / f"{self.cell}.lib", exact=False)
+        """Both corners at once (one ngspice each), then each compared or committed."""
+        area = f"{self.width_um * self.desc.rows * ROW_H * 0.005:.4f}"
+        new = {c: self.out / cell_lib(self.cell, c).name for c in LIB_CORNERS}
+        with ThreadPoolExecutor(max_workers=len(LIB_CORNERS)) as ex:
+            logs = list(ex.map(lambda c: py("views.liberty", self.out / f"{self.cell}.pex.spice",
+                                            self.cell, new[c], "--corner", c, "--area", area,
+                                            "--desc", self.desc_path), LIB_CORNERS))
+        print("".join(logs), end="")
+        for c in LIB_CORNERS:
+            self._commit_or_compare(new[c], cell_lib(self.cell, c), exact=False)
 
     def sta(self):
-        print(py("signoff.sta_read", self.src / f"{self.cell}.lib", self.cell,
-                 "--desc", self.desc_path), end="")
+        for c in LIB_CORNERS:
+            print(py("signoff.sta_read", cell_lib(self.cell, c), self.cell,
+                     "--desc", self.desc_path), end="")
 
     def arc(self):
-        print(py("signoff.arc_check", self.src / f"{self.cell}.lib",
-                 self.out / f"{self.cell}.pex.spice", self.cell, "--desc", self.desc_path), end="")
+        for c in LIB_CORNERS:
+            print(py("signoff.arc_check", cell_lib(self.cell, c), self.out / f"{self.cell}.pex.spice",
+                     self.cell, "--desc", self.desc_path), end="")
+
+    def ffcheck(self):
+        if self.desc.clock is None:
+            print(f"[{self.cell}] no setup or hold tables: nothing to re-simulate")
+            return
+        with ThreadPoolExecutor(max_workers=len(LIB_CORNERS)) as ex:
+            logs = list(ex.map(lambda c: py("signoff.ff_check", cell_lib(self.cell, c),
+                                            self.out / f"{self.cell}.pex.spice", self.cell,
+                                            "--desc", self.desc_path), LIB_CORNERS))
+        print("".join(logs), end="")
 
     def report(self):
         # check mode: the committed report must equal a fresh one, as the LEF must
@@ -158,7 +183,7 @@ class Signoff:
             py("views.lib_compare", committed, new)
 
     STAGES = ["compile", "drc", "extract", "klayout", "lvs", "sim", "lef", "liberty", "sta",
-              "arc", "report"]
+              "arc", "ffcheck", "report"]
 
     def run(self, only=None):
         times = []

@@ -2,15 +2,18 @@
 
     python3 -m signoff.sta_read LIB CELL [--desc FILE]
 
-The kit's sky130_fd_sc_hd tt Liberty is read first, so the cell library is
-checked the way a block uses it: beside the kit's, in one STA session.
+The kit's sky130_fd_sc_hd Liberty of the same corner (read from the file's
+default_operating_conditions) is read first, so the cell library is checked
+the way a block uses it: beside the kit's, in one STA session.
 Netlist (written to build/<cell>/sta/): the output of u1 drives u2's first
 input that has an arc to that output (from the cell's description); every
 other input is a port. The path in1 -> u1 -> u2 -> out is reported. A
 flip-flop's output drives u2's first data input instead, both clocked from one
-port clk: the path clk -> u1/CLK -> u1/Q -> u2/D is reported (unconstrained
-until the Liberty has setup and hold). Fails (exit 1) on any Error or Warning
-from sta, on a missing path, or on a non-positive arrival time.
+port clk (a reg-to-reg pair, zero logic between): the setup and hold checks of
+u1/CLK -> u1/Q -> u2/D are reported; hold must be met, and the library setup
+and hold times must be the Liberty tables interpolated at the reported slews.
+Fails (exit 1) on any Error or Warning from sta, on a missing path, on a
+non-positive arrival time, or on a failed flip-flop check.
 """
 import argparse
 import re
@@ -21,6 +24,7 @@ from common import description, kit
 from common.kit import main_guard
 from common.paths import cell_build
 from common.run import run
+from views import libread
 
 
 def chain(desc):
@@ -64,11 +68,17 @@ report_checks -from [get_ports in1] -to [get_ports out] -path_delay min -digits 
 """
 
 
+CLK_SLEW = 0.05    # ns, the clock's transition at both flip-flops
+TOL_NS = 0.0001    # STA's constraint against our interpolation of the table (it prints 5 digits)
+
+
 def clocked_tcl(kit_lib, lib, vfile, top, desc):
-    """A real clock on port clk; the reported path runs from u1's clock pin through
-    u1's output to u2's data input."""
+    """A real clock on port clk reaching both flip-flops (ideal, CLK_SLEW); the
+    checked path runs from u1's clock pin through u1's output into u2's data pin
+    with zero logic between: setup (max) and hold (min), with each pin's slew."""
     out, chained = chain(desc)
-    through = f"-through [get_pins u1/{out}] -through [get_pins u2/{chained}] -unconstrained"
+    # -unconstrained: a file with no setup or hold table still shows the path (and fails)
+    path = f"-from [get_pins u1/{desc.clock}] -to [get_pins u2/{chained}] -unconstrained"
     return f"""read_liberty {kit_lib}
 read_liberty {Path(lib).resolve()}
 read_verilog {vfile}
@@ -77,19 +87,52 @@ create_clock -name clk -period 10 [get_ports clk]
 set_input_delay 0 -clock clk [delete_from_list [all_inputs] [get_ports clk]]
 set_output_delay 0 -clock clk [all_outputs]
 set_input_transition 0.05 [all_inputs]
+set_clock_transition {CLK_SLEW} [get_clocks clk]
 set_load 0.005 [get_ports out]
-report_checks {through} -path_delay max -fields {{slew cap}} -digits 4
-report_checks {through} -path_delay min -digits 4
+report_checks {path} -path_delay max -fields {{slew cap}} -digits 5
+report_checks {path} -path_delay min -fields {{slew cap}} -digits 5
 """
 
 
+def reg_to_reg(text, lib_text, desc):
+    """Problems with the two checks at u2: hold not met, or a library setup or hold
+    time that is not the Liberty table interpolated at the CLK and D slews."""
+    _, chained = chain(desc)
+    cell = libread.cell(lib_text, desc.name)
+    problems = []
+    for part in text.split("Path Type:")[1:]:
+        kind = "setup" if part.startswith(" max") else "hold"
+        m = re.search(r"([-0-9.]+)\s+[-0-9.]+\s+[-0-9.]+\s+([v^])\s+u2/%s\b" % chained, part)
+        lib = re.search(r"([-0-9.]+)\s+[-0-9.]+\s+library %s time" % kind, part)
+        slack = re.search(r"([-0-9.]+)\s+slack \((MET|VIOLATED)\)", part)
+        if not (m and lib and slack):
+            problems.append(f"the {kind} check at u2/{chained} is not reported")
+            continue
+        d_slew, edge = float(m.group(1)), "rise" if m.group(2) == "^" else "fall"
+        table = libread.lut(libread.timing(cell, chained, desc.clock, f"{kind}_rising"),
+                            f"{edge}_constraint")
+        want = libread.interp(*table, CLK_SLEW, d_slew)
+        # the report shows the required time moved by the constraint: -setup, +hold
+        got = -float(lib.group(1)) if kind == "setup" else float(lib.group(1))
+        if abs(got - want) > TOL_NS:
+            problems.append(f"library {kind} time {got:.5f} ns is not the {edge}_constraint table "
+                            f"at CLK slew {CLK_SLEW}, D slew {d_slew}: {want:.5f} ns")
+        if kind == "hold" and slack.group(2) != "MET":
+            problems.append(f"hold not met u1 -> u2: slack {slack.group(1)} ns")
+    if len(text.split("Path Type:")) < 3:
+        problems.append("no setup and hold checks reported from u1 to u2")
+    return problems
+
+
 def check(lib, desc):
-    """Run sta; return (ok, problems, report text)."""
-    folder = cell_build(desc.name) / "sta"
+    """Run sta with the kit's Liberty of the file's corner; return (ok, problems, report text)."""
+    lib_text = Path(lib).read_text()
+    corner = libread.corner(lib_text)
+    folder = cell_build(desc.name) / f"sta_{corner}"
     folder.mkdir(parents=True, exist_ok=True)
     top = f"{desc.name}_pair"
     (folder / f"{top}.v").write_text(verilog(desc))
-    kit_lib = kit.hd("lib", "sky130_fd_sc_hd__tt_025C_1v80.lib")
+    kit_lib = kit.hd("lib", f"sky130_fd_sc_hd__{kit.LIB_CORNERS[corner]}.lib")
     (folder / "read.tcl").write_text(tcl(kit_lib, lib, f"{top}.v", top, desc))
     text = run(["sta", "-no_init", "-no_splash", "-exit", "read.tcl"], folder, "sta.log",
                check=False)
@@ -107,6 +150,8 @@ def check(lib, desc):
     for inst in ("u1/", "u2/"):
         if inst not in text:
             problems.append(f"path does not pass through {inst[:-1]}")
+    if desc.clock is not None and not problems:
+        problems += reg_to_reg(text, lib_text, desc)
     return not problems, problems, text
 
 

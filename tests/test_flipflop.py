@@ -41,9 +41,10 @@ def netlist(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def lib(netlist, tmp_path_factory):
-    """Liberty characterized on the schematic netlist (area: any, there is no LEF yet)."""
+    """Liberty characterized on the schematic netlist at tt (area: any, there is no LEF
+    yet), without the setup and hold tables (tests/test_ff_timing.py has those)."""
     folder = tmp_path_factory.mktemp("lib")
-    data = liberty.characterize(netlist, DESC, folder / "char")
+    data = liberty.characterize(netlist, DESC, folder / "char", "tt", constraints_too=False)
     path = folder / f"{CELL}.lib"
     path.write_text(liberty.write_liberty(data, DESC, 20.0, netlist.name))
     return path
@@ -141,11 +142,13 @@ def test_arc_check_passes_and_halved_clock_to_q_fails(lib, netlist, tmp_path):
         [m for m in bad[1] if "CLK->Q cell_rise" in m]
 
 
-def test_sta_reads_the_liberty(lib, tmp_path):
+def test_sta_fails_a_flipflop_without_setup_and_hold(lib, tmp_path):
+    """OpenSTA reads the file and reports the path u1/CLK -> u1/Q -> u2/D, but with no
+    setup or hold table the reg-to-reg checks are missing: sta_read fails."""
     r = cli(["signoff.sta_read", lib, CELL], tmp_path)
-    assert r.returncode == 0, r.stdout + r.stderr
     assert "u1/CLK (ec_dff_c2mos_1)" in r.stdout and "u1/Q (ec_dff_c2mos_1)" in r.stdout
     assert "u2/D (ec_dff_c2mos_1)" in r.stdout
+    assert r.returncode == 1 and "check at u2/D is not reported" in r.stdout, r.stdout[-2000:]
 
 
 # The static-hold gate: Q within 10% of its rail at every sample and at the DC end.

@@ -409,3 +409,71 @@ def test_committed_report_matches_a_fresh_run(dfxtp):
     committed = report.report_path(DFF).read_text()
     fresh = report.text(DFF, list(results.values()))
     assert not report.differences(committed, fresh), report.differences(committed, fresh)
+
+
+# ---------------------------------------------------------------- ec_dff_c2mos_1 beside dfxtp_1
+
+C2MOS = "ec_dff_c2mos_1"
+
+
+@pytest.fixture(scope="module")
+def c2mos():
+    """The harness on ec_dff_c2mos_1's signed-off extraction at tt and ss (into the
+    build folder, where `make reports` puts it)."""
+    import conftest
+    from harness import bench, run
+    conftest.signoff_of(C2MOS)
+    return {r["corner"]: r for r in run.run_cell(C2MOS, ["tt", "ss"], bench.Spec())}
+
+
+def test_c2mos_agrees_with_its_independent_resimulation(c2mos):
+    for corner in ("tt", "ss"):
+        rows = c2mos[corner]["recheck"]
+        assert len(rows) == 6 and all(r["ok"] for r in rows), report.checks_text(rows)
+
+
+def test_committed_comparison_matches_a_fresh_run(c2mos, dfxtp):
+    from harness import compare
+    _, results, _ = dfxtp
+    both = {(DFF, c): results[("extracted", c)] for c in ("tt", "ss")}
+    both.update({(C2MOS, c): c2mos[c] for c in ("tt", "ss")})
+    committed = compare.PATH.read_text()
+    fresh = compare.text(both)
+    assert not report.differences(committed, fresh), report.differences(committed, fresh)
+    # the report names its plots, and the harness made them
+    for (cell, corner), res in both.items():
+        assert report.build_path(res, ".png") in committed
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_pdp_goal_limit(corner):
+    """PDP at most 0.8 x dfxtp_1's: just inside met, just past not (ratio, one-sided)."""
+    from harness import compare
+    (figure, pattern, limit), = compare.GOALS
+    ref = 7.744
+    for margin, met in ((-EPS, True), (+EPS, False)):
+        g = compare.goal_gate(C2MOS, corner, figure, pattern, limit, ref * (limit + margin), ref)
+        assert g["met"] is met, margin
+        assert g["figure"] == f"{C2MOS} PDP pseudorandom at {corner}"
+
+
+def test_comparison_needs_its_results(tmp_path):
+    """With no harness result, a clear error naming the command to run, exit 2."""
+    r = subprocess.run([sys.executable, "-m", "harness.compare"], cwd=REPO,
+                       env=dict(os.environ, EC_BUILD=str(tmp_path / "build")),
+                       capture_output=True, text=True)
+    assert r.returncode == 2 and "Traceback" not in r.stderr, r.stderr
+    assert "make harness CELL=" in r.stderr
+
+
+@pytest.mark.parametrize("opt,edge,setup,hold", [
+    (0.060, 0.054, 0.060, 0.054),     # the optimum in the stable region: setup is the optimum
+    (0.200, 0.215, 0.215, 0.215),     # the optimum pushed out past 10 %: the edge
+    (0.100, None, 0.100, 0.100),      # no unstable point in the sweep: the optimum
+], ids=["optimum stable", "optimum pushed out", "no edge"])
+def test_liberty_rules(opt, edge, setup, hold):
+    """Liberty setup = the later of the optimum and the 10 % edge; Liberty hold = the
+    10 % edge of the hold sweep (its minimum of hold + Clk-to-Q is not used)."""
+    from harness.sweep import liberty_hold, liberty_setup
+    s = {"opt_offset": opt, "stable_boundary": edge}
+    assert liberty_setup(s) == setup and liberty_hold(s) == hold

@@ -13,13 +13,13 @@ from pathlib import Path
 import pytest
 
 from common import description
-from common.paths import REPO
+from common.paths import REPO, cell_lib
 from signoff import sim_cell
 from views import liberty
 
 CELL = "ec_c2_1"
 STANDIN = REPO / "tests/cases/ec_c2_1_standin.spice"
-LIB = REPO / "cells" / CELL / f"{CELL}.lib"
+LIB = cell_lib(CELL, "tt")
 DESC = description.of_cell(CELL)
 
 
@@ -106,8 +106,9 @@ def test_arc_check_passes_and_halved_delay_fails(tmp_path, pex):
     assert "FAIL" in bad.stdout
 
 
-def test_sta_reads_lib(tmp_path):
-    r = cli(["signoff.sta_read", LIB, CELL], tmp_path)
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_sta_reads_lib(tmp_path, corner):
+    r = cli(["signoff.sta_read", cell_lib(CELL, corner), CELL], tmp_path)
     assert r.returncode == 0, r.stdout + r.stderr
     assert "u2/Y (ec_c2_1)" in r.stdout
 
@@ -192,7 +193,7 @@ def test_netlist_that_disobeys_the_description_fails_naming_it(tmp_path):
 def test_c2a_liberty_has_only_the_arcs_that_exist():
     """ec_c2a_1: A->Y both edges, B->Y rise only, positive unate, and a statetable."""
     from views import libread
-    text = (REPO / "cells/ec_c2a_1/ec_c2a_1.lib").read_text()
+    text = cell_lib("ec_c2a_1", "tt").read_text()
     cell = libread.cell(text, "ec_c2a_1")
     has = {(rel, k) for rel in ("A", "B") for k in liberty.KINDS
            if next(libread.groups(libread.timing(cell, "Y", rel), k), None)}
@@ -209,7 +210,7 @@ def test_arc_check_rejects_a_table_the_description_rules_out():
     from signoff.arc_check import extra_tables
     from views import libread
     d = description.of_cell("ec_c2a_1")
-    text = (REPO / "cells/ec_c2a_1/ec_c2a_1.lib").read_text()
+    text = cell_lib("ec_c2a_1", "tt").read_text()
     assert extra_tables(text, d) == []
     cell = libread.cell(text, "ec_c2a_1")
     a_fall = next(libread.groups(libread.timing(cell, "Y", "A"), "cell_fall"))

@@ -145,3 +145,43 @@ def test_missing_mission_is_a_clear_error(tmp_path):
     with pytest.raises(unmet.UnmetError, match="the mission is missing"):
         unmet.problems(mission=tmp_path / "MISSION.md")
     assert (SHARED / "MISSION.md").exists()
+
+
+# ---------------------------------------------------------------- goals of the flip-flop comparison
+
+GOALS = REPO / "reports" / "dff_compare.md"
+
+
+def _goals_copy(tmp_path, old, new):
+    text = GOALS.read_text()
+    assert old in text, old
+    path = tmp_path / "dff_compare.md"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+def test_goal_not_met_needs_its_row(tmp_path):
+    path = _without_row(tmp_path, "| ec_dff_c2mos_1 PDP pseudorandom at ss |")
+    assert any("no figure row 'ec_dff_c2mos_1 PDP pseudorandom at ss'" in p
+               for p in unmet.problems(unmet=path))
+
+
+def test_goal_met_has_no_row(tmp_path):
+    path = _copy(tmp_path, "| ec_dff_c2mos_1 PDP pseudorandom at ss |",
+                 "| ec_dff_c2mos_1 PDP pseudorandom at tt | at most 0.8 x dfxtp_1 | met | - |\n"
+                 "| ec_dff_c2mos_1 PDP pseudorandom at ss |")
+    assert any("'ec_dff_c2mos_1 PDP pseudorandom at tt' is met" in p
+               for p in unmet.problems(unmet=path))
+
+
+def test_goal_report_read_as_the_harness_wrote_it(tmp_path):
+    rows = unmet.read_goals(GOALS)
+    assert [f for _, f, _ in rows] == [f"ec_dff_c2mos_1 PDP pseudorandom at {c}" for c in ("tt", "ss")]
+    # a goal the harness finds unmet after a change needs its row at once
+    line = next(l for l in GOALS.read_text().splitlines() if l.startswith("| ec_dff_c2mos_1 PDP pseudorandom at tt"))
+    path = _goals_copy(tmp_path, line, line.rsplit("| met |", 1)[0] + "| not met |")
+    assert any("no figure row 'ec_dff_c2mos_1 PDP pseudorandom at tt'" in p
+               for p in unmet.problems(goals=path))
+    bad = _goals_copy(tmp_path, line, line.rsplit("| met |", 1)[0] + "| maybe |")
+    with pytest.raises(unmet.UnmetError, match="met' or 'not met"):
+        unmet.problems(goals=bad)

@@ -3,14 +3,15 @@
     python -m views.lib_compare COMMITTED.lib NEW.lib
 
 The two files must have the same text once numbers are blanked out, and
-each committed number must lie within 1% of the new one; delay and
-transition table entries may instead be within 0.5 ps (0.0005 ns).
+each committed number must lie within 1% of the new one; delay, transition
+and constraint (setup, hold) table entries may instead be within 0.5 ps (0.0005 ns).
 """
 import re
 import sys
 
 NUM = re.compile(r"-?\d+\.?\d*(?:[eE][-+]?\d+)?")
-TABLES = re.compile(r"(cell_rise|cell_fall|rise_transition|fall_transition)\s*\(")
+TABLES = re.compile(r"(cell_rise|cell_fall|rise_transition|fall_transition|"
+                    r"rise_constraint|fall_constraint)\s*\(")
 REL, ABS_NS = 0.01, 0.0005
 
 

@@ -1,6 +1,6 @@
-"""Liberty view of a cell, characterized with ngspice at tt from its description.
+"""Liberty view of a cell at one corner, characterized with ngspice from its description.
 
-    python3 -m views.liberty NETLIST CELL OUT.lib [--area UM2] [--desc FILE]
+    python3 -m views.liberty NETLIST CELL OUT.lib [--corner tt|ss|ff] [--area UM2] [--desc FILE]
 
 The arcs come from the cell's description (common/description.py): an input
 has an arc to an output where an edge of that input alone moves the output,
@@ -31,9 +31,14 @@ All points run in one ngspice session (models loaded once, alterparam/reset).
 A state-holding cell's state is written as a Liberty statetable (internal
 node IQ, output = IQ), the construct the kit uses for its clock-gate latches.
 A flip-flop's as an ff group (IQ, IQN; output = IQ) with its clock pin marked
-`clock : "true"` and rising_edge arcs, the form of the kit's dfxtp_1.
+`clock : "true"` and rising_edge arcs, the form of the kit's dfxtp_1; its data
+pin gets setup_rising and hold_rising tables from the harness's minimum-D-to-Q
+method (harness/constraints.py, which a comment in the file's header states).
+The library is named after the kit's corner (CELL__tt_025C_1v80) and operates
+at the corner's supply and temperature.
 """
 import argparse
+import os
 import re
 import sys
 from pathlib import Path
@@ -43,9 +48,9 @@ from common.kit import main_guard
 from common.lef import lef_sizes
 from common.paths import cell_build, cell_src
 from signoff import spicebench as sb
+from harness import constraints
 from . import libread
 
-CORNER = "tt"
 SLEWS = (0.01, 0.05, 0.2, 0.6, 1.5)         # ns, 20-80% input transition
 LOADS = (0.0005, 0.002, 0.008, 0.03, 0.1)    # pF
 MID = (2, 2)                                 # the arc_check point
@@ -53,6 +58,7 @@ T_SET = 0.1    # ns: the side inputs move to the arc's start state
 T0 = 2.0       # ns: the related input starts its ramp
 CAP_SLEW = 0.1  # ns, for the pin capacitance ramps
 KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+CONSTRAINT_TEMPLATE = "vio_3_3"   # index_1 CLK slew, index_2 D slew (constraints.SLEWS)
 
 
 def full_ramp(slew_ns):
@@ -120,11 +126,11 @@ def leak_point(desc, key, vec, state):
                 levels={p: (path[0][k], path[1][k], path[-1][k]) for k, p in enumerate(desc.inputs)})
 
 
-def deck(netlist, desc, points):
+def deck(netlist, desc, points, corner):
     """One session; points: list of dicts with key, mode ('arc', 'cap', 'leak' or
     'leak_tran') and, for arc and cap, pin, levels, slew, load, out and edges."""
-    vdd = sb.CORNERS[CORNER][1]
-    d = sb.header(CORNER, netlist, with_hd=False)
+    vdd = sb.CORNERS[corner][1]
+    d = sb.header(corner, netlist, with_hd=False)
     names = [f"{p.lower()}{k}" for p in desc.inputs for k in range(3)]
     d += ".param " + " ".join(f"{n}=0" for n in names) + " trf=0.1n cl=1f " \
          + " ".join(f"n{o.lower()}=0" for o in desc.outputs) + "\n"
@@ -177,9 +183,9 @@ def deck(netlist, desc, points):
     return d
 
 
-def simulate(netlist, desc, points, folder):
+def simulate(netlist, desc, points, folder, corner):
     """Run points in one ngspice session; return {key: {measure: value}}."""
-    log = sb.run_deck(folder, deck(netlist, desc, points), name="char")
+    log = sb.run_deck(folder, deck(netlist, desc, points, corner), name="char")
     res = sb.parse_blocks(log)
     bad = [(k, m) for k, v in res.items() for m, x in v.items() if x is None]
     missing = [p["key"] for p in points if p["key"] not in res]
@@ -204,7 +210,7 @@ def worst(res, pts, measure):
     return max(res[p["key"]][measure] for p in pts) * 1e9
 
 
-def simulate_points(netlist, desc, wanted, folder):
+def simulate_points(netlist, desc, wanted, folder, corner):
     """Re-simulate arc points in one session. wanted: [(pin, out, edge, slew, load)];
     returns {that tuple: (delay_ns, transition_ns)}, each the worst over the
     arc's start states."""
@@ -213,13 +219,16 @@ def simulate_points(netlist, desc, wanted, folder):
     for n, (pin, out, edge, slew, load) in enumerate(wanted):
         by[n] = arc_points(desc, arcs[(pin, out)], edge, slew, load, f"p{n}")
         pts += by[n]
-    res = simulate(netlist, desc, pts, folder)
+    res = simulate(netlist, desc, pts, folder, corner)
     return {w: (worst(res, by[n], "dly"), worst(res, by[n], "tr")) for n, w in enumerate(wanted)}
 
 
-def characterize(netlist, desc, folder):
-    """All tables, capacitances and leakage: a data dict for write_liberty."""
-    vdd = sb.CORNERS[CORNER][1]
+def characterize(netlist, desc, folder, corner, constraints_too=True):
+    """All tables, capacitances and leakage at one corner: a data dict for write_liberty.
+    A flip-flop's setup and hold tables come from the harness's method, in a
+    session of their own (harness/constraints.py; constraints_too=False leaves
+    them out, for a test of the other entries)."""
+    vdd = sb.CORNERS[corner][1]
     arcs = desc.arcs()
     pts, grid = [], {}
     for arc in arcs:
@@ -239,8 +248,9 @@ def characterize(netlist, desc, folder):
     leaks = desc.states()
     for k, (v, s) in enumerate(leaks):
         pts.append(leak_point(desc, f"leak_{k}", v, s))
-    res = simulate(netlist, desc, pts, folder)
-    data = {"vdd": vdd, "arcs": {}, "cap": {"rise": {}, "fall": {}}, "leak": {}}
+    res = simulate(netlist, desc, pts, folder, corner)
+    data = {"corner": corner, "vdd": vdd, "arcs": {}, "cap": {"rise": {}, "fall": {}},
+            "leak": {}}
     for arc in arcs:
         tab = {}
         for edge in arc.edges:
@@ -261,7 +271,19 @@ def characterize(netlist, desc, folder):
                 raise sb.BenchError(f"leakage state {desc.when(v, s)}: DC {o}="
                                     f"{r[f'op_{o.lower()}']:.3f} V")
         data["leak"][desc.when(v, s)] = abs(r["ileak"]) * vdd * 1e9   # nW
+    if desc.clock is not None and constraints_too:
+        data["constraints"] = constraints.characterize(
+            netlist, desc.name, corner, Path(folder) / "constraints", pins=ff_pins(desc))
     return data
+
+
+def ff_pins(desc):
+    """A flip-flop's clock, data and output pins, as the harness names them."""
+    return {"CLK": desc.clock, "D": data_pin(desc), "Q": desc.outputs[0]}
+
+
+def data_pin(desc):
+    return next(p for p in desc.inputs if p != desc.clock)
 
 
 # ---------------------------------------------------------------- writing
@@ -296,16 +318,56 @@ def internal_nodes(desc):
     return {o: f"IQ_{o}" for o in desc.outputs}
 
 
+def header_comment(data, desc, source):
+    """What made the file; for a flip-flop, the rule behind its setup and hold."""
+    L = [f"/* {desc.name}: generated by views/liberty.py from {source} at corner "
+         f"{data['corner']}; do not edit."]
+    c = data.get("constraints")
+    if c:
+        L += [f"   Setup and hold of {data_pin(desc)} (harness/constraints.py): the minimum-"
+              "D-to-Q method of Stojanovic & Oklobdzija (1999),",
+              f"   CLK and {data_pin(desc)} ideal ramps at the pins with the tables' 20-80 % "
+              f"slews, Q into {c['q_load']}, offsets between 50 % points.",
+              "   setup = the optimum setup, the D-to-CLK offset at the minimum D-to-Q, "
+              "but no earlier than the 10 % Clk-to-Q push-out edge",
+              "           (the CLK->Q tables hold only where Q is not pushed out past 10 %).",
+              "   hold  = the 10 % Clk-to-Q push-out edge of the CLK-to-D offset (the end "
+              "of the hold zone).",
+              "   rise_constraint: D rising (before the clock for setup, just after it for "
+              "hold); fall_constraint: D falling."]
+    L[-1] += " */"
+    return L
+
+
+def constraint_tables(c, ind=16):
+    """setup_rising and hold_rising timing groups of the data pin (Liberty text lines)."""
+    sp = " " * ind
+    L = []
+    for kind in ("setup", "hold"):
+        L.append(f"{sp[4:]}timing () {{")
+        for edge in ("fall", "rise"):
+            rows = (", \\\n" + sp + "       ").join(f'"{_row(r)}"' for r in c[kind][edge])
+            L += [f'{sp}{edge}_constraint ("{CONSTRAINT_TEMPLATE}") {{',
+                  f'{sp}    index_1("{_row(c["slews"])}");',
+                  f'{sp}    index_2("{_row(c["slews"])}");',
+                  f'{sp}    values({rows});',
+                  f'{sp}}}']
+        L += [f'{sp}related_pin : "{c["clock"]}";', f'{sp}timing_type : "{kind}_rising";',
+              f"{sp[4:]}}}"]
+    return L
+
+
 def write_liberty(data, desc, area, source=""):
     cell = desc.name
     vdd = data["vdd"]
-    temp = sb.CORNERS[CORNER][2]
-    name = f"{cell}__tt_025C_1v80"
+    corner = data["corner"]
+    temp = sb.CORNERS[corner][2]
+    cname = kit.LIB_CORNERS[corner]
+    name = f"{cell}__{cname}"
     caps = data["cap"]
     leak = data["leak"]
-    L = []
+    L = header_comment(data, desc, source)
     w = L.append
-    w(f"/* {cell}: generated by views/liberty.py from {source}; do not edit. */")
     w(f'library ("{name}") {{')
     w('    technology("cmos");')
     w('    delay_model : "table_lookup";')
@@ -322,8 +384,8 @@ def write_liberty(data, desc, area, source=""):
     w('    default_input_pin_cap : 0.0000000000;')
     w('    default_output_pin_cap : 0.0000000000;')
     w(f'    default_max_transition : {SLEWS[-1]:.10f};')
-    w('    default_operating_conditions : "tt_025C_1v80";')
-    w('    operating_conditions ("tt_025C_1v80") {')
+    w(f'    default_operating_conditions : "{cname}";')
+    w(f'    operating_conditions ("{cname}") {{')
     w(f'        voltage : {vdd:.10f};')
     w('        process : 1.0000000000;')
     w(f'        temperature : {temp:.9f};')
@@ -349,6 +411,13 @@ def write_liberty(data, desc, area, source=""):
     w('        index_1("1, 2, 3, 4, 5");')
     w('        index_2("1, 2, 3, 4, 5");')
     w('    }')
+    if data.get("constraints"):
+        w(f'    lu_table_template ("{CONSTRAINT_TEMPLATE}") {{')
+        w('        variable_1 : "related_pin_transition";')
+        w('        variable_2 : "constrained_pin_transition";')
+        w('        index_1("1, 2, 3");')
+        w('        index_2("1, 2, 3");')
+        w('    }')
     w(f'    cell ("{cell}") {{')
     for when in sorted(leak):
         w('        leakage_power () {')
@@ -387,6 +456,8 @@ def write_liberty(data, desc, area, source=""):
         w(f'            max_transition : {SLEWS[-1]:.10f};')
         L.extend(related)
         w(f'            rise_capacitance : {cr:.10f};')
+        if data.get("constraints") and pin == data_pin(desc):
+            L.extend(constraint_tables({**data["constraints"], "clock": desc.clock}))
         w('        }')
     nodes = internal_nodes(desc)
     for node in nodes.values():
@@ -461,6 +532,7 @@ def main(argv=None):
     ap.add_argument("netlist")
     ap.add_argument("cell")
     ap.add_argument("out")
+    ap.add_argument("--corner", default="tt", choices=sorted(sb.CORNERS))
     ap.add_argument("--area", type=float, help="um2 (default: SIZE of cells/CELL/CELL.lef)")
     ap.add_argument("--desc", help="the cell description (default cells/CELL/CELL.toml)")
     a = ap.parse_args(argv)
@@ -469,12 +541,15 @@ def main(argv=None):
     area = a.area if a.area is not None else lef_area(a.cell)
     if area is None:
         ap.error("no --area and no LEF with SIZE to read it from")
-    folder = cell_build(a.cell) / "liberty"
-    data = characterize(a.netlist, desc, folder)
+    folder = cell_build(a.cell) / f"liberty_{a.corner}"
+    data = characterize(a.netlist, desc, folder, a.corner)
     # the file name only: the committed view must not depend on where the build folder is
     src = Path(a.netlist).name
-    Path(a.out).parent.mkdir(parents=True, exist_ok=True)
-    Path(a.out).write_text(write_liberty(data, desc, area, str(src)))
+    out = Path(a.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    tmp = out.with_name(out.name + ".tmp")     # all or nothing
+    tmp.write_text(write_liberty(data, desc, area, str(src)))
+    os.replace(tmp, out)
     i, j = MID
     for (pin, out), arc in data["arcs"].items():
         tab = arc["tables"]
@@ -483,6 +558,13 @@ def main(argv=None):
             for k in ("cell_rise", "cell_fall") if k in tab))
     print("caps (pF):", {e: {p: round(v, 5) for p, v in c.items()} for e, c in data["cap"].items()})
     print("leakage (nW):", {k: round(v, 4) for k, v in data["leak"].items()})
+    c = data.get("constraints")
+    if c:
+        for kind in ("setup", "hold"):
+            for edge in ("rise", "fall"):
+                print(f"{kind} {edge} (ps; rows CLK slew, columns D slew {c['slews']}): "
+                      + " | ".join(" ".join(f"{v * 1e3:.1f}" for v in row) for row in c[kind][edge]))
+        print(f"constraints: {c['transients']} transients, {c['seconds']:.0f} s")
     print("wrote", a.out)
     return 0
 

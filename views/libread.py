@@ -5,6 +5,8 @@ Enough of Liberty for our own files and the kit's: a group is `name (args) { ...
 import bisect
 import re
 
+from common.kit import LIB_CORNERS
+
 
 def group(text, brace):
     """Text of the {...} group whose opening brace is at index brace."""
@@ -86,3 +88,14 @@ def interp(i1, i2, values, x1, x2=None):
     v = values
     return ((1 - f) * (1 - g) * v[i][j] + f * (1 - g) * v[i + 1][j]
             + (1 - f) * g * v[i][j + 1] + f * g * v[i + 1][j + 1])
+
+
+def corner(text):
+    """The bench corner (tt, ss, ff) a Liberty file was made at, from its
+    default_operating_conditions (the kit's corner name)."""
+    name = attr(text, "default_operating_conditions")
+    for c, n in LIB_CORNERS.items():
+        if n == name:
+            return c
+    raise ValueError(f"default_operating_conditions {name!r} is none of the kit's corners "
+                     f"{sorted(LIB_CORNERS.values())}")

@@ -13,7 +13,10 @@ UNMET.md has two tables. "Figures not met": figure | target | now | where.
   are the mission's (../shared/MISSION.md, whitespace aside);
 - a cell whose sites exceed its floor (stick/floor.py) by a site or more has one
   figure row "<cell> area above floor" whose "now" says "<N> sites, floor <F> sites";
-  a cell within a site of its floor has no area row.
+  a cell within a site of its floor has no area row;
+- each goal of reports/dff_compare.md (its "Goals" table, which CI regenerates from
+  the harness) that is "not met" has a figure row of the same name, and a goal that
+  is met has none.
 """
 import re
 import sys
@@ -21,7 +24,7 @@ from pathlib import Path
 
 from common.description import library
 from common.errors import FileLineError
-from common.paths import CELLS, REPO, SHARED
+from common.paths import CELLS, REPO, REPORTS, SHARED
 from stick.floor import floor_of, sites_above
 from stick.grammar import parse
 
@@ -83,9 +86,9 @@ def _words(text):
 
 
 def problems(unmet=REPO / "UNMET.md", planned=CELLS / "planned.txt", cells=CELLS,
-             mission=SHARED / "MISSION.md"):
+             mission=SHARED / "MISSION.md", goals=REPORTS / "dff_compare.md"):
     """Every way UNMET.md disagrees with the library or the mission, as 'FILE:LINE: text'."""
-    unmet, planned, cells, mission = map(Path, (unmet, planned, cells, mission))
+    unmet, planned, cells, mission, goals = map(Path, (unmet, planned, cells, mission, goals))
     if not mission.exists():
         raise UnmetError(mission, 0, "the mission is missing (a copy of shared/ beside the repository)")
     tables = read_tables(unmet, unmet.read_text())
@@ -125,7 +128,41 @@ def problems(unmet=REPO / "UNMET.md", planned=CELLS / "planned.txt", cells=CELLS
         if c not in built and c not in cell_rows:
             out.append(f"{unmet}: no 'cell' row for {c} ({planned}:{ln}), which has no folder")
 
-    return out + _area_problems(unmet, tables["Figures not met"], cells, built)
+    figures = tables["Figures not met"]
+    return out + _area_problems(unmet, figures, cells, built) + _goal_problems(unmet, figures, goals)
+
+
+def read_goals(path):
+    """[(line, figure, met)] of the "## Goals" table of a report."""
+    out, inside = [], False
+    for ln, raw in enumerate(Path(path).read_text().splitlines(), 1):
+        line = raw.strip()
+        if line.startswith("## "):
+            inside = line == "## Goals"
+            continue
+        if not inside or not line.startswith("|") or set(line) <= set("|-: "):
+            continue
+        cells = [c.strip() for c in line.strip("|").split("|")]
+        if cells[0] == "figure":
+            continue
+        if cells[-1] not in ("met", "not met"):
+            raise UnmetError(path, ln, "a goal row ends with 'met' or 'not met'")
+        out.append((ln, cells[0], cells[-1] == "met"))
+    return out
+
+
+def _goal_problems(unmet, figures, goals):
+    """A goal not met has its figure row; a goal met has none."""
+    if not goals.exists():
+        return [f"{goals}: missing (python -m harness.compare writes it)"]
+    have = {r["figure"]: ln for ln, r in figures}
+    out = []
+    for ln, fig, met in read_goals(goals):
+        if not met and fig not in have:
+            out.append(f"{unmet}: no figure row '{fig}', a goal not met ({goals}:{ln})")
+        if met and fig in have:
+            out.append(f"{unmet}:{have[fig]}: '{fig}' is met ({goals}:{ln}): no row")
+    return out
 
 
 def _area_problems(unmet, figures, cells, built):

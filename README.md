@@ -15,7 +15,9 @@ height, 7 sites, at its floor: 17.52 um2 against the kit's
 `sky130_fd_sc_hd__dfxtp_1` at 20.02 um2; `reports/area.md`). One routed block
 holds a 4-stage C-element FIFO control and one flip-flop on a double-height
 row. The flip-flop harness (`reports/harness_dfxtp_1.md`, proven on `dfxtp_1`)
-will compare our flip-flops with the kit's.
+puts `ec_dff_c2mos_1` beside `dfxtp_1` on one bench (`reports/dff_compare.md`),
+and its method gives the flip-flop's Liberty setup and hold tables. Every cell
+has a Liberty file at tt and at ss.
 
 ## The two commands
 
@@ -43,12 +45,15 @@ make block               # place, route and sign off the FIFO block and its doub
 make harness CELL=sky130_fd_sc_hd__dfxtp_1
                          # the flip-flop harness at tt and ss: prints its table, writes
                          # reports/harness_dfxtp_1.md, JSON and plots under build/harness/
+make reports             # area, topology, dfxtp_1's harness report, and our flip-flops
+                         # beside it (harness.compare --run: reports/dff_compare.md)
 make bench               # print the wall time of each stage (harness included)
 ```
 
-`make library` rewrites the committed views (`cells/<cell>/<cell>.lef`,
-`.lib`) and `reports/`; GDS, extraction, DEF and logs stay under `build/`,
-which git ignores.
+`make library` rewrites the committed views (`cells/<cell>/<cell>.lef`, one
+Liberty file per corner `cells/<cell>/<cell>__tt_025C_1v80.lib` and
+`__ss_100C_1v60.lib`, named after the kit's corners) and `reports/`; GDS,
+extraction, DEF and logs stay under `build/`, which git ignores.
 
 ## Folders, one per stage
 
@@ -59,13 +64,13 @@ which git ignores.
 | `common/` | kit paths (`nokit`), build folders, the cell-description reader (`description.py`) |
 | `schematic/` | devices shared by the schematics, the netlister (`python -m schematic.netlist CELL OUT`), the ec_c2_1 topology study |
 | `stick/` | our stick-diagram compiler (`GRAMMAR.md` is its grammar): `.stick` -> Magic `.mag`; `floor.py`, the least width the kit's rules allow for a cell's device rows |
-| `signoff/` | Magic DRC and extraction, the kit's KLayout deck, netgen LVS, ngspice checks, LEF check, Liberty arc check, OpenSTA read; `signoff/cell.py` runs them in order |
+| `signoff/` | Magic DRC and extraction, the kit's KLayout deck, netgen LVS, ngspice checks, LEF check, Liberty arc check, OpenSTA read, the flip-flop's independent setup/hold/CLK->Q check (`ff_check.py`); `signoff/cell.py` runs them in order |
 | `views/` | Liberty characterization, Liberty reading and comparison, area report, the `UNMET.md` check (`unmet.py`) |
-| `harness/` | the flip-flop harness: bench, ngspice session, sweeps, power, checks, report, plots |
+| `harness/` | the flip-flop harness: bench, ngspice session, sweeps, power, checks, report, plots; Liberty setup and hold tables by its method (`constraints.py`); our flip-flops beside dfxtp_1 (`compare.py`) |
 | `block/` | the routed FIFO block with one double-height flip-flop: Verilog, OpenROAD Tcl, GDS merge, block DRC and LVS |
 | `bench/` | stage timings (prints, asserts nothing) |
 | `tests/` | pytest; inputs we write in `tests/cases/`, files from elsewhere in `tests/fixtures/` |
-| `reports/` | generated reports that are committed (area, topology choice) |
+| `reports/` | generated reports that are committed (area, topology choice, harness of dfxtp_1, flip-flop comparison) |
 
 ## A cell is a folder
 
@@ -143,9 +148,10 @@ VPWR and VGND, a check of the rails under the placed flip-flop and LVS prove.
 5. the schematic's ports equal the description's pins; netgen LVS against the Hdl21 schematic: `Circuits match uniquely` and no property errors;
 6. the Verilog model agrees with the description on the stimulus; ngspice on the extracted netlist at tt (1.80 V, 25 C) and ss (1.60 V, 100 C), one session per corner, inputs through kit inverters: every input change from every stable state of the description matches its next state, and DC hold checks at each holding vector from both output levels. A flip-flop takes a stated D sequence (17 rising edges: 0->1, 1->0 and repeats) and a static-hold test: the clock stopped low and stopped high, Q at 0 and at 1, D toggling for 200 ns, Q within 10% of its rail throughout and still at the end of a run on to DC;
 7. LEF from Magic, each pin checked against its layout shape, on the site of the cell's height, equal to the committed one;
-8. Liberty characterized on the extracted netlist at tt, with only the arcs and edges the description allows (an input edge that moves the output alone; where several side states do, the slower is kept), a statetable for a cell that holds, an `ff` group and rising-edge CLK->Q tables for a flip-flop (setup and hold not yet); each committed figure within 1% (or 0.5 ps for delays) of the new one; OpenSTA reads it;
+8. Liberty characterized on the extracted netlist at tt and at ss (both at once, one file each), with only the arcs and edges the description allows (an input edge that moves the output alone; where several side states do, the slower is kept), a statetable for a cell that holds, an `ff` group and rising-edge CLK->Q tables for a flip-flop, and its setup_rising and hold_rising tables by the harness's method (below); each committed figure within 1% (or 0.5 ps for delay, transition and constraint tables) of the new one; OpenSTA reads each file beside the kit's Liberty of the same corner; for a flip-flop it times a reg-to-reg pair with zero logic between: hold met, and the library setup and hold times equal to the tables interpolated at the reported slews;
 9. every arc table re-simulated at its middle point within 5% or 2 ps, and no table for an edge the description rules out;
-10. the area report, `reports/area.md`: each cell's sites, floor, area, and ratios to dfxtp_1 and to its nearest kit cell (in check mode it must equal a fresh one).
+10. a flip-flop's setup, hold and CLK->Q re-simulated at each corner by a bench of their own (`signoff/ff_check.py`: fixed offsets, no sweep, its own deck and trig/targ measures), at the constraint tables' middle point (CLK and D slews 0.5 ns), for D rising and falling: D's edge at setup + 5 ps must be captured with Clk-to-Q within 10 % of its stable value, at setup - 20 ps it must fail or push out past 10 %, the same for hold with D's trailing edge; CLK->Q cell_rise and cell_fall at their middle point within 5 % or 2 ps;
+11. the area report, `reports/area.md`: each cell's sites, floor, area, and ratios to dfxtp_1 and to its nearest kit cell (in check mode it must equal a fresh one).
 
 ## The floor of a cell (`stick/floor.py`)
 
@@ -187,8 +193,12 @@ netlist (pins CLK, D, Q, or `--pins`):
   points, 5 bisecting the failure edge, 4 bisecting the 10 % Clk-to-Q push-out
   edge, 10 golden-section points for the minimum); each point is stable,
   metastable or failure. Delay = the minimum D-to-Q, optimum setup = the offset
-  there. Hold is swept the same way on the trailing data edge; the hold for
-  Liberty is the later of the minimum of hold + Clk-to-Q and the 10 % push-out edge;
+  there. Hold is swept the same way on the trailing data edge. For Liberty, the
+  setup is the optimum setup but no earlier than the 10 % push-out edge (STA adds
+  the stable Clk-to-Q after the clock, so Q must not be pushed out past 10 %
+  there), and the hold is the 10 % push-out edge of the hold sweep, the end of the
+  paper's hold zone (the minimum of hold + Clk-to-Q lies 7 to 30 ps later on
+  ec_dff_c2mos_1, where Q is stable with margin; it is reported, not used);
 - power: internal (DUT supply less the energy charging Q's load), local clock
   and local data (driver loaded minus its unloaded replica), for the
   alternating, all-ones, all-zeros and pseudorandom 16-cycle patterns at
@@ -200,6 +210,22 @@ A kit cell is measured on the harness's own Magic extraction of the kit GDS
 (with parasitic capacitances) and, for comparison, on its bare kit netlist; the
 extraction is checked against the kit's Liberty (Clk-to-Q, setup order, CLK
 internal energy, the sense of the patterns).
+
+**Setup and hold tables** (`harness/constraints.py`): each point of a flip-flop's
+3 x 3 setup_rising and hold_rising tables (CLK slew x D slew, 0.01, 0.5 and 1.5
+ns, the kit's axes, apart from the delay tables' index) is one sweep of the same
+finder on a Liberty bench: CLK and D are ideal ramps at the pins with the table's
+20-80 % slews (a Liberty table is indexed by the pin's transition, not by a
+driver), Q into the harness's load, offsets between 50 % points. The Liberty
+file's header comment states the rules. One ngspice session per corner, 36
+sweeps (about 1300 transients, 3 to 4 minutes on one core).
+
+**Our flip-flops beside dfxtp_1** (`harness/compare.py`, `reports/dff_compare.md`):
+the harness on each flip-flop's signed-off extraction and on dfxtp_1's own
+extraction, at tt and ss: area, minimum D-to-Q, optimum and Liberty setup, hold,
+Clk-to-Q, the region boundaries, the three powers and PDP of each pattern, and the
+plots under `build/harness/`. Its goal, PDP on the pseudorandom pattern at most
+0.8 x dfxtp_1's, is a gate at each corner; a goal not met is a row of `UNMET.md`.
 
 ## Environment
 

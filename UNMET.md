@@ -5,7 +5,8 @@ The one list of what the library does not do yet, against the mission
 tables are empty. A row goes when CI checks the thing, never before.
 `python -m views.unmet` (run by `tests/test_unmet.py`) keeps the list honest: the
 mission's cells (`cells/planned.txt`) against the folders of `cells/`, each cell's
-sites against its floor (`stick/floor.py`), and each row's words against the mission.
+sites against its floor (`stick/floor.py`), each goal of `reports/dff_compare.md`
+against the figure rows, and each row's words against the mission.
 
 ## Figures not met
 
@@ -13,6 +14,7 @@ sites against its floor (`stick/floor.py`), and each row's words against the mis
 |---|---|---|---|
 | ec_c2_1 area above floor | its floor: 7 sites (2.98 um for its device rows) | 9 sites, floor 7 sites | cells/ec_c2_1/ec_c2_1.stick: the two rows of 6 gates and 6 contacts need 2.98 um; the 0.23 um slot grid, the poly contacts between the rows and the li1/met1 routing take the other 1.16 um |
 | ec_c2a_1 area above floor | its floor: 5 sites (2.20 um for its device rows) | 6 sites, floor 5 sites | cells/ec_c2a_1/ec_c2a_1.stick: 4 gates with contacts between need 2.20 um at 0.21 um contact-to-gate pitch; drawn on the 0.23 um slot grid they take slots 2..10 (2.76 um) |
+| ec_dff_c2mos_1 PDP pseudorandom at ss | at most 0.8 x dfxtp_1 | 0.85 x (9.03 fJ against 10.67 fJ); at tt 0.77 x, met | reports/dff_compare.md (Goals): the harness on both extractions at ss (1.60 V, 100 C); ec_dff_c2mos_1 sits at its area floor, so no device can be widened within its 7 sites |
 
 ## Not built yet
 
@@ -39,14 +41,12 @@ Kinds: cell, block, structure, view, proof, planted fault, CI check, next.
 | D-to-Clk offset macro | structure | Release 3: shuttle structures | "D-to-Clk offset macro: tapped kit-buffer delay line and mux feeding any DUT flip-flop." | not built |
 | mutex skew macro | structure | Release 3: shuttle structures | "Mutex skew macro." | not built |
 | addressable 8x8 DUT flip-flop array | structure | Release 3: shuttle structures | "Addressable 8x8 array of mixed DUT flip-flops with scan readout and a ring divider." | not built |
-| Liberty setup and hold arcs from the minimum-D-to-Q method | view | Release 2: timing views | "Liberty setup and hold arcs taken from the minimum-D-to-Q method" | ec_dff_c2mos_1.lib has CLK->Q tables only |
-| Liberty at more than one corner | view | Method; Next | "more corners under make" | one Liberty per cell, at tt only |
+| Liberty at more than one corner | view | Method; Next | "more corners under make" | every cell at tt and ss, one file per cell and corner (cells/<cell>/<cell>__tt_025C_1v80.lib); no ff corner, no library file per corner |
 | Verilog with specify blocks, delays from Liberty | view | Release 2: timing views; CI | "Verilog delays come from the Liberty file" | the Verilog models carry no delays |
 | a one-page datasheet per cell | view | Release 2: timing views | "a one-page datasheet per cell" | none |
 | KLayout XOR against the kit's cells | CI check | CI | "a KLayout XOR of diffusion, poly and first metal finds no cell equal to a kit cell" | not built |
 | stated swing of reduced-swing cells | CI check | CI | "reduced-swing cells must also reach a stated swing" | no such check (no reduced-swing cell yet; ec_dff_saff_1 may be one) |
 | CI order: central cells and block first | CI check | CI | "the central cells and, for row cells, the routed block come first, sequential cells with their Liberty arcs, and more cells only after these pass" | pytest runs every test; no stage stops the later ones when the central cells fail |
-| harness on ec_dff_c2mos_1 | proof | Release 1: central cells | "The harness runs on these cells and on dfxtp_1." | the harness runs in CI on dfxtp_1 only |
 | harness on ec_c2_1 and ec_c2a_1 | proof | Release 1: central cells | "The harness runs on these cells and on dfxtp_1." | not built: the input-offset sweep of a two-input handshake cell |
 | mutex skew-sweep proof | proof | Release 1: proof | "The mutex never raises both grants over a request-skew sweep through zero." | not built |
 | mutex filter removed | planted fault | Release 1: proof | "the mutex filter removed, which must produce a glitch on both grants" | not built |
