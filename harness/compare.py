@@ -116,9 +116,10 @@ def _num(v, d):
     return "-" if v is None else f"{v:.{d}f}"
 
 
-def _ratio(a, b):
-    # a ratio of offsets near zero, or of opposite sign, says nothing
-    if a is None or b is None or b == 0 or a / b <= 0 or abs(b) < 5:
+def _ratio(a, b, d):
+    """ours / dfxtp_1; none for figures near zero (below 10 units of the last printed
+    digit: a data power of 0.00 uW, a setup of 0.5 ps) or of opposite sign."""
+    if a is None or b is None or b == 0 or a / b <= 0 or abs(b) < 10 * 10.0 ** -d:
         return "-"
     return f"{a / b:.2f}"
 
@@ -136,7 +137,7 @@ def text(results):
          "each cell on its own Magic extraction with parasitic capacitances (ours: its "
          "signed-off extraction; dfxtp_1: the harness's extraction of the kit GDS). "
          "Delay is the minimum D-to-Q; PDP = delay x total power. Ratio = ours / dfxtp_1 "
-         "(not given for offsets near zero or of opposite sign).", ""]
+         "(not given for figures near zero or of opposite sign).", ""]
     for cell in cells:
         L += [f"## {cell}", "",
               f"Area: {area(cell):.2f} um2 against {area(REFERENCE):.2f} um2 "
@@ -146,7 +147,7 @@ def text(results):
             L += [f"### {corner} ({a['vdd']} V, {a['temp']:g} C)", "",
                   f"| figure | {cell} | dfxtp_1 | ratio |", "|---|---|---|---|"]
             for label, x, y, d in _rows(a, r):
-                L.append(f"| {label} | {_num(x, d)} | {_num(y, d)} | {_ratio(x, y)} |")
+                L.append(f"| {label} | {_num(x, d)} | {_num(y, d)} | {_ratio(x, y, d)} |")
             L.append("")
     L += ["## Goals", "",
           "A goal not met is a row of `UNMET.md`.", "",

@@ -24,16 +24,18 @@ Slews in ps.
 
 D edge = the data edge before the clock. Offset = Clk - D.
 
-| corner | netlist | D edge | min D-to-Q | optimum setup | Clk-to-Q there | stable Clk-to-Q | fails below | 10 % push-out edge |
-|---|---|---|---|---|---|---|---|---|
-| tt | extracted | rise | **411.5** | 76.3 | 335.2 | 311.4 | 43.9 | 74.7 |
-| tt | extracted | fall | **446.1** | 115.7 | 330.4 | 315.3 | 93.9 | 108.0 |
-| tt | bare | rise | **253.8** | 38.6 | 215.2 | 203.0 | 31.7 | 34.4 |
-| tt | bare | fall | **263.8** | 82.0 | 181.8 | 174.0 | 68.0 | 76.1 |
-| ss | extracted | rise | **701.7** | 147.6 | 554.1 | 514.0 | 92.3 | 143.9 |
-| ss | extracted | fall | **778.2** | 218.5 | 559.7 | 531.5 | 166.8 | 204.8 |
-| ss | bare | rise | **432.3** | 75.8 | 356.4 | 329.9 | 62.5 | 71.8 |
-| ss | bare | fall | **453.0** | 154.2 | 298.9 | 284.1 | 120.0 | 145.0 |
+**Liberty setup** = the optimum setup, but no earlier than the 10 % push-out edge: STA adds the stable Clk-to-Q after the clock, which holds only where Q is not pushed out past 10 %.
+
+| corner | netlist | D edge | min D-to-Q | optimum setup | Clk-to-Q there | stable Clk-to-Q | fails below | 10 % push-out edge | **Liberty setup** |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | extracted | rise | **411.5** | 76.3 | 335.2 | 311.4 | 43.9 | 74.7 | **76.3** |
+| tt | extracted | fall | **446.1** | 115.7 | 330.4 | 315.3 | 93.9 | 108.0 | **115.7** |
+| tt | bare | rise | **253.8** | 38.6 | 215.2 | 203.0 | 31.7 | 34.4 | **38.6** |
+| tt | bare | fall | **263.8** | 82.0 | 181.8 | 174.0 | 68.0 | 76.1 | **82.0** |
+| ss | extracted | rise | **701.7** | 147.6 | 554.1 | 514.0 | 92.3 | 143.9 | **147.6** |
+| ss | extracted | fall | **778.2** | 218.5 | 559.7 | 531.5 | 166.8 | 204.8 | **218.5** |
+| ss | bare | rise | **432.3** | 75.8 | 356.4 | 329.9 | 62.5 | 71.8 | **75.8** |
+| ss | bare | fall | **453.0** | 154.2 | 298.9 | 284.1 | 120.0 | 145.0 | **154.2** |
 
 Delay of the flip-flop = the worse (larger) of its two minimum D-to-Q: tt extracted 446.1, tt bare 263.8, ss extracted 778.2, ss bare 453.0 ps.
 
@@ -41,17 +43,17 @@ Delay of the flip-flop = the worse (larger) of its two minimum D-to-Q: tt extrac
 
 Trailing edge = the data edge after the clock (D returns to its old level); offset = D - Clk. "rise" is Liberty's hold rise_constraint.
 
-**Liberty hold** = the later (larger) of the offset that minimizes hold + Clk-to-Q (the setup's rule, applied to the trailing edge) and the 10 % push-out edge: a hold is a safety limit, so the later of the two.
+**Liberty hold** = the 10 % push-out edge, the end of the paper's hold zone (its Fig. 4: a late data transition may come after it). The offset that minimizes hold + Clk-to-Q (the setup's rule, applied to the trailing edge) is shown beside it.
 
 | corner | netlist | trailing edge | min hold + Clk-to-Q at | 10 % push-out edge | fails below | stable Clk-to-Q | **Liberty hold** |
 |---|---|---|---|---|---|---|---|
-| tt | extracted | rise | -27.2 | -33.4 | -35.4 | 315.3 | **-27.2** |
-| tt | extracted | fall | -23.5 | -29.3 | -68.6 | 311.4 | **-23.5** |
-| tt | bare | rise | -17.9 | -22.2 | -24.3 | 174.0 | **-17.9** |
-| tt | bare | fall | -35.0 | -35.2 | -49.8 | 203.0 | **-35.0** |
-| ss | extracted | rise | -61.0 | -68.7 | -78.1 | 531.5 | **-61.0** |
-| ss | extracted | fall | -39.5 | -43.6 | -119.3 | 514.0 | **-39.5** |
-| ss | bare | rise | -35.5 | -43.5 | -47.7 | 284.1 | **-35.5** |
+| tt | extracted | rise | -27.2 | -33.4 | -35.4 | 315.3 | **-33.4** |
+| tt | extracted | fall | -23.5 | -29.3 | -68.6 | 311.4 | **-29.3** |
+| tt | bare | rise | -17.9 | -22.2 | -24.3 | 174.0 | **-22.2** |
+| tt | bare | fall | -35.0 | -35.2 | -49.8 | 203.0 | **-35.2** |
+| ss | extracted | rise | -61.0 | -68.7 | -78.1 | 531.5 | **-68.7** |
+| ss | extracted | fall | -39.5 | -43.6 | -119.3 | 514.0 | **-43.6** |
+| ss | bare | rise | -35.5 | -43.5 | -47.7 | 284.1 | **-43.5** |
 | ss | bare | fall | -54.9 | -49.1 | -84.6 | 329.9 | **-49.1** |
 
 ## Power at 250 MHz
