@@ -1,5 +1,6 @@
-"""Wall time of each stage, for every cell of the library, the routed block and
-the flip-flop harness on the kit's dfxtp_1. Prints, asserts nothing.
+"""Wall time of each stage, for every cell of the library, the routed block,
+the flip-flop harness on the kit's dfxtp_1 and the setup and hold tables of our
+flip-flops at each corner. Prints, asserts nothing.
 
     python -m bench.bench [OUTDIR]     (default build/bench)
 
@@ -7,6 +8,7 @@ The cells run in check mode (committed views are compared, not rewritten).
 The harness runs its four sessions (two netlists x tt, ss) two at a time, so
 each session's time is that of one ngspice process on one core.
 """
+import json
 import sys
 import time
 from pathlib import Path
@@ -49,6 +51,11 @@ def main(argv):
         print(f"  {r['variant']:<10}{r['corner']:<7}{r['seconds']:8.1f}"
               f"{r['model_load_seconds']:11.1f}{r['transients']:11d}{per:12.3f}")
     print(f"  {'all, two at a time (with extraction and plots)':<47}{t3 - t2:8.1f}")
+    print("\nsetup and hold tables (harness/constraints.py), one session per corner, both at once:")
+    for f in sorted(BUILD.glob("*/liberty_*/constraints.json")):
+        c = json.loads(f.read_text())
+        print(f"  {c['cell']:<16}{c['corner']:<4}{c['seconds']:8.1f} s{c['transients']:7d} transients"
+              f"{c['seconds'] / c['transients']:8.3f} s each")
     return 0
 
 

@@ -207,6 +207,11 @@ class Description:
     def supplies(self):
         return {p.supply: p.name for p in self.pins.values() if p.role == "supply"}
 
+    @property
+    def data_pin(self):
+        """A flip-flop's data input: its first signal input that is not the clock."""
+        return next(p for p in self.inputs if p != self.clock)
+
 
 # ---------------------------------------------------------------- reading
 

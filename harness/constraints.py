@@ -1,7 +1,7 @@
 """Liberty setup and hold tables of a rising-edge D flip-flop, by the harness's
 minimum-D-to-Q method (Stojanovic & Oklobdzija 1999), at one corner.
 
-    python -m harness.constraints NETLIST CELL CORNER [OUT.json]
+    python -m harness.constraints NETLIST CELL CORNER [OUT.json]   (prints the tables)
 
 Each table point is one sweep of harness/sweep.py on the Liberty bench: CLK
 and D are ideal linear ramps at the DUT pins whose 20-80 % times are the
@@ -21,6 +21,7 @@ Axes, as the kit's constraint tables: index_1 the CLK (related pin) slew,
 index_2 the D (constrained pin) slew, each SLEWS. One ngspice session per
 corner; the point counts of the sweep (Counts) fix the work, not a time.
 """
+import argparse
 import json
 import sys
 import time
@@ -28,6 +29,7 @@ from pathlib import Path
 
 from common import kit
 from common.kit import main_guard
+from common.paths import cell_build
 from signoff import spicebench as sb
 from . import bench, netlists, timing
 from .session import Session
@@ -119,25 +121,26 @@ def characterize(netlist, cell, corner, folder, slews=SLEWS, counts=COUNTS, pins
 
 @main_guard
 def main(argv=None):
-    a = sys.argv[1:] if argv is None else argv
-    if len(a) not in (3, 4):
-        print(__doc__, file=sys.stderr)
-        return 2
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("netlist")
+    ap.add_argument("cell")
+    ap.add_argument("corner", choices=sorted(sb.CORNERS))
+    ap.add_argument("out", nargs="?", help="write the tables and sweeps as JSON here")
+    a = ap.parse_args(argv)
     kit.kit_root()
-    netlist, cell, corner = a[:3]
-    if corner not in sb.CORNERS:
-        print(f"constraints: unknown corner {corner}", file=sys.stderr)
+    try:
+        res = characterize(a.netlist, a.cell, a.corner, cell_build(a.cell) / f"constraints_{a.corner}")
+    except (ConstraintError, sb.BenchError) as e:
+        print(f"constraints: {e}", file=sys.stderr)
         return 2
-    folder = Path(a[3]).parent if len(a) == 4 else Path("build") / cell / f"constraints_{corner}"
-    res = characterize(netlist, cell, corner, folder / f"constraints_{corner}")
     for kind in KINDS:
         for edge in EDGES:
             print(f"{kind} {edge} (ps; rows CLK slew {SLEWS}, columns D slew):")
             for row in res[kind][edge]:
                 print("   " + " ".join(f"{v * 1e3:8.1f}" for v in row))
     print(f"{res['transients']} transients, {res['seconds']:.0f} s")
-    if len(a) == 4:
-        Path(a[3]).write_text(json.dumps(res, indent=1) + "\n")
+    if a.out:
+        Path(a.out).write_text(json.dumps(res, indent=1) + "\n")
     return 0
 
 

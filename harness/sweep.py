@@ -161,7 +161,6 @@ def find(measure, lo, hi, counts=Counts()):
     }
 
 
-
 def liberty_setup(s):
     """The setup that goes to Liberty, from a setup sweep's figures: the optimum
     setup (the offset at the minimum D-to-Q), but no earlier than the 10 %

@@ -56,12 +56,18 @@ class Timeline:
         return 2 * self.u + self._xc
 
     @property
+    def _widen(self):
+        """Each end of a sweep moves out by half the extra ramp time: a slow edge
+        moves the failure and stable regions away from zero offset."""
+        return (self._xc + self._xd) / 2
+
+    @property
     def setup_range(self):
-        return (-1.5 * self.u - (self._xc + self._xd) / 2, 2.5 * self.u + (self._xc + self._xd) / 2)
+        return (-1.5 * self.u - self._widen, 2.5 * self.u + self._widen)
 
     @property
     def hold_range(self):
-        return (-2.0 * self.u - (self._xc + self._xd) / 2, 2.0 * self.u + (self._xc + self._xd) / 2)
+        return (-2.0 * self.u - self._widen, 2.0 * self.u + self._widen)
 
     def sweep_range(self, kind):
         return self.setup_range if kind == "setup" else self.hold_range

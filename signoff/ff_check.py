@@ -186,7 +186,7 @@ def liberty_points(text, desc):
     """From the Liberty text: the corner, the constraint middle point with its setup
     and hold values, and the CLK->Q middle point with its two table values (ns, pF)."""
     cell = libread.cell(text, desc.name)
-    d = next(p for p in desc.inputs if p != desc.clock)
+    d = desc.data_pin
     q = desc.outputs[0]
     values, slews = {}, None
     for kind in ("setup", "hold"):

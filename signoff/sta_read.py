@@ -31,7 +31,7 @@ def chain(desc):
     """(u1's output, u2's input it drives): an arc's two ends, or for a flip-flop its
     output and first data input (its only arc starts at the clock)."""
     if desc.clock is not None:
-        return desc.outputs[0], next(p for p in desc.inputs if p != desc.clock)
+        return desc.outputs[0], desc.data_pin
     arc = desc.arcs()[0]
     return arc.out, arc.pin
 

@@ -38,6 +38,7 @@ The library is named after the kit's corner (CELL__tt_025C_1v80) and operates
 at the corner's supply and temperature.
 """
 import argparse
+import json
 import os
 import re
 import sys
@@ -279,11 +280,7 @@ def characterize(netlist, desc, folder, corner, constraints_too=True):
 
 def ff_pins(desc):
     """A flip-flop's clock, data and output pins, as the harness names them."""
-    return {"CLK": desc.clock, "D": data_pin(desc), "Q": desc.outputs[0]}
-
-
-def data_pin(desc):
-    return next(p for p in desc.inputs if p != desc.clock)
+    return {"CLK": desc.clock, "D": desc.data_pin, "Q": desc.outputs[0]}
 
 
 # ---------------------------------------------------------------- writing
@@ -324,9 +321,9 @@ def header_comment(data, desc, source):
          f"{data['corner']}; do not edit."]
     c = data.get("constraints")
     if c:
-        L += [f"   Setup and hold of {data_pin(desc)} (harness/constraints.py): the minimum-"
+        L += [f"   Setup and hold of {desc.data_pin} (harness/constraints.py): the minimum-"
               "D-to-Q method of Stojanovic & Oklobdzija (1999),",
-              f"   CLK and {data_pin(desc)} ideal ramps at the pins with the tables' 20-80 % "
+              f"   CLK and {desc.data_pin} ideal ramps at the pins with the tables' 20-80 % "
               f"slews, Q into {c['q_load']}, offsets between 50 % points.",
               "   setup = the optimum setup, the D-to-CLK offset at the minimum D-to-Q, "
               "but no earlier than the 10 % Clk-to-Q push-out edge",
@@ -456,7 +453,7 @@ def write_liberty(data, desc, area, source=""):
         w(f'            max_transition : {SLEWS[-1]:.10f};')
         L.extend(related)
         w(f'            rise_capacitance : {cr:.10f};')
-        if data.get("constraints") and pin == data_pin(desc):
+        if data.get("constraints") and pin == desc.data_pin:
             L.extend(constraint_tables({**data["constraints"], "clock": desc.clock}))
         w('        }')
     nodes = internal_nodes(desc)
@@ -545,11 +542,11 @@ def main(argv=None):
     data = characterize(a.netlist, desc, folder, a.corner)
     # the file name only: the committed view must not depend on where the build folder is
     src = Path(a.netlist).name
-    out = Path(a.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    tmp = out.with_name(out.name + ".tmp")     # all or nothing
+    dest = Path(a.out)
+    dest.parent.mkdir(parents=True, exist_ok=True)
+    tmp = dest.with_name(dest.name + ".tmp")     # all or nothing
     tmp.write_text(write_liberty(data, desc, area, str(src)))
-    os.replace(tmp, out)
+    os.replace(tmp, dest)
     i, j = MID
     for (pin, out), arc in data["arcs"].items():
         tab = arc["tables"]
@@ -559,7 +556,8 @@ def main(argv=None):
     print("caps (pF):", {e: {p: round(v, 5) for p, v in c.items()} for e, c in data["cap"].items()})
     print("leakage (nW):", {k: round(v, 4) for k, v in data["leak"].items()})
     c = data.get("constraints")
-    if c:
+    if c:   # its sweeps and run time, for the record and bench/bench.py
+        (folder / "constraints.json").write_text(json.dumps(c, indent=1) + "\n")
         for kind in ("setup", "hold"):
             for edge in ("rise", "fall"):
                 print(f"{kind} {edge} (ps; rows CLK slew, columns D slew {c['slews']}): "

@@ -54,5 +54,5 @@ Kinds: cell, block, structure, view, proof, planted fault, CI check, next.
 | ring period prediction | proof | Release 3: proof | "Ring period predicted post-extraction at both corners." | not built |
 | offset macro's setup match | proof | Release 3: proof | "The offset macro's measured setup matches the cell's Liberty value within the macro's tap step." | not built |
 | sizing sweep for the PDP minimum | next | Next | "a generalized-width sizing sweep for the PDP minimum per cell" | not built |
-| more corners under make | next | Next | "more corners under make" | make runs tt and ss only (sim, harness); ff, sf and fs under no target |
+| more corners under make | next | Next | "more corners under make" | make runs tt and ss only (sim, Liberty, harness); ff, sf and fs under no target |
 | pad-limited floorplan | next | Next | "a pad-limited floorplan" | not built |
