@@ -128,6 +128,9 @@ def main(argv=None):
     ap.add_argument("out", nargs="?", help="write the tables and sweeps as JSON here")
     a = ap.parse_args(argv)
     kit.kit_root()
+    if not Path(a.netlist).exists():
+        print(f"constraints: no netlist {a.netlist}", file=sys.stderr)
+        return 2
     try:
         res = characterize(a.netlist, a.cell, a.corner, cell_build(a.cell) / f"constraints_{a.corner}")
     except (ConstraintError, sb.BenchError) as e:
