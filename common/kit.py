@@ -70,6 +70,11 @@ def hd(*parts) -> Path:
     return kit_root().joinpath("libs.ref/sky130_fd_sc_hd", *parts)
 
 
+def hd_lib(corner) -> Path:
+    """The kit's sky130_fd_sc_hd Liberty file of a bench corner (tt, ss, ff)."""
+    return hd("lib", f"sky130_fd_sc_hd__{LIB_CORNERS[corner]}.lib")
+
+
 def main_guard(fn):
     """Run a stage's main(); turn NoKit into a one-line error and exit 3."""
     def wrapped(*a, **k):

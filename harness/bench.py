@@ -23,6 +23,11 @@ SETTLED = 0.10       # Q within 10 % of VDD of the new rail = settled
 SLEW_LO, SLEW_HI = 0.2, 0.8   # the kit Liberty's slew thresholds
 
 
+def full_ramp(slew):
+    """0-100 % time of a linear ramp whose 20-80 % time is slew (both ns)."""
+    return slew / (SLEW_HI - SLEW_LO)
+
+
 @dataclass
 class Spec:
     """What drives and loads the DUT; written into every result and report."""

@@ -11,8 +11,6 @@ from functools import lru_cache
 from common import kit
 from views import libread
 
-# the kit Liberty of each bench corner (same voltage and temperature)
-KIT_LIBS = {c: f"sky130_fd_sc_hd__{n}.lib" for c, n in kit.LIB_CORNERS.items()}
 CLKQ_REL = {"tt": 0.15, "ss": 0.20}   # stable Clk-to-Q against the kit's table
 ENERGY_FACTOR = 1.5                    # all-zeros energy against CLK internal_power
 
@@ -42,7 +40,7 @@ def abs_gate(check, measured, reference, tol):
 
 @lru_cache(maxsize=4)
 def kit_lib(corner):
-    return kit.hd("lib", KIT_LIBS[corner]).read_text()
+    return kit.hd_lib(corner).read_text()
 
 
 def kit_figures(res):

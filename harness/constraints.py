@@ -33,22 +33,16 @@ from common.paths import cell_build
 from signoff import spicebench as sb
 from . import bench, netlists, timing
 from .session import Session
-from .sweep import Counts, SweepError, find, liberty_hold, liberty_setup
+from .sweep import Counts, SweepError, liberty_hold, liberty_setup
 
 SLEWS = (0.01, 0.5, 1.5)     # ns, 20-80 %: index_1 (CLK) and index_2 (D), as the kit's
-EDGES = ("rise", "fall")
-KINDS = ("setup", "hold")
+EDGES, KINDS = timing.EDGES, timing.KINDS
 SPEC = bench.Spec()          # only its Q load is used here
 COUNTS = Counts(stable=6)
 
 
 class ConstraintError(Exception):
     pass
-
-
-def ramp(slew):
-    """0-100 % time of a linear ramp whose 20-80 % time is slew."""
-    return slew / (bench.SLEW_HI - bench.SLEW_LO)
 
 
 def deck(netlist, cell, kitcells, corner, spec=SPEC):
@@ -74,20 +68,14 @@ def deck(netlist, cell, kitcells, corner, spec=SPEC):
 def table_point(s, vdd, clk_slew, d_slew, counts):
     """Setup and hold (ns) for both D edges at one (CLK slew, D slew), with each
     sweep's figures."""
-    rc, rd = ramp(clk_slew), ramp(d_slew)
-    stable = {e: timing.probe(s, vdd, e, rc, rd)[0].clk_q for e in EDGES}
-    tl = timing.Timeline(max(stable.values()), rc, rd)
-    values, sweeps = {k: {} for k in KINDS}, {k: {} for k in KINDS}
-    for kind in KINDS:
-        for edge in EDGES:
-            try:
-                sw = find(lambda x: timing.point(s, vdd, tl, kind, edge, x)[0],
-                          *tl.sweep_range(kind), counts)
-            except SweepError as e:
-                raise ConstraintError(f"{kind} {edge} at CLK slew {clk_slew} ns, D slew "
-                                      f"{d_slew} ns: {e} (see {s.log.name})")
-            values[kind][edge] = liberty_setup(sw) if kind == "setup" else liberty_hold(sw)
-            sweeps[kind][edge] = sw
+    try:
+        _, _, _, sweeps = timing.sweep_all(s, vdd, counts, bench.full_ramp(clk_slew),
+                                          bench.full_ramp(d_slew))
+    except SweepError as e:
+        raise ConstraintError(f"{e} at CLK slew {clk_slew} ns, D slew {d_slew} ns "
+                              f"(see {s.log.name})")
+    values = {kind: {edge: (liberty_setup(sw) if kind == "setup" else liberty_hold(sw))
+                     for edge, sw in sweeps[kind].items()} for kind in KINDS}
     return values, sweeps
 
 

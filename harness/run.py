@@ -31,10 +31,9 @@ from signoff import spicebench as sb
 from . import bench, netlists, power, report, timing
 from .recheck import recheck
 from .session import Session
-from .sweep import Counts, SweepError, find
+from .sweep import Counts, SweepError
 
-EDGES = ("rise", "fall")
-KINDS = ("setup", "hold")
+EDGES, KINDS = timing.EDGES, timing.KINDS
 
 
 class HarnessError(Exception):
@@ -58,21 +57,10 @@ def characterize(netlist, cell, corner, folder, spec, counts=Counts(), period=po
     t0 = time.monotonic()
     with Session(folder, bench.deck(netlist, cell, kitcells, corner, spec)) as s:
         load_s = time.monotonic() - t0
-        slews, stable = {}, {}
-        for edge in EDGES:
-            p, sl = timing.probe(s, vdd, edge)
-            slews.update(sl)
-            stable[edge] = p.clk_q
-        tl = timing.Timeline(max(stable.values()))
-        sweeps = {kind: {} for kind in KINDS}
-        for kind in KINDS:
-            for edge in EDGES:
-                try:
-                    sweeps[kind][edge] = find(
-                        lambda x: timing.point(s, vdd, tl, kind, edge, x)[0],
-                        *tl.sweep_range(kind), counts)
-                except SweepError as e:
-                    raise HarnessError(f"{cell} {corner} {kind} {edge}: {e}")
+        try:
+            tl, slews, stable, sweeps = timing.sweep_all(s, vdd, counts)
+        except SweepError as e:
+            raise HarnessError(f"{cell} {corner} {e}")
         delay = max(sweeps["setup"][e]["min_metric"] for e in EDGES)
         pw = {}
         for name, pattern in power.PATTERNS.items():

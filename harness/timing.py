@@ -19,7 +19,10 @@ from dataclasses import dataclass
 
 from signoff import spicebench as sb
 from . import bench
-from .sweep import Point
+from .sweep import Counts, Point, SweepError, find
+
+EDGES = ("rise", "fall")
+KINDS = ("setup", "hold")
 
 T_INIT = 0.1       # ns: the first (loading) clock edge
 PROBE_U = 0.5      # ns: unit of the probe transient, before u is known
@@ -159,3 +162,25 @@ def probe(session, vdd, edge, clk_ramp=bench.EDGE, d_ramp=bench.EDGE):
                             f"{tl.setup_range[1]} ns (see {session.log.name})")
     slews = {k: r[k] * 1e9 for k in ("clk_rise", "clk_fall", f"d_{edge}") if r.get(k) is not None}
     return p, slews
+
+
+def sweep_all(session, vdd, counts=Counts(), clk_ramp=bench.EDGE, d_ramp=bench.EDGE):
+    """The method on one bench: a probe per D edge (the stable Clk-to-Q sets u, and
+    the slews), then a sweep per kind (setup, hold) and D edge. Returns (timeline,
+    slews, stable Clk-to-Q by edge, {kind: {edge: the sweep's figures}}); a sweep
+    that gives no number raises SweepError("KIND EDGE: why")."""
+    slews, stable = {}, {}
+    for edge in EDGES:
+        p, sl = probe(session, vdd, edge, clk_ramp, d_ramp)
+        slews.update(sl)
+        stable[edge] = p.clk_q
+    tl = Timeline(max(stable.values()), clk_ramp, d_ramp)
+    sweeps = {kind: {} for kind in KINDS}
+    for kind in KINDS:
+        for edge in EDGES:
+            try:
+                sweeps[kind][edge] = find(lambda x: point(session, vdd, tl, kind, edge, x)[0],
+                                          *tl.sweep_range(kind), counts)
+            except SweepError as e:
+                raise SweepError(f"{kind} {edge}: {e}")
+    return tl, slews, stable, sweeps

@@ -56,6 +56,13 @@ class StageFailed(Exception):
     pass
 
 
+def at_corners(run_one):
+    """run_one(corner) for every Liberty corner at once (each one ngspice at a time);
+    prints their outputs in corner order."""
+    with ThreadPoolExecutor(max_workers=len(LIB_CORNERS)) as ex:
+        print("".join(ex.map(run_one, LIB_CORNERS)), end="")
+
+
 def py(*args, cwd=REPO):
     """Run one of our modules as a separate process; fail with its output."""
     p = subprocess.run([PY, "-m", *map(str, args)], cwd=cwd, text=True,
@@ -138,11 +145,8 @@ class Signoff:
         """Both corners at once (one ngspice each), then each compared or committed."""
         area = f"{self.width_um * self.desc.rows * ROW_H * 0.005:.4f}"
         new = {c: self.out / cell_lib(self.cell, c).name for c in LIB_CORNERS}
-        with ThreadPoolExecutor(max_workers=len(LIB_CORNERS)) as ex:
-            logs = list(ex.map(lambda c: py("views.liberty", self.out / f"{self.cell}.pex.spice",
-                                            self.cell, new[c], "--corner", c, "--area", area,
-                                            "--desc", self.desc_path), LIB_CORNERS))
-        print("".join(logs), end="")
+        at_corners(lambda c: py("views.liberty", self.out / f"{self.cell}.pex.spice", self.cell,
+                                new[c], "--corner", c, "--area", area, "--desc", self.desc_path))
         for c in LIB_CORNERS:
             self._commit_or_compare(new[c], cell_lib(self.cell, c), exact=False)
 
@@ -152,19 +156,17 @@ class Signoff:
                      "--desc", self.desc_path), end="")
 
     def arc(self):
-        for c in LIB_CORNERS:
-            print(py("signoff.arc_check", cell_lib(self.cell, c), self.out / f"{self.cell}.pex.spice",
-                     self.cell, "--desc", self.desc_path), end="")
+        at_corners(lambda c: py("signoff.arc_check", cell_lib(self.cell, c),
+                                self.out / f"{self.cell}.pex.spice", self.cell,
+                                "--desc", self.desc_path))
 
     def ffcheck(self):
         if self.desc.clock is None:
             print(f"[{self.cell}] no setup or hold tables: nothing to re-simulate")
             return
-        with ThreadPoolExecutor(max_workers=len(LIB_CORNERS)) as ex:
-            logs = list(ex.map(lambda c: py("signoff.ff_check", cell_lib(self.cell, c),
-                                            self.out / f"{self.cell}.pex.spice", self.cell,
-                                            "--desc", self.desc_path), LIB_CORNERS))
-        print("".join(logs), end="")
+        at_corners(lambda c: py("signoff.ff_check", cell_lib(self.cell, c),
+                                self.out / f"{self.cell}.pex.spice", self.cell,
+                                "--desc", self.desc_path))
 
     def report(self):
         # check mode: the committed report must equal a fresh one, as the LEF must

@@ -21,18 +21,19 @@ netlist:
          or 2 ps of the table.
 The stable value is Clk-to-Q with D settled long before the clock and kept long
 after. Q is "captured" when it ends within 10 % of VDD of its new rail. The
-Q load of the setup and hold bench is the characterizer's: a kit inv_1 input
-plus 2 fF (the Liberty file's header states it).
+Q load of the setup and hold bench is the characterizer's (harness/constraints.py
+SPEC: a kit inv_1 input plus 2 fF; the Liberty file's header states it). Only its
+ramps, timeline and measures are its own.
 Exit 0 when every check passes, 1 when one fails, 2 on bad input, 3 nokit.
 """
 import argparse
-import re
 import sys
 from pathlib import Path
 
 from common import description, kit
 from common.kit import main_guard
 from common.paths import cell_build
+from harness import constraints, netlists
 from signoff import spicebench as sb
 from views import libread
 
@@ -40,7 +41,8 @@ CAPTURE_PS, MISS_PS = 5.0, 20.0   # ps past and short of the Liberty value
 PUSHOUT = 0.10                    # Clk-to-Q within 10 % of its stable value
 SETTLED = 0.10                    # Q within 10 % of VDD of its rail
 CLKQ_REL, CLKQ_ABS = 0.05, 0.002  # CLK->Q: within 5 % or 2 ps (ns)
-Q_LOAD_CELL, Q_LOAD_FF = "sky130_fd_sc_hd__inv_1", 2.0
+# the Q load of the setup and hold bench: the characterizer's, which defines the tables
+Q_LOAD_CELL, Q_LOAD_FF = constraints.SPEC.q_load_cell, constraints.SPEC.q_load_ff
 STEP = 0.001                      # ns, the largest time step
 T1 = 0.2                          # ns: the loading clock pulse starts
 EDGES = ("rise", "fall")
@@ -215,10 +217,7 @@ def simulate(lib, netlist, desc, folder):
         raise CheckError(f"{lib}: {e}")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    kitcells = folder / "load.spice"
-    m = re.search(r"^\.subckt %s\s.*?^\.ends" % re.escape(Q_LOAD_CELL),
-                  kit.hd("spice", "sky130_fd_sc_hd.spice").read_text(), re.S | re.M | re.I)
-    kitcells.write_text(m.group(0) + "\n")
+    kitcells = netlists.write_kit_subckts([Q_LOAD_CELL], folder / "load.spice")
     deck, _ = constraint_deck(netlist, desc.name, pins, kitcells, corner, values, *slews)
     got = sb.parse_blocks(sb.run_deck(folder, deck, name="constraints"))
     slew, load, _ = clkq["rise"]

@@ -132,7 +132,7 @@ def check(lib, desc):
     folder.mkdir(parents=True, exist_ok=True)
     top = f"{desc.name}_pair"
     (folder / f"{top}.v").write_text(verilog(desc))
-    kit_lib = kit.hd("lib", f"sky130_fd_sc_hd__{kit.LIB_CORNERS[corner]}.lib")
+    kit_lib = kit.hd_lib(corner)
     (folder / "read.tcl").write_text(tcl(kit_lib, lib, f"{top}.v", top, desc))
     text = run(["sta", "-no_init", "-no_splash", "-exit", "read.tcl"], folder, "sta.log",
                check=False)

@@ -211,16 +211,17 @@ def in_timing(text, kind, fn):
     return text.replace(blk, fn(blk))
 
 
-def halve(blk):
-    return re.sub(r"values\(([^)]*)\)", lambda m: "values(" + re.sub(
-        r"-?\d+\.\d+", lambda x: f"{float(x.group(0)) / 2:.7f}", m.group(1)) + ")", blk)
+def halve_setup(text):
+    for kind in ("rise_constraint", "fall_constraint"):
+        text = liberty.scale_table(text, CELL, "CLK", kind, 0.5, pin="D", timing_type="setup_rising")
+    return text
 
 
 FAULTS = {
     "setup and hold swapped": lambda t: swap(t, '"setup_rising"', '"hold_rising"'),
     "D rise and fall swapped": lambda t: in_timing(
         t, "setup_rising", lambda b: swap(b, "rise_constraint", "fall_constraint")),
-    "setup halved": lambda t: in_timing(t, "setup_rising", halve),
+    "setup halved": halve_setup,
 }
 
 

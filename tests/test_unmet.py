@@ -32,10 +32,11 @@ def test_every_cell_folder_is_signed_off_in_ci():
     assert sorted(p.name for p in CELLS.iterdir() if p.is_dir()) == LIBRARY
 
 
-def _copy(tmp_path, old, new):
-    text = UNMET.read_text()
+def _copy(tmp_path, old, new, src=UNMET):
+    """A copy of src (UNMET.md) in tmp_path with `old` (which must be there) replaced once."""
+    text = src.read_text()
     assert old in text, old
-    path = tmp_path / "UNMET.md"
+    path = tmp_path / src.name
     path.write_text(text.replace(old, new, 1))
     return path
 
@@ -152,14 +153,6 @@ def test_missing_mission_is_a_clear_error(tmp_path):
 GOALS = REPO / "reports" / "dff_compare.md"
 
 
-def _goals_copy(tmp_path, old, new):
-    text = GOALS.read_text()
-    assert old in text, old
-    path = tmp_path / "dff_compare.md"
-    path.write_text(text.replace(old, new, 1))
-    return path
-
-
 def test_goal_not_met_needs_its_row(tmp_path):
     path = _without_row(tmp_path, "| ec_dff_c2mos_1 PDP pseudorandom at ss |")
     assert any("no figure row 'ec_dff_c2mos_1 PDP pseudorandom at ss'" in p
@@ -179,9 +172,9 @@ def test_goal_report_read_as_the_harness_wrote_it(tmp_path):
     assert [f for _, f, _ in rows] == [f"ec_dff_c2mos_1 PDP pseudorandom at {c}" for c in ("tt", "ss")]
     # a goal the harness finds unmet after a change needs its row at once
     line = next(l for l in GOALS.read_text().splitlines() if l.startswith("| ec_dff_c2mos_1 PDP pseudorandom at tt"))
-    path = _goals_copy(tmp_path, line, line.rsplit("| met |", 1)[0] + "| not met |")
+    path = _copy(tmp_path, line, line.rsplit("| met |", 1)[0] + "| not met |", GOALS)
     assert any("no figure row 'ec_dff_c2mos_1 PDP pseudorandom at tt'" in p
                for p in unmet.problems(goals=path))
-    bad = _goals_copy(tmp_path, line, line.rsplit("| met |", 1)[0] + "| maybe |")
+    bad = _copy(tmp_path, line, line.rsplit("| met |", 1)[0] + "| maybe |", GOALS)
     with pytest.raises(unmet.UnmetError, match="met' or 'not met"):
         unmet.problems(goals=bad)

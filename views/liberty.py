@@ -50,6 +50,7 @@ from common.lef import lef_sizes
 from common.paths import cell_build, cell_src
 from signoff import spicebench as sb
 from harness import constraints
+from harness.bench import full_ramp
 from . import libread
 
 SLEWS = (0.01, 0.05, 0.2, 0.6, 1.5)         # ns, 20-80% input transition
@@ -60,11 +61,6 @@ T0 = 2.0       # ns: the related input starts its ramp
 CAP_SLEW = 0.1  # ns, for the pin capacitance ramps
 KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 CONSTRAINT_TEMPLATE = "vio_3_3"   # index_1 CLK slew, index_2 D slew (constraints.SLEWS)
-
-
-def full_ramp(slew_ns):
-    """0-100% time of a linear ramp whose 20-80% time is slew_ns."""
-    return slew_ns / 0.6
 
 
 def _closest(candidates, target):
@@ -500,11 +496,12 @@ def arc_table(text, cell, related, kind, pin="Y"):
     return libread.lut(libread.timing(libread.cell(text, cell), pin, related), kind)
 
 
-def scale_table(text, cell, related, kind, factor, pin="Y"):
-    """Copy of Liberty text with one arc table's values multiplied by factor
-    (a planted fault: e.g. a delay halved). The table is the one arc_table reads."""
+def scale_table(text, cell, related, kind, factor, pin="Y", timing_type=None):
+    """Copy of Liberty text with one table's values multiplied by factor (a planted
+    fault: e.g. a delay halved). The table is the one arc_table reads, or that of
+    pin's timing group of timing_type (e.g. setup_rising)."""
     cell_text = libread.cell(text, cell)
-    blk = libread.timing(cell_text, pin, related)
+    blk = libread.timing(cell_text, pin, related, timing_type)
     tb = libread.one(blk, kind)
     start = text.index(cell_text) + cell_text.index(blk) + blk.index(tb)
     v = re.search(r"values\s*\(([^)]*)\)", tb, re.S)

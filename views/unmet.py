@@ -38,23 +38,24 @@ class UnmetError(FileLineError):
     """UNMET.md or cells/planned.txt that cannot be read as a list."""
 
 
-def read_tables(path, text):
-    """{heading: [(line, {column: text})]} for the two tables under their ## headings."""
+def read_tables(path, text, tables=TABLES):
+    """{heading: [(line, {column: text})]} for each table of `tables` ({heading:
+    columns}) under its ## heading (UNMET.md's two by default)."""
     out, heading, columns = {}, None, None
     for ln, raw in enumerate(text.splitlines(), 1):
         line = raw.strip()
         if line.startswith("## "):
             heading, columns = line[3:].strip(), None
-            if heading in TABLES:
+            if heading in tables:
                 out[heading] = []
             continue
-        if heading not in TABLES or not line.startswith("|"):
+        if heading not in tables or not line.startswith("|"):
             continue
         cells = [c.strip() for c in line.strip("|").split("|")]
         if columns is None:
-            if tuple(cells) != TABLES[heading]:
+            if tuple(cells) != tables[heading]:
                 raise UnmetError(path, ln, f"table '{heading}' must have the columns "
-                                           f"{' | '.join(TABLES[heading])}")
+                                           f"{' | '.join(tables[heading])}")
             columns = cells
         elif set(line) <= set("|-: "):
             continue
@@ -62,7 +63,7 @@ def read_tables(path, text):
             raise UnmetError(path, ln, f"{len(cells)} columns, table '{heading}' has {len(columns)}")
         else:
             out[heading].append((ln, dict(zip(columns, cells))))
-    for h in TABLES:
+    for h in tables:
         if h not in out:
             raise UnmetError(path, 1, f"no '## {h}' table")
     return out
@@ -132,22 +133,16 @@ def problems(unmet=REPO / "UNMET.md", planned=CELLS / "planned.txt", cells=CELLS
     return out + _area_problems(unmet, figures, cells, built) + _goal_problems(unmet, figures, goals)
 
 
+GOALS = {"Goals": ("figure", "target", "ours", "dfxtp_1", "ratio", "met")}
+
+
 def read_goals(path):
     """[(line, figure, met)] of the "## Goals" table of a report."""
-    out, inside = [], False
-    for ln, raw in enumerate(Path(path).read_text().splitlines(), 1):
-        line = raw.strip()
-        if line.startswith("## "):
-            inside = line == "## Goals"
-            continue
-        if not inside or not line.startswith("|") or set(line) <= set("|-: "):
-            continue
-        cells = [c.strip() for c in line.strip("|").split("|")]
-        if cells[0] == "figure":
-            continue
-        if cells[-1] not in ("met", "not met"):
+    out = []
+    for ln, r in read_tables(path, Path(path).read_text(), GOALS)["Goals"]:
+        if r["met"] not in ("met", "not met"):
             raise UnmetError(path, ln, "a goal row ends with 'met' or 'not met'")
-        out.append((ln, cells[0], cells[-1] == "met"))
+        out.append((ln, r["figure"], r["met"] == "met"))
     return out
 
 
