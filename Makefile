@@ -1,5 +1,6 @@
 # ectype-ring: SKY130 test-structure cells.
-#   make library          every cell through sign-off, its views and reports, and the routed block
+#   make library          every cell through sign-off, its views (the Liberty files of lib/,
+#                         one per corner) and reports, and the routed block
 #   make test             the test suite (planted faults included)
 #   make cell CELL=name   sign off one cell by name (check mode: committed views must match)
 #   make block            place, route and sign off the block
@@ -22,6 +23,8 @@ venv:
 
 library: venv
 	for c in $(CELLS); do $(VPY) -m signoff.cell $$c --update || exit 1; done
+	$(VPY) -m views.library
+	for f in lib/*.lib; do $(VPY) -m signoff.library_check $$f || exit 1; done
 	$(VPY) -m block.build build/block
 	$(MAKE) reports
 

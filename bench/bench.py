@@ -51,9 +51,11 @@ def main(argv):
         print(f"  {r['variant']:<10}{r['corner']:<7}{r['seconds']:8.1f}"
               f"{r['model_load_seconds']:11.1f}{r['transients']:11d}{per:12.3f}")
     print(f"  {'all, two at a time (with extraction and plots)':<47}{t3 - t2:8.1f}")
-    print("\nsetup and hold tables (harness/constraints.py), one session per corner, both at once:")
-    for f in sorted(BUILD.glob("*/liberty_*/constraints.json")):
-        c = json.loads(f.read_text())
+    print("\nsetup and hold tables (harness/constraints.py), one session per corner, the corners at once:")
+    for f in sorted(BUILD.glob("*/liberty_*/data.json")):
+        c = json.loads(f.read_text()).get("constraints")
+        if not c:
+            continue
         print(f"  {c['cell']:<16}{c['corner']:<4}{c['seconds']:8.1f} s{c['transients']:7d} transients"
               f"{c['seconds'] / c['transients']:8.3f} s each")
     return 0

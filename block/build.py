@@ -175,7 +175,8 @@ def openroad(out: Path, verilog: Path, cells: list, fp: dict, timer, keep_double
     env.update(PDK_ROOT=str(kit.kit_root().parent), FLOW_HOME=str(flow_home()),
                EC_VERILOG=str(verilog), EC_TOP=TOP, EC_OUT=str(out), EC_SITES_LEF=str(SITES_LEF),
                EC_CELL_LEF=" ".join(str(c["lef"]) for c in cells if c["lef"]),
-               EC_CELL_LIB=" ".join(str(c["lib"]) for c in cells if c["lib"]),
+               # one library file holds every cell: read it once
+               EC_CELL_LIB=" ".join(dict.fromkeys(str(c["lib"]) for c in cells if c["lib"])),
                EC_ADDITIONAL_SITES=" ".join(sorted({c["site"] for c in cells} - {"unithd"})),
                EC_PDN_KEEP_DOUBLE_ROWS="1" if keep_double_rows else "0",
                **{k: str(v) for k, v in fp.items() if v is not None})

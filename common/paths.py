@@ -24,7 +24,26 @@ def cell_build(cell: str) -> Path:
     return d
 
 
-def cell_lib(cell: str, corner: str) -> Path:
-    """The committed Liberty view of one cell at one corner (tt, ss...), named
-    after the kit's corner: cells/<cell>/<cell>__tt_025C_1v80.lib."""
-    return CELLS / cell / f"{cell}__{LIB_CORNERS[corner]}.lib"
+# The library's Liberty: one file per corner holding every cell, named as the kit
+# names its own (sky130_fd_sc_hd__tt_025C_1v80.lib): lib/ectype_ring__tt_025C_1v80.lib.
+LIB_NAME = "ectype_ring"
+LIB = REPO / "lib"
+
+
+def library_lib(corner: str, folder: Path = LIB) -> Path:
+    """The library's Liberty file at one corner (tt, ss, ff): committed in lib/, or
+    assembled into another folder."""
+    return Path(folder) / f"{LIB_NAME}__{LIB_CORNERS[corner]}.lib"
+
+
+def fresh_lib(cell: str, corner: str) -> Path:
+    """A cell's freshly characterized Liberty at one corner (a library of that cell
+    alone, uncommitted), beside its characterization data (liberty_data(cell, corner))."""
+    return cell_build(cell) / f"{cell}__{LIB_CORNERS[corner]}.lib"
+
+
+def liberty_data(cell: str, corner: str, folder: Path = None) -> Path:
+    """The characterization data of a fresh Liberty view (JSON), from which the
+    library file of the corner is assembled (views/library.py); in the cell's build
+    folder, or in another (a planted-fault copy's)."""
+    return Path(folder or cell_build(cell)) / f"liberty_{corner}" / "data.json"

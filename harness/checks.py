@@ -6,7 +6,6 @@ checks catch a factor of 2 (Clk-to-Q, energy), a swapped edge (setup order,
 and rise/fall Clk-to-Q each against its own table) and a min taken for a max
 (the sense of the power patterns).
 """
-from functools import lru_cache
 
 from common import kit
 from views import libread
@@ -38,21 +37,16 @@ def abs_gate(check, measured, reference, tol):
                 limit=f"within {tol:.4g}", ok=ok)
 
 
-@lru_cache(maxsize=4)
-def kit_lib(corner):
-    return kit.hd_lib(corner).read_text()
-
-
 def kit_figures(res):
     """The kit Liberty's figures at this result's bench: Clk-to-Q (ns) interpolated
     at the measured CLK rise slew and the Q load, setup (ns) at the measured
     CLK and D slews, CLK internal energy (fJ, rise at the rise slew + fall at the
     fall slew)."""
-    lib = kit_lib(res["corner"])
+    lib = libread.load(kit.hd_lib(res["corner"]))
     cell = libread.cell(lib, res["cell"])
     b, sl = res["bench"], res["slews_ns"]
     load_cell = libread.cell(lib, b["q_load_cell"])
-    load = float(libread.attr(libread.one(load_cell, "pin", "A"), "capacitance")) \
+    load = libread.num(libread.pin(load_cell, "A"), "capacitance") \
         + b["q_load_ff"] * 1e-3
     arc = libread.timing(cell, "Q", "CLK", "rising_edge")
     clk_q = {e: libread.interp(*libread.lut(arc, f"cell_{e}"), sl["clk_rise"], load)
@@ -60,7 +54,7 @@ def kit_figures(res):
     setup_arc = libread.timing(cell, "D", "CLK", "setup_rising")
     setup = {e: libread.interp(*libread.lut(setup_arc, f"{e}_constraint"), sl["clk_rise"],
                                sl[f"d_{e}"]) for e in ("rise", "fall")}
-    ip = libread.one(libread.one(cell, "pin", "CLK"), "internal_power")
+    ip = libread.internal_power(cell, "CLK")
     clk_energy = sum(libread.interp(*libread.lut(ip, f"{e}_power"), sl[f"clk_{e}"])
                      for e in ("rise", "fall")) * 1e3    # pJ -> fJ
     return {"load_pF": load, "clk_q": clk_q, "setup": setup, "clk_energy_fJ": clk_energy}

@@ -1,7 +1,8 @@
 """Sign off one cell, from its stick diagram to its views.
 
     python -m signoff.cell CELL            # check: committed views must match
-    python -m signoff.cell CELL --update   # build: rewrite the committed LEF and Liberty
+    python -m signoff.cell CELL --update   # build: rewrite the committed LEF; leave the
+                                           # Liberty data for views/library.py
 
 Everything the flow knows of the cell comes from cells/CELL/: its description
 CELL.toml (pins, kind, logic), stick diagram, schematic, Verilog model.
@@ -16,17 +17,22 @@ Stages, each a failing exit on a miss:
            hand-written Hdl21 schematic
   sim      extracted netlist at tt and ss against the description (and the Verilog model)
   lef      Magic LEF; pins checked against the layout; equal to the committed one
-  liberty  characterized on the extracted netlist at tt and ss (a flip-flop's setup and
-           hold by the harness's method); committed figures within 1% (or 0.5 ps)
+  liberty  characterized on the extracted netlist at tt, ss and ff (a flip-flop's setup
+           and hold by the harness's method) into build/CELL (a library of the cell alone
+           and its data); in check mode the cell's group of the committed library file of
+           each corner (lib/ectype_ring__*.lib) within 1% (or 0.5 ps) of the fresh one.
+           The later stages check the fresh files.
   sta      OpenSTA reads each corner's Liberty file and times a small netlist of the cell
            (a flip-flop: a reg-to-reg pair, hold met, setup as its table)
-  arc      every arc table re-simulated at its middle point within 5% (or 2 ps)
+  cross    every entry type re-measured by an independent bench (signoff/crosscheck.py:
+           kit inverters drive the pins, its own crossing code), at every corner
   ffcheck  a flip-flop's setup, hold and CLK->Q re-simulated by a fixed-offset bench of
            its own (signoff/ff_check.py); nothing to do for other cells
   report   area beside its floor and the kit's cells (reports/area.md: written, or in
            check mode equal to a fresh one)
 Stage times go to build/CELL/stage_times.txt for bench/bench.py.
 """
+import os
 import shutil
 import subprocess
 import sys
@@ -36,7 +42,7 @@ from pathlib import Path
 
 from common import description
 from common.kit import main_guard
-from common.paths import REPO, cell_build, cell_lib, cell_src
+from common.paths import REPO, cell_build, cell_src, fresh_lib, library_lib, liberty_data
 from stick.compile import compile_stick
 from stick.grammar import StickError
 from stick.geometry import SITE, ROW_H
@@ -48,8 +54,8 @@ from .lvs import lvs
 from .spicebench import subckt_ports
 
 PY = sys.executable
-# Liberty corners of every cell: a block needs setup at the slow corner
-LIB_CORNERS = ("tt", "ss")
+# Liberty corners of every cell: a block needs setup at the slow corner, hold at the fast
+LIB_CORNERS = ("tt", "ss", "ff")
 
 
 class StageFailed(Exception):
@@ -57,9 +63,9 @@ class StageFailed(Exception):
 
 
 def at_corners(run_one):
-    """run_one(corner) for every Liberty corner at once (each one ngspice at a time);
-    prints their outputs in corner order."""
-    with ThreadPoolExecutor(max_workers=len(LIB_CORNERS)) as ex:
+    """run_one(corner) for the Liberty corners, as many at once as this process has
+    cores (each one ngspice at a time); prints their outputs in corner order."""
+    with ThreadPoolExecutor(max_workers=min(len(LIB_CORNERS), len(os.sched_getaffinity(0)))) as ex:
         print("".join(ex.map(run_one, LIB_CORNERS)), end="")
 
 
@@ -139,32 +145,43 @@ class Signoff:
         problems = lef_check(self.stick, new)
         if problems:
             raise StageFailed("LEF: " + "; ".join(problems))
-        self._commit_or_compare(new, self.src / f"{self.cell}.lef", exact=True)
+        self._commit_or_compare(new, self.src / f"{self.cell}.lef")
+
+    def lib_of(self, corner):
+        """The fresh Liberty of the cell at a corner (a library of this cell alone)."""
+        return self.out / fresh_lib(self.cell, corner).name
 
     def liberty(self):
-        """Both corners at once (one ngspice each), then each compared or committed."""
+        """The corners at once (one ngspice each); in check mode each compared with the
+        cell's group of the committed library file. In build mode the data is left for
+        views/library.py, which writes the library files from every cell's."""
         area = f"{self.width_um * self.desc.rows * ROW_H * 0.005:.4f}"
-        new = {c: self.out / cell_lib(self.cell, c).name for c in LIB_CORNERS}
+        data = {c: liberty_data(self.cell, c, self.out) for c in LIB_CORNERS}
         at_corners(lambda c: py("views.liberty", self.out / f"{self.cell}.pex.spice", self.cell,
-                                new[c], "--corner", c, "--area", area, "--desc", self.desc_path))
+                                self.lib_of(c), "--corner", c, "--area", area,
+                                "--desc", self.desc_path, "--data", data[c]))
+        if self.update:
+            return
         for c in LIB_CORNERS:
-            self._commit_or_compare(new[c], cell_lib(self.cell, c), exact=False)
+            committed = library_lib(c)
+            if not committed.exists():
+                raise StageFailed(f"{committed} is not committed: run the build command")
+            print(py("views.lib_compare", committed, self.lib_of(c), "--cell", self.cell), end="")
 
     def sta(self):
         for c in LIB_CORNERS:
-            print(py("signoff.sta_read", cell_lib(self.cell, c), self.cell,
-                     "--desc", self.desc_path), end="")
+            print(py("signoff.sta_read", self.lib_of(c), self.cell, "--desc", self.desc_path), end="")
 
-    def arc(self):
-        at_corners(lambda c: py("signoff.arc_check", cell_lib(self.cell, c),
+    def cross(self):
+        at_corners(lambda c: py("signoff.crosscheck", self.lib_of(c),
                                 self.out / f"{self.cell}.pex.spice", self.cell,
-                                "--desc", self.desc_path))
+                                "--desc", self.desc_path, "--folder", self.out / f"crosscheck_{c}"))
 
     def ffcheck(self):
         if self.desc.clock is None:
             print(f"[{self.cell}] no setup or hold tables: nothing to re-simulate")
             return
-        at_corners(lambda c: py("signoff.ff_check", cell_lib(self.cell, c),
+        at_corners(lambda c: py("signoff.ff_check", self.lib_of(c),
                                 self.out / f"{self.cell}.pex.spice", self.cell,
                                 "--desc", self.desc_path))
 
@@ -172,20 +189,17 @@ class Signoff:
         # check mode: the committed report must equal a fresh one, as the LEF must
         py("views.area_report", *([] if self.update else ["--check"]))
 
-    def _commit_or_compare(self, new, committed, exact):
+    def _commit_or_compare(self, new, committed):
         if self.update:
             shutil.copyfile(new, committed)
             return
         if not committed.exists():
             raise StageFailed(f"{committed} is not committed: run the build command")
-        if exact:
-            if new.read_text() != committed.read_text():
-                raise StageFailed(f"{committed} differs from the regenerated {new}")
-        else:
-            py("views.lib_compare", committed, new)
+        if new.read_text() != committed.read_text():
+            raise StageFailed(f"{committed} differs from the regenerated {new}")
 
     STAGES = ["compile", "drc", "extract", "klayout", "lvs", "sim", "lef", "liberty", "sta",
-              "arc", "ffcheck", "report"]
+              "cross", "ffcheck", "report"]
 
     def run(self, only=None):
         times = []

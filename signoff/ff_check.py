@@ -184,10 +184,10 @@ def clkq_deck(netlist, cell, pins, corner, slew, load):
 
 # ---------------------------------------------------------------- the check
 
-def liberty_points(text, desc):
-    """From the Liberty text: the corner, the constraint middle point with its setup
+def liberty_points(lib, desc):
+    """From the parsed Liberty: the corner, the constraint middle point with its setup
     and hold values, and the CLK->Q middle point with its two table values (ns, pF)."""
-    cell = libread.cell(text, desc.name)
+    cell = libread.cell(lib, desc.name)
     d = desc.data_pin
     q = desc.outputs[0]
     values, slews = {}, None
@@ -205,14 +205,13 @@ def liberty_points(text, desc):
         i1, i2, v = libread.lut(t, f"cell_{e}")
         i, j = len(i1) // 2, len(i2) // 2
         clkq[e] = (i1[i], i2[j], v[i][j])
-    return libread.corner(text), {"CLK": desc.clock, "D": d, "Q": q}, values, slews, clkq
+    return libread.corner(lib), {"CLK": desc.clock, "D": d, "Q": q}, values, slews, clkq
 
 
 def simulate(lib, netlist, desc, folder):
     """Both benches; returns (corner, values, slews, clkq, {run: {cq, qend}})."""
-    text = Path(lib).read_text()
     try:
-        corner, pins, values, slews, clkq = liberty_points(text, desc)
+        corner, pins, values, slews, clkq = liberty_points(libread.load(lib), desc)
     except ValueError as e:
         raise CheckError(f"{lib}: {e}")
     folder = Path(folder)

@@ -94,11 +94,11 @@ report_checks {path} -path_delay min -fields {{slew cap}} -digits 5
 """
 
 
-def reg_to_reg(text, lib_text, desc):
+def reg_to_reg(text, lib, desc):
     """Problems with the two checks at u2: hold not met, or a library setup or hold
     time that is not the Liberty table interpolated at the CLK and D slews."""
     _, chained = chain(desc)
-    cell = libread.cell(lib_text, desc.name)
+    cell = libread.cell(lib, desc.name)
     problems = []
     for part in text.split("Path Type:")[1:]:
         kind = "setup" if part.startswith(" max") else "hold"
@@ -126,8 +126,8 @@ def reg_to_reg(text, lib_text, desc):
 
 def check(lib, desc):
     """Run sta with the kit's Liberty of the file's corner; return (ok, problems, report text)."""
-    lib_text = Path(lib).read_text()
-    corner = libread.corner(lib_text)
+    parsed = libread.load(lib)
+    corner = libread.corner(parsed)
     folder = cell_build(desc.name) / f"sta_{corner}"
     folder.mkdir(parents=True, exist_ok=True)
     top = f"{desc.name}_pair"
@@ -151,7 +151,7 @@ def check(lib, desc):
         if inst not in text:
             problems.append(f"path does not pass through {inst[:-1]}")
     if desc.clock is not None and not problems:
-        problems += reg_to_reg(text, lib_text, desc)
+        problems += reg_to_reg(text, parsed, desc)
     return not problems, problems, text
 
 

@@ -1,9 +1,8 @@
 """ec_dff_c2mos_1's timing views: setup and hold tables from the harness's method at
-tt and ss, checked by a bench of their own (signoff/ff_check.py) with its gates
+tt, ss and ff, checked by a bench of their own (signoff/ff_check.py) with its gates
 just inside and just past their limits, planted faults in the Liberty, OpenSTA
 on a reg-to-reg pair, and bad input."""
 import os
-import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -11,21 +10,26 @@ from concurrent.futures import ThreadPoolExecutor
 import pytest
 
 import conftest
+import libfaults as lf
 from common import description
-from common.paths import REPO, cell_lib
+from common.paths import REPO, library_lib
 from harness import constraints
 from signoff import ff_check, sta_read
 from views import libread, liberty
 
 CELL = "ec_dff_c2mos_1"
 DESC = description.of_cell(CELL)
-CORNERS = ("tt", "ss")
+CORNERS = ("tt", "ss", "ff")
 EDGES = ("rise", "fall")
 EPS = 1e-6
 
 
-def lib_text(corner):
-    return cell_lib(CELL, corner).read_text()
+def lib(corner):
+    return libread.load(library_lib(corner))
+
+
+def cell(corner):
+    return libread.cell(lib(corner), CELL)
 
 
 def cli(args, tmp_path, **env):
@@ -43,14 +47,13 @@ def pex():
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_liberty_has_setup_and_hold_tables_on_their_own_axes(corner):
-    text = lib_text(corner)
-    assert libread.corner(text) == corner
-    tmpl = libread.one(text, "lu_table_template", liberty.CONSTRAINT_TEMPLATE)
+    assert libread.corner(lib(corner)) == corner
+    tmpl = libread.one(lib(corner), "lu_table_template", liberty.CONSTRAINT_TEMPLATE)
     assert libread.attr(tmpl, "variable_1") == "related_pin_transition"
     assert libread.attr(tmpl, "variable_2") == "constrained_pin_transition"
-    cell = libread.cell(text, CELL)
+    c = cell(corner)
     for kind in ("setup", "hold"):
-        t = libread.timing(cell, "D", "CLK", f"{kind}_rising")
+        t = libread.timing(c, "D", "CLK", f"{kind}_rising")
         for e in EDGES:
             i1, i2, v = libread.lut(t, f"{e}_constraint")
             assert i1 == i2 == list(constraints.SLEWS)
@@ -59,17 +62,16 @@ def test_liberty_has_setup_and_hold_tables_on_their_own_axes(corner):
             assert all(-1.0 < x < 1.5 for r in v for x in r)
     # the CLK->Q tables, pin capacitances and leakage per state are there too
     for k in liberty.KINDS:
-        libread.lut(libread.timing(cell, "Q", "CLK", "rising_edge"), k)
+        libread.lut(libread.timing(c, "Q", "CLK", "rising_edge"), k)
     for pin in ("CLK", "D"):
-        p = libread.one(cell, "pin", pin)
-        assert all(0.0005 < float(libread.attr(p, a)) < 0.003
-                   for a in ("rise_capacitance", "fall_capacitance"))
-    assert len(list(libread.groups(cell, "leakage_power"))) == 8
+        p = libread.pin(c, pin)
+        assert all(0.0005 < libread.num(p, a) < 0.003 for a in ("rise_capacitance", "fall_capacitance"))
+    assert len(libread.groups(c, "leakage_power")) == 8
 
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_header_states_the_rules(corner):
-    head = lib_text(corner).split("library (", 1)[0]
+    head = library_lib(corner).read_text().split("library (", 1)[0]
     assert "minimum-D-to-Q method" in head
     assert "setup = the optimum setup" in head and "no earlier than the 10 % Clk-to-Q push-out edge" in head
     assert "hold  = the 10 % Clk-to-Q push-out edge" in head
@@ -80,11 +82,11 @@ def test_setup_is_slower_at_ss_and_fall_is_the_slow_edge():
     """Sense checks a swapped corner or edge would break: at the fastest slews the ss
     setup exceeds tt's, and D falling needs more setup than D rising (the harness
     finds the same on the kit bench)."""
-    setup = {c: {e: libread.lut(libread.timing(libread.cell(lib_text(c), CELL), "D", "CLK",
-                                               "setup_rising"), f"{e}_constraint")[2][0][0]
+    setup = {c: {e: libread.lut(libread.timing(cell(c), "D", "CLK", "setup_rising"),
+                                f"{e}_constraint")[2][0][0]
                  for e in EDGES} for c in CORNERS}
     for e in EDGES:
-        assert setup["ss"][e] > setup["tt"][e]
+        assert setup["ss"][e] > setup["tt"][e] > setup["ff"][e]
     for c in CORNERS:
         assert setup[c]["fall"] > setup[c]["rise"]
 
@@ -202,37 +204,34 @@ def test_missing_stable_point_is_a_bench_error():
 
 # ---------------------------------------------------------------- planted faults
 
-def swap(text, a, b):
-    return text.replace(a, "\0").replace(b, a).replace("\0", b)
+def d_timing(lib, kind):
+    return libread.timing(libread.cell(lib, CELL), "D", "CLK", kind)
 
 
-def in_timing(text, kind, fn):
-    blk = libread.timing(libread.cell(text, CELL), "D", "CLK", kind)
-    return text.replace(blk, fn(blk))
+def swap_setup_and_hold(lib):
+    s, h = d_timing(lib, "setup_rising"), d_timing(lib, "hold_rising")
+    lf.set_text(s, "timing_type", "hold_rising")
+    lf.set_text(h, "timing_type", "setup_rising")
 
 
-def halve_setup(text):
+def halve_setup(lib):
     for kind in ("rise_constraint", "fall_constraint"):
-        text = liberty.scale_table(text, CELL, "CLK", kind, 0.5, pin="D", timing_type="setup_rising")
-    return text
+        lf.scale(d_timing(lib, "setup_rising"), kind, 0.5)
 
 
 FAULTS = {
-    "setup and hold swapped": lambda t: swap(t, '"setup_rising"', '"hold_rising"'),
-    "D rise and fall swapped": lambda t: in_timing(
-        t, "setup_rising", lambda b: swap(b, "rise_constraint", "fall_constraint")),
+    "setup and hold swapped": swap_setup_and_hold,
+    "D rise and fall swapped": lambda lib: lf.swap_groups(
+        d_timing(lib, "setup_rising"), "rise_constraint", "fall_constraint"),
     "setup halved": halve_setup,
 }
 
 
 def test_resimulation_passes_and_catches_each_planted_fault(pex, tmp_path):
     """The committed tt Liberty passes; each faulted copy fails, at the entries it changed."""
-    libs = {"good": cell_lib(CELL, "tt")}
+    libs = {"good": library_lib("tt")}
     for name, fault in FAULTS.items():
-        p = tmp_path / f"{name.replace(' ', '_')}.lib"
-        p.write_text(fault(lib_text("tt")))
-        assert p.read_text() != lib_text("tt")
-        libs[name] = p
+        libs[name] = lf.write(tmp_path, name, library_lib("tt"), fault)
     with ThreadPoolExecutor(max_workers=2) as ex:
         res = dict(zip(libs, ex.map(
             lambda kv: ff_check.check(kv[1], pex, DESC, tmp_path / kv[0].replace(" ", "_")),
@@ -250,17 +249,12 @@ def test_resimulation_passes_and_catches_each_planted_fault(pex, tmp_path):
 def test_ff_check_cli_bad_input(tmp_path, pex):
     """A flip-flop Liberty without setup tables, and a cell that is no flip-flop:
     one clear line, exit 2."""
-    text = lib_text("tt")
-    cell = libread.cell(text, CELL)
-    bare = text
-    for kind in ("setup_rising", "hold_rising"):
-        bare = bare.replace(libread.timing(cell, "D", "CLK", kind), "")
-    p = tmp_path / "no_setup.lib"
-    p.write_text(bare)
+    p = lf.write(tmp_path, "no_setup", library_lib("tt"), lambda lib: lf.drop(
+        libread.pin(libread.cell(lib, CELL), "D"), lambda g: g.group_name == "timing"))
     r = cli(["signoff.ff_check", p, pex, CELL], tmp_path)
     assert r.returncode == 2 and "Traceback" not in r.stderr, r.stderr
     assert "no timing of pin D related to CLK (setup_rising)" in r.stderr
-    r = cli(["signoff.ff_check", cell_lib("ec_c2_1", "tt"), pex, "ec_c2_1"], tmp_path)
+    r = cli(["signoff.ff_check", library_lib("tt"), pex, "ec_c2_1"], tmp_path)
     assert r.returncode == 2 and "not a flip-flop" in r.stderr and "Traceback" not in r.stderr
 
 
@@ -268,23 +262,24 @@ def test_ff_check_cli_bad_input(tmp_path, pex):
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_sta_reg_to_reg_hold_met_and_setup_as_the_table(corner, tmp_path):
-    r = cli(["signoff.sta_read", cell_lib(CELL, corner), CELL], tmp_path)
+    r = cli(["signoff.sta_read", library_lib(corner), CELL], tmp_path)
     assert r.returncode == 0, r.stdout + r.stderr
     assert "library setup time" in r.stdout and "library hold time" in r.stdout
     assert r.stdout.count("slack (MET)") == 2
 
 
 def test_sta_catches_swapped_axes_and_a_hold_violation(tmp_path):
-    text = lib_text("tt")
-    axes = swap(text, 'variable_1 : "related_pin_transition"',
-                'variable_1 : "constrained_pin_transition"')
-    axes = axes.replace('variable_2 : "constrained_pin_transition"',
-                        'variable_2 : "related_pin_transition"', 1)
-    late = in_timing(text, "hold_rising", lambda b: re.sub(
-        r"values\(([^)]*)\)", lambda m: "values(" + re.sub(
-            r"-?\d+\.\d+", lambda x: f"{float(x.group(0)) + 1.0:.7f}", m.group(1)) + ")", b))
-    for name, t, words in (("axes", axes, "is not the"), ("late", late, "hold not met")):
-        p = tmp_path / f"{name}.lib"
-        p.write_text(t)
+    def swap_axes(lib):
+        t = libread.one(lib, "lu_table_template", liberty.CONSTRAINT_TEMPLATE)
+        lf.set_text(t, "variable_1", "constrained_pin_transition")
+        lf.set_text(t, "variable_2", "related_pin_transition")
+
+    def late_hold(lib):
+        for kind in ("rise_constraint", "fall_constraint"):
+            lf.scale(d_timing(lib, "hold_rising"), kind, 1.0, add=1.0)
+
+    for name, fault, words in (("axes", swap_axes, "is not the"),
+                               ("late", late_hold, "hold not met")):
+        p = lf.write(tmp_path, name, library_lib("tt"), fault)
         ok, problems, _ = sta_read.check(p, DESC)
         assert not ok and any(words in x for x in problems), (name, problems)

@@ -1,21 +1,20 @@
 """A flip-flop (kind = "flip-flop") through the stages: extracted-netlist simulation
-with its static-hold test, Verilog model check, Liberty, arc check and OpenSTA.
+with its static-hold test, Verilog model check, Liberty and OpenSTA.
 
 The netlist under test is the reference schematic's SPICE (Hdl21), netlisted once
 per module; planted faults: the slave keeper cut (caught by the static-hold
 copies only: the sequence alone passes it), the master keeper cut (caught at the
-DC end of the clock-high copies), a negedge model, a halved CLK->Q table.
+DC end of the clock-high copies), a negedge model.
 """
 import os
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
 from common import description
 from common.paths import REPO
-from signoff import arc_check, sim_cell
+from signoff import sim_cell
 from views import libread, liberty
 
 CELL = "ec_dff_c2mos_1"
@@ -45,8 +44,9 @@ def lib(netlist, tmp_path_factory):
     yet), without the setup and hold tables (tests/test_ff_timing.py has those)."""
     folder = tmp_path_factory.mktemp("lib")
     data = liberty.characterize(netlist, DESC, folder / "char", "tt", constraints_too=False)
+    data.update(area=20.0, source=netlist.name)
     path = folder / f"{CELL}.lib"
-    path.write_text(liberty.write_liberty(data, DESC, 20.0, netlist.name))
+    path.write_text(liberty.library_text("tt", [(data, DESC)]))
     return path
 
 
@@ -110,13 +110,13 @@ def test_verilog_model_is_checked_on_the_clock_edge(tmp_path):
 
 
 def test_liberty_has_the_ff_form(lib):
-    cell = libread.cell(lib.read_text(), CELL)
-    ff = libread.one(cell, "ff", None)
-    assert 'ff ("IQ","IQN")' in cell
+    cell = libread.cell(libread.load(lib), CELL)
+    ff = libread.one(cell, "ff")
+    assert libread.args(ff) == ["IQ", "IQN"]
     assert libread.attr(ff, "clocked_on") == "CLK" and libread.attr(ff, "next_state") == "D"
-    assert libread.attr(libread.one(cell, "pin", "CLK"), "clock") == "true"
-    assert libread.attr(libread.one(cell, "pin", "D"), "clock") is None
-    q = libread.one(cell, "pin", "Q")
+    assert libread.attr(libread.pin(cell, "CLK"), "clock") == "true"
+    assert libread.attr(libread.pin(cell, "D"), "clock") is None
+    q = libread.pin(cell, "Q")
     assert libread.attr(q, "function") == "IQ"
     t = libread.timing(cell, "Q", "CLK", "rising_edge")
     assert libread.attr(t, "timing_sense") == "non_unate"
@@ -124,22 +124,17 @@ def test_liberty_has_the_ff_form(lib):
         i1, i2, vals = libread.lut(t, kind)
         assert (i1, i2) == (list(liberty.SLEWS), list(liberty.LOADS))
         assert all(0 < v < 5 for row in vals for v in row)
-    assert len(list(libread.groups(cell, "timing"))) == 1 and "statetable" not in cell
-    assert len(list(libread.groups(cell, "leakage_power"))) == 8      # every (CLK, D, Q)
+    assert sum(len(libread.groups(p, "timing")) for p in libread.groups(cell, "pin")) == 1
+    assert not libread.groups(cell, "statetable")
+    assert len(libread.groups(cell, "leakage_power")) == 8      # every (CLK, D, Q)
     for pin in ("CLK", "D"):
-        assert 0.0003 < float(libread.attr(libread.one(cell, "pin", pin), "capacitance")) < 0.003
-
-
-def test_arc_check_passes_and_halved_clock_to_q_fails(lib, netlist, tmp_path):
-    half = tmp_path / "half.lib"
-    half.write_text(liberty.scale_table(lib.read_text(), CELL, "CLK", "cell_rise", 0.5, pin="Q"))
-    with ThreadPoolExecutor(max_workers=2) as ex:
-        good, bad = ex.map(lambda l: arc_check.check(l, netlist, DESC, folder=tmp_path / l.stem),
-                           [lib, half])
-    assert good[0], good[1]
-    assert not bad[0]
-    assert [m for m in bad[1] if m.startswith("FAIL")] == \
-        [m for m in bad[1] if "CLK->Q cell_rise" in m]
+        assert 0.0003 < libread.num(libread.pin(cell, pin), "capacitance") < 0.003
+    # internal power: the clock's own energy on both edges, and Q's per CLK edge
+    clk = libread.internal_power(cell, "CLK")
+    assert {g.group_name for g in clk.groups} == {"rise_power", "fall_power"}
+    assert 0.001 < libread.lut(clk, "rise_power")[2][0][2] < 0.05        # pJ
+    qp = libread.internal_power(cell, "Q", "CLK")
+    assert {g.group_name for g in qp.groups} == {"rise_power", "fall_power"}
 
 
 def test_sta_fails_a_flipflop_without_setup_and_hold(lib, tmp_path):

@@ -1,8 +1,8 @@
-"""ngspice functional check, Liberty arc re-simulation, OpenSTA read, nokit.
+"""ngspice functional check, OpenSTA read, nokit.
 
 Netlists: the hand stand-in tests/cases/ec_c2_1_standin.spice, and the
 Magic-extracted netlist with parasitics that the `signed_off` fixture builds;
-the committed Liberty file is generated from, and arc-checked against, that one.
+the committed Liberty files are generated from that one.
 """
 import os
 import subprocess
@@ -12,14 +12,15 @@ from pathlib import Path
 
 import pytest
 
+import libfaults as lf
 from common import description
-from common.paths import REPO, cell_lib
+from common.paths import REPO, library_lib
 from signoff import sim_cell
-from views import liberty
+from views import libread, liberty
 
 CELL = "ec_c2_1"
 STANDIN = REPO / "tests/cases/ec_c2_1_standin.spice"
-LIB = cell_lib(CELL, "tt")
+LIB = library_lib("tt")
 DESC = description.of_cell(CELL)
 
 
@@ -94,21 +95,9 @@ def test_sim_cli_exit_code(tmp_path):
     assert "FAIL" in r.stdout
 
 
-def test_arc_check_passes_and_halved_delay_fails(tmp_path, pex):
-    half = tmp_path / "half.lib"
-    half.write_text(liberty.scale_table(LIB.read_text(), CELL, "A", "cell_rise", 0.5))
-    with ThreadPoolExecutor(max_workers=2) as ex:
-        good, bad = ex.map(lambda lib: cli(["signoff.arc_check", lib, pex, CELL],
-                                           tmp_path / lib.stem),
-                           [LIB, half])
-    assert good.returncode == 0, good.stdout + good.stderr
-    assert bad.returncode == 1, bad.stdout + bad.stderr
-    assert "FAIL" in bad.stdout
-
-
-@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
 def test_sta_reads_lib(tmp_path, corner):
-    r = cli(["signoff.sta_read", cell_lib(CELL, corner), CELL], tmp_path)
+    r = cli(["signoff.sta_read", library_lib(corner), CELL], tmp_path)
     assert r.returncode == 0, r.stdout + r.stderr
     assert "u2/Y (ec_c2_1)" in r.stdout
 
@@ -116,19 +105,16 @@ def test_sta_reads_lib(tmp_path, corner):
 def test_sta_reads_lib_with_one_sided_arc(tmp_path):
     """A Liberty file whose B->Y arc has rise tables only (ec_c2a_1's kind of arc)
     is read by OpenSTA without a warning."""
-    text = LIB.read_text()
-    blk = liberty.libread.timing(liberty.libread.cell(text, CELL), "Y", "B")
-    fall = next(liberty.libread.groups(blk, "cell_fall"))
-    tr = next(liberty.libread.groups(blk, "fall_transition"))
-    one_sided = tmp_path / "one_sided.lib"
-    one_sided.write_text(text.replace(blk, blk.replace(fall, "").replace(tr, "")))
+    one_sided = lf.write(tmp_path, "one_sided", LIB, lambda lib: lf.drop(
+        libread.timing(libread.cell(lib, CELL), "Y", "B"),
+        lambda g: g.group_name in ("cell_fall", "fall_transition")))
     r = cli(["signoff.sta_read", one_sided, CELL], tmp_path)
     assert r.returncode == 0, r.stdout + r.stderr
 
 
 def test_sta_rejects_broken_lib(tmp_path):
-    bad = tmp_path / "bad.lib"
-    bad.write_text(LIB.read_text().replace('function : "IQ"', 'function : "IQQ"'))
+    bad = lf.write(tmp_path, "bad", LIB, lambda lib: lf.set_text(
+        libread.pin(libread.cell(lib, CELL), "Y"), "function", "IQQ"))
     r = cli(["signoff.sta_read", bad, CELL], tmp_path)
     assert r.returncode == 1
 
@@ -136,9 +122,11 @@ def test_sta_rejects_broken_lib(tmp_path):
 @pytest.mark.parametrize("args", [
     ["signoff.sim_cell", STANDIN, CELL, "OUT"],
     ["views.liberty", STANDIN, CELL, "OUT.lib", "--area", "11.2608"],
-    ["signoff.arc_check", LIB, STANDIN, CELL],
+    ["signoff.crosscheck", LIB, STANDIN, CELL],
     ["signoff.sta_read", LIB, CELL],
-], ids=["sim_cell", "liberty", "arc_check", "sta_read"])
+    ["signoff.library_check", LIB],
+    ["views.library", "--out", "OUT"],
+], ids=["sim_cell", "liberty", "crosscheck", "sta_read", "library_check", "library"])
 def test_nokit(args, tmp_path):
     args = [tmp_path / a if a in ("OUT", "OUT.lib") else a for a in args]
     r = cli(args, tmp_path, PDK_ROOT="/nonexistent")
@@ -192,29 +180,14 @@ def test_netlist_that_disobeys_the_description_fails_naming_it(tmp_path):
 
 def test_c2a_liberty_has_only_the_arcs_that_exist():
     """ec_c2a_1: A->Y both edges, B->Y rise only, positive unate, and a statetable."""
-    from views import libread
-    text = cell_lib("ec_c2a_1", "tt").read_text()
-    cell = libread.cell(text, "ec_c2a_1")
+    cell = libread.cell(libread.load(LIB), "ec_c2a_1")
     has = {(rel, k) for rel in ("A", "B") for k in liberty.KINDS
-           if next(libread.groups(libread.timing(cell, "Y", rel), k), None)}
+           if libread.has(libread.timing(cell, "Y", rel), k)}
     assert has == {("A", k) for k in liberty.KINDS} | {("B", "cell_rise"), ("B", "rise_transition")}
     for rel in ("A", "B"):
         assert libread.attr(libread.timing(cell, "Y", rel), "timing_sense") == "positive_unate"
-    assert 'table : "L - : - : L, H H : - : H, H L : - : N";' in cell
-    assert len(list(libread.groups(cell, "leakage_power"))) == 5    # the five stable states
-
-
-def test_arc_check_rejects_a_table_the_description_rules_out():
-    """A B->Y fall table in ec_c2a_1's Liberty (B cannot make Y fall) is an error."""
-    from common import description
-    from signoff.arc_check import extra_tables
-    from views import libread
-    d = description.of_cell("ec_c2a_1")
-    text = cell_lib("ec_c2a_1", "tt").read_text()
-    assert extra_tables(text, d) == []
-    cell = libread.cell(text, "ec_c2a_1")
-    a_fall = next(libread.groups(libread.timing(cell, "Y", "A"), "cell_fall"))
-    b_blk = libread.timing(cell, "Y", "B")
-    fall_table = f'cell_fall ("del_1_5_5") {a_fall}\n                '   # groups() gives the body
-    bad = text.replace(b_blk, b_blk.replace("related_pin", fall_table + "related_pin"))
-    assert any("B cannot make Y fall" in m for m in extra_tables(bad, d))
+    table = libread.attr(libread.one(cell, "statetable"), "table")
+    assert table == "L - : - : L, H H : - : H, H L : - : N"
+    assert len(libread.groups(cell, "leakage_power")) == 5    # the five stable states
+    # internal power per arc edge that exists: B's rise only
+    assert {g.group_name for g in libread.internal_power(cell, "Y", "B").groups} == {"rise_power"}

@@ -1,56 +1,118 @@
-"""Compare a committed Liberty file with a freshly characterized one.
+"""Compare a committed Liberty file with a freshly characterized one (the regeneration check).
 
-    python -m views.lib_compare COMMITTED.lib NEW.lib
+    python -m views.lib_compare COMMITTED.lib NEW.lib [--cell CELL]
 
-The two files must have the same text once numbers are blanked out, and
-each committed number must lie within 1% of the new one; delay, transition
-and constraint (setup, hold) table entries may instead be within 0.5 ps (0.0005 ns).
+Both are read with the Liberty parser (views/libread.py) and compared group by
+group: the same groups with the same arguments in the same order, the same
+attributes, equal text; every committed number within 1 % of the new one, where
+a delay, transition or constraint (setup, hold) table entry may instead be
+within 0.5 ps (0.0005 ns). With --cell the committed file may hold other cells
+(the library's file of a corner): its library-level part and CELL's group are
+compared with the new file's, which holds CELL alone.
 """
-import re
+import argparse
 import sys
 
-NUM = re.compile(r"-?\d+\.?\d*(?:[eE][-+]?\d+)?")
-TABLES = re.compile(r"(cell_rise|cell_fall|rise_transition|fall_transition|"
-                    r"rise_constraint|fall_constraint)\s*\(")
+from . import libread
+
 REL, ABS_NS = 0.01, 0.0005
+TIMED = ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+         "rise_constraint", "fall_constraint")
 
 
-def numbers(text):
-    """[(value, is_delay_table_entry)] and the text with numbers blanked."""
+def within(committed, new, timed):
+    """The gate: committed within REL of new, or (a timed table entry) within ABS_NS."""
+    d = abs(committed - new)
+    return d <= REL * abs(new) or (timed and d <= ABS_NS)
+
+
+def _numbers(value):
+    """The numbers of an attribute value (a list of strings "1, 2" for a table row),
+    or None if it is text."""
+    items = value if isinstance(value, list) else [value]
     out = []
-    in_table = in_values = False
-    for line in text.splitlines():
-        if TABLES.search(line):
-            in_table = True
-        if in_table and "values" in line:
-            in_values = True
-        out += [(float(v), in_values) for v in NUM.findall(line)]
-        if in_values and ");" in line:
-            in_table = in_values = False
-    return out, NUM.sub("#", text)
+    for v in items:
+        if isinstance(v, (int, float)):
+            out.append(float(v))
+            continue
+        for part in str(getattr(v, "value", v)).split(","):
+            try:
+                out.append(float(part))
+            except ValueError:
+                return None
+    return out
 
 
-def compare(committed, new):
-    (a, ta), (b, tb) = numbers(committed), numbers(new)
-    if ta != tb:
-        return ["the files differ in more than numbers"]
-    bad = []
-    for (x, timed), (y, _) in zip(a, b):
-        if abs(x - y) > REL * abs(y) and not (timed and abs(x - y) <= ABS_NS):
-            bad.append(f"{x:g} vs {y:g}")
+def _where(path):
+    return " / ".join(path)
+
+
+def compare_groups(a, b, path=(), bad=None):
+    """Differences between group a (committed) and b (new), as messages."""
+    bad = [] if bad is None else bad
+    here = path + (f"{a.group_name}({', '.join(libread.args(a))})",)
+    if a.group_name != b.group_name or libread.args(a) != libread.args(b):
+        bad.append(f"{_where(path)}: {a.group_name}{libread.args(a)} is "
+                   f"{b.group_name}{libread.args(b)} in the new file")
+        return bad
+    names_a = [x.name for x in a.attributes]
+    names_b = [x.name for x in b.attributes]
+    if names_a != names_b:
+        bad.append(f"{_where(here)}: attributes {names_a} against {names_b}")
+        return bad
+    timed = a.group_name in TIMED
+    for x, y in zip(a.attributes, b.attributes):
+        na, nb = _numbers(x.value), _numbers(y.value)
+        if na is None or nb is None or len(na) != len(nb):
+            if str(x.value) != str(y.value):
+                bad.append(f"{_where(here)}: {x.name} {x.value} against {y.value}")
+            continue
+        for k, (u, v) in enumerate(zip(na, nb)):
+            if not within(u, v, timed and x.name == "values"):
+                bad.append(f"{_where(here)}: {x.name}[{k}] {u:g} against {v:g}")
+    if len(a.groups) != len(b.groups):
+        bad.append(f"{_where(here)}: {len(a.groups)} groups against {len(b.groups)}")
+        return bad
+    for ga, gb in zip(a.groups, b.groups):
+        compare_groups(ga, gb, here, bad)
     return bad
 
 
-def main(argv):
-    if len(argv) != 2:
-        print(__doc__, file=sys.stderr)
+def _without_cells(lib, keep):
+    """A shallow copy of a library group holding only the cell `keep` (None: all cells)."""
+    copy = type(lib)(lib.group_name, list(lib.args), list(lib.attributes),
+                     [g for g in lib.groups if g.group_name != "cell" or
+                      keep is None or libread.args(g)[0] == keep])
+    return copy
+
+
+def compare(committed, new, cell=None):
+    """Differences between two parsed libraries (of CELL only, if given)."""
+    if cell is not None:
+        for lib, which in ((committed, "committed"), (new, "new")):
+            if cell not in libread.cell_names(lib):
+                return [f"no cell {cell} in the {which} file"]
+        committed, new = _without_cells(committed, cell), _without_cells(new, cell)
+    return compare_groups(committed, new)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("committed")
+    ap.add_argument("new")
+    ap.add_argument("--cell", help="compare this cell's group (and the library's own part)")
+    a = ap.parse_args(argv)
+    try:
+        bad = compare(libread.load(a.committed), libread.load(a.new), a.cell)
+    except libread.LibertyError as e:
+        print(f"lib_compare: {e}", file=sys.stderr)
         return 2
-    bad = compare(open(argv[0]).read(), open(argv[1]).read())
     for b in bad[:10]:
         print("Liberty figure off:", b)
-    print(f"{argv[0]}: {'within 1% / 0.5 ps' if not bad else f'{len(bad)} figures off'}")
+    what = f"{a.committed}{f' ({a.cell})' if a.cell else ''}"
+    print(f"{what}: {'within 1% / 0.5 ps' if not bad else f'{len(bad)} figures off'}")
     return 1 if bad else 0
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    sys.exit(main())

@@ -1,6 +1,11 @@
 """Liberty view of a cell at one corner, characterized with ngspice from its description.
 
     python3 -m views.liberty NETLIST CELL OUT.lib [--corner tt|ss|ff] [--area UM2] [--desc FILE]
+                             [--data DATA.json]
+
+OUT.lib is a library of this one cell; the characterization data goes to a JSON
+file (build/CELL/liberty_CORNER/data.json), from which views/library.py writes
+the library's file of the corner holding every cell (lib/ectype_ring__CORNER.lib).
 
 The arcs come from the cell's description (common/description.py): an input
 has an arc to an output where an edge of that input alone moves the output,
@@ -20,12 +25,19 @@ Bench: the related pin is an ideal linear ramp whose 20-80% time is the table's
 input transition; each output drives a plain capacitor. Delay 50%-50%,
 transition 20-80% (the kit's thresholds, slew_derate 1.0). Input capacitance is
 the charge an input ramp (0.1 ns) draws in a state where the outputs hold,
-divided by VDD. Leakage is the VPWR current at DC (op) in every stable state of
-the description; a .nodeset on each output selects the held level. A state the
-.nodeset cannot select (a flip-flop with the clock high: its state is in the
-master latch) is reached from one it can along the same path as above, and its
-leakage is read at the end of a transient long enough to end at DC
-(spicebench.DC_END_S).
+divided by VDD. Leakage is the VPWR current in every stable state of the
+description, at the end of a transient long enough to end at DC
+(spicebench.DC_END_S), with gmin far below its default (LEAK_GMIN); an .ic on
+each output holds the state in the initial solution. A state that the outputs
+cannot select (a flip-flop with the clock high: its state is in the master
+latch) is reached from one they can along the same path as above.
+Internal energy (internal_power, pJ) is VDD times the charge each point draws from
+VPWR over its event, less the leakage current at its end over that window: on
+an input pin, at every table slew in the state of the capacitance ramp (no
+output moves); on an output, per arc point, less C_load VDD^2 for a rising
+output and less the related pin's own energy (the file's header says why).
+max_capacitance keeps every transition table at the largest input slew within
+max_transition (MAX_TRANSITION).
 All points run in one ngspice session (models loaded once, alterparam/reset).
 
 A state-holding cell's state is written as a Liberty statetable (internal
@@ -34,20 +46,20 @@ A flip-flop's as an ff group (IQ, IQN; output = IQ) with its clock pin marked
 `clock : "true"` and rising_edge arcs, the form of the kit's dfxtp_1; its data
 pin gets setup_rising and hold_rising tables from the harness's minimum-D-to-Q
 method (harness/constraints.py, which a comment in the file's header states).
-The library is named after the kit's corner (CELL__tt_025C_1v80) and operates
-at the corner's supply and temperature.
+The library is named after the kit's corner (ectype_ring__tt_025C_1v80) and
+operates at the corner's supply and temperature.
 """
 import argparse
 import json
+import math
 import os
-import re
 import sys
 from pathlib import Path
 
 from common import description, kit
 from common.kit import main_guard
 from common.lef import lef_sizes
-from common.paths import cell_build, cell_src
+from common.paths import LIB_NAME, cell_build, cell_src, liberty_data
 from signoff import spicebench as sb
 from harness import constraints
 from harness.bench import full_ramp
@@ -55,12 +67,21 @@ from . import libread
 
 SLEWS = (0.01, 0.05, 0.2, 0.6, 1.5)         # ns, 20-80% input transition
 LOADS = (0.0005, 0.002, 0.008, 0.03, 0.1)    # pF
-MID = (2, 2)                                 # the arc_check point
+MID = (2, 2)                                 # the point main() prints
 T_SET = 0.1    # ns: the side inputs move to the arc's start state
 T0 = 2.0       # ns: the related input starts its ramp
 CAP_SLEW = 0.1  # ns, for the pin capacitance ramps
+# ngspice puts gmin (default 1e-12 S) across every junction: at 1.8 V that is pA per
+# device, more than the cells' leakage at tt (7.7 pA against 2.3 pA for ec_c2_1).
+# Leakage points run with a gmin far below it (at 1e-18 S the figure is the same).
+GMIN, LEAK_GMIN = 1e-12, 1e-15
+E_LEAD, E_TAIL = 0.05, 0.01   # ns: the energy window starts before T0 and ends before tstop
+MAX_TRANSITION = SLEWS[-1]   # ns, every pin's; an output's max_capacitance keeps to it
 KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+DELAY_TEMPLATE = "del_1_5_5"
 CONSTRAINT_TEMPLATE = "vio_3_3"   # index_1 CLK slew, index_2 D slew (constraints.SLEWS)
+POWER_IN_TEMPLATE = "power_inputs_5"        # input transition
+POWER_OUT_TEMPLATE = "power_outputs_5_5"    # input transition x output load
 
 
 def _closest(candidates, target):
@@ -113,14 +134,29 @@ def levels(desc, pin, vec, state):
 
 
 def leak_point(desc, key, vec, state):
-    """Leakage at DC in one stable state: an op where the .nodeset selects the state,
-    else a long transient along dc_path (see the docstring)."""
+    """Leakage at DC in one stable state: the end of a transient long enough to end at
+    DC, from an initial solution that .ic holds in the state where it selects it, else
+    along dc_path (see the docstring). Not an op: at ff, -40 C Newton fails and gmin
+    stepping can land a latch in its other state whatever the .nodeset."""
     if desc.dc_selects(vec):
-        return dict(key=key, mode="leak", state=state,
+        return dict(key=key, mode="leak_tran", state=state,
                     levels={p: (b, b, b) for p, b in zip(desc.inputs, vec)})
     path = dc_path(desc, vec, state)
     return dict(key=key, mode="leak_tran", state=state,
                 levels={p: (path[0][k], path[1][k], path[-1][k]) for k, p in enumerate(desc.inputs)})
+
+
+def t_stop(trf, load):
+    """End of a point's transient (ns): its input ramp, then time for the output into
+    `load` to settle."""
+    return T0 + trf + 3.0 + 250.0 * load
+
+
+def energy_pj(r, vdd, trf, load):
+    """The supply energy of one point's event (pJ): VDD times the charge drawn from it
+    over the window (i(vdd) is negative while it sources), less the leakage there."""
+    window = t_stop(trf, load) - E_TAIL - (T0 - E_LEAD)
+    return -vdd * (r["qdd"] - r["iend"] * window * 1e-9) * 1e12
 
 
 def deck(netlist, desc, points, corner):
@@ -137,7 +173,10 @@ def deck(netlist, desc, points, corner):
     sig = {p: p.lower() for p in desc.inputs + desc.outputs}
     d += sb.instance_line(netlist, desc.name, "DUT", sig) + "\n"
     for o in (x.lower() for x in desc.outputs):
-        d += f"Cl{o} {o} 0 {{cl}}\n.nodeset v({o})={{n{o}}}\n"
+        # .nodeset guides the op of a leakage point; .ic holds the output through a
+        # transient's initial solution, where the op alone can fall to the other state
+        # (ff at -40 C: Newton fails, and gmin stepping forgets the .nodeset)
+        d += f"Cl{o} {o} 0 {{cl}}\n.nodeset v({o})={{n{o}}}\n.ic v({o})={{n{o}}}\n"
     d += ".control\n"
     for pt in points:
         lv, state = pt["levels"], pt["state"]
@@ -150,17 +189,17 @@ def deck(netlist, desc, points, corner):
             d += f"alterparam n{o.lower()}={b * vdd}\n"
         d += f"reset\necho @@RUN {pt['key']}\n"
         if pt["mode"] == "leak_tran":
-            d += (sb.dc_end_tran() + "let last = length(time) - 1\nlet ileak = i(vdd)[last]\n" + "".join(
-                      f"let op_{o.lower()} = v({o.lower()})[last]\n" for o in desc.outputs))
+            d += (f"option gmin={LEAK_GMIN}\n" + sb.dc_end_tran() + f"option gmin={GMIN}\n"
+                  + "let last = length(time) - 1\nlet ileak = i(vdd)[last]\n"
+                  + "".join(f"let op_{o.lower()} = v({o.lower()})[last]\n" for o in desc.outputs))
             d += "print ileak " + " ".join(f"op_{o.lower()}" for o in desc.outputs) + "\n"
             continue
-        if pt["mode"] == "leak":
-            d += "op\nlet ileak = i(vdd)\n" + "".join(
-                f"let op_{o.lower()} = v({o.lower()})\n" for o in desc.outputs)
-            d += "print ileak " + " ".join(f"op_{o.lower()}" for o in desc.outputs) + "\n"
-            continue
-        tstop = T0 + trf + 3.0 + 250.0 * pt.get("load", LOADS[0])
+        tstop = t_stop(trf, pt.get("load", LOADS[0]))
         d += f"tran 1p {tstop:.4f}n 0 {max(2.0, min(20.0, trf * 1000 / 20)):.1f}p\n"
+        # supply energy over the event: the charge from T0 - E_LEAD to the end (where all
+        # has settled); the current there is the leakage, taken out over the window
+        d += (f"meas tran qdd integ i(vdd) from={T0 - E_LEAD}n to={tstop - E_TAIL:.4f}n\n"
+              f"meas tran iend find i(vdd) at={tstop - E_TAIL:.4f}n\n")
         r = pt["pin"].lower()
         if pt["mode"] == "arc":
             y, e_in, e_out = pt["out"].lower(), pt["in_edge"], pt["edge"]
@@ -207,17 +246,31 @@ def worst(res, pts, measure):
     return max(res[p["key"]][measure] for p in pts) * 1e9
 
 
-def simulate_points(netlist, desc, wanted, folder, corner):
-    """Re-simulate arc points in one session. wanted: [(pin, out, edge, slew, load)];
-    returns {that tuple: (delay_ns, transition_ns)}, each the worst over the
-    arc's start states."""
-    arcs = {(a.pin, a.out): a for a in desc.arcs()}
-    pts, by = [], {}
-    for n, (pin, out, edge, slew, load) in enumerate(wanted):
-        by[n] = arc_points(desc, arcs[(pin, out)], edge, slew, load, f"p{n}")
-        pts += by[n]
-    res = simulate(netlist, desc, pts, folder, corner)
-    return {w: (worst(res, by[n], "dly"), worst(res, by[n], "tr")) for n, w in enumerate(wanted)}
+def arc_energy(res, pts, vdd, edge):
+    """The largest supply energy (pJ) over the start states of one arc point, less the
+    load's charge C VDD^2 for a rising output (STA counts that as switching power)."""
+    return max(energy_pj(res[p["key"]], vdd, full_ramp(p["slew"]), p["load"])
+               - (p["load"] * vdd * vdd if edge == "rise" else 0.0) for p in pts)
+
+
+def max_capacitance(tables):
+    """The largest load (pF, down to 0.1 fF) at which every transition table of an output,
+    at the largest input transition, stays within MAX_TRANSITION; the largest table load
+    if they all do."""
+    cap = LOADS[-1]
+    for tab in tables:
+        for kind in ("rise_transition", "fall_transition"):
+            row = tab.get(kind, [[0.0] * len(LOADS)])[-1]
+            for j, t in enumerate(row):
+                if t > MAX_TRANSITION:
+                    if j == 0:
+                        raise sb.BenchError(f"{kind} {t:.3f} ns above {MAX_TRANSITION} ns "
+                                            f"at the smallest load")
+                    x = LOADS[j - 1] + (MAX_TRANSITION - row[j - 1]) / (t - row[j - 1]) \
+                        * (LOADS[j] - LOADS[j - 1])
+                    cap = min(cap, math.floor(x * 1e4) / 1e4)
+                    break
+    return cap
 
 
 def characterize(netlist, desc, folder, corner, constraints_too=True):
@@ -235,32 +288,49 @@ def characterize(netlist, desc, folder, corner, constraints_too=True):
                     tag = f"arc_{arc.pin}_{arc.out}_{edge}_{i}_{j}"
                     grid[tag] = arc_points(desc, arc, edge, s, c, tag)
                     pts += grid[tag]
-    caps = {}
+    caps, pin_pts = {}, {}
     for pin in desc.inputs:
         for edge in ("rise", "fall"):
             v, s = cap_state(desc, pin, edge)
             caps[(pin, edge)] = dict(key=f"cap_{pin}_{edge}", mode="cap", pin=pin, state=s,
                                      levels=levels(desc, pin, v, s))
             pts.append(caps[(pin, edge)])
+            for i, sl in enumerate(SLEWS):      # the pin's own energy, outputs still
+                pin_pts[(pin, edge, i)] = dict(caps[(pin, edge)], key=f"pow_{pin}_{edge}_{i}",
+                                               slew=sl)
+                pts.append(pin_pts[(pin, edge, i)])
     leaks = desc.states()
     for k, (v, s) in enumerate(leaks):
         pts.append(leak_point(desc, f"leak_{k}", v, s))
     res = simulate(netlist, desc, pts, folder, corner)
-    data = {"corner": corner, "vdd": vdd, "arcs": {}, "cap": {"rise": {}, "fall": {}},
-            "leak": {}}
+    data = {"cell": desc.name, "corner": corner, "vdd": vdd, "arcs": [],
+            "cap": {"rise": {}, "fall": {}}, "pin_power": {}, "leak": {}}
+    for pt in list(caps.values()) + list(pin_pts.values()):
+        r = res[pt["key"]]
+        for o in desc.outputs:
+            if r[f"max_{o.lower()}"] - r[f"min_{o.lower()}"] > 0.5 * vdd:
+                raise sb.BenchError(f"{pt['pin']} edge with {o} held: {o} moved ({r})")
+    for (pin, edge), pt in caps.items():
+        data["cap"][edge][pin] = abs(res[pt["key"]]["q"]) / vdd * 1e12  # pF
+        data["pin_power"].setdefault(pin, {})[f"{edge}_power"] = [
+            energy_pj(res[f"pow_{pin}_{edge}_{i}"], vdd, full_ramp(s), LOADS[0])
+            for i, s in enumerate(SLEWS)]
     for arc in arcs:
-        tab = {}
+        tab, power = {}, {}
+        k = desc.inputs.index(arc.pin)
         for edge in arc.edges:
             for kind, m in ((f"cell_{edge}", "dly"), (f"{edge}_transition", "tr")):
                 tab[kind] = [[worst(res, grid[f"arc_{arc.pin}_{arc.out}_{edge}_{i}_{j}"], m)
                               for j in range(len(LOADS))] for i in range(len(SLEWS))]
-        data["arcs"][(arc.pin, arc.out)] = dict(tables=tab, sense=arc.sense, type=arc.timing_type)
-    for (pin, edge), pt in caps.items():
-        r = res[pt["key"]]
-        for o in desc.outputs:
-            if r[f"max_{o.lower()}"] - r[f"min_{o.lower()}"] > 0.5 * vdd:
-                raise sb.BenchError(f"{pin} {edge} with {o} held: {o} moved ({r})")
-        data["cap"][edge][pin] = abs(r["q"]) / vdd * 1e12  # pF
+            in_edge = "rise" if arc.edges[edge][0][0][k] == 0 else "fall"
+            own = data["pin_power"][arc.pin][f"{in_edge}_power"]
+            power[f"{edge}_power"] = [[arc_energy(res, grid[f"arc_{arc.pin}_{arc.out}_{edge}_{i}_{j}"],
+                                                  vdd, edge) - own[i]
+                                       for j in range(len(LOADS))] for i in range(len(SLEWS))]
+        data["arcs"].append(dict(pin=arc.pin, out=arc.out, tables=tab, power=power,
+                                 sense=arc.sense, type=arc.timing_type))
+    data["max_cap"] = {o: max_capacitance([a["tables"] for a in data["arcs"] if a["out"] == o])
+                       for o in desc.outputs}
     for k, (v, s) in enumerate(leaks):
         r = res[f"leak_{k}"]
         for o, b in zip(desc.outputs, s):
@@ -285,14 +355,18 @@ def _row(vals):
     return ", ".join(f"{v:.7f}" for v in vals)
 
 
-def _table(kind, tab, ind=16):
+def _values(rows, sp):
+    return (", \\\n" + sp + "       ").join(f'"{_row(r)}"' for r in rows)
+
+
+def _table(kind, template, rows, index_1, index_2=None, ind=16):
+    """A table group: kind ("template") { index_1; [index_2;] values }."""
     sp = " " * ind
-    rows = (", \\\n" + sp + "       ").join(f'"{_row(r)}"' for r in tab)
-    return (f'{sp}{kind} ("del_1_5_5") {{\n'
-            f'{sp}    index_1("{_row(SLEWS)}");\n'
-            f'{sp}    index_2("{_row(LOADS)}");\n'
-            f'{sp}    values({rows});\n'
-            f'{sp}}}\n')
+    L = [f'{sp}{kind} ("{template}") {{', f'{sp}    index_1("{_row(index_1)}");']
+    if index_2 is not None:
+        L.append(f'{sp}    index_2("{_row(index_2)}");')
+    L += [f'{sp}    values({_values(rows, sp)});', f'{sp}}}']
+    return L
 
 
 def output_function(desc, out, nodes):
@@ -311,15 +385,27 @@ def internal_nodes(desc):
     return {o: f"IQ_{o}" for o in desc.outputs}
 
 
-def header_comment(data, desc, source):
-    """What made the file; for a flip-flop, the rule behind its setup and hold."""
-    L = [f"/* {desc.name}: generated by views/liberty.py from {source} at corner "
-         f"{data['corner']}; do not edit."]
-    c = data.get("constraints")
+def header_comment(corner, entries):
+    """What made the file, what its power tables mean and, where it holds a flip-flop,
+    the rule behind its setup and hold."""
+    cells = ", ".join(f"{d['cell']} (from {d['source']})" for d, _ in entries)
+    L = [f"/* {LIB_NAME} at corner {corner} ({kit.LIB_CORNERS[corner]}): generated by "
+         f"views/liberty.py and views/library.py; do not edit.",
+         f"   Cells: {cells}, each characterized on its extracted netlist with parasitic C.",
+         "   Delay 50 %-50 %, transition 20-80 %; ideal linear input ramps, a capacitor as load.",
+         "   internal_power (pJ), from the cell's VPWR current less its leakage:",
+         "     input pin:  the energy of an edge of that pin in a state where no output moves;",
+         "     output pin: the energy of an edge of related_pin that moves the output, less the",
+         "                 load's C VDD^2 on a rising output (switching power, counted by STA)",
+         "                 and less related_pin's own input-pin energy (STA adds that on every",
+         "                 edge of the pin), the larger over the start states that make it.",
+         "   max_capacitance: the largest load at which every transition table of the output,",
+         f"   at the largest input transition, stays within max_transition ({MAX_TRANSITION} ns)."]
+    c = next((d["constraints"] for d, _ in entries if d.get("constraints")), None)
     if c:
-        L += [f"   Setup and hold of {desc.data_pin} (harness/constraints.py): the minimum-"
+        L += ["   Setup and hold of a flip-flop's data pin (harness/constraints.py): the minimum-"
               "D-to-Q method of Stojanovic & Oklobdzija (1999),",
-              f"   CLK and {desc.data_pin} ideal ramps at the pins with the tables' 20-80 % "
+              "   CLK and D ideal ramps at the pins with the tables' 20-80 % "
               f"slews, Q into {c['q_load']}, offsets between 50 % points.",
               "   setup = the optimum setup, the D-to-CLK offset at the minimum D-to-Q, "
               "but no earlier than the 10 % Clk-to-Q push-out edge",
@@ -339,85 +425,100 @@ def constraint_tables(c, ind=16):
     for kind in ("setup", "hold"):
         L.append(f"{sp[4:]}timing () {{")
         for edge in ("fall", "rise"):
-            rows = (", \\\n" + sp + "       ").join(f'"{_row(r)}"' for r in c[kind][edge])
-            L += [f'{sp}{edge}_constraint ("{CONSTRAINT_TEMPLATE}") {{',
-                  f'{sp}    index_1("{_row(c["slews"])}");',
-                  f'{sp}    index_2("{_row(c["slews"])}");',
-                  f'{sp}    values({rows});',
-                  f'{sp}}}']
+            L += _table(f"{edge}_constraint", CONSTRAINT_TEMPLATE, c[kind][edge], c["slews"],
+                        c["slews"], ind)
         L += [f'{sp}related_pin : "{c["clock"]}";', f'{sp}timing_type : "{kind}_rising";',
               f"{sp[4:]}}}"]
     return L
 
 
-def write_liberty(data, desc, area, source=""):
-    cell = desc.name
-    vdd = data["vdd"]
-    corner = data["corner"]
-    temp = sb.CORNERS[corner][2]
+def library_header(corner):
+    """The library group's opening: units, thresholds, the corner, the table templates."""
+    vdd, temp = sb.CORNERS[corner][1:]
     cname = kit.LIB_CORNERS[corner]
-    name = f"{cell}__{cname}"
-    caps = data["cap"]
-    leak = data["leak"]
-    L = header_comment(data, desc, source)
-    w = L.append
-    w(f'library ("{name}") {{')
-    w('    technology("cmos");')
-    w('    delay_model : "table_lookup";')
-    w('    bus_naming_style : "%s[%d]";')
-    w('    time_unit : "1ns";')
-    w('    voltage_unit : "1V";')
-    w('    leakage_power_unit : "1nW";')
-    w('    current_unit : "1mA";')
-    w('    pulling_resistance_unit : "1kohm";')
-    w('    capacitive_load_unit(1.0000000000, "pf");')
-    w('    default_cell_leakage_power : 0.0000000000;')
-    w('    default_fanout_load : 1.0000000000;')
-    w('    default_inout_pin_cap : 0.0000000000;')
-    w('    default_input_pin_cap : 0.0000000000;')
-    w('    default_output_pin_cap : 0.0000000000;')
-    w(f'    default_max_transition : {SLEWS[-1]:.10f};')
-    w(f'    default_operating_conditions : "{cname}";')
-    w(f'    operating_conditions ("{cname}") {{')
-    w(f'        voltage : {vdd:.10f};')
-    w('        process : 1.0000000000;')
-    w(f'        temperature : {temp:.9f};')
-    w('        tree_type : "balanced_tree";')
-    w('    }')
-    w(f'    nom_process : 1.0000000000;')
-    w(f'    nom_temperature : {temp:.9f};')
-    w(f'    nom_voltage : {vdd:.10f};')
-    sup = desc.supplies          # power, ground, nwell, pwell -> pin name
-    level = {sup["power"]: vdd, sup["nwell"]: vdd, sup["ground"]: 0.0, sup["pwell"]: 0.0}
-    for net in sorted(level):
-        w(f'    voltage_map("{net}", {level[net]:.10f});')
+    L = [f'library ("{LIB_NAME}__{cname}") {{',
+         '    technology("cmos");',
+         '    delay_model : "table_lookup";',
+         '    bus_naming_style : "%s[%d]";',
+         '    time_unit : "1ns";',
+         '    voltage_unit : "1V";',
+         '    leakage_power_unit : "1nW";',
+         '    current_unit : "1mA";',
+         '    pulling_resistance_unit : "1kohm";',
+         '    capacitive_load_unit(1.0000000000, "pf");',
+         '    default_cell_leakage_power : 0.0000000000;',
+         '    default_fanout_load : 1.0000000000;',
+         '    default_inout_pin_cap : 0.0000000000;',
+         '    default_input_pin_cap : 0.0000000000;',
+         '    default_output_pin_cap : 0.0000000000;',
+         f'    default_max_transition : {MAX_TRANSITION:.10f};',
+         f'    default_operating_conditions : "{cname}";',
+         f'    operating_conditions ("{cname}") {{',
+         f'        voltage : {vdd:.10f};',
+         '        process : 1.0000000000;',
+         f'        temperature : {temp:.9f};',
+         '        tree_type : "balanced_tree";',
+         '    }',
+         '    nom_process : 1.0000000000;',
+         f'    nom_temperature : {temp:.9f};',
+         f'    nom_voltage : {vdd:.10f};']
+    for net, level in (("VGND", 0.0), ("VNB", 0.0), ("VPB", vdd), ("VPWR", vdd)):
+        L.append(f'    voltage_map("{net}", {level:.10f});')
     for k in ("input_threshold_pct_fall", "input_threshold_pct_rise",
               "output_threshold_pct_fall", "output_threshold_pct_rise"):
-        w(f'    {k} : 50.000000000;')
-    w('    slew_derate_from_library : 1.0000000000;')
+        L.append(f'    {k} : 50.000000000;')
+    L.append('    slew_derate_from_library : 1.0000000000;')
     for k, v in (("slew_lower_threshold_pct_fall", 20), ("slew_lower_threshold_pct_rise", 20),
                  ("slew_upper_threshold_pct_fall", 80), ("slew_upper_threshold_pct_rise", 80)):
-        w(f'    {k} : {v:.9f};')
-    w('    lu_table_template ("del_1_5_5") {')
-    w('        variable_1 : "input_net_transition";')
-    w('        variable_2 : "total_output_net_capacitance";')
-    w('        index_1("1, 2, 3, 4, 5");')
-    w('        index_2("1, 2, 3, 4, 5");')
-    w('    }')
-    if data.get("constraints"):
-        w(f'    lu_table_template ("{CONSTRAINT_TEMPLATE}") {{')
-        w('        variable_1 : "related_pin_transition";')
-        w('        variable_2 : "constrained_pin_transition";')
-        w('        index_1("1, 2, 3");')
-        w('        index_2("1, 2, 3");')
-        w('    }')
-    w(f'    cell ("{cell}") {{')
+        L.append(f'    {k} : {v:.9f};')
+    for kind, name, variables, n in (
+            ("lu_table_template", DELAY_TEMPLATE,
+             ("input_net_transition", "total_output_net_capacitance"), 5),
+            ("lu_table_template", CONSTRAINT_TEMPLATE,
+             ("related_pin_transition", "constrained_pin_transition"), 3),
+            ("power_lut_template", POWER_IN_TEMPLATE, ("input_transition_time",), 5),
+            ("power_lut_template", POWER_OUT_TEMPLATE,
+             ("input_transition_time", "total_output_net_capacitance"), 5)):
+        L.append(f'    {kind} ("{name}") {{')
+        L += [f'        variable_{k} : "{v}";' for k, v in enumerate(variables, 1)]
+        L += [f'        index_{k}("{", ".join(str(x) for x in range(1, n + 1))}");'
+              for k in range(1, len(variables) + 1)]
+        L.append('    }')
+    return L
+
+
+def pin_power(power, ind=12):
+    """An input pin's internal_power group: its own energy per edge (1-D)."""
+    sp = " " * ind
+    L = [f"{sp}internal_power () {{"]
+    for kind in ("fall_power", "rise_power"):
+        L += _table(kind, POWER_IN_TEMPLATE, [power[kind]], SLEWS, ind=ind + 4)
+    return L + [f"{sp}}}"]
+
+
+def arc_power(arc, ind=12):
+    """An output pin's internal_power group for one related pin (2-D)."""
+    sp = " " * ind
+    L = [f"{sp}internal_power () {{"]
+    for kind in ("fall_power", "rise_power"):
+        if kind in arc["power"]:
+            L += _table(kind, POWER_OUT_TEMPLATE, arc["power"][kind], SLEWS, LOADS, ind + 4)
+    return L + [f'{sp}    related_pin : "{arc["pin"]}";', f"{sp}}}"]
+
+
+def cell_lines(data, desc):
+    """The cell group of one characterized cell."""
+    L = []
+    w = L.append
+    caps, leak = data["cap"], data["leak"]
+    sup = desc.supplies          # power, ground, nwell, pwell -> pin name
+    w(f'    cell ("{desc.name}") {{')
     for when in sorted(leak):
         w('        leakage_power () {')
         w(f'            value : {leak[when]:.10f};')
         w(f'            when : "{when}";')
         w('        }')
-    w(f'        area : {area:.10f};')
+    w(f'        area : {data["area"]:.10f};')
     if leak:
         w(f'        cell_leakage_power : {sum(leak.values()) / len(leak):.10f};')
     if desc.ff:
@@ -446,7 +547,8 @@ def write_liberty(data, desc, area, source=""):
             w('            clock : "true";')
         w('            direction : "input";')
         w(f'            fall_capacitance : {cf:.10f};')
-        w(f'            max_transition : {SLEWS[-1]:.10f};')
+        L.extend(pin_power(data["pin_power"][pin]))
+        w(f'            max_transition : {MAX_TRANSITION:.10f};')
         L.extend(related)
         w(f'            rise_capacitance : {cr:.10f};')
         if data.get("constraints") and pin == desc.data_pin:
@@ -460,21 +562,22 @@ def write_liberty(data, desc, area, source=""):
         L.extend(related)
         w('        }')
     for out in desc.outputs:
+        arcs = [a for a in data["arcs"] if a["out"] == out]
         w(f'        pin ("{out}") {{')
         w('            direction : "output";')
         w(f'            function : "{output_function(desc, out, nodes)}";')
-        w(f'            max_capacitance : {LOADS[-1]:.10f};')
-        w(f'            max_transition : {SLEWS[-1]:.10f};')
+        for arc in arcs:
+            L.extend(arc_power(arc))
+        w(f'            max_capacitance : {data["max_cap"][out]:.10f};')
+        w(f'            max_transition : {MAX_TRANSITION:.10f};')
         w(f'            power_down_function : "(!{sup["power"]} + {sup["ground"]})";')
         L.extend(related)
-        for (pin, o), arc in data["arcs"].items():
-            if o != out:
-                continue
+        for arc in arcs:
             w('            timing () {')
             for kind in KINDS:
                 if kind in arc["tables"]:
-                    L.append(_table(kind, arc["tables"][kind]).rstrip("\n"))
-            w(f'                related_pin : "{pin}";')
+                    L.extend(_table(kind, DELAY_TEMPLATE, arc["tables"][kind], SLEWS, LOADS))
+            w(f'                related_pin : "{arc["pin"]}";')
             w(f'                timing_sense : "{arc["sense"]}";')
             w(f'                timing_type : "{arc["type"]}";')
             w('            }')
@@ -484,31 +587,42 @@ def write_liberty(data, desc, area, source=""):
         w(f'            table : "{desc.statetable_text()}";')
         w('        }')
     w('    }')
-    w('}')
-    return "\n".join(L) + "\n"
+    return L
 
 
-# ---------------------------------------------------------------- reading
+def library_text(corner, entries):
+    """A Liberty library at one corner of characterized cells: entries [(data, desc)]
+    (data as characterize returns it, with its area and source), in cell-name order."""
+    entries = sorted(entries, key=lambda e: e[1].name)
+    L = header_comment(corner, entries) + library_header(corner)
+    for data, desc in entries:
+        if data["corner"] != corner:
+            raise ValueError(f"{desc.name}: data of corner {data['corner']}, not {corner}")
+        L += cell_lines(data, desc)
+    return "\n".join(L + ["}"]) + "\n"
 
-def arc_table(text, cell, related, kind, pin="Y"):
-    """(index_1, index_2, values) of one table of pin's timing() from `related`,
-    read from Liberty text written in the layout above or the kit's."""
-    return libread.lut(libread.timing(libread.cell(text, cell), pin, related), kind)
 
+def write_atomic(dest, text):
+    """Write all or nothing: a failed run leaves no half-written view."""
+    dest = Path(dest)
+    dest.parent.mkdir(parents=True, exist_ok=True)
+    tmp = dest.with_name(dest.name + ".tmp")
+    tmp.write_text(text)
+    os.replace(tmp, dest)
+
+
+# ---------------------------------------------------------------- planted faults
 
 def scale_table(text, cell, related, kind, factor, pin="Y", timing_type=None):
     """Copy of Liberty text with one table's values multiplied by factor (a planted
-    fault: e.g. a delay halved). The table is the one arc_table reads, or that of
-    pin's timing group of timing_type (e.g. setup_rising)."""
-    cell_text = libread.cell(text, cell)
-    blk = libread.timing(cell_text, pin, related, timing_type)
-    tb = libread.one(blk, kind)
-    start = text.index(cell_text) + cell_text.index(blk) + blk.index(tb)
-    v = re.search(r"values\s*\(([^)]*)\)", tb, re.S)
-    a, b = start + v.start(1), start + v.end(1)
-    new = re.sub(r"[-+]?\d+\.\d+(?:[eE][-+]?\d+)?",
-                 lambda x: f"{float(x.group(0)) * factor:.7f}", text[a:b])
-    return text[:a] + new + text[b:]
+    fault: e.g. a delay halved): the `kind` table of pin's timing group related to
+    `related` (of timing_type, e.g. setup_rising). Written back by the parser, so the
+    copy is Liberty as liberty-parser writes it."""
+    lib = libread.parse(text)
+    blk = libread.timing(libread.cell(lib, cell), pin, related, timing_type)
+    _, _, rows = libread.lut(blk, kind)
+    libread.set_values(blk, kind, [[v * factor for v in r] for r in rows])
+    return str(lib)
 
 
 def lef_area(cell):
@@ -529,32 +643,37 @@ def main(argv=None):
     ap.add_argument("--corner", default="tt", choices=sorted(sb.CORNERS))
     ap.add_argument("--area", type=float, help="um2 (default: SIZE of cells/CELL/CELL.lef)")
     ap.add_argument("--desc", help="the cell description (default cells/CELL/CELL.toml)")
+    ap.add_argument("--data", help="where to keep the characterization data (JSON; default "
+                                   "build/CELL/liberty_CORNER/data.json)")
     a = ap.parse_args(argv)
     kit.kit_root()
     desc = description.load_or_exit(a.cell, a.desc, "views.liberty")
     area = a.area if a.area is not None else lef_area(a.cell)
     if area is None:
         ap.error("no --area and no LEF with SIZE to read it from")
+    if not Path(a.netlist).exists():
+        ap.error(f"no netlist {a.netlist}")
     folder = cell_build(a.cell) / f"liberty_{a.corner}"
     data = characterize(a.netlist, desc, folder, a.corner)
     # the file name only: the committed view must not depend on where the build folder is
-    src = Path(a.netlist).name
-    dest = Path(a.out)
-    dest.parent.mkdir(parents=True, exist_ok=True)
-    tmp = dest.with_name(dest.name + ".tmp")     # all or nothing
-    tmp.write_text(write_liberty(data, desc, area, str(src)))
-    os.replace(tmp, dest)
+    data.update(area=area, source=Path(a.netlist).name)
+    write_atomic(a.data or liberty_data(a.cell, a.corner), json.dumps(data, indent=1) + "\n")
+    write_atomic(a.out, library_text(a.corner, [(data, desc)]))
     i, j = MID
-    for (pin, out), arc in data["arcs"].items():
+    for arc in data["arcs"]:
         tab = arc["tables"]
-        print(f"{pin}->{out} ({arc['sense']}) " + "  ".join(
+        print(f"{arc['pin']}->{arc['out']} ({arc['sense']}) " + "  ".join(
             f"{k}[{i}][{j}]={tab[k][i][j] * 1e3:.1f} ps (smallest point {tab[k][0][0] * 1e3:.1f} ps)"
             for k in ("cell_rise", "cell_fall") if k in tab))
+        print("   internal energy (fJ) at the middle point: " + "  ".join(
+            f"{k} {v[i][j] * 1e3:.2f}" for k, v in arc["power"].items()))
     print("caps (pF):", {e: {p: round(v, 5) for p, v in c.items()} for e, c in data["cap"].items()})
+    print("input pin energy (fJ) at the middle slew:", {p: {k: round(v[i] * 1e3, 3) for k, v in e.items()}
+                                                        for p, e in data["pin_power"].items()})
     print("leakage (nW):", {k: round(v, 4) for k, v in data["leak"].items()})
+    print("max_capacitance (pF):", data["max_cap"])
     c = data.get("constraints")
     if c:   # its sweeps and run time, for the record and bench/bench.py
-        (folder / "constraints.json").write_text(json.dumps(c, indent=1) + "\n")
         for kind in ("setup", "hold"):
             for edge in ("rise", "fall"):
                 print(f"{kind} {edge} (ps; rows CLK slew, columns D slew {c['slews']}): "

@@ -1,0 +1,201 @@
+"""Check one of the library's Liberty files (one corner, every cell) as a user would use it.
+
+    python3 -m signoff.library_check LIB [--cells all|CELL,CELL]
+
+  cells   the file holds exactly the library's cells (each folder of cells/ with a
+          description), at one of the kit's corners
+  limits  every output's max_capacitance and max_transition agree: each transition
+          table of the output, at its largest input transition and at the output's
+          max_capacitance, stays within the output's max_transition
+  sta     OpenSTA reads the file beside the kit's Liberty of the same corner, links a
+          netlist holding one instance of every cell, and times every arc of the file
+          (a path from each related pin to its output, a flip-flop's setup and hold at
+          its data pin) with no warning or error; report_power gives the cells
+          internal, switching and leakage power above zero
+Exit 0 when all pass, 1 when one fails, 2 on bad input, 3 without the kit.
+Run folder: build/library_check_<corner>/.
+"""
+import argparse
+import re
+import sys
+from pathlib import Path
+
+from common import description, kit
+from common.kit import main_guard
+from common.paths import BUILD
+from common.run import run
+from views import libread
+
+PERIOD = 10.0      # ns, the clock of the timing netlist
+ACTIVITY = 0.1     # toggles per clock period of every input, for report_power
+
+
+def arcs(cell):
+    """(related pin, output, timing_type) of every timing group of a parsed cell."""
+    out = []
+    for p in libread.groups(cell, "pin"):
+        for t in libread.groups(p, "timing"):
+            out.append((libread.attr(t, "related_pin"), libread.args(p)[0],
+                        libread.attr(t, "timing_type") or "combinational"))
+    return out
+
+
+def check_cells(lib, expected):
+    got = libread.cell_names(lib)
+    if sorted(got) != sorted(expected):
+        return [f"cells {sorted(got)} are not the library's {sorted(expected)}"]
+    return []
+
+
+def check_limits(lib):
+    """Every output whose transition table, at the largest input transition and its
+    max_capacitance, is above its max_transition."""
+    bad = []
+    default = libread.num(lib, "default_max_transition")
+    for cell in libread.groups(lib, "cell"):
+        name = libread.args(cell)[0]
+        for p in libread.groups(cell, "pin"):
+            if libread.attr(p, "direction") != "output":
+                continue
+            pin = libread.args(p)[0]
+            cap = libread.num(p, "max_capacitance")
+            limit = libread.num(p, "max_transition") or default
+            if cap is None or limit is None:
+                bad.append(f"{name}/{pin}: no max_capacitance or max_transition")
+                continue
+            for t in libread.groups(p, "timing"):
+                for kind in ("rise_transition", "fall_transition"):
+                    if not libread.has(t, kind):
+                        continue
+                    i1, i2, v = libread.lut(t, kind)
+                    tr = libread.interp(i1, i2, v, max(i1), cap)
+                    if tr > limit:
+                        bad.append(f"{name}/{pin} {kind} from {libread.attr(t, 'related_pin')}: "
+                                   f"{tr:.4f} ns at max_capacitance {cap:g} pF and input "
+                                   f"transition {max(i1):g} ns, above max_transition {limit:g} ns")
+    return bad
+
+
+def netlist(lib):
+    """A Verilog module with one instance of every cell: each input from a port of
+    its own, a clock pin from port clk, each output to a port of its own."""
+    ports, body = ["clk"], []
+    for cell in libread.groups(lib, "cell"):
+        name = libread.args(cell)[0]
+        conns = []
+        for p in libread.groups(cell, "pin"):
+            pin, d = libread.args(p)[0], libread.attr(p, "direction")
+            if d == "internal":
+                continue
+            if d == "input" and libread.attr(p, "clock") == "true":
+                conns.append(f".{pin}(clk)")
+                continue
+            port = f"{'i' if d == 'input' else 'o'}_{name}_{pin}"
+            ports.append(port)
+            conns.append(f".{pin}({port})")
+        body.append(f"  {name} u_{name} ({', '.join(conns)});")
+    ins = [p for p in ports if not p.startswith("o_")]
+    outs = [p for p in ports if p.startswith("o_")]
+    return "\n".join([f"module every_cell ({', '.join(ports)});",
+                      f"  input {', '.join(ins)};", f"  output {', '.join(outs)};"]
+                     + body + ["endmodule"]) + "\n"
+
+
+def reports(lib):
+    """(label, report_checks arguments) for every arc of every cell."""
+    out = []
+    for cell in libread.groups(lib, "cell"):
+        name = libread.args(cell)[0]
+        u = f"u_{name}"
+        for rel, pin, typ in arcs(cell):
+            if typ in ("setup_rising", "hold_rising"):
+                delay = "max" if typ.startswith("setup") else "min"
+                out.append((f"{name} {typ} {rel}->{pin}",
+                            f"-to [get_pins {u}/{pin}] -path_delay {delay}"))
+            else:
+                start = f"[get_pins {u}/{rel}]" if typ == "rising_edge" else \
+                    f"[get_ports i_{name}_{rel}]"
+                out.append((f"{name} {typ} {rel}->{pin}",
+                            f"-from {start} -to [get_ports o_{name}_{pin}] -path_delay max"))
+    return out
+
+
+def sta_script(kit_lib, lib_path, checks):
+    L = [f"read_liberty {kit_lib}", f"read_liberty {Path(lib_path).resolve()}",
+         "read_verilog every_cell.v", "link_design every_cell",
+         f"create_clock -name clk -period {PERIOD} [get_ports clk]",
+         "set_input_delay 1 -clock clk [delete_from_list [all_inputs] [get_ports clk]]",
+         "set_output_delay 0 -clock clk [all_outputs]",
+         "set_input_transition 0.1 [all_inputs]",
+         "set_load 0.005 [all_outputs]",
+         f"set_power_activity -input -activity {ACTIVITY}"]
+    for label, args in checks:
+        L += [f'puts "@@CHECK {label}"', f"report_checks {args} -digits 4"]
+    L += ['puts "@@POWER"', "report_power -digits 6"]
+    return "\n".join(L) + "\n"
+
+
+def check_sta(lib, lib_path, folder):
+    """Problems of the STA run: warnings, errors, an arc with no timed path, a power
+    group at zero."""
+    corner = libread.corner(lib)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "every_cell.v").write_text(netlist(lib))
+    checks = reports(lib)
+    (folder / "sta.tcl").write_text(sta_script(kit.hd_lib(corner), lib_path, checks))
+    text = run(["sta", "-no_init", "-no_splash", "-exit", "sta.tcl"], folder, "sta.log",
+               check=False)
+    bad = [l for l in text.splitlines() if re.search(r"\b(Error|Warning)\b", l)]
+    parts = text.split("@@CHECK ")[1:]
+    for (label, _), part in zip(checks, parts):
+        m = re.search(r"([-0-9.]+)\s+data arrival time", part)
+        if not m or "slack" not in part:
+            bad.append(f"no timed path for {label}")
+        elif float(m.group(1)) <= 0:
+            bad.append(f"{label}: arrival time {m.group(1)} ns")
+    if len(parts) != len(checks):
+        bad.append(f"{len(parts)} of {len(checks)} reports")
+    power = text.split("@@POWER")[-1]
+    m = re.search(r"^Total\s+([-0-9.eE+]+)\s+([-0-9.eE+]+)\s+([-0-9.eE+]+)", power, re.M)
+    if not m:
+        bad.append("report_power printed no Total row")
+    else:
+        for what, v in zip(("internal", "switching", "leakage"), m.groups()):
+            if float(v) <= 0:
+                bad.append(f"report_power: {what} power {v} W")
+    return bad, len(checks)
+
+
+def check(lib_path, expected=None):
+    """Return [(part, problems)] for the three parts."""
+    lib = libread.load(lib_path)
+    corner = libread.corner(lib)
+    sta_bad, n = check_sta(lib, lib_path, BUILD / f"library_check_{corner}")
+    return [("cells", check_cells(lib, expected if expected is not None
+                                  else description.library())),
+            ("limits", check_limits(lib)),
+            (f"sta ({n} arcs)", sta_bad)]
+
+
+@main_guard
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("lib")
+    a = ap.parse_args(argv)
+    kit.kit_root()
+    try:
+        parts = check(a.lib)
+    except libread.LibertyError as e:
+        print(f"library_check: {e}", file=sys.stderr)
+        return 2
+    for part, bad in parts:
+        print(f"{'ok  ' if not bad else 'FAIL'} {part}")
+        for b in bad[:20]:
+            print(f"     {b}")
+    ok = not any(bad for _, bad in parts)
+    print(f"library_check {a.lib}:", "PASS" if ok else "FAIL")
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,60 @@
+"""The library's Liberty files: one per corner, holding every cell, as the kit ships its own.
+
+    python3 -m views.library [--corner tt|ss|ff] [--out DIR]
+
+Written from each cell's characterization data (build/<cell>/liberty_<corner>/
+data.json, left by views/liberty.py in the cell's sign-off) to DIR/ectype_ring__
+<kit corner>.lib (default lib/, the committed files). Every cell of the library
+(each folder of cells/ with a description) must have its data; a missing one is
+an error naming the cell, and no file is written.
+"""
+import argparse
+import json
+import sys
+
+from common import description, kit
+from common.kit import main_guard
+from common.paths import LIB, library_lib, liberty_data
+from signoff.cell import LIB_CORNERS
+from .liberty import library_text, write_atomic
+
+
+class MissingData(Exception):
+    pass
+
+
+def entries(corner, cells=None):
+    """[(data, desc)] of every cell at one corner, from its build data."""
+    out = []
+    for cell in cells or description.library():
+        path = liberty_data(cell, corner)
+        if not path.exists():
+            raise MissingData(f"{cell}: no characterization data at {corner} ({path}); "
+                              f"sign it off first (python -m signoff.cell {cell} --update)")
+        out.append((json.loads(path.read_text()), description.of_cell(cell)))
+    return out
+
+
+@main_guard
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--corner", choices=LIB_CORNERS, action="append",
+                    help="one corner (repeatable; default: every Liberty corner)")
+    ap.add_argument("--out", default=str(LIB), help="the folder to write to (default lib/)")
+    a = ap.parse_args(argv)
+    kit.kit_root()
+    corners = a.corner or list(LIB_CORNERS)
+    try:
+        texts = {c: library_text(c, entries(c)) for c in corners}   # all read before any write
+    except MissingData as e:
+        print(f"views.library: {e}", file=sys.stderr)
+        return 2
+    for c, text in texts.items():
+        dest = library_lib(c, a.out)
+        write_atomic(dest, text)
+        print("wrote", dest)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -16,8 +16,10 @@ height, 7 sites, at its floor: 17.52 um2 against the kit's
 holds a 4-stage C-element FIFO control and one flip-flop on a double-height
 row. The flip-flop harness (`reports/harness_dfxtp_1.md`, proven on `dfxtp_1`)
 puts `ec_dff_c2mos_1` beside `dfxtp_1` on one bench (`reports/dff_compare.md`),
-and its method gives the flip-flop's Liberty setup and hold tables. Every cell
-has a Liberty file at tt and at ss.
+and its method gives the flip-flop's Liberty setup and hold tables. The
+library's Liberty is one file per corner holding every cell, as the kit ships
+its own: `lib/ectype_ring__tt_025C_1v80.lib`, `__ss_100C_1v60.lib` and
+`__ff_n40C_1v95.lib` (below).
 
 ## The two commands
 
@@ -31,8 +33,8 @@ make test       # the test suite, planted faults included (about 13 minutes on 2
 ```
 
 Both first make the project's venv (`.venv`, Python 3.11, Hdl21 7.0.0 with
-sky130-hdl21 7.0.0, and matplotlib for the harness's plots, pinned in
-`scripts/requirements.txt`) with
+sky130-hdl21 7.0.0, matplotlib for the harness's plots and liberty-parser, which
+reads every Liberty file, pinned in `scripts/requirements.txt`) with
 `scripts/setup_venv.sh`. Every package the mission names is served; none had
 to be replaced.
 
@@ -50,10 +52,10 @@ make reports             # area, topology, dfxtp_1's harness report, and our fli
 make bench               # print the wall time of each stage (harness included)
 ```
 
-`make library` rewrites the committed views (`cells/<cell>/<cell>.lef`, one
-Liberty file per corner `cells/<cell>/<cell>__tt_025C_1v80.lib` and
-`__ss_100C_1v60.lib`, named after the kit's corners) and `reports/`; GDS,
-extraction, DEF and logs stay under `build/`, which git ignores.
+`make library` rewrites the committed views (`cells/<cell>/<cell>.lef`, the
+library's Liberty files `lib/ectype_ring__<corner>.lib`, named after the kit's
+corners) and `reports/`; GDS, extraction, DEF and logs stay under `build/`, which
+git ignores.
 
 ## Folders, one per stage
 
@@ -64,8 +66,9 @@ extraction, DEF and logs stay under `build/`, which git ignores.
 | `common/` | kit paths (`nokit`), build folders, the cell-description reader (`description.py`) |
 | `schematic/` | devices shared by the schematics, the netlister (`python -m schematic.netlist CELL OUT`), the ec_c2_1 topology study |
 | `stick/` | our stick-diagram compiler (`GRAMMAR.md` is its grammar): `.stick` -> Magic `.mag`; `floor.py`, the least width the kit's rules allow for a cell's device rows |
-| `signoff/` | Magic DRC and extraction, the kit's KLayout deck, netgen LVS, ngspice checks, LEF check, Liberty arc check, OpenSTA read, the flip-flop's independent setup/hold/CLK->Q check (`ff_check.py`); `signoff/cell.py` runs them in order |
-| `views/` | Liberty characterization, Liberty reading and comparison, area report, the `UNMET.md` check (`unmet.py`) |
+| `signoff/` | Magic DRC and extraction, the kit's KLayout deck, netgen LVS, ngspice checks, LEF check, OpenSTA read, the independent Liberty bench (`crosscheck.py`), the flip-flop's independent setup/hold/CLK->Q check (`ff_check.py`); `signoff/cell.py` runs them in order; `library_check.py` checks a library file (cells, limits, OpenSTA on every cell) |
+| `views/` | Liberty characterization (`liberty.py`), the library files (`library.py`), Liberty reading with liberty-parser (`libread.py`) and comparison (`lib_compare.py`), area report, the `UNMET.md` check (`unmet.py`) |
+| `lib/` | the library's Liberty, one file per corner (tt, ss, ff) holding every cell |
 | `harness/` | the flip-flop harness: bench, ngspice session, sweeps, power, checks, report, plots; Liberty setup and hold tables by its method (`constraints.py`); our flip-flops beside dfxtp_1 (`compare.py`) |
 | `block/` | the routed FIFO block with one double-height flip-flop: Verilog, OpenROAD Tcl, GDS merge, block DRC and LVS |
 | `bench/` | stage timings (prints, asserts nothing) |
@@ -148,10 +151,29 @@ VPWR and VGND, a check of the rails under the placed flip-flop and LVS prove.
 5. the schematic's ports equal the description's pins; netgen LVS against the Hdl21 schematic: `Circuits match uniquely` and no property errors;
 6. the Verilog model agrees with the description on the stimulus; ngspice on the extracted netlist at tt (1.80 V, 25 C) and ss (1.60 V, 100 C), one session per corner, inputs through kit inverters: every input change from every stable state of the description matches its next state, and DC hold checks at each holding vector from both output levels. A flip-flop takes a stated D sequence (17 rising edges: 0->1, 1->0 and repeats) and a static-hold test: the clock stopped low and stopped high, Q at 0 and at 1, D toggling for 200 ns, Q within 10% of its rail throughout and still at the end of a run on to DC;
 7. LEF from Magic, each pin checked against its layout shape, on the site of the cell's height, equal to the committed one;
-8. Liberty characterized on the extracted netlist at tt and at ss (both at once, one file each), with only the arcs and edges the description allows (an input edge that moves the output alone; where several side states do, the slower is kept), a statetable for a cell that holds, an `ff` group and rising-edge CLK->Q tables for a flip-flop, and its setup_rising and hold_rising tables by the harness's method (below); each committed figure within 1% (or 0.5 ps for delay, transition and constraint tables) of the new one; OpenSTA reads each file beside the kit's Liberty of the same corner; for a flip-flop it times a reg-to-reg pair with zero logic between: hold met, and the library setup and hold times equal to the tables interpolated at the reported slews;
-9. every arc table re-simulated at its middle point within 5% or 2 ps, and no table for an edge the description rules out;
+8. Liberty characterized on the extracted netlist at tt (1.80 V, 25 C), ss (1.60 V, 100 C) and ff (1.95 V, -40 C), the corners at once, into a library of the cell alone under `build/<cell>/` and its data (JSON): only the arcs and edges the description allows (an input edge that moves the output alone; where several side states do, the slower is kept), NLDM delay and transition tables, internal_power (each input pin's own energy per edge, and per arc the energy of the event less the load's C VDD^2 and the related pin's own energy), leakage per state with `when` and the cell's mean, rise and fall pin capacitance, max_capacitance where the transition tables at the largest input slew reach max_transition, a statetable for a cell that holds, an `ff` group and rising-edge CLK->Q tables for a flip-flop, and its setup_rising and hold_rising tables by the harness's method (below). In check mode the cell's group of each committed library file must be within 1% (or 0.5 ps for delay, transition and constraint tables) of the fresh one, compared group by group by the parser (`views/lib_compare.py`). OpenSTA reads each fresh file beside the kit's Liberty of the same corner; for a flip-flop it times a reg-to-reg pair with zero logic between: hold met, and the library setup and hold times equal to the tables interpolated at the reported slews;
+9. an independent bench (`signoff/crosscheck.py`) re-measures every entry type at each corner, sharing no measurement code with the characterizer (inputs driven through kit inverters, its own waveforms and crossing code), each within its stated tolerance;
 10. a flip-flop's setup, hold and CLK->Q re-simulated at each corner by a bench of their own (`signoff/ff_check.py`: fixed offsets, no sweep, its own deck and trig/targ measures), at the constraint tables' middle point (CLK and D slews 0.5 ns), for D rising and falling: D's edge at setup + 5 ps must be captured with Clk-to-Q within 10 % of its stable value, at setup - 20 ps it must fail or push out past 10 %, the same for hold with D's trailing edge; CLK->Q cell_rise and cell_fall at their middle point within 5 % or 2 ps;
 11. the area report, `reports/area.md`: each cell's sites, floor, area, and ratios to dfxtp_1 and to its nearest kit cell (in check mode it must equal a fresh one).
+
+## The Liberty files (`lib/`)
+
+One file per corner holds every cell, named as the kit names its own:
+`lib/ectype_ring__tt_025C_1v80.lib`, `lib/ectype_ring__ss_100C_1v60.lib`,
+`lib/ectype_ring__ff_n40C_1v95.lib`, each characterized with the kit's model
+section of that corner at its supply and temperature. `make library` signs off
+every cell (leaving its characterization data under `build/<cell>/`), writes the
+three files from that data (`python -m views.library`), and checks each with
+`python -m signoff.library_check FILE`: the file holds exactly the library's
+cells; every output's max_capacitance and max_transition agree (each transition
+table, at the largest input transition and at max_capacitance, within
+max_transition); and OpenSTA reads it beside the kit's Liberty of the same
+corner, links a netlist with one instance of every cell, times every arc of the
+file (each combinational and clock-to-output arc, a flip-flop's setup and hold)
+without a warning, and reports internal, switching and leakage power above zero.
+Every check reads Liberty through one parser, liberty-parser (`views/libread.py`).
+The header comment of each file states what its tables mean: thresholds, the
+internal-power convention and, for flip-flops, the setup and hold rules.
 
 ## The floor of a cell (`stick/floor.py`)
 

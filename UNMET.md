@@ -41,7 +41,6 @@ Kinds: cell, block, structure, view, proof, planted fault, CI check, next.
 | D-to-Clk offset macro | structure | Release 3: shuttle structures | "D-to-Clk offset macro: tapped kit-buffer delay line and mux feeding any DUT flip-flop." | not built |
 | mutex skew macro | structure | Release 3: shuttle structures | "Mutex skew macro." | not built |
 | addressable 8x8 DUT flip-flop array | structure | Release 3: shuttle structures | "Addressable 8x8 array of mixed DUT flip-flops with scan readout and a ring divider." | not built |
-| Liberty at more than one corner | view | Method; Next | "more corners under make" | every cell at tt and ss, one file per cell and corner (cells/<cell>/<cell>__tt_025C_1v80.lib); no ff corner, no library file per corner |
 | Verilog with specify blocks, delays from Liberty | view | Release 2: timing views; CI | "Verilog delays come from the Liberty file" | the Verilog models carry no delays |
 | a one-page datasheet per cell | view | Release 2: timing views | "a one-page datasheet per cell" | none |
 | KLayout XOR against the kit's cells | CI check | CI | "a KLayout XOR of diffusion, poly and first metal finds no cell equal to a kit cell" | not built |
@@ -54,5 +53,5 @@ Kinds: cell, block, structure, view, proof, planted fault, CI check, next.
 | ring period prediction | proof | Release 3: proof | "Ring period predicted post-extraction at both corners." | not built |
 | offset macro's setup match | proof | Release 3: proof | "The offset macro's measured setup matches the cell's Liberty value within the macro's tap step." | not built |
 | sizing sweep for the PDP minimum | next | Next | "a generalized-width sizing sweep for the PDP minimum per cell" | not built |
-| more corners under make | next | Next | "more corners under make" | make runs tt and ss only (sim, Liberty, harness); ff, sf and fs under no target |
+| more corners under make | next | Next | "more corners under make" | Liberty at tt, ss and ff (lib/ectype_ring__*.lib); the extracted simulation and the harness at tt and ss only; sf and fs under no target |
 | pad-limited floorplan | next | Next | "a pad-limited floorplan" | not built |
