@@ -10,7 +10,7 @@ from pathlib import Path
 NOKIT_EXIT = 3
 
 # Bench corner -> the kit's name of that Liberty corner (its files, and ours:
-# cells/<cell>/<cell>__tt_025C_1v80.lib). The supply and temperature of each
+# lib/ectype_ring__tt_025C_1v80.lib). The supply and temperature of each
 # are in signoff/spicebench.CORNERS.
 LIB_CORNERS = {"tt": "tt_025C_1v80", "ss": "ss_100C_1v60", "ff": "ff_n40C_1v95"}
 

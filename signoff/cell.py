@@ -25,9 +25,9 @@ Stages, each a failing exit on a miss:
   sta      OpenSTA reads each corner's Liberty file and times a small netlist of the cell
            (a flip-flop: a reg-to-reg pair, hold met, setup as its table)
   cross    every entry type re-measured by an independent bench (signoff/crosscheck.py:
-           kit inverters drive the pins, its own crossing code), at every corner
-  ffcheck  a flip-flop's setup, hold and CLK->Q re-simulated by a fixed-offset bench of
-           its own (signoff/ff_check.py); nothing to do for other cells
+           kit inverters drive the pins, its own crossing code), at every corner; for
+           a flip-flop with the setup, hold and CLK->Q rows of a fixed-offset bench of
+           their own (signoff/ff_check.py)
   report   area beside its floor and the kit's cells (reports/area.md: written, or in
            check mode equal to a fresh one)
 Stage times go to build/CELL/stage_times.txt for bench/bench.py.
@@ -65,8 +65,11 @@ class StageFailed(Exception):
 def at_corners(run_one):
     """run_one(corner) for the Liberty corners, as many at once as this process has
     cores (each one ngspice at a time); prints their outputs in corner order."""
+    # ff first: its flip-flop constraint sweeps take longest (370 s against 199 s at tt)
+    order = sorted(LIB_CORNERS, key=lambda c: c != "ff")
     with ThreadPoolExecutor(max_workers=min(len(LIB_CORNERS), len(os.sched_getaffinity(0)))) as ex:
-        print("".join(ex.map(run_one, LIB_CORNERS)), end="")
+        out = dict(zip(order, ex.map(run_one, order)))
+    print("".join(out[c] for c in LIB_CORNERS), end="")
 
 
 def py(*args, cwd=REPO):
@@ -177,14 +180,6 @@ class Signoff:
                                 self.out / f"{self.cell}.pex.spice", self.cell,
                                 "--desc", self.desc_path, "--folder", self.out / f"crosscheck_{c}"))
 
-    def ffcheck(self):
-        if self.desc.clock is None:
-            print(f"[{self.cell}] no setup or hold tables: nothing to re-simulate")
-            return
-        at_corners(lambda c: py("signoff.ff_check", self.lib_of(c),
-                                self.out / f"{self.cell}.pex.spice", self.cell,
-                                "--desc", self.desc_path))
-
     def report(self):
         # check mode: the committed report must equal a fresh one, as the LEF must
         py("views.area_report", *([] if self.update else ["--check"]))
@@ -199,7 +194,7 @@ class Signoff:
             raise StageFailed(f"{committed} differs from the regenerated {new}")
 
     STAGES = ["compile", "drc", "extract", "klayout", "lvs", "sim", "lef", "liberty", "sta",
-              "cross", "ffcheck", "report"]
+              "cross", "report"]
 
     def run(self, only=None):
         times = []

@@ -12,7 +12,8 @@ from common import kit
 from common.run import run
 
 # Corner -> (model section, supply V, temperature C). The ss point matches the
-# kit's sky130_fd_sc_hd__ss_100C_1v60 Liberty corner, tt its tt_025C_1v80.
+# kit's sky130_fd_sc_hd__ss_100C_1v60 Liberty corner, tt its tt_025C_1v80, ff its
+# ff_n40C_1v95.
 CORNERS = {
     "tt": ("tt", 1.80, 25.0),
     "ss": ("ss", 1.60, 100.0),

@@ -9,6 +9,7 @@ DC end of the clock-high copies), a negedge model.
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 

@@ -32,7 +32,7 @@ each output holds the state in the initial solution. A state that the outputs
 cannot select (a flip-flop with the clock high: its state is in the master
 latch) is reached from one they can along the same path as above.
 Internal energy (internal_power, pJ) is VDD times the charge each point draws from
-VPWR over its event, less the leakage current at its end over that window: on
+VPWR over its event (the window's leakage, pA for ns, is left in): on
 an input pin, at every table slew in the state of the capacitance ramp (no
 output moves); on an output, per arc point, less C_load VDD^2 for a rising
 output and less the related pin's own energy (the file's header says why).
@@ -72,7 +72,7 @@ T_SET = 0.1    # ns: the side inputs move to the arc's start state
 T0 = 2.0       # ns: the related input starts its ramp
 CAP_SLEW = 0.1  # ns, for the pin capacitance ramps
 # ngspice puts gmin (default 1e-12 S) across every junction: at 1.8 V that is pA per
-# device, more than the cells' leakage at tt (7.7 pA against 2.3 pA for ec_c2_1).
+# device, more than the cells' leakage at tt (7.7 pA against 2.3 pA for a C-element).
 # Leakage points run with a gmin far below it (at 1e-18 S the figure is the same).
 GMIN, LEAK_GMIN = 1e-12, 1e-15
 E_LEAD, E_TAIL = 0.05, 0.01   # ns: the energy window starts before T0 and ends before tstop
@@ -152,11 +152,12 @@ def t_stop(trf, load):
     return T0 + trf + 3.0 + 250.0 * load
 
 
-def energy_pj(r, vdd, trf, load):
+def energy_pj(r, vdd):
     """The supply energy of one point's event (pJ): VDD times the charge drawn from it
-    over the window (i(vdd) is negative while it sources), less the leakage there."""
-    window = t_stop(trf, load) - E_TAIL - (T0 - E_LEAD)
-    return -vdd * (r["qdd"] - r["iend"] * window * 1e-9) * 1e12
+    over the window (i(vdd) is negative while it sources). The leakage over the window
+    (pA for a few ns) is left in: below 1e-5 of the figures. (The current at the end of
+    the window is no leakage reading: up to 0.26 uA at a flip-flop's last time step.)"""
+    return -vdd * r["qdd"] * 1e12
 
 
 def deck(netlist, desc, points, corner):
@@ -196,10 +197,8 @@ def deck(netlist, desc, points, corner):
             continue
         tstop = t_stop(trf, pt.get("load", LOADS[0]))
         d += f"tran 1p {tstop:.4f}n 0 {max(2.0, min(20.0, trf * 1000 / 20)):.1f}p\n"
-        # supply energy over the event: the charge from T0 - E_LEAD to the end (where all
-        # has settled); the current there is the leakage, taken out over the window
-        d += (f"meas tran qdd integ i(vdd) from={T0 - E_LEAD}n to={tstop - E_TAIL:.4f}n\n"
-              f"meas tran iend find i(vdd) at={tstop - E_TAIL:.4f}n\n")
+        # supply energy over the event: the charge from T0 - E_LEAD to the end (all settled)
+        d += f"meas tran qdd integ i(vdd) from={T0 - E_LEAD}n to={tstop - E_TAIL:.4f}n\n"
         r = pt["pin"].lower()
         if pt["mode"] == "arc":
             y, e_in, e_out = pt["out"].lower(), pt["in_edge"], pt["edge"]
@@ -249,7 +248,7 @@ def worst(res, pts, measure):
 def arc_energy(res, pts, vdd, edge):
     """The largest supply energy (pJ) over the start states of one arc point, less the
     load's charge C VDD^2 for a rising output (STA counts that as switching power)."""
-    return max(energy_pj(res[p["key"]], vdd, full_ramp(p["slew"]), p["load"])
+    return max(energy_pj(res[p["key"]], vdd)
                - (p["load"] * vdd * vdd if edge == "rise" else 0.0) for p in pts)
 
 
@@ -313,8 +312,7 @@ def characterize(netlist, desc, folder, corner, constraints_too=True):
     for (pin, edge), pt in caps.items():
         data["cap"][edge][pin] = abs(res[pt["key"]]["q"]) / vdd * 1e12  # pF
         data["pin_power"].setdefault(pin, {})[f"{edge}_power"] = [
-            energy_pj(res[f"pow_{pin}_{edge}_{i}"], vdd, full_ramp(s), LOADS[0])
-            for i, s in enumerate(SLEWS)]
+            energy_pj(res[f"pow_{pin}_{edge}_{i}"], vdd) for i in range(len(SLEWS))]
     for arc in arcs:
         tab, power = {}, {}
         k = desc.inputs.index(arc.pin)
@@ -393,7 +391,7 @@ def header_comment(corner, entries):
          f"views/liberty.py and views/library.py; do not edit.",
          f"   Cells: {cells}, each characterized on its extracted netlist with parasitic C.",
          "   Delay 50 %-50 %, transition 20-80 %; ideal linear input ramps, a capacitor as load.",
-         "   internal_power (pJ), from the cell's VPWR current less its leakage:",
+         "   internal_power (pJ), VDD times the charge the cell draws from VPWR over the event:",
          "     input pin:  the energy of an edge of that pin in a state where no output moves;",
          "     output pin: the energy of an edge of related_pin that moves the output, less the",
          "                 load's C VDD^2 on a rising output (switching power, counted by STA)",

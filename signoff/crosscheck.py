@@ -1,0 +1,816 @@
+"""A second, independent bench for one cell's Liberty entries, by simulation.
+
+    python -m signoff.crosscheck LIB NETLIST CELL [--desc FILE] [--folder DIR]
+
+LIB may hold many cells; CELL's group is checked at the corner LIB names
+(its default_operating_conditions). It shares no measurement code with the
+characterizer (views/liberty.py), the harness or spicebench.parse_blocks:
+
+  stimulus  every input pin is driven by a kit inverter (DRIVER, the kit's
+            subckt used by reference) whose input is an ideal PWL source, with
+            DRIVER_LOAD at its output and a 0 V source between it and the pin
+            (the pin's current). The drivers have their own supply; the cell's
+            VPWR (and VPB) its own source, so its current is the cell's alone.
+            A state is reached by a transient: an input sequence found from the
+            description that sets the outputs whatever the DC start held
+            (path_to), one input moving at a time, STEP apart.
+  measures  ngspice writes the waveforms (wrdata); crossings, transitions and
+            integrals are computed here with numpy (linear between time
+            points, trapezoid integrals), at the file's own thresholds
+            (input/output_threshold_pct_*, slew_lower/upper_threshold_pct_*).
+            Each figure is compared with the file's table interpolated
+            (views.libread.interp) at the MEASURED pin slew and the load.
+
+What it checks, against the file's entry:
+  delay, transition  every timing group (combinational, rising_edge) of every
+            output: cell_rise/fall, rise/fall_transition, the worst over every
+            stable start state in which the timing_sense's input edge makes
+            that output edge (none: a failing row naming the edge). One point
+            per table: the driver gives a pin slew in the tables' middle region
+            (0.05-0.27 ns: inv_1 into DRIVER_LOAD, faster falling than rising),
+            and the load is the index_2 value within the output's
+            max_capacitance where the group's rise and fall tables differ most
+            at the middle slew row (there a swap of the two shows most; a group
+            with one edge takes the smallest load).
+  capacitance  rise/fall_capacitance of every input: the pin's charge over its
+            edge / VDD, in the pin's state (pin_state: of the states where that
+            edge moves no output, the one nearest the pin's level before it;
+            the state views/liberty.py defines for these entries).
+  leakage   every leakage_power group: its `when` parsed here, the state set by
+            a transient, then a Gear transient to LEAK_END at a gmin far below
+            the default (LEAK_GMIN); the cell's supply current at the end x VDD,
+            settled when the current at LEAK_END/10 agrees within LEAK_SETTLED
+            (else a failing row); cell_leakage_power: the mean of the states.
+  internal_power  an input pin's rise/fall_power (no related_pin): the cell's
+            VPWR energy over its edge in the pin's state, less the state's
+            leakage over the window. An output's group related to R: the VPWR
+            energy of the R edge that makes the output rise (fall), less
+            C_load x VDD^2 for a rising output, less R's own energy for that
+            edge (measured here), the worst over start states; at the table's
+            smallest load (there the internal part is the largest share of the
+            total; at a heavy load it is a small difference of large numbers).
+  setup, hold (a cell with a clock): signoff.ff_check's rows (its own two
+            sessions and its own tolerance: the true value within -20..+5 ps).
+One ngspice session (single-threaded) runs every transient of this bench:
+about 20 for a C-element, 5-7 s per corner on one core; 16 for the flip-flop,
+11 s, plus ff_check's 25 s.
+
+Tolerances (TOL): a figure passes within max(REL x |table|, ABS) (gate()).
+They must fail a table scaled by 0.5 or 2 (100 % / 50 % off the table, at
+the smallest table value of each kind too: tests/test_crosscheck.py), rise
+and fall swapped (at the chosen loads the two differ by a third or more in our
+cells), another corner's cell group (ss delays are 1.6-1.9 x tt); a flipped
+timing_sense fails by construction (no state makes the edge), setup and hold
+swapped in ff_check. They must pass the real files at tt, ss and ff, where
+this bench differs from the characterizer by its waveform (an inverter's
+with a slow tail, not a linear ramp, at a slew between table points), its
+transient path to a state and its windows. The largest differences found on
+the three cells at tt, ss and ff:
+  delay        REL 0.12, ABS 0.005 ns   found 7 % (the input's tail; at light
+               loads and slow ss slews), 32 ps (3.6 % of 0.89 ns)
+  transition   REL 0.06, ABS 0.003 ns   found 1.5 %, 0.9 ps
+  capacitance  REL 0.05, ABS 5e-5 pF    found 1.2 %, 0.016 fF
+  leakage      REL 0.15, ABS 5e-4 nW    found 0.4 % (both benches read the same
+               DC; ABS is 0.3 pA at 1.8 V, far under a state's ~2 pA)
+  energy       REL 0.25, ABS 1e-4 pJ    found 3.3 % on the C-elements and 14 %
+               on the flip-flop (its Q fall_power at every corner): its clock
+               energy splits between the CLK edges differently here (a start
+               state reached by a transient, not a DC one; rise + fall agree
+               within 1 %). ABS keeps a 0.5 fJ entry's halving past the limit.
+               (This bench found the characterizer taking i(VPWR) at each run's
+               last point out as leakage: that point was +-0.26 uA, not pA, and
+               moved single entries by up to 43 %; fixed there.)
+Exit 0 all pass, 1 a check fails, 2 bad input, 3 nokit.
+"""
+import argparse
+import math
+import re
+import sys
+from collections import deque
+from itertools import product
+from pathlib import Path
+
+import numpy as np
+
+from common import description, kit
+from common.kit import main_guard
+from common.paths import cell_build
+from harness import netlists
+from signoff import ff_check
+from signoff import spicebench as sb
+from views import libread
+
+DRIVER = "sky130_fd_sc_hd__inv_1"
+DRIVER_LOAD = 15e-15        # F at each driver's output: a pin slew near the tables' middle
+DRIVER_RAMP = 0.05e-9       # s, 0-100 % of the ideal ramp at the driver's input
+STEP = 1.5e-9               # s between the steps of a state-setting sequence, light load
+SETTLE_PER_F = 200e-9 / 1e-12   # s per F of load added to each wait (0.1 pF: 20 ns)
+TAIL = 3e-9                 # s after the measured edge, light load
+PRE = 0.2e-9                # s before the measured edge where the windows open
+MAX_STEP = 2e-12            # s, the transient's largest step
+LEAK_END = 1.0              # s: the leakage transient ends settled (Gear)
+# ngspice's default gmin (1e-12 S across every junction) draws pA at 1.8 V, more than
+# the cells leak: the leakage runs take a gmin far below it
+LEAK_GMIN = 1e-18
+LEAK_SETTLED = (0.02, 0.05e-12)   # current at LEAK_END/10 within 2 % or 0.05 pA
+SWITCHED = 0.1              # an output ends within 10 % of VDD of its new rail
+
+# kind -> (relative, absolute in the file's unit): see the docstring
+TOL = {"delay": (0.12, 0.005), "transition": (0.06, 0.003), "capacitance": (0.05, 5e-5),
+       "leakage": (0.15, 5e-4), "energy": (0.25, 1e-4)}
+EDGES = ("rise", "fall")
+KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+# what check() measures: delay and transition, pin capacitance, leakage, internal_power,
+# a flip-flop's setup and hold (ff_check)
+PARTS = ("timing", "capacitance", "leakage", "power", "constraints")
+
+
+class CrossError(Exception):
+    """Bad input: a file, a cell, a `when` or a state the bench cannot use."""
+
+
+# ---------------------------------------------------------------- the gate
+
+def gate(check, measured, table, kind):
+    """A row: measured within max(rel x |table|, abs) of the table value."""
+    rel, ab = TOL[kind]
+    lim = max(rel * abs(table), ab)
+    ok = measured is not None and math.isfinite(measured) and abs(measured - table) <= lim
+    return dict(check=check, measured=float("nan") if measured is None else measured,
+                reference=table, limit=f"within {lim:.4g}", ok=ok)
+
+
+def fail_row(check, why):
+    return dict(check=f"{check}: {why}", measured=float("nan"), reference=float("nan"),
+                limit=why, ok=False)
+
+
+# ---------------------------------------------------------------- states
+
+def parse_when(desc, when):
+    """(vector, outputs) of a `when` string such as "!A&B&Y": literals joined by '&',
+    '!' for low; every input named once; an output left out is taken where the
+    inputs force it."""
+    lv = {}
+    for lit in when.split("&"):
+        m = re.fullmatch(r"\s*(!?)\s*([A-Za-z_]\w*)\s*", lit)
+        if not m:
+            raise CrossError(f"when {when!r}: cannot read {lit.strip()!r} "
+                             f"(literals joined by '&', '!' for low)")
+        name = m.group(2)
+        if name not in desc.inputs + desc.outputs:
+            raise CrossError(f"when {when!r}: {name} is no signal pin of {desc.name}")
+        if name in lv:
+            raise CrossError(f"when {when!r}: {name} named twice")
+        lv[name] = 0 if m.group(1) else 1
+    missing = [p for p in desc.inputs if p not in lv]
+    if missing:
+        raise CrossError(f"when {when!r}: no level for input {', '.join(missing)}")
+    vec = tuple(lv[p] for p in desc.inputs)
+    if all(o in lv for o in desc.outputs):
+        state = tuple(lv[o] for o in desc.outputs)
+    else:
+        forced = {settle(desc, vec, s) for s in product((0, 1), repeat=len(desc.outputs))}
+        if len(forced) != 1:
+            raise CrossError(f"when {when!r}: the inputs do not set "
+                             f"{', '.join(o for o in desc.outputs if o not in lv)}")
+        state = forced.pop()
+    if (vec, state) not in desc.states():
+        raise CrossError(f"when {when!r}: not a stable state of {desc.name}")
+    return vec, state
+
+
+def settle(desc, vec, state):
+    """The outputs a level-sensitive cell settles to at vec from state."""
+    for _ in range(4):
+        n = desc.next(vec, state)
+        if None in n:
+            raise CrossError(f"{desc.name}: no next state at {vec}, {state}")
+        if n == state:
+            return n
+        state = n
+    raise CrossError(f"{desc.name}: outputs do not settle at {vec}")
+
+
+def move(desc, prev, vec, state):
+    """Outputs after the inputs move from prev to vec (a clock edge included)."""
+    return settle(desc, vec, desc.step(prev, vec, state))
+
+
+def path_to(desc, vec, state):
+    """The shortest input sequence [v0, ..., vec], one input moving at a time, that
+    leaves the outputs at `state` whatever they held at the DC start v0 (a
+    breadth-first search over the sets of outputs still possible)."""
+    if (tuple(vec), tuple(state)) not in desc.states():
+        raise CrossError(f"{desc.name}: {vec} with outputs {state} is not a stable state")
+    outs = list(product((0, 1), repeat=len(desc.outputs)))
+    goal = (tuple(vec), frozenset([tuple(state)]))
+    start = [(v, frozenset(settle(desc, v, s) for s in outs)) for v in desc.vectors()]
+    back = {n: None for n in start}
+    todo = deque(start)
+    while todo:
+        node = todo.popleft()
+        if node == goal:
+            seq = []
+            while node is not None:
+                seq.append(node[0])
+                node = back[node]
+            return seq[::-1]
+        v, held = node
+        for k in range(len(v)):
+            w = v[:k] + (1 - v[k],) + v[k + 1:]
+            nxt = (w, frozenset(move(desc, v, w, s) for s in held))
+            if nxt not in back:
+                back[nxt] = node
+                todo.append(nxt)
+    raise CrossError(f"{desc.name}: no input sequence sets the outputs to {state} at {vec}")
+
+
+def edge_states(desc, pin, in_edge, out, out_edge):
+    """Stable states where pin's in_edge moves out by out_edge."""
+    i, k = desc.inputs.index(pin), desc.outputs.index(out)
+    pre = 0 if in_edge == "rise" else 1
+    want = 1 if out_edge == "rise" else 0
+    found = []
+    for v, s in desc.states():
+        if v[i] != pre or s[k] == want:
+            continue
+        w = v[:i] + (1 - pre,) + v[i + 1:]
+        if move(desc, v, w, s)[k] == want:
+            found.append((v, s))
+    return found
+
+
+def quiet_states(desc, pin, edge):
+    """Stable states where pin's edge moves no output."""
+    i = desc.inputs.index(pin)
+    pre = 0 if edge == "rise" else 1
+    return [(v, s) for v, s in desc.states() if v[i] == pre
+            and move(desc, v, v[:i] + (1 - pre,) + v[i + 1:], s) == s]
+
+
+def pin_state(desc, pin, edge):
+    """The state of a pin's capacitance and own energy: of the quiet states, the one
+    with the fewest signals away from the pin's level before the edge (the first in
+    counting order on a tie), the characterizer's definition. The energy differs
+    between quiet states by up to 2x: the state is part of the entry."""
+    pre = 0 if edge == "rise" else 1
+    quiet = quiet_states(desc, pin, edge)
+    if not quiet:
+        return None
+    return min(quiet, key=lambda vs: sum(b != pre for b in vs[0] + vs[1]))
+
+
+def input_edges(timing_type, sense, out_edge):
+    """The related pin's edges that can make out_edge, from the file's arc."""
+    if timing_type == "rising_edge":
+        return ["rise"]
+    if sense == "positive_unate":
+        return [out_edge]
+    if sense == "negative_unate":
+        return ["fall" if out_edge == "rise" else "rise"]
+    return list(EDGES)
+
+
+# ---------------------------------------------------------------- the file
+
+_PREFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3}
+
+
+def unit(text, base):
+    """SI factor of a Liberty unit such as "1ns" or "1nW" (base: s, W...)."""
+    m = re.fullmatch(r"\s*([\d.]+)\s*([fpnumk]?)%s\s*" % base, str(text), re.I)
+    if not m:
+        raise CrossError(f"cannot read the unit {text!r}")
+    return float(m.group(1)) * _PREFIX[m.group(2).lower()]
+
+
+def units(lib):
+    """The file's units, SI per file unit: time, cap, leakage power, energy."""
+    t = unit(libread.attr(lib, "time_unit") or "1ns", "s")
+    c = libread.attr(lib, "capacitive_load_unit")       # e.g. [1.0, "pf"]
+    cap = unit(f"{c[0]}{str(c[1]).strip(chr(34))}", "f") if c else 1e-12
+    p = unit(libread.attr(lib, "leakage_power_unit") or "1nW", "W")
+    v = unit(libread.attr(lib, "voltage_unit") or "1V", "V")
+    return dict(time=t, cap=cap, leak=p, energy=cap * v * v, volt=v)
+
+
+def thresholds(lib):
+    """Fractions of VDD: delay (input, output) and slew (lower, upper) per edge;
+    and slew_derate_from_library."""
+    def pct(name, default):
+        x = libread.num(lib, name)
+        return (default if x is None else x) / 100.0
+    th = {}
+    for e in EDGES:
+        th[e] = dict(inp=pct(f"input_threshold_pct_{e}", 50), out=pct(f"output_threshold_pct_{e}", 50),
+                     lo=pct(f"slew_lower_threshold_pct_{e}", 20), hi=pct(f"slew_upper_threshold_pct_{e}", 80))
+    th["derate"] = libread.num(lib, "slew_derate_from_library") or 1.0
+    return th
+
+
+def pins_of(cell, direction):
+    return [libread.args(p)[0] for p in libread.groups(cell, "pin")
+            if libread.attr(p, "direction") == direction]
+
+
+def middle_load(tg, max_cap=None):
+    """The index_2 load, within the output's max_capacitance, where the rise and fall
+    tables differ most at the middle slew row (the smaller relative difference of
+    delay and transition)."""
+    best, where = -1.0, None
+    pairs = [("cell_rise", "cell_fall"), ("rise_transition", "fall_transition")]
+    i2 = next(libread.lut(tg, k)[1] for k in KINDS if libread.has(tg, k))
+    for j in range(len(i2)):
+        if max_cap is not None and i2[j] > max_cap and j > 0:
+            continue
+        diffs = []
+        for a, b in pairs:
+            if libread.has(tg, a) and libread.has(tg, b):
+                ra, rb = libread.lut(tg, a)[2], libread.lut(tg, b)[2]
+                m = len(ra) // 2
+                diffs.append(abs(ra[m][j] - rb[m][j]) / max(abs(ra[m][j]), abs(rb[m][j]), 1e-12))
+        score = min(diffs) if diffs else 0.0
+        if score > best:
+            best, where = score, i2[j]
+    return where
+
+
+# ---------------------------------------------------------------- waveforms
+
+def crossing(t, v, level, rising, after):
+    """The first time after `after` where v crosses level in that direction."""
+    k0 = int(np.searchsorted(t, after))
+    a, b = v[k0:-1], v[k0 + 1:]
+    hit = np.nonzero((a < level) & (b >= level) if rising else (a > level) & (b <= level))[0]
+    if not len(hit):
+        return None
+    k = k0 + hit[0]
+    return t[k] + (level - v[k]) / (v[k + 1] - v[k]) * (t[k + 1] - t[k])
+
+
+def slew(t, v, vdd, edge, th, after):
+    """20-80 % (the file's thresholds) time of one edge after `after`, or None."""
+    lo, hi = th[edge]["lo"] * vdd, th[edge]["hi"] * vdd
+    rising = edge == "rise"
+    t1 = crossing(t, v, lo if rising else hi, rising, after)
+    t2 = crossing(t, v, hi if rising else lo, rising, after)
+    return None if t1 is None or t2 is None else t2 - t1
+
+
+def integral(t, y, t0, t1):
+    """Trapezoid integral of y over [t0, t1] (on the transient's own points)."""
+    m = (t >= t0) & (t <= t1)
+    return float(np.trapezoid(y[m], t[m]))
+
+
+def read_wave(path):
+    """{column name: array} of a wrdata file written with wr_vecnames and wr_singlescale."""
+    lines = Path(path).read_text().splitlines()
+    names = lines[0].split()
+    data = np.loadtxt(lines[1:], ndmin=2)
+    return {n: data[:, k] for k, n in enumerate(names)}
+
+
+# ---------------------------------------------------------------- runs
+
+def node(pin):
+    return pin.lower()
+
+
+def run_times(path, load):
+    """Times of the sequence's steps and of the measured edge (s), for a load (F)."""
+    wait = STEP + SETTLE_PER_F * load
+    steps = [0.5e-9 + k * wait for k in range(len(path) - 1)]
+    t0 = (steps[-1] if steps else 0.0) + wait
+    return steps, t0, t0 + DRIVER_RAMP + TAIL + SETTLE_PER_F * load
+
+
+def driver_pwl(levels, times, vdd):
+    """PWL text of a driver's input: the inverse of the pin's levels, moving at times."""
+    pts, cur = [(0.0, 1 - levels[0])], 1 - levels[0]
+    for t, lv in zip(times, levels[1:]):
+        if 1 - lv != cur:
+            pts += [(t, cur), (t + DRIVER_RAMP, 1 - lv)]
+            cur = 1 - lv
+    return "[ " + " ".join(f"{t:.6g} {x * vdd:.4g}" for t, x in pts) + " ]"
+
+
+def make_run(desc, vec, state, pin=None, load=0.0, leak=False):
+    """One transient: the sequence to (vec, state), then pin's edge (None: none).
+    Its key names what it does, so that two entries needing it share it."""
+    bits = "".join(map(str, tuple(vec) + tuple(state)))
+    key = f"leak_{bits}" if leak else f"edge_{pin}_{bits}_{load * 1e15:.4g}fF"
+    path = path_to(desc, vec, state)
+    if pin is not None:
+        i = desc.inputs.index(pin)
+        path = path + [vec[:i] + (1 - vec[i],) + vec[i + 1:]]
+    steps, t0, end = run_times(path if pin is None else path[:-1], load)
+    times = steps + ([t0] if pin is not None else [])
+    return dict(key=key, vec=vec, state=state, pin=pin, load=load, leak=leak, t0=t0,
+                end=LEAK_END if leak else end, path=path, times=times)
+
+
+def deck(netlist, desc, kitcells, corner, runs):
+    """One ngspice session: every run, the leakage runs (Gear) last."""
+    vdd = sb.CORNERS[corner][1]
+    d = sb.header(corner, netlist, with_hd=False)        # its Vdd feeds the drivers only
+    d += f".include {Path(kitcells).resolve()}\nVdut vdut 0 {vdd}\n"
+    sig = {}
+    for p in desc.inputs:
+        n = node(p)
+        d += (f"Vi_{n} i_{n} 0 pwl(0 0 1 0)\n"
+              + sb.instance_line(kitcells, DRIVER, f"D{n}", {"A": f"i_{n}", "Y": f"d_{n}"}) + "\n"
+              + f"Cd_{n} d_{n} 0 {DRIVER_LOAD:.4g}\nVs_{n} d_{n} {n} 0\n")
+        sig[p] = n
+    for o in desc.outputs:
+        sig[o] = node(o)
+        d += f"Cl_{node(o)} {node(o)} 0 1e-18\n"
+    d += sb.instance_line(netlist, desc.name, "DUT", sig, supply="vdut") + "\n"
+    vecs = " ".join([f"v({node(p)})" for p in desc.inputs] + [f"v({node(o)})" for o in desc.outputs]
+                    + ["i(vdut)"] + [f"i(vs_{node(p)})" for p in desc.inputs])
+    d += ".control\nset wr_singlescale\nset wr_vecnames\n"
+    for r in sorted(runs, key=lambda r: r["leak"]):
+        for k, p in enumerate(desc.inputs):
+            w = driver_pwl([v[k] for v in r["path"]], r["times"], vdd)
+            d += f"alter @vi_{node(p)}[pwl] = {w}\n"
+        for o in desc.outputs:
+            d += f"alter cl_{node(o)} = {max(r['load'], 1e-18):.6g}\n"
+        if r["leak"]:
+            d += (f"option method=gear gmin={LEAK_GMIN:g}\n"
+                  f"tran 1p {LEAK_END:g} 0 {LEAK_END / 10:g}\n")
+        else:
+            d += f"option method=trap\ntran 1p {r['end']:.6g} 0 {MAX_STEP:.3g}\n"
+        d += f"wrdata {r['key']}.txt {vecs}\ndestroy all\n"
+    return d + ".endc\n.end\n"
+
+
+def simulate(netlist, desc, corner, runs, folder):
+    """Run the session; {key: waves} with the run's columns by name."""
+    folder = Path(folder)
+    kitcells = netlists.write_kit_subckts([DRIVER], folder / "driver.spice")
+    for r in runs:
+        (folder / f"{r['key']}.txt").unlink(missing_ok=True)
+    sb.run_deck(folder, deck(netlist, desc, kitcells, corner, runs), name="crosscheck")
+    out = {}
+    for r in runs:
+        f = folder / f"{r['key']}.txt"
+        if not f.exists():
+            raise sb.BenchError(f"ngspice wrote no {f} (see {folder}/crosscheck.log)")
+        w = read_wave(f)
+        out[r["key"]] = {k.lower(): v for k, v in w.items()}
+    return out
+
+
+# ---------------------------------------------------------------- figures of one run
+
+def event(w, r, desc, vdd, th):
+    """Figures of a run's measured edge (SI): pin slew, charge and cell energy in
+    the window [t0 - PRE, end], and per output its delay, transition and end level."""
+    t = w["time"]
+    pin = node(r["pin"])
+    i = desc.inputs.index(r["pin"])
+    in_edge = "rise" if r["vec"][i] == 0 else "fall"
+    a, b = r["t0"] - PRE, r["end"]
+    f = dict(in_edge=in_edge, slew=slew(t, w[f"v({pin})"], vdd, in_edge, th, a),
+             charge=integral(t, w[f"i(vs_{pin})"], a, b),
+             energy=-vdd * integral(t, w["i(vdut)"], a, b), window=b - a, out={})
+    t_in = crossing(t, w[f"v({pin})"], th[in_edge]["inp"] * vdd, in_edge == "rise", a)
+    for o in desc.outputs:
+        y = w[f"v({node(o)})"]
+        k = desc.outputs.index(o)
+        e = "rise" if r["state"][k] == 0 else "fall"
+        t_out = crossing(t, y, th[e]["out"] * vdd, e == "rise", a)
+        f["out"][o] = dict(edge=e, end=y[-1], pre=float(np.interp(r["t0"], t, y)),
+                           delay=None if t_out is None or t_in is None else t_out - t_in,
+                           transition=slew(t, y, vdd, e, th, a),
+                           swing=float(np.max(y[t >= a]) - np.min(y[t >= a])))
+    return f
+
+
+def leak_current(w, desc):
+    """(current at the end, at a tenth of the run) of the cell's supply (A, drawn), and
+    the outputs' levels at the end (V)."""
+    t, i = w["time"], -w["i(vdut)"]
+    return (float(i[-1]), float(np.interp(LEAK_END / 10, t, i)),
+            [float(w[f"v({node(o)})"][-1]) for o in desc.outputs])
+
+
+def unset(desc, levels, state, vdd):
+    """The outputs whose level (V) is not the state's, as text ('' when all are)."""
+    return ", ".join(f"{o} at {v:.3f} V" for o, v, b in zip(desc.outputs, levels, state)
+                     if abs(v - b * vdd) > SWITCHED * vdd)
+
+
+# ---------------------------------------------------------------- the check
+
+def timing_items(cell, desc, out, u, add):
+    """One item per output edge of each combinational or rising_edge timing group."""
+    items = []
+    for tg in libread.timings(cell, out):
+        ttype = libread.attr(tg, "timing_type") or "combinational"
+        if ttype not in ("combinational", "rising_edge"):
+            continue
+        rel, sense = libread.attr(tg, "related_pin"), libread.attr(tg, "timing_sense")
+        if rel not in desc.inputs:
+            raise CrossError(f"timing of {out} related to {rel}: not an input of {desc.name}")
+        load = middle_load(tg, libread.num(libread.pin(cell, out), "max_capacitance"))
+        for e in EDGES:
+            kinds = [k for k in (f"cell_{e}", f"{e}_transition") if libread.has(tg, k)]
+            if kinds:
+                keys = [add(make_run(desc, v, s, rel, load * u["cap"]))
+                        for ie in input_edges(ttype, sense, e)
+                        for v, s in edge_states(desc, rel, ie, out, e)]
+                items.append(dict(kind="arc", tg=tg, rel=rel, out=out, edge=e, sense=sense,
+                                  ttype=ttype, load=load, tables=kinds, keys=keys))
+    return items
+
+
+def arc_of(cell, out, rel):
+    """(timing_type, timing_sense) of out's timing group related to rel."""
+    for t in libread.timings(cell, out):
+        ttype = libread.attr(t, "timing_type") or "combinational"
+        if libread.attr(t, "related_pin") == rel and ttype in ("combinational", "rising_edge"):
+            return ttype, libread.attr(t, "timing_sense")
+    return "combinational", "non_unate"
+
+
+def out_power_items(cell, desc, out, u, add):
+    """One item per edge table of each internal_power group of out with a related_pin,
+    at the table's smallest load."""
+    items = []
+    for ip in libread.groups(libread.pin(cell, out), "internal_power"):
+        rel = libread.attr(ip, "related_pin")
+        if rel is None:
+            continue
+        if rel not in desc.inputs:
+            raise CrossError(f"internal_power of {out} related to {rel}: not an input of {desc.name}")
+        ttype, sense = arc_of(cell, out, rel)
+        for e in EDGES:
+            if libread.has(ip, f"{e}_power"):
+                load = libread.lut(ip, f"{e}_power")[1][0]
+                keys = [(ie, add(make_run(desc, v, s, rel, load * u["cap"])))
+                        for ie in input_edges(ttype, sense, e)
+                        for v, s in edge_states(desc, rel, ie, out, e)]
+                items.append(dict(kind="out_power", ip=ip, rel=rel, out=out, edge=e,
+                                  load=load, keys=keys))
+    return items
+
+
+def plan(lib, desc, u, parts=PARTS):
+    """The file's entries of the given parts to check (items) and the runs they need,
+    each run once."""
+    cell = libread.cell(lib, desc.name)
+    runs, items = {}, []
+
+    def add(run):
+        runs.setdefault(run["key"], run)
+        return run["key"]
+
+    for out in pins_of(cell, "output"):
+        if out not in desc.outputs:
+            raise CrossError(f"output pin {out} of the file is not an output of {desc.name}")
+        if "timing" in parts:
+            items += timing_items(cell, desc, out, u, add)
+        if "power" in parts:
+            items += out_power_items(cell, desc, out, u, add)
+    if "capacitance" in parts or "power" in parts:     # the pin's charge and own energy
+        for p in desc.inputs:
+            for e in EDGES:
+                vs = pin_state(desc, p, e)
+                key = add(make_run(desc, *vs, p, 0.0)) if vs else None
+                items.append(dict(kind="pin", pin=p, edge=e, key=key, parts=parts))
+    if "power" in parts:             # the start states' leakage, taken out of the energies
+        for r in list(runs.values()):
+            if r["pin"] is not None:
+                add(make_run(desc, r["vec"], r["state"], leak=True))
+    if "leakage" in parts:
+        whens = []
+        for g in libread.groups(cell, "leakage_power"):
+            when = libread.attr(g, "when")
+            if when is not None:
+                v, s = parse_when(desc, str(when))
+                whens.append((when, libread.num(g, "value"), add(make_run(desc, v, s, leak=True))))
+        items.append(dict(kind="leak", whens=whens,
+                          cell_value=libread.num(cell, "cell_leakage_power")))
+    return list(runs.values()), items
+
+
+class Figures:
+    """Every run's figures, in SI, and the file's units and thresholds."""
+
+    def __init__(self, runs, waves, lib, desc, corner):
+        self.vdd = sb.CORNERS[corner][1]
+        self.corner, self.desc = corner, desc
+        self.th, self.u = thresholds(lib), units(lib)
+        self.runs = {r["key"]: r for r in runs}
+        self.ev = {k: event(waves[k], r, desc, self.vdd, self.th)
+                   for k, r in self.runs.items() if r["pin"] is not None}
+        self.leak = {k: leak_current(waves[k], desc) for k, r in self.runs.items() if r["leak"]}
+
+    def energy(self, key):
+        """The cell's supply energy of a run's event less its start state's leakage (J)."""
+        r, f = self.runs[key], self.ev[key]
+        i_leak = self.leak["leak_" + "".join(map(str, r["vec"] + r["state"]))][0]
+        return f["energy"] - i_leak * self.vdd * f["window"]
+
+    def slew(self, key):
+        """The run's pin slew as the tables' index reads it (file time unit)."""
+        return self.transition(self.ev[key]["slew"])
+
+    def transition(self, seconds):
+        """A measured transition in the tables' terms: slew_derate_from_library applied
+        (table = measured between the slew thresholds / derate), in the file's unit."""
+        return seconds / self.th["derate"] / self.u["time"]
+
+    def not_set(self, key):
+        """'' when the run's outputs sat at its start state just before its edge."""
+        r = self.runs[key]
+        pre = [self.ev[key]["out"][o]["pre"] for o in self.desc.outputs]
+        return unset(self.desc, pre, r["state"], self.vdd)
+
+
+def pin_rows(it, fg, cell):
+    """Capacitance and own energy of one pin edge."""
+    p, e, k = it["pin"], it["edge"], it["key"]
+    name = f"{fg.corner}: pin {p} {e}"
+    if k is None:
+        return [fail_row(name, f"no stable state where {p} {e}s and no output moves")]
+    if fg.not_set(k):
+        return [fail_row(name, f"the sequence did not set the start state: {fg.not_set(k)}")]
+    if any(o["swing"] > 0.5 * fg.vdd for o in fg.ev[k]["out"].values()):
+        return [fail_row(name, f"an output moved in run {k} (expected none)")]
+    rows = []
+    pg = libread.pin(cell, p)
+    ref = libread.num(pg, f"{e}_capacitance")
+    ref = libread.num(pg, "capacitance") if ref is None else ref
+    if ref is not None and "capacitance" in it["parts"]:
+        cap = abs(fg.ev[k]["charge"]) / fg.vdd / fg.u["cap"]
+        rows.append(gate(f"{name}: {e}_capacitance (pF)", cap, ref, "capacitance"))
+    ip = libread.internal_power(cell, p)
+    if ip is not None and libread.has(ip, f"{e}_power") and "power" in it["parts"]:
+        sl = fg.slew(k)
+        ref = libread.interp(*libread.lut(ip, f"{e}_power"), sl)
+        rows.append(gate(f"{name}: internal {e}_power at slew {sl:.4g} ns (pJ)",
+                         fg.energy(k) / fg.u["energy"], ref, "energy"))
+    return rows
+
+
+def arc_rows(it, fg):
+    """Delay and transition of one output edge: the worst start state."""
+    rel, o, e = it["rel"], it["out"], it["edge"]
+    name = f"{fg.corner}: {rel} -> {o} {e} ({it['ttype']}, {it['sense']})"
+    if not it["keys"]:
+        edges = "/".join(input_edges(it["ttype"], it["sense"], e))
+        return [fail_row(name, f"no stable state of the description makes {o} {e} "
+                               f"on {rel} {edges}")]
+    unreached = [fg.not_set(k) for k in it["keys"] if fg.not_set(k)]
+    if unreached:
+        return [fail_row(name, f"the sequence did not set the start state: {unreached[0]}")]
+    fs = [fg.ev[k] for k in it["keys"]]
+    rail = fg.vdd if e == "rise" else 0.0
+    bad = [f for f in fs if abs(f["out"][o]["end"] - rail) > SWITCHED * fg.vdd]
+    if bad:
+        return [fail_row(name, f"{o} did not {e} (ended at {bad[0]['out'][o]['end']:.3f} V)")]
+    rows = []
+    for kind, m in ((f"cell_{e}", "delay"), (f"{e}_transition", "transition")):
+        if kind not in it["tables"]:
+            continue
+        vals = [f["out"][o][m] for f in fs]
+        if None in vals:
+            rows.append(fail_row(f"{name}: {kind}", "no crossing in the waveform"))
+            continue
+        n = int(np.argmax(vals))          # the worst state; its pin slew reads the table
+        sl = fg.slew(it["keys"][n])
+        ref = libread.interp(*libread.lut(it["tg"], kind), sl, it["load"])
+        got = vals[n] / fg.u["time"] if m == "delay" else fg.transition(vals[n])
+        rows.append(gate(f"{name}: {kind} at slew {sl:.4g} ns, load {it['load']:g} pF "
+                         f"(ns, worst of {len(fs)} states)", got, ref, m))
+    return rows
+
+
+def power_rows(it, fg, pin_items):
+    """An output's internal energy for one edge of its related pin: the worst start state."""
+    rel, o, e = it["rel"], it["out"], it["edge"]
+    name = f"{fg.corner}: {o} {e}_power related to {rel}"
+    if not it["keys"]:
+        return [fail_row(name, f"no stable state where {rel} makes {o} {e}")]
+    unreached = [fg.not_set(k) for _, k in it["keys"] if fg.not_set(k)]
+    if unreached:
+        return [fail_row(name, f"the sequence did not set the start state: {unreached[0]}")]
+    vals = []
+    for ie, k in it["keys"]:
+        own = pin_items.get((rel, ie))
+        if own is None:
+            return [fail_row(name, f"no input energy of {rel} {ie} to take out")]
+        c = fg.runs[k]["load"]
+        vals.append((fg.energy(k) - (c * fg.vdd ** 2 if e == "rise" else 0.0) - fg.energy(own),
+                     fg.slew(k)))
+    energy, sl = max(vals)
+    ref = libread.interp(*libread.lut(it["ip"], f"{e}_power"), sl, it["load"])
+    return [gate(f"{name} at slew {sl:.4g} ns, load {it['load']:g} pF (pJ, worst of "
+                 f"{len(vals)} states)", energy / fg.u["energy"], ref, "energy")]
+
+
+def leak_rows(it, fg):
+    """Each `when` state's leakage (settled), and the cell's mean."""
+    rows, vals = [], []
+    rt, at = LEAK_SETTLED
+    for when, value, key in it["whens"]:
+        end, tenth, levels = fg.leak[key]
+        name = f"{fg.corner}: leakage_power when \"{when}\" (nW)"
+        wrong = unset(fg.desc, levels, fg.runs[key]["state"], fg.vdd)
+        if wrong:
+            rows.append(fail_row(name, f"the sequence did not set the state: {wrong}"))
+            continue
+        if abs(end - tenth) > max(rt * abs(end), at):
+            rows.append(fail_row(name, f"not settled: {tenth:.4g} A at {LEAK_END / 10:g} s, "
+                                       f"{end:.4g} A at {LEAK_END:g} s"))
+            continue
+        vals.append(end * fg.vdd / fg.u["leak"])
+        rows.append(gate(name, vals[-1], value, "leakage"))
+    if it["cell_value"] is not None and vals:
+        rows.append(gate(f"{fg.corner}: cell_leakage_power, mean of {len(vals)} states (nW)",
+                         float(np.mean(vals)), it["cell_value"], "leakage"))
+    return rows
+
+
+def rows_of(items, runs, waves, lib, desc, corner):
+    """Check rows from the figures of every run."""
+    fg = Figures(runs, waves, lib, desc, corner)
+    cell = libread.cell(lib, desc.name)
+    pin_items = {(it["pin"], it["edge"]): it["key"] for it in items
+                 if it["kind"] == "pin" and it["key"] is not None}
+    out = []
+    for it in items:
+        if it["kind"] == "pin":
+            out += pin_rows(it, fg, cell)
+        elif it["kind"] == "arc":
+            out += arc_rows(it, fg)
+        elif it["kind"] == "out_power":
+            out += power_rows(it, fg, pin_items)
+        else:
+            out += leak_rows(it, fg)
+    return out
+
+
+def check(lib_path, netlist, desc, folder=None, parts=PARTS):
+    """Return (ok, rows) for desc's cell in the Liberty file at lib_path; parts: which
+    entries (all by default; fewer for a test of a planted fault, fewer runs)."""
+    lib = libread.load(lib_path)
+    corner = libread.corner(lib)
+    folder = Path(folder or cell_build(desc.name) / f"crosscheck_{Path(lib_path).stem}")
+    folder.mkdir(parents=True, exist_ok=True)
+    runs, items = plan(lib, desc, units(lib), parts)
+    rows = []
+    if runs:
+        waves = simulate(netlist, desc, corner, runs, folder)
+        rows = rows_of(items, runs, waves, lib, desc, corner)
+    if desc.clock is not None and "constraints" in parts:
+        rows += ff_check.check(lib_path, netlist, desc, folder / "ff_check")[1]
+    return all(r["ok"] for r in rows), rows
+
+
+def text(rows):
+    return "\n".join(f"{'ok  ' if r['ok'] else 'FAIL'} {r['check']}: {r['measured']:.5g} "
+                     f"(reference {r['reference']:.5g}; {r['limit']})" for r in rows)
+
+
+def named(path, err):
+    """An error's text, led by the file's path unless it names the file already."""
+    msg = str(err)
+    return msg if str(path) in msg or str(Path(path).resolve()) in msg else f"{path}: {msg}"
+
+
+@main_guard
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("lib")
+    ap.add_argument("netlist")
+    ap.add_argument("cell")
+    ap.add_argument("--desc", help="the cell description (default cells/CELL/CELL.toml)")
+    ap.add_argument("--folder", help="run folder (default build/CELL/crosscheck_<LIB stem>)")
+    a = ap.parse_args(argv)
+    kit.kit_root()
+    try:
+        lib = libread.load(a.lib)
+        libread.cell(lib, a.cell)
+        libread.corner(lib)
+        if not Path(a.netlist).exists():
+            print(f"crosscheck: {a.netlist}: no such netlist", file=sys.stderr)
+            return 2
+        desc = description.load(a.desc or description.path_of(a.cell), a.cell)
+        ok, rs = check(a.lib, a.netlist, desc, a.folder)
+    except (libread.LibertyError, CrossError) as e:      # the file's fault: name it
+        print(f"crosscheck: {named(a.lib, e)}", file=sys.stderr)
+        return 2
+    except (description.DescriptionError, ff_check.CheckError, sb.BenchError) as e:
+        print(f"crosscheck: {e}", file=sys.stderr)
+        return 2
+    print(text(rs))
+    print("crosscheck:", "PASS" if ok else "FAIL")
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -152,9 +152,8 @@ VPWR and VGND, a check of the rails under the placed flip-flop and LVS prove.
 6. the Verilog model agrees with the description on the stimulus; ngspice on the extracted netlist at tt (1.80 V, 25 C) and ss (1.60 V, 100 C), one session per corner, inputs through kit inverters: every input change from every stable state of the description matches its next state, and DC hold checks at each holding vector from both output levels. A flip-flop takes a stated D sequence (17 rising edges: 0->1, 1->0 and repeats) and a static-hold test: the clock stopped low and stopped high, Q at 0 and at 1, D toggling for 200 ns, Q within 10% of its rail throughout and still at the end of a run on to DC;
 7. LEF from Magic, each pin checked against its layout shape, on the site of the cell's height, equal to the committed one;
 8. Liberty characterized on the extracted netlist at tt (1.80 V, 25 C), ss (1.60 V, 100 C) and ff (1.95 V, -40 C), the corners at once, into a library of the cell alone under `build/<cell>/` and its data (JSON): only the arcs and edges the description allows (an input edge that moves the output alone; where several side states do, the slower is kept), NLDM delay and transition tables, internal_power (each input pin's own energy per edge, and per arc the energy of the event less the load's C VDD^2 and the related pin's own energy), leakage per state with `when` and the cell's mean, rise and fall pin capacitance, max_capacitance where the transition tables at the largest input slew reach max_transition, a statetable for a cell that holds, an `ff` group and rising-edge CLK->Q tables for a flip-flop, and its setup_rising and hold_rising tables by the harness's method (below). In check mode the cell's group of each committed library file must be within 1% (or 0.5 ps for delay, transition and constraint tables) of the fresh one, compared group by group by the parser (`views/lib_compare.py`). OpenSTA reads each fresh file beside the kit's Liberty of the same corner; for a flip-flop it times a reg-to-reg pair with zero logic between: hold met, and the library setup and hold times equal to the tables interpolated at the reported slews;
-9. an independent bench (`signoff/crosscheck.py`) re-measures every entry type at each corner, sharing no measurement code with the characterizer (inputs driven through kit inverters, its own waveforms and crossing code), each within its stated tolerance;
-10. a flip-flop's setup, hold and CLK->Q re-simulated at each corner by a bench of their own (`signoff/ff_check.py`: fixed offsets, no sweep, its own deck and trig/targ measures), at the constraint tables' middle point (CLK and D slews 0.5 ns), for D rising and falling: D's edge at setup + 5 ps must be captured with Clk-to-Q within 10 % of its stable value, at setup - 20 ps it must fail or push out past 10 %, the same for hold with D's trailing edge; CLK->Q cell_rise and cell_fall at their middle point within 5 % or 2 ps;
-11. the area report, `reports/area.md`: each cell's sites, floor, area, and ratios to dfxtp_1 and to its nearest kit cell (in check mode it must equal a fresh one).
+9. an independent bench (`signoff/crosscheck.py`) re-measures every entry type of the fresh file at each corner, sharing no measurement code with the characterizer: every input driven through a kit `inv_1` (15 fF on its output), states reached by input sequences instead of a DC start, waveforms written by ngspice and crossings, slews and integrals computed in numpy at the file's own thresholds, each figure against the table interpolated at the measured pin slew. It checks cell_rise, cell_fall, rise_transition and fall_transition of every arc (the input edge from the file's timing_sense; the worst start state; at the load where rise and fall differ most), rise and fall capacitance of every pin, leakage of every `when` state and the cell's mean, the internal_power of every input pin and every arc, each within max(rel x |table|, abs): delay 12 % or 5 ps, transition 6 % or 3 ps, capacitance 5 % or 0.05 fF, leakage 15 % or 0.0005 nW, energy 25 % or 0.1 fJ (about twice the largest difference found at tt, ss and ff, and under half the error of a table scaled by 0.5 or 2). Setup, hold and CLK->Q of a flip-flop come from a bench of their own (`signoff/ff_check.py`: fixed offsets, no sweep, its own deck and trig/targ measures), at the constraint tables' middle point (CLK and D slews 0.5 ns), for D rising and falling: D's edge at setup + 5 ps must be captured with Clk-to-Q within 10 % of its stable value, at setup - 20 ps it must fail or push out past 10 %, the same for hold with D's trailing edge; CLK->Q cell_rise and cell_fall at their middle point within 5 % or 2 ps. Planted faults that must fail (`tests/test_crosscheck.py`): a delay table scaled by 0.5 and by 2, cell_rise and cell_fall swapped, timing_sense flipped, a power table doubled, a pin capacitance halved, a leakage doubled, the ss cell group in the tt file, setup and hold swapped;
+10. the area report, `reports/area.md`: each cell's sites, floor, area, and ratios to dfxtp_1 and to its nearest kit cell (in check mode it must equal a fresh one).
 
 ## The Liberty files (`lib/`)
 
