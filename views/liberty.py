@@ -63,7 +63,6 @@ from common.paths import LIB_NAME, cell_build, cell_src, liberty_data
 from signoff import spicebench as sb
 from harness import constraints
 from harness.bench import full_ramp
-from . import libread
 
 SLEWS = (0.01, 0.05, 0.2, 0.6, 1.5)         # ns, 20-80% input transition
 LOADS = (0.0005, 0.002, 0.008, 0.03, 0.1)    # pF
@@ -607,20 +606,6 @@ def write_atomic(dest, text):
     tmp = dest.with_name(dest.name + ".tmp")
     tmp.write_text(text)
     os.replace(tmp, dest)
-
-
-# ---------------------------------------------------------------- planted faults
-
-def scale_table(text, cell, related, kind, factor, pin="Y", timing_type=None):
-    """Copy of Liberty text with one table's values multiplied by factor (a planted
-    fault: e.g. a delay halved): the `kind` table of pin's timing group related to
-    `related` (of timing_type, e.g. setup_rising). Written back by the parser, so the
-    copy is Liberty as liberty-parser writes it."""
-    lib = libread.parse(text)
-    blk = libread.timing(libread.cell(lib, cell), pin, related, timing_type)
-    _, _, rows = libread.lut(blk, kind)
-    libread.set_values(blk, kind, [[v * factor for v in r] for r in rows])
-    return str(lib)
 
 
 def lef_area(cell):
