@@ -36,10 +36,10 @@ def library_lib(corner: str, folder: Path = LIB) -> Path:
     return Path(folder) / f"{LIB_NAME}__{LIB_CORNERS[corner]}.lib"
 
 
-def fresh_lib(cell: str, corner: str) -> Path:
+def fresh_lib(cell: str, corner: str, folder: Path = None) -> Path:
     """A cell's freshly characterized Liberty at one corner (a library of that cell
-    alone, uncommitted), beside its characterization data (liberty_data(cell, corner))."""
-    return cell_build(cell) / f"{cell}__{LIB_CORNERS[corner]}.lib"
+    alone, uncommitted), in its build folder or another (a planted-fault copy's)."""
+    return Path(folder or cell_build(cell)) / f"{cell}__{LIB_CORNERS[corner]}.lib"
 
 
 def liberty_data(cell: str, corner: str, folder: Path = None) -> Path:

@@ -40,7 +40,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from common import description
+from common import description, kit
 from common.kit import main_guard
 from common.paths import REPO, cell_build, cell_src, fresh_lib, library_lib, liberty_data
 from stick.compile import compile_stick
@@ -54,8 +54,9 @@ from .lvs import lvs
 from .spicebench import subckt_ports
 
 PY = sys.executable
-# Liberty corners of every cell: a block needs setup at the slow corner, hold at the fast
-LIB_CORNERS = ("tt", "ss", "ff")
+# Liberty corners of every cell, the kit's three (tt, ss, ff): a block needs setup at the
+# slow corner, hold at the fast
+LIB_CORNERS = tuple(kit.LIB_CORNERS)
 
 
 class StageFailed(Exception):
@@ -152,7 +153,7 @@ class Signoff:
 
     def lib_of(self, corner):
         """The fresh Liberty of the cell at a corner (a library of this cell alone)."""
-        return self.out / fresh_lib(self.cell, corner).name
+        return fresh_lib(self.cell, corner, self.out)
 
     def liberty(self):
         """The corners at once (one ngspice each); in check mode each compared with the

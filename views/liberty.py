@@ -15,8 +15,8 @@ load: cell_rise/rise_transition, cell_fall/fall_transition).
 For each arc edge the bench starts from an input vector that sets the outputs
 (the one closest to the arc's start state), moves the side inputs to the start
 state at T_SET, then ramps the related pin at T0. Where no vector sets the
-outputs (a flip-flop), a .nodeset on the outputs selects the start state at DC
-with the clock low (its output latch holds it there); a state with the clock
+outputs (a flip-flop), an .ic on the outputs selects the start state in the
+initial solution with the clock low (its output latch holds it there); a state with the clock
 high is reached by raising the clock from such a start at T_SET. Where several
 side states sensitize the same edge, each is simulated and the table keeps the
 larger value at each point (the slower case, for a max-delay STA).
@@ -91,7 +91,7 @@ def _closest(candidates, target):
 def dc_path(desc, vec, state):
     """Input vectors from the bench's DC start to vec with the outputs at `state`:
     [a vector that sets the outputs (the closest to vec), vec]; where none does,
-    [vec] if the .nodeset selects the state there; else (a flip-flop, clock high)
+    [vec] if the .ic on the outputs selects the state there; else (a flip-flop, clock high)
     vec with the clock low and a next_state that keeps the state, the clock
     raised, then vec (one input moving at each step)."""
     forcing = desc.forcing(state)
@@ -134,15 +134,12 @@ def levels(desc, pin, vec, state):
 
 def leak_point(desc, key, vec, state):
     """Leakage at DC in one stable state: the end of a transient long enough to end at
-    DC, from an initial solution that .ic holds in the state where it selects it, else
-    along dc_path (see the docstring). Not an op: at ff, -40 C Newton fails and gmin
-    stepping can land a latch in its other state whatever the .nodeset."""
-    if desc.dc_selects(vec):
-        return dict(key=key, mode="leak_tran", state=state,
-                    levels={p: (b, b, b) for p, b in zip(desc.inputs, vec)})
+    DC, from the start of dc_path (see the docstring). Not an op with a .nodeset: at
+    ff, -40 C Newton fails there and gmin stepping lands a latch in either state."""
     path = dc_path(desc, vec, state)
-    return dict(key=key, mode="leak_tran", state=state,
-                levels={p: (path[0][k], path[1][k], path[-1][k]) for k, p in enumerate(desc.inputs)})
+    steps = path + [path[-1]] * (3 - len(path))      # at t=0, after T_SET, after T0
+    return dict(key=key, mode="leak", state=state,
+                levels={p: tuple(s[k] for s in steps) for k, p in enumerate(desc.inputs)})
 
 
 def t_stop(trf, load):
@@ -160,8 +157,8 @@ def energy_pj(r, vdd):
 
 
 def deck(netlist, desc, points, corner):
-    """One session; points: list of dicts with key, mode ('arc', 'cap', 'leak' or
-    'leak_tran') and, for arc and cap, pin, levels, slew, load, out and edges."""
+    """One session; points: list of dicts with key, mode ('arc', 'cap' or 'leak') and,
+    for arc and cap, pin, levels, slew, load, out and edges."""
     vdd = sb.CORNERS[corner][1]
     d = sb.header(corner, netlist, with_hd=False)
     names = [f"{p.lower()}{k}" for p in desc.inputs for k in range(3)]
@@ -173,10 +170,9 @@ def deck(netlist, desc, points, corner):
     sig = {p: p.lower() for p in desc.inputs + desc.outputs}
     d += sb.instance_line(netlist, desc.name, "DUT", sig) + "\n"
     for o in (x.lower() for x in desc.outputs):
-        # .nodeset guides the op of a leakage point; .ic holds the output through a
-        # transient's initial solution, where the op alone can fall to the other state
-        # (ff at -40 C: Newton fails, and gmin stepping forgets the .nodeset)
-        d += f"Cl{o} {o} 0 {{cl}}\n.nodeset v({o})={{n{o}}}\n.ic v({o})={{n{o}}}\n"
+        # .ic holds the output's state in a transient's initial solution (a .nodeset
+        # does not: at ff, -40 C Newton fails and gmin stepping forgets it)
+        d += f"Cl{o} {o} 0 {{cl}}\n.ic v({o})={{n{o}}}\n"
     d += ".control\n"
     for pt in points:
         lv, state = pt["levels"], pt["state"]
@@ -188,7 +184,7 @@ def deck(netlist, desc, points, corner):
         for o, b in zip(desc.outputs, state):
             d += f"alterparam n{o.lower()}={b * vdd}\n"
         d += f"reset\necho @@RUN {pt['key']}\n"
-        if pt["mode"] == "leak_tran":
+        if pt["mode"] == "leak":
             d += (f"option gmin={LEAK_GMIN}\n" + sb.dc_end_tran() + f"option gmin={GMIN}\n"
                   + "let last = length(time) - 1\nlet ileak = i(vdd)[last]\n"
                   + "".join(f"let op_{o.lower()} = v({o.lower()})[last]\n" for o in desc.outputs))

@@ -14,8 +14,8 @@ import sys
 
 from common import description, kit
 from common.kit import main_guard
+from common.kit import LIB_CORNERS
 from common.paths import LIB, library_lib, liberty_data
-from signoff.cell import LIB_CORNERS
 from .liberty import library_text, write_atomic
 
 
@@ -23,10 +23,10 @@ class MissingData(Exception):
     pass
 
 
-def entries(corner, cells=None):
+def entries(corner):
     """[(data, desc)] of every cell at one corner, from its build data."""
     out = []
-    for cell in cells or description.library():
+    for cell in description.library():
         path = liberty_data(cell, corner)
         if not path.exists():
             raise MissingData(f"{cell}: no characterization data at {corner} ({path}); "

@@ -10,6 +10,7 @@ import bisect
 import functools
 from pathlib import Path
 
+import numpy as np
 from liberty.parser import parse_liberty
 
 from common.kit import LIB_CORNERS
@@ -136,7 +137,6 @@ def lut(group, kind):
 
 def set_values(group, kind, rows):
     """Replace the values of the `kind` table in group (a planted-fault copy)."""
-    import numpy as np
     one(group, kind).set_array("values", np.array(rows, dtype=float))
 
 
