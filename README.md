@@ -29,7 +29,7 @@ OpenROAD/OpenSTA, Icarus Verilog and the sky130A kit at `$PDK_ROOT`, as on the
 
 ```
 make library    # every cell through sign-off, its views and reports (harness included), and the routed block
-make test       # the test suite, planted faults included (about 13 minutes on 2 cores, fresh venv included)
+make test       # the test suite, planted faults included (about 24 minutes on 2 cores, fresh venv included)
 ```
 
 Both first make the project's venv (`.venv`, Python 3.11, Hdl21 7.0.0 with
@@ -253,4 +253,6 @@ plots under `build/harness/`. Its goal, PDP on the pseudorandom pattern at most
 - `PDK_ROOT` (default `/opt/pdk`) and `PDK` (must be `sky130A`). A missing or
   unknown kit stops every stage with `nokit: ...` and exit code 3.
 - `EC_BUILD` moves the build folder (default `build/`).
-- ngspice runs with one thread and fixed stimuli; at most two ngspice runs at once.
+- ngspice runs with one thread and fixed stimuli; at most two ngspice runs at once,
+  except a cell's three Liberty corners, which run at once where the process has three
+  cores or more (never more runs than cores).
