@@ -771,9 +771,7 @@ def check(lib_path, netlist, desc, folder=None, parts=PARTS):
     return all(r["ok"] for r in rows), rows
 
 
-def text(rows):
-    return "\n".join(f"{'ok  ' if r['ok'] else 'FAIL'} {r['check']}: {r['measured']:.5g} "
-                     f"(reference {r['reference']:.5g}; {r['limit']})" for r in rows)
+text = ff_check.text      # one line per row, as the flip-flop bench prints its own
 
 
 def named(path, err):

@@ -262,8 +262,9 @@ def check(lib, netlist, desc, folder=None):
 
 
 def text(rs):
-    return "\n".join(f"{'ok  ' if r['ok'] else 'FAIL'} {r['check']}: {r['measured']:.4f} "
-                     f"(reference {r['reference']:.4f}; {r['limit']})" for r in rs)
+    """Check rows, a line each (signoff/crosscheck.py prints its rows with it too)."""
+    return "\n".join(f"{'ok  ' if r['ok'] else 'FAIL'} {r['check']}: {r['measured']:.5g} "
+                     f"(reference {r['reference']:.5g}; {r['limit']})" for r in rs)
 
 
 @main_guard

@@ -23,7 +23,7 @@ from pathlib import Path
 from common import description, kit
 from common.kit import main_guard
 from common.paths import BUILD
-from common.run import run
+from signoff.sta_read import run_sta
 from views import libread
 
 PERIOD = 10.0      # ns, the clock of the timing netlist
@@ -142,10 +142,7 @@ def check_sta(lib, lib_path, folder):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "every_cell.v").write_text(netlist(lib))
     checks = reports(lib)
-    (folder / "sta.tcl").write_text(sta_script(kit.hd_lib(corner), lib_path, checks))
-    text = run(["sta", "-no_init", "-no_splash", "-exit", "sta.tcl"], folder, "sta.log",
-               check=False)
-    bad = [l for l in text.splitlines() if re.search(r"\b(Error|Warning)\b", l)]
+    text, bad = run_sta(folder, "sta.tcl", sta_script(kit.hd_lib(corner), lib_path, checks))
     parts = text.split("@@CHECK ")[1:]
     for (label, _), part in zip(checks, parts):
         m = re.search(r"([-0-9.]+)\s+data arrival time", part)

@@ -124,6 +124,14 @@ def reg_to_reg(text, lib, desc):
     return problems
 
 
+def run_sta(folder, name, script):
+    """Run sta on a script (written to folder/name); return its output (also in
+    folder/sta.log) and the lines of it that hold an Error or a Warning."""
+    (folder / name).write_text(script)
+    text = run(["sta", "-no_init", "-no_splash", "-exit", name], folder, "sta.log", check=False)
+    return text, [l for l in text.splitlines() if re.search(r"\b(Error|Warning)\b", l)]
+
+
 def check(lib, desc):
     """Run sta with the kit's Liberty of the file's corner; return (ok, problems, report text)."""
     parsed = libread.load(lib)
@@ -132,11 +140,8 @@ def check(lib, desc):
     folder.mkdir(parents=True, exist_ok=True)
     top = f"{desc.name}_pair"
     (folder / f"{top}.v").write_text(verilog(desc))
-    kit_lib = kit.hd_lib(corner)
-    (folder / "read.tcl").write_text(tcl(kit_lib, lib, f"{top}.v", top, desc))
-    text = run(["sta", "-no_init", "-no_splash", "-exit", "read.tcl"], folder, "sta.log",
-               check=False)
-    problems = [l for l in text.splitlines() if re.search(r"\b(Error|Warning)\b", l)]
+    text, problems = run_sta(folder, "read.tcl",
+                             tcl(kit.hd_lib(corner), lib, f"{top}.v", top, desc))
     # first "data arrival time" of each reported path (the later one is negated)
     arr = []
     for part in text.split("Path Type:")[1:]:

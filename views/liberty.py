@@ -425,8 +425,9 @@ def constraint_tables(c, ind=16):
     return L
 
 
-def library_header(corner):
-    """The library group's opening: units, thresholds, the corner, the table templates."""
+def library_header(corner, descs):
+    """The library group's opening: units, thresholds, the corner, a voltage_map for each
+    supply pin of the cells (descs), the table templates."""
     vdd, temp = sb.CORNERS[corner][1:]
     cname = kit.LIB_CORNERS[corner]
     L = [f'library ("{LIB_NAME}__{cname}") {{',
@@ -455,8 +456,10 @@ def library_header(corner):
          '    nom_process : 1.0000000000;',
          f'    nom_temperature : {temp:.9f};',
          f'    nom_voltage : {vdd:.10f};']
-    for net, level in (("VGND", 0.0), ("VNB", 0.0), ("VPB", vdd), ("VPWR", vdd)):
-        L.append(f'    voltage_map("{net}", {level:.10f});')
+    level = {d.supplies[s]: v for d in descs for s, v in
+             (("power", vdd), ("nwell", vdd), ("ground", 0.0), ("pwell", 0.0))}
+    for net in sorted(level):
+        L.append(f'    voltage_map("{net}", {level[net]:.10f});')
     for k in ("input_threshold_pct_fall", "input_threshold_pct_rise",
               "output_threshold_pct_fall", "output_threshold_pct_rise"):
         L.append(f'    {k} : 50.000000000;')
@@ -480,23 +483,21 @@ def library_header(corner):
     return L
 
 
-def pin_power(power, ind=12):
-    """An input pin's internal_power group: its own energy per edge (1-D)."""
+def power_group(tables, related=None, ind=12):
+    """An internal_power group: an input pin's own energy per edge (1-D over SLEWS,
+    related None), or an output's for one related pin (2-D, SLEWS x LOADS)."""
     sp = " " * ind
     L = [f"{sp}internal_power () {{"]
     for kind in ("fall_power", "rise_power"):
-        L += _table(kind, POWER_IN_TEMPLATE, [power[kind]], SLEWS, ind=ind + 4)
+        if kind not in tables:
+            continue
+        if related is None:
+            L += _table(kind, POWER_IN_TEMPLATE, [tables[kind]], SLEWS, ind=ind + 4)
+        else:
+            L += _table(kind, POWER_OUT_TEMPLATE, tables[kind], SLEWS, LOADS, ind + 4)
+    if related is not None:
+        L.append(f'{sp}    related_pin : "{related}";')
     return L + [f"{sp}}}"]
-
-
-def arc_power(arc, ind=12):
-    """An output pin's internal_power group for one related pin (2-D)."""
-    sp = " " * ind
-    L = [f"{sp}internal_power () {{"]
-    for kind in ("fall_power", "rise_power"):
-        if kind in arc["power"]:
-            L += _table(kind, POWER_OUT_TEMPLATE, arc["power"][kind], SLEWS, LOADS, ind + 4)
-    return L + [f'{sp}    related_pin : "{arc["pin"]}";', f"{sp}}}"]
 
 
 def cell_lines(data, desc):
@@ -540,7 +541,7 @@ def cell_lines(data, desc):
             w('            clock : "true";')
         w('            direction : "input";')
         w(f'            fall_capacitance : {cf:.10f};')
-        L.extend(pin_power(data["pin_power"][pin]))
+        L.extend(power_group(data["pin_power"][pin]))
         w(f'            max_transition : {MAX_TRANSITION:.10f};')
         L.extend(related)
         w(f'            rise_capacitance : {cr:.10f};')
@@ -560,7 +561,7 @@ def cell_lines(data, desc):
         w('            direction : "output";')
         w(f'            function : "{output_function(desc, out, nodes)}";')
         for arc in arcs:
-            L.extend(arc_power(arc))
+            L.extend(power_group(arc["power"], arc["pin"]))
         w(f'            max_capacitance : {data["max_cap"][out]:.10f};')
         w(f'            max_transition : {MAX_TRANSITION:.10f};')
         w(f'            power_down_function : "(!{sup["power"]} + {sup["ground"]})";')
@@ -587,7 +588,7 @@ def library_text(corner, entries):
     """A Liberty library at one corner of characterized cells: entries [(data, desc)]
     (data as characterize returns it, with its area and source), in cell-name order."""
     entries = sorted(entries, key=lambda e: e[1].name)
-    L = header_comment(corner, entries) + library_header(corner)
+    L = header_comment(corner, entries) + library_header(corner, [d for _, d in entries])
     for data, desc in entries:
         if data["corner"] != corner:
             raise ValueError(f"{desc.name}: data of corner {data['corner']}, not {corner}")
