@@ -108,8 +108,14 @@ class Description:
             return tuple(None for _ in self.outputs)
         out = []
         for o, s, n in zip(self.outputs, state, row[3]):
-            out.append(s if n == "N" else LEVEL[n])
+            # X: the next state is not decided by the table (an arbiter's race)
+            out.append(s if n == "N" else None if n == "X" else LEVEL[n])
         return tuple(out)
+
+    def decided(self, vec, state):
+        """True where the description decides every next output from vec and state:
+        False only at an arbiter's race (an X row), which no stimulus drives."""
+        return None not in self.next(vec, state)
 
     def _row(self, vec, state):
         env = dict(zip(self.inputs, vec))
@@ -381,9 +387,12 @@ def _read_statetable(d, st, text, err):
             raise DescriptionError(path, line, f"row '{row}': expected {ni} inputs : {no} states : "
                                                f"{no} next states")
         ins, cur, nxt = cols
-        if any(c not in "LH-" for c in ins + cur) or any(c not in ("L", "H", "N") for c in nxt):
+        nexts = ("L", "H", "N", "X") if d.kind == "arbiter" else ("L", "H", "N")
+        if any(c not in "LH-" for c in ins + cur) or any(c not in nexts for c in nxt):
             raise DescriptionError(path, line, f"row '{row}': inputs and states are L, H or -; "
-                                               f"next states L, H or N (no change)")
+                                               f"next states {', '.join(nexts)}"
+                                               + (" (X, a race, in an arbiter only)"
+                                                  if d.kind != "arbiter" else ""))
         d.table.append((line, ins, cur, nxt, f"{' '.join(ins)} : {' '.join(cur)} : {' '.join(nxt)}"))
     if not d.table:
         err("table", "the statetable has no rows")
@@ -397,6 +406,28 @@ def _read_statetable(d, st, text, err):
             if len(hits) > 1:
                 raise DescriptionError(path, hits[1][0], f"rows at lines {hits[0][0]} and {hits[1][0]} "
                                                          f"both match {where}")
+    if d.kind == "arbiter":
+        _check_arbiter(d, text, err)
+
+
+def _check_arbiter(d, text, err):
+    """An arbiter: its inputs are requests, its outputs grants, one per request; no
+    stable state holds two grants up, and a request alone is granted."""
+    path = d.path
+    if len(d.inputs) != len(d.outputs) or \
+            any(d.pins[p].role != "request" for p in d.inputs) or \
+            any(d.pins[p].role != "grant" for p in d.outputs):
+        raise DescriptionError(path, _line(text, r"^\s*\[pins\]"),
+                               "an arbiter has input pins of role request and as many output "
+                               "pins of role grant")
+    for v, s in d.states():
+        if sum(s) > 1:
+            where = " ".join(f"{n}={x}" for n, x in zip(d.inputs + d.outputs, v + s))
+            err("table", f"the statetable holds two grants up at {where}")
+    for i in range(len(d.inputs)):
+        alone = tuple(int(k == i) for k in range(len(d.inputs)))
+        if d.holding(alone) or d.next(alone, (0,) * len(d.outputs)) != alone:
+            err("table", f"request {d.inputs[i]} alone is not granted {d.outputs[i]}")
 
 
 # ---------------------------------------------------------------- Liberty Boolean functions

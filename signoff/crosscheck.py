@@ -205,7 +205,8 @@ def path_to(desc, vec, state):
         raise CrossError(f"{desc.name}: {vec} with outputs {state} is not a stable state")
     outs = list(product((0, 1), repeat=len(desc.outputs)))
     goal = (tuple(vec), frozenset([tuple(state)]))
-    start = [(v, frozenset(settle(desc, v, s) for s in outs)) for v in desc.vectors()]
+    start = [(v, frozenset(settle(desc, v, s) for s in outs)) for v in desc.vectors()
+             if all(desc.decided(v, s) for s in outs)]   # no DC start inside a race
     back = {n: None for n in start}
     todo = deque(start)
     while todo:
@@ -219,6 +220,8 @@ def path_to(desc, vec, state):
         v, held = node
         for k in range(len(v)):
             w = v[:k] + (1 - v[k],) + v[k + 1:]
+            if not all(desc.decided(w, desc.step(v, w, s)) for s in held):
+                continue        # an arbiter's race: never driven
             nxt = (w, frozenset(move(desc, v, w, s) for s in held))
             if nxt not in back:
                 back[nxt] = node
@@ -703,8 +706,13 @@ def power_rows(it, fg, pin_items):
         own = pin_items.get((rel, ie))
         if own is None:
             return [fail_row(name, f"no input energy of {rel} {ie} to take out")]
-        c = fg.runs[k]["load"]
-        vals.append((fg.energy(k) - (c * fg.vdd ** 2 if e == "rise" else 0.0) - fg.energy(own),
+        r = fg.runs[k]
+        # every output carries the run's load; an arbiter's hand-over moves two, and
+        # the file shares the event among the outputs it moves (its header says so)
+        after = move(fg.desc, r["path"][-2], r["path"][-1], r["state"])
+        rising = sum(b > a for a, b in zip(r["state"], after))
+        moved = sum(a != b for a, b in zip(r["state"], after))
+        vals.append(((fg.energy(k) - rising * r["load"] * fg.vdd ** 2 - fg.energy(own)) / moved,
                      fg.slew(k)))
     energy, sl = max(vals)
     ref = libread.interp(*libread.lut(it["ip"], f"{e}_power"), sl, it["load"])

@@ -92,8 +92,10 @@ def edges_of(desc, seq):
 
 
 def all_edges(desc):
-    """Every input change from every stable state."""
-    return {(v, s, w) for v, s in desc.states() for w in desc.vectors() if w != v}
+    """Every input change from every stable state whose outcome the description
+    decides: not an arbiter's race (requests that rise together from no grant)."""
+    return {(v, s, w) for v, s in desc.states() for w in desc.vectors()
+            if w != v and desc.decided(w, s)}
 
 
 def stimulus(desc):
@@ -117,6 +119,8 @@ def stimulus(desc):
                 if (s[0], s[1], w) in todo:
                     goal = (s, w)
                     break
+                if not desc.decided(w, s[1]):     # a race: never driven
+                    continue
                 n = (w, desc.next(w, s[1]))
                 if n not in prev:
                     prev[n] = (s, w)

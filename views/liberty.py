@@ -229,9 +229,14 @@ def arc_points(desc, arc, edge, slew, load, tag):
     i = desc.inputs.index(arc.pin)
     pts = []
     for c, (v, s) in enumerate(arc.edges[edge]):
+        w = v[:i] + (1 - v[i],) + v[i + 1:]
+        n = desc.step(v, w, s)
         pts.append(dict(key=f"{tag}_{c}", mode="arc", pin=arc.pin, out=arc.out, edge=edge,
                         in_edge="rise" if v[i] == 0 else "fall", slew=slew, load=load,
-                        levels=levels(desc, arc.pin, v, s), state=s))
+                        levels=levels(desc, arc.pin, v, s), state=s,
+                        # outputs the event moves: 2 where an arbiter hands its grant over
+                        moved=sum(a != b for a, b in zip(s, n)),
+                        rising=sum(b > a for a, b in zip(s, n))))
     return pts
 
 
@@ -240,11 +245,15 @@ def worst(res, pts, measure):
     return max(res[p["key"]][measure] for p in pts) * 1e9
 
 
-def arc_energy(res, pts, vdd, edge):
-    """The largest supply energy (pJ) over the start states of one arc point, less the
-    load's charge C VDD^2 for a rising output (STA counts that as switching power)."""
-    return max(energy_pj(res[p["key"]], vdd)
-               - (p["load"] * vdd * vdd if edge == "rise" else 0.0) for p in pts)
+def arc_energy(res, pts, vdd, own):
+    """The largest internal energy (pJ) over the start states of one arc point: the
+    supply energy of the event less C VDD^2 for each output it raises (each output has
+    the point's load; STA counts that as switching power) and less the related pin's
+    own energy `own` (STA adds it on every edge of the pin), shared equally among the
+    outputs the event moves (STA adds each moving output's arc, so an arbiter's
+    hand-over, one grant falling as the other rises, is counted once in all)."""
+    return max((energy_pj(res[p["key"]], vdd) - p["rising"] * p["load"] * vdd * vdd - own)
+               / p["moved"] for p in pts)
 
 
 def max_capacitance(tables):
@@ -318,7 +327,7 @@ def characterize(netlist, desc, folder, corner, constraints_too=True):
             in_edge = "rise" if arc.edges[edge][0][0][k] == 0 else "fall"
             own = data["pin_power"][arc.pin][f"{in_edge}_power"]
             power[f"{edge}_power"] = [[arc_energy(res, grid[f"arc_{arc.pin}_{arc.out}_{edge}_{i}_{j}"],
-                                                  vdd, edge) - own[i]
+                                                  vdd, own[i])
                                        for j in range(len(LOADS))] for i in range(len(SLEWS))]
         data["arcs"].append(dict(pin=arc.pin, out=arc.out, tables=tab, power=power,
                                  sense=arc.sense, type=arc.timing_type))
@@ -389,9 +398,10 @@ def header_comment(corner, entries):
          "   internal_power (pJ), VDD times the charge the cell draws from VPWR over the event:",
          "     input pin:  the energy of an edge of that pin in a state where no output moves;",
          "     output pin: the energy of an edge of related_pin that moves the output, less the",
-         "                 load's C VDD^2 on a rising output (switching power, counted by STA)",
-         "                 and less related_pin's own input-pin energy (STA adds that on every",
-         "                 edge of the pin), the larger over the start states that make it.",
+         "                 load's C VDD^2 on each output it raises (switching power, counted by",
+         "                 STA) and less related_pin's own input-pin energy (STA adds that on",
+         "                 every edge of the pin), shared equally among the outputs the edge",
+         "                 moves, the larger over the start states that make it.",
          "   max_capacitance: the largest load at which every transition table of the output,",
          f"   at the largest input transition, stays within max_transition ({MAX_TRANSITION} ns)."]
     c = next((d["constraints"] for d, _ in entries if d.get("constraints")), None)
