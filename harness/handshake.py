@@ -360,7 +360,8 @@ def characterize(netlist, desc, corner, folder, spec, plan=None):
     return {"cell": cell, "netlist": str(netlist), "corner": corner, "vdd": vdd,
             "temp": sb.CORNERS[corner][2],
             "bench": {**asdict(spec), "edge_ns": bench.EDGE, "period_ns": power.PERIOD,
-                      "lag_ns": LAG, "tmax_ns": TMAX, "pattern_tmax_ns": PATTERN_TMAX},
+                      "lag_ns": LAG, "tmax_ns": TMAX, "pattern_tmax_ns": PATTERN_TMAX,
+                      "gmin_S": hb.GMIN},
             "sweeps": sweeps, "delay_ns": delay, "power": pw, "transients": transients,
             "seconds": time.monotonic() - t0, "model_load_seconds": load_s}
 

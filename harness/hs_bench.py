@@ -22,6 +22,13 @@ from common import kit
 from signoff import spicebench as sb
 from . import bench
 
+# ngspice's default gmin (1e-12 S across every junction) draws pA at 1.8 V, twice the
+# cells' own leakage or more; the all-ones and all-zeros patterns move no input, so
+# their power is leakage alone. Far below the default, as the Liberty leakage runs
+# take it (views/liberty.py), it leaves the leakage of ec_c2_1 at A&B&Y equal to its
+# Liberty figure (8.18 pW at tt; 17.9 pW at the default).
+GMIN = 1e-15
+
 SHARED_SUPPLY = "vsh"   # shapers and output loads: not counted
 DUT_SUPPLY = "vdut"     # the DUT (VPWR, VPB)
 
@@ -75,6 +82,7 @@ def deck(dut_netlist, cell, kitcells, corner, spec: Spec):
     d = [f"* ectype-ring handshake harness: {cell}, corner {corner} ({vdd} V, {temp} C)",
          f".lib {kit.spice_lib()} {section}",
          f".temp {temp}",
+         f".option gmin={GMIN:g}",
          f".include {Path(kitcells).resolve()}",
          f".include {Path(dut_netlist).resolve()}"]
     d += [f"V{s} {s} 0 {vdd}" for s in [SHARED_SUPPLY] + supplies(spec)]

@@ -6,7 +6,7 @@ import json
 
 from common.paths import BUILD, REPORTS
 from . import power
-from .handshake import OFFSETS_PS, SETTLED_REL, grid, result_path
+from .handshake import OFFSETS_PS, SETTLED_REL, HarnessError, grid, result_path
 
 PATH = REPORTS / "harness_handshake.md"
 CORNER_ORDER = ("tt", "ss", "ff")
@@ -175,7 +175,8 @@ def section(cell, rs):
           + " and ".join(ins) + " = that input's driver loaded less its unloaded replica; "
           "total = their sum. Power in uW (4 significant digits; 0 = below 1 pW), PDP = delay "
           "x total power in fJ. All ones and all zeros move no input: their power is the "
-          "cell's leakage.", "",
+          f"cell's leakage (ngspice's gmin at {rs[0]['bench']['gmin_S']:g} S, far below its "
+          "default, which would add more than the leakage).", "",
           "| corner | pattern | internal | " + " | ".join(f"local {p}" for p in ins)
           + " | total | PDP |", "|---|---|---|" + "---|" * len(ins) + "---|---|"]
     for r in rs:
@@ -240,8 +241,13 @@ def text(by_cell):
 
 def write(root=None, path=PATH):
     by_cell = results(root)
+    try:
+        body = text(by_cell)
+    except (KeyError, ValueError) as e:
+        raise HarnessError(f"cannot write {path.name} from the results under build/harness/ "
+                           f"({e!r}: a result of an older harness? run it again)")
     tmp = path.with_name(path.name + ".tmp")
-    tmp.write_text(text(by_cell))
+    tmp.write_text(body)
     tmp.replace(path)
     return path
 

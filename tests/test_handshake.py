@@ -348,6 +348,42 @@ def test_figures_are_sane(real):
         assert res[(cell, "ss")]["delay_ns"] > 1.3 * res[(cell, "tt")]["delay_ns"]
 
 
+# A pattern that moves no input leaves the cell in one state: its power is that
+# state's leakage, which the committed Liberty file holds (measured by views/liberty.py
+# on a bench of its own, in nW).
+STILL = {"all ones": "A&B&Y", "all zeros": "!A&!B&!Y"}
+LEAK_REL = 0.05
+
+
+def leak_agrees(measured_uw, liberty_nw):
+    return abs(measured_uw * 1e3 - liberty_nw) <= LEAK_REL * abs(liberty_nw)
+
+
+def test_leakage_agreement_limit():
+    for side in (+1, -1):
+        assert leak_agrees(8.0 * (1 + side * (LEAK_REL - EPS)) * 1e-3, 8.0)
+        assert not leak_agrees(8.0 * (1 + side * (LEAK_REL + EPS)) * 1e-3, 8.0)
+
+
+def test_still_patterns_draw_the_liberty_leakage(real):
+    """Internal power (the DUT's supply less its load's) of all ones and all zeros
+    against the committed Liberty's leakage_power of that state, within 5 %."""
+    from common.paths import library_lib
+    from views import libread
+    _, res = real
+    for corner in CORNERS:
+        lib = libread.load(library_lib(corner))
+        for cell in CELLS:
+            c = libread.cell(lib, cell)
+            leak = {libread.attr(g, "when"): libread.num(g, "value")
+                    for g in libread.groups(c, "leakage_power")}
+            for pattern, when in STILL.items():
+                got = res[(cell, corner)]["power"][pattern]["power_uW"]
+                assert leak_agrees(got["internal"], leak[when]), (cell, corner, pattern,
+                                                                  got, leak[when])
+                assert abs(got["total"] - got["internal"]) < 1e-3 * got["internal"]
+
+
 def test_c2a_falling_y_follows_a_alone(real):
     """ec_c2a_1's falling-edge claim: at every offset Y falls on A's fall (B first by
     500 ps down to B 500 ps after), and the spread of the delay from A that the
