@@ -229,8 +229,9 @@ def text(by_cell):
          "the same state. Every output is checked at 7/8 of every cycle against the "
          "description (within 10 % of VDD): a wrong output fails the bench.",
          "- One ngspice session per cell and corner (one thread), at most two at once.",
-         "- The test suite (tests/test_handshake.py) re-measures each settled delay at the "
-         "A-first end at tt and ss with one plain transient per edge, from a deck of its own "
+         "- The test suite (tests/test_handshake.py) re-measures the settled delays at both "
+         "ends of each sweep (the cell's delay among them) at tt and ss with one plain "
+         "transient per edge, from a deck of its own "
          "(the same kit inverters and load, one supply) and crossing code of its own, and asks "
          "for agreement within 10 % or 5 ps; it also runs a copy of ec_c2_1's extraction with "
          "one gate cut, which must fail the bench.", ""]

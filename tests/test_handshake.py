@@ -418,35 +418,44 @@ def test_committed_report_matches_a_fresh_run(real):
 
 # ---------------------------------------------------------------- an independent transient per edge
 
-# The input that moves Y when B comes 500 ps after A, from each cell's logic as its
-# description's comment states it: a C-element follows the later input; ec_c2a_1's Y
-# falls with A whatever B does.
-MOVER = {("ec_c2_1", "rise"): "b", ("ec_c2_1", "fall"): "b",
-         ("ec_c2a_1", "rise"): "b", ("ec_c2a_1", "fall"): "a"}
-LATE = 0.5   # ns: B's source edge after A's
+# The input that moves Y, from each cell's logic as its description's comment states
+# it: a C-element follows the later input; ec_c2a_1's Y falls with A whatever B does.
+def mover(cell, edge, first):
+    if (cell, edge) == ("ec_c2a_1", "fall"):
+        return "a"
+    return "b" if first == "a" else "a"
+
+
+LATE = 0.5   # ns: the later input's source edge after the first's
+ENDS = {"a": "A first", "b": "B first"}
 
 
 def independent_deck(cell, netlist, corner, edge):
-    """Its own deck: one supply, each input through two kit inv_1, Y into a kit inv_1
-    plus 2 fF, ngspice writing the waves."""
+    """Its own deck: one supply; two copies of the bench, A first (nodes ..1) and
+    B first (..2), each input through two kit inv_1, Y into a kit inv_1 plus 2 fF;
+    ngspice writes the waves."""
     section, vdd, temp = sb.CORNERS[corner]
     v0, v1 = (0, vdd) if edge == "rise" else (vdd, 0)
     ports = next(l.split()[2:] for l in netlist.read_text().splitlines()
                  if l.lower().startswith(".subckt " + cell.lower() + " "))
-    conn = {"A": "a", "B": "b", "Y": "y", "VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
     inv = "sky130_fd_sc_hd__inv_1"   # ports A VGND VNB VPB VPWR Y
-    return "\n".join([
-        f"* independent check of the handshake harness: {cell} {edge} at {corner}",
-        f".lib {kit.spice_lib()} {section}", f".temp {temp}",
-        f".include {kit.hd('spice', 'sky130_fd_sc_hd.spice')}", f".include {netlist}",
-        f"Vdd vdd 0 {vdd}",
-        f"Va sa 0 pwl(0 {v0} 0.2n {v0} 0.25n {v1})",
-        f"Vb sb 0 pwl(0 {v0} {0.2 + LATE}n {v0} {0.25 + LATE}n {v1})",
-        f"X1 sa 0 0 vdd vdd ma {inv}", f"X2 ma 0 0 vdd vdd a {inv}",
-        f"X3 sb 0 0 vdd vdd mb {inv}", f"X4 mb 0 0 vdd vdd b {inv}",
-        f"XD {' '.join(conn[p.upper()] for p in ports)} {cell}",
-        f"X5 y 0 0 vdd vdd yl {inv}", "CL y 0 2f",
-        ".control", "tran 1p 3n 0 2p", "wrdata waves.txt v(a) v(b) v(y)", ".endc", ".end", ""])
+    d = [f"* independent check of the handshake harness: {cell} {edge} at {corner}",
+         f".lib {kit.spice_lib()} {section}", f".temp {temp}",
+         f".include {kit.hd('spice', 'sky130_fd_sc_hd.spice')}", f".include {netlist}",
+         f"Vdd vdd 0 {vdd}"]
+    for n, first in (("1", "a"), ("2", "b")):
+        for pin in "ab":
+            t = 0.2 + (0 if pin == first else LATE)
+            d += [f"V{pin}{n} s{pin}{n} 0 pwl(0 {v0} {t}n {v0} {t + 0.05}n {v1})",
+                  f"X{pin}s{n} s{pin}{n} 0 0 vdd vdd m{pin}{n} {inv}",
+                  f"X{pin}d{n} m{pin}{n} 0 0 vdd vdd {pin}{n} {inv}"]
+        conn = {"A": f"a{n}", "B": f"b{n}", "Y": f"y{n}", "VPWR": "vdd", "VPB": "vdd",
+                "VGND": "0", "VNB": "0"}
+        d += [f"XD{n} {' '.join(conn[p.upper()] for p in ports)} {cell}",
+              f"XL{n} y{n} 0 0 vdd vdd yl{n} {inv}", f"CL{n} y{n} 0 2f"]
+    d += [".control", "tran 1p 3n 0 2p", "wrdata waves.txt v(a1) v(b1) v(y1) v(a2) v(b2) v(y2)",
+          ".endc", ".end", ""]
+    return "\n".join(d)
 
 
 def crossing(t, v, level, rising):
@@ -459,17 +468,22 @@ def crossing(t, v, level, rising):
     return t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
 
 
-def independent_delay(cell, netlist, corner, edge, folder):
+def independent_delays(cell, netlist, corner, edge, folder):
+    """{first input: delay (ns) from the input that moves Y to Y}, from one transient."""
     folder.mkdir(parents=True)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
     (folder / "check.sp").write_text(independent_deck(cell, netlist, corner, edge))
     p = subprocess.run(["ngspice", "-b", "check.sp"], cwd=folder, capture_output=True, text=True)
     assert p.returncode == 0 and (folder / "waves.txt").exists(), p.stdout[-2000:] + p.stderr
     w = np.loadtxt(folder / "waves.txt")
-    t, a, b, y = w[:, 0], w[:, 1], w[:, 3], w[:, 5]
+    t = w[:, 0]
     half, rising = sb.CORNERS[corner][1] / 2, edge == "rise"
-    t_in = crossing(t, {"a": a, "b": b}[MOVER[(cell, edge)]], half, rising)
-    return (crossing(t, y, half, rising) - t_in) * 1e9
+    out = {}
+    for k, first in enumerate("ab"):
+        wave = {"a": w[:, 6 * k + 1], "b": w[:, 6 * k + 3], "y": w[:, 6 * k + 5]}
+        t_in = crossing(t, wave[mover(cell, edge, first)], half, rising)
+        out[first] = (crossing(t, wave["y"], half, rising) - t_in) * 1e9
+    return out
 
 
 def agrees(measured, reference):
@@ -486,17 +500,22 @@ def test_agreement_limit():
 
 
 @pytest.mark.parametrize("cell", CELLS)
-def test_settled_delay_agrees_with_an_independent_transient(real, cell, tmp_path):
-    """The harness's delay at its "A first" end (B 500 ps after A) against one plain
-    transient per edge and corner, its waves read and crossed here."""
+def test_settled_delays_agree_with_an_independent_transient(real, cell, tmp_path):
+    """The harness's delays at both ends of each sweep (the later input 500 ps after the
+    first), the cell's delay among them, against one plain transient per edge and
+    corner holding both orders, its waves read and crossed here."""
     _, res = real
     netlist = REPO / "build" / cell / f"{cell}.pex.spice"
     for corner in CORNERS:
+        ends = []
         for edge in ("rise", "fall"):
-            end = res[(cell, corner)]["sweeps"][edge]["summary"]["Y"]["ends"]["A first"]
-            assert end["trigger"] == MOVER[(cell, edge)].upper()
-            got = independent_delay(cell, netlist, corner, edge, tmp_path / f"{corner}_{edge}")
-            assert agrees(got, end["delay"]), (corner, edge, got, end["delay"])
+            got = independent_delays(cell, netlist, corner, edge, tmp_path / f"{corner}_{edge}")
+            for first, name in ENDS.items():
+                end = res[(cell, corner)]["sweeps"][edge]["summary"]["Y"]["ends"][name]
+                assert end["trigger"] == mover(cell, edge, first).upper()
+                assert agrees(got[first], end["delay"]), (corner, edge, name, got, end)
+                ends.append(got[first])
+        assert agrees(max(ends), res[(cell, corner)]["delay_ns"])
 
 
 # ---------------------------------------------------------------- a wrong netlist fails the bench
