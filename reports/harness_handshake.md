@@ -12,11 +12,11 @@ The method is the flip-flop harness's, from "Comparative Analysis of Master-Slav
 - The ends are settled: at each end the two outermost points agree within 1%, or the bench fails.
 - Patterns: a cycle's bit is the level both inputs move to in that cycle, A at a quarter period and B 100 ps later (a repeated bit moves no input): alternating `0101010101010101`, all ones `1111111111111111`, all zeros `0000000000000000`, pseudorandom `0000100110101111` (the order-4 de Bruijn sequence), at 4 ns per cycle. 2 warm-up cycles, 16 measured, one more; the window starts and ends in the same state. Every output is checked at 7/8 of every cycle against the description (within 10 % of VDD): a wrong output fails the bench.
 - One ngspice session per cell and corner (one thread), at most two at once.
-- The test suite (tests/test_handshake.py) re-measures each settled delay at the A-first end at tt and ss with one plain transient per edge, from a deck of its own (the same kit inverters and load, one supply) and crossing code of its own, and asks for agreement within 10 % or 5 ps; it also runs a copy of ec_c2_1's extraction with one gate cut, which must fail the bench.
+- The test suite (tests/test_handshake.py) re-measures the settled delays at both ends of each sweep (the cell's delay among them) at tt and ss with one plain transient per edge, from a deck of its own (the same kit inverters and load, one supply) and crossing code of its own, and asks for agreement within 10 % or 5 ps; it also runs a copy of ec_c2_1's extraction with one gate cut, which must fail the bench.
 
 ## ec_c2_1
 
-Run: `python -m harness.handshake ec_c2_1 --report` at commit 76bfda2 (tt, ss). Netlist: the cell's signed-off extraction with parasitic capacitances (`build/ec_c2_1/ec_c2_1.pex.spice`).
+Run: `python -m harness.handshake ec_c2_1 --report` at commit 172a9bf (tt, ss). Netlist: the cell's signed-off extraction with parasitic capacitances (`build/ec_c2_1/ec_c2_1.pex.spice`).
 
 ### Delay
 
@@ -89,7 +89,7 @@ Plots (delay against offset): `build/harness/ec_c2_1/ec_c2_1_handshake_tt.png`, 
 
 ## ec_c2a_1
 
-Run: `python -m harness.handshake ec_c2a_1 --report` at commit 76bfda2 (tt, ss). Netlist: the cell's signed-off extraction with parasitic capacitances (`build/ec_c2a_1/ec_c2a_1.pex.spice`).
+Run: `python -m harness.handshake ec_c2a_1 --report` at commit 172a9bf (tt, ss). Netlist: the cell's signed-off extraction with parasitic capacitances (`build/ec_c2a_1/ec_c2a_1.pex.spice`).
 
 ### Delay
 
