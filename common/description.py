@@ -2,7 +2,8 @@
 
     kind = "state-holding"          # combinational | state-holding | flip-flop | arbiter
     rows = 1                        # height in 2.72 um rows
-    kit_peer = "sky130_fd_sc_hd__maj3_1"   # the nearest kit cell, for the area report
+    kit_peer = "sky130_fd_sc_hd__maj3_1"   # the nearest kit cell (or "2 x CELL", a pair of
+                                           # it), for the area report
     [pins]                          # NAME = "DIRECTION ROLE [SUPPLY]"
     A = "input data"
     Y = "output data"
@@ -90,7 +91,7 @@ class Description:
     clock: str = None                # flip-flop: the clocked_on pin
     next_state: tuple = None         # flip-flop: parsed next_state
     ff: dict = None                  # flip-flop: the [ff] texts, for Liberty's ff group
-    kit_peer: str = ""               # the nearest kit cell (views/area_report.py)
+    kit_peer: str = ""               # the nearest kit cell, or "N x CELL" (views/area_report.py)
 
     # ------------------------------------------------------------ logic
     def next(self, vec, state):
@@ -142,7 +143,11 @@ class Description:
         """True where a .nodeset on the outputs alone selects a held state at DC with
         the inputs at vec: everywhere for a level-sensitive cell (the output is on
         its own feedback loop); for a flip-flop with the clock low only (the output
-        latch holds; with the clock high the state sits in the master, out of reach)."""
+        latch holds; with the clock high the state sits in the master, out of reach).
+        Never for an arbiter: its state is in the latch behind the filter, not on a
+        grant (a .nodeset on the grants left both at ss in the other state)."""
+        if self.kind == "arbiter":
+            return False
         return self.clock is None or vec[self.inputs.index(self.clock)] == 0
 
     def clock_high(self, vec):
@@ -288,8 +293,9 @@ def load(path, name=None):
     if not inputs or not outputs:
         raise DescriptionError(path, _line(text, r"^\s*\[pins\]"), "needs an input and an output pin")
     peer = data.get("kit_peer", "")
-    if not isinstance(peer, str) or (peer and not re.fullmatch(r"sky130_fd_sc_hd__\w+", peer)):
-        err("kit_peer", f"kit_peer must name a sky130_fd_sc_hd cell, not {peer!r}")
+    if not isinstance(peer, str) or (peer and not re.fullmatch(r"([2-9] x )?sky130_fd_sc_hd__\w+", peer)):
+        err("kit_peer", f"kit_peer must name a sky130_fd_sc_hd cell (or \"N x CELL\", N 2 to 9, "
+                        f"for a pair or more of it), not {peer!r}")
     d = Description(path, name, kind, rows, pins, inputs, outputs, kit_peer=peer)
 
     has_f, has_t = "function" in data, "statetable" in data
@@ -390,9 +396,10 @@ def _read_statetable(d, st, text, err):
         nexts = ("L", "H", "N", "X") if d.kind == "arbiter" else ("L", "H", "N")
         if any(c not in "LH-" for c in ins + cur) or any(c not in nexts for c in nxt):
             raise DescriptionError(path, line, f"row '{row}': inputs and states are L, H or -; "
-                                               f"next states {', '.join(nexts)}"
-                                               + (" (X, a race, in an arbiter only)"
-                                                  if d.kind != "arbiter" else ""))
+                                               + ("next states L, H, N (no change) or X (a race)"
+                                                  if d.kind == "arbiter" else
+                                                  "next states L, H or N (no change); X (a race) "
+                                                  "in an arbiter only"))
         d.table.append((line, ins, cur, nxt, f"{' '.join(ins)} : {' '.join(cur)} : {' '.join(nxt)}"))
     if not d.table:
         err("table", "the statetable has no rows")
@@ -420,14 +427,18 @@ def _check_arbiter(d, text, err):
         raise DescriptionError(path, _line(text, r"^\s*\[pins\]"),
                                "an arbiter has input pins of role request and as many output "
                                "pins of role grant")
-    for v, s in d.states():
-        if sum(s) > 1:
-            where = " ".join(f"{n}={x}" for n, x in zip(d.inputs + d.outputs, v + s))
-            err("table", f"the statetable holds two grants up at {where}")
+    for v in d.vectors():
+        for s in itertools.product((0, 1), repeat=len(d.outputs)):
+            if d.decided(v, s) and sum(d.next(v, s)) > 1:
+                where = " ".join(f"{n}={x}" for n, x in zip(d.inputs + d.outputs, v + s))
+                raise DescriptionError(path, d._row(v, s)[0], f"the statetable raises two "
+                                                              f"grants at {where}")
     for i in range(len(d.inputs)):
         alone = tuple(int(k == i) for k in range(len(d.inputs)))
-        if d.holding(alone) or d.next(alone, (0,) * len(d.outputs)) != alone:
-            err("table", f"request {d.inputs[i]} alone is not granted {d.outputs[i]}")
+        none = (0,) * len(d.outputs)
+        if d.holding(alone) or d.next(alone, none) != alone:
+            raise DescriptionError(path, d._row(alone, none)[0], f"request {d.inputs[i]} alone "
+                                                                 f"is not granted {d.outputs[i]}")
 
 
 # ---------------------------------------------------------------- Liberty Boolean functions

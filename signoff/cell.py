@@ -16,6 +16,9 @@ Stages, each a failing exit on a miss:
   lvs      the schematic's ports against the description; netgen: extraction vs the
            hand-written Hdl21 schematic
   sim      extracted netlist at tt and ss against the description (and the Verilog model)
+  skew     an arbiter only: the request-skew sweep on the extracted netlist at tt and ss
+           (signoff/mutex_sweep.py): never two grants, one grant at the end, settled
+           within its bound; JSON and a PNG plot in build/CELL/skew/
   lef      Magic LEF; pins checked against the layout; equal to the committed one
   liberty  characterized on the extracted netlist at tt, ss and ff (a flip-flop's setup
            and hold by the harness's method) into build/CELL (a library of the cell alone
@@ -144,6 +147,10 @@ class Signoff:
         print(py("signoff.sim_cell", self.out / f"{self.cell}.pex.spice", self.cell,
                  self.out / "sim", "--corners", "tt,ss", "--desc", self.desc_path), end="")
 
+    def skew(self):
+        print(py("signoff.mutex_sweep", self.out / f"{self.cell}.pex.spice", self.cell,
+                 self.out / "skew", "--corners", "tt,ss", "--desc", self.desc_path), end="")
+
     def lef(self):
         new = magic.lef(self.cell, self.out)
         problems = lef_check(self.stick, new)
@@ -194,12 +201,17 @@ class Signoff:
         if new.read_text() != committed.read_text():
             raise StageFailed(f"{committed} differs from the regenerated {new}")
 
-    STAGES = ["compile", "drc", "extract", "klayout", "lvs", "sim", "lef", "liberty", "sta",
-              "cross", "report"]
+    STAGES = ["compile", "drc", "extract", "klayout", "lvs", "sim", "skew", "lef", "liberty",
+              "sta", "cross", "report"]
+    ONLY_KIND = {"skew": "arbiter"}     # stages of one kind of cell
+
+    def stages(self):
+        """The stages of this cell, in order."""
+        return [s for s in self.STAGES if self.ONLY_KIND.get(s, self.desc.kind) == self.desc.kind]
 
     def run(self, only=None):
         times = []
-        for name in self.STAGES:
+        for name in self.stages():
             if only and name not in only:
                 continue
             t0 = time.time()

@@ -249,11 +249,24 @@ def ff_holds(desc, vdd):
 
 def hold_copies(desc, vdd):
     """The static-hold copies. A level-sensitive cell: DC inputs at each holding
-    vector, from each output level."""
+    vector, from each output level. Where a .nodeset on the outputs does not select
+    the state (an arbiter), the copy starts at a vector that sets the outputs to the
+    state, moves to the holding vector at HOLD_CLOCK_NS, and is checked over the whole
+    run and at DC after it (as a flip-flop's copies with the clock high)."""
     if desc.clock is not None:
         return ff_holds(desc, vdd)
-    return [Hold(f"H{k}", v, s, {p: f"{(1 - b) * vdd}" for p, b in zip(desc.inputs, v)}, False)
-            for k, (v, s) in enumerate(hold_states(desc))]
+    holds = []
+    for k, (v, s) in enumerate(hold_states(desc)):
+        if desc.dc_selects(v):
+            holds.append(Hold(f"H{k}", v, s, {p: f"{(1 - b) * vdd}" for p, b in zip(desc.inputs, v)},
+                              False))
+            continue
+        u = min(desc.forcing(s), key=lambda f: sum(a != b for a, b in zip(f, v)))
+        drive = {p: (f"pwl(0 {(1 - a) * vdd} {HOLD_CLOCK_NS}n {(1 - a) * vdd} "
+                     f"{HOLD_CLOCK_NS + EDGE_NS}n {(1 - b) * vdd})")
+                 for p, a, b in zip(desc.inputs, u, v)}
+        holds.append(Hold(f"H{k}", v, s, drive, True))
+    return holds
 
 
 def deck(netlist, desc, corner, seq):

@@ -15,7 +15,7 @@ def test_library_has_its_cells():
 @pytest.mark.parametrize("cell", LIBRARY)
 def test_cell_signs_off(cell):
     s = signoff_of(cell)
-    assert [n for n, _ in s.times] == s.STAGES
+    assert [n for n, _ in s.times] == s.stages()
 
 
 def test_no_cell_name_in_the_flow():

@@ -1,0 +1,244 @@
+"""ec_mutex_1, the arbiter: its description, its request-skew sweep on the signed-off
+extraction (signoff/mutex_sweep.py, the mission's Release 1 proof), the mission's
+planted fault (the metastability filter removed) and the sweep's limits tried just
+past and just inside on each side."""
+import json
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from common import description
+from common.description import DescriptionError
+from common.paths import REPO
+from signoff import mutex_sweep as ms
+from signoff import spicebench as sb
+from conftest import extracted_copy, signoff_of
+
+CELL = "ec_mutex_1"
+TOML = description.path_of(CELL)
+STICK = REPO / "cells" / CELL / f"{CELL}.stick"
+
+
+# ---------------------------------------------------------------- description
+
+def test_arbiter_states_and_arcs():
+    d = description.of_cell(CELL)
+    assert d.kind == "arbiter" and d.rows == 2
+    # never two grants; with both requests up the grant holds where it is
+    assert sorted(d.states()) == [((0, 0), (0, 0)), ((0, 1), (0, 1)), ((1, 0), (1, 0)),
+                                  ((1, 1), (0, 1)), ((1, 1), (1, 0))]
+    assert not d.decided((1, 1), (0, 0))            # the race: never driven
+    arcs = {(a.pin, a.out): a for a in d.arcs()}
+    assert list(arcs[("R1", "G1")].edges) == ["rise", "fall"]
+    assert arcs[("R1", "G1")].sense == "positive_unate"
+    # the release hands the grant over: R1 falling raises G2 (and R2 falling G1)
+    assert list(arcs[("R1", "G2")].edges) == ["rise"]
+    assert arcs[("R1", "G2")].edges["rise"] == [((1, 1), (1, 0))]
+    assert arcs[("R1", "G2")].sense == "negative_unate"
+    assert list(arcs[("R2", "G1")].edges) == ["rise"]
+
+
+def _edited(tmp_path, old, new):
+    text = TOML.read_text()
+    assert old in text, old
+    p = tmp_path / TOML.name
+    p.write_text(text.replace(old, new, 1))
+    return p
+
+
+BROKEN = [
+    ("two grants held", "H H : L H : N N", "H H : L H : H H", "raises two grants", 35),
+    ("lone request not granted", "H L : - - : H L", "H L : - - : L L", "R1 alone is not granted", 32),
+    ("grant role", 'G1   = "output grant"', 'G1   = "output data"', "role grant", 9),
+    ("X outside an arbiter", 'kind = "arbiter"', 'kind = "state-holding"', "X (a race) in an arbiter only", 36),
+]
+
+
+@pytest.mark.parametrize("what,old,new,words,line", BROKEN, ids=[b[0] for b in BROKEN])
+def test_bad_arbiter_description_names_file_and_line(tmp_path, what, old, new, words, line):
+    p = _edited(tmp_path, old, new)
+    with pytest.raises(DescriptionError) as e:
+        description.load(p, CELL)
+    assert words in str(e.value) and f"{p}:{line}:" in str(e.value)
+
+
+def test_model_gives_x_only_at_the_race():
+    """The Verilog model agrees with the description on the extracted simulation's
+    stimulus (no race in it) and gives x on both grants when both requests rise from
+    no grant at once."""
+    from signoff.sim_cell import check_model, stimulus
+    from signoff.verilog_model import run_model
+    d = description.of_cell(CELL)
+    seq = stimulus(d)
+    assert all(d.decided(w, s) for (w, s) in zip(seq, [None] + check_model(d, seq)[:-1]) if s)
+    got, _ = run_model(d, [(0, 0), (1, 1), (1, 0), (0, 0)])
+    assert got == [(0, 0), (None, None), (1, 0), (0, 0)]
+
+
+# ---------------------------------------------------------------- the sweep on the cell
+
+def test_signed_off_sweep_meets_the_mission():
+    """The sign-off's skew stage (tt and ss, extracted netlist) wrote its figures: the
+    grid holds at least 41 skews from -100 to +100 ps with 0 and +-1 ps, both grants
+    won on either side, no point failed, the PNG exists."""
+    s = signoff_of(CELL)
+    assert "skew" in s.stages()
+    data = json.loads((s.out / "skew" / "skew.json").read_text())
+    grid = data["grid_ps"]
+    assert len(grid) >= 41 and min(grid) == -100 and max(grid) == 100
+    assert {0.0, 1.0, -1.0} <= set(grid)
+    assert data["ok"] and set(data["corners"]) == {"tt", "ss"}
+    for c, r in data["corners"].items():
+        pts = r["points"]
+        assert len(pts) == len(grid) + ms.REFINE
+        assert not [p for p in pts if p["why"]]
+        assert {p["winner"] for p in pts if p["skew_ps"] < -1} == {1}    # R2 first: G2
+        assert {p["winner"] for p in pts if p["skew_ps"] > 1} == {0}
+        big, slow = ms.worst(pts)
+        assert big["overlap_v"] < ms.OVERLAP_FRAC * r["vdd"]
+        assert slow["settle_ns"] < ms.SETTLE_NS[c]
+    assert (s.out / "skew" / "skew_sweep.png").stat().st_size > 1000
+
+
+# The mission's planted fault, as an edit of a copy of the stick diagram: each grant's
+# pull-up pfet takes its source from VPWR instead of the other latch node, so the output
+# stages are plain inverters on o1 and o2.
+NO_FILTER = [
+    ("cont p1 K5 o2\n", "cont p1 K5 VPWR\n"),
+    ("pcont A HI o2\nli o2 A,HI K5,HI K5,p1\n", "li VPWR K5,p1 K5,VPWR\n"),
+    ("cont p2 K2 o1\n", "cont p2 K2 VPWR\n"),
+    ("pcont D UHI o1\nli o1 D,UHI K2,UHI K2,p2\n", "li VPWR K2,p2 K2,VPWR\n"),
+]
+
+
+def test_filter_removed_raises_both_grants(tmp_path):
+    """Plain inverters as the output stages: at the balance of the latch both grants
+    rise together, and the sweep (same grid, same refinement) fails at tt and ss on
+    the faulted copy's extraction for that reason."""
+    text = STICK.read_text()
+    for old, new in NO_FILTER:
+        assert old in text, old
+        text = text.replace(old, new, 1)
+    text = ("# DELIBERATE TEST BUG (tests/test_mutex.py): the metastability filter removed,\n"
+            "# each grant's pull-up pfet on VPWR instead of the other latch node.\n" + text)
+    s = extracted_copy(tmp_path, CELL, text)
+    ok, results, texts = ms.check(s.out / f"{CELL}.pex.spice", s.desc, tmp_path / "skew")
+    assert not ok
+    for c, pts in results.items():
+        both = [p for p in pts if "both grants up" in p["why"]]
+        assert both, f"{c}: the filter-removed copy passed:\n{texts[c]}"
+        assert ms.worst(pts)[0]["overlap_v"] >= ms.OVERLAP_FRAC * sb.CORNERS[c][1]
+
+
+# ---------------------------------------------------------------- the judge's limits
+
+T = np.linspace(0.0, ms.T_END_NS * 1e-9, 4001)
+
+
+def _ramp(t_ns, vdd, width_ns=0.05):
+    return np.clip((T - t_ns * 1e-9) / (width_ns * 1e-9), 0.0, 1.0) * vdd
+
+
+def _wave(vdd, winner=0, settle_ns=0.8, glitch_v=0.0, glitch_on=1, end_lo=0.0):
+    """Synthetic waveforms: requests at 0.5 ns (50 % at 0.525 ns), the winner's grant
+    reaching 90 % of VDD `settle_ns` after that, the loser glitching to glitch_v while
+    the winner is at the same level (so the smaller of the two is glitch_v)."""
+    r1 = _ramp(0.5, vdd)
+    r2 = _ramp(0.5, vdd)
+    t50 = 0.525
+    rise = t50 + settle_ns - 0.9 * 0.1        # 90 % of a 0.1 ns ramp
+    g_win = _ramp(rise, vdd, 0.1)
+    g_lose = np.full_like(T, end_lo)
+    if glitch_v:
+        g_lose = np.maximum(g_lose, np.where(abs(T - 0.3e-9) < 0.02e-9, glitch_v, 0.0))
+        g_win = np.maximum(g_win, np.where(abs(T - 0.3e-9) < 0.02e-9, glitch_v + 0.05, 0.0))
+    g = (g_win, g_lose) if winner == 0 else (g_lose, g_win)
+    if glitch_on == 0:       # the glitch on the other grant being the smaller one
+        g = (g[1], g[0])
+    return T, r1, r2, g[0], g[1]
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("winner", [0, 1])
+@pytest.mark.parametrize("side,factor,fails", [("above", 1.02, True), ("below", 0.98, False)])
+def test_overlap_limit_just_past_and_inside(corner, winner, side, factor, fails):
+    vdd = sb.CORNERS[corner][1]
+    p = ms.judge(*_wave(vdd, winner, glitch_v=factor * ms.OVERLAP_FRAC * vdd), vdd, 0.0,
+                 ms.SETTLE_NS[corner])
+    assert ("both grants up" in p["why"]) is fails
+    assert p["winner"] == winner
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("winner", [0, 1])
+@pytest.mark.parametrize("side,factor,fails", [("above", 1.01, True), ("below", 0.99, False)])
+def test_settle_bound_just_past_and_inside(corner, winner, side, factor, fails):
+    vdd = sb.CORNERS[corner][1]
+    bound = ms.SETTLE_NS[corner]
+    p = ms.judge(*_wave(vdd, winner, settle_ns=factor * bound), vdd, 0.0, bound)
+    assert ("settled" in p["why"]) is fails
+    assert p["settle_ns"] == pytest.approx(factor * bound, abs=0.01)
+
+
+@pytest.mark.parametrize("g1_end,g2_end", [(1.0, 1.0), (0.0, 0.0), (0.85, 0.0), (1.0, 0.15)])
+def test_not_exactly_one_grant_at_the_end_fails(g1_end, g2_end):
+    vdd = 1.8
+    t, r1, r2, g1, g2 = _wave(vdd, 0)
+    g1 = np.where(T > 3e-9, g1_end * vdd, g1)
+    g2 = np.where(T > 3e-9, g2_end * vdd, g2)
+    p = ms.judge(t, r1, r2, g1, g2, vdd, 0.0, 4.0)
+    assert "not exactly one grant" in p["why"] and p["winner"] is None
+
+
+def test_worst_takes_the_greatest_in_either_order():
+    a = dict(skew_ps=-1.0, overlap_v=0.01, settle_ns=0.5)
+    b = dict(skew_ps=1.0, overlap_v=0.002, settle_ns=2.0)
+    for pts in ([a, b], [b, a]):
+        big, slow = ms.worst(pts)
+        assert big is a and slow is b
+    c = dict(skew_ps=0.0, overlap_v=0.0, settle_ns=None)     # no settle: the slowest
+    assert ms.worst([a, c, b])[1] is c
+
+
+def test_bracket_is_where_the_winner_changes():
+    pts = [dict(skew_ps=s, winner=w) for s, w in ((-2, 1), (-1, 1), (1, 0), (2, 0), (0.5, 0))]
+    a, b = ms.bracket(pts)
+    assert (a["skew_ps"], b["skew_ps"]) == (-1, 0.5)
+    assert ms.bracket([dict(skew_ps=s, winner=0) for s in (-1, 1)]) is None
+
+
+def test_garbled_or_missing_waveform_fails(tmp_path):
+    with pytest.raises(ms.SweepError, match="no waveform"):
+        ms.read_wave(tmp_path / "none.txt")
+    (tmp_path / "empty.txt").write_text("")
+    with pytest.raises(ms.SweepError, match="no waveform"):
+        ms.read_wave(tmp_path / "empty.txt")
+    bad = tmp_path / "bad.txt"
+    bad.write_text(" time v(r0) v(r1) v(g0) v(g1)\n 0 0 0 0 0\n 1e-12 0 0 0 zz\n 2e-12 0 0 0 0\n")
+    with pytest.raises(ms.SweepError, match="unparsed"):
+        ms.read_wave(bad)
+    cols = tmp_path / "cols.txt"
+    cols.write_text(" time v(r0) v(r1) v(g0)\n 0 0 0 0\n 1e-12 0 0 0\n 2e-12 0 0 0\n")
+    with pytest.raises(ms.SweepError, match="columns"):
+        ms.read_wave(cols)
+
+
+def test_a_run_that_stopped_early_fails():
+    t, r1, r2, g1, g2 = _wave(1.8, 0)
+    keep = T < 5e-9
+    with pytest.raises(ms.SweepError, match="stopped"):
+        ms.judge(t[keep], r1[keep], r2[keep], g1[keep], g2[keep], 1.8, 0.0, 4.0)
+
+
+def test_cli_without_netlist_fails(tmp_path):
+    p = subprocess.run([sys.executable, "-m", "signoff.mutex_sweep", str(tmp_path / "none.spice"),
+                        CELL, str(tmp_path / "out")], cwd=REPO, capture_output=True, text=True)
+    assert p.returncode == 1 and "no netlist" in p.stderr
+    assert not (tmp_path / "out").exists()
+
+
+def test_not_an_arbiter_is_refused():
+    with pytest.raises(ms.SweepError, match="not a two-request arbiter"):
+        ms.pins(description.of_cell("ec_c2_1"))

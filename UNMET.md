@@ -22,7 +22,6 @@ Kinds: cell, block, structure, view, proof, planted fault, CI check, next.
 
 | what | kind | where in the mission | mission says | now |
 |---|---|---|---|---|
-| ec_mutex_1 | cell | Release 1: central cells | "ec_mutex_1: cross-coupled NAND arbiter with metastability filter, double height." | no folder |
 | ec_dff_ppc603_1 | cell | Release 2: remaining cells | "Cells: ec_dff_ppc603_1" | no folder |
 | ec_dff_hlff_1 | cell | Release 2: remaining cells | "ec_dff_hlff_1" | no folder |
 | ec_dff_sdff_1 | cell | Release 2: remaining cells | "ec_dff_sdff_1" | no folder |
@@ -33,8 +32,8 @@ Kinds: cell, block, structure, view, proof, planted fault, CI check, next.
 | ec_latch_1 | cell | Release 2: remaining cells | "ec_latch_1" | no folder |
 | ec_dff_c2mos_2 | cell | Release 2: remaining cells | "ec_dff_c2mos_2" | no folder |
 | Release 1 block: 8-bit shift register | block | Release 1: central cells | "Routed block: 8-bit shift register, a 4-stage C-element FIFO and one arbiter, placed with initialize_floorplan -additional_sites." | the block holds the 4-stage FIFO (ec_c2_1) and one ec_dff_c2mos_1; no shift register |
-| Release 1 block: one arbiter | block | Release 1: central cells | "Routed block: 8-bit shift register, a 4-stage C-element FIFO and one arbiter" | no arbiter (ec_mutex_1 is not built) |
-| a routed block that uses every cell | CI check | CI | "OpenROAD places and routes a block that uses every cell, whose merged GDS passes DRC and LVS" | the block uses ec_c2_1 and ec_dff_c2mos_1, not ec_c2a_1 |
+| Release 1 block: one arbiter | block | Release 1: central cells | "Routed block: 8-bit shift register, a 4-stage C-element FIFO and one arbiter" | no arbiter: ec_mutex_1 is signed off as a cell, but the block holds only the FIFO and one flip-flop |
+| a routed block that uses every cell | CI check | CI | "OpenROAD places and routes a block that uses every cell, whose merged GDS passes DRC and LVS" | the block uses ec_c2_1 and ec_dff_c2mos_1, not ec_c2a_1 or ec_mutex_1 |
 | kit tap, fill and inverter cells in every row | block | Template | "Kit tap, fill and inverter cells are used in every row." | the block checks a kit tap and fill in every single-height row (the double-height row overlaps two of them); no check asks for a kit inverter in every row |
 | self-timed ring of C-elements | structure | Release 3: shuttle structures | "Self-timed ring of C-elements with a selectable token count." | not built |
 | reference inverter ring | structure | Release 3: shuttle structures | "Reference inverter ring from kit cells." | not built |
@@ -47,8 +46,6 @@ Kinds: cell, block, structure, view, proof, planted fault, CI check, next.
 | stated swing of reduced-swing cells | CI check | CI | "reduced-swing cells must also reach a stated swing" | no such check (no reduced-swing cell yet; ec_dff_saff_1 may be one) |
 | CI order: central cells and block first | CI check | CI | "the central cells and, for row cells, the routed block come first, sequential cells with their Liberty arcs, and more cells only after these pass" | pytest runs every test; no stage stops the later ones when the central cells fail |
 | harness on ec_c2_1 and ec_c2a_1 | proof | Release 1: central cells | "The harness runs on these cells and on dfxtp_1." | not built: the input-offset sweep of a two-input handshake cell |
-| mutex skew-sweep proof | proof | Release 1: proof | "The mutex never raises both grants over a request-skew sweep through zero." | not built |
-| mutex filter removed | planted fault | Release 1: proof | "the mutex filter removed, which must produce a glitch on both grants" | not built |
 | hold-race test of the hybrid cells | proof | Release 2: timing views | "Hybrid cells (HLFF, SDFF) get a hold-race test: a back-to-back shift pair with zero logic between the stages." | not built |
 | ring period prediction | proof | Release 3: proof | "Ring period predicted post-extraction at both corners." | not built |
 | offset macro's setup match | proof | Release 3: proof | "The offset macro's measured setup matches the cell's Liberty value within the macro's tap step." | not built |
