@@ -5,7 +5,8 @@
 #   make cell CELL=name   sign off one cell by name (check mode: committed views must match)
 #   make block            place, route and sign off the block
 #   make harness CELL=c   the flip-flop harness at tt and ss: prints its table, writes its report
-#   make reports          area, topology, harness of dfxtp_1, our flip-flops beside it
+#   make reports          area, topology, harness of dfxtp_1, our flip-flops beside it, the handshake
+#                         cells' harness
 #   make bench            print the wall time of each stage
 # Each target first makes the project's venv (scripts/setup_venv.sh).
 
@@ -13,6 +14,7 @@
 CELLS ?= $(patsubst cells/%/,%,$(sort $(dir $(wildcard cells/*/*.toml))))
 CELL ?= ec_c2_1
 HARNESS_CELLS ?= sky130_fd_sc_hd__dfxtp_1
+HANDSHAKE_CELLS ?= ec_c2_1 ec_c2a_1 ec_mutex_1
 VPY := .venv/bin/python
 export PYTHONPATH := $(CURDIR)
 
@@ -32,6 +34,7 @@ reports: venv
 	$(VPY) -m views.area_report > /dev/null
 	$(VPY) -m schematic.topology_choice
 	for c in $(HARNESS_CELLS); do $(VPY) -m harness.run $$c --report || exit 1; done
+	for c in $(HANDSHAKE_CELLS); do $(VPY) -m harness.handshake $$c --report || exit 1; done
 	$(VPY) -m harness.compare --run
 
 cell: venv

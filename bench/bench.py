@@ -1,6 +1,7 @@
 """Wall time of each stage, for every cell of the library, the routed block,
-the flip-flop harness on the kit's dfxtp_1 and the setup and hold tables of our
-flip-flops at each corner. Prints, asserts nothing.
+the flip-flop harness on the kit's dfxtp_1, the handshake harness on the handshake
+cells and the setup and hold tables of our flip-flops at each corner. Prints,
+asserts nothing.
 
     python -m bench.bench [OUTDIR]     (default build/bench)
 
@@ -18,10 +19,12 @@ from common.kit import main_guard
 from common.description import library
 from common.paths import BUILD
 from harness import bench as hbench
+from harness import handshake
 from harness import run as harness
 from signoff.cell import Signoff
 
 HARNESS_CELL = "sky130_fd_sc_hd__dfxtp_1"
+HANDSHAKE_CELLS = ("ec_c2_1", "ec_c2a_1", "ec_mutex_1")    # as the Makefile's reports target
 
 
 @main_guard
@@ -36,6 +39,7 @@ def main(argv):
     t2 = time.monotonic()
     results = harness.run_cell(HARNESS_CELL, ["tt", "ss"], hbench.Spec())
     t3 = time.monotonic()
+    hs_results = {c: handshake.run_cell(c, ["tt", "ss"]) for c in HANDSHAKE_CELLS}
     print("\nstage                       seconds")
     for cell, times in cell_times.items():
         for name, t in times:
@@ -51,6 +55,14 @@ def main(argv):
         print(f"  {r['variant']:<10}{r['corner']:<7}{r['seconds']:8.1f}"
               f"{r['model_load_seconds']:11.1f}{r['transients']:11d}{per:12.3f}")
     print(f"  {'all, two at a time (with extraction and plots)':<47}{t3 - t2:8.1f}")
+    print("\nhandshake harness, one session per cell and corner (two at a time):")
+    print(f"  {'cell':<12}{'corner':<7}{'seconds':>8}{'model load':>11}{'transients':>11}"
+          f"{'s/transient':>12}")
+    for c, rs in hs_results.items():
+        for r in rs:
+            per = (r["seconds"] - r["model_load_seconds"]) / r["transients"]
+            print(f"  {c:<12}{r['corner']:<7}{r['seconds']:8.1f}{r['model_load_seconds']:11.1f}"
+                  f"{r['transients']:11d}{per:12.3f}")
     print("\nsetup and hold tables (harness/constraints.py), one session per corner, the corners at once:")
     for f in sorted(BUILD.glob("*/liberty_*/data.json")):
         c = json.loads(f.read_text()).get("constraints")

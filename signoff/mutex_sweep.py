@@ -8,12 +8,14 @@ request-skew sweep through zero." The cell's description (kind arbiter) names it
 requests and grants in order: the first request is R1, the second R2, and the grant
 of each request is the output in the same place.
 
-Bench (one ngspice session per corner, the grid's points one after another in it):
-each request from an ideal PWL source (EDGE_PS ramps) through a kit
+Bench (one ngspice session per corner, fed point by point over its pipe): each
+request from an ideal source (a linear EDGE_PS ramp) through a kit
 sky130_fd_sc_hd__inv_1 to the cell's pin; each grant loaded by a kit inv_1, as the
 extracted simulation (signoff/sim_cell.py) loads it. R1's source moves at T_REQ_NS;
-R2's at T_REQ_NS + skew, skew from GRID_PS (negative: R2 first). Both stay up to
-T_END_NS. ngspice writes the waveforms; everything is judged here from them:
+R2's at T_REQ_NS + skew, skew from GRID_PS (negative: R2 first), then REFINE
+bisections between the two neighbouring skews whose winners differ. Both requests
+stay up to T_END_NS. ngspice writes the waveforms; everything is judged here from
+them:
 
   overlap  the smaller of the two grants, at every time point of the run, stays
            under OVERLAP_FRAC x VDD (the mission's "never both grants");
@@ -27,9 +29,12 @@ A point that fails any term fails the corner; a missing waveform, an unparsed li
 or a run that did not reach T_END_NS is an error, never a pass.
 
 The grid (GRID_PS): 51 skews from -100 to +100 ps, densest near zero (0, +-0.1,
-+-0.25, +-0.5, +-1 ps ...). It is fixed by count: the planted fault of the mission
-(the filter removed, plain inverters as output stages: tests/test_mutex.py) must
-raise both grants past OVERLAP_FRAC on it, and the real cell runs the same grid.
++-0.25, +-0.5, +-1 ps ...), refined by count (REFINE bisections) towards the
+latch's balance. The planted fault of the mission (the filter removed, plain
+inverters as output stages: tests/test_mutex.py) raises both grants only within
+about 0.01 ps of the balance, which no fixed grid can promise to hit (on the
+schematic 0.1 ps away the smaller grant reached 37 mV): the bisections find it, and
+the real cell runs the same grid and the same bisections.
 """
 import argparse
 import sys
@@ -49,18 +54,22 @@ GRID_PS = tuple(sorted({0.0} | {float(p) for p in POSITIVE_PS} | {-float(p) for 
 EDGE_PS = 50          # the ideal sources' ramps, before the kit inverters
 T_REQ_NS = 0.5        # R1's source moves here
 T_END_NS = 20.0       # the run ends; grants are read here (past every settle bound)
-STEP_PS = 2.0         # largest time step (ps)
+# largest time step (ps). Against 2 ps steps (3 x the run time) the slowest settles
+# and the faulted copy's overlaps moved by under 8 %, the cell's own overlap (a few
+# mV) by 1 mV.
+STEP_PS = 10.0
 # The smaller grant stays under this fraction of VDD: a clean low, the extracted
-# simulation's own level (signoff/sim_cell.CLEAN_LO). Stricter than "under 0.2 x VDD":
-# with the filter removed, the schematic's both grants reach 0.397 V at tt and
-# 0.327 V at ss at the balance, past 0.2 x VDD at ss by 2 % only; the cell with its
-# filter stays under 5 mV at every skew.
+# simulation's own level (signoff/sim_cell.CLEAN_LO), stricter than the 0.2 x VDD
+# the mutex issue names. With the filter removed the schematic's grants both reached
+# 0.397 V at tt and 0.327 V at ss at the balance, past 0.2 x VDD at ss by 2 % only
+# (the faulted layout's extraction: 0.50 and 0.44 V); the cell with its filter stays
+# under 10 mV at every skew.
 OVERLAP_FRAC = 0.1
 END_HI, END_LO = 0.9, 0.1
 # First request to a settled grant (ns). At the balance the latch resolves from the
 # simulation's own numerical noise: on the cell's extraction the slowest settle over
-# the refined grid was 1.97 ns at tt and 7.28 ns at ss (the schematic's 1.24 and
-# 4.37); each bound is about twice the extraction's.
+# the refined grid was 2.09 ns at tt and 8.24 ns at ss (the schematic's 1.24 and
+# 4.37, with 2 ps steps); each bound is about twice the extraction's.
 SETTLE_NS = {"tt": 4.0, "ss": 15.0, "ff": 4.0}
 REFINE = 24           # bisections of the skew where the winner changes
 
@@ -77,10 +86,14 @@ def pins(desc):
     return desc.inputs, desc.outputs
 
 
-def source(t_ns, vdd):
-    """The ideal source before a request's inverter: high, falling at t_ns (so the pin rises)."""
-    t0, t1 = t_ns, t_ns + EDGE_PS * 1e-3
-    return f"0 {vdd} {t0:.7f}n {vdd} {t1:.7f}n 0"
+def source(k, vdd):
+    """The ideal source before request k's inverter: high, then a linear fall over
+    EDGE_PS starting at T_REQ_NS plus the delay (ps) held by node d<k>, so that the pin
+    rises. A behavioural source, not a PWL: ngspice takes a PWL's corners as time
+    breakpoints, and two of them 1e-18 s apart (the bisection's skews) stopped it with
+    "timestep too small"; the delay is a node voltage, changed by `alter` between points."""
+    return (f"B{k} s{k} 0 V = {vdd} * (1 - min(max((time - {T_REQ_NS}e-9 - v(d{k}) * 1e-12)"
+            f" / {EDGE_PS}e-12, 0), 1))")
 
 
 def deck(netlist, desc, corner):
@@ -91,7 +104,7 @@ def deck(netlist, desc, corner):
     d = sb.header(corner, netlist, with_hd=True)
     sig = {}
     for k, p in enumerate(reqs):
-        d += (f"Vs{k} s{k} 0 pwl({source(T_REQ_NS, vdd)})\n"
+        d += (f"Vd{k} d{k} 0 0\n{source(k, vdd)}\n"
               f"XD{k} s{k} 0 0 vdd vdd r{k} {INV}\n")
         sig[p] = f"r{k}"
     for k, p in enumerate(grants):
@@ -101,23 +114,16 @@ def deck(netlist, desc, corner):
     return d + ".control\nset wr_singlescale\nset wr_vecnames\noption method=trap\n.endc\n.end\n"
 
 
-def point_commands(n, skew, vdd):
-    """One point: both sources moved, a transient, its waveforms to point<n>.txt."""
-    return [f"alter @vs0[pwl] = [ {_pwl_si(T_REQ_NS, vdd)} ]",
-            f"alter @vs1[pwl] = [ {_pwl_si(T_REQ_NS + skew * 1e-3, vdd)} ]",
-            # the end 0.15 step past T_END_NS: ending on a whole number of steps, ngspice 45
-            # stopped at the end on a step of 2.5e-24 s ("timestep too small") at 4 of
-            # this grid's skews; 0.3 ps past it, none did
+def point_commands(n, skew):
+    """One point: R2's source delayed by skew (ps; negative: R1's by -skew), a
+    transient, its waveforms to point<n>.txt."""
+    return [f"alter vd0 dc = {max(-skew, 0.0)!r}",
+            f"alter vd1 dc = {max(skew, 0.0)!r}",
+            # the end 0.15 step past T_END_NS: ending on a whole number of 2 ps steps,
+            # ngspice 45 stopped at the end on a step of 2.5e-24 s ("timestep too small")
+            # at 4 of this grid's skews; 0.15 step past it, none did
             f"tran {STEP_PS:g}p {T_END_NS + 0.15 * STEP_PS * 1e-3:.4f}n 0 {STEP_PS:g}p",
             f"wrdata point{n}.txt v(r0) v(r1) v(g0) v(g1)", "destroy all"]
-
-
-def _pwl_si(t_ns, vdd):
-    """source() in seconds, as `alter @v[pwl]` wants its vector."""
-    t0, t1 = t_ns * 1e-9, (t_ns + EDGE_PS * 1e-3) * 1e-9
-    # a last point past the run's end: without it ngspice 45 can stop on a vanishing
-    # step at the very end ("timestep too small", seen at 12 ns on this source)
-    return f"0 {vdd} {t0:.9e} {vdd} {t1:.9e} 0 {2 * T_END_NS * 1e-9:.9e} 0"
 
 
 def read_wave(path):
@@ -220,7 +226,7 @@ def run_corner(netlist, desc, outdir, corner, skews=GRID_PS, refine=REFINE):
     with Session(folder, deck(netlist, desc, corner), name="skew") as s:
         def run(skew):
             n = len(points)
-            s.send(point_commands(n, skew, vdd))
+            s.send(point_commands(n, skew))
             f = folder / f"point{n}.txt"
             if not f.exists():
                 raise SweepError(f"ngspice wrote no {f} (see {folder}/skew.log)")

@@ -7,12 +7,16 @@ rows, 0.46 um sites, met1 rails 0.48 um, pins on li1. Large cells are double
 height (5.44 um) on a site of our own, `ec_dbl` (0.46 x 5.44 um, in
 `tech/ec_sites.lef`): VGND on both outer rails, VPWR in the middle.
 
-Today the library holds three cells: `ec_c2_1` (a static two-input Muller
+Today the library holds four cells: `ec_c2_1` (a static two-input Muller
 C-element), `ec_c2a_1` (a static asymmetric C-element: B acts on the rise
-only), and `ec_dff_c2mos_1`, a positive-edge D flip-flop (the modified C2MOS
+only), `ec_dff_c2mos_1`, a positive-edge D flip-flop (the modified C2MOS
 master-slave latch of the flip-flop comparison paper, 24 transistors, double
 height, 7 sites, at its floor: 17.52 um2 against the kit's
-`sky130_fd_sc_hd__dfxtp_1` at 20.02 um2; `reports/area.md`). One routed block
+`sky130_fd_sc_hd__dfxtp_1` at 20.02 um2; `reports/area.md`), and `ec_mutex_1`,
+a two-way mutual-exclusion element (a cross-coupled NAND2 latch with a
+metastability filter on each grant, 12 transistors, double height, 5 sites, at
+its floor: 12.51 um2; its request-skew sweep proves that it never raises both
+grants; `cells/ec_mutex_1/README.md`). One routed block
 holds a 4-stage C-element FIFO control and one flip-flop on a double-height
 row. The flip-flop harness (`reports/harness_dfxtp_1.md`, proven on `dfxtp_1`)
 puts `ec_dff_c2mos_1` beside `dfxtp_1` on one bench (`reports/dff_compare.md`),
@@ -47,8 +51,9 @@ make block               # place, route and sign off the FIFO block and its doub
 make harness CELL=sky130_fd_sc_hd__dfxtp_1
                          # the flip-flop harness at tt and ss: prints its table, writes
                          # reports/harness_dfxtp_1.md, JSON and plots under build/harness/
-make reports             # area, topology, dfxtp_1's harness report, and our flip-flops
-                         # beside it (harness.compare --run: reports/dff_compare.md)
+make reports             # area, topology, dfxtp_1's harness report, our flip-flops
+                         # beside it (harness.compare --run: reports/dff_compare.md), and
+                         # the handshake cells' harness (reports/harness_handshake.md)
 make bench               # print the wall time of each stage (harness included)
 ```
 
@@ -66,14 +71,14 @@ git ignores.
 | `common/` | kit paths (`nokit`), build folders, the cell-description reader (`description.py`) |
 | `schematic/` | devices shared by the schematics, the netlister (`python -m schematic.netlist CELL OUT`), the ec_c2_1 topology study |
 | `stick/` | our stick-diagram compiler (`GRAMMAR.md` is its grammar): `.stick` -> Magic `.mag`; `floor.py`, the least width the kit's rules allow for a cell's device rows |
-| `signoff/` | Magic DRC and extraction, the kit's KLayout deck, netgen LVS, ngspice checks, LEF check, OpenSTA read, the independent Liberty bench (`crosscheck.py`), the flip-flop's independent setup/hold/CLK->Q check (`ff_check.py`); `signoff/cell.py` runs them in order; `library_check.py` checks a library file (cells, limits, OpenSTA on every cell) |
+| `signoff/` | Magic DRC and extraction, the kit's KLayout deck, netgen LVS, ngspice checks, the arbiter's request-skew sweep (`mutex_sweep.py`), LEF check, OpenSTA read, the independent Liberty bench (`crosscheck.py`), the flip-flop's independent setup/hold/CLK->Q check (`ff_check.py`); `signoff/cell.py` runs them in order; `library_check.py` checks a library file (cells, limits, OpenSTA on every cell) |
 | `views/` | Liberty characterization (`liberty.py`), the library files (`library.py`), Liberty reading with liberty-parser (`libread.py`) and comparison (`lib_compare.py`), area report, the `UNMET.md` check (`unmet.py`) |
 | `lib/` | the library's Liberty, one file per corner (tt, ss, ff) holding every cell |
-| `harness/` | the flip-flop harness: bench, ngspice session, sweeps, power, checks, report, plots; Liberty setup and hold tables by its method (`constraints.py`); our flip-flops beside dfxtp_1 (`compare.py`) |
+| `harness/` | the flip-flop harness: bench, ngspice session, sweeps, power, checks, report, plots; Liberty setup and hold tables by its method (`constraints.py`); our flip-flops beside dfxtp_1 (`compare.py`); the same method on two-input handshake cells and the arbiter (`handshake.py`, `hs_bench.py`, `hs_report.py`) |
 | `block/` | the routed FIFO block with one double-height flip-flop: Verilog, OpenROAD Tcl, GDS merge, block DRC and LVS |
 | `bench/` | stage timings (prints, asserts nothing) |
 | `tests/` | pytest; inputs we write in `tests/cases/`, files from elsewhere in `tests/fixtures/` |
-| `reports/` | generated reports that are committed (area, topology choice, harness of dfxtp_1, flip-flop comparison) |
+| `reports/` | generated reports that are committed (area, topology choice, harness of dfxtp_1, flip-flop comparison, handshake cells' harness) |
 
 ## A cell is a folder
 
@@ -112,7 +117,12 @@ H L : - : N
 
 A combinational cell gives `[function]` with `Y = "!(A & B)"` instead. Every
 (inputs, state) pair must match exactly one row; a bad description gets
-`FILE:LINE: message` before any stage writes a file. A flip-flop
+`FILE:LINE: message` before any stage writes a file. An arbiter
+(`cells/ec_mutex_1/ec_mutex_1.toml`: `kind = "arbiter"`, inputs of role `request`,
+outputs of role `grant`) gives a statetable too, where a next state may be `X`:
+the race of two requests that rise together from no grant, which no stimulus
+drives (the request-skew sweep covers it); its description is refused if any row
+raises two grants or a request alone is not granted. A flip-flop
 (`cells/ec_dff_c2mos_1/ec_dff_c2mos_1.toml`, `rows = 2`) gives Liberty's ff
 group instead:
 
@@ -149,11 +159,12 @@ VPWR and VGND, a check of the rails under the placed flip-flop and LVS prove.
 3. extraction: GDS (with the kit's full-width implant bands added), an LVS netlist and a netlist with parasitic capacitances;
 4. both of the kit's KLayout decks, zero items each, on the GDS of both arrangements. `sky130A.lydrc`: The installed deck ships with its front-end rules off (`FEOL = false`); we run a run-time copy with them on, which is stricter. The kit's second deck, `sky130A_mr.drc` (`python3 -m signoff.klayout_drc GDS OUT --deck mr`: run as installed with `feol`, `beol`, `offgrid` on; it adds rules such as implant notches and counts only the drawing datatype of each metal), also gives zero items on both: both decks are sign-off, for every cell and for the block (`drc_mr`);
 5. the schematic's ports equal the description's pins; netgen LVS against the Hdl21 schematic: `Circuits match uniquely` and no property errors;
-6. the Verilog model agrees with the description on the stimulus; ngspice on the extracted netlist at tt (1.80 V, 25 C) and ss (1.60 V, 100 C), one session per corner, inputs through kit inverters: every input change from every stable state of the description matches its next state, and DC hold checks at each holding vector from both output levels. A flip-flop takes a stated D sequence (17 rising edges: 0->1, 1->0 and repeats) and a static-hold test: the clock stopped low and stopped high, Q at 0 and at 1, D toggling for 200 ns, Q within 10% of its rail throughout and still at the end of a run on to DC;
-7. LEF from Magic, each pin checked against its layout shape, on the site of the cell's height, equal to the committed one;
-8. Liberty characterized on the extracted netlist at tt (1.80 V, 25 C), ss (1.60 V, 100 C) and ff (1.95 V, -40 C), the corners at once, into a library of the cell alone under `build/<cell>/` and its data (JSON): only the arcs and edges the description allows (an input edge that moves the output alone; where several side states do, the slower is kept), NLDM delay and transition tables, internal_power (each input pin's own energy per edge, and per arc the energy of the event less the load's C VDD^2 and the related pin's own energy), leakage per state with `when` and the cell's mean, rise and fall pin capacitance, max_capacitance where the transition tables at the largest input slew reach max_transition, a statetable for a cell that holds, an `ff` group and rising-edge CLK->Q tables for a flip-flop, and its setup_rising and hold_rising tables by the harness's method (below). In check mode the cell's group of each committed library file must be within 1% (or 0.5 ps for delay, transition and constraint tables) of the fresh one, compared group by group by the parser (`views/lib_compare.py`). OpenSTA reads each fresh file beside the kit's Liberty of the same corner; for a flip-flop it times a reg-to-reg pair with zero logic between: hold met, and the library setup and hold times equal to the tables interpolated at the reported slews;
-9. an independent bench (`signoff/crosscheck.py`) re-measures every entry type of the fresh file at each corner, sharing no measurement code with the characterizer: every input driven through a kit `inv_1` (15 fF on its output), states reached by input sequences instead of a DC start, waveforms written by ngspice and crossings, slews and integrals computed in numpy at the file's own thresholds, each figure against the table interpolated at the measured pin slew. It checks cell_rise, cell_fall, rise_transition and fall_transition of every arc (the input edge from the file's timing_sense; the worst start state; at the load where rise and fall differ most), rise and fall capacitance of every pin, leakage of every `when` state and the cell's mean, the internal_power of every input pin and every arc, each within max(rel x |table|, abs): delay 12 % or 5 ps, transition 6 % or 3 ps, capacitance 5 % or 0.05 fF, leakage 15 % or 0.0005 nW, energy 25 % or 0.1 fJ (about twice the largest difference found at tt, ss and ff, and under half the error of a table scaled by 0.5 or 2). Setup, hold and CLK->Q of a flip-flop come from a bench of their own (`signoff/ff_check.py`: fixed offsets, no sweep, its own deck and trig/targ measures), at the constraint tables' middle point (CLK and D slews 0.5 ns), for D rising and falling: D's edge at setup + 5 ps must be captured with Clk-to-Q within 10 % of its stable value, at setup - 20 ps it must fail or push out past 10 %, the same for hold with D's trailing edge; CLK->Q cell_rise and cell_fall at their middle point within 5 % or 2 ps. Planted faults that must fail (`tests/test_crosscheck.py`): a delay table scaled by 0.5 and by 2, cell_rise and cell_fall swapped, timing_sense flipped, a power table doubled, a pin capacitance halved, a leakage doubled, the ss cell group in the tt file, setup and hold swapped;
-10. the area report, `reports/area.md`: each cell's sites, floor, area, and ratios to dfxtp_1 and to its nearest kit cell (in check mode it must equal a fresh one).
+6. the Verilog model agrees with the description on the stimulus; ngspice on the extracted netlist at tt (1.80 V, 25 C) and ss (1.60 V, 100 C), one session per corner, inputs through kit inverters: every input change from every stable state of the description matches its next state (an arbiter's race left out), and DC hold checks at each holding vector from both output levels (an arbiter's held grant reached by a transient, since a `.nodeset` on the grants does not select its latch). A flip-flop takes a stated D sequence (17 rising edges: 0->1, 1->0 and repeats) and a static-hold test: the clock stopped low and stopped high, Q at 0 and at 1, D toggling for 200 ns, Q within 10% of its rail throughout and still at the end of a run on to DC;
+7. an arbiter only (sign-off stage `skew`, `signoff/mutex_sweep.py`): the request-skew sweep on the extracted netlist at tt and ss, one ngspice session per corner, each request through a kit `inv_1`, each grant loaded by one: 51 skews of R2 after R1 from -100 to +100 ps (0, +-0.1, +-0.25, +-0.5, +-1 ps and on out), then 24 bisections of the skew where the winner changes (the latch's balance, where it stays metastable longest). At every point: the smaller grant stays under 0.1 x VDD at every time point (both grants are never up), exactly one grant is up at the end, and it settles (its last rise through 90 % of VDD) within 4 ns at tt and 15 ns at ss of the first request. JSON and a plot (`build/<cell>/skew/`). The mission's planted fault, the filter removed (plain inverters as the output stages, an edit of a copy of the stick diagram), must fail it at both corners (`tests/test_mutex.py`);
+8. LEF from Magic, each pin checked against its layout shape, on the site of the cell's height, equal to the committed one;
+9. Liberty characterized on the extracted netlist at tt (1.80 V, 25 C), ss (1.60 V, 100 C) and ff (1.95 V, -40 C), the corners at once, into a library of the cell alone under `build/<cell>/` and its data (JSON): only the arcs and edges the description allows (an input edge that moves the output alone; where several side states do, the slower is kept), NLDM delay and transition tables, internal_power (each input pin's own energy per edge, and per arc the energy of the event less C VDD^2 for each output it raises and the related pin's own energy, shared equally among the outputs the event moves: an arbiter's hand-over moves two), leakage per state with `when` and the cell's mean, rise and fall pin capacitance, max_capacitance where the transition tables at the largest input slew reach max_transition, a statetable for a cell that holds, an `ff` group and rising-edge CLK->Q tables for a flip-flop, and its setup_rising and hold_rising tables by the harness's method (below). In check mode the cell's group of each committed library file must be within 1% (or 0.5 ps for delay, transition and constraint tables) of the fresh one, compared group by group by the parser (`views/lib_compare.py`). OpenSTA reads each fresh file beside the kit's Liberty of the same corner; for a flip-flop it times a reg-to-reg pair with zero logic between: hold met, and the library setup and hold times equal to the tables interpolated at the reported slews;
+10. an independent bench (`signoff/crosscheck.py`) re-measures every entry type of the fresh file at each corner, sharing no measurement code with the characterizer: every input driven through a kit `inv_1` (15 fF on its output), states reached by input sequences instead of a DC start, waveforms written by ngspice and crossings, slews and integrals computed in numpy at the file's own thresholds, each figure against the table interpolated at the measured pin slew. It checks cell_rise, cell_fall, rise_transition and fall_transition of every arc (the input edge from the file's timing_sense; the worst start state; at the load where rise and fall differ most), rise and fall capacitance of every pin, leakage of every `when` state and the cell's mean, the internal_power of every input pin and every arc, each within max(rel x |table|, abs): delay 12 % or 5 ps, transition 6 % or 3 ps, capacitance 5 % or 0.05 fF, leakage 15 % or 0.0005 nW, energy 25 % or 0.1 fJ (about twice the largest difference found at tt, ss and ff, and under half the error of a table scaled by 0.5 or 2). Setup, hold and CLK->Q of a flip-flop come from a bench of their own (`signoff/ff_check.py`: fixed offsets, no sweep, its own deck and trig/targ measures), at the constraint tables' middle point (CLK and D slews 0.5 ns), for D rising and falling: D's edge at setup + 5 ps must be captured with Clk-to-Q within 10 % of its stable value, at setup - 20 ps it must fail or push out past 10 %, the same for hold with D's trailing edge; CLK->Q cell_rise and cell_fall at their middle point within 5 % or 2 ps. Planted faults that must fail (`tests/test_crosscheck.py`): a delay table scaled by 0.5 and by 2, cell_rise and cell_fall swapped, timing_sense flipped, a power table doubled, a pin capacitance halved, a leakage doubled, the ss cell group in the tt file, setup and hold swapped;
+11. the area report, `reports/area.md`: each cell's sites, floor, area, and ratios to dfxtp_1 and to its nearest kit cell (in check mode it must equal a fresh one).
 
 ## The Liberty files (`lib/`)
 
@@ -247,6 +258,24 @@ extraction, at tt and ss: area, minimum D-to-Q, optimum and Liberty setup, hold,
 Clk-to-Q, the region boundaries, the three powers and PDP of each pattern, and the
 plots under `build/harness/`. Its goal, PDP on the pseudorandom pattern at most
 0.8 x dfxtp_1's, is a gate at each corner; a goal not met is a row of `UNMET.md`.
+
+**Handshake cells** (`harness/handshake.py`, `reports/harness_handshake.md`;
+`python -m harness.handshake CELL [--corners tt,ss] [--netlist F] [--report]`): the
+flip-flop harness's bench, power split and four 16-cycle patterns on the two-input
+handshake cells, each on its signed-off extraction, at tt and ss:
+- the A-to-B offset (at the pins, 50 %) is swept through zero on 29 fixed points
+  from -500 to +500 ps, for both inputs rising and both falling;
+- at each point, the delay from the input that moves Y to Y. That input comes from
+  the description: a C-element's later input, ec_c2a_1's A on the fall;
+- the ends of the sweep must be settled within 1 %, and the cell's delay for PDP is
+  the largest settled single-input delay;
+- in the patterns a cycle's bit is the level both inputs take, A at T/4 and B 100 ps
+  later, and Y is checked every cycle;
+- gmin is 1e-15 S, so the still patterns give the Liberty leakage.
+
+For the arbiter the request-skew sweep of its sign-off (above) is that sweep, and
+its patterns are 4-phase handshakes of both requesters (`reports/harness_handshake.md`
+says how). One ngspice session per cell and corner, two at once.
 
 ## Environment
 
