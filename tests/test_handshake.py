@@ -409,11 +409,15 @@ def test_committed_report_matches_a_fresh_run(real):
     digit of a fresh run (harness.report.differences); the run lines name other runs."""
     root, _ = real
     strip = lambda t: "\n".join(l for l in t.splitlines() if not l.startswith("Run: "))
-    committed = strip(hs_report.PATH.read_text())
-    fresh = strip(hs_report.text(hs_report.results(root)))
-    assert not report.differences(committed, fresh), report.differences(committed, fresh)
-    for cell in CELLS:
-        assert f"## {cell}" in committed
+    # the header and the C-elements' sections (the report holds ec_mutex_1's too, which
+    # tests/test_handshake_mutex.py compares with its own run)
+    committed = hs_report.sections(hs_report.PATH.read_text())
+    fresh = hs_report.sections(hs_report.text(hs_report.results(root)))
+    assert set(fresh) == {"", *CELLS}
+    for key in fresh:
+        assert key in committed, f"the committed report has no section {key!r}"
+        diff = report.differences(strip(committed[key]), strip(fresh[key]))
+        assert not diff, (key, diff)
 
 
 # ---------------------------------------------------------------- an independent transient per edge
