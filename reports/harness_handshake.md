@@ -10,13 +10,13 @@ The method is the flip-flop harness's, from "Comparative Analysis of Master-Slav
 - Each output: through a 0 V source that measures the charge into its load, into one `sky130_fd_sc_hd__inv_1` input plus 2 fF. The cell on its own supply.
 - Offset = B's 50 % crossing at its pin less A's. Swept on a fixed grid of 29 points at the sources, 0 and +-5, 10, 20, 30, 40, 50, 60, 80, 100, 150, 200, 300, 400, 500 ps, for both inputs rising (0 -> 1) and both falling (1 -> 0); one transient per point (largest step 4 ps). At each point: the input that moves the output, from the cell's description and the order the inputs reached the pins, and the delay from its 50 % crossing to the output's. A point fails the bench (no figure) if an output does not end within 10 % of VDD of the description's level, moves on the first input where the description holds it, or crosses 50 % both ways.
 - The ends are settled: at each end the two outermost points agree within 1%, or the bench fails.
-- Patterns: a cycle's bit is the level both inputs move to in that cycle, A at a quarter period and B 100 ps later (a repeated bit moves no input): alternating `0101010101010101`, all ones `1111111111111111`, all zeros `0000000000000000`, pseudorandom `0000100110101111` (the order-4 de Bruijn sequence), at 4 ns per cycle. 2 warm-up cycles, 16 measured, one more; the window starts and ends in the same state. Every output is checked at 7/8 of every cycle against the description (within 10 % of VDD): a wrong output fails the bench.
+- Patterns (C-elements; an arbiter's cycle is in its section): a cycle's bit is the level both inputs move to in that cycle, A at a quarter period and B 100 ps later (a repeated bit moves no input): alternating `0101010101010101`, all ones `1111111111111111`, all zeros `0000000000000000`, pseudorandom `0000100110101111` (the order-4 de Bruijn sequence), at 4 ns per cycle. 2 warm-up cycles, 16 measured, one more; the window starts and ends in the same state. Every output is checked at 7/8 of every cycle against the description (within 10 % of VDD): a wrong output fails the bench.
 - One ngspice session per cell and corner (one thread), at most two at once.
 - The test suite (tests/test_handshake.py) re-measures the settled delays at both ends of each sweep (the cell's delay among them) at tt and ss with one plain transient per edge, from a deck of its own (the same kit inverters and load, one supply) and crossing code of its own, and asks for agreement within 10 % or 5 ps; it also runs a copy of ec_c2_1's extraction with one gate cut, which must fail the bench.
 
 ## ec_c2_1
 
-Run: `python -m harness.handshake ec_c2_1 --report` at commit 172a9bf (tt, ss). Netlist: the cell's signed-off extraction with parasitic capacitances (`build/ec_c2_1/ec_c2_1.pex.spice`).
+Run: `python -m harness.handshake ec_c2_1 --report` at commit f91ab25 (tt, ss). Netlist: the cell's signed-off extraction with parasitic capacitances (`build/ec_c2_1/ec_c2_1.pex.spice`).
 
 ### Delay
 
@@ -89,7 +89,7 @@ Plots (delay against offset): `build/harness/ec_c2_1/ec_c2_1_handshake_tt.png`, 
 
 ## ec_c2a_1
 
-Run: `python -m harness.handshake ec_c2a_1 --report` at commit 172a9bf (tt, ss). Netlist: the cell's signed-off extraction with parasitic capacitances (`build/ec_c2a_1/ec_c2a_1.pex.spice`).
+Run: `python -m harness.handshake ec_c2a_1 --report` at commit f91ab25 (tt, ss). Netlist: the cell's signed-off extraction with parasitic capacitances (`build/ec_c2a_1/ec_c2a_1.pex.spice`).
 
 ### Delay
 
@@ -159,3 +159,100 @@ Internal = the DUT's supply less the energy charging the output load; local A an
 | ss | pseudorandom | 1.017 | 0.2483 | 0.2543 | 1.52 | 0.5277 |
 
 Plots (delay against offset): `build/harness/ec_c2a_1/ec_c2a_1_handshake_tt.png`, `build/harness/ec_c2a_1/ec_c2a_1_handshake_ss.png`
+
+## ec_mutex_1
+
+Run: `python -m harness.handshake ec_mutex_1 --report` at commit f91ab25 (tt, ss). Netlist: the cell's signed-off extraction with parasitic capacitances (`build/ec_mutex_1/ec_mutex_1.pex.spice`).
+
+### Bench of the arbiter
+
+The bench above, with requests R1, R2 as inputs and grants G1, G2 as outputs; offset = R2's 50 % crossing at its pin less R1's, on the same 29-point grid. Where it differs:
+
+- Request sweep: both requests rise from no grant, R2 offset after R1; each transient runs 20 ns past the later request (near zero offset the latch resolves slowly). The winner is the grant that ends high; the delay is from the earlier request's 50 % crossing to the winner's. Outside +-2.5 ps at the pins (half the grid's smallest step: the grid's zero point alone is inside) the description, read in the order the requests reached the pins, names the winner: the earlier request's grant. Inside, the requests count as rising together, the description's race (X X): no winner is expected, but exactly one grant must end above 90 % of VDD and the other under 10 %.
+- At every point of both sweeps and in every pattern, the smaller grant stays under 0.1 x VDD at every time point (the sign-off's skew sweep's limit), and in the request sweep the losing grant never reaches 50 %. A point or pattern that fails any check fails the bench (no figure).
+- Release sweep: R1's source rises at 0.2 ns and R2's at 1.2 ns (G1 granted, R2 waiting), then both fall, R2 offset after R1, from 2.2 ns on. G1 falls on R1's release at every point. When R1 releases first, G2 is handed the grant and loses it again on R2's release; that pulse is checked only against the overlap limit and for ending low. The hand-over's delay is not a figure of this sweep: Liberty's arcs R1->G2 and R2->G1 time it, and the patterns check it.
+- Patterns: a cycle is a full 4-phase handshake of both requesters. Bit 1: R1 requests at a quarter period, R2 100 ps later; R1 releases at half the period (its grant falls, the waiting R2 is granted: the hand-over), R2 at three quarters. Bit 0: the same with R2 first. So all ones: R1 always wins; all zeros: R2 always wins. Every grant is checked at 15/32, 23/32, 31/32 of every cycle (just before each release and before the next request), within 10 % of VDD of the description's level. The period is 8 ns, not the C-elements' 4 ns: at ss a grant rises within 10 % of VDD more slowly than a quarter of 4 ns, less the sample's margin, allows. A trial at 4 ns failed the grant check at ss (that run is not kept).
+
+### Delay
+
+Ends: the delay at the sweep's ends, where one request came 500 ps before the other. Least and greatest: over the points where that grant moved, with the offset. Times at the cell pins, 50 % VDD; slews 20-80 %.
+
+| corner | sweep | grant edge | R2 first: delay | from | R1 first: delay | from | least | at offset | greatest | at offset | spread | grant slew at the end |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | request | G1 rise | - | - | 248.5 | R1 | 248.5 | 400.0 | 414.7 | 5.0 | 166.2 | 206.1 |
+| tt | request | G2 rise | 248.5 | R2 | - | - | 248.5 | -500.0 | 1392.2 | 0.0 | 1143.7 | 206.1 |
+| tt | release | G1 fall | 181.1 | R1 | 186.1 | R1 | 180.5 | -60.0 | 187.8 | 100.4 | 7.3 | 62.7 |
+| ss | request | G1 rise | - | - | 467.6 | R1 | 467.6 | 499.9 | 917.5 | 4.8 | 449.9 | 368.1 |
+| ss | request | G2 rise | 467.6 | R2 | - | - | 467.6 | -499.9 | 4909.9 | 0.0 | 4442.3 | 368.1 |
+| ss | release | G1 fall | 331.3 | R1 | 339.5 | R1 | 330.8 | -150.0 | 343.0 | 200.6 | 12.2 | 109.7 |
+
+The cell's delay, used for PDP, is the larger of the request sweep's settled ends: the uncontested request-to-grant delay (R1 alone -> G1, R2 alone -> G2). tt: **248.5 ps** (G1, R1 first, from R1); ss: **467.6 ps** (G1, R1 first, from R1).
+
+- tt: at source offset 0 ps (pins 0.0 ps, inside the race window) G2 won, 1392.2 ps after the earlier request: the greatest delay of the sweep, the latch resolving from near its balance. It is a figure of this grid's point, not a bound: nearer the balance it grows without one (`cells/ec_mutex_1/README.md`).
+- tt: each settled end against the next point in (400 ps): G1 R1 first 0.0 %, G2 R2 first 0.0 % (the bench's limit 1 %).
+- tt: the smaller grant's largest value, over both sweeps: 11.7 mV; over the patterns: 9.8 mV (limit 180 mV).
+- ss: at source offset 0 ps (pins 0.0 ps, inside the race window) G2 won, 4909.9 ps after the earlier request: the greatest delay of the sweep, the latch resolving from near its balance. It is a figure of this grid's point, not a bound: nearer the balance it grows without one (`cells/ec_mutex_1/README.md`).
+- ss: each settled end against the next point in (400 ps): G1 R1 first 0.9 %, G2 R2 first 0.9 % (the bench's limit 1 %).
+- ss: the smaller grant's largest value, over both sweeps: 7.9 mV; over the patterns: 7.2 mV (limit 160 mV).
+
+Delay (ps) against the offset; "pin" is the offset measured at the cell pins, "src" the one set at the sources; "-": that grant did not move.
+
+| src | tt request pin | tt G1 rise | tt G2 rise | tt release pin | tt G1 fall | ss request pin | ss G1 rise | ss G2 rise | ss release pin | ss G1 fall |
+|---|---|---|---|---|---|---|---|---|---|---|
+| -500 | -500.0 | - | 248.5 | -500.0 | 181.1 | -499.9 | - | 467.6 | -500.0 | 331.3 |
+| -400 | -400.0 | - | 248.5 | -400.0 | 181.1 | -399.9 | - | 471.7 | -400.0 | 331.2 |
+| -300 | -299.9 | - | 248.5 | -300.0 | 181.0 | -300.0 | - | 502.9 | -300.0 | 331.1 |
+| -200 | -199.9 | - | 252.7 | -200.0 | 180.9 | -200.6 | - | 535.6 | -200.0 | 330.9 |
+| -150 | -150.0 | - | 268.8 | -150.0 | 180.8 | -150.8 | - | 546.7 | -150.0 | 330.8 |
+| -100 | -100.6 | - | 286.5 | -100.0 | 180.6 | -100.9 | - | 553.2 | -100.0 | 331.0 |
+| -80 | -80.9 | - | 292.3 | -80.0 | 180.5 | -80.9 | - | 557.5 | -80.0 | 331.4 |
+| -60 | -61.1 | - | 296.1 | -60.0 | 180.5 | -60.9 | - | 569.3 | -60.1 | 332.1 |
+| -50 | -51.2 | - | 297.8 | -50.0 | 180.5 | -50.7 | - | 580.9 | -50.0 | 332.7 |
+| -40 | -41.2 | - | 300.8 | -40.0 | 180.7 | -40.4 | - | 599.2 | -40.0 | 333.6 |
+| -30 | -30.8 | - | 309.7 | -30.0 | 181.1 | -30.0 | - | 627.7 | -29.9 | 334.8 |
+| -20 | -20.3 | - | 329.4 | -20.0 | 182.1 | -19.8 | - | 676.9 | -19.9 | 336.4 |
+| -10 | -9.8 | - | 371.1 | -9.9 | 183.8 | -9.8 | - | 781.9 | -9.9 | 338.0 |
+| -5 | -5.0 | - | 414.7 | -4.9 | 184.7 | -4.8 | - | 917.5 | -5.0 | 338.6 |
+| 0 | 0.0 | - | 1392.2 | 0.0 | 185.5 | 0.0 | - | 4909.9 | -0.0 | 339.0 |
+| 5 | 5.0 | 414.7 | - | 4.9 | 185.9 | 4.8 | 917.5 | - | 4.9 | 339.3 |
+| 10 | 9.8 | 371.1 | - | 9.9 | 186.0 | 9.8 | 781.9 | - | 9.9 | 339.4 |
+| 20 | 20.3 | 329.4 | - | 20.1 | 186.1 | 19.8 | 676.9 | - | 19.9 | 339.3 |
+| 30 | 30.8 | 309.7 | - | 30.2 | 186.0 | 30.0 | 627.7 | - | 30.0 | 339.1 |
+| 40 | 41.2 | 300.8 | - | 40.3 | 185.9 | 40.4 | 599.2 | - | 40.1 | 338.9 |
+| 50 | 51.2 | 297.8 | - | 50.3 | 186.1 | 50.7 | 580.9 | - | 50.2 | 338.9 |
+| 60 | 61.1 | 296.1 | - | 60.3 | 186.3 | 60.9 | 569.3 | - | 60.3 | 338.9 |
+| 80 | 80.9 | 292.3 | - | 80.4 | 187.2 | 80.9 | 557.5 | - | 80.3 | 339.2 |
+| 100 | 100.6 | 286.5 | - | 100.4 | 187.8 | 100.9 | 553.2 | - | 100.4 | 339.8 |
+| 150 | 150.0 | 268.8 | - | 150.2 | 187.6 | 150.8 | 546.7 | - | 150.5 | 341.6 |
+| 200 | 199.9 | 252.7 | - | 200.0 | 186.0 | 200.6 | 535.6 | - | 200.6 | 343.0 |
+| 300 | 299.9 | 248.5 | - | 299.9 | 186.1 | 300.0 | 502.9 | - | 300.2 | 342.3 |
+| 400 | 400.0 | 248.5 | - | 400.0 | 186.1 | 399.9 | 471.7 | - | 399.9 | 339.5 |
+| 500 | 500.0 | 248.5 | - | 500.0 | 186.1 | 499.9 | 467.6 | - | 499.8 | 339.5 |
+
+### Power at 125 MHz
+
+Internal = the cell's supply less the energy charging both grants' loads; local R1 and R2 = that request's driver loaded less its unloaded replica; total = their sum. Power in uW (4 significant digits), PDP = delay x total power in fJ. Every cycle of every pattern is one full handshake of each requester, so all ones and all zeros draw power as the others do; the cell being symmetric, the four patterns differ only in which request comes first.
+
+| corner | pattern | internal | local R1 | local R2 | total | PDP |
+|---|---|---|---|---|---|---|
+| tt | alternating | 5.584 | 0.6664 | 0.6662 | 6.916 | 1.719 |
+| tt | all ones | 5.583 | 0.6962 | 0.6365 | 6.916 | 1.719 |
+| tt | all zeros | 5.583 | 0.6365 | 0.6962 | 6.916 | 1.719 |
+| tt | pseudorandom | 5.583 | 0.6664 | 0.6662 | 6.916 | 1.719 |
+| ss | alternating | 4.397 | 0.5457 | 0.5455 | 5.488 | 2.567 |
+| ss | all ones | 4.397 | 0.5479 | 0.5434 | 5.488 | 2.567 |
+| ss | all zeros | 4.397 | 0.5434 | 0.5479 | 5.488 | 2.567 |
+| ss | pseudorandom | 4.397 | 0.5457 | 0.5455 | 5.488 | 2.567 |
+
+The tests (tests/test_handshake_mutex.py) run the harness on the cell at tt and ss, re-measure the request sweep's settled ends with a transient of their own (own deck, waves read and crossed in numpy) within 10 % or 5 ps, and run a copy of the extraction with its two grant ports swapped, which must fail the bench's grant check.
+
+### The sign-off's request-skew sweep
+
+The mission's proof that the two grants are never up together is the sign-off's skew sweep (signoff/mutex_sweep.py; `cells/ec_mutex_1/README.md`), not this harness: R2's source after R1's from -100 to +100 ps, 51 skews and 24 bisections towards the latch's balance, each request through a kit inv_1, each grant into one. Cited from `build/ec_mutex_1/skew/skew.json` (ec_mutex_1.pex.spice, verdict PASS), made by `python -m signoff.cell ec_mutex_1` (its stage skew) or `python -m signoff.mutex_sweep build/ec_mutex_1/ec_mutex_1.pex.spice ec_mutex_1 build/ec_mutex_1/skew`; the file names neither its command nor its commit. It was written 2026-12-17 08:48 UTC; when this report was written, HEAD was f91ab25.
+
+| corner | skews | worst overlap (smaller grant) | at skew (ps) | slowest settle (first request to the grant's last rise through 90 %) | at skew (ps) | settle bound |
+|---|---|---|---|---|---|---|
+| tt | 75 | 6.4 mV (0.4 % of VDD; limit 10 %) | 0 | 2.09 ns | -7.89225e-05 | 4 ns |
+| ss | 75 | 9.3 mV (0.6 % of VDD; limit 10 %) | 0 | 8.24 ns | -0.00012272 | 15 ns |
+
+Plots (delay against offset): `build/harness/ec_mutex_1/ec_mutex_1_handshake_tt.png`, `build/harness/ec_mutex_1/ec_mutex_1_handshake_ss.png`
