@@ -69,7 +69,7 @@ END_HI, END_LO = 0.9, 0.1
 # First request to a settled grant (ns). At the balance the latch resolves from the
 # simulation's own numerical noise: on the cell's extraction the slowest settle over
 # the refined grid was 2.09 ns at tt and 8.24 ns at ss (the schematic's 1.24 and
-# 4.37, with 2 ps steps); each bound is about twice the extraction's.
+# 4.37 ns, with 2 ps steps and PWL sources); each bound is about twice the extraction's.
 SETTLE_NS = {"tt": 4.0, "ss": 15.0, "ff": 4.0}
 REFINE = 24           # bisections of the skew where the winner changes
 

@@ -242,3 +242,24 @@ def test_cli_without_netlist_fails(tmp_path):
 def test_not_an_arbiter_is_refused():
     with pytest.raises(ms.SweepError, match="not a two-request arbiter"):
         ms.pins(description.of_cell("ec_c2_1"))
+
+
+# ---------------------------------------------------------------- energy of a hand-over
+
+def test_arc_energy_shares_an_event_that_moves_two_outputs():
+    """views/liberty.arc_energy: each rising output's C VDD^2 and the pin's own energy
+    come out, the rest is shared among the outputs the event moves, and the larger
+    start state is kept whichever comes first."""
+    from views.liberty import arc_energy
+    vdd, load, own = 1.8, 0.01, 0.002                       # V, pF, pJ
+    res = {"one": {"qdd": -0.08e-12}, "two": {"qdd": -0.09e-12}}   # C drawn from VPWR
+    one = dict(key="one", load=load, rising=1, moved=1)     # a lone grant rises
+    two = dict(key="two", load=load, rising=1, moved=2)     # hand-over: one falls, one rises
+    e_one = vdd * 0.08 - load * vdd ** 2 - own
+    e_two = (vdd * 0.09 - load * vdd ** 2 - own) / 2
+    assert e_one > e_two
+    for pts in ([one, two], [two, one]):
+        assert arc_energy(res, pts, vdd, own) == pytest.approx(e_one)
+    res["two"]["qdd"] = -0.3e-12                            # now the hand-over is larger
+    for pts in ([one, two], [two, one]):
+        assert arc_energy(res, pts, vdd, own) == pytest.approx((vdd * 0.3 - load * vdd ** 2 - own) / 2)
