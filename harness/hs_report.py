@@ -393,8 +393,8 @@ def arbiter_section(cell, rs):
     L += ["", "The tests (tests/test_handshake_mutex.py) run the harness on the cell at tt and "
           "ss, re-measure the request sweep's settled ends with a transient of their own (own "
           "deck, waves read and crossed in numpy) within 10 % or 5 ps, and run a copy of the "
-          "extraction with its two grant ports swapped, which must fail the bench's grant "
-          "check.", ""]
+          "extraction with its two grants swapped (G1 and G2 exchanged in its body, so that "
+          "port G1 is the second request's grant), which must fail the bench's grant check.", ""]
     L += skew_lines(cell)
     L += ["Plots (delay against offset): "
           + ", ".join(f"`build/harness/{cell}/{cell}_handshake_{r['corner']}.png`" for r in rs),

@@ -268,7 +268,7 @@ def test_cell_delay_is_the_larger_settled_end_of_the_request_sweep(larger, order
 
 
 def test_an_output_at_neither_end_has_no_settled_delay():
-    pts = grant_points([0.3] * 4, [0.3] * 4)
+    pts = grant_points([0.3] * 5, [0.3] * 4)
     with pytest.raises(hs.HarnessError, match="moved at neither end"):
         hs.summary([p for p in pts if p["x"] != max(q["x"] for q in pts)] +
                    [{"x": 9, "offset": 9, "outputs": {}}, {"x": -9, "offset": -9, "outputs": {}}],
@@ -407,13 +407,18 @@ def test_settled_ends_agree_with_an_independent_transient(real, tmp_path):
 
 
 def swapped_grants(folder):
-    """A copy of the extraction with G1 and G2 exchanged on its .subckt line."""
-    text = (REPO / "build" / CELL / f"{CELL}.pex.spice").read_text()
-    head = f".subckt {CELL} G1 G2 "
-    assert text.count(head) == 1, "the extraction's port order changed"
+    """A copy of the extraction whose port G1 is the latch's second grant and G2 its
+    first: the names G1 and G2 exchanged in the body, the .subckt line as it was. (Only
+    reordering the .subckt line changes nothing: the benches connect ports by name.)"""
+    lines = (REPO / "build" / CELL / f"{CELL}.pex.spice").read_text().splitlines()
+    k = next(i for i, l in enumerate(lines) if l.lower().startswith(f".subckt {CELL} "))
+    swap = {"G1": "G2", "G2": "G1"}
+    body = [re.sub(r"(?<![\w#])(G1|G2)(?![\w#])", lambda m: swap[m.group(1)], l)
+            for l in lines[k + 1:]]
+    assert body != lines[k + 1:], "no grant net in the extraction's body"
     path = folder / f"{CELL}.spice"
     path.write_text(f"* DELIBERATE TEST BUG (tests/test_handshake_mutex.py): {CELL} with its "
-                    "grant ports G1 and G2 swapped\n" + text.replace(head, f".subckt {CELL} G2 G1 "))
+                    "grants G1 and G2 swapped\n" + "\n".join(lines[:k + 1] + body) + "\n")
     return path
 
 
