@@ -298,6 +298,26 @@ def plot(results, desc, png):
     tmp.replace(png)
 
 
+def provenance(argv):
+    """The run that made the figures, for the reports that cite them: the command (paths
+    under the repository written relative to it) and the commit, marked where the
+    working tree differed from it. Written down only; nothing is judged by it."""
+    import subprocess
+    from common.paths import REPO
+
+    def rel(a):
+        try:
+            return str(Path(a).resolve().relative_to(REPO))
+        except ValueError:
+            return a
+    git = lambda *c: subprocess.run(["git", *c], cwd=REPO, capture_output=True, text=True)
+    head = git("rev-parse", "--short", "HEAD")
+    dirty = git("status", "--porcelain", "--untracked-files=no").stdout.strip()
+    commit = head.stdout.strip() if head.returncode == 0 else "unknown (no git)"
+    return dict(command="python -m signoff.mutex_sweep " + " ".join(rel(a) for a in argv),
+                commit=commit + (" with uncommitted changes" if dirty else ""))
+
+
 def write_json(path, data):
     """All or nothing: a temporary file renamed into place."""
     import json
@@ -317,6 +337,7 @@ def check(netlist, desc, outdir, corners=("tt", "ss"), skews=GRID_PS):
 
 @main_guard
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("netlist")
     ap.add_argument("cell")
@@ -337,7 +358,8 @@ def main(argv=None):
         ok, results, texts = check(a.netlist, desc, a.outdir, corners)
         plot(results, desc, Path(a.outdir) / "skew_sweep.png")
         write_json(Path(a.outdir) / "skew.json", dict(
-            cell=desc.name, netlist=Path(a.netlist).name, ok=ok, grid_ps=list(GRID_PS),
+            cell=desc.name, netlist=Path(a.netlist).name, ok=ok, run=provenance(argv),
+            grid_ps=list(GRID_PS),
             refine=REFINE, overlap_frac=OVERLAP_FRAC, settle_ns=SETTLE_NS,
             corners={c: dict(vdd=sb.CORNERS[c][1], points=results[c]) for c in corners}))
     except (SweepError, sb.BenchError) as e:

@@ -273,9 +273,19 @@ handshake cells, each on its signed-off extraction, at tt and ss:
   later, and Y is checked every cycle;
 - gmin is 1e-15 S, so the still patterns give the Liberty leakage.
 
-For the arbiter the request-skew sweep of its sign-off (above) is that sweep, and
-its patterns are 4-phase handshakes of both requesters (`reports/harness_handshake.md`
-says how). One ngspice session per cell and corner, two at once.
+For the arbiter (ec_mutex_1), R2's request is swept after R1's on the same grid:
+- the winner is the grant that ends high, and the delay runs from the earlier request;
+- within +-2.5 ps at the pins (the grid's zero point) the description's race (X)
+  applies, and only one grant at the end is asserted;
+- the smaller grant stays under 0.1 x VDD at every point and in every pattern;
+- a release sweep starts from G1 held;
+- its cycle is a full 4-phase handshake of both requesters at 8 ns (4 ns is too
+  short for the grant at ss), grants checked three times a cycle;
+- its delay for PDP is the larger uncontested request-to-grant delay.
+
+The report also cites the sign-off's request-skew sweep (`build/ec_mutex_1/skew/skew.json`,
+which names its command and commit), the mission's proof for the arbiter. One ngspice
+session per cell and corner, two at once.
 
 ## Environment
 

@@ -45,7 +45,6 @@ Kinds: cell, block, structure, view, proof, planted fault, CI check, next.
 | KLayout XOR against the kit's cells | CI check | CI | "a KLayout XOR of diffusion, poly and first metal finds no cell equal to a kit cell" | not built |
 | stated swing of reduced-swing cells | CI check | CI | "reduced-swing cells must also reach a stated swing" | no such check (no reduced-swing cell yet; ec_dff_saff_1 may be one) |
 | CI order: central cells and block first | CI check | CI | "the central cells and, for row cells, the routed block come first, sequential cells with their Liberty arcs, and more cells only after these pass" | pytest runs every test; no stage stops the later ones when the central cells fail |
-| harness on ec_mutex_1 | proof | Release 1: central cells | "The harness runs on these cells and on dfxtp_1." | the handshake harness (harness/handshake.py, reports/harness_handshake.md) runs on ec_c2_1 and ec_c2a_1 at tt and ss; an arbiter has no plan in it yet (its power patterns and PDP) |
 | hold-race test of the hybrid cells | proof | Release 2: timing views | "Hybrid cells (HLFF, SDFF) get a hold-race test: a back-to-back shift pair with zero logic between the stages." | not built |
 | ring period prediction | proof | Release 3: proof | "Ring period predicted post-extraction at both corners." | not built |
 | offset macro's setup match | proof | Release 3: proof | "The offset macro's measured setup matches the cell's Liberty value within the macro's tap step." | not built |
