@@ -52,7 +52,7 @@ def _row(what, kind="cell"):
 
 
 def test_built_cell_listed_as_not_built_fails(tmp_path):
-    path = _copy(tmp_path, "| ec_mutex_1 |", _row("ec_c2a_1") + "| ec_mutex_1 |")
+    path = _copy(tmp_path, "| ec_dff_ppc603_1 |", _row("ec_c2a_1") + "| ec_dff_ppc603_1 |")
     assert any("ec_c2a_1 is listed as not built, but cells/ec_c2a_1 is signed off" in p
                for p in unmet.problems(unmet=path))
 
@@ -63,7 +63,7 @@ def test_dropped_row_of_an_unbuilt_cell_fails(tmp_path):
 
 
 def test_cell_row_not_planned_fails(tmp_path):
-    path = _copy(tmp_path, "| ec_mutex_1 |", _row("ec_nothing_1") + "| ec_mutex_1 |")
+    path = _copy(tmp_path, "| ec_dff_ppc603_1 |", _row("ec_nothing_1") + "| ec_dff_ppc603_1 |")
     assert any("cell ec_nothing_1 is not in" in p for p in unmet.problems(unmet=path))
 
 
@@ -83,9 +83,9 @@ def test_the_copy_of_cells_passes(tmp_path):
 
 def test_cell_folder_without_description_fails(tmp_path):
     cells = _cells_copy(tmp_path)
-    (cells / "ec_mutex_1").mkdir()
-    (cells / "ec_mutex_1" / "ec_mutex_1.stick").write_text("cell ec_mutex_1 sites 9 rows 2\n")
-    assert any("ec_mutex_1: no description ec_mutex_1.toml, so CI does not sign this cell off" in p
+    (cells / "ec_latch_1").mkdir()
+    (cells / "ec_latch_1" / "ec_latch_1.stick").write_text("cell ec_latch_1 sites 9 rows 1\n")
+    assert any("ec_latch_1: no description ec_latch_1.toml, so CI does not sign this cell off" in p
                for p in unmet.problems(cells=cells))
 
 
