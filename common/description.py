@@ -419,7 +419,7 @@ def _read_statetable(d, st, text, err):
 
 def _check_arbiter(d, text, err):
     """An arbiter: its inputs are requests, its outputs grants, one per request; no
-    stable state holds two grants up, and a request alone is granted."""
+    row that decides the next state raises two grants, and a request alone is granted."""
     path = d.path
     if len(d.inputs) != len(d.outputs) or \
             any(d.pins[p].role != "request" for p in d.inputs) or \

@@ -32,6 +32,20 @@ def uw(v):
     return "0" if abs(v) < 1e-6 else f"{v:.4g}"
 
 
+def power_table(rs, ins):
+    """The power table of a cell's section: per corner and pattern, internal, each
+    input's local power, total (uW) and PDP (fJ)."""
+    L = ["| corner | pattern | internal | " + " | ".join(f"local {p}" for p in ins)
+         + " | total | PDP |", "|---|---|---|" + "---|" * len(ins) + "---|---|"]
+    for r in rs:
+        for name, pw in r["power"].items():
+            w = pw["power_uW"]
+            L.append(f"| {r['corner']} | {name} | {uw(w['internal'])} | "
+                     + " | ".join(uw(w[i]) for i in ins)
+                     + f" | {uw(w['total'])} | {pw['pdp_fJ']:.4g} |")
+    return L
+
+
 def edge_of(sw):
     return "rise" if sw["new"] > sw["old"] else "fall"
 
@@ -187,14 +201,7 @@ def section(cell, rs):
           "x total power in fJ. All ones and all zeros move no input: their power is the "
           f"cell's leakage (ngspice's gmin at {rs[0]['bench']['gmin_S']:g} S, far below its "
           "default, which would add more than the leakage).", "",
-          "| corner | pattern | internal | " + " | ".join(f"local {p}" for p in ins)
-          + " | total | PDP |", "|---|---|---|" + "---|" * len(ins) + "---|---|"]
-    for r in rs:
-        for name, p in r["power"].items():
-            w = p["power_uW"]
-            L.append(f"| {r['corner']} | {name} | {uw(w['internal'])} | "
-                     + " | ".join(uw(w[i]) for i in ins)
-                     + f" | {uw(w['total'])} | {p['pdp_fJ']:.4g} |")
+          ] + power_table(rs, ins)
     L += ["", "Plots (delay against offset): "
           + ", ".join(f"`build/harness/{cell}/{cell}_handshake_{r['corner']}.png`" for r in rs),
           ""]
@@ -382,14 +389,7 @@ def arbiter_section(cell, rs):
           "fJ. Every cycle of every pattern is one full handshake of each requester, so all "
           "ones and all zeros draw power as the others do; the cell being symmetric, the four "
           "patterns differ only in which request comes first.", "",
-          "| corner | pattern | internal | " + " | ".join(f"local {p}" for p in ins)
-          + " | total | PDP |", "|---|---|---|" + "---|" * len(ins) + "---|---|"]
-    for r in rs:
-        for name, pw in r["power"].items():
-            w = pw["power_uW"]
-            L.append(f"| {r['corner']} | {name} | {uw(w['internal'])} | "
-                     + " | ".join(uw(w[i]) for i in ins)
-                     + f" | {uw(w['total'])} | {pw['pdp_fJ']:.4g} |")
+          ] + power_table(rs, ins)
     L += ["", "The tests (tests/test_handshake_mutex.py) run the harness on the cell at tt and "
           "ss, re-measure the request sweep's settled ends with a transient of their own (own "
           "deck, waves read and crossed in numpy) within 10 % or 5 ps, and run a copy of the "
