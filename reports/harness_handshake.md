@@ -162,7 +162,7 @@ Plots (delay against offset): `build/harness/ec_c2a_1/ec_c2a_1_handshake_tt.png`
 
 ## ec_mutex_1
 
-Run: `python -m harness.handshake ec_mutex_1 --report` at commit cef6ea7 (tt, ss). Netlist: the cell's signed-off extraction with parasitic capacitances (`build/ec_mutex_1/ec_mutex_1.pex.spice`).
+Run: `python -m harness.handshake ec_mutex_1 --report` at commit d393e70 (tt, ss). Netlist: the cell's signed-off extraction with parasitic capacitances (`build/ec_mutex_1/ec_mutex_1.pex.spice`).
 
 ### Bench of the arbiter
 
@@ -248,7 +248,7 @@ The tests (tests/test_handshake_mutex.py) run the harness on the cell at tt and 
 
 ### The sign-off's request-skew sweep
 
-The mission's proof that the two grants are never up together is the sign-off's skew sweep (signoff/mutex_sweep.py; `cells/ec_mutex_1/README.md`), not this harness: R2's source after R1's from -100 to +100 ps, 51 skews and 24 bisections towards the latch's balance, each request through a kit inv_1, each grant into one. Cited from `build/ec_mutex_1/skew/skew.json` (ec_mutex_1.pex.spice, verdict PASS), made by `python -m signoff.cell ec_mutex_1` (its stage skew) or `python -m signoff.mutex_sweep build/ec_mutex_1/ec_mutex_1.pex.spice ec_mutex_1 build/ec_mutex_1/skew`; the file names neither its command nor its commit. It was written 2026-12-17 09:07 UTC; when this report was written, HEAD was cef6ea7.
+The mission's proof that the two grants are never up together is the sign-off's skew sweep (signoff/mutex_sweep.py; `cells/ec_mutex_1/README.md`), not this harness: R2's source after R1's from -100 to +100 ps, 51 skews and 24 bisections towards the latch's balance, each request through a kit inv_1, each grant into one. Cited from `build/ec_mutex_1/skew/skew.json` (ec_mutex_1.pex.spice, verdict PASS), made by `python -m signoff.mutex_sweep build/ec_mutex_1/ec_mutex_1.pex.spice ec_mutex_1 build/ec_mutex_1/skew --corners tt,ss --desc cells/ec_mutex_1/ec_mutex_1.toml` at commit d393e70.
 
 | corner | skews | worst overlap (smaller grant) | at skew (ps) | slowest settle (first request to the grant's last rise through 90 %) | at skew (ps) | settle bound |
 |---|---|---|---|---|---|---|
