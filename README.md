@@ -15,8 +15,8 @@ height, 7 sites, at its floor: 17.52 um2 against the kit's
 `sky130_fd_sc_hd__dfxtp_1` at 20.02 um2; `reports/area.md`), and `ec_mutex_1`,
 a two-way mutual-exclusion element (a cross-coupled NAND2 latch with a
 metastability filter on each grant, 12 transistors, double height, 5 sites, at
-its floor: 12.51 um2; its request-skew sweep proves that it never raises both
-grants; `cells/ec_mutex_1/README.md`). One routed block
+its floor: 12.51 um2; its request-skew sweep on the extracted netlist finds no
+skew, down to the latch's balance, at which both grants rise; `cells/ec_mutex_1/README.md`). One routed block
 holds a 4-stage C-element FIFO control and one flip-flop on a double-height
 row. The flip-flop harness (`reports/harness_dfxtp_1.md`, proven on `dfxtp_1`)
 puts `ec_dff_c2mos_1` beside `dfxtp_1` on one bench (`reports/dff_compare.md`),
