@@ -219,11 +219,12 @@ def skew_path(cell, build=None):
 
 def skew_worst(corner_points):
     """Per corner: (the largest overlap (V) and its skew, the slowest settle (ns) and its
-    skew; a point that never settled is the slowest, as None)."""
+    skew; a point that never settled is the slowest, as None), as the sweep judges them
+    (signoff.mutex_sweep.worst)."""
+    from signoff.mutex_sweep import worst
     out = {}
     for c, pts in corner_points.items():
-        big = max(pts, key=lambda p: p["overlap_v"])
-        slow = max(pts, key=lambda p: float("inf") if p["settle_ns"] is None else p["settle_ns"])
+        big, slow = worst(pts)
         out[c] = (big["overlap_v"], big["skew_ps"], slow["settle_ns"], slow["skew_ps"])
     return out
 

@@ -37,6 +37,7 @@ schematic 0.1 ps away the smaller grant reached 37 mV): the bisections find it, 
 the real cell runs the same grid and the same bisections.
 """
 import argparse
+import json
 import sys
 from pathlib import Path
 
@@ -45,6 +46,7 @@ import numpy as np
 from common import description, kit
 from common.kit import main_guard
 from signoff import spicebench as sb
+from views.liberty import write_atomic
 
 INV = "sky130_fd_sc_hd__inv_1"
 # skew of R2's source after R1's (ps); dense near zero, where the latch balances
@@ -144,21 +146,13 @@ def read_wave(path):
     return tuple(a[:, k] for k in range(5))
 
 
-def rise_time(t, v, level):
-    """The first time v rises through level (linear between points), or None."""
+def rise_through(t, v, level, last=False):
+    """The first (last: the last) time v rises through level, linear between points;
+    None if it never does."""
     up = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
     if not len(up):
         return None
-    i = up[0]
-    return t[i] + (level - v[i]) / (v[i + 1] - v[i]) * (t[i + 1] - t[i])
-
-
-def last_rise(t, v, level):
-    """The last time v rises through level, or None if it never does."""
-    up = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
-    if not len(up):
-        return None
-    i = up[-1]
+    i = up[-1 if last else 0]
     return t[i] + (level - v[i]) / (v[i + 1] - v[i]) * (t[i + 1] - t[i])
 
 
@@ -178,12 +172,12 @@ def judge(t, r1, r2, g1, g2, vdd, skew_ps, settle_ns):
     winner = hi[0] if len(hi) == 1 and len(lo) == 1 else None
     if winner is None:
         why.append(f"not exactly one grant at the end: G1 {ends[0]:.3f} V, G2 {ends[1]:.3f} V")
-    a, b = rise_time(t, r1, vdd / 2), rise_time(t, r2, vdd / 2)
+    a, b = rise_through(t, r1, vdd / 2), rise_through(t, r2, vdd / 2)
     if a is None or b is None:
         raise SweepError(f"skew {skew_ps} ps: a request never rose at the pin")
     settle = None
     if winner is not None:
-        up = last_rise(t, (g1, g2)[winner], END_HI * vdd)
+        up = rise_through(t, (g1, g2)[winner], END_HI * vdd, last=True)
         settle = None if up is None else (up - min(a, b)) * 1e9
         if settle is None:
             why.append("the winning grant never rose through 90 % of VDD")
@@ -318,14 +312,6 @@ def provenance(argv):
                 commit=commit + (" with uncommitted changes" if dirty else ""))
 
 
-def write_json(path, data):
-    """All or nothing: a temporary file renamed into place."""
-    import json
-    tmp = Path(str(path) + ".tmp")
-    tmp.write_text(json.dumps(data, indent=1) + "\n")
-    tmp.replace(path)
-
-
 def check(netlist, desc, outdir, corners=("tt", "ss"), skews=GRID_PS):
     """Every corner (two ngspice at most at once): (ok, {corner: points}, {corner: text})."""
     pins(desc)
@@ -357,11 +343,12 @@ def main(argv=None):
     try:
         ok, results, texts = check(a.netlist, desc, a.outdir, corners)
         plot(results, desc, Path(a.outdir) / "skew_sweep.png")
-        write_json(Path(a.outdir) / "skew.json", dict(
+        write_atomic(Path(a.outdir) / "skew.json", json.dumps(dict(
             cell=desc.name, netlist=Path(a.netlist).name, ok=ok, run=provenance(argv),
             grid_ps=list(GRID_PS),
             refine=REFINE, overlap_frac=OVERLAP_FRAC, settle_ns=SETTLE_NS,
-            corners={c: dict(vdd=sb.CORNERS[c][1], points=results[c]) for c in corners}))
+            corners={c: dict(vdd=sb.CORNERS[c][1], points=results[c]) for c in corners}),
+            indent=1) + "\n")
     except (SweepError, sb.BenchError) as e:
         print(f"mutex_sweep: FAIL: {e}", file=sys.stderr)
         return 1

@@ -50,3 +50,13 @@ def faulted(tmp_path, cell, old, new):
     path = tmp_path / f"{cell}.stick"
     path.write_text(text.replace(old, new, 1))
     return Signoff(cell, stick=path, out=tmp_path / "build")
+
+
+def one_clear_line(r, code, *words):
+    """A command-line run that failed with exit `code` and one line on stderr (no
+    traceback) holding every one of `words`."""
+    assert r.returncode == code, r.stdout + r.stderr
+    lines = r.stderr.strip().splitlines()
+    assert len(lines) == 1 and "Traceback" not in r.stderr, r.stderr
+    for w in words:
+        assert w in lines[0], lines[0]

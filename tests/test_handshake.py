@@ -20,6 +20,7 @@ from harness import hs_bench as hb
 from harness import hs_report, power, report
 from harness.session import Session
 from signoff import spicebench as sb
+from conftest import one_clear_line
 
 CASES = REPO / "tests/cases"
 CELLS = ("ec_c2_1", "ec_c2a_1")
@@ -261,14 +262,6 @@ def cli(args, build, **env):
     e = dict(os.environ, EC_BUILD=str(build), **env)
     return subprocess.run([sys.executable, "-m", "harness.handshake", *map(str, args)],
                           cwd=REPO, env=e, capture_output=True, text=True)
-
-
-def one_clear_line(r, code, *words):
-    assert r.returncode == code, r.stdout + r.stderr
-    lines = r.stderr.strip().splitlines()
-    assert len(lines) == 1 and "Traceback" not in r.stderr, r.stderr
-    for w in words:
-        assert w in lines[0], lines[0]
 
 
 def no_results(build):

@@ -20,6 +20,8 @@ from harness import hs_bench as hb
 from harness import hs_report, netlists, power, report
 from harness.session import Session
 from signoff import spicebench as sb
+from conftest import one_clear_line
+from test_handshake import cli  # the handshake harness's command line
 
 CELL = "ec_mutex_1"
 CORNERS = ("tt", "ss")
@@ -291,22 +293,6 @@ def test_skew_citation_absent_says_not_run(tmp_path):
 
 
 # ---------------------------------------------------------------- bad input, one line
-
-def cli(args, build, **env):
-    import os
-    import sys
-    e = dict(os.environ, EC_BUILD=str(build), **env)
-    return subprocess.run([sys.executable, "-m", "harness.handshake", *map(str, args)],
-                          cwd=REPO, env=e, capture_output=True, text=True)
-
-
-def one_clear_line(r, code, *words):
-    assert r.returncode == code, r.stdout + r.stderr
-    lines = r.stderr.strip().splitlines()
-    assert len(lines) == 1 and "Traceback" not in r.stderr, r.stderr
-    for w in words:
-        assert w in lines[0], lines[0]
-
 
 @pytest.mark.parametrize("args,words", [
     ([CELL, "--corners", "tt"], ["harness: no netlist", "sign the cell off first"]),

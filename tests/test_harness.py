@@ -12,6 +12,7 @@ import pytest
 from common.paths import REPO
 from harness import checks, power, recheck, report
 from harness.sweep import Counts, Point, SweepError, find
+from conftest import one_clear_line
 
 CASES = REPO / "tests/cases"
 CURVES = json.loads((CASES / "harness_curves.json").read_text())["curves"]
@@ -280,14 +281,6 @@ def cli(args, build, **env):
     e = dict(os.environ, EC_BUILD=str(build), **env)
     return subprocess.run([sys.executable, "-m", "harness.run", *map(str, args)], cwd=REPO,
                           env=e, capture_output=True, text=True)
-
-
-def one_clear_line(r, code, *words):
-    assert r.returncode == code, r.stdout + r.stderr
-    lines = r.stderr.strip().splitlines()
-    assert len(lines) == 1 and "Traceback" not in r.stderr, r.stderr
-    for w in words:
-        assert w in lines[0], lines[0]
 
 
 def no_results(build):
