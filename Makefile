@@ -4,6 +4,9 @@
 #   make test             the test suite (planted faults included)
 #   make cell CELL=name   sign off one cell by name (check mode: committed views must match)
 #   make block            place, route and sign off the block
+#   make orfs             the test design of every cell through OpenROAD-flow-scripts with the
+#                         library's recipe (orfs/ectype_ring.mk), and the recipe's checks
+#   make orfs-gcd         ORFS's gcd as shipped and with the recipe; writes reports/orfs_gcd.md
 #   make harness CELL=c   the flip-flop harness at tt and ss: prints its table, writes its report
 #   make reports          area, topology, harness of dfxtp_1, our flip-flops beside it, the handshake
 #                         cells' harness
@@ -18,7 +21,7 @@ HANDSHAKE_CELLS ?= ec_c2_1 ec_c2a_1 ec_mutex_1
 VPY := .venv/bin/python
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: venv library cell block harness test bench reports
+.PHONY: venv library cell block orfs orfs-gcd harness test bench reports
 
 venv:
 	bash scripts/setup_venv.sh
@@ -28,6 +31,7 @@ library: venv
 	$(VPY) -m views.library
 	for f in lib/*.lib; do $(VPY) -m signoff.library_check $$f || exit 1; done
 	$(VPY) -m block.build build/block
+	$(VPY) -m orfs.run ec_cells --decks
 	$(MAKE) reports
 
 reports: venv
@@ -42,6 +46,12 @@ cell: venv
 
 block: venv
 	$(VPY) -m block.build build/block
+
+orfs: venv
+	$(VPY) -m orfs.run ec_cells --decks
+
+orfs-gcd: venv
+	$(VPY) -m orfs.gcd_report
 
 harness: venv
 	$(VPY) -m harness.run $(CELL) --report

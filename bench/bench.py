@@ -1,5 +1,6 @@
-"""Wall time of each stage, for every cell of the library, the routed block,
-the flip-flop harness on the kit's dfxtp_1, the handshake harness on the handshake
+"""Wall time of each stage, for every cell of the library, the routed block, the
+OpenROAD-flow-scripts flows (the test design ec_cells and ORFS's gcd, with the recipe and
+as shipped, Verilog to 6_final.gds, and the recipe's checks), the flip-flop harness on the kit's dfxtp_1, the handshake harness on the handshake
 cells and the setup and hold tables of our flip-flops at each corner. Prints,
 asserts nothing.
 
@@ -22,9 +23,27 @@ from harness import bench as hbench
 from harness import handshake
 from harness import run as harness
 from signoff.cell import Signoff
+from orfs import run as orfs
 
 HARNESS_CELL = "sky130_fd_sc_hd__dfxtp_1"
 HANDSHAKE_CELLS = ("ec_c2_1", "ec_c2a_1", "ec_mutex_1")    # as the Makefile's reports target
+
+
+def orfs_flows(out: Path) -> dict:
+    """Wall time of each ORFS flow (Verilog to 6_final.gds) and of the recipe's checks."""
+    times = {}
+    for design, shipped, decks in (("ec_cells", False, True), ("gcd", False, False),
+                                   ("gcd", True, False)):
+        name = design + (" as shipped" if shipped else " with the recipe")
+        work = out / (design + ("_shipped" if shipped else ""))
+        f = orfs.flow(design, work, shipped)
+        times[f"{name}: flow"] = f["seconds"]
+        if not shipped:
+            t = time.monotonic()
+            orfs.ec_check(design, work, f["config"], decks)
+            times[f"{name}: ec-check{' with both decks' if decks else ''}"] = \
+                time.monotonic() - t
+    return times
 
 
 @main_guard
@@ -37,6 +56,8 @@ def main(argv):
     t1 = time.monotonic()
     block.build(out / "block")
     t2 = time.monotonic()
+    flows = orfs_flows(out / "orfs")
+    t2_orfs = time.monotonic()
     results = harness.run_cell(HARNESS_CELL, ["tt", "ss"], hbench.Spec())
     t3 = time.monotonic()
     hs_results = {c: handshake.run_cell(c, ["tt", "ss"]) for c in HANDSHAKE_CELLS}
@@ -47,6 +68,9 @@ def main(argv):
     for line in (out / "block" / "timings.txt").read_text().splitlines()[1:]:
         print(f"{'block':<10} {line}")
     print(f"{'block':<10} {'(with python)':<17}{t2 - t1:8.2f}")
+    print(f"\nOpenROAD-flow-scripts, NUM_CORES={orfs.cores()}:")
+    for name, t in flows.items():
+        print(f"  {name:<48}{t:8.1f}")
     print(f"\nharness {HARNESS_CELL}, one session per netlist and corner:")
     print(f"  {'netlist':<10}{'corner':<7}{'seconds':>8}{'model load':>11}{'transients':>11}"
           f"{'s/transient':>12}")
@@ -54,7 +78,7 @@ def main(argv):
         per = (r["seconds"] - r["model_load_seconds"]) / r["transients"]
         print(f"  {r['variant']:<10}{r['corner']:<7}{r['seconds']:8.1f}"
               f"{r['model_load_seconds']:11.1f}{r['transients']:11d}{per:12.3f}")
-    print(f"  {'all, two at a time (with extraction and plots)':<47}{t3 - t2:8.1f}")
+    print(f"  {'all, two at a time (with extraction and plots)':<47}{t3 - t2_orfs:8.1f}")
     print("\nhandshake harness, one session per cell and corner (two at a time):")
     print(f"  {'cell':<12}{'corner':<7}{'seconds':>8}{'model load':>11}{'transients':>11}"
           f"{'s/transient':>12}")

@@ -298,8 +298,8 @@ def merge_gds(out: Path, cells: list) -> Path:
 METALS, PIN_DT, DRAWING_DT = range(67, 73), 16, 20
 
 
-def pins_to_drawing(gds: Path):
-    """Copy every top-cell metal pin shape (datatype 16) onto the drawing datatype (20).
+def pins_to_drawing(gds: Path, top: str = TOP):
+    """Copy every metal pin shape (datatype 16) of cell top onto the drawing datatype (20).
 
     def2stream writes the block's IO and power pins on the pin datatype only. They are
     real metal, and sky130A.lydrc and Magic count them as such, but sky130A_mr.drc counts
@@ -307,18 +307,21 @@ def pins_to_drawing(gds: Path):
     met3 minimum area). Drawing the pins as metal is the truth, not a waiver."""
     ly = db.Layout()
     ly.read(str(gds))
-    top = ly.cell(TOP)
+    cell = ly.cell(top)
+    if cell is None:
+        raise ToolError(f"{gds}: no cell {top}")
     for layer in METALS:
         pin = ly.find_layer(layer, PIN_DT)
         if pin is not None:
-            top.shapes(ly.layer(layer, DRAWING_DT)).insert(top.shapes(pin))
+            cell.shapes(ly.layer(layer, DRAWING_DT)).insert(cell.shapes(pin))
     ly.write(str(gds))
 
 
-def drc_magic(out: Path, gds: Path) -> int:
+def drc_magic(out: Path, gds: Path, top: str = TOP) -> int:
+    """Magic drc(full) errors in cell top of gds (Magic's own count)."""
     text = magic(out, f"""
 gds read {gds}
-load {TOP}
+load {top}
 select top cell
 drc style drc(full)
 drc check
@@ -355,15 +358,19 @@ def drc_mr(out: Path, gds: Path) -> int:
     return len(mr_drc(gds, out / "drc_mr", top=TOP))
 
 
-def extract(out: Path, gds: Path) -> Path:
-    sp = out / f"{TOP}_extracted.spice"
+def extract(out: Path, gds: Path, top: str = TOP) -> Path:
+    """Magic's LVS netlist of cell top of gds, OUT/<top>_extracted.spice. `extract no all`
+    leaves out the capacitances, which `ext2spice lvs` does not write anyway: on ORFS's
+    gcd the same netlist came in 5 s instead of 5 minutes."""
+    sp = out / f"{top}_extracted.spice"
     fresh(sp)
     (out / "ext").mkdir(exist_ok=True)
     magic(out, f"""
 gds read {gds}
-load {TOP}
+load {top}
 select top cell
 extract path {out / 'ext'}
+extract no all
 extract all
 ext2spice lvs
 ext2spice -p {out / 'ext'} -o {sp}
@@ -373,11 +380,12 @@ ext2spice -p {out / 'ext'} -o {sp}
     return sp
 
 
-def lvs(out: Path, layout_spice: Path, ref_verilog: Path, cell_spices, subdir="lvs"):
+def lvs(out: Path, layout_spice: Path, ref_verilog: Path, cell_spices, subdir="lvs",
+        top: str = TOP):
     """signoff.lvs: layout netlist against the power-pin Verilog, read after the kit's
     SPICE and our cells' reference SPICE (cell_spices). Returns (ok, reason)."""
     refs = [str(kit.hd("spice", "sky130_fd_sc_hd.spice")), *map(str, cell_spices)]
-    return signoff_lvs(layout_spice, ref_verilog, TOP, out / subdir, ref_extra=refs)
+    return signoff_lvs(layout_spice, ref_verilog, top, out / subdir, ref_extra=refs)
 
 
 # ---------------------------------------------------------------- main
@@ -483,11 +491,13 @@ def followpins(text: str) -> dict:
     return rails
 
 
-def double_height_placement(def_path: Path, masters) -> list:
+def double_height_placement(def_path: Path, masters, ground="VGND", power="VPWR",
+                            site="unithd") -> list:
     """Where each instance of a double-height cell (masters) sits in the routed DEF, and
-    whether that is right: on a row of its own site at its y, on a site of that row, in N
-    or FS (the cell's VGND rails then lie on the row's outer edges), and the PDN's met1
-    rails under it are VGND at its bottom and top edges and VPWR in its middle."""
+    whether that is right: on a row of its own site (not site, the single rows') at its y,
+    on a site of that row, in N or FS (the cell's VGND rails then lie on the row's outer
+    edges), and the PDN's met1 rails under it are the ground net at its bottom and top
+    edges and the power net in its middle (ORFS's sky130hd names them VSS and VDD)."""
     text = def_path.read_text()
     units = re.search(r"UNITS DISTANCE MICRONS (\d+)", text)
     if not units or "\nSPECIALNETS" not in text or "END COMPONENTS" not in text:
@@ -507,10 +517,10 @@ def double_height_placement(def_path: Path, masters) -> list:
         if master not in masters:
             continue
         x, y = int(x), int(y)
-        row = next((r for r in rows if r["y"] == y and r["site"] != "unithd"
+        row = next((r for r in rows if r["y"] == y and r["site"] != site
                     and r["x"] <= x < r["x"] + r["count"] * r["step"]
                     and (x - r["x"]) % r["step"] == 0), None)
-        rails_ok = rail("VGND", x, y) and rail("VGND", x, y + h) and rail("VPWR", x, y + h // 2)
+        rails_ok = rail(ground, x, y) and rail(ground, x, y + h) and rail(power, x, y + h // 2)
         found.append(dict(inst=inst, master=master, x_um=x / units, y_um=y / units,
                           orient=orient, row=row["name"] if row else None,
                           site=row["site"] if row else None, rails_ok=rails_ok,

@@ -32,7 +32,7 @@ OpenROAD/OpenSTA, Icarus Verilog and the sky130A kit at `$PDK_ROOT`, as on the
 `chip` image), from the repository root:
 
 ```
-make library    # every cell through sign-off, its views and reports (harness included), and the routed block
+make library    # every cell through sign-off, its views and reports (harness included), the routed block and the ORFS test design
 make test       # the test suite, planted faults included (about 35 minutes on 2 cores, fresh venv included)
 ```
 
@@ -48,6 +48,9 @@ Other targets:
 make cell CELL=ec_c2_1   # sign off one cell by name; committed LEF/Liberty must match
 make block               # place, route and sign off the FIFO block and its double-height
                          # flip-flop ec_dff_c2mos_1, signed off first (build/block)
+make orfs                # the test design of every cell through OpenROAD-flow-scripts with the
+                         # recipe, and the recipe's checks, both KLayout decks included (build/orfs)
+make orfs-gcd            # ORFS's gcd as shipped and with the recipe: reports/orfs_gcd.md
 make harness CELL=sky130_fd_sc_hd__dfxtp_1
                          # the flip-flop harness at tt and ss: prints its table, writes
                          # reports/harness_dfxtp_1.md, JSON and plots under build/harness/
@@ -76,6 +79,7 @@ git ignores.
 | `lib/` | the library's Liberty, one file per corner (tt, ss, ff) holding every cell |
 | `harness/` | the flip-flop harness: bench, ngspice session, sweeps, power, checks, report, plots; Liberty setup and hold tables by its method (`constraints.py`); our flip-flops beside dfxtp_1 (`compare.py`); the same method on two-input handshake cells and the arbiter (`handshake.py`, `hs_bench.py`, `hs_report.py`) |
 | `block/` | the routed FIFO block with one double-height flip-flop: Verilog, OpenROAD Tcl, GDS merge, block DRC and LVS |
+| `orfs/` | the library in OpenROAD-flow-scripts: the recipe a design includes (`ectype_ring.mk`), its PDN hooks, its LVS (`lvs.py`) and checks (`check.py`, `final_check.tcl`), the test design of every cell (`designs/ec_cells/`), the runner (`run.py`) and gcd's side-by-side report (`gcd_report.py`) |
 | `bench/` | stage timings (prints, asserts nothing) |
 | `tests/` | pytest; inputs we write in `tests/cases/`, files from elsewhere in `tests/fixtures/` |
 | `reports/` | generated reports that are committed (area, topology choice, harness of dfxtp_1, flip-flop comparison, handshake cells' harness) |
@@ -151,6 +155,108 @@ under a second double row stacked on top sharing VGND. In the block, OpenROAD
 gets the site with `initialize_floorplan -additional_sites ec_dbl`; `pdngen`
 runs with the double rows taken out (KIT-NOTES), which `check_power_grid` on
 VPWR and VGND, a check of the rails under the placed flip-flop and LVS prove.
+
+## Use the library in ORFS (`orfs/`)
+
+After `make library` (which builds each cell's GDS and reference SPICE under `build/`),
+a design of OpenROAD-flow-scripts on `sky130hd` takes the library with one line at the
+end of its `config.mk`:
+
+```
+include /path/to/ectype-ring/orfs/ectype_ring.mk
+```
+
+**What it sets**, in ORFS's own variables:
+- `ADDITIONAL_LEFS`: `tech/ec_sites.lef` first (ORFS reads the tech LEF before these, and
+  a cell's site must be known before the cell; listed after it, detailed placement fails
+  with DPL-0036), then every cell's LEF;
+- `ADDITIONAL_LIBS`: the tt file, `lib/ectype_ring__tt_025C_1v80.lib`, the corner ORFS
+  times on sky130hd;
+- `ADDITIONAL_GDS`: every cell's `build/<cell>/<cell>.gds`; a missing one stops make with
+  one line naming it and asking for `make library`;
+- `ADDITIONAL_SITES`: `ec_dbl`, so that `initialize_floorplan` makes double rows;
+- `PRE_PDN_TCL` and `POST_PDN_TCL` (`orfs/pdn_pre.tcl`, `orfs/pdn_post.tcl`): pdngen's
+  followpins take each met1 rail's net from the orientation of the row under it, and a
+  double row is one row of one orientation, so it would get VDD on an outer edge, where
+  its cells have VGND (the router and the KLayout decks do not see that short; LVS
+  does). The hooks take the rows of other sites out while pdngen runs and put them back
+  after, so the rails alternate as the single rows do: VGND, VPWR, VGND under every
+  double-height cell. Hooks that the design set before the include line still run, its
+  PRE hook before the rows are taken out and its POST hook after they are back;
+- `DONT_USE_CELLS`: nothing by default. Synthesis may then map the design's plain D
+  flip-flops to the library's (every flip-flop of the library has setup and hold arcs;
+  on ORFS's gcd Yosys picks `ec_dff_c2mos_1`, the smallest cell of that function). Set
+  `EC_FLIPFLOPS = 0` before the include line to add the library's flip-flops to
+  `DONT_USE_CELLS`, for a design that wants only the C-elements and the mutex (which
+  synthesis never infers: instantiate them).
+
+**What it does not do**: time ss and ff during the flow. The other corners' files are
+`lib/ectype_ring__ss_100C_1v60.lib` and `lib/ectype_ring__ff_n40C_1v95.lib` (`EC_LIB_SS`,
+`EC_LIB_FF` in the recipe), named after the kit's own of the same corner, beside which
+they are read. ORFS times several corners through `CORNERS` and `<CORNER>_LIB_FILES`:
+
+```
+make -f $FLOW_HOME/Makefile DESIGN_CONFIG=config.mk run RUN_SCRIPT=sta.tcl CORNERS="ss ff" \
+  SS_LIB_FILES="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib <library>/lib/ectype_ring__ss_100C_1v60.lib" \
+  FF_LIB_FILES="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib <library>/lib/ectype_ring__ff_n40C_1v95.lib"
+```
+
+with an `sta.tcl` that loads the result (`source $::env(SCRIPTS_DIR)/load.tcl`,
+`load_design 6_final.odb 6_final.sdc`) and reports with `-corner ss` and `-corner ff`.
+This was run once by hand on `ec_cells`'s result (both corners timed setup and hold at a
+flip-flop's D pin); the whole flow with `CORNERS` set was not tried. Nor does the recipe
+support another platform (sky130hs and the rest have other rows and rails), or run
+DRC: the checks below do.
+
+**LVS the user can run.** The flow's own `make lvs` fails on sky130hd as installed. After
+`make finish`, with the same `DESIGN_CONFIG`:
+
+```
+make -f $FLOW_HOME/Makefile DESIGN_CONFIG=config.mk ec-lvs
+```
+
+extracts `6_final.gds` with Magic, writes a flat power-pin netlist from `6_final.def`
+with openroad (`write_verilog` of a hierarchical `6_final.odb`, as gcd's
+`OPENROAD_HIERARCHICAL = 1` makes it, does not match even without our cells), and
+compares them with netgen and the kit's setup, the kit's `sky130_fd_sc_hd.spice` and
+our cells' reference SPICE on the reference side. It prints netgen's verdict and exits
+1 on a mismatch or a property error (`orfs/lvs.py`; work files in the run's
+`objects/.../ec_lvs`).
+
+**The recipe's checks**, `make ... ec-check` (`orfs/check.py`; `EC_DECKS=1` adds the
+decks), each of which fails on a missing or unreadable report, log, DEF or GDS:
+router violations 0 (`5_route_drc.rpt` and the last count of `5_2_route.log`);
+`check_power_grid` passes on every supply net of `6_final.odb`; every double-height
+instance sits on an `ec_dbl` row with the ground net's met1 rail under its bottom and
+top edges and the power net's under its middle (`6_final.def`); every register data
+pin has a finite setup and hold slack (`orfs/final_check.tcl`, with `6_final.spef`);
+`ec-lvs` matches; with the decks, `sky130A.lydrc` (front-end rules on),
+`sky130A_mr.drc` (feol, beol, offgrid) and Magic's `drc(full)` report 0 on `6_final.gds`
+(its pins copied to the drawing datatype, as for the block). It writes
+`ec_check.json` and `ec_check.txt` in the run's reports folder and prints the design's
+figures: flip-flops by cell, logic and core area, utilization, worst setup slack and
+TNS, timed register data pins, power.
+
+**Proof, in CI** (`tests/test_orfs.py`; each flow in its own work folder under
+`build/orfs/`, NUM_CORES from the cores the process may use, ORFS's files used in place):
+- `orfs/designs/ec_cells`: every cell of the library (four `ec_dff_c2mos_1` drawn as
+  a shift register, two more register bits that synthesis maps to it, `ec_c2_1`,
+  `ec_c2a_1`, `ec_mutex_1`) with kit `inv_1` and one clock, through `$FLOW_HOME/Makefile`
+  to `6_final.gds`, then `ec-check` with the decks: all pass;
+- ORFS's own gcd, its `config.mk` copied into the work folder with the include line
+  added: `ec-check` passes, and its register data pins timed equal those of the
+  as-shipped run (`reports/orfs_gcd.json`);
+- the planted fault: `ec_cells` through a copy of the recipe without its PDN hooks
+  (`tests/patches/orfs_recipe_no_pdn_hooks.patch`) must fail LVS and the rail check;
+- the design's own PDN hooks still run, in order; `EC_FLIPFLOPS = 0` keeps the library's
+  flip-flops out of synthesis; a missing GDS stops make with one line; LVS fails with one
+  device of a cell's reference 1.05 x the W tolerance past it and passes at 0.95 x; the
+  readers fail on missing or garbled input, and each term of the verdict fails alone.
+
+`make orfs-gcd` runs gcd as shipped and with the recipe (the decks too) and writes
+`reports/orfs_gcd.md`, side by side: flip-flops by cell, logic and core area,
+utilization, WNS and TNS at gcd's own 1.1 ns clock (which the kit-only run already
+misses), timed register data pins, power and wall time.
 
 ## Sign-off of a cell (`signoff/cell.py`)
 
