@@ -95,6 +95,12 @@ def read_final(text: str, where) -> dict:
         missing.append("EC_SUPPLY")
     if missing:
         raise ToolError(f"{where}: final_check.tcl printed no {', '.join(missing)}")
+    # the worst slack is the least over every endpoint, registers' data pins among them:
+    # one below it means a max was taken for a min somewhere
+    setups = [r["setup"] for r in out["regs"] if math.isfinite(r["setup"])]
+    if setups and min(setups) < out["ws"] - 1e-3:
+        raise ToolError(f"{where}: worst slack {out['ws']} ns is above a register pin's "
+                        f"setup slack {min(setups)} ns")
     return out
 
 

@@ -343,6 +343,17 @@ def test_read_final_refuses_missing_or_garbled_lines(old, new, words):
         check.read_final(text, "x")
 
 
+@pytest.mark.parametrize("first,second", [("2.8163", "3.4755"), ("3.4755", "2.8163")])
+def test_worst_slack_above_a_register_pin_fails_in_either_order(first, second):
+    """Both orders of two unequal register slacks: a worst slack equal to the smaller
+    reads, one equal to the larger (a max taken for the min) fails."""
+    text = GOOD_FINAL.replace("D 2.8163 1.0605", f"D {first} 1.0605").replace(
+        "D 3.4755 0.4012", f"D {second} 0.4012")
+    assert check.read_final(text.replace("EC_SLACK 1.3909", "EC_SLACK 2.8163"), "x")
+    with pytest.raises(ToolError, match="above a register pin"):
+        check.read_final(text.replace("EC_SLACK 1.3909", "EC_SLACK 3.4755"), "x")
+
+
 def test_inf_slack_is_read_as_untimed():
     text = GOOD_FINAL.replace("D 3.4755 0.4012", "D INF 0.4012").replace(
         "D 2.8163 1.0605", "D 2.8163 INF")
