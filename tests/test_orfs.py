@@ -71,7 +71,10 @@ def gcd_run(views):
 @pytest.fixture(scope="module")
 def no_hooks_run(views):
     """Deliberate test bug: ec_cells through a copy of the recipe with its PDN hooks taken
-    out (the patch); EC_HOME points the copy at the library."""
+    out (the patch); EC_HOME points the copy at the library. ORFS's own final report
+    may stop the first `make finish` on the supplies' connectivity (PSM-0069); a second
+    one writes the GDS all the same (KIT-NOTES), and the recipe's checks run on that.
+    Returns the checks' report and the first make's error (None if it passed)."""
     root = WORK / "no_hooks_recipe"
     if root.exists():
         shutil.rmtree(root)
@@ -79,8 +82,18 @@ def no_hooks_run(views):
     p = subprocess.run(["patch", "-p1", "-i", str(PATCH)], cwd=root, capture_output=True,
                        text=True)
     assert p.returncode == 0, p.stdout + p.stderr
-    return flow_and_check("ec_cells", WORK / "no_hooks", config=root / CELLS_CFG.relative_to(REPO),
-                          env_extra={"EC_HOME": str(REPO)})
+    config, work = root / CELLS_CFG.relative_to(REPO), WORK / "no_hooks"
+    env = {"EC_HOME": str(REPO)}
+    first = None
+    try:
+        run.flow("ec_cells", work, config=config, env_extra=env)
+    except ToolError as e:
+        first = str(e)
+        run.make(config, work, "finish", log="flow_again.log", env_extra=env)
+    r = run.ec_check("ec_cells", work, config, env_extra=env)
+    print(f"\nec_cells without the PDN hooks: first make {first or 'passed'}\n"
+          + (run.reports_dir(work, "ec_cells") / "ec_check.txt").read_text())
+    return r, first
 
 
 # ---------------------------------------------------------------- the test design
@@ -190,7 +203,8 @@ def test_gcd_times_as_many_register_pins_as_shipped(gcd_run):
 # ---------------------------------------------------------------- the planted fault
 
 def test_without_the_pdn_hooks_lvs_and_the_rails_fail(no_hooks_run):
-    r = no_hooks_run
+    r, first = no_hooks_run
+    assert first is None or "PSM-0069" in first, first
     assert not r["pass"]
     assert r["lvs_ok"] is False, r["lvs"]
     wrong = [p for p in r["multi_row"] if not p["ok"]]
@@ -206,7 +220,8 @@ def test_the_fault_patch_says_it_is_one():
 # ---------------------------------------------------------------- the recipe's variables
 
 def make_print(config, work, *vars_, env_extra=None):
-    env = dict(os.environ, EC_BUILD=str(BUILD), **(env_extra or {}))
+    env = dict(os.environ, EC_BUILD=str(BUILD))
+    env.update(env_extra or {})
     return subprocess.run(["make", "-s", "-f", str(run.flow_home() / "Makefile"),
                            f"DESIGN_CONFIG={config}", f"WORK_HOME={work}",
                            *[f"print-{v}" for v in vars_]], capture_output=True, text=True,
