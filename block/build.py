@@ -494,8 +494,8 @@ def followpins(text: str) -> dict:
 def double_height_placement(def_path: Path, masters, ground="VGND", power="VPWR",
                             site="unithd") -> list:
     """Where each instance of a double-height cell (masters) sits in the routed DEF, and
-    whether that is right: on a row of its own site (not site, the single rows') at its y,
-    on a site of that row, in N or FS (the cell's VGND rails then lie on the row's outer
+    whether that is right: on a row at its y whose site is not `site` (the single rows'
+    site), on a site of that row, in N or FS (the cell's VGND rails then lie on the row's outer
     edges), and the PDN's met1 rails under it are the ground net at its bottom and top
     edges and the power net in its middle (ORFS's sky130hd names them VSS and VDD)."""
     text = def_path.read_text()

@@ -21,7 +21,6 @@ Writes REPORTS_DIR/ec_check.json and .txt; exit 0 pass, 1 fail.
 import argparse
 import json
 import math
-import os
 import re
 import shutil
 import sys
@@ -197,7 +196,7 @@ def check(with_decks=False) -> dict:
     if not def_path.is_file():
         raise ToolError(f"no final DEF {def_path}")
     r["instances"] = instance_counts(def_path)
-    masters = multi_row_masters(os.environ.get("ADDITIONAL_LEFS", "").split())
+    masters = multi_row_masters(env("ADDITIONAL_LEFS").split())
     r["multi_row"] = (double_height_placement(def_path, masters, ground[0], power[0],
                                               env("PLACE_SITE"))
                       if len(ground) == 1 and len(power) == 1 else [])

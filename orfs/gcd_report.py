@@ -10,10 +10,8 @@ naming the commit and the tools' versions that made them. Exit 1 when a check fa
 """
 import hashlib
 import json
-import os
 import subprocess
 import sys
-from pathlib import Path
 
 from common import kit
 from common.paths import BUILD, REPORTS, REPO

@@ -19,7 +19,7 @@ import time
 from pathlib import Path
 
 from common import kit
-from common.paths import BUILD, REPO
+from common.paths import BUILD
 from common.run import ToolError, run
 from orfs.check import instance_counts, read_final, timing
 
@@ -65,6 +65,8 @@ def make(config: Path, work: Path, *targets, log="flow.log", env_extra=None) -> 
     ToolError naming its log."""
     env = dict(os.environ, **(env_extra or {}))
     env.setdefault("EC_BUILD", str(BUILD))
+    # Yosys's abc hangs where TERM is unset and TMPDIR is long (KIT-NOTES); CI has no TERM
+    env.setdefault("TMPDIR", "/tmp")
     return run(["make", "-f", str(flow_home() / "Makefile"), f"DESIGN_CONFIG={config}",
                 f"WORK_HOME={work}", f"NUM_CORES={cores()}", *targets],
                cwd=work, log=log, env=env)

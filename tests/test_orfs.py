@@ -14,7 +14,6 @@ EC_FLIPFLOPS = 0, and the recipe's stop without GDS. The checks' readers are tri
 missing and garbled input, and their verdicts just past and just inside each limit.
 """
 import json
-import math
 import os
 import re
 import shutil
@@ -24,7 +23,6 @@ import pytest
 
 import conftest
 from block.build import double_height_placement
-from common import kit
 from common.paths import BUILD, REPO
 from common.run import ToolError
 from orfs import check, run
@@ -456,6 +454,15 @@ def test_rails_with_ground_and_power_swapped_fail(cells_run):
     swapped = double_height_placement(d, masters, "VDD", "VSS")
     assert len(right) == len(swapped) == 7
     assert all(p["ok"] for p in right) and not any(p["rails_ok"] for p in swapped)
+
+
+def test_rails_refuse_a_def_without_its_special_nets(cells_run, tmp_path):
+    text = (CELLS_RESULTS / "6_final.def").read_text()
+    start, end = text.index("\nSPECIALNETS"), text.index("END SPECIALNETS")
+    bad = tmp_path / "6_final.def"
+    bad.write_text(text[:start] + text[end + len("END SPECIALNETS"):])
+    with pytest.raises(ToolError, match="SPECIALNETS"):
+        double_height_placement(bad, {"ec_dff_c2mos_1"}, "VSS", "VDD")
 
 
 def test_ec_lvs_refuses_a_missing_gds_def_or_spice(cells_run, tmp_path):
