@@ -21,10 +21,12 @@ Writes REPORTS_DIR/ec_check.json and .txt; exit 0 pass, 1 fail.
 import argparse
 import json
 import math
+import os
 import re
 import shutil
 import sys
 from collections import Counter
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from block.build import cell_counts, double_height_placement, drc_magic, pins_to_drawing, \
@@ -150,9 +152,13 @@ def decks(results: Path, out: Path, top: str) -> dict:
     gds = out / f"{top}.gds"
     shutil.copyfile(src, gds)
     pins_to_drawing(gds, top)
-    return {"sky130A.lydrc": len(klayout_drc(gds, out / "lydrc")),
-            "sky130A_mr.drc": len(mr_drc(gds, out / "mr", top=top)),
-            "Magic drc(full)": drc_magic(out, gds, top)}
+    runs = {"sky130A.lydrc": lambda: len(klayout_drc(gds, out / "lydrc")),
+            "sky130A_mr.drc": lambda: len(mr_drc(gds, out / "mr", top=top)),
+            "Magic drc(full)": lambda: drc_magic(out, gds, top)}
+    # each deck runs on one core; on gcd the KLayout ones take minutes each
+    with ThreadPoolExecutor(max_workers=min(len(runs), len(os.sched_getaffinity(0)))) as pool:
+        futures = {name: pool.submit(fn) for name, fn in runs.items()}
+        return {name: f.result() for name, f in futures.items()}
 
 
 def failures(r: dict) -> list:

@@ -25,7 +25,7 @@ import conftest
 from block.build import double_height_placement
 from common.paths import BUILD, REPO
 from common.run import ToolError
-from orfs import check, run
+from orfs import check, gcd_report, run
 from orfs.lvs import ec_lvs
 from test_lvs import lone_device, tolerance, with_param
 
@@ -496,3 +496,21 @@ def test_a_missing_route_report_fails(tmp_path):
     from block.build import route_violations
     with pytest.raises(ToolError, match="no report"):
         route_violations(tmp_path / "5_route_drc.rpt", 0)
+
+
+@pytest.mark.parametrize("magic,others,words", [
+    (2, [], None), (1, [], None), (3, [], "3 errors with the library, 2 as shipped"),
+    (None, [], "None errors"), (2, ["LVS: netgen: x"], "LVS"),
+], ids=["as many as shipped", "fewer", "one more", "not run", "another failure"])
+def test_gcd_report_holds_magic_to_the_shipped_count(magic, others, words):
+    decks = {"sky130A.lydrc": 0, "sky130A_mr.drc": 0}
+    if magic is not None:
+        decks["Magic drc(full)"] = magic
+    magic_fail = [] if magic is None or magic == 0 else [f"DRC Magic drc(full): {magic} items"]
+    rep = {"shipped": {"magic_drc": 2}, "recipe": {"decks": decks,
+                                                   "failures": magic_fail + others}}
+    bad = gcd_report.verdict(rep)
+    if words is None:
+        assert bad == []
+    else:
+        assert len(bad) == 1 and words in bad[0], bad

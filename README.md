@@ -172,8 +172,9 @@ include /path/to/ectype-ring/orfs/ectype_ring.mk
   with DPL-0036), then every cell's LEF;
 - `ADDITIONAL_LIBS`: the tt file, `lib/ectype_ring__tt_025C_1v80.lib`, the corner ORFS
   times on sky130hd;
-- `ADDITIONAL_GDS`: every cell's `build/<cell>/<cell>.gds`; a missing one stops make with
-  one line naming it and asking for `make library`;
+- `ADDITIONAL_GDS`: every cell's `build/<cell>/<cell>.gds`; a missing one (or a missing
+  reference SPICE, `build/<cell>/ref.spice`, which `ec-lvs` reads) stops make with one
+  line naming it and asking for `make library` (`EC_BUILD` moves that folder);
 - `ADDITIONAL_SITES`: `ec_dbl`, so that `initialize_floorplan` makes double rows;
 - `PRE_PDN_TCL` and `POST_PDN_TCL` (`orfs/pdn_pre.tcl`, `orfs/pdn_post.tcl`): pdngen's
   followpins take each met1 rail's net from the orientation of the row under it, and a
