@@ -25,6 +25,7 @@
 # Targets it adds, run after `make finish` with the same DESIGN_CONFIG:
 #   ec-lvs     Magic extraction of 6_final.gds against a flat power-pin netlist written
 #              from 6_final.def, netgen with the kit's setup; exit status 1 on a mismatch
+#              or a property error
 #   ec-check   ec-lvs and the recipe's other checks of the result (orfs/check.py): router
 #              violations, check_power_grid on every supply net, the rails under every
 #              multi-row instance, every flip-flop D pin timed; EC_DECKS=1 adds the kit's
@@ -32,7 +33,7 @@
 
 ifndef EC_RECIPE_INCLUDED
 EC_RECIPE_INCLUDED := 1
-# the library's folder: this file's parent, unless given (make EC_HOME=...)
+# the library's root, the folder above orfs/, unless given (make EC_HOME=...)
 ifeq ($(origin EC_HOME),undefined)
   EC_HOME := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))..)
 endif
