@@ -142,14 +142,17 @@ def main(argv=None):
             print(json.dumps(fig, indent=1))
             ok = True
         else:
+            t = time.monotonic()
             r = ec_check(a.design, work, f["config"], a.decks)
+            f["check_seconds"] = round(time.monotonic() - t, 1)
             print((reports_dir(work, a.design) / "ec_check.txt").read_text(), end="")
             ok = r["pass"]
     except ToolError as e:
         print(f"orfs.run {a.design}: FAIL: {e}", file=sys.stderr)
         return 1
-    print(f"flow {a.design}{' (as shipped)' if a.shipped else ''}: {f['seconds']:.0f} s "
-          f"on {cores()} cores, work folder {work}")
+    checks = f", ec-check {f['check_seconds']:.0f} s" if "check_seconds" in f else ""
+    print(f"flow {a.design}{' (as shipped)' if a.shipped else ''}: {f['seconds']:.0f} s"
+          f"{checks} on {cores()} cores, work folder {work}")
     return 0 if ok else 1
 
 
