@@ -57,7 +57,7 @@ make harness CELL=sky130_fd_sc_hd__dfxtp_1
 make reports             # area, topology, dfxtp_1's harness report, our flip-flops
                          # beside it (harness.compare --run: reports/dff_compare.md), and
                          # the handshake cells' harness (reports/harness_handshake.md)
-make bench               # print the wall time of each stage (harness included)
+make bench               # print the wall time of each stage (the ORFS flows and the harness included)
 ```
 
 `make library` rewrites the committed views (`cells/<cell>/<cell>.lef`, the
@@ -257,7 +257,19 @@ TNS, timed register data pins, power.
 `make orfs-gcd` runs gcd as shipped and with the recipe (the decks too) and writes
 `reports/orfs_gcd.md`, side by side: flip-flops by cell, logic and core area,
 utilization, WNS and TNS at gcd's own 1.1 ns clock (which the kit-only run already
-misses), timed register data pins, power and wall time.
+misses), timed register data pins, power and wall time. Magic's `drc(full)` finds 2
+errors (licon.8a) in the as-shipped gcd, inside a kit `buf_16` where ORFS placed it (the
+cell alone has none but its lone-cell tap rules; both KLayout decks find 0); the run
+with the library has the same 2, and the report holds it to that count.
+
+**Measured times.** `make orfs-gcd` at commit c5bf647, on 6 cores (`taskset -c 2-7`)
+shared with a CI run on the other two: gcd as shipped 427 s and with the recipe 405 s
+from Verilog to `6_final.gds`; the recipe's checks with the decks on gcd about 12
+minutes, 11.5 of them the run-time copy of `sky130A.lydrc` (front-end rules on, one
+thread), LVS, Magic's DRC and `sky130A_mr.drc` under 20 s each. `make orfs` at commit
+2272e18 on 2 cores (`taskset -c 6,7`): ec_cells 92 s from Verilog to `6_final.gds`.
+`make bench` prints each flow's and each check's wall time; it was not run in full in
+this session.
 
 ## Sign-off of a cell (`signoff/cell.py`)
 
