@@ -33,7 +33,7 @@ OpenROAD/OpenSTA, Icarus Verilog and the sky130A kit at `$PDK_ROOT`, as on the
 
 ```
 make library    # every cell through sign-off, its views and reports (harness included), the routed block and the ORFS test design
-make test       # the test suite, planted faults included (about 35 minutes on 2 cores, fresh venv included)
+make test       # the test suite, planted faults included (71 minutes on 2 cores at 918d380, fresh venv included: UNMET.md)
 ```
 
 Both first make the project's venv (`.venv`, Python 3.11, Hdl21 7.0.0 with

@@ -14,6 +14,7 @@ against the figure rows, and each row's words against the mission.
 |---|---|---|---|
 | ec_c2_1 area above floor | its floor: 7 sites (2.98 um for its device rows) | 9 sites, floor 7 sites | cells/ec_c2_1/ec_c2_1.stick: the two rows of 6 gates and 6 contacts need 2.98 um; the 0.23 um slot grid, the poly contacts between the rows and the li1/met1 routing take the other 1.16 um |
 | ec_c2a_1 area above floor | its floor: 5 sites (2.20 um for its device rows) | 6 sites, floor 5 sites | cells/ec_c2a_1/ec_c2a_1.stick: 4 gates with contacts between need 2.20 um at 0.21 um contact-to-gate pitch; drawn on the 0.23 um slot grid they take slots 2..10 (2.76 um) |
+| CI wall time on 2 cores | at most 60 minutes (mission, CI) | 71 min 5 s for `CI=true bash .ci/run` on a fresh clone of 918d380 (`taskset -c 2,3`, empty HOME; 1499 tests; a second CI run shared the machine for its first 22 minutes) | tests/test_orfs.py took about 13 of them (three ORFS flows: ec_cells, gcd, the planted fault); the rest ran slower than the issue on characterization speed measured: the flip-flop's setup and hold tables took 526, 355 and 870 s at tt, ss and ff in another CI run of the same day, against its 270, 199 and 459 s |
 | ec_dff_c2mos_1 PDP pseudorandom at ss | at most 0.8 x dfxtp_1 | 0.85 x (9.03 fJ against 10.67 fJ); at tt 0.77 x, met | reports/dff_compare.md (Goals): the harness on both extractions at ss (1.60 V, 100 C); ec_dff_c2mos_1 sits at its area floor, so no device can be widened within its 7 sites |
 
 ## Not built yet
