@@ -3,19 +3,26 @@ minimum-D-to-Q method (Stojanovic & Oklobdzija 1999), at one corner.
 
     python -m harness.constraints NETLIST CELL CORNER [OUT.json]   (prints the tables)
 
-Each table point is one sweep of harness/sweep.py on the Liberty bench: CLK
-and D are ideal linear ramps at the DUT pins whose 20-80 % times are the
-table's slews (a Liberty table is indexed by the transition at the pin, not by
-a driver), and Q drives the harness's load (a kit inv_1 input plus 2 fF).
-Offsets are between the 50 % points of the pins, as in the harness.
+Each table point is a probe per D edge (the stable Clk-to-Q that sets the sweep's
+time unit, as in the harness) and one sweep per kind and D edge on the Liberty bench:
+CLK and D are ideal linear ramps at the DUT pins whose 20-80 % times are the table's
+slews (a Liberty table is indexed by the transition at the pin, not by a driver), and
+Q drives the harness's load (a kit inv_1 input plus 2 fF). Offsets are between the
+50 % points of the pins, as in the harness.
 
   setup (rise_constraint for D rising, fall_constraint for D falling): the
         optimum setup, the offset at the minimum D-to-Q, no earlier than the
         10 % Clk-to-Q push-out edge (sweep.liberty_setup);
   hold  (rise_constraint for D rising just after the clock): the 10 %
         push-out edge of the hold sweep (sweep.liberty_hold).
-The push-out edges are bisected 6 times (the harness: 4), as they now set
-table values: about 2 ps at the middle slews.
+Each sweep is harness/liberty_sweep.py's: sweep.find's grid and bisections (the
+push-out edge bisected 6 times, COUNTS: the harness's is 4, as the edges now set table
+values), a point simulated only where the simulated ones do not tell its region. Its
+hint is the neighbouring table point's edge: for setup, and for hold inside the
+table, the edge the two neighbours and their common neighbour imply (each slew moves
+the edge by about as much in every row); for hold in the first row and column, the
+neighbour's hold edge moved against the setup edge's own move (a slower D or CLK edge
+moves setup and hold edges by about as much the other way).
 
 Axes, as the kit's constraint tables: index_1 the CLK (related pin) slew,
 index_2 the D (constrained pin) slew, each SLEWS. One ngspice session per
@@ -30,10 +37,12 @@ from pathlib import Path
 from common import kit
 from common.kit import main_guard
 from common.paths import cell_build
+from common.run import cpu_seconds
 from signoff import spicebench as sb
 from . import bench, netlists, timing
 from .session import Session
-from .sweep import Counts, SweepError, liberty_hold, liberty_setup
+from .liberty_sweep import find_liberty
+from .sweep import Counts, SweepError
 
 SLEWS = (0.01, 0.5, 1.5)     # ns, 20-80 %: index_1 (CLK) and index_2 (D), as the kit's
 EDGES, KINDS = timing.EDGES, timing.KINDS
@@ -65,46 +74,99 @@ def deck(netlist, cell, kitcells, corner, spec=SPEC):
     return "\n".join(d) + "\n"
 
 
-def table_point(s, vdd, clk_slew, d_slew, counts):
-    """Setup and hold (ns) for both D edges at one (CLK slew, D slew), with each
-    sweep's figures."""
-    try:
-        _, _, _, sweeps = timing.sweep_all(s, vdd, counts, bench.full_ramp(clk_slew),
-                                          bench.full_ramp(d_slew))
-    except SweepError as e:
-        raise ConstraintError(f"{e} at CLK slew {clk_slew} ns, D slew {d_slew} ns "
-                              f"(see {s.log.name})")
-    values = {kind: {edge: (liberty_setup(sw) if kind == "setup" else liberty_hold(sw))
-                     for edge, sw in sweeps[kind].items()} for kind in KINDS}
+class Hints:
+    """Each sweep's push-out edge (x, ns) and its minimum's distance above the edge, by
+    (kind, edge, i, j) of the table, and the hint they give the next table point."""
+
+    def __init__(self):
+        self.edges, self.minima = {}, {}
+
+    def edge(self, kind, edge, i, j):
+        E = lambda a, b, k=kind: self.edges.get((k, edge, a, b))
+        if (i, j) == (0, 0):
+            return None
+        prev = (i, j - 1) if j > 0 else (i - 1, j)
+        before = (i, j - 2) if j > 1 else (i - 2, j)
+        if i > 0 and j > 0:
+            terms = [(1, E(i, j - 1)), (1, E(i - 1, j)), (-1, E(i - 1, j - 1))]
+        elif kind == "hold":
+            # the neighbour's hold edge moved against the setup edge's own move
+            terms = [(1, E(*prev)), (-1, E(i, j, "setup")), (1, E(*prev, "setup"))]
+        elif min(before) < 0:
+            terms = [(1, E(*prev))]
+        else:
+            terms = [(2, E(*prev)), (-1, E(*before))]
+        if any(v is None for _, v in terms):
+            return None
+        return sum(c * v for c, v in terms)
+
+    def minimum(self, kind, edge, i, j):
+        return self.minima.get((kind, edge) + ((i, j - 1) if j > 0 else (i - 1, j)))
+
+    def record(self, kind, edge, i, j, sw):
+        x = sw["stable_bracket"][1] if sw.get("stable_bracket") else sw.get("stable_boundary")
+        self.edges[(kind, edge, i, j)] = x
+        if sw.get("min_found") in ("vertex", "least") and x is not None:
+            self.minima[(kind, edge, i, j)] = sw["opt_offset"] - sw["stable_boundary"]
+
+
+def table_point(s, vdd, i, j, slews, counts, hints):
+    """Setup and hold (ns) for both D edges at table point (i, j), with each sweep's
+    figures."""
+    clk_slew, d_slew = slews[i], slews[j]
+    clk_ramp, d_ramp = bench.full_ramp(clk_slew), bench.full_ramp(d_slew)
+    where = f"at CLK slew {clk_slew} ns, D slew {d_slew} ns (see {s.log.name})"
+    stable = {}
+    for edge in EDGES:
+        p, _ = timing.probe(s, vdd, edge, clk_ramp, d_ramp)
+        stable[edge] = p.clk_q
+    tl = timing.Timeline(max(stable.values()), clk_ramp, d_ramp)
+    values, sweeps = {k: {} for k in KINDS}, {k: {} for k in KINDS}
+    for kind in KINDS:
+        for edge in EDGES:
+            measure = (lambda k, e: lambda x: timing.point(s, vdd, tl, k, e, x)[0])(kind, edge)
+            try:
+                sw = find_liberty(measure, *tl.sweep_range(kind), kind, counts,
+                                  hint=hints.edge(kind, edge, i, j),
+                                  min_hint=hints.minimum(kind, edge, i, j))
+            except SweepError as e:
+                raise ConstraintError(f"{kind} {edge}: {e} {where}")
+            hints.record(kind, edge, i, j, sw)
+            values[kind][edge], sweeps[kind][edge] = sw["liberty"], sw
     return values, sweeps
 
 
 def characterize(netlist, cell, corner, folder, slews=SLEWS, counts=COUNTS, pins=None):
     """{"slews", "setup": {edge: rows over CLK slew of values over D slew}, "hold": ...,
-    "sweeps": [...], "transients", "seconds"} at one corner, one ngspice session.
-    pins: the DUT's {"CLK": name, "D": name, "Q": name} (default CLK, D, Q)."""
+    "sweeps": [...], "transients", "seconds", "cpu_seconds"} at one corner, one ngspice
+    session. pins: the DUT's {"CLK": name, "D": name, "Q": name} (default CLK, D, Q)."""
     spec = bench.Spec(pins=pins) if pins else SPEC
     vdd = sb.CORNERS[corner][1]
     folder = Path(folder)
     netlists.check_pins(netlist, cell, spec.pins.values())
     kitcells = netlists.write_kit_subckts([spec.q_load_cell], folder / "kitcells.spice")
-    t0 = time.monotonic()
+    t0, cpu0 = time.monotonic(), cpu_seconds(own=False)
     tables = {k: {e: [[None] * len(slews) for _ in slews] for e in EDGES} for k in KINDS}
-    sweeps = []
+    sweeps, hints = [], Hints()
     with Session(folder, deck(netlist, cell, kitcells, corner, spec), name="constraints") as s:
         for i, sc in enumerate(slews):
             for j, sd in enumerate(slews):
-                values, sw = table_point(s, vdd, sc, sd, counts)
+                values, sw = table_point(s, vdd, i, j, slews, counts, hints)
                 for kind in KINDS:
                     for edge in EDGES:
                         tables[kind][edge][i][j] = values[kind][edge]
                         sweeps.append({"clk_slew": sc, "d_slew": sd, "kind": kind, "edge": edge,
-                                       **{k: v for k, v in sw[kind][edge].items()
-                                          if k != "points"}})
+                                       **sw[kind][edge]})
         transients = s.transients
+    parts = {}
+    for sw in sweeps:
+        for k, n in sw["parts"].items():
+            parts[k] = parts.get(k, 0) + n
+    parts["probe"] = transients - sum(parts.values())
     return {"cell": cell, "corner": corner, "slews": list(slews), **tables, "sweeps": sweeps,
             "q_load": f"{spec.q_load_cell} input + {spec.q_load_ff:g} fF",
-            "transients": transients, "seconds": time.monotonic() - t0}
+            "transients": transients, "parts": parts, "seconds": time.monotonic() - t0,
+            "cpu_seconds": cpu_seconds(own=False) - cpu0}
 
 
 @main_guard
@@ -129,7 +191,8 @@ def main(argv=None):
             print(f"{kind} {edge} (ps; rows CLK slew {SLEWS}, columns D slew):")
             for row in res[kind][edge]:
                 print("   " + " ".join(f"{v * 1e3:8.1f}" for v in row))
-    print(f"{res['transients']} transients, {res['seconds']:.0f} s")
+    print(f"{res['transients']} transients, {res['seconds']:.0f} s, "
+          f"{res['cpu_seconds']:.0f} s of ngspice CPU")
     if a.out:
         Path(a.out).write_text(json.dumps(res, indent=1) + "\n")
     return 0

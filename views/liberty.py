@@ -53,16 +53,17 @@ operates at the corner's supply and temperature.
 import argparse
 import json
 import math
-import os
 import sys
 from pathlib import Path
 
 from common import description, kit
+from common.files import write_atomic
 from common.kit import main_guard
 from common.lef import lef_sizes
 from common.paths import LIB_NAME, cell_build, cell_src, liberty_data
+from common.run import cpu_seconds
 from signoff import spicebench as sb
-from harness import constraints
+from harness import constraints, liberty_sweep
 from harness.bench import full_ramp
 
 SLEWS = (0.01, 0.05, 0.2, 0.6, 1.5)         # ns, 20-80% input transition
@@ -335,9 +336,12 @@ def characterize(netlist, desc, folder, corner, constraints_too=True):
     leaks = desc.states()
     for k, (v, s) in enumerate(leaks):
         pts.append(leak_point(desc, f"leak_{k}", v, s))
+    cpu0 = cpu_seconds(own=False)
     res = simulate(netlist, desc, pts, folder, corner)
     data = {"cell": desc.name, "corner": corner, "vdd": vdd, "arcs": [],
-            "cap": {"rise": {}, "fall": {}}, "pin_power": {}, "leak": {}}
+            "cap": {"rise": {}, "fall": {}}, "pin_power": {}, "leak": {},
+            # for bench/bench.py: the batch session's points and its ngspice CPU seconds
+            "char": {"points": len(pts), "cpu_seconds": cpu_seconds(own=False) - cpu0}}
     for pt in list(caps.values()) + list(pin_pts.values()):
         r = res[pt["key"]]
         for o in desc.outputs:
@@ -444,7 +448,10 @@ def header_comment(corner, entries):
               "   hold  = the 10 % Clk-to-Q push-out edge of the CLK-to-D offset (the end "
               "of the hold zone).",
               "   rise_constraint: D rising (before the clock for setup, just after it for "
-              "hold); fall_constraint: D falling."]
+              "hold); fall_constraint: D falling.",
+              "   Found by harness/liberty_sweep.py: the push-out edge on the harness finder's "
+              f"grid to its bisection or within {liberty_sweep.TOL * 1e3:g} ps, the optimum as "
+              "the vertex of a parabola through D-to-Q."]
     L[-1] += " */"
     return L
 
@@ -634,15 +641,6 @@ def library_text(corner, entries):
     return "\n".join(L + ["}"]) + "\n"
 
 
-def write_atomic(dest, text):
-    """Write all or nothing: a failed run leaves no half-written view."""
-    dest = Path(dest)
-    dest.parent.mkdir(parents=True, exist_ok=True)
-    tmp = dest.with_name(dest.name + ".tmp")
-    tmp.write_text(text)
-    os.replace(tmp, dest)
-
-
 def lef_area(cell):
     """Area from cells/<cell>/<cell>.lef SIZE W BY H, if that LEF exists."""
     lef = cell_src(cell) / f"{cell}.lef"
@@ -696,7 +694,8 @@ def main(argv=None):
             for edge in ("rise", "fall"):
                 print(f"{kind} {edge} (ps; rows CLK slew, columns D slew {c['slews']}): "
                       + " | ".join(" ".join(f"{v * 1e3:.1f}" for v in row) for row in c[kind][edge]))
-        print(f"constraints: {c['transients']} transients, {c['seconds']:.0f} s")
+        print(f"constraints: {c['transients']} transients, {c['seconds']:.0f} s, "
+              f"{c['cpu_seconds']:.0f} s of ngspice CPU")
     print("wrote", a.out)
     return 0
 
