@@ -10,7 +10,10 @@
 #   make harness CELL=c   the flip-flop harness at tt and ss: prints its table, writes its report
 #   make reports          area, topology, harness of dfxtp_1, our flip-flops beside it, the handshake
 #                         cells' harness
-#   make bench            print the wall time of each stage
+#   make finder-compare   the Liberty finder against the harness's finder on the flip-flop,
+#                         both at every corner: writes reports/constraint_finder.md
+#   make bench            print the wall and CPU time of each stage, and the CI projection
+#                         for the mission's cells (from the last make test on 2 cores)
 # Each target first makes the project's venv (scripts/setup_venv.sh).
 
 # every folder of cells/ that holds a description is a cell of the library
@@ -21,13 +24,13 @@ HANDSHAKE_CELLS ?= ec_c2_1 ec_c2a_1 ec_mutex_1
 VPY := .venv/bin/python
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: venv library cell block orfs orfs-gcd harness test bench reports
+.PHONY: venv library cell block orfs orfs-gcd harness test bench reports finder-compare
 
 venv:
 	bash scripts/setup_venv.sh
 
 library: venv
-	for c in $(CELLS); do $(VPY) -m signoff.cell $$c --update || exit 1; done
+	$(VPY) -m signoff.cell $(CELLS) --update
 	$(VPY) -m views.library
 	for f in lib/*.lib; do $(VPY) -m signoff.library_check $$f || exit 1; done
 	$(VPY) -m block.build build/block
@@ -61,3 +64,6 @@ test: venv
 
 bench: venv
 	$(VPY) -m bench.bench
+
+finder-compare: venv
+	$(VPY) -m harness.finder_compare

@@ -1,6 +1,10 @@
-"""Run an EDA tool in a folder, keep its log, and fail with a readable message."""
+"""Run an EDA tool in a folder, keep its log, and fail with a readable message. Each run
+holds one of the run's job slots (common/jobs.py): never more tools at once than cores."""
+import resource
 import subprocess
 from pathlib import Path
+
+from common import jobs
 
 
 class ToolError(Exception):
@@ -12,8 +16,9 @@ def run(cmd, cwd: Path, log: str, check=True, env=None, stdin=None):
     cwd = Path(cwd)
     cwd.mkdir(parents=True, exist_ok=True)
     try:
-        p = subprocess.run(cmd, cwd=cwd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                           text=True, env=env, input=stdin)
+        with jobs.slot():
+            p = subprocess.run(cmd, cwd=cwd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                               text=True, env=env, input=stdin)
     except FileNotFoundError as e:
         raise ToolError(f"{cmd[0]}: not installed ({e})")
     (cwd / log).write_text(p.stdout)
@@ -22,3 +27,14 @@ def run(cmd, cwd: Path, log: str, check=True, env=None, stdin=None):
         raise ToolError(f"{' '.join(map(str, cmd[:3]))}... exited {p.returncode}; "
                         f"log {cwd / log}:\n{tail}")
     return p.stdout
+
+
+def cpu_seconds(own=True):
+    """CPU seconds of the children this process has waited for (the tools it ran, with
+    their own children), and of the process itself unless own is False."""
+    kids = resource.getrusage(resource.RUSAGE_CHILDREN)
+    t = kids.ru_utime + kids.ru_stime
+    if own:
+        me = resource.getrusage(resource.RUSAGE_SELF)
+        t += me.ru_utime + me.ru_stime
+    return t

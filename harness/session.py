@@ -7,25 +7,38 @@ result; the harness's refinement (bisection, golden section) needs to.
 Every command and every answer goes to the session's log in its run folder.
 """
 import subprocess
+from contextlib import ExitStack
 from pathlib import Path
 
+from common import jobs
 from signoff import spicebench as sb
 
 class Session:
-    """ngspice -p on deck_text, in folder (which gets its .spiceinit: one thread)."""
+    """ngspice -p on deck_text, in folder (which gets its .spiceinit: one thread); it
+    holds one of the run's job slots (common/jobs.py) while it lives."""
 
     def __init__(self, folder, deck_text, name="bench"):
+        self._slot = ExitStack()
+        self._slot.enter_context(jobs.slot())
         self.folder = Path(folder)
-        self.folder.mkdir(parents=True, exist_ok=True)
-        (self.folder / ".spiceinit").write_text(sb.SPICEINIT)
-        (self.folder / f"{name}.sp").write_text(deck_text)
-        self.log = open(self.folder / f"{name}.log", "w")
-        self.proc = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=self.folder,
-                                     stdin=subprocess.PIPE, stdout=subprocess.PIPE,
-                                     stderr=subprocess.STDOUT, text=True, bufsize=1)
+        try:
+            self.folder.mkdir(parents=True, exist_ok=True)
+            (self.folder / ".spiceinit").write_text(sb.SPICEINIT)
+            (self.folder / f"{name}.sp").write_text(deck_text)
+            self.log = open(self.folder / f"{name}.log", "w")
+            self.proc = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=self.folder,
+                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                         stderr=subprocess.STDOUT, text=True, bufsize=1)
+        except BaseException:
+            self._slot.close()
+            raise
         self.transients = 0
         self._tag = 0
-        self.send([])   # wait for the deck and its models to load
+        try:
+            self.send([])   # wait for the deck and its models to load
+        except BaseException:
+            self.close()
+            raise
 
     def send(self, commands):
         """Send commands; return ngspice's output lines up to our end marker."""
@@ -66,6 +79,7 @@ class Session:
                 pass
             self.proc.wait()
         self.log.close()
+        self._slot.close()
 
     def __enter__(self):
         return self

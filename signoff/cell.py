@@ -1,8 +1,12 @@
-"""Sign off one cell, from its stick diagram to its views.
+"""Sign off cells, from their stick diagrams to their views.
 
     python -m signoff.cell CELL            # check: committed views must match
     python -m signoff.cell CELL --update   # build: rewrite the committed LEF; leave the
                                            # Liberty data for views/library.py
+    python -m signoff.cell CELL CELL ...   # several cells side by side, one process each
+                                           # (its output in build/CELL/signoff.log); their
+                                           # tools share the run's job slots
+                                           # (common/jobs.py): never more than the cores
 
 Everything the flow knows of the cell comes from cells/CELL/: its description
 CELL.toml (pins, kind, logic), stick diagram, schematic, Verilog model.
@@ -34,10 +38,11 @@ Stages, each a failing exit on a miss:
            their own (signoff/ff_check.py)
   report   area beside its floor and the kit's cells (reports/area.md: written, or in
            check mode equal to a fresh one)
-Stage times go to build/CELL/stage_times.txt for bench/bench.py.
+Each stage's wall and CPU seconds (this process and the tools it ran) go to
+build/CELL/stage_times.txt, for the tests and bench/bench.py.
 """
 import os
-import shutil
+import signal
 import subprocess
 import sys
 import time
@@ -45,8 +50,9 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from common import description, kit
+from common.files import write_atomic
 from common.kit import main_guard
-from common.run import ToolError
+from common.run import ToolError, cpu_seconds
 from common.paths import REPO, cell_build, cell_src, fresh_lib, library_lib, liberty_data
 from stick.compile import compile_stick
 from stick.grammar import StickError
@@ -199,7 +205,7 @@ class Signoff:
 
     def _commit_or_compare(self, new, committed):
         if self.update:
-            shutil.copyfile(new, committed)
+            write_atomic(committed, Path(new).read_text())
             return
         if not committed.exists():
             raise StageFailed(f"{committed} is not committed: run the build command")
@@ -215,11 +221,15 @@ class Signoff:
         return [s for s in self.STAGES if self.ONLY_KIND.get(s, self.desc.kind) == self.desc.kind]
 
     def run(self, only=None):
+        """Run the stages (or those in only) in order; return [(stage, wall s, CPU s)],
+        also written to stage_times.txt."""
         times = []
         for name in self.stages():
             if only and name not in only:
                 continue
-            t0 = time.time()
+            # CPU: this process and the tools and modules it ran (with their children),
+            # a stage's own where the process signs off one cell
+            t0, c0 = time.time(), cpu_seconds()
             print(f"[{self.cell}] {name} ...", flush=True)
             try:
                 getattr(self, name)()
@@ -227,21 +237,87 @@ class Signoff:
                 # a tool that exited early or wrote no (or a garbled) report: the stage
                 # fails with the tool's own message, never a traceback
                 raise StageFailed(f"{name}: {e}") from e
-            times.append((name, time.time() - t0))
+            times.append((name, time.time() - t0, cpu_seconds() - c0))
             print(f"[{self.cell}] {name} ok ({times[-1][1]:.1f} s)", flush=True)
         (self.out / "stage_times.txt").write_text(
-            "".join(f"{n} {t:.2f}\n" for n, t in times))
+            "".join(f"{n} {t:.2f} {c:.2f}\n" for n, t, c in times))
         return times
+
+
+def read_times(out):
+    """[(stage, wall s, CPU s)] of a sign-off's stage_times.txt; a missing file or a
+    garbled line is a StageFailed naming it."""
+    path = Path(out) / "stage_times.txt"
+    if not path.exists():
+        raise StageFailed(f"{path}: no stage times (the sign-off did not finish)")
+    times = []
+    for i, line in enumerate(path.read_text().splitlines(), 1):
+        f = line.split()
+        try:
+            times.append((f[0], float(f[1]), float(f[2])))
+        except (IndexError, ValueError):
+            raise StageFailed(f"{path}:{i}: unparsed stage time '{line}'")
+    return times
+
+
+def start(cell, update=False):
+    """The sign-off of cell in a process of its own, its output in build/CELL/signoff.log
+    (the Popen; wait() on it). It leads a process group of its own, so that stop() ends
+    its tools with it."""
+    log = cell_build(cell) / "signoff.log"
+    log.parent.mkdir(parents=True, exist_ok=True)
+    with open(log, "w") as f:
+        return subprocess.Popen([PY, "-m", "signoff.cell", cell] + (["--update"] if update else []),
+                                cwd=REPO, stdout=f, stderr=subprocess.STDOUT,
+                                start_new_session=True)
+
+
+def stop(p):
+    """End a sign-off that start() began, with every process of its group."""
+    if p.poll() is None:
+        try:
+            os.killpg(p.pid, signal.SIGTERM)
+        except ProcessLookupError:
+            pass
+        p.wait()
+
+
+def side_by_side(cells, update=False):
+    """Sign off cells each in its own process, all started at once (their tools wait for
+    the run's job slots); {cell: None, or the last lines of its log where it failed}."""
+    procs = {c: start(c, update) for c in cells}
+    failed = {}
+    try:
+        for c, p in procs.items():
+            if p.wait():
+                failed[c] = "\n".join((cell_build(c) / "signoff.log").read_text().splitlines()[-5:])
+    finally:
+        for p in procs.values():
+            stop(p)
+    return {c: failed.get(c) for c in cells}
 
 
 @main_guard
 def main(argv):
     args = [a for a in argv if not a.startswith("--")]
-    if len(args) != 1:
+    update = "--update" in argv
+    if not args:
         print(__doc__, file=sys.stderr)
         return 2
+    if len(args) > 1:
+        for c in args:                    # a bad description stops all before any starts
+            try:
+                description.load(description.path_of(c), c)
+            except description.DescriptionError as e:
+                print(f"[{c}] FAIL: description: {e}", file=sys.stderr)
+                return 1
+        result = side_by_side(args, update)
+        for c, why in result.items():
+            print(f"[{c}] " + ("signed off" if why is None else f"FAIL (build/{c}/signoff.log):\n{why}"),
+                  file=sys.stdout if why is None else sys.stderr)
+        return 1 if any(result.values()) else 0
     try:
-        Signoff(args[0], update="--update" in argv).run()
+        Signoff(args[0], update=update).run()
     except StageFailed as e:
         print(f"[{args[0]}] FAIL: {e}", file=sys.stderr)
         return 1

@@ -46,7 +46,7 @@ import numpy as np
 from common import description, kit
 from common.kit import main_guard
 from signoff import spicebench as sb
-from views.liberty import write_atomic
+from common.files import write_atomic
 
 INV = "sky130_fd_sc_hd__inv_1"
 # skew of R2's source after R1's (ps); dense near zero, where the latch balances

@@ -1,4 +1,8 @@
+import json
+import os
+import subprocess
 import sys
+import time
 from pathlib import Path
 
 import pytest
@@ -6,24 +10,66 @@ import pytest
 # run from anywhere: the repo root holds the stage packages
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from common import description  # noqa: E402
 from common.description import library  # noqa: E402
-from common.paths import CELLS  # noqa: E402
-from signoff.cell import Signoff  # noqa: E402
+from common.paths import BUILD, CELLS, REPO, cell_build  # noqa: E402
+from common.run import cpu_seconds  # noqa: E402
+from signoff.cell import Signoff, StageFailed, read_times, start, stop  # noqa: E402
 
 # Every folder of cells/ with a description is a cell: adding a folder adds its sign-off.
 LIBRARY = library()
-_signed = {}
+_started, _signed = {}, {}
 
 
 def signoff_of(cell):
     """The cell rebuilt from its sources through every sign-off stage, in check mode
     (committed LEF and Liberty must match), into build/<cell>, once per session. The
-    extracted netlist, GDS and reference SPICE it leaves are what later tests use."""
+    first call starts every cell of the library side by side, each in a process of its
+    own (signoff.cell.start; their tools share the run's job slots, common/jobs.py);
+    each call waits for its own cell. The extracted netlist, GDS and reference SPICE it
+    leaves are what later tests use; its stage times are read from the build."""
     if cell not in _signed:
+        if not _started:
+            _started.update({c: start(c) for c in LIBRARY})
+        p = _started.get(cell) or _started.setdefault(cell, start(cell))
+        if p.wait():
+            log = cell_build(cell) / "signoff.log"
+            raise StageFailed(f"{cell}: the sign-off failed; {log}:\n"
+                              + "\n".join(log.read_text().splitlines()[-20:]))
         s = Signoff(cell)
-        s.times = s.run()
+        s.times = read_times(s.out)
         _signed[cell] = s
     return _signed[cell]
+
+
+_session = {}
+
+
+def pytest_sessionstart(session):
+    _session.update(t0=time.monotonic(), cpu0=cpu_seconds())
+
+
+def pytest_sessionfinish(session, exitstatus):
+    """Sign-offs this session started and no test waited for end with it. A session of
+    the whole suite records its wall and CPU seconds and each cell's sign-off in
+    build/ci_times.json, from which bench/projection.py projects CI for the mission's
+    cells (a record, never a gate); a session of part of it leaves that record alone."""
+    for p in _started.values():
+        stop(p)
+    whole = session.config.args in ([str(REPO / "tests")], ["tests"]) and \
+        not session.config.getoption("keyword") and not session.config.getoption("markexpr")
+    if not whole:
+        return
+    head = subprocess.run(["git", "rev-parse", "--short=7", "HEAD"], cwd=REPO,
+                          capture_output=True, text=True).stdout.strip()
+    record = {"wall": time.monotonic() - _session["t0"], "cpu": cpu_seconds() - _session["cpu0"],
+              "cores": len(os.sched_getaffinity(0)), "tests": session.testscollected,
+              "passed": exitstatus == 0, "whole_suite": True, "commit": head or None,
+              "signoffs": {c: {"kind": description.of_cell(c).kind,
+                               "wall": sum(t[1] for t in s.times),
+                               "cpu": sum(t[2] for t in s.times)} for c, s in _signed.items()}}
+    BUILD.mkdir(parents=True, exist_ok=True)
+    (BUILD / "ci_times.json").write_text(json.dumps(record, indent=1) + "\n")
 
 
 @pytest.fixture(scope="session")

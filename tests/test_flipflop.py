@@ -2,7 +2,7 @@
 with its static-hold test, Verilog model check, Liberty and OpenSTA.
 
 The netlist under test is the reference schematic's SPICE (Hdl21), netlisted once
-per module; planted faults: the slave keeper cut (caught by the static-hold
+per module (the Liberty form is read from the cell's one sign-off); planted faults: the slave keeper cut (caught by the static-hold
 copies only: the sequence alone passes it), the master keeper cut (caught at the
 DC end of the clock-high copies), a negedge model. The static-hold gate, the run's
 end and the DC-end file are also tried on synthetic waveforms (tests/simfaults.py):
@@ -15,6 +15,8 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
+import conftest
+import libfaults as lf
 import simfaults as sf
 from common import description
 from common.paths import REPO
@@ -44,15 +46,10 @@ def netlist(tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
-def lib(netlist, tmp_path_factory):
-    """Liberty characterized on the schematic netlist at tt (area: any, there is no LEF
-    yet), without the setup and hold tables (tests/test_ff_timing.py has those)."""
-    folder = tmp_path_factory.mktemp("lib")
-    data = liberty.characterize(netlist, DESC, folder / "char", "tt", constraints_too=False)
-    data.update(area=20.0, source=netlist.name)
-    path = folder / f"{CELL}.lib"
-    path.write_text(liberty.library_text("tt", [(data, DESC)]))
-    return path
+def lib():
+    """The cell's fresh Liberty at tt from its one sign-off of the session (tests share
+    it: no cell is characterized twice in a run)."""
+    return conftest.signoff_of(CELL).lib_of("tt")
 
 
 def test_stimulus_one_input_at_a_time_with_every_data_change():
@@ -148,10 +145,15 @@ def test_liberty_has_the_ff_form(lib):
 def test_sta_fails_a_flipflop_without_setup_and_hold(lib, tmp_path):
     """OpenSTA reads the file and reports the path u1/CLK -> u1/Q -> u2/D, but with no
     setup or hold table the reg-to-reg checks are missing: sta_read fails."""
-    r = cli(["signoff.sta_read", lib, CELL], tmp_path)
+    # Deliberate test bug: the data pin's setup_rising and hold_rising groups removed
+    bare = lf.write(tmp_path, "bare", lib, lambda l: lf.drop(
+        libread.pin(libread.cell(l, CELL), "D"), lambda g: g.group_name == "timing"
+        and libread.attr(g, "timing_type") in ("setup_rising", "hold_rising")))
+    r = cli(["signoff.sta_read", bare, CELL], tmp_path)
     assert "u1/CLK (ec_dff_c2mos_1)" in r.stdout and "u1/Q (ec_dff_c2mos_1)" in r.stdout
     assert "u2/D (ec_dff_c2mos_1)" in r.stdout
     assert r.returncode == 1 and "check at u2/D is not reported" in r.stdout, r.stdout[-2000:]
+    assert cli(["signoff.sta_read", lib, CELL], tmp_path).returncode == 0
 
 
 # The static-hold gate: Q within 10% of its rail at every sample and at the DC end.

@@ -15,7 +15,8 @@ def test_library_has_its_cells():
 @pytest.mark.parametrize("cell", LIBRARY)
 def test_cell_signs_off(cell):
     s = signoff_of(cell)
-    assert [n for n, _ in s.times] == s.stages()
+    assert [t[0] for t in s.times] == s.stages()
+    assert all(wall >= 0 and cpu >= 0 for _, wall, cpu in s.times)
 
 
 def test_no_cell_name_in_the_flow():

@@ -15,6 +15,7 @@ from pathlib import Path
 
 from common import description
 from common.errors import FileLineError
+from common.files import write_atomic
 from common.kit import hd, main_guard
 from common.lef import lef_sizes
 from common.paths import CELLS, REPORTS
@@ -157,8 +158,7 @@ def main(argv):
             print(diff, file=sys.stderr)
             return 1
         return 0
-    REPORTS.mkdir(exist_ok=True)
-    path.write_text(text)
+    write_atomic(path, text)
     print(text, end="")
     return 0
 

@@ -17,7 +17,8 @@ from common import description, kit
 from common.kit import main_guard
 from common.kit import LIB_CORNERS
 from common.paths import LIB, library_lib, liberty_data
-from .liberty import library_text, write_atomic
+from common.files import write_atomic
+from .liberty import library_text
 
 
 class MissingData(Exception):
