@@ -1,14 +1,18 @@
-"""Wall time of each stage, for every cell of the library, the routed block, the
-OpenROAD-flow-scripts flows (the test design ec_cells and ORFS's gcd, with the recipe and
-as shipped, Verilog to 6_final.gds, and the recipe's checks), the flip-flop harness on the kit's dfxtp_1, the handshake harness on the handshake
-cells and the setup and hold tables of our flip-flops at each corner. Prints,
-asserts nothing.
+"""Wall and CPU seconds of each stage, for every cell of the library; for each Liberty
+corner the characterizer's points and a flip-flop's constraint transients by part
+with their ngspice CPU seconds; the routed block, the OpenROAD-flow-scripts flows (the
+test design ec_cells and ORFS's gcd, with the recipe and as shipped, Verilog to
+6_final.gds, and the recipe's checks), the flip-flop harness on the kit's dfxtp_1 and
+the handshake harness on the handshake cells; then the CI projection for the mission's
+cells (bench/projection.py, from the last `make test` on 2 cores). Prints, asserts
+nothing.
 
     python -m bench.bench [OUTDIR]     (default build/bench)
 
-The cells run in check mode (committed views are compared, not rewritten).
-The harness runs its four sessions (two netlists x tt, ss) two at a time, so
-each session's time is that of one ngspice process on one core.
+The cells are signed off side by side in check mode (committed views are compared, not
+rewritten), their tools sharing the run's job slots: a stage's CPU seconds are its
+process's and its tools', whatever else runs. The harness runs its four sessions (two
+netlists x tt, ss) two at a time.
 """
 import json
 import sys
@@ -16,14 +20,15 @@ import time
 from pathlib import Path
 
 from block import build as block
-from common.kit import main_guard
 from common.description import library
-from common.paths import BUILD
+from common.kit import LIB_CORNERS, main_guard
+from common.paths import BUILD, cell_build, liberty_data
 from harness import bench as hbench
 from harness import handshake
 from harness import run as harness
-from signoff.cell import Signoff
 from orfs import run as orfs
+from signoff.cell import read_times, side_by_side
+from . import projection
 
 HARNESS_CELL = "sky130_fd_sc_hd__dfxtp_1"
 HANDSHAKE_CELLS = ("ec_c2_1", "ec_c2a_1", "ec_mutex_1")    # as the Makefile's reports target
@@ -46,13 +51,32 @@ def orfs_flows(out: Path) -> dict:
     return times
 
 
+def print_liberty(cells):
+    """Each Liberty corner's characterizer points and ngspice CPU seconds; for a
+    flip-flop its constraint transients by part (harness/liberty_sweep.py) and theirs."""
+    print("\nLiberty by corner (one process per corner, the corners at once):")
+    print(f"  {'cell':<16}{'corner':<7}{'char points':>12}{'char CPU s':>11}"
+          f"{'transients':>11}{'CPU s':>8}  by part")
+    for cell in cells:
+        for corner in LIB_CORNERS:
+            d = json.loads(liberty_data(cell, corner).read_text())
+            c = d.get("constraints") or {}
+            parts = " ".join(f"{k} {v}" for k, v in c.get("parts", {}).items())
+            print(f"  {cell:<16}{corner:<7}{d['char']['points']:12d}{d['char']['cpu_seconds']:11.1f}"
+                  + (f"{c['transients']:11d}{c['cpu_seconds']:8.1f}  {parts}" if c else ""))
+
+
 @main_guard
 def main(argv):
     out = Path(argv[0]) if argv else BUILD / "bench"
-    cell_times = {}
-    for cell in library():
-        t0 = time.monotonic()
-        cell_times[cell] = Signoff(cell).run() + [("total", time.monotonic() - t0)]
+    t0 = time.monotonic()
+    failed = {c: why for c, why in side_by_side(library()).items() if why}
+    t_cells = time.monotonic() - t0
+    if failed:
+        for c, why in failed.items():
+            print(f"[{c}] FAIL:\n{why}", file=sys.stderr)
+        return 1
+    cell_times = {c: read_times(cell_build(c)) for c in library()}
     t1 = time.monotonic()
     block.build(out / "block")
     t2 = time.monotonic()
@@ -61,10 +85,15 @@ def main(argv):
     results = harness.run_cell(HARNESS_CELL, ["tt", "ss"], hbench.Spec())
     t3 = time.monotonic()
     hs_results = {c: handshake.run_cell(c, ["tt", "ss"]) for c in HANDSHAKE_CELLS}
-    print("\nstage                       seconds")
+    t4 = time.monotonic()
+    print(f"\nsign-off, the cells side by side: {t_cells:.0f} s wall")
+    print(f"{'cell':<16}{'stage':<10}{'wall s':>9}{'CPU s':>9}")
     for cell, times in cell_times.items():
-        for name, t in times:
-            print(f"{cell:<10} {name:<17}{t:8.2f}")
+        for name, wall, cpu in times:
+            print(f"{cell:<16}{name:<10}{wall:9.1f}{cpu:9.1f}")
+        print(f"{cell:<16}{'total':<10}{sum(t[1] for t in times):9.1f}{sum(t[2] for t in times):9.1f}")
+    print_liberty(library())
+    print(f"\n{'stage':<27} seconds")
     for line in (out / "block" / "timings.txt").read_text().splitlines()[1:]:
         print(f"{'block':<10} {line}")
     print(f"{'block':<10} {'(with python)':<17}{t2 - t1:8.2f}")
@@ -87,14 +116,8 @@ def main(argv):
             per = (r["seconds"] - r["model_load_seconds"]) / r["transients"]
             print(f"  {c:<12}{r['corner']:<7}{r['seconds']:8.1f}{r['model_load_seconds']:11.1f}"
                   f"{r['transients']:11d}{per:12.3f}")
-    print("\nsetup and hold tables (harness/constraints.py), one session per corner, the corners at once:")
-    for f in sorted(BUILD.glob("*/liberty_*/data.json")):
-        c = json.loads(f.read_text()).get("constraints")
-        if not c:
-            continue
-        print(f"  {c['cell']:<16}{c['corner']:<4}{c['seconds']:8.1f} s{c['transients']:7d} transients"
-              f"{c['seconds'] / c['transients']:8.3f} s each")
-    return 0
+    print(f"  {'all, two at a time':<47}{t4 - t3:8.1f}")
+    return projection.main([])
 
 
 if __name__ == "__main__":

@@ -97,11 +97,24 @@ def test_planned_list_without_a_built_cell_fails(tmp_path):
     assert any("cells/ec_c2a_1 is not listed" in p for p in unmet.problems(planned=path))
 
 
-def test_malformed_planned_list_names_file_and_line(tmp_path):
+@pytest.mark.parametrize("line", ["ec_c2a_1", "ec_c2a_1 1", "ec_c2a_1 x state-holding",
+                                  "ec_c2a_1 1 c-element", "ec_c2a_1 1 state-holding extra",
+                                  "ec_c2_1 1 state-holding"])
+def test_malformed_planned_list_names_file_and_line(tmp_path, line):
+    """A line without its release or kind, an unknown kind, a fourth word or a cell named
+    twice: the file and line, and what a line holds."""
     path = tmp_path / "planned.txt"
-    path.write_text("ec_c2_1 1\nec_c2a_1\n")
-    with pytest.raises(unmet.UnmetError, match=f"{path}:2: expected: NAME RELEASE"):
+    path.write_text(f"ec_c2_1 1 state-holding\n{line}\n")
+    with pytest.raises(unmet.UnmetError, match=f"{path}:2: expected: NAME RELEASE KIND"):
         unmet.problems(planned=path)
+
+
+def test_planned_kind_that_is_not_the_descriptions_fails(tmp_path):
+    path = tmp_path / "planned.txt"
+    path.write_text(PLANNED.read_text().replace("ec_mutex_1       1  arbiter",
+                                                "ec_mutex_1       1  flip-flop"))
+    assert any("ec_mutex_1 is listed as a flip-flop, but its description says otherwise" in p
+               for p in unmet.problems(planned=path))
 
 
 @pytest.mark.parametrize("old,new,words", [

@@ -26,6 +26,7 @@ import re
 import sys
 from pathlib import Path
 
+from common import description
 from common.description import library
 from common.errors import FileLineError
 from common.paths import CELLS, REPO, REPORTS, SHARED
@@ -93,15 +94,23 @@ def read_tables(path, text, tables=TABLES):
 
 
 def read_planned(path):
-    """{cell: line} from cells/planned.txt (NAME RELEASE a line, # comments)."""
+    """{cell: line} from cells/planned.txt (NAME RELEASE KIND a line, # comments; KIND
+    one of the description kinds, the cost class bench/bench.py counts it by)."""
+    return {c: ln for c, (ln, _) in read_planned_kinds(path).items()}
+
+
+def read_planned_kinds(path):
+    """{cell: (line, kind)} from cells/planned.txt."""
     planned = {}
     for ln, raw in enumerate(_read(path).splitlines(), 1):
         words = raw.split("#", 1)[0].split()
         if not words:
             continue
-        if len(words) != 2 or not words[1].isdigit() or words[0] in planned:
-            raise UnmetError(path, ln, "expected: NAME RELEASE (a cell named once)")
-        planned[words[0]] = ln
+        if len(words) != 3 or not words[1].isdigit() or words[2] not in description.KINDS \
+                or words[0] in planned:
+            raise UnmetError(path, ln, "expected: NAME RELEASE KIND (a cell named once, KIND "
+                                       f"one of {', '.join(description.KINDS)})")
+        planned[words[0]] = (ln, words[2])
     return planned
 
 
@@ -128,9 +137,13 @@ def problems(unmet=REPO / "UNMET.md", planned=CELLS / "planned.txt", cells=CELLS
     for d in sorted(p for p in cells.iterdir() if p.is_dir()):
         if d.name not in built:
             out.append(f"{d}: no description {d.name}.toml, so CI does not sign this cell off")
+    kinds = read_planned_kinds(planned)
     for c in built:
         if c not in plan:
             out.append(f"{planned}:1: cells/{c} is not listed: the list names every cell")
+        elif kinds[c][1] != description.load(cells / c / f"{c}.toml", c).kind:
+            out.append(f"{planned}:{kinds[c][0]}: {c} is listed as a {kinds[c][1]}, but its "
+                       f"description says otherwise")
 
     for heading, key in (("Figures not met", "figure"), ("Not built yet", "what")):
         seen = {}

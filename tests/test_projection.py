@@ -1,0 +1,83 @@
+"""The CI projection (bench/projection.py) on made-up records: its arithmetic, and the
+records it refuses (none, garbled, of part of the suite, failed, not on 2 cores, a
+planned kind never measured). It prints figures and gates nothing."""
+import json
+import subprocess
+import sys
+
+import pytest
+
+from bench import projection as pj
+from common.paths import REPO
+
+
+def record(**change):
+    r = {"wall": 1800.0, "cpu": 2880.0, "cores": 2, "tests": 100, "passed": True,
+         "whole_suite": True, "commit": "abc1234",
+         "signoffs": {"ff_a": {"kind": "flip-flop", "wall": 600.0, "cpu": 900.0},
+                      "c_a": {"kind": "state-holding", "wall": 100.0, "cpu": 100.0},
+                      "c_b": {"kind": "state-holding", "wall": 100.0, "cpu": 300.0},
+                      "m_a": {"kind": "arbiter", "wall": 200.0, "cpu": 280.0}}}
+    r.update(change)
+    return r
+
+
+def test_projection_arithmetic():
+    """Kind cost = the mean of its cells; the rest = CPU less the sign-offs; the cells at
+    their kind's cost; minutes = (rest + cells) / (2 x use), use = CPU / (2 x wall)."""
+    planned = {"a": "flip-flop", "b": "flip-flop", "c": "state-holding", "d": "arbiter"}
+    p = pj.project(record(), planned)
+    assert p["cost"] == {"flip-flop": 900.0, "state-holding": 200.0, "arbiter": 280.0}
+    assert p["rest"] == pytest.approx(2880 - 1580)
+    assert p["cells"] == pytest.approx(2 * 900 + 200 + 280)
+    assert p["use"] == pytest.approx(2880 / 3600)
+    assert p["minutes"] == pytest.approx((1300 + 2280) / (2 * 0.8) / 60)
+    assert p["count"] == {"flip-flop": 2, "state-holding": 1, "arbiter": 1}
+
+
+def test_kind_cost_is_the_mean_in_either_order():
+    """Two cells of a kind, costs swapped: the same mean (neither the larger nor the
+    smaller alone)."""
+    for a, b in ((100.0, 300.0), (300.0, 100.0)):
+        r = record()
+        r["signoffs"]["c_a"]["cpu"], r["signoffs"]["c_b"]["cpu"] = a, b
+        assert pj.project(r, {"x": "state-holding"})["cost"]["state-holding"] == 200.0
+
+
+def test_a_planned_kind_never_measured_is_refused():
+    with pytest.raises(pj.ProjectionError, match="no signed-off cell of kind combinational"):
+        pj.project(record(), {"x": "combinational"})
+
+
+@pytest.mark.parametrize("change,words", [
+    ({"cores": 8}, "cores 8"), ({"passed": False}, "passed False"),
+    ({"whole_suite": False}, "whole False"), ({"signoffs": {}}, "no sign-off")])
+def test_a_record_that_is_not_of_the_whole_suite_on_2_cores_is_refused(tmp_path, change, words):
+    path = tmp_path / "ci.json"
+    path.write_text(json.dumps(record(**change)))
+    with pytest.raises(pj.ProjectionError, match=words):
+        pj.load(path)
+
+
+@pytest.mark.parametrize("text,words", [(None, "no CI record"), ("{", "no CI record"),
+                                        (json.dumps({"wall": 1}), "no 'cpu'")])
+def test_a_missing_or_garbled_record_is_refused(tmp_path, text, words):
+    path = tmp_path / "ci.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(pj.ProjectionError, match=words):
+        pj.load(path)
+
+
+def test_cli_prints_the_projection_or_one_line(tmp_path):
+    path = tmp_path / "ci.json"
+    path.write_text(json.dumps(record(signoffs={
+        "ff_a": {"kind": "flip-flop", "wall": 1, "cpu": 900.0},
+        "c_a": {"kind": "state-holding", "wall": 1, "cpu": 100.0},
+        "m_a": {"kind": "arbiter", "wall": 1, "cpu": 280.0}})))
+    p = subprocess.run([sys.executable, "-m", "bench.projection", str(path)], cwd=REPO,
+                       capture_output=True, text=True)
+    assert p.returncode == 0 and "projected CI on 2 cores" in p.stdout, p.stdout + p.stderr
+    p = subprocess.run([sys.executable, "-m", "bench.projection", str(tmp_path / "none.json")],
+                       cwd=REPO, capture_output=True, text=True)
+    assert p.returncode == 1 and len(p.stderr.strip().splitlines()) == 1
