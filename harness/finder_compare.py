@@ -9,9 +9,12 @@ each table entry: both values, their difference and a verdict. An entry agrees w
 two lie within TOL_PS; a setup entry that the least D-to-Q above the push-out edge sets
 (the optimum) may instead lie in the flat bottom of D-to-Q: the range of offsets, on a
 scan of SCAN_STEP around the harness finder's optimum, whose D-to-Q is within FLAT_PS of
-the least D-to-Q either finder or the scan found. Any other entry is 'apart', and the
-run exits 1. Transients and ngspice CPU seconds of both finders per corner, the corners
-at once (one process each for the two sessions of a corner, in turn).
+the least, both taken on the scan's running median over MEDIAN points (ngspice's
+D-to-Q steps by about a picosecond between some neighbouring offsets). Any other entry
+is 'apart', and the run exits 1. Per corner, the transients of both finders (the scans
+not counted); the corners at once, a thread each, whose two sessions run in turn (CPU
+seconds are not compared here: the sessions share the machine; make bench prints the
+Liberty finder's).
 """
 import argparse
 import json
@@ -25,7 +28,6 @@ from common import description, kit
 from common.kit import main_guard
 from common.files import write_atomic
 from common.paths import REPO, REPORTS, cell_build
-from common.run import cpu_seconds
 from signoff import spicebench as sb
 from . import bench, constraints, netlists, timing
 from .session import Session
@@ -35,6 +37,7 @@ TOL_PS = 0.5        # entries this close agree (the issue's limit)
 FLAT_PS = 0.1       # D-to-Q this close to the least is the flat bottom
 SCAN_HALF = 0.006   # ns each side of the harness finder's optimum
 SCAN_STEP = 0.0002  # ns
+MEDIAN = 5          # points of the running median the flat range is taken on
 KINDS, EDGES = timing.KINDS, timing.EDGES
 
 
@@ -66,15 +69,15 @@ def flat_range(points, least):
 
 def harness_tables(netlist, cell, corner, folder, pins, new):
     """sweep.find's tables on the Liberty bench (as harness/constraints.py made them
-    before the Liberty finder), and for each setup entry of new (a characterize() result)
-    that the optimum sets and that lies past TOL_PS, a scan of D-to-Q around sweep.find's
-    optimum."""
+    before the Liberty finder) and its transients; then, for each
+    setup entry of new (a characterize() result) past TOL_PS from sweep.find's, a scan of
+    D-to-Q around sweep.find's optimum."""
     spec = bench.Spec(pins=pins)
     vdd = sb.CORNERS[corner][1]
     kitcells = netlists.write_kit_subckts([spec.q_load_cell], Path(folder) / "kitcells.spice")
     slews = constraints.SLEWS
     out = {k: {e: [[None] * 3 for _ in slews] for e in EDGES} for k in KINDS}
-    scans, cpu0 = {}, cpu_seconds(own=False)
+    scans, todo = {}, []
     with Session(folder, constraints.deck(netlist, cell, kitcells, corner, spec),
                  name="harness_finder") as s:
         for i, sc in enumerate(slews):
@@ -86,20 +89,20 @@ def harness_tables(netlist, cell, corner, folder, pins, new):
                         sw = sweeps[kind][edge]
                         v = liberty_setup(sw) if kind == "setup" else liberty_hold(sw)
                         out[kind][edge][i][j] = v
-                        nv = new[kind][edge][i][j]
-                        if kind == "setup" and abs(nv - v) > TOL_PS * 1e-3:
-                            scans[(edge, i, j)] = scan(s, vdd, tl, edge, sw)
+                        if kind == "setup" and abs(new[kind][edge][i][j] - v) > TOL_PS * 1e-3:
+                            todo.append(((edge, i, j), tl, sw))
         transients = s.transients
-    return out, scans, transients, cpu_seconds(own=False) - cpu0
+        for key, tl, sw in todo:
+            scans[key] = scan(s, vdd, tl, key[0], sw)
+    return out, scans, transients
 
 
 def scan(s, vdd, tl, edge, sw):
     """[(offset, D-to-Q)] of setup points SCAN_STEP apart within SCAN_HALF of sweep.find's
-    optimum, with sweep.find's own captured points in that span."""
+    optimum."""
     x0 = sw["opt_x"]
     n = round(SCAN_HALF / SCAN_STEP)
-    pts = [(p["offset"], p["metric"]) for p in sw["points"]
-           if p["metric"] is not None and abs(p["x"] - x0) <= SCAN_HALF]
+    pts = []
     for k in range(-n, n + 1):
         p = timing.point(s, vdd, tl, "setup", edge, x0 + k * SCAN_STEP)[0]
         if p.captured:
@@ -107,13 +110,24 @@ def scan(s, vdd, tl, edge, sw):
     return sorted(pts)
 
 
+def smoothed(points, width=MEDIAN):
+    """[(offset, running median of D-to-Q over width points)]: ngspice's D-to-Q has
+    isolated steps of about a picosecond between neighbouring offsets (its time steps
+    against the D edge), which a least single point would take for the bottom."""
+    h = width // 2
+    out = []
+    for k in range(h, len(points) - h):
+        window = sorted(m for _, m in points[k - h:k + h + 1])
+        out.append((points[k][0], window[h]))
+    return out
+
+
 def corner_run(netlist, cell, corner, pins, work):
     folder = Path(work) / corner
     t0 = time.monotonic()
     new = constraints.characterize(netlist, cell, corner, folder / "liberty_finder", pins=pins)
-    old, scans, n_old, cpu_old = harness_tables(netlist, cell, corner, folder / "harness_finder",
-                                                pins, new)
-    return {"new": new, "old": old, "scans": scans, "n_old": n_old, "cpu_old": cpu_old,
+    old, scans, n_old = harness_tables(netlist, cell, corner, folder / "harness_finder", pins, new)
+    return {"new": new, "old": old, "scans": scans, "n_old": n_old,
             "seconds": time.monotonic() - t0}
 
 
@@ -127,7 +141,7 @@ def rows(r):
                     o, n = r["old"][kind][edge][i][j], r["new"][kind][edge][i][j]
                     flat = None
                     if kind == "setup" and (edge, i, j) in r["scans"]:
-                        pts = r["scans"][(edge, i, j)]
+                        pts = smoothed(r["scans"][(edge, i, j)])
                         flat = flat_range(pts, min(m for _, m in pts)) if pts else None
                     out.append((kind, edge, sc, sd, o, n, verdict(o, n, flat), flat))
     return out
@@ -140,15 +154,15 @@ def report(cell, results, command, commit):
          f"An entry agrees within {TOL_PS} ps; a setup entry set by the optimum may instead lie "
          f"in the flat bottom of D-to-Q (offsets whose D-to-Q is within {FLAT_PS} ps of the "
          f"least, scanned every {SCAN_STEP * 1e3:g} ps within {SCAN_HALF * 1e3:g} ps of the "
-         "harness finder's optimum).", "",
-         "| corner | harness finder transients | Liberty finder transients | harness CPU s | "
-         "Liberty CPU s | largest difference, agreeing entries (ps) | flat | apart |",
-         "|---|---|---|---|---|---|---|---|"]
+         f"harness finder's optimum, both on the scan's running median over {MEDIAN} points: "
+         "ngspice's D-to-Q steps by about a picosecond between some neighbouring offsets).", "",
+         "| corner | harness finder transients | Liberty finder transients | "
+         "largest difference, agreeing entries (ps) | flat | apart |",
+         "|---|---|---|---|---|---|"]
     for c, r in results.items():
         rs = rows(r)
         agree = [abs(n - o) * 1e3 for _, _, _, _, o, n, v, _ in rs if v == "agree"]
-        L.append(f"| {c} | {r['n_old']} | {r['new']['transients']} | {r['cpu_old']:.0f} | "
-                 f"{r['new']['cpu_seconds']:.0f} | {max(agree):.3f} | "
+        L.append(f"| {c} | {r['n_old']} | {r['new']['transients']} | {max(agree):.3f} | "
                  f"{sum(v == 'flat' for *_, v, _ in rs)} | {sum(v == 'apart' for *_, v, _ in rs)} |")
     L += ["", "Entries outside the agreement (none 'apart' is the finder's test; ps):", "",
           "| corner | kind | D edge | CLK slew | D slew | harness | Liberty | difference | "

@@ -294,3 +294,22 @@ def test_flat_range_is_the_run_around_the_least():
         got = fc.flat_range(sorted(flip), min(m for _, m in flip))
         assert got == [0.101, 0.103]
     assert fc.flat_range(pts, 0.5000 - 2 * fc.FLAT_PS * ps) is None     # nothing that close
+
+
+def test_flat_range_is_taken_on_the_running_median():
+    """A single point a picosecond below its neighbours (ngspice's steps) is not the
+    bottom: the running median drops it, in either place and either direction."""
+    base = [(0.100 + k * 0.0002, 0.48070 + 0.3 * (k * 0.0002 - 0.0012) ** 2) for k in range(13)]
+    for spike_at, size in ((3, -0.001), (9, -0.001), (6, +0.001)):
+        pts = [(x, m + (size if k == spike_at else 0.0)) for k, (x, m) in enumerate(base)]
+        med, clean = fc.smoothed(pts), fc.smoothed(base)
+        assert len(med) == len(pts) - fc.MEDIAN + 1
+        # the spike is never the bottom, and the flat range moves by a step at most
+        assert min(m for _, m in med) >= min(m for _, m in base) - 1e-12
+        a = fc.flat_range(med, min(m for _, m in med))
+        b = fc.flat_range(clean, min(m for _, m in clean))
+        assert abs(a[0] - b[0]) <= 0.0002 + 1e-12 and abs(a[1] - b[1]) <= 0.0002 + 1e-12, (a, b)
+        # without the median, a spike down is the bottom, and the range is that point alone
+        if size < 0:
+            assert fc.flat_range(pts, min(m for _, m in pts)) == [pts[spike_at][0]] * 2
+    assert fc.smoothed(base[:fc.MEDIAN - 1]) == []

@@ -57,7 +57,11 @@ make harness CELL=sky130_fd_sc_hd__dfxtp_1
 make reports             # area, topology, dfxtp_1's harness report, our flip-flops
                          # beside it (harness.compare --run: reports/dff_compare.md), and
                          # the handshake cells' harness (reports/harness_handshake.md)
-make bench               # print the wall time of each stage (the ORFS flows and the harness included)
+make bench               # print the wall and CPU time of each stage (the ORFS flows and the
+                         # harness included), the Liberty finder's transients, and the CI
+                         # projection for the mission's cells (bench/projection.py)
+make finder-compare      # the Liberty finder against the harness's own finder on the
+                         # flip-flop, every corner: reports/constraint_finder.md
 ```
 
 `make library` rewrites the committed views (`cells/<cell>/<cell>.lef`, the
@@ -70,19 +74,19 @@ git ignores.
 | folder | what |
 |---|---|
 | `cells/<cell>/` | everything of one cell: its description (`.toml`), stick diagram (`.stick`), hand-written Hdl21 schematic (`.schematic.py`), Verilog model (`.v`), committed LEF and Liberty |
-| `cells/planned.txt` | every cell the mission names, built or not (read by the `UNMET.md` check) |
-| `common/` | kit paths (`nokit`), build folders, the cell-description reader (`description.py`) |
+| `cells/planned.txt` | every cell the mission names, built or not, with its release and kind (read by the `UNMET.md` check and the CI projection) |
+| `common/` | kit paths (`nokit`), build folders, the cell-description reader (`description.py`), tool runs (`run.py`) and the run's job slots that they share (`jobs.py`), whole-file writes (`files.py`) |
 | `schematic/` | devices shared by the schematics, the netlister (`python -m schematic.netlist CELL OUT`), the ec_c2_1 topology study |
 | `stick/` | our stick-diagram compiler (`GRAMMAR.md` is its grammar): `.stick` -> Magic `.mag`; `floor.py`, the least width the kit's rules allow for a cell's device rows |
 | `signoff/` | Magic DRC and extraction, the kit's KLayout deck, netgen LVS, ngspice checks, the arbiter's request-skew sweep (`mutex_sweep.py`), LEF check, OpenSTA read, the independent Liberty bench (`crosscheck.py`), the flip-flop's independent setup/hold/CLK->Q check (`ff_check.py`); `signoff/cell.py` runs them in order; `library_check.py` checks a library file (cells, tables, limits, OpenSTA on every arc's min and max path and report_power) |
 | `views/` | Liberty characterization (`liberty.py`), the library files (`library.py`), Liberty reading with liberty-parser (`libread.py`) and comparison (`lib_compare.py`), area report, the `UNMET.md` check (`unmet.py`) |
 | `lib/` | the library's Liberty, one file per corner (tt, ss, ff) holding every cell |
-| `harness/` | the flip-flop harness: bench, ngspice session, sweeps, power, checks, report, plots; Liberty setup and hold tables by its method (`constraints.py`); our flip-flops beside dfxtp_1 (`compare.py`); the same method on two-input handshake cells and the arbiter (`handshake.py`, `hs_bench.py`, `hs_report.py`) |
+| `harness/` | the flip-flop harness: bench, ngspice session, sweeps, power, checks, report, plots; Liberty setup and hold tables by its method (`constraints.py`) with its own finder (`liberty_sweep.py`, compared with the harness's by `finder_compare.py`); our flip-flops beside dfxtp_1 (`compare.py`); the same method on two-input handshake cells and the arbiter (`handshake.py`, `hs_bench.py`, `hs_report.py`) |
 | `block/` | the routed FIFO block with one double-height flip-flop: Verilog, OpenROAD Tcl, GDS merge, block DRC and LVS |
 | `orfs/` | the library in OpenROAD-flow-scripts: the recipe a design includes (`ectype_ring.mk`), its PDN hooks, its LVS (`lvs.py`) and checks (`check.py`, `final_check.tcl`), the test design of every cell (`designs/ec_cells/`), the runner (`run.py`) and gcd's side-by-side report (`gcd_report.py`) |
-| `bench/` | stage timings (prints, asserts nothing) |
+| `bench/` | stage timings and the CI projection (`projection.py`) (print, assert nothing) |
 | `tests/` | pytest; inputs we write in `tests/cases/`, files from elsewhere in `tests/fixtures/` |
-| `reports/` | generated reports that are committed (area, topology choice, harness of dfxtp_1, flip-flop comparison, handshake cells' harness) |
+| `reports/` | generated reports that are committed (area, topology choice, harness of dfxtp_1, flip-flop comparison, handshake cells' harness, the two constraint finders side by side) |
 
 ## A cell is a folder
 
@@ -382,12 +386,29 @@ internal energy, the sense of the patterns).
 
 **Setup and hold tables** (`harness/constraints.py`): each point of a flip-flop's
 3 x 3 setup_rising and hold_rising tables (CLK slew x D slew, 0.01, 0.5 and 1.5
-ns, the kit's axes, apart from the delay tables' index) is one sweep of the same
-finder on a Liberty bench: CLK and D are ideal ramps at the pins with the table's
-20-80 % slews (a Liberty table is indexed by the pin's transition, not by a
-driver), Q into the harness's load, offsets between 50 % points. The Liberty
-file's header comment states the rules. One ngspice session per corner, 36
-sweeps (about 1300 transients, 3 to 4 minutes on one core).
+ns, the kit's axes, apart from the delay tables' index) is a probe per D edge and a
+sweep per kind and D edge on a Liberty bench: CLK and D are ideal ramps at the pins
+with the table's 20-80 % slews (a Liberty table is indexed by the pin's transition,
+not by a driver), Q into the harness's load, offsets between 50 % points. The
+Liberty file's header comment states the rules. One ngspice session per corner.
+
+The sweeps are the Liberty finder's (`harness/liberty_sweep.py`), which gives the
+harness finder's two Liberty figures (the 10 % push-out edge, and the optimum setup
+at or above it) from about a third of its transients: on the harness finder's own
+grid and bisections it simulates a point only where the points already simulated do
+not tell its region (capture and push-out are monotone in the offset); it closes in
+on the push-out edge from the neighbouring table point's edge, interpolating the
+push-out between the nearest points; it finds the least D-to-Q above the edge as the
+vertex of a parabola through three points; and where a simulated point contradicts
+monotonicity it falls back to the harness finder itself. Its module docstring gives
+each part and its counts. `make finder-compare` (`harness/finder_compare.py`) runs
+both finders on the signed-off flip-flop at the three corners and writes
+`reports/constraint_finder.md`: every entry within 0.5 ps, or (a setup entry set by
+the optimum) inside the flat bottom of D-to-Q, the offsets whose D-to-Q lies within
+0.1 ps of the least on a scan around the harness finder's optimum. ngspice's D-to-Q
+steps by about a picosecond between some neighbouring offsets (its time steps
+against the D edge), so both finders' optima move within that bottom, and the range
+is taken on the scan's running median.
 
 **Our flip-flops beside dfxtp_1** (`harness/compare.py`, `reports/dff_compare.md`):
 the harness on each flip-flop's signed-off extraction and on dfxtp_1's own
@@ -429,6 +450,10 @@ session per cell and corner, two at once.
 - `PDK_ROOT` (default `/opt/pdk`) and `PDK` (must be `sky130A`). A missing or
   unknown kit stops every stage with `nokit: ...` and exit code 3.
 - `EC_BUILD` moves the build folder (default `build/`).
-- ngspice runs with one thread and fixed stimuli; at most two ngspice runs at once,
-  except a cell's three Liberty corners, which run at once where the process has three
-  cores or more (never more runs than cores).
+- ngspice runs with one thread and fixed stimuli. Every tool run (ngspice, Magic,
+  KLayout, netgen, OpenSTA, through `common/run.py`) and every ngspice session of the
+  harness holds one of the run's job slots (`common/jobs.py`), one per core of the
+  process's CPU set, shared by every process of the run: cells signed off side by side,
+  a cell's three Liberty corners and the harness's sessions wait for a free slot, so
+  never more tools run at once than cores. Runs pinned to other cores (`taskset`) have
+  slots of their own.
