@@ -198,14 +198,14 @@ def seek(s, grid, hint, lam, count=SEEK):
         x, d = hint, 4 * lam
         p = s.sim(x)
         down = s.stable_p(p)
-        while True:
+        while used() < count:
             xl, xh = s.bracket()
             if xl is not None and xh < top - SAME:
                 break
             if down:
                 y = x - d
                 e = stable_side_estimate(s, x, lam, t / 20)
-                if e is not None:
+                if e is not None and e - SPAN / 4 < x:
                     y = e - SPAN / 4
                 y = max(y, lo)
             else:
@@ -216,17 +216,8 @@ def seek(s, grid, hint, lam, count=SEEK):
             p = s.sim(x)
             if down and s.stable_p(p) and x <= lo + SAME:
                 return False
-    else:
-        # the grid halved: its highest unstable point
-        lo_i, hi_i = -1, len(grid) - 2
-        while hi_i - lo_i > 1:
-            mid = (lo_i + hi_i) // 2
-            if s.stable(grid[mid]):
-                hi_i = mid
-            else:
-                lo_i = mid
-        if lo_i < 0:
-            return False
+    if s.bracket()[0] is None and highest_unstable(s, grid[:-1]) < 0:
+        return False                      # the grid halved, from its stable top: all stable
     widths = []
     while used() < count:
         xl, xh = s.bracket()
@@ -242,6 +233,19 @@ def seek(s, grid, hint, lam, count=SEEK):
         else:
             s.sim(propose(s, xl, xh, lam))
     return True
+
+
+def highest_unstable(s, xs):
+    """The index of the highest unstable offset of xs (increasing, the last one stable),
+    by halving (the push-out is monotone); -1 where none is."""
+    lo_i, hi_i = -1, len(xs) - 1
+    while hi_i - lo_i > 1:
+        mid = (lo_i + hi_i) // 2
+        if s.stable(xs[mid]):
+            hi_i = mid
+        else:
+            lo_i = mid
+    return lo_i
 
 
 def emulate(s, grid, counts):
@@ -269,16 +273,10 @@ def emulate(s, grid, counts):
                 bad = mid
         fail = (bad, good)
     xs = sorted(members)
-    lo_i, hi_i = -1, len(xs) - 1          # the highest unstable member, from the top
-    while hi_i - lo_i > 1:
-        mid = (lo_i + hi_i) // 2
-        if s.stable(xs[mid]):
-            hi_i = mid
-        else:
-            lo_i = mid
-    if lo_i < 0:
+    k = highest_unstable(s, xs)
+    if k < 0:
         return None, fail
-    bad, good = xs[lo_i], xs[lo_i + 1]
+    bad, good = xs[k], xs[k + 1]
     for _ in range(counts.stable):
         if good - bad <= TOL:
             break

@@ -102,3 +102,17 @@ def test_side_by_side_refuses_a_bad_cell_before_any_starts(tmp_path):
                        capture_output=True, text=True)
     one_clear_line(p, 1, "[nocell] FAIL: description")
     assert not (REPO / "build" / "nocell").exists()
+
+
+def test_stage_times_are_read_whole(tmp_path):
+    """Each sign-off's stage_times.txt: stage, wall and CPU seconds a line; missing, a
+    line short of a figure, or a figure that is not a number fails naming the file."""
+    from signoff.cell import StageFailed, read_times
+    with pytest.raises(StageFailed, match="no stage times"):
+        read_times(tmp_path)
+    (tmp_path / "stage_times.txt").write_text("compile 0.02 0.02\ndrc 2.35 2.06\n")
+    assert read_times(tmp_path) == [("compile", 0.02, 0.02), ("drc", 2.35, 2.06)]
+    for bad in ("drc 2.35\n", "drc 2.35 x\n", "\n"):
+        (tmp_path / "stage_times.txt").write_text("compile 0.02 0.02\n" + bad)
+        with pytest.raises(StageFailed, match=r"stage_times.txt:2: unparsed stage time"):
+            read_times(tmp_path)

@@ -215,6 +215,20 @@ def test_curves_without_an_answer_give_the_harness_finders_error(name, words):
             new(c, 0.0, kind)
 
 
+@pytest.mark.parametrize("name", CURVES)
+@pytest.mark.parametrize("where", ["near the bottom", "near the top"])
+def test_a_hint_far_from_the_edge_still_finds_it(name, where):
+    """A hint just above the sweep's lowest offset (every point up to the edge fails or
+    is pushed out) or just below its stable top: the doubling steps bracket the edge
+    within the seek's count, and the hold is sweep.find's."""
+    c = CURVES[name]
+    top = c["lo"] + (c["hi"] - c["lo"]) * (COUNTS.coarse - 2) / (COUNTS.coarse - 1)
+    hint = c["lo"] + 0.001 if where == "near the bottom" else top - 0.001
+    got = new(c, 0.0, "hold", hint=hint)
+    assert got["fallback"] is None and got["parts"]["seek"] <= ls.SEEK
+    assert abs(got["liberty"] - old(c, 0.0, "hold")[0]) <= 0.5 * PS
+
+
 def test_a_hint_outside_the_sweep_is_ignored():
     c = CURVES["minimum below the edge"]
     want = new(c, 0.0, "hold")["liberty"]
