@@ -195,14 +195,15 @@ def main(argv=None):
     from views.liberty import ff_pins
     pins = ff_pins(description.of_cell(a.cell))
     corners = a.corners.split(",")
+    # the commit whose code runs: read before the run, which a later commit does not change
+    commit = subprocess.run(["git", "rev-parse", "--short=7", "HEAD"], cwd=REPO,
+                            capture_output=True, text=True).stdout.strip() or "unknown"
     work = cell_build(a.cell) / "finder_compare"
     with ThreadPoolExecutor(max_workers=len(corners)) as ex:
         results = dict(zip(corners, ex.map(lambda c: corner_run(netlist, a.cell, c, pins, work),
                                            corners)))
-    commit = subprocess.run(["git", "rev-parse", "--short=7", "HEAD"], cwd=REPO,
-                            capture_output=True, text=True).stdout.strip() or "unknown"
-    text = report(a.cell, results, "python -m harness.finder_compare " + " ".join(argv or sys.argv[1:]),
-                  commit)
+    command = " ".join(["python -m harness.finder_compare"] + list(argv or sys.argv[1:]))
+    text = report(a.cell, results, command, commit)
     write_atomic(REPORTS / "constraint_finder.md", text)
     (work / "results.json").write_text(json.dumps(
         {c: {k: v for k, v in r.items() if k != "scans"} for c, r in results.items()}, indent=1))
