@@ -79,12 +79,12 @@ def main(argv):
           f"use {p['use']:.2f}):")
     for k, v in sorted(p["cost"].items()):
         cells = ", ".join(c for c, s in r["signoffs"].items() if s["kind"] == k)
-        print(f"  sign-off of a {k:<14}{v / 60:7.1f} min CPU (measured: {cells}); "
+        print(f"  {'sign-off, ' + k:<27}{v / 60:7.1f} min CPU (measured: {cells}); "
               f"planned: {p['count'][k]}")
-    print(f"  the rest of CI             {p['rest'] / 60:7.1f} min CPU")
-    print(f"  the {len(planned)} planned cells          {p['cells'] / 60:7.1f} min CPU")
+    print(f"  {'the rest of CI':<27}{p['rest'] / 60:7.1f} min CPU")
+    print(f"  {f'the {len(planned)} planned cells':<27}{p['cells'] / 60:7.1f} min CPU")
     verdict = "within" if p["minutes"] <= GOAL_MIN else "past"
-    print(f"  projected CI on 2 cores    {p['minutes']:7.1f} min ({verdict} the goal of "
+    print(f"  {'projected CI on 2 cores':<27}{p['minutes']:7.1f} min ({verdict} the goal of "
           f"{GOAL_MIN} min; the mission's limit is {MISSION_MIN})")
     return 0
 

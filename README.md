@@ -33,7 +33,7 @@ OpenROAD/OpenSTA, Icarus Verilog and the sky130A kit at `$PDK_ROOT`, as on the
 
 ```
 make library    # every cell through sign-off, its views and reports (harness included), the routed block and the ORFS test design
-make test       # the test suite, planted faults included (71 minutes on 2 cores at 918d380, fresh venv included: UNMET.md)
+make test       # the test suite, planted faults included (55 minutes on 2 cores at 2b2b1f3, fresh venv included: How long CI takes)
 ```
 
 Both first make the project's venv (`.venv`, Python 3.11, Hdl21 7.0.0 with
@@ -351,6 +351,34 @@ orders. A planted fault is an edit of a copy made by a test: the helpers in
 `tests/` (`libfaults.py`, `simfaults.py`, `conftest.py`) and the patches in
 `tests/patches/` say in their first line that they are a deliberate test bug and
 what they break; no option of the product exists to plant one.
+
+## How long CI takes
+
+`make test` signs off each cell once a run: the tests share one signed-off build of each
+cell (`tests/conftest.py`, `signoff_of`), whose first call starts every cell's sign-off
+side by side, each a process of its own (`python -m signoff.cell CELL CELL ...` does the
+same, and `make library` uses it); planted faults run only the stages they need, on
+copies, and no test characterizes a cell again. The tools of all those processes share
+the run's job slots (Environment, below). Each sign-off writes its stages' wall and CPU
+seconds (its process and its tools) to `build/CELL/stage_times.txt`.
+
+A session of the whole suite leaves `build/ci_times.json` (its wall and CPU seconds,
+cores and each cell's sign-off), a record that gates nothing. From it
+`python -m bench.projection` (which `make bench` prints last) projects CI on 2 cores for
+the mission's cell list (`cells/planned.txt`): each planned cell at the measured
+sign-off CPU of its kind, the rest of the session held at today's, over the session's
+own use of its 2 cores. The record must come from a whole, passing suite on 2 cores
+(`taskset -c 0,1 make test`).
+
+Measured: `CI=true bash .ci/run` on a fresh clone of 2b2b1f3 with a copy of `shared/`
+beside it and an empty HOME, on 2 cores (`taskset -c 0,1`; the session's other work ran
+on the other cores): 54 min 37 s, 1568 tests passed, 53 min 12 s of them pytest, whose
+four sign-offs side by side took the first 15.5 minutes. The flip-flop's setup and hold
+tables took 408, 446 and 416 transients at tt, ss and ff, 1314 each with the harness's
+finder (`reports/constraint_finder.md`); its whole Liberty stage 597 s of CPU against
+1426 s (`UNMET.md`, which says how that was measured). The projection from that run's
+record: 126.7 minutes on 2 cores for the mission's 13 cells, past the project's goal of
+45 (`UNMET.md` says what would close it).
 
 ## The flip-flop harness (`harness/run.py`)
 

@@ -14,7 +14,8 @@ against the figure rows, and each row's words against the mission.
 |---|---|---|---|
 | ec_c2_1 area above floor | its floor: 7 sites (2.98 um for its device rows) | 9 sites, floor 7 sites | cells/ec_c2_1/ec_c2_1.stick: the two rows of 6 gates and 6 contacts need 2.98 um; the 0.23 um slot grid, the poly contacts between the rows and the li1/met1 routing take the other 1.16 um |
 | ec_c2a_1 area above floor | its floor: 5 sites (2.20 um for its device rows) | 6 sites, floor 5 sites | cells/ec_c2a_1/ec_c2a_1.stick: 4 gates with contacts between need 2.20 um at 0.21 um contact-to-gate pitch; drawn on the 0.23 um slot grid they take slots 2..10 (2.76 um) |
-| CI wall time on 2 cores | at most 60 minutes (mission, CI) | 71 min 5 s for `CI=true bash .ci/run` on a fresh clone of 918d380 (`taskset -c 2,3`, empty HOME; 1499 tests; a second CI run shared the machine for its first 22 minutes) | tests/test_orfs.py took about 13 of them (three ORFS flows: ec_cells, gcd, the planted fault); the rest ran slower than the issue on characterization speed measured: the flip-flop's setup and hold tables took 526, 355 and 870 s at tt, ss and ff in another CI run of the same day, against its 270, 199 and 459 s |
+| ec_dff_c2mos_1 Liberty stage CPU | at most a third of the stage's CPU seconds with the harness's finder (the project's goal for characterization speed) | 0.42 x: 597 s against 1426 s for the three corners (tt 168 against 412, ss 146 against 330, ff 283 against 684; `python -m views.liberty` on the signed-off extraction with the code of 2b2b1f3 and of 41efcda, the six runs at once on six cores) | reports/constraint_finder.md: the constraint sweeps went from 1314 to 408, 446 and 416 transients a corner (their CPU 0.37 x: 484 s against 1317 s), but the characterizer's 82 points (33 to 42 s a corner) and the 18 probes a corner (2 ps steps, about 23 s) are as before. Tried and not taken: ending each transient 2 u after the last edge (one point near the failure edge at ss captured later than that), starting D's edge earlier (Clk-to-Q near the edge moved by up to 6.7 ps), a shorter settling of heavy-load arcs (internal power moved by up to 8 %) |
+| CI projection for the mission's cells on 2 cores | at most 45 minutes (the project's goal, under the mission's 60) | 126.7 min: `python -m bench.projection` on the record of `CI=true bash .ci/run` at 2b2b1f3 (`taskset -c 0,1`: 53.2 min of pytest, 83.3 min of CPU); a flip-flop's sign-off 15.4 min of CPU, a C-element's 3.5, the arbiter's 6.7, the rest of CI 54.1; the 13 planned cells 144.3 | bench/projection.py: under 45 minutes at this run's use of its cores (0.78) the whole of CI may take 70 min of CPU, and the rest of CI alone takes 54 (the ORFS flows, the harnesses and their checks), so the 13 cells would have 16 min: about one flip-flop's sign-off today. Closing it needs CI to sign off only the cells whose sources or flow code a landing changes, or more than 2 cores; within a flip-flop's 15.4 min of that run the Liberty stage took 9.4 (its constraint tables 7.5) and the independent bench 3.9 |
 | ec_dff_c2mos_1 PDP pseudorandom at ss | at most 0.8 x dfxtp_1 | 0.85 x (9.03 fJ against 10.67 fJ); at tt 0.77 x, met | reports/dff_compare.md (Goals): the harness on both extractions at ss (1.60 V, 100 C); ec_dff_c2mos_1 sits at its area floor, so no device can be widened within its 7 sites |
 
 ## Not built yet
