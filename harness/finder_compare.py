@@ -29,6 +29,7 @@ from common.kit import main_guard
 from common.files import write_atomic
 from common.paths import REPO, REPORTS, cell_build
 from signoff import spicebench as sb
+from views.liberty import ff_pins
 from . import bench, constraints, netlists, timing
 from .session import Session
 from .sweep import liberty_hold, liberty_setup
@@ -127,8 +128,10 @@ def corner_run(netlist, cell, corner, pins, work):
     t0 = time.monotonic()
     new = constraints.characterize(netlist, cell, corner, folder / "liberty_finder", pins=pins)
     old, scans, n_old = harness_tables(netlist, cell, corner, folder / "harness_finder", pins, new)
-    return {"new": new, "old": old, "scans": scans, "n_old": n_old,
-            "seconds": time.monotonic() - t0}
+    r = {"new": new, "old": old, "scans": scans, "n_old": n_old,
+         "seconds": time.monotonic() - t0}
+    r["rows"] = rows(r)
+    return r
 
 
 def rows(r):
@@ -160,7 +163,7 @@ def report(cell, results, command, commit):
          "largest difference, agreeing entries (ps) | flat | apart |",
          "|---|---|---|---|---|---|"]
     for c, r in results.items():
-        rs = rows(r)
+        rs = r["rows"]
         agree = [abs(n - o) * 1e3 for _, _, _, _, o, n, v, _ in rs if v == "agree"]
         L.append(f"| {c} | {r['n_old']} | {r['new']['transients']} | {max(agree):.3f} | "
                  f"{sum(v == 'flat' for *_, v, _ in rs)} | {sum(v == 'apart' for *_, v, _ in rs)} |")
@@ -168,7 +171,7 @@ def report(cell, results, command, commit):
           "| corner | kind | D edge | CLK slew | D slew | harness | Liberty | difference | "
           "verdict | flat range |", "|---|---|---|---|---|---|---|---|---|---|"]
     for c, r in results.items():
-        for kind, edge, sc, sd, o, n, v, flat in rows(r):
+        for kind, edge, sc, sd, o, n, v, flat in r["rows"]:
             if v != "agree":
                 fr = f"{flat[0] * 1e3:.2f} .. {flat[1] * 1e3:.2f}" if flat else "none"
                 L.append(f"| {c} | {kind} | {edge} | {sc} | {sd} | {o * 1e3:.3f} | {n * 1e3:.3f} | "
@@ -192,7 +195,6 @@ def main(argv=None):
     if not netlist.exists():
         print(f"finder_compare: no netlist {netlist} (sign the cell off first)", file=sys.stderr)
         return 2
-    from views.liberty import ff_pins
     pins = ff_pins(description.of_cell(a.cell))
     corners = a.corners.split(",")
     # the commit whose code runs: read before the run, which a later commit does not change
@@ -208,7 +210,7 @@ def main(argv=None):
     (work / "results.json").write_text(json.dumps(
         {c: {k: v for k, v in r.items() if k != "scans"} for c, r in results.items()}, indent=1))
     print(text, end="")
-    return 1 if any(row[6] == "apart" for r in results.values() for row in rows(r)) else 0
+    return 1 if any(row[6] == "apart" for r in results.values() for row in r["rows"]) else 0
 
 
 if __name__ == "__main__":

@@ -46,7 +46,8 @@ figures say so. Counts, never seconds, bound every part.
 """
 import math
 
-from .sweep import Counts, Point, SweepError, FLAT, PUSHOUT, find
+from .sweep import (Counts, Point, SweepError, FLAT, PUSHOUT, find, liberty_hold,
+                    liberty_setup)
 
 TOL = 0.00025          # ns: the push-out edge to this (a bracket of simulated points)
 SPAN = 0.003           # ns: a captured unstable and a stable point this close: interpolate
@@ -76,7 +77,9 @@ class Points:
         self.part = "top"
         self.parts = {}
 
-    def sim(self, x):
+    def sim(self, x, check=True):
+        """The point at x: one simulated within SAME, else a new transient, counted
+        under the current part and (check) held to monotonicity."""
         for y, p in self.pts.items():
             if abs(x - y) < SAME:
                 return p
@@ -84,8 +87,14 @@ class Points:
         p.x = x
         self.pts[x] = p
         self.parts[self.part] = self.parts.get(self.part, 0) + 1
-        self._monotone()
+        if check:
+            self._monotone()
         return p
+
+    @property
+    def margin(self):
+        """The push-out at the 10 % limit (ns)."""
+        return self.limit - self.top
 
     def stable_p(self, p):
         return p.captured and p.clk_q is not None and p.clk_q <= self.limit
@@ -148,9 +157,8 @@ def interpolate(s, x1, x2):
     """Where Clk-to-Q reaches the limit between captured points x1 < x2: the push-out's
     logarithm linear in x, or Clk-to-Q itself where a push-out is not positive."""
     p1, p2 = s.push(s.pts[x1]), s.push(s.pts[x2])
-    t = s.limit - s.top
     if p1 > 0 and p2 > 0 and p1 != p2:
-        return x1 + (x2 - x1) * math.log(p1 / t) / math.log(p1 / p2)
+        return x1 + (x2 - x1) * math.log(p1 / s.margin) / math.log(p1 / p2)
     c1, c2 = s.pts[x1].clk_q, s.pts[x2].clk_q
     return x1 + (x2 - x1) * (c1 - s.limit) / (c1 - c2)
 
@@ -159,26 +167,24 @@ def stable_side_estimate(s, xh, lam, floor):
     """The edge extrapolated from the two lowest stable points at or above xh whose
     push-out exceeds floor (exponential push-out), or from one with decay length lam;
     None without such a point."""
-    t = s.limit - s.top
     near = sorted(x for x, p in s.pts.items()
                   if s.stable_p(p) and x >= xh - SAME and s.push(p) > floor)[:2]
     if len(near) == 2 and s.push(s.pts[near[0]]) > s.push(s.pts[near[1]]):
         return interpolate(s, *near)
     if near:
-        return near[0] + lam * math.log(s.push(s.pts[near[0]]) / t)
+        return near[0] + lam * math.log(s.push(s.pts[near[0]]) / s.margin)
     return None
 
 
 def propose(s, xl, xh, lam):
     """The next offset inside the bracket (xl unstable, xh stable)."""
     w = xh - xl
-    t = s.limit - s.top
     if s.pts[xl].captured:
         e = interpolate(s, xl, xh)
         # the far end of the bracket to within SPAN / 4 of the estimate
         x = e - SPAN / 4 if e - xl > xh - e else e + SPAN / 4
     else:
-        e = stable_side_estimate(s, xh, lam, t / 5)
+        e = stable_side_estimate(s, xh, lam, s.margin / 5)
         # just below the edge, inside the window where Q is captured but pushed out
         x = (xl + xh) / 2 if e is None else e - SPAN / 4
     if not xl + 0.02 * w < x < xh - 0.02 * w:
@@ -192,7 +198,6 @@ def seek(s, grid, hint, lam, count=SEEK):
     s.part = "seek"
     start = sum(s.parts.values())
     used = lambda: sum(s.parts.values()) - start
-    t = s.limit - s.top
     lo, top = grid[0], grid[-2]           # grid[-2] is stable: the flatness check
     if hint is not None and lo < hint < top:
         x, d = hint, 4 * lam
@@ -204,7 +209,7 @@ def seek(s, grid, hint, lam, count=SEEK):
                 break
             if down:
                 y = x - d
-                e = stable_side_estimate(s, x, lam, t / 20)
+                e = stable_side_estimate(s, x, lam, s.margin / 20)
                 if e is not None and e - SPAN / 4 < x:
                     y = e - SPAN / 4
                 y = max(y, lo)
@@ -379,29 +384,19 @@ def find_liberty(measure, lo, hi, kind, counts=Counts(), hint=None, min_hint=Non
 
 
 def fallback(s, lo, hi, kind, counts, why):
-    """sweep.find on the sweep, its simulated points reused; its Liberty figure as
-    sweep.liberty_setup or sweep.liberty_hold gives it."""
-    from .sweep import liberty_hold, liberty_setup
-    r = find(_reuse(s), lo, hi, counts)
+    """sweep.find on the sweep, its simulated points reused (its new ones are counted as
+    'fallback' and not held to monotonicity: sweep.find does not assume it); its Liberty
+    figure as sweep.liberty_setup or sweep.liberty_hold gives it."""
+    s.part = "fallback"
+
+    def measure(x):
+        p = s.sim(x, check=False)
+        return Point(x, p.offset, p.clk_q, p.captured)     # a copy: find() marks its own
+    r = find(measure, lo, hi, counts)
     r = {k: v for k, v in r.items() if k not in ("points", "transients")}
     r.update(kind=kind, fallback=why,
              liberty=liberty_setup(r) if kind == "setup" else liberty_hold(r))
     return finish(s, r)
-
-
-def _reuse(s):
-    """measure(x) for sweep.find: a copy of a simulated point, else a new transient
-    (kept and counted, not checked for monotonicity: sweep.find does not assume it)."""
-    def measure(x):
-        for y, p in s.pts.items():
-            if abs(x - y) < SAME:
-                return Point(x, p.offset, p.clk_q, p.captured)
-        p = s.measure(x)
-        p.x = x
-        s.pts[x] = p
-        s.parts["fallback"] = s.parts.get("fallback", 0) + 1
-        return Point(x, p.offset, p.clk_q, p.captured)
-    return measure
 
 
 def finish(s, res):

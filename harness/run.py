@@ -18,12 +18,12 @@ cell its Liberty), 2 bad input or a failed bench (one line: `harness: ...`),
 """
 import argparse
 import json
-import os
 import sys
 import time
 from pathlib import Path
 
 from common import kit
+from common.files import write_atomic
 from common.kit import main_guard
 from common.paths import BUILD
 from common.run import ToolError
@@ -92,10 +92,8 @@ def characterize(netlist, cell, corner, folder, spec, counts=Counts(), period=po
 
 
 def write_json(path, data):
-    """All or nothing: a temporary file renamed into place."""
-    tmp = Path(str(path) + ".tmp")
-    tmp.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
-    os.replace(tmp, path)
+    """All or nothing: a temporary file renamed into place (common/files.py)."""
+    write_atomic(path, json.dumps(data, indent=1, sort_keys=True) + "\n")
 
 
 def run_one(cell, variant, make_netlist, corner, spec, counts):

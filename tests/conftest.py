@@ -10,7 +10,6 @@ import pytest
 # run from anywhere: the repo root holds the stage packages
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from common import description  # noqa: E402
 from common.description import library  # noqa: E402
 from common.paths import BUILD, CELLS, REPO, cell_build  # noqa: E402
 from common.run import cpu_seconds  # noqa: E402
@@ -65,7 +64,7 @@ def pytest_sessionfinish(session, exitstatus):
     record = {"wall": time.monotonic() - _session["t0"], "cpu": cpu_seconds() - _session["cpu0"],
               "cores": len(os.sched_getaffinity(0)), "tests": session.testscollected,
               "passed": exitstatus == 0, "whole_suite": True, "commit": head or None,
-              "signoffs": {c: {"kind": description.of_cell(c).kind,
+              "signoffs": {c: {"kind": s.desc.kind,
                                "wall": sum(t[1] for t in s.times),
                                "cpu": sum(t[2] for t in s.times)} for c, s in _signed.items()}}
     BUILD.mkdir(parents=True, exist_ok=True)

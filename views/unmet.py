@@ -93,14 +93,9 @@ def read_tables(path, text, tables=TABLES):
     return out
 
 
-def read_planned(path):
-    """{cell: line} from cells/planned.txt (NAME RELEASE KIND a line, # comments; KIND
-    one of the description kinds, the cost class bench/bench.py counts it by)."""
-    return {c: ln for c, (ln, _) in read_planned_kinds(path).items()}
-
-
 def read_planned_kinds(path):
-    """{cell: (line, kind)} from cells/planned.txt."""
+    """{cell: (line, kind)} from cells/planned.txt (NAME RELEASE KIND a line, # comments;
+    KIND one of the description kinds, the cost class bench/projection.py counts it by)."""
     planned = {}
     for ln, raw in enumerate(_read(path).splitlines(), 1):
         words = raw.split("#", 1)[0].split()
@@ -127,7 +122,8 @@ def problems(unmet=REPO / "UNMET.md", planned=CELLS / "planned.txt", cells=CELLS
     if not cells.is_dir():
         raise UnmetError(cells, 0, "the cells folder is missing")
     tables = read_tables(unmet, _read(unmet))
-    plan = read_planned(planned)
+    kinds = read_planned_kinds(planned)
+    plan = {c: ln for c, (ln, _) in kinds.items()}
     said = _words(_read(mission))
     if not said:
         raise UnmetError(mission, 0, "the mission is empty: no row's words can be checked")
@@ -137,7 +133,6 @@ def problems(unmet=REPO / "UNMET.md", planned=CELLS / "planned.txt", cells=CELLS
     for d in sorted(p for p in cells.iterdir() if p.is_dir()):
         if d.name not in built:
             out.append(f"{d}: no description {d.name}.toml, so CI does not sign this cell off")
-    kinds = read_planned_kinds(planned)
     for c in built:
         if c not in plan:
             out.append(f"{planned}:1: cells/{c} is not listed: the list names every cell")
