@@ -14,7 +14,8 @@ in RULES, the one place they are written):
     C|     half licon.1 + licon.5 + half difftap.3            0.26 um
     G|     half poly.1a + poly.7 + half difftap.3             0.46 um
 
-Half of difftap.3 at each end lets the cell abut another at the full diffusion
+A gate drawn longer than poly.1a ('l' in the stick file) adds its extra length to its
+strip. Half of difftap.3 at each end lets the cell abut another at the full diffusion
 spacing; two strips of one row are difftap.3 apart (two halves). A row's floor is
 the sum along it, the cell's floor its widest row's, rounded up to whole sites.
 
@@ -110,11 +111,18 @@ def strip_order(st, row, x0, x1):
     return "".join(at[x] for x in sorted(at))
 
 
-def strip_width(order):
-    """The least length of a strip with these elements, end halves of difftap.3 included."""
+def strip_width(order, longer=0):
+    """The least length of a strip with these elements, end halves of difftap.3 included;
+    `longer`: units by which its gates together exceed poly.1a (a gate drawn with 'l')."""
     if not order:
         return 0
-    return END[order[0]] + sum(STEP[p] for p in zip(order, order[1:])) + END[order[-1]]
+    return END[order[0]] + sum(STEP[p] for p in zip(order, order[1:])) + END[order[-1]] + longer
+
+
+def longer_gates(st, row, x0, x1):
+    """Units by which the gates across one strip exceed the rule's length together."""
+    return sum(g.args[3] - _u("poly.1a") for g in st.gates
+               if (not g.args[2] or row in g.args[2]) and x0 <= g.args[0] <= x1)
 
 
 def floor_of(st):
@@ -124,7 +132,8 @@ def floor_of(st):
         strips = sorted(d.args[1:] for d in st.diffs if d.args[0] == name)
         orders = [strip_order(st, name, a, b) for a, b in strips]
         rows.append(RowFloor(name, line, " | ".join(" ".join(o) for o in orders),
-                             sum(strip_width(o) for o in orders)))
+                             sum(strip_width(o, longer_gates(st, name, a, b))
+                                 for o, (a, b) in zip(orders, strips))))
     if not rows:
         raise StickError(st.path, st.cell_line, "no 'row' statement: a cell needs device rows")
     return Floor(rows)

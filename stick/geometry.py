@@ -77,11 +77,11 @@ def _gate_pieces(st, row_span):
     net on its nfet and another on its pfet in the same column."""
     pieces = []
     for g in st.gates:
-        x, net, rows = g.args
+        x, net, rows, length = g.args
         use = rows or tuple(st.rows)
         y0 = min(row_span[r][0] for r in use) - ENDCAP
         y1 = max(row_span[r][1] for r in use) + ENDCAP
-        pieces.append([x, net, use, y0, y1, g.line, bool(rows)])
+        pieces.append([x, net, use, y0, y1, g.line, bool(rows), length // 2])
     ends = [(p.args[0], p.args[1], p.args[2], pcont_poly(p)[1]) for p in st.pconts]
     ends += [(x, b.args[2], b.args[3], bridge_hw(b)) for b in st.bridges for x in b.args[:2]]
     for x, y, net, hy in ends:
@@ -89,7 +89,7 @@ def _gate_pieces(st, row_span):
         if mine:
             p = min(mine, key=lambda q: max(q[3] - y, y - q[4], 0))
             p[3], p[4] = min(p[3], y - hy), max(p[4], y + hy)
-    return [tuple(p[:6]) for p in pieces]
+    return [tuple(p[:6]) + (p[7],) for p in pieces]
 
 
 def build(st):
@@ -118,11 +118,11 @@ def build(st):
         raise err(1, "no 'row' statement: a cell needs device rows")
     # gates: poly pieces, a transistor where a piece crosses a strip of its rows
     pieces = _gate_pieces(st, row_span)
-    for i, (x, net, use, y0, y1, line) in enumerate(pieces):
-        for x2, net2, use2, _, _, line2 in pieces[:i]:
+    for i, (x, net, use, y0, y1, line, hw) in enumerate(pieces):
+        for x2, net2, use2, _, _, line2, _ in pieces[:i]:
             if x2 == x and set(use) & set(use2):
                 raise err(line, f"second gate at {show_x(x)} in row {sorted(set(use) & set(use2))[0]}")
-        out.append(Rect("poly", x - POLY_HW, y0, x + POLY_HW, y1, net, line))
+        out.append(Rect("poly", x - hw, y0, x + hw, y1, net, line))
         crossed = False
         for row, a, b, r in strips:
             if a < x < b and y0 < r.y1 and r.y0 < y1:
@@ -131,7 +131,7 @@ def build(st):
                                     f"which it does not list")
                 crossed = True
                 dev = "scnmos" if r.layer == "ndiff" else "scpmoshvt"
-                out.append(Rect(dev, x - POLY_HW, r.y0, x + POLY_HW, r.y1, net, line))
+                out.append(Rect(dev, x - hw, r.y0, x + hw, r.y1, net, line))
         if not crossed:
             raise err(line, f"gate at {show_x(x)} crosses no diffusion")
 

@@ -14,6 +14,7 @@ SLOT = 46               # 0.23 um in units: half a placement site
 ROW_H = 544             # 2.72 um: one cell row
 DEVICES = {"nfet_01v8": "n", "pfet_01v8_hvt": "p"}
 NUDGES = {"left": -4, "right": 4}  # poly contact shift, 0.02 um
+MIN_GATE_L = 30                     # 0.15 um, poly.1a: a gate's length unless it says 'l'
 MAX_NUDGE = 8                      # 0.04 um: the contact still overlaps its gate
 # poly contact shapes: "wide" turns the poly pad (0.27 x 0.33 um) a quarter turn,
 # "v" the li1 pad (0.33 x 0.17 um); each keeps its 0.08 um overlap in one direction
@@ -59,7 +60,7 @@ class Stick:
     levels: dict = field(default_factory=dict)       # name -> y units
     rows: dict = field(default_factory=dict)         # name -> (kind, w units, y units, line)
     diffs: list = field(default_factory=list)        # Stmt(row, from, to)
-    gates: list = field(default_factory=list)        # Stmt(x, net, rows or () for every row)
+    gates: list = field(default_factory=list)        # Stmt(x, net, rows or () for every row, length)
     conts: list = field(default_factory=list)        # Stmt(row, x, net, pad h|v)
     pconts: list = field(default_factory=list)       # Stmt(x, y, net, nudge, shape options)
     bridges: list = field(default_factory=list)      # Stmt(x from, x to, y, net, thin)
@@ -182,14 +183,24 @@ def parse(path) -> Stick:
                 raise StickError(path, ln, f"unknown row '{a[0]}'")
             st.diffs.append(Stmt(ln, (a[0], _x(st, a[1], ln), _x(st, a[2], ln))))
         elif kw == "gate":
+            usage = "expected: gate SLOT NET [ROW ...] [l LENGTH]"
+            length, rows = MIN_GATE_L, a[2:]
+            if "l" in a[2:]:
+                k = a.index("l", 2)
+                if k != len(a) - 2:
+                    raise StickError(path, ln, usage)
+                length, rows = _units(a[k + 1], path, ln, "gate length"), a[2:k]
+                if length < MIN_GATE_L or length % 2:
+                    raise StickError(path, ln, f"gate length {a[k + 1]} um: at least 0.15 um, "
+                                               f"an even number of 0.005 um grid steps")
             if len(a) < 2:
-                raise StickError(path, ln, "expected: gate SLOT NET [ROW ...]")
-            for r in a[2:]:
+                raise StickError(path, ln, usage)
+            for r in rows:
                 if r not in st.rows:
                     raise StickError(path, ln, f"unknown row '{r}'")
-            if len(set(a[2:])) != len(a[2:]):
+            if len(set(rows)) != len(rows):
                 raise StickError(path, ln, "a row named twice")
-            st.gates.append(Stmt(ln, (_x(st, a[0], ln, "gate"), a[1], tuple(a[2:]))))
+            st.gates.append(Stmt(ln, (_x(st, a[0], ln, "gate"), a[1], tuple(rows), length)))
         elif kw == "cont":
             if len(a) not in (3, 4) or (len(a) == 4 and a[3] not in ("h", "v")):
                 raise StickError(path, ln, "expected: cont ROW SLOT NET [h|v]")

@@ -30,6 +30,9 @@ def test_hand_worked_case():
 @pytest.mark.parametrize("cell,um,sites", [
     # 8 contact-to-gate steps of 0.21, 2 stacked-gate steps of 0.36, 0.26 at each end
     ("ec_dff_c2mos_1", 2.92, 7),
+    # upper rows: 8 contact-to-gate steps, 1 stacked-gate step, a break between two
+    # strips (0.26 each side) and 0.26 at each end
+    ("ec_dff_ppc603_1", 3.08, 7),
     # 10 contact-to-gate steps, 1 stacked-gate step
     ("ec_c2_1", 2.98, 7),
     # 8 contact-to-gate steps

@@ -95,6 +95,12 @@ BROKEN_DOUBLE = [
     ("row outside the cell", ("row n2 nfet_01v8     w 0.36 y 5.02", "row n2 nfet_01v8     w 0.36 y 5.30"),
      "row n2 runs outside the cell"),
     ("top rail in a single-height cell", ("sites 7 rows 2", "sites 7"), "unknown level 'VGND_TOP'"),
+    ("gate length without a value", ("gate g1 CKB p2 n2", "gate g1 CKB p2 n2 l"), "expected: gate"),
+    ("gate length not last", ("gate g1 CKB p2 n2", "gate g1 CKB l 0.30 p2 n2"), "expected: gate"),
+    ("gate shorter than the rule", ("gate g1 CKB p2 n2", "gate g1 CKB p2 n2 l 0.10"),
+     "gate length 0.10 um: at least 0.15 um"),
+    ("gate length an odd number of steps", ("gate g1 CKB p2 n2", "gate g1 CKB p2 n2 l 0.155"),
+     "an even number of 0.005 um grid steps"),
 ]
 
 
@@ -143,6 +149,41 @@ def _diff_heights(mag):
             x0, y0, x1, y1 = map(int, line.split()[1:])
             out.add((y0, y1))
     return out
+
+
+def _gate_widths(mag, layer="scpmoshvt"):
+    """The widths (0.005 um units) of a layer's rectangles in a .mag."""
+    out, cur = [], None
+    for line in Path(mag).read_text().splitlines():
+        if line.startswith("<< "):
+            cur = line[3:-3]
+        elif line.startswith("rect ") and cur == layer:
+            x0, _, x1, _ = map(int, line.split()[1:])
+            out.append(x1 - x0)
+    return out
+
+
+def test_gate_length_is_drawn_and_widens_the_floor(tmp_path):
+    """'l 0.60' draws that gate's devices 0.60 um long (120 steps, the rest stay 0.15) and
+    adds 0.45 um to its strip's floor; the cell drawn as before is then below its floor."""
+    from stick.floor import floor_of
+    from stick.grammar import parse
+    src = tmp_path / "ec_dff_c2mos_1.stick"
+    src.write_text(_edit(DFF.read_text(), "gate g1 CKB p2 n2", "gate g1 CKB p2 n2 l 0.60"))
+    before, after = floor_of(parse(DFF)), floor_of(parse(src))
+    assert {r.row: r.width for r in after.rows} == \
+        {r.row: r.width + (90 if r.row in ("p2", "n2") else 0) for r in before.rows}
+    with pytest.raises(StickError, match="narrower than the floor"):
+        compile_stick(src, tmp_path / "long.mag")
+    wide = tmp_path / "wide" / "ec_dff_c2mos_1.stick"
+    wide.parent.mkdir()
+    wide.write_text(_edit(src.read_text(), "sites 7 rows 2", "sites 8 rows 2"))
+    compile_stick(wide, wide.with_suffix(".mag"))
+    # units of 0.005 um; Magic cuts a layer into tiles, so pieces narrower than a gate appear
+    widths = _gate_widths(wide.with_suffix(".mag"))
+    assert 120 in widths and max(widths) == 120 and 30 in widths, widths
+    compile_stick(DFF, tmp_path / "plain.mag")
+    assert max(_gate_widths(tmp_path / "plain.mag")) == 30
 
 
 def test_even_row_width_is_drawn_as_written(tmp_path):

@@ -9,6 +9,7 @@ The floor is the least width that the kit's rules allow for a cell's device rows
 | ec_c2_1 | 9 | 2.98 | 7 | 4.14 | 2.72 | 11.26 | 0.56 | sky130_fd_sc_hd__maj3_1 | 10.01 | 1.12 |
 | ec_c2a_1 | 6 | 2.20 | 5 | 2.76 | 2.72 | 7.51 | 0.38 | sky130_fd_sc_hd__o21a_1 | 7.51 | 1.00 |
 | ec_dff_c2mos_1 | 7 (double) | 2.92 | 7 | 3.22 | 5.44 | 17.52 | 0.88 | sky130_fd_sc_hd__dfxtp_1 | 20.02 | 0.88 |
+| ec_dff_ppc603_1 | 7 (double) | 3.08 | 7 | 3.22 | 5.44 | 17.52 | 0.88 | sky130_fd_sc_hd__dfxtp_1 | 20.02 | 0.88 |
 | ec_mutex_1 | 5 (double) | 2.30 | 5 | 2.30 | 5.44 | 12.51 | 0.62 | 2 x sky130_fd_sc_hd__nand2_1 | 7.51 | 1.67 |
 
 | kit cell | sites | width um | height um | area um2 | vs dfxtp_1 |

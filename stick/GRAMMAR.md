@@ -17,7 +17,7 @@ same signal pins with the same directions.
   in a double-height cell `VGND_TOP` at 5.44 um.
   Level heights are in um on the 0.005 um grid.
 - Sizes are not written: the compiler draws every shape at the rule size
-  (0.15 um gates, 0.17 um contacts and li1 straps, 0.14 um met1 straps, 0.13 um
+  (0.15 um gates unless a gate says `l`, 0.17 um contacts and li1 straps, 0.14 um met1 straps, 0.13 um
   poly end caps, 0.04/0.08 um enclosures). The stick file says only where.
 
 ## Double height
@@ -48,7 +48,7 @@ Example (ec_dff_c2mos_1.stick): `column a 1.35`, `row p2 pfet_01v8_hvt w 0.42 y 
 | `level NAME Y` | a named height in um |
 | `row NAME DEVICE w W y Y` | a device row: `nfet_01v8` or `pfet_01v8_hvt`, width W um, centre Y um. Devices are drawn as Magic's standard-cell types (`scnfet`, `scpfethvt`), which allow W down to 0.36 um under `areaid.standardc` |
 | `diff ROW FROM TO` | a diffusion strip in ROW from slot FROM to slot TO (its ends carry contacts) |
-| `gate SLOT NET [ROW ...]` | a poly gate through every row, or through the rows named and on to its own poly contacts and bridges at that position; a transistor where it crosses a strip. Two gates may share a position when they share no row |
+| `gate SLOT NET [ROW ...] [l LENGTH]` | a poly gate through every row, or through the rows named and on to its own poly contacts and bridges at that position; a transistor where it crosses a strip. Two gates may share a position when they share no row. `l`: a gate length in um above the rule's 0.15 (an even number of grid steps); the contacts beside it must be placed that much further off |
 | `cont ROW SLOT NET [h\|v]` | a diffusion contact; its li1 pad is 0.33 um long horizontally (`h`) or vertically (`v`, default) |
 | `pcont SLOT LEVEL NET [left\|right\|DX] [wide] [v]` | a poly contact on a gate or bridge, optionally nudged 0.02 um left or right or by DX um (at most 0.04); its poly pad is 0.27 x 0.33 um (`wide`: 0.33 x 0.27), its li1 pad 0.33 x 0.17 um (`v`: 0.17 x 0.33) |
 | `bridge FROM TO LEVEL NET [thin]` | a poly strip joining gates of NET at FROM and TO, as tall as a poly contact pad, or 0.15 um (`thin`) |
@@ -66,6 +66,7 @@ and `FIXED_BBOX`/`LEFsite` (`unithd` or `ec_dbl`) properties.
 ## Checks made while compiling
 - unknown token, wrong argument count, a number that is not a number;
 - slots, columns and levels off their grids; an unknown device, row, level or option;
+- a gate length under 0.15 um or an odd number of 0.005 um grid steps;
 - a row width that is an odd number of 0.005 um grid steps (a row is centred on its
   level, so it cannot be drawn that wide) or not above 0;
 - a description whose supplies are not named VGND VNB VPB VPWR (the names the
