@@ -14,6 +14,8 @@
 #                         both at every corner: writes reports/constraint_finder.md
 #   make bench            print the wall and CPU time of each stage, and the CI projection
 #                         for the mission's cells (from the last make test on 2 cores)
+#   make race             the race-through test of back-to-back flip-flops (RACE_CELLS, our
+#                         cells signed off first) at tt, ss and ff: writes reports/race.md
 # Each target first makes the project's venv (scripts/setup_venv.sh).
 
 # every folder of cells/ that holds a description is a cell of the library
@@ -21,10 +23,11 @@ CELLS ?= $(patsubst cells/%/,%,$(sort $(dir $(wildcard cells/*/*.toml))))
 CELL ?= ec_c2_1
 HARNESS_CELLS ?= sky130_fd_sc_hd__dfxtp_1
 HANDSHAKE_CELLS ?= ec_c2_1 ec_c2a_1 ec_mutex_1
+RACE_CELLS ?= ec_dff_ppc603_1 ec_dff_c2mos_1 sky130_fd_sc_hd__dfxtp_1
 VPY := .venv/bin/python
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: venv library cell block orfs orfs-gcd harness test bench reports finder-compare
+.PHONY: venv library cell block orfs orfs-gcd harness test bench reports finder-compare race
 
 venv:
 	bash scripts/setup_venv.sh
@@ -67,3 +70,6 @@ bench: venv
 
 finder-compare: venv
 	$(VPY) -m harness.finder_compare
+
+race: venv
+	$(VPY) -m harness.race $(RACE_CELLS) --report

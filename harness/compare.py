@@ -32,6 +32,9 @@ PATH = REPORTS / "dff_compare.md"
 # (figure, pattern, the largest ratio to dfxtp_1 that meets it): the paper's
 # figure of merit on the pattern a block sees most
 GOALS = [("PDP", "pseudorandom", 0.8)]
+# area goals of single cells, at most this many times dfxtp_1's area: the PowerPC 603
+# latch pair was chosen as the smallest static D flip-flop (its issue's goal)
+AREA_GOALS = {"ec_dff_ppc603_1": 0.75}
 
 
 class CompareError(Exception):
@@ -79,6 +82,12 @@ def goal_gate(cell, corner, figure, pattern, limit, ours, ref):
                 ours=ours, ref=ref, ratio=ratio, met=ratio <= limit)
 
 
+def area_goal(cell, limit, ours, ref):
+    """An area goal as a gate row: ours / dfxtp_1's um2 at most limit."""
+    return dict(figure=f"{cell} area", target=f"at most {limit:g} x dfxtp_1", ours=ours,
+                ref=ref, ratio=ours / ref, met=ours / ref <= limit)
+
+
 def pdp(res, pattern):
     return res["power"][pattern]["pdp_fJ"]
 
@@ -92,6 +101,8 @@ def goals(results):
                 out.append(goal_gate(cell, corner, figure, pattern, limit,
                                      pdp(results[(cell, corner)], pattern),
                                      pdp(results[(REFERENCE, corner)], pattern)))
+        if cell in AREA_GOALS:
+            out.append(area_goal(cell, AREA_GOALS[cell], area(cell), area(REFERENCE)))
     return out
 
 
@@ -124,6 +135,33 @@ def _rows(a, b):
                          b["power"][pat]["power_uW"][k], 2))
         rows.append((f"{pat}: PDP (fJ)", a["power"][pat]["pdp_fJ"], b["power"][pat]["pdp_fJ"], 3))
     return rows
+
+
+# The flip-flop comparison paper's ranking among its single-ended master-slave latches
+# (Section IV): the PowerPC 603 latch is faster than the modified C2MOS latch and the
+# better speed/power compromise. (faster cell, slower cell) as the paper ranks them.
+PAPER_RANKING = [("ec_dff_ppc603_1", "ec_dff_c2mos_1")]
+PAPER_SAYS = ("the PowerPC 603 latch is \"one of the fastest classical structures\", the modified "
+              "C2MOS latch somewhat slower than it, and among the single-ended structures the "
+              "PowerPC 603 latch and HLFF are the best compromise between speed and power, "
+              "followed by the modified C2MOS latch and SDFF")
+
+
+def ranking(results):
+    """Rows (corner, faster, slower, delay ps of each, PDP fJ of each, agrees): the paper's
+    order held when the cell it ranks faster has the smaller minimum D-to-Q and the
+    smaller pseudorandom PDP on our bench."""
+    out = []
+    for fast, slow in PAPER_RANKING:
+        for corner in CORNERS:
+            if (fast, corner) not in results or (slow, corner) not in results:
+                continue
+            a, b = results[(fast, corner)], results[(slow, corner)]
+            da, db = a["delay_ns"] * 1e3, b["delay_ns"] * 1e3
+            pa, pb = pdp(a, "pseudorandom"), pdp(b, "pseudorandom")
+            out.append(dict(corner=corner, fast=fast, slow=slow, delay=(da, db), pdp=(pa, pb),
+                            agrees=da < db and pa < pb))
+    return out
 
 
 def _num(v, d):
@@ -170,7 +208,18 @@ def text(results):
         L.append(f"| {g['figure']} | {g['target']} | {g['ours']:.3f} | {g['ref']:.3f} | "
                  f"{g['ratio']:.3f} | {'met' if g['met'] else 'not met'} |")
     L += ["", "Min D-to-Q has no goal for ec_dff_c2mos_1: it sits at its area floor (7 sites) "
-          "with no room to widen a device; speed is the goal of ec_dff_c2mos_2 (Release 2).", "",
+          "with no room to widen a device; speed is the goal of ec_dff_c2mos_2 (Release 2). "
+          "Area goals compare um2 from the LEF files.", "",
+          "## Ranking against the paper", "",
+          f"The flip-flop comparison paper, Section IV: {PAPER_SAYS}. Ours on this bench "
+          "(the worse minimum D-to-Q and the pseudorandom PDP):", "",
+          "| corner | faster in the paper | its delay ps | its PDP fJ | slower in the paper | "
+          "its delay ps | its PDP fJ | ours |", "|---|---|---|---|---|---|---|---|"]
+    for r in ranking(results):
+        L.append(f"| {r['corner']} | {r['fast']} | {r['delay'][0]:.1f} | {r['pdp'][0]:.3f} | "
+                 f"{r['slow']} | {r['delay'][1]:.1f} | {r['pdp'][1]:.3f} | "
+                 f"{'agrees' if r['agrees'] else 'reversed'} |")
+    L += ["",
           "## Plots", "",
           "Clk-to-Q and D-to-Q (or hold + Clk-to-Q) against the offset, regions shaded, "
           "minimum marked:", ""]

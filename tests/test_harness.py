@@ -854,11 +854,30 @@ def test_c2mos_agrees_with_its_independent_resimulation(c2mos):
         assert len(rows) == 6 and all(r["ok"] for r in rows), report.checks_text(rows)
 
 
-def test_committed_comparison_matches_a_fresh_run(c2mos, dfxtp):
+PPC = "ec_dff_ppc603_1"
+
+
+@pytest.fixture(scope="module")
+def ppc603():
+    """The harness on ec_dff_ppc603_1's signed-off extraction at tt and ss."""
+    import conftest
+    from harness import bench, run
+    conftest.signoff_of(PPC)
+    return {r["corner"]: r for r in run.run_cell(PPC, ["tt", "ss"], bench.Spec())}
+
+
+def test_ppc603_agrees_with_its_independent_resimulation(ppc603):
+    for corner in ("tt", "ss"):
+        rows = ppc603[corner]["recheck"]
+        assert len(rows) == 6 and all(r["ok"] for r in rows), report.checks_text(rows)
+
+
+def test_committed_comparison_matches_a_fresh_run(c2mos, ppc603, dfxtp):
     from harness import compare
     _, results, _ = dfxtp
     both = {(DFF, c): results[("extracted", c)] for c in ("tt", "ss")}
     both.update({(C2MOS, c): c2mos[c] for c in ("tt", "ss")})
+    both.update({(PPC, c): ppc603[c] for c in ("tt", "ss")})
     committed = compare.PATH.read_text()
     fresh = compare.text(both)
     assert not report.differences(committed, fresh), report.differences(committed, fresh)
@@ -922,6 +941,33 @@ def test_pdp_goal_one_corner_fails_while_the_other_passes(failing):
     rows = compare.goals(results)
     assert [r["figure"] for r in rows if not r["met"]] == [f"{C2MOS} PDP pseudorandom at {failing}"]
     assert len(rows) == 2
+
+
+def test_area_goal_limit():
+    """Area at most 0.75 x dfxtp_1: just inside met, just past not."""
+    from harness import compare
+    ref = 20.0192
+    for margin, met in ((-EPS, True), (+EPS, False)):
+        g = compare.area_goal(PPC, 0.75, ref * (0.75 + margin), ref)
+        assert g["met"] is met and g["figure"] == f"{PPC} area", margin
+
+
+def _ranked(fast, slow):
+    """Results of the two ranked cells: (delay ns, PDP fJ) each, at both corners."""
+    r = lambda d, p: {"delay_ns": d, "power": {"pseudorandom": {"pdp_fJ": p}}}
+    return {(c, k): r(*v) for k in ("tt", "ss") for c, v in ((PPC, fast), (C2MOS, slow))}
+
+
+@pytest.mark.parametrize("fast,slow,agrees", [
+    ((0.356, 3.67), (0.483, 5.98), True),
+    ((0.483, 3.67), (0.356, 5.98), False),     # delays in the other order
+    ((0.356, 5.98), (0.483, 3.67), False),     # PDPs in the other order
+    ((0.483, 5.98), (0.356, 3.67), False),     # both
+], ids=["as the paper", "slower", "higher PDP", "both reversed"])
+def test_ranking_against_the_paper(fast, slow, agrees):
+    from harness import compare
+    rows = compare.ranking(_ranked(fast, slow))
+    assert [(r["corner"], r["agrees"]) for r in rows] == [("tt", agrees), ("ss", agrees)]
 
 
 @pytest.mark.parametrize("ours,ref", [(None, 7.7), (5.0, None), (float("nan"), 7.7), (5.0, 0.0)],

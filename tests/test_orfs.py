@@ -118,7 +118,9 @@ def test_ec_cells_router_power_grid_and_rails(cells_run):
 
 def test_ec_cells_every_flip_flop_d_pin_is_timed(cells_run):
     t = cells_run["timing"]
-    assert t["flipflops"] == {"ec_dff_c2mos_1": 6}
+    # two ec_dff_c2mos_1 and two ec_dff_ppc603_1 drawn; synthesis maps the two `always`
+    # bits to ec_dff_c2mos_1 (the two are of one area; Yosys took ec_dff_c2mos_1 when run)
+    assert t["flipflops"] == {"ec_dff_c2mos_1": 4, "ec_dff_ppc603_1": 2}
     assert t["registers"] == t["timed"] == 6 and t["untimed"] == []
 
 
@@ -129,7 +131,8 @@ def test_ec_cells_lvs_and_the_drc_decks(cells_run):
 
 def test_synthesis_maps_plain_registers_to_the_library(cells_run):
     v = (CELLS_RESULTS / "1_2_yosys.v").read_text()
-    assert len(re.findall(r"^\s*ec_dff_c2mos_1\s", v, re.M)) == 6
+    assert len(re.findall(r"^\s*ec_dff_c2mos_1\s", v, re.M)) == 4
+    assert len(re.findall(r"^\s*ec_dff_ppc603_1\s", v, re.M)) == 2
     assert not re.search(r"sky130_fd_sc_hd__\w*df", v)
 
 
@@ -296,7 +299,8 @@ def test_ec_flipflops_0_keeps_the_library_flip_flops_out_of_synthesis(views, tmp
     work = partial_flow(tmp_path, cfg, "synth")
     v = (run.flow_dir(work, "results", "ec_cells") / "1_2_yosys.v").read_text()
     # the four drawn instances stay; the two `always` bits become kit flip-flops
-    assert len(re.findall(r"^\s*ec_dff_c2mos_1\s", v, re.M)) == 4
+    assert len(re.findall(r"^\s*ec_dff_c2mos_1\s", v, re.M)) == 2
+    assert len(re.findall(r"^\s*ec_dff_ppc603_1\s", v, re.M)) == 2
     assert len(re.findall(r"^\s*sky130_fd_sc_hd__dfxtp_\d\s", v, re.M)) == 2
 
 

@@ -217,7 +217,9 @@ def _area_problems(unmet, figures, cells, built):
     for c in built:
         st = parse(cells / c / f"{c}.stick")
         f = floor_of(st)
-        mine = [(ln, r) for ln, r in figures if re.match(rf"{re.escape(c)} area\b", r["figure"])]
+        # only the floor's row: "<cell> area", an area goal of reports/dff_compare.md, is
+        # checked with the goals
+        mine = [(ln, r) for ln, r in figures if r["figure"] == c + AREA_ROW]
         above = sites_above(st.sites, f)
         if above < 0:
             out.append(f"{st.path}:{st.cell_line}: {c} is {st.sites} sites, narrower than its "

@@ -1,9 +1,10 @@
 // ec_cells: every cell of ectype-ring in one design for OpenROAD-flow-scripts, with kit
 // inverters and a clock (orfs/designs/ec_cells/config.mk). A four-stage shift register
-// of ec_dff_c2mos_1 (double height), its taps into a C-element and an asymmetric
+// of two ec_dff_c2mos_1 then two ec_dff_ppc603_1 (double height; the last two a
+// back-to-back pair with no logic between), its taps into a C-element and an asymmetric
 // C-element (single height) and a mutex (double height); two more register bits are
-// written as `always` so that synthesis maps them itself (to ec_dff_c2mos_1, the
-// smallest D flip-flop it is given).
+// written as `always` so that synthesis maps them itself (to one of the library's D
+// flip-flops, the smallest it is given).
 module ec_cells (
   input  wire clk,
   input  wire din,
@@ -18,8 +19,8 @@ module ec_cells (
 
   ec_dff_c2mos_1 ff0 (.CLK(clk), .D(din),  .Q(q[0]));
   ec_dff_c2mos_1 ff1 (.CLK(clk), .D(q[0]), .Q(q[1]));
-  ec_dff_c2mos_1 ff2 (.CLK(clk), .D(q[1]), .Q(q[2]));
-  ec_dff_c2mos_1 ff3 (.CLK(clk), .D(q[2]), .Q(q[3]));
+  ec_dff_ppc603_1 ff2 (.CLK(clk), .D(q[1]), .Q(q[2]));
+  ec_dff_ppc603_1 ff3 (.CLK(clk), .D(q[2]), .Q(q[3]));
 
   sky130_fd_sc_hd__inv_1 i0 (.A(q[3]), .Y(q3_n));
   ec_c2_1  c0 (.A(q[0]), .B(q3_n), .Y(c2_y));
