@@ -25,9 +25,15 @@ A combinational cell gives `[function]` with `Y = "!(A & B)"` (Liberty's operato
     [ff]
     clocked_on = "CLK"              # an input pin of role clock
     next_state = "D"                # a function of the other inputs
+    max_clock_transition = 0.5      # optional: ns, 20-80 %, the largest clock transition
 
 its one output takes next_state (evaluated on the inputs before the edge) at
-each rising edge of clocked_on and holds at any other time.
+each rising edge of clocked_on and holds at any other time. max_clock_transition
+is the largest clock transition the flip-flop is characterized and used at (a cell
+that is transparent around a slower edge): the Liberty writes it as the clock pin's
+max_transition and runs the constraint and pulse-width tables' CLK index up to it
+(views/liberty.py); a number above 2 x MIN_CLOCK_TRANSITION, at most MAX_TRANSITION.
+Without it the clock keeps the library's MAX_TRANSITION.
 
 From it the flow derives the stimulus of the extracted simulation, its expected
 values, the Liberty arcs and the statetable. Any fault is a DescriptionError
@@ -52,6 +58,11 @@ LEVEL = {"L": 0, "H": 1}
 # The supplies in the kit's port order (sky130_fd_sc_hd's SPICE: VGND VNB VPB VPWR)
 SUPPLY_ORDER = ("ground", "pwell", "nwell", "power")
 KIT_SUPPLIES = {"ground": "VGND", "pwell": "VNB", "nwell": "VPB", "power": "VPWR"}
+# ns, 20-80 %: the library's max_transition on every pin (views/liberty.py MAX_TRANSITION,
+# the delay tables' largest slew; a test keeps the two equal) and the smallest table slew
+# (the first point of every CLK index): a max_clock_transition lies above twice the
+# smallest, so that the index (smallest, half of it, it) ascends, and at most the largest
+MAX_TRANSITION, MIN_CLOCK_TRANSITION = 1.5, 0.01
 
 
 class DescriptionError(FileLineError):
@@ -94,6 +105,7 @@ class Description:
     clock: str = None                # flip-flop: the clocked_on pin
     next_state: tuple = None         # flip-flop: parsed next_state
     ff: dict = None                  # flip-flop: the [ff] texts, for Liberty's ff group
+    max_clock_transition: float = None   # flip-flop: ns, its clock's largest transition
     kit_peer: str = ""               # the nearest kit cell, or "N x CELL" (views/area_report.py)
 
     # ------------------------------------------------------------ logic
@@ -364,9 +376,10 @@ def _read_ff(d, data, text, err):
     if not isinstance(data.get("ff"), dict):
         err("kind", "kind flip-flop takes an [ff] table (clocked_on, next_state)")
     ff = data["ff"]
+    known = ("clocked_on", "next_state", "max_clock_transition")
     for k in ff:
-        if k not in ("clocked_on", "next_state"):
-            err(k, f"unknown key '{k}' in [ff] (known: clocked_on, next_state)")
+        if k not in known:
+            err(k, f"unknown key '{k}' in [ff] (known: {', '.join(known)})")
     for k in ("clocked_on", "next_state"):
         if not isinstance(ff.get(k), str):
             raise DescriptionError(path, _line(text, r"^\s*\[ff\]"), f"[ff] needs '{k}' (a string)")
@@ -389,6 +402,24 @@ def _read_ff(d, data, text, err):
     if ("pin", clk) in _leaves(d.next_state):
         err("next_state", f"next_state names the clock {clk}: it is read at the clock's edge")
     d.clock, d.ff = clk, {"clocked_on": clk, "next_state": ff["next_state"]}
+    if "max_clock_transition" in ff:
+        d.max_clock_transition = _clock_transition(ff["max_clock_transition"], err)
+
+
+def _clock_transition(v, err):
+    """[ff]'s max_clock_transition (ns): a number above 2 x MIN_CLOCK_TRANSITION and at
+    most MAX_TRANSITION."""
+    if not isinstance(v, (int, float)) or isinstance(v, bool) or v != v:
+        err("max_clock_transition", f"max_clock_transition must be a number (ns, 20-80 %), "
+                                    f"not {v!r}")
+    if not v > 2 * MIN_CLOCK_TRANSITION:
+        err("max_clock_transition", f"max_clock_transition {v} ns must be above "
+                                    f"{2 * MIN_CLOCK_TRANSITION:g} ns (so that the CLK index "
+                                    f"{MIN_CLOCK_TRANSITION:g} ns, half of it, it ascends)")
+    if not v <= MAX_TRANSITION:
+        err("max_clock_transition", f"max_clock_transition {v} ns must be at most the "
+                                    f"library's max_transition {MAX_TRANSITION:g} ns")
+    return float(v)
 
 
 def _leaves(e):

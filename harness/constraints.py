@@ -25,8 +25,10 @@ neighbour's hold edge moved against the setup edge's own move (a slower D or CLK
 moves setup and hold edges by about as much the other way).
 
 Axes, as the kit's constraint tables: index_1 the CLK (related pin) slew,
-index_2 the D (constrained pin) slew, each SLEWS. One ngspice session per
-corner; the point counts of the sweep (Counts) fix the work, not a time.
+index_2 the D (constrained pin) slew, each SLEWS by default; a flip-flop whose
+description bounds its clock transition (max_clock_transition) takes its own CLK
+slews (views/liberty.py clock_slews). One ngspice session per corner; the point
+counts of the sweep (Counts) fix the work, not a time.
 """
 import argparse
 import json
@@ -110,10 +112,9 @@ class Hints:
             self.minima[(kind, edge, i, j)] = sw["opt_offset"] - sw["stable_boundary"]
 
 
-def table_point(s, vdd, i, j, slews, counts, hints):
-    """Setup and hold (ns) for both D edges at table point (i, j), with each sweep's
-    figures."""
-    clk_slew, d_slew = slews[i], slews[j]
+def table_point(s, vdd, i, j, clk_slew, d_slew, counts, hints):
+    """Setup and hold (ns) for both D edges at table point (i, j), CLK slew clk_slew and
+    D slew d_slew, with each sweep's figures."""
     clk_ramp, d_ramp = bench.full_ramp(clk_slew), bench.full_ramp(d_slew)
     where = f"at CLK slew {clk_slew} ns, D slew {d_slew} ns (see {s.log.name})"
     stable = {}
@@ -136,22 +137,24 @@ def table_point(s, vdd, i, j, slews, counts, hints):
     return values, sweeps
 
 
-def characterize(netlist, cell, corner, folder, slews=SLEWS, counts=COUNTS, pins=None):
-    """{"slews", "setup": {edge: rows over CLK slew of values over D slew}, "hold": ...,
-    "sweeps": [...], "transients", "seconds", "cpu_seconds"} at one corner, one ngspice
-    session. pins: the DUT's {"CLK": name, "D": name, "Q": name} (default CLK, D, Q)."""
+def characterize(netlist, cell, corner, folder, clk_slews=SLEWS, d_slews=SLEWS, counts=COUNTS,
+                 pins=None):
+    """{"clk_slews", "d_slews", "setup": {edge: rows over CLK slew of values over D slew},
+    "hold": ..., "sweeps": [...], "transients", "seconds", "cpu_seconds"} at one corner,
+    one ngspice session. clk_slews: index_1, d_slews: index_2 (ns, 20-80 %). pins: the
+    DUT's {"CLK": name, "D": name, "Q": name} (default CLK, D, Q)."""
     spec = bench.Spec(pins=pins) if pins else SPEC
     vdd = sb.CORNERS[corner][1]
     folder = Path(folder)
     netlists.check_pins(netlist, cell, spec.pins.values())
     kitcells = netlists.write_kit_subckts([spec.q_load_cell], folder / "kitcells.spice")
     t0, cpu0 = time.monotonic(), cpu_seconds(own=False)
-    tables = {k: {e: [[None] * len(slews) for _ in slews] for e in EDGES} for k in KINDS}
+    tables = {k: {e: [[None] * len(d_slews) for _ in clk_slews] for e in EDGES} for k in KINDS}
     sweeps, hints = [], Hints()
     with Session(folder, deck(netlist, cell, kitcells, corner, spec), name="constraints") as s:
-        for i, sc in enumerate(slews):
-            for j, sd in enumerate(slews):
-                values, sw = table_point(s, vdd, i, j, slews, counts, hints)
+        for i, sc in enumerate(clk_slews):
+            for j, sd in enumerate(d_slews):
+                values, sw = table_point(s, vdd, i, j, sc, sd, counts, hints)
                 for kind in KINDS:
                     for edge in EDGES:
                         tables[kind][edge][i][j] = values[kind][edge]
@@ -163,7 +166,8 @@ def characterize(netlist, cell, corner, folder, slews=SLEWS, counts=COUNTS, pins
         for k, n in sw["parts"].items():
             parts[k] = parts.get(k, 0) + n
     parts["probe"] = transients - sum(parts.values())
-    return {"cell": cell, "corner": corner, "slews": list(slews), **tables, "sweeps": sweeps,
+    return {"cell": cell, "corner": corner, "clk_slews": list(clk_slews),
+            "d_slews": list(d_slews), **tables, "sweeps": sweeps,
             "q_load": f"{spec.q_load_cell} input + {spec.q_load_ff:g} fF",
             "transients": transients, "parts": parts, "seconds": time.monotonic() - t0,
             "cpu_seconds": cpu_seconds(own=False) - cpu0}

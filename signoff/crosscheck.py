@@ -31,6 +31,12 @@ What it checks, against the file's entry:
             holds (missing()); each one the file lacks is a failing row naming
             it, so a group stripped of a table, or of every one, cannot pass by
             having nothing to compare. A check with no row at all fails.
+  clock limit (a cell with a clock; clock_limit()): the clock pin's
+            max_transition (else the file's default_max_transition) is the
+            description's max_clock_transition (the library's MAX_TRANSITION where
+            it states none), and the CLK index (index_1) of every setup and hold
+            table and of the min_pulse_width tables ends there: no point past the
+            transition the file allows, none of its range left to extrapolation.
   delay, transition  every timing group (combinational, rising_edge) of every
             output: cell_rise/fall, rise/fall_transition, the worst over every
             stable start state in which the timing_sense's input edge makes
@@ -62,9 +68,13 @@ What it checks, against the file's entry:
   setup, hold (a cell with a clock): signoff.ff_check's rows (its own two
             sessions and its own tolerance: the true value within -20..+5 ps);
             its CheckError (e.g. a table it reads is missing) a failing row.
+  min_pulse_width (a cell with a clock): signoff.mpw_check's rows (its own session:
+            the clock's high and low pulse at the written width + 5 ps captures, at
+            - 20 ps fails or pushes out, at every CLK slew of the table); its
+            CheckError a failing row.
 One ngspice session (single-threaded) runs every transient of this bench:
 about 20 for a C-element, 5-7 s per corner on one core; 16 for the flip-flop,
-11 s, plus ff_check's 25 s.
+11 s, plus ff_check's 25 s and mpw_check's 15 s.
 
 Tolerances (TOL): a figure passes within max(REL x |table|, ABS) (gate()).
 They must fail a table scaled by 0.5 or 2 (100 % / 50 % off the table, at
@@ -104,11 +114,12 @@ from pathlib import Path
 import numpy as np
 
 from common import description, kit
+from common.description import MAX_TRANSITION
 from common.kit import main_guard
 from common.paths import cell_build
 from common.run import ToolError
 from harness import netlists
-from signoff import ff_check
+from signoff import ff_check, mpw_check
 from signoff import spicebench as sb
 from views import libread
 
@@ -133,8 +144,8 @@ TOL = {"delay": (0.12, 0.005), "transition": (0.06, 0.003), "capacitance": (0.05
 EDGES = ("rise", "fall")
 KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 # what check() measures: delay and transition, pin capacitance, leakage, internal_power,
-# a flip-flop's setup and hold (ff_check)
-PARTS = ("timing", "capacitance", "leakage", "power", "constraints")
+# a flip-flop's setup and hold (ff_check), its clock's min_pulse_width (mpw_check)
+PARTS = ("timing", "capacitance", "leakage", "power", "constraints", "pulse_width")
 
 
 class CrossError(Exception):
@@ -646,7 +657,8 @@ def missing(cell, desc, parts=PARTS):
     capacitance and its own internal_power with rise_power and fall_power; a
     leakage_power group for every stable state and cell_leakage_power; for a
     flip-flop, setup_rising and hold_rising on its data pin with rise_constraint and
-    fall_constraint. What views/liberty.py writes for the cell."""
+    fall_constraint, and min_pulse_width on its clock pin with both. What
+    views/liberty.py writes for the cell."""
     pins = {libread.args(g)[0]: g for g in libread.groups(cell, "pin")}
     gone = [f"pin {p}" for p in desc.inputs + desc.outputs if p not in pins]
 
@@ -696,7 +708,53 @@ def missing(cell, desc, parts=PARTS):
             if typ in ("setup_rising", "hold_rising"):
                 where = f"pin {pin}: {typ} related to {rel}"
                 tables(group(pin, "timing", where, related_pin=rel, timing_type=typ), kinds, where)
+    if "pulse_width" in parts and desc.clock is not None:
+        where = f"pin {desc.clock}: min_pulse_width related to {desc.clock}"
+        tables(group(desc.clock, "timing", where, related_pin=desc.clock,
+                     timing_type="min_pulse_width"), ["rise_constraint", "fall_constraint"], where)
     return gone
+
+
+LIMIT_EPS = 1e-6    # ns: the writer's index and limits agree to its 7 decimals
+
+
+def clock_limit(lib, desc, parts=PARTS):
+    """Problems of a flip-flop's clock transition limit (none for a cell without a
+    clock), each named: the clock pin's max_transition (else the file's
+    default_max_transition) must be the description's max_clock_transition (the
+    library's MAX_TRANSITION where it states none); the CLK index (index_1) of each
+    setup and hold table (part constraints) and of each min_pulse_width table (part
+    pulse_width) must end at it. A table it cannot find is missing()'s to name."""
+    if desc.clock is None or not {"constraints", "pulse_width"} & set(parts):
+        return []
+    cell = libread.cell(lib, desc.name)
+    want = desc.max_clock_transition or MAX_TRANSITION
+    said = "its description's max_clock_transition" if desc.max_clock_transition else \
+        "the library's max_transition (its description states no max_clock_transition)"
+    bad = []
+    if "constraints" in parts:
+        pins = [g for g in libread.groups(cell, "pin") if libread.args(g)[0] == desc.clock]
+        got = libread.num(pins[0], "max_transition") if pins else None
+        got = libread.num(lib, "default_max_transition") if got is None else got
+        if got is None or abs(got - want) > LIMIT_EPS:
+            bad.append(f"pin {desc.clock}: max_transition {got} ns, not {want:g} ns, {said}")
+    tables = [(desc.data_pin, f"{k}_rising", "constraints") for k in ("setup", "hold")] + \
+        [(desc.clock, "min_pulse_width", "pulse_width")]
+    for pin, typ, part in tables:
+        if part not in parts:
+            continue
+        try:
+            t = libread.timing(cell, pin, desc.clock, typ)
+        except libread.LibertyError:
+            continue
+        for k in ("rise_constraint", "fall_constraint"):
+            if not libread.has(t, k):
+                continue
+            end = max(libread.lut(t, k)[0])
+            if abs(end - want) > LIMIT_EPS:
+                bad.append(f"pin {pin}: {typ} related to {desc.clock}: {k}: CLK index ends at "
+                           f"{end:g} ns, not {want:g} ns, {said}")
+    return bad
 
 
 def plan(lib, desc, u, parts=PARTS):
@@ -932,6 +990,8 @@ def check(lib_path, netlist, desc, folder=None, parts=PARTS):
     folder.mkdir(parents=True, exist_ok=True)
     gone = missing(libread.cell(lib, desc.name), desc, parts)
     rows = [fail_row(f"{corner}: {g}", "missing from the cell group") for g in gone]
+    rows += [fail_row(f"{corner}: {p}", "the clock's transition limit")
+             for p in clock_limit(lib, desc, parts)]
     runs, items = plan(lib, desc, units(lib), parts)
     waves = simulate(netlist, desc, corner, runs, folder) if runs else {}
     rows += rows_of(items, runs, waves, lib, desc, corner)
@@ -940,6 +1000,11 @@ def check(lib_path, netlist, desc, folder=None, parts=PARTS):
             rows += ff_check.check(lib_path, netlist, desc, folder / "ff_check")[1]
         except ff_check.CheckError as e:     # e.g. a table it reads is missing: named
             rows.append(fail_row(f"{corner}: setup and hold (signoff.ff_check)", str(e)))
+    if desc.clock is not None and "pulse_width" in parts:
+        try:
+            rows += mpw_check.check(lib_path, netlist, desc, folder / "mpw_check")[1]
+        except mpw_check.CheckError as e:    # e.g. the group is missing: named
+            rows.append(fail_row(f"{corner}: min_pulse_width (signoff.mpw_check)", str(e)))
     if not rows:        # nothing checked is no pass
         rows = [fail_row(f"{corner}: {desc.name}", f"no entry of the parts {', '.join(parts)} "
                                                    f"to check")]
@@ -977,7 +1042,8 @@ def main(argv=None):
     except (libread.LibertyError, CrossError) as e:      # the file's fault: name it
         print(f"crosscheck: {named(a.lib, e)}", file=sys.stderr)
         return 2
-    except (description.DescriptionError, ff_check.CheckError, sb.BenchError, ToolError) as e:
+    except (description.DescriptionError, ff_check.CheckError, mpw_check.CheckError,
+            sb.BenchError, ToolError) as e:
         # ToolError: ngspice exited early; its message carries the tool's own last lines
         print(f"crosscheck: {e}", file=sys.stderr)
         return 2

@@ -14,7 +14,9 @@
           netlist holding one instance of every cell, and times every arc of the file
           (a path from each related pin to its output, a flip-flop's setup and hold at
           its data pin) with no warning or error, each delay arc's own delay above
-          zero on its max and its min path; report_power gives the cells internal,
+          zero on its max and its min path; each min_pulse_width group's pin reported
+          by report_check_types -min_pulse_width, high and low, its required width
+          above zero; report_power gives the cells internal,
           switching and leakage power above zero. A report line that does not read
           is a failure naming it.
 Exit 0 when all pass, 1 when one fails, 2 on bad input, 3 without the kit.
@@ -129,6 +131,8 @@ def reports(lib):
         name = libread.args(cell)[0]
         u = f"u_{name}"
         for rel, pin, typ in arcs(cell):
+            if typ == "min_pulse_width":      # no path: width_pins() and its own report
+                continue
             if typ in ("setup_rising", "hold_rising"):
                 kind = typ.split("_")[0]
                 out.append((f"{name} {typ} {rel}->{pin}",
@@ -143,6 +147,13 @@ def reports(lib):
     return out
 
 
+def width_pins(lib):
+    """(cell, pin) of every min_pulse_width group: the pins report_check_types
+    -min_pulse_width must show, high and low."""
+    return [(libread.args(c)[0], pin) for c in libread.groups(lib, "cell")
+            for _, pin, typ in arcs(c) if typ == "min_pulse_width"]
+
+
 def sta_script(kit_lib, lib_path, checks):
     L = [f"read_liberty {kit_lib}", f"read_liberty {Path(lib_path).resolve()}",
          "read_verilog every_cell.v", "link_design every_cell",
@@ -154,7 +165,8 @@ def sta_script(kit_lib, lib_path, checks):
          f"set_power_activity -input -activity {ACTIVITY}"]
     for label, args, _ in checks:
         L += [f'puts "@@CHECK {label}"', f"report_checks {args} -digits 4"]
-    L += ['puts "@@POWER"', "report_power -digits 6"]
+    L += ['puts "@@POWER"', "report_power -digits 6",
+          'puts "@@WIDTH"', "report_check_types -min_pulse_width -max_count 1000 -digits 4"]
     return "\n".join(L) + "\n"
 
 
@@ -179,6 +191,26 @@ def path_problems(label, end, path):
     return []
 
 
+def width_problems(text, widths):
+    """Problems of the min pulse width report: a pin of widths (cell, pin) whose high or
+    low line is missing or does not read, or whose required width is not above zero."""
+    part = text.split("@@WIDTH", 1)[1] if "@@WIDTH" in text else ""
+    bad = []
+    for name, pin in widths:
+        for pulse in ("high", "low"):
+            label = f"u_{name}/{pin} ({pulse})"
+            line = next((l for l in part.splitlines() if l.strip().startswith(label + " ")), None)
+            m = re.match(rf"^\s*{re.escape(label)}\s+({NUM})\s+{NUM}\s+{NUM}\s+\((MET|VIOLATED)\)\s*$",
+                         line or "")
+            if line is None:
+                bad.append(f"no min pulse width check of {label}")
+            elif not m:
+                bad.append(f"{label}: unread line {line.strip()!r}")
+            elif float(m.group(1)) <= 0:
+                bad.append(f"{label}: required width {m.group(1)} ns")
+    return bad
+
+
 def sta_problems(text, checks):
     """Problems of an STA run's output (checks: its (label, arguments, line)): a missing
     report, a report without its paths (max and min of a delay arc, one of a setup or
@@ -197,7 +229,7 @@ def sta_problems(text, checks):
             continue
         for path in paths:
             bad += path_problems(label, end, path)
-    power = text.split("@@POWER")[1] if "@@POWER" in text else ""
+    power = text.split("@@POWER")[1].split("@@WIDTH")[0] if "@@POWER" in text else ""
     row = next((l for l in power.splitlines() if l.startswith("Total")), None)
     m = TOTAL.match(row) if row is not None else None
     if row is None:
@@ -218,7 +250,7 @@ def check_sta(lib, lib_path, folder):
     (folder / "every_cell.v").write_text(netlist(lib))
     checks = reports(lib)
     text, bad = run_sta(folder, "sta.tcl", sta_script(kit.hd_lib(corner), lib_path, checks))
-    return bad + sta_problems(text, checks), len(checks)
+    return bad + sta_problems(text, checks) + width_problems(text, width_pins(lib)), len(checks)
 
 
 def check(lib_path, expected=None):

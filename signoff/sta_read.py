@@ -11,12 +11,15 @@ other input is a port. The path in1 -> u1 -> u2 -> out is reported. A
 flip-flop's output drives u2's first data input instead, both clocked from one
 port clk (a reg-to-reg pair, zero logic between): the setup and hold checks of
 u1/CLK -> u1/Q -> u2/D are reported; hold must be met, and the library setup
-and hold times must be the Liberty tables interpolated at the reported slews.
-Fails (exit 1) on a table of the timed arc or of the setup and hold that the file
-lacks (the report shows one edge of each), on any Error or Warning from sta, on
-a missing path, on a non-positive arrival time (the max and the min path's), on
-a report line it does not read, or on a failed flip-flop check; the last line
-names the corner.
+and hold times must be the Liberty tables interpolated at the reported slews. Its
+clock's min pulse width checks (report_check_types -min_pulse_width) must show
+u1/CLK high and low, each required width the min_pulse_width group's table
+(rise_constraint high, fall_constraint low) at the clock's slew.
+Fails (exit 1) on a table of the timed arc, of the setup and hold or of the
+min pulse width that the file lacks (the report shows one edge of each), on any
+Error or Warning from sta, on a missing path, on a non-positive arrival time (the
+max and the min path's), on a report line it does not read, or on a failed
+flip-flop check; the last line names the corner.
 Exit 2 on a Liberty file that is missing or does not parse.
 """
 import argparse
@@ -95,6 +98,8 @@ set_clock_transition {CLK_SLEW} [get_clocks clk]
 set_load 0.005 [get_ports out]
 report_checks {path} -path_delay max -fields {{slew cap}} -digits 5
 report_checks {path} -path_delay min -fields {{slew cap}} -digits 5
+puts "@@WIDTH"
+report_check_types -min_pulse_width -max_count 10 -digits 5
 """
 
 
@@ -105,8 +110,11 @@ def timed_tables(desc):
     signoff/library_check.py's."""
     out, pin = chain(desc)
     rel = desc.clock or pin
-    return {k: v for k, v in desc.timing_tables().items()
-            if k[:2] == (rel, out) or k[2] in ("setup_rising", "hold_rising")}
+    tables = {k: v for k, v in desc.timing_tables().items()
+              if k[:2] == (rel, out) or k[2] in ("setup_rising", "hold_rising")}
+    if desc.clock is not None:      # the clock's pulse widths (views/liberty.py writes them)
+        tables[(desc.clock, desc.clock, "min_pulse_width")] = ["rise_constraint", "fall_constraint"]
+    return tables
 
 
 def missing_tables(lib, desc, implied=None):
@@ -145,7 +153,7 @@ def _read(part, phrase, pattern):
 def paths(text):
     """{"max": part, "min": part} of the report: the text of each reported path."""
     out = {}
-    for part in text.split("Path Type:")[1:]:
+    for part in text.split("@@WIDTH")[0].split("Path Type:")[1:]:
         out.setdefault(part.split()[0] if part.split() else "", part)
     return out
 
@@ -189,6 +197,36 @@ def reg_to_reg(text, lib, desc):
     return problems
 
 
+def pulse_widths(text, lib, desc):
+    """Problems of the min pulse width report at u1's clock pin: a line for the high or
+    the low pulse missing or unread, or a required width that is not the min_pulse_width
+    table (rise_constraint high, fall_constraint low) at CLK_SLEW (within TOL_NS)."""
+    part = text.split("@@WIDTH", 1)[1] if "@@WIDTH" in text else ""
+    if not part:
+        return ["no min pulse width report"]
+    problems = []
+    for pulse, kind in (("high", "rise_constraint"), ("low", "fall_constraint")):
+        pin = f"u1/{desc.clock} ({pulse})"
+        # Pin, Required Width, Actual Width, Slack (MET or VIOLATED)
+        m, why = _read(part, pin + " ",
+                       rf"^\s*{re.escape(pin)}\s+({NUM})\s+{NUM}\s+{NUM}\s+\((MET|VIOLATED)\)\s*$")
+        if why:
+            problems.append(f"the min pulse width check of {pin} is not reported: {why}")
+            continue
+        try:
+            table = libread.lut(libread.timing(libread.cell(lib, desc.name), desc.clock,
+                                               desc.clock, "min_pulse_width"), kind)
+        except libread.LibertyError as e:       # named by missing_tables too
+            problems.append(f"the min pulse width of {pin}: {e}")
+            continue
+        want = libread.interp(*table, CLK_SLEW)
+        got = float(m.group(1))
+        if abs(got - want) > TOL_NS:
+            problems.append(f"required pulse width {got:.5f} ns at {pin} is not the {kind} "
+                            f"table at CLK slew {CLK_SLEW}: {want:.5f} ns")
+    return problems
+
+
 def arrivals(text, problems):
     """The data arrival time of the max and of the min path (the first "data arrival
     time" line of each; the later one is negated), in that order; a problem for each
@@ -218,7 +256,7 @@ def report_problems(text, parsed, desc):
         if inst not in text:
             problems.append(f"path does not pass through {inst[:-1]}")
     if desc.clock is not None and not problems:
-        problems += reg_to_reg(text, parsed, desc)
+        problems += reg_to_reg(text, parsed, desc) + pulse_widths(text, parsed, desc)
     return problems
 
 

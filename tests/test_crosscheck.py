@@ -24,7 +24,7 @@ from signoff import spicebench as sb
 from views import libread
 
 C2, C2A, FF, MUTEX = "ec_c2_1", "ec_c2a_1", "ec_dff_c2mos_1", "ec_mutex_1"
-DESC = {c: description.of_cell(c) for c in (C2, C2A, FF, MUTEX)}
+DESC = {c: description.of_cell(c) for c in conftest.LIBRARY}
 CASES = REPO / "tests" / "cases"
 STANDIN = CASES / "ec_c2_1_standin.spice"    # a hand netlist: runs that need no sign-off
 EPS = 1e-6
@@ -109,7 +109,7 @@ def test_when_parser_bad_input(when, words):
     assert words in str(e.value) and repr(when) in str(e.value)
 
 
-@pytest.mark.parametrize("cell", [C2, C2A, FF])
+@pytest.mark.parametrize("cell", [c for c in conftest.LIBRARY if DESC[c].kind != "arbiter"])
 def test_every_stable_state_is_reached_from_any_start(cell):
     """path_to's sequence moves one input at a time and ends in the state whatever the
     outputs held at its first vector (the DC start of the transient)."""
@@ -263,7 +263,7 @@ REMOVED = {
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
-@pytest.mark.parametrize("cell", [C2, C2A, FF, MUTEX])
+@pytest.mark.parametrize("cell", conftest.LIBRARY)
 def test_library_files_hold_every_entry(cell, corner):
     """The committed files are complete: missing() names nothing in them."""
     lib = libread.load(library_lib(corner))
@@ -281,6 +281,112 @@ def test_a_removed_entry_is_named(name):
         assert X.missing(group, DESC[cell], [p for p in X.PARTS if p != part]) == []
 
 
+# ---------------------------------------------------------------- a flip-flop's clock transition limit
+
+PPC = "ec_dff_ppc603_1"
+FLIPFLOPS = [c for c in conftest.LIBRARY if DESC[c].kind == "flip-flop"]
+CLOCK_TABLES = [("D", "setup_rising"), ("D", "hold_rising"), ("CLK", "min_pulse_width")]
+
+
+def clock_max_transition(value, cell=PPC):
+    """A fault setting the cell's clock pin's max_transition to value (None: removed)."""
+    def fault(lib):
+        """Deliberate test bug: the clock pin's max_transition not the one its description
+        states (or removed: the file's default_max_transition, 1.5 ns, stands)."""
+        pin = libread.pin(libread.cell(lib, cell), DESC[cell].clock)
+        drop_attrs(pin, "max_transition")
+        if value is not None:
+            pin["max_transition"] = value
+    return fault
+
+
+def clock_index_end(value, pin, typ, kind="rise_constraint", cell=PPC):
+    """A fault moving the last CLK index point of one table to value."""
+    def fault(lib):
+        """Deliberate test bug: one setup, hold or min_pulse_width table's CLK index ends
+        past (or short of) the clock's max_transition: its last row states another slew."""
+        t = libread.timing(libread.cell(lib, cell), pin, DESC[cell].clock, typ)
+        i1 = libread.lut(t, kind)[0]
+        libread.one(t, kind).set_array("index_1", np.array(i1[:-1] + [value]))
+    return fault
+
+
+def limit_problems(fault, cell=PPC, parts=X.PARTS):
+    return X.clock_limit(libread.parse(lf.edited(library_lib("tt"), fault)), DESC[cell], parts)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+@pytest.mark.parametrize("cell", FLIPFLOPS)
+def test_committed_clock_limits_hold(cell, corner):
+    """Each flip-flop's clock pin states its description's limit (ec_dff_ppc603_1 0.5 ns,
+    ec_dff_c2mos_1 the library's 1.5 ns) and its constraint and pulse-width tables' CLK
+    index ends there."""
+    lib = libread.load(library_lib(corner))
+    want = {PPC: 0.5}.get(cell, 1.5)
+    assert libread.num(libread.pin(libread.cell(lib, cell), "CLK"), "max_transition") == want
+    assert X.clock_limit(lib, DESC[cell]) == []
+
+
+@pytest.mark.parametrize("value,ok", [(0.5, True), (0.51, False), (0.49, False), (1.5, False),
+                                      (None, False)])
+def test_clock_max_transition_is_the_descriptions(value, ok):
+    """ec_dff_ppc603_1's clock pin: the stated 0.5 ns passes; just past on each side
+    (0.51, 0.49), the library's 1.5 ns, or removed (the default 1.5 ns stands) fail,
+    named under constraints alone; ec_dff_c2mos_1 in the same file still passes."""
+    bad = limit_problems(clock_max_transition(value))
+    assert (bad == []) is ok, bad
+    if not ok:
+        shown = 1.5 if value is None else value
+        assert bad == [f"pin CLK: max_transition {shown} ns, not 0.5 ns, its description's "
+                       f"max_clock_transition"], bad
+        assert limit_problems(clock_max_transition(value), parts=["pulse_width"]) == []
+        assert limit_problems(clock_max_transition(value), cell="ec_dff_c2mos_1") == []
+
+
+def test_without_the_key_the_clock_keeps_the_librarys_limit():
+    """ec_dff_c2mos_1 states no max_clock_transition: its clock pin lowered to 0.5 ns fails
+    (the library's 1.5 ns is its limit)."""
+    bad = limit_problems(clock_max_transition(0.5, "ec_dff_c2mos_1"), cell="ec_dff_c2mos_1")
+    assert bad == ["pin CLK: max_transition 0.5 ns, not 1.5 ns, the library's max_transition "
+                   "(its description states no max_clock_transition)"], bad
+
+
+@pytest.mark.parametrize("pin,typ", CLOCK_TABLES)
+@pytest.mark.parametrize("kind", ["rise_constraint", "fall_constraint"])
+@pytest.mark.parametrize("end,ok", [(0.5, True), (0.51, False), (0.49, False), (1.5, False)])
+def test_clock_index_ends_at_the_limit(pin, typ, kind, end, ok):
+    """One table's CLK index ending just past the limit (0.51), just short (0.49) or at the
+    library's 1.5 ns fails, naming that table alone, under its own part."""
+    fault = clock_index_end(end, pin, typ, kind)
+    bad = limit_problems(fault)
+    assert (bad == []) is ok, bad
+    if not ok:
+        assert bad == [f"pin {pin}: {typ} related to CLK: {kind}: CLK index ends at {end:g} ns, "
+                       f"not 0.5 ns, its description's max_clock_transition"], bad
+        part = "pulse_width" if typ == "min_pulse_width" else "constraints"
+        assert limit_problems(fault, parts=[p for p in X.PARTS if p != part]) == []
+
+
+def test_a_cell_without_a_clock_has_no_clock_limit():
+    assert X.clock_limit(libread.load(library_lib("tt")), DESC[C2]) == []
+
+
+def test_check_fails_on_the_clock_limit(monkeypatch, tmp_path):
+    """crosscheck.check() turns each problem into a failing row (the simulated benches
+    stood in for: they pass), so the sign-off's cross stage fails on it."""
+    row = dict(check="stand-in bench", measured=0.0, reference=0.0, limit="", ok=True)
+    monkeypatch.setattr(X.ff_check, "check", lambda *a: (True, [row]))
+    monkeypatch.setattr(X.mpw_check, "check", lambda *a: (True, [row]))
+    for value, ok in ((0.5, True), (1.5, False)):
+        p = lf.write(tmp_path, f"limit_{value}", library_lib("tt"), clock_max_transition(value))
+        got, rows = X.check(p, STANDIN, DESC[PPC], tmp_path / f"x{value}",
+                            ("constraints", "pulse_width"))
+        bad = [r["check"] for r in rows if not r["ok"]]
+        assert got is ok and bad == ([] if ok else [
+            "tt: pin CLK: max_transition 1.5 ns, not 0.5 ns, its description's "
+            "max_clock_transition: the clock's transition limit"]), bad
+
+
 def count_groups(group, kind):
     return sum(g.group_name == kind for g in group.groups) + sum(count_groups(g, kind)
                                                                  for g in group.groups)
@@ -288,7 +394,7 @@ def count_groups(group, kind):
 
 @pytest.mark.parametrize("kind", list(X.KINDS) + ["rise_power", "fall_power", "rise_constraint",
                                                   "fall_constraint"])
-@pytest.mark.parametrize("cell", [C2, C2A, FF, MUTEX])
+@pytest.mark.parametrize("cell", conftest.LIBRARY)
 def test_a_stripped_table_kind_is_named_at_each_table(cell, kind):
     """Every table of one kind removed from a cell group: one entry named per table the
     file held, each ending in the kind."""
@@ -297,7 +403,7 @@ def test_a_stripped_table_kind_is_named_at_each_table(cell, kind):
     group = libread.cell(libread.parse(lf.edited(library_lib("tt"), strip_kind(cell, kind))), cell)
     gone = X.missing(group, DESC[cell])
     assert len(gone) == held and all(g.endswith(f": {kind}") for g in gone), gone
-    assert held > 0 or kind.endswith("_constraint") and cell != FF
+    assert held > 0 or kind.endswith("_constraint") and DESC[cell].kind != "flip-flop"
 
 
 def no_tables(cell):

@@ -203,3 +203,72 @@ def test_bad_flip_flop_description_names_file_and_line(tmp_path, what, old, new,
         description.load(p, "ec_dff_c2mos_1")
     assert words in str(e.value)
     assert str(e.value).startswith(f"{p}:{line}:"), str(e.value)
+
+
+# ---------------------------------------------------------------- the clock's transition limit
+
+PPC = description.path_of("ec_dff_ppc603_1")
+
+
+def test_max_clock_transition_is_read_where_stated():
+    """ec_dff_ppc603_1 states 0.5 ns (one local clock inverter: transparent around a
+    slower edge); ec_dff_c2mos_1 states none and keeps the library's limit."""
+    assert description.of_cell("ec_dff_ppc603_1").max_clock_transition == 0.5
+    assert description.of_cell("ec_dff_c2mos_1").max_clock_transition is None
+
+
+def test_the_descriptions_limit_is_the_liberty_writers():
+    """The bound a description is held to is the library's max_transition (1.5 ns), and
+    the smallest CLK transition the constraint tables' first (0.01 ns)."""
+    from harness import constraints
+    from views import liberty
+    assert description.MAX_TRANSITION == liberty.MAX_TRANSITION == 1.5
+    assert description.MIN_CLOCK_TRANSITION == constraints.SLEWS[0] == 0.01
+
+
+def with_limit(tmp_path, value):
+    """ec_dff_c2mos_1's description with `max_clock_transition = value` after next_state
+    (line 23)."""
+    return edited(tmp_path, 'next_state = "D"', f'next_state = "D"\nmax_clock_transition = {value}',
+                  DFF)[0]
+
+
+@pytest.mark.parametrize("value,want", [("0.5", 0.5), ("1.5", 1.5), ("1", 1.0), ("0.0201", 0.0201)])
+def test_max_clock_transition_just_inside_passes(tmp_path, value, want):
+    """At the library's limit (1.5 ns), just above twice the smallest slew (0.02 ns: the
+    index 0.01, half of it, it ascends), an integer."""
+    d = description.load(with_limit(tmp_path, value), "ec_dff_c2mos_1")
+    assert d.max_clock_transition == want and isinstance(d.max_clock_transition, float)
+
+
+ABOVE, AT_MOST = "must be above 0.02 ns", "must be at most the library's max_transition 1.5 ns"
+
+
+@pytest.mark.parametrize("value,words", [
+    ("1.5001", AT_MOST), ("1.51", AT_MOST), ("inf", AT_MOST),
+    ("0.02", ABOVE), ("0.0199", ABOVE), ("0.01", ABOVE), ("0", ABOVE), ("-0.5", ABOVE),
+    ("nan", "must be a number"), ('"0.5"', "must be a number"), ("true", "must be a number"),
+    ("[0.5]", "must be a number"),
+])
+def test_bad_max_clock_transition_names_file_and_line(tmp_path, value, words):
+    p = with_limit(tmp_path, value)
+    with pytest.raises(DescriptionError) as e:
+        description.load(p, "ec_dff_c2mos_1")
+    assert words in str(e.value) and "max_clock_transition" in str(e.value)
+    assert str(e.value).startswith(f"{p}:23:"), str(e.value)
+
+
+def test_bad_max_clock_transition_in_the_cells_own_file(tmp_path):
+    """ec_dff_ppc603_1's own line, raised past the library's limit, is named at its line."""
+    lines = PPC.read_text().splitlines()
+    line = lines.index("max_clock_transition = 0.5") + 1
+    p, _ = edited(tmp_path, "max_clock_transition = 0.5", "max_clock_transition = 1.6", PPC)
+    with pytest.raises(DescriptionError, match=rf"^{p}:{line}: max_clock_transition 1.6 ns"):
+        description.load(p, "ec_dff_ppc603_1")
+
+
+def test_max_clock_transition_belongs_in_ff(tmp_path):
+    """At the top level it is an unknown key, named at its line."""
+    p, _ = edited(tmp_path, "rows = 2", "rows = 2\nmax_clock_transition = 0.5", DFF)
+    with pytest.raises(DescriptionError, match=rf"^{p}:7: unknown key 'max_clock_transition'"):
+        description.load(p, "ec_dff_c2mos_1")

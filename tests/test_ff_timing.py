@@ -92,6 +92,18 @@ def test_setup_is_slower_at_ss_and_fall_is_the_slow_edge():
         assert setup[c]["fall"] > setup[c]["rise"]
 
 
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("cell,clk", [("ec_dff_c2mos_1", 0.5), ("ec_dff_ppc603_1", 0.25)])
+def test_ff_check_reads_each_cells_middle_point(cell, clk, corner):
+    """ff_check's setup and hold runs sit at the tables' middle point as each cell's file
+    writes it: CLK 0.5 ns, D 0.5 ns; ec_dff_ppc603_1 (max_clock_transition 0.5 ns, CLK
+    index 0.01, 0.25, 0.5) CLK 0.25 ns, D 0.5 ns."""
+    _, _, values, slews, _ = ff_check.liberty_points(lib(corner), description.of_cell(cell))
+    assert slews == (clk, 0.5)
+    t = libread.timing(libread.cell(lib(corner), cell), "D", "CLK", "setup_rising")
+    assert values["setup"]["rise"] == libread.lut(t, "rise_constraint")[2][1][1]
+
+
 # ---------------------------------------------------------------- gates, no simulation
 
 def synthetic(vdd=1.8):

@@ -6,6 +6,7 @@ table or report line fails naming it; a fault in one corner's file (ss, ff) or o
 arc fails that one alone; each min/max selection is tried on unequal inputs in both
 orders. Faults are edits to copies (tests/libfaults.py), synthetic reports stand in
 for OpenSTA's where the gate reads a report."""
+import json
 import os
 import subprocess
 import sys
@@ -479,11 +480,25 @@ Path Type: {kind}
     return text.replace(*garble) if garble else text
 
 
+def width_lines(lib):
+    """sta_read's min pulse width part (after its @@WIDTH mark) as OpenSTA prints it: the
+    clock pins of u1 and u2, low and high, each required width the file's
+    min_pulse_width table at the clock's slew."""
+    t = libread.timing(libread.cell(lib, "ec_dff_c2mos_1"), "CLK", "CLK", "min_pulse_width")
+    w = {p: libread.interp(*libread.lut(t, k), sta_read.CLK_SLEW)
+         for p, k in (("high", "rise_constraint"), ("low", "fall_constraint"))}
+    return ["@@WIDTH", " " * 39 + "Required     Actual",
+            "Pin" + " " * 38 + "Width      Width      Slack", "-" * 69] + [
+        f"{i + '/CLK (' + p + ')':<40}{w[p]:.5f}    5.00000    {5 - w[p]:.5f} (MET)"
+        for p in ("low", "high") for i in ("u1", "u2")]
+
+
 def ff_report(setup, hold, d_slew=0.05648, edge="v", status="MET", garble=None):
     """A synthetic sta report of the flip-flop pair's setup (max) and hold (min) checks at
     u2/D, shaped as sta_read's clocked script prints it: library setup time -setup,
     library hold time +hold (ns), D arriving with `edge` (v falls, ^ rises) and slew
-    d_slew; garble: (text, replacement) applied to it."""
+    d_slew, then the clock's min pulse widths as the tt file states them (width_lines);
+    garble: (text, replacement) applied to it."""
     parts = []
     for kind, delay, t in (("setup", "max", -setup), ("hold", "min", hold)):
         parts.append(f"""Startpoint: u1 (rising edge-triggered flip-flop clocked by clk)
@@ -502,7 +517,8 @@ Path Type: {delay}
 -----------------------------------------------------------------------------------
                                     0.33144   slack ({status if kind == 'hold' else 'MET'})
 """)
-    text = "\n\n".join(parts)
+    widths = width_lines(libread.load(library_lib("tt")))
+    text = "\n\n".join(parts) + "\n" + "\n".join(widths) + "\n"
     return text.replace(*garble) if garble else text
 
 
@@ -737,6 +753,145 @@ def test_library_with_garbled_data_writes_nothing(text, words, tmp_path):
     r = cli(["views.library", "--corner", "tt", "--out", tmp_path / "out"], tmp_path)
     one_clear_line(r, 2, str(path), words)
     assert not (tmp_path / "out").exists()
+
+
+# ---------------------------------------------------------------- a flip-flop's clock transition limit
+
+PPC, C2MOS = "ec_dff_ppc603_1", "ec_dff_c2mos_1"
+D_INDEX = [0.01, 0.5, 1.5]
+
+
+def ff_data(desc, clk_slews, corner="tt"):
+    """Characterization data of a flip-flop in views/liberty.py's form, its figures made
+    up (not a cell's): what the writer reads. The constraint and pulse-width tables run
+    over clk_slews (index_1) and D_INDEX (index_2), each value moving with both so that
+    an index read on the wrong axis, or the template's, interpolates to another value."""
+    n, m = len(liberty.SLEWS), len(liberty.LOADS)
+    grid = [[0.2 + 0.5 * s + 2 * c for c in liberty.LOADS] for s in liberty.SLEWS]
+    table = lambda base: [[base + 0.4 * c - 0.1 * d for d in D_INDEX] for c in clk_slews]
+    return {"cell": desc.name, "corner": corner, "area": 17.52, "source": f"{desc.name}.pex.spice",
+            "cap": {e: {p: 0.002 for p in desc.inputs} for e in ("rise", "fall")},
+            "pin_power": {p: {"rise_power": [0.001] * n, "fall_power": [0.001] * n}
+                          for p in desc.inputs},
+            "leak": {desc.when(v, s): 0.01 for v, s in desc.states()},
+            "arcs": [dict(pin=a.pin, out=a.out, sense=a.sense, type=a.timing_type,
+                          tables={k: grid for e in a.edges for k in (f"cell_{e}", f"{e}_transition")},
+                          power={f"{e}_power": [[0.002] * m for _ in range(n)] for e in a.edges})
+                     for a in desc.arcs()],
+            "max_cap": {o: 0.1 for o in desc.outputs},
+            "constraints": {"clk_slews": list(clk_slews), "d_slews": D_INDEX,
+                            "setup": {"rise": table(0.05), "fall": table(0.12)},
+                            "hold": {"rise": table(-0.3), "fall": table(-0.25)},
+                            "q_load": "sky130_fd_sc_hd__inv_1 input + 2 fF"},
+            "pulse_width": {"slews": list(clk_slews), "high": [0.2 + c for c in clk_slews],
+                            "low": [0.3 + 1.2 * c for c in clk_slews],
+                            "q_load": "sky130_fd_sc_hd__inv_1 input + 2 fF"}}
+
+
+def written(cell, clk_slews=None):
+    """The writer's library of one flip-flop from ff_data (its CLK index the description's
+    unless given), parsed."""
+    desc = DESCS[cell]
+    data = ff_data(desc, liberty.clock_slews(desc) if clk_slews is None else clk_slews)
+    text = liberty.library_text("tt", [(data, desc)])
+    return libread.parse(text), text
+
+
+def test_clock_index_of_each_flip_flop():
+    """ec_dff_ppc603_1 states max_clock_transition 0.5 ns: CLK index 0.01, 0.25, 0.5;
+    ec_dff_c2mos_1 states none: the kit's 0.01, 0.5, 1.5."""
+    assert list(liberty.clock_slews(DESCS[PPC])) == [0.01, 0.25, 0.5]
+    assert list(liberty.clock_slews(DESCS[C2MOS])) == [0.01, 0.5, 1.5]
+    assert liberty.clock_max_transition(DESCS[PPC]) == 0.5
+    assert liberty.clock_max_transition(DESCS[C2MOS]) == 1.5
+
+
+@pytest.mark.parametrize("cell,limit,clk", [(PPC, 0.5, [0.01, 0.25, 0.5]),
+                                            (C2MOS, 1.5, [0.01, 0.5, 1.5])])
+def test_writer_puts_the_clock_limit_on_the_clock_pin_and_its_index(cell, limit, clk):
+    """A cell with the key: max_transition 0.5 on its clock pin (1.5 on D and Q) and the
+    CLK index it states in the setup, hold and min_pulse_width tables, D's index (index_2)
+    the kit's; a cell without it: neither (1.5 and the kit's index on both axes)."""
+    lib, text = written(cell)
+    c = libread.cell(lib, cell)
+    assert libread.num(libread.pin(c, "CLK"), "max_transition") == limit
+    assert libread.num(libread.pin(c, "D"), "max_transition") == 1.5
+    assert libread.num(libread.pin(c, "Q"), "max_transition") == 1.5
+    assert libread.num(lib, "default_max_transition") == 1.5
+    for kind in ("setup", "hold"):
+        for e in ("rise", "fall"):
+            i1, i2, v = libread.lut(libread.timing(c, "D", "CLK", f"{kind}_rising"), f"{e}_constraint")
+            assert (i1, i2) == (clk, D_INDEX)
+            # rows over CLK (each 0.4 x its slew up), columns over D (0.1 x its slew down)
+            assert v[2][0] - v[0][0] == pytest.approx(0.4 * (clk[2] - clk[0]), abs=1e-6)
+            assert v[0][2] - v[0][0] == pytest.approx(-0.1 * (D_INDEX[2] - D_INDEX[0]), abs=1e-6)
+    t = libread.timing(c, "CLK", "CLK", "min_pulse_width")
+    for k in ("rise_constraint", "fall_constraint"):
+        assert libread.lut(t, k)[0] == clk
+    assert ("Clock pins with a max_transition below 1.5 ns (ec_dff_ppc603_1)" in text) is (cell == PPC)
+    assert lib_compare.compare(lib, lib) == []
+
+
+def test_writer_reads_data_of_one_index_for_both_axes():
+    """Data written before the CLK and D indexes were separate (one "slews") gives both
+    axes, so a cell without the key writes today's tables from it unchanged."""
+    desc = DESCS[C2MOS]
+    data = ff_data(desc, [0.01, 0.5, 1.5])
+    old = dict(data, constraints={k: v for k, v in data["constraints"].items()
+                                  if k not in ("clk_slews", "d_slews")} | {"slews": D_INDEX})
+    assert liberty.library_text("tt", [(old, desc)]) == liberty.library_text("tt", [(data, desc)])
+
+
+@pytest.mark.parametrize("cell", [PPC, C2MOS])
+def test_sta_reads_the_per_table_clock_index(cell, tmp_path):
+    """OpenSTA reads each table's own index_1 (not the template vio_3_3's or width_3's
+    1, 2, 3): sta_read's library setup and hold times and required pulse widths, read at
+    CLK 0.05 ns on the file's index, pass on the written file of each cell (tables that
+    move with the CLK slew: another index would interpolate another value)."""
+    lib, text = written(cell)
+    path = tmp_path / f"{cell}.lib"
+    path.write_text(text)
+    r = cli(["signoff.sta_read", path, cell], tmp_path)
+    assert r.returncode == 0, r.stdout[-2500:] + r.stderr[-1000:]
+    assert "u1/CLK (high)" in r.stdout and "library setup time" in r.stdout
+    # the file's index is the made-up function's: at CLK 0.05 ns (between its first two
+    # points) the table gives 0.05 + 0.4 x 0.05 - 0.1 x D
+    t = libread.timing(libread.cell(lib, cell), "D", "CLK", "setup_rising")
+    assert libread.interp(*libread.lut(t, "rise_constraint"), 0.05, 0.3) == \
+        pytest.approx(0.05 + 0.4 * 0.05 - 0.1 * 0.3, abs=1e-6)
+
+
+def data_of(tmp_path, monkeypatch, cell, data):
+    """views/library.py's entries() at tt on one cell whose data is `data`."""
+    from views import library
+    path = tmp_path / "data.json"
+    monkeypatch.setattr(library.description, "library", lambda: [cell])
+    monkeypatch.setattr(library, "liberty_data", lambda c, corner: path)
+    path.write_text(json.dumps(data))
+    return library, path
+
+
+@pytest.mark.parametrize("cell,stale", [(PPC, [0.01, 0.5, 1.5]), (C2MOS, [0.01, 0.25, 0.5])])
+def test_library_refuses_data_over_another_clock_index(cell, stale, monkeypatch, tmp_path):
+    """views/library.py writes no file from a flip-flop's data characterized over other
+    CLK transitions than its description implies (data from before the key, or after it
+    went): the error names the file."""
+    desc = DESCS[cell]
+    library, path = data_of(tmp_path, monkeypatch, cell, ff_data(desc, liberty.clock_slews(desc)))
+    assert [d["cell"] for d, _ in library.entries("tt")] == [cell]
+    for part in ("constraints", "pulse_width"):
+        data = ff_data(desc, liberty.clock_slews(desc))
+        bad = ff_data(desc, stale)
+        data[part] = bad[part]
+        path.write_text(json.dumps(data))
+        with pytest.raises(library.MissingData, match=f"{path}: setup, hold and min_pulse_width "
+                                                      f"over CLK transitions"):
+            library.entries("tt")
+    data = ff_data(desc, liberty.clock_slews(desc))
+    del data["constraints"]
+    path.write_text(json.dumps(data))
+    with pytest.raises(library.MissingData, match="a flip-flop's data without its setup and hold"):
+        library.entries("tt")
 
 
 # ---------------------------------------------------------------- the fault helpers say so

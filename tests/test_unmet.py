@@ -54,7 +54,7 @@ def _row(what, kind="cell"):
 
 
 def test_built_cell_listed_as_not_built_fails(tmp_path):
-    path = _copy(tmp_path, "| ec_dff_ppc603_1 |", _row("ec_c2a_1") + "| ec_dff_ppc603_1 |")
+    path = _copy(tmp_path, "| ec_dff_hlff_1 |", _row("ec_c2a_1") + "| ec_dff_hlff_1 |")
     assert any("ec_c2a_1 is listed as not built, but cells/ec_c2a_1 is signed off" in p
                for p in unmet.problems(unmet=path))
 
@@ -65,7 +65,7 @@ def test_dropped_row_of_an_unbuilt_cell_fails(tmp_path):
 
 
 def test_cell_row_not_planned_fails(tmp_path):
-    path = _copy(tmp_path, "| ec_dff_ppc603_1 |", _row("ec_nothing_1") + "| ec_dff_ppc603_1 |")
+    path = _copy(tmp_path, "| ec_dff_hlff_1 |", _row("ec_nothing_1") + "| ec_dff_hlff_1 |")
     assert any("cell ec_nothing_1 is not in" in p for p in unmet.problems(unmet=path))
 
 
@@ -184,7 +184,9 @@ def test_goal_met_has_no_row(tmp_path):
 
 def test_goal_report_read_as_the_harness_wrote_it(tmp_path):
     rows = unmet.read_goals(GOALS)
-    assert [f for _, f, _ in rows] == [f"ec_dff_c2mos_1 PDP pseudorandom at {c}" for c in ("tt", "ss")]
+    assert [f for _, f, _ in rows] == [f"{cell} PDP pseudorandom at {c}"
+                                       for cell in ("ec_dff_c2mos_1", "ec_dff_ppc603_1")
+                                       for c in ("tt", "ss")] + ["ec_dff_ppc603_1 area"]
     # a goal the harness finds unmet after a change needs its row at once
     line = next(l for l in GOALS.read_text().splitlines() if l.startswith("| ec_dff_c2mos_1 PDP pseudorandom at tt"))
     path = _copy(tmp_path, line, line.rsplit("| met |", 1)[0] + "| not met |", GOALS)
@@ -291,7 +293,8 @@ def test_missing_goal_report_is_a_problem(tmp_path):
 
 def _goal_rows():
     """The goal rows of the report, each with its newline."""
-    return [l + "\n" for l in GOALS.read_text().splitlines() if l.startswith("| ec_dff_c2mos_1 PDP")]
+    return [l + "\n" for l in GOALS.read_text().splitlines()
+            if l.startswith("| ec_") and l.rstrip().endswith(("| met |", "| not met |"))]
 
 
 def _goal_cells(i, edit):

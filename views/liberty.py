@@ -31,6 +31,13 @@ description, at the end of a transient long enough to end at DC
 each output holds the state in the initial solution. A state that the outputs
 cannot select (a flip-flop with the clock high: its state is in the master
 latch) is reached from one they can along the same path as above.
+A flip-flop's clock pin makes one clock cycle before the edge of its capacitance and
+own-energy points (the clock of a cell in use never rests long): the DC start leaves the
+inner node of an off clocked stack floating, and ec_dff_ppc603_1's CLK rise drew
++0.14 fJ from there but returns 0.40 fJ to VPWR after one clock cycle (the independent
+bench, which reaches its states by input sequences, measured -0.34 fJ). Other pins start
+from the DC state as before (a cycle of ec_c2a_1's B moved its energy away from the
+independent bench's).
 Internal energy (internal_power, pJ) is VDD times the charge each point draws from
 VPWR over its event (the window's leakage, pA for ns, is left in): on
 an input pin, at every table slew in the state of the capacitance ramp (no
@@ -46,7 +53,14 @@ node IQ, output = IQ), the construct the kit uses for its clock-gate latches.
 A flip-flop's as an ff group (IQ, IQN; output = IQ) with its clock pin marked
 `clock : "true"` and rising_edge arcs, the form of the kit's dfxtp_1; its data
 pin gets setup_rising and hold_rising tables from the harness's minimum-D-to-Q
-method (harness/constraints.py, which a comment in the file's header states).
+method (harness/constraints.py, which a comment in the file's header states), and its
+clock pin a min_pulse_width timing group (rise_constraint: the least high pulse,
+fall_constraint: the least low pulse, over the CLK transition) from
+harness/pulse_width.py, in the kit's form (dfxtp_1's). Both run over the CLK
+transitions constraints.SLEWS (0.01, 0.5, 1.5 ns); a flip-flop whose description states
+max_clock_transition M (a cell transparent around a slower clock edge) gets M as its
+clock pin's max_transition and the CLK index (0.01, M/2, M) in those tables
+(clock_slews), the D index staying constraints.SLEWS.
 The library is named after the kit's corner (ectype_ring__tt_025C_1v80) and
 operates at the corner's supply and temperature.
 """
@@ -63,7 +77,7 @@ from common.lef import lef_sizes
 from common.paths import LIB_NAME, cell_build, cell_src, liberty_data
 from common.run import cpu_seconds
 from signoff import spicebench as sb
-from harness import constraints, liberty_sweep
+from harness import constraints, liberty_sweep, pulse_width
 from harness.bench import full_ramp
 
 SLEWS = (0.01, 0.05, 0.2, 0.6, 1.5)         # ns, 20-80% input transition
@@ -71,6 +85,7 @@ LOADS = (0.0005, 0.002, 0.008, 0.03, 0.1)    # pF
 MID = (2, 2)                                 # the point main() prints
 T_SET = 0.1    # ns: the side inputs move to the arc's start state
 T0 = 2.0       # ns: the related input starts its ramp
+T_PRE, T_BACK = 0.6, 1.2   # ns: a pin's edge and its way back before T0 (levels' cycle)
 CAP_SLEW = 0.1  # ns, for the pin capacitance ramps
 # ngspice puts gmin (default 1e-12 S) across every junction: at 1.8 V that is pA per
 # device, more than the cells' leakage at tt (7.7 pA against 2.3 pA for a C-element).
@@ -80,7 +95,8 @@ E_LEAD, E_TAIL = 0.05, 0.01   # ns: the energy window starts before T0 and ends 
 MAX_TRANSITION = SLEWS[-1]   # ns, every pin's; an output's max_capacitance keeps to it
 KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 DELAY_TEMPLATE = "del_1_5_5"
-CONSTRAINT_TEMPLATE = "vio_3_3"   # index_1 CLK slew, index_2 D slew (constraints.SLEWS)
+CONSTRAINT_TEMPLATE = "vio_3_3"   # index_1 CLK slew (clock_slews), index_2 D slew (constraints.SLEWS)
+WIDTH_TEMPLATE = "width_3"        # index_1 CLK slew (clock_slews)
 POWER_IN_TEMPLATE = "power_inputs_5"        # input transition
 POWER_OUT_TEMPLATE = "power_outputs_5_5"    # input transition x output load
 
@@ -122,15 +138,21 @@ def cap_state(desc, pin, edge):
     return best[:len(desc.inputs)], best[len(desc.inputs):]
 
 
-def levels(desc, pin, vec, state):
-    """Per input: (level at t=0, after T_SET, after T0). vec holds pin before its edge."""
+def levels(desc, pin, vec, state, cycle=False):
+    """Per input: (level at t=0, after T_SET, between T_PRE and T_BACK, after T0). vec
+    holds pin before its edge. cycle: pin makes its edge and goes back once before T0
+    (where the way back also leaves the outputs where they are), so that a node the DC
+    start leaves floating (the inner node of an off clocked stack) holds the charge that
+    it holds when the cell is in use."""
     path = dc_path(desc, vec, state)
     if len(path) > 2:
         raise sb.BenchError(f"{desc.path}: {vec} with outputs {state} takes more than one "
                             f"step from the DC start {path[0]}")
     init = path[0]
     i = desc.inputs.index(pin)
-    return {p: (init[k], vec[k], (1 - vec[k]) if k == i else vec[k])
+    flip = vec[:i] + (1 - vec[i],) + vec[i + 1:]
+    back = cycle and desc.step(vec, flip, state) == state and desc.step(flip, vec, state) == state
+    return {p: (init[k], vec[k], flip[k] if back else vec[k], flip[k])
             for k, p in enumerate(desc.inputs)}
 
 
@@ -163,12 +185,14 @@ def deck(netlist, desc, points, corner):
     for arc and cap, pin, levels, slew, load, out and edges."""
     vdd = sb.CORNERS[corner][1]
     d = sb.header(corner, netlist, with_hd=False)
-    names = [f"{p.lower()}{k}" for p in desc.inputs for k in range(3)]
+    names = [f"{p.lower()}{k}" for p in desc.inputs for k in range(4)]
     d += ".param " + " ".join(f"{n}=0" for n in names) + " trf=0.1n cl=1f " \
          + " ".join(f"n{o.lower()}=0" for o in desc.outputs) + "\n"
     for p in (x.lower() for x in desc.inputs):
         d += (f"V{p} {p} 0 pwl(0 {{{p}0*{vdd}}} {T_SET}n {{{p}0*{vdd}}} {T_SET + 0.02}n "
-              f"{{{p}1*{vdd}}} {T0}n {{{p}1*{vdd}}} {{{T0}n+trf}} {{{p}2*{vdd}}})\n")
+              f"{{{p}1*{vdd}}} {T_PRE}n {{{p}1*{vdd}}} {T_PRE + 0.02}n {{{p}3*{vdd}}} "
+              f"{T_BACK}n {{{p}3*{vdd}}} {T_BACK + 0.02}n {{{p}1*{vdd}}} "
+              f"{T0}n {{{p}1*{vdd}}} {{{T0}n+trf}} {{{p}2*{vdd}}})\n")
     sig = {p: p.lower() for p in desc.inputs + desc.outputs}
     d += sb.instance_line(netlist, desc.name, "DUT", sig) + "\n"
     for o in (x.lower() for x in desc.outputs):
@@ -178,9 +202,11 @@ def deck(netlist, desc, points, corner):
     d += ".control\n"
     for pt in points:
         lv, state = pt["levels"], pt["state"]
-        for p, (a, b, c) in lv.items():
+        for p, lvl in lv.items():
+            a, b, pre, c = lvl if len(lvl) == 4 else (lvl[0], lvl[1], lvl[1], lvl[2])
             p = p.lower()
-            d += f"alterparam {p}0={a}\nalterparam {p}1={b}\nalterparam {p}2={c}\n"
+            d += (f"alterparam {p}0={a}\nalterparam {p}1={b}\nalterparam {p}3={pre}\n"
+                  f"alterparam {p}2={c}\n")
         trf = full_ramp(pt.get("slew", CAP_SLEW))
         d += f"alterparam trf={trf:.6g}n\nalterparam cl={pt.get('load', LOADS[0]):.6g}p\n"
         for o, b in zip(desc.outputs, state):
@@ -307,11 +333,32 @@ def max_capacitance(tables):
     return cap
 
 
+def clock_slews(desc):
+    """A flip-flop's CLK index of the constraint and pulse-width tables (ns, 20-80 %):
+    constraints.SLEWS, or where its description states max_clock_transition M, three
+    points to M: (the smallest of constraints.SLEWS, M / 2, M)."""
+    m = desc.max_clock_transition
+    return constraints.SLEWS if m is None else (constraints.SLEWS[0], m / 2, m)
+
+
+def clock_max_transition(desc):
+    """The clock pin's max_transition: the description's max_clock_transition, else the
+    library's MAX_TRANSITION."""
+    return desc.max_clock_transition or MAX_TRANSITION
+
+
+def axes(c):
+    """(CLK index, D index) of constraints data (constraints.characterize's); data
+    written before the two were separate holds one "slews" for both."""
+    return (c["clk_slews"], c["d_slews"]) if "clk_slews" in c else (c["slews"], c["slews"])
+
+
 def characterize(netlist, desc, folder, corner, constraints_too=True):
     """All tables, capacitances and leakage at one corner: a data dict for write_liberty.
     A flip-flop's setup and hold tables come from the harness's method, in a
-    session of their own (harness/constraints.py; constraints_too=False leaves
-    them out, for a test of the other entries)."""
+    session of their own (harness/constraints.py), its clock's least pulse widths
+    from harness/pulse_width.py, in another (constraints_too=False leaves both out,
+    for a test of the other entries)."""
     vdd = sb.CORNERS[corner][1]
     arcs = desc.arcs()
     pts, grid = [], {}
@@ -327,7 +374,7 @@ def characterize(netlist, desc, folder, corner, constraints_too=True):
         for edge in ("rise", "fall"):
             v, s = cap_state(desc, pin, edge)
             caps[(pin, edge)] = dict(key=f"cap_{pin}_{edge}", mode="cap", pin=pin, state=s,
-                                     levels=levels(desc, pin, v, s))
+                                     levels=levels(desc, pin, v, s, cycle=pin == desc.clock))
             pts.append(caps[(pin, edge)])
             for i, sl in enumerate(SLEWS):      # the pin's own energy, outputs still
                 pin_pts[(pin, edge, i)] = dict(caps[(pin, edge)], key=f"pow_{pin}_{edge}_{i}",
@@ -374,7 +421,11 @@ def characterize(netlist, desc, folder, corner, constraints_too=True):
         data["leak"][desc.when(v, s)] = abs(r["ileak"]) * vdd * 1e9   # nW
     if desc.clock is not None and constraints_too:
         data["constraints"] = constraints.characterize(
-            netlist, desc.name, corner, Path(folder) / "constraints", pins=ff_pins(desc))
+            netlist, desc.name, corner, Path(folder) / "constraints",
+            clk_slews=clock_slews(desc), pins=ff_pins(desc))
+        data["pulse_width"] = pulse_width.characterize(
+            netlist, desc.name, corner, Path(folder) / "pulse_width",
+            slews=clock_slews(desc), pins=ff_pins(desc))
     return data
 
 
@@ -452,7 +503,40 @@ def header_comment(corner, entries):
               "   Found by harness/liberty_sweep.py: the push-out edge on the harness finder's "
               f"grid to its bisection or within {liberty_sweep.TOL * 1e3:g} ps, the optimum as "
               "the vertex of a parabola through D-to-Q."]
+    w = next((d["pulse_width"] for d, _ in entries if d.get("pulse_width")), None)
+    if w:
+        L += ["   min_pulse_width of a flip-flop's clock (harness/pulse_width.py): the least CLK "
+              "pulse, between its 50 % points at the pin, after",
+              "   which Q still takes D with Clk-to-Q within 10 % of its stable value "
+              "(violation_delay_degrade_pct), the larger over Q rising and Q falling;",
+              f"   CLK and D ideal ramps at the pins, Q into {w['q_load']}. rise_constraint: "
+              "the high pulse after the capturing edge; fall_constraint:",
+              "   the low pulse before it (D moved while CLK was high). A pulse reaches the "
+              "rail: no narrower than its ramp's 0-100 % time",
+              "   (the CLK transition / 0.6), the kit's dfxtp_1 value at its slow slews. Found "
+              f"on a grid of {pulse_width.STEP_U:g} x the stable Clk-to-Q from that",
+              f"   floor, then {pulse_width.BISECT} bisections (the passing end is written)."]
+    bounded = [desc.name for _, desc in entries if desc.max_clock_transition is not None]
+    if bounded:
+        L += [f"   Clock pins with a max_transition below {MAX_TRANSITION} ns ({', '.join(bounded)}): "
+              "the largest clock transition the cell is characterized and",
+              "   used at (a cell transparent around a slower clock edge); its setup, hold and "
+              f"min_pulse_width tables run over the CLK transitions {constraints.SLEWS[0]} ns,",
+              "   half that limit and the limit."]
     L[-1] += " */"
+    return L
+
+
+def width_group(w, clock, out, ind=12):
+    """The clock pin's min_pulse_width timing group (Liberty text lines): rise_constraint
+    the least high pulse, fall_constraint the least low pulse, over the CLK slew."""
+    sp = " " * ind
+    L = [f"{sp}timing () {{"]
+    L += _table("fall_constraint", WIDTH_TEMPLATE, [w["low"]], w["slews"], ind=ind + 4)
+    L += [f'{sp}    related_output_pin : "{out}";', f'{sp}    related_pin : "{clock}";']
+    L += _table("rise_constraint", WIDTH_TEMPLATE, [w["high"]], w["slews"], ind=ind + 4)
+    L += [f'{sp}    timing_type : "min_pulse_width";',
+          f"{sp}    violation_delay_degrade_pct : {pulse_width.PUSHOUT * 100:.10f};", f"{sp}}}"]
     return L
 
 
@@ -460,11 +544,11 @@ def constraint_tables(c, ind=16):
     """setup_rising and hold_rising timing groups of the data pin (Liberty text lines)."""
     sp = " " * ind
     L = []
+    clk, d = axes(c)
     for kind in ("setup", "hold"):
         L.append(f"{sp[4:]}timing () {{")
         for edge in ("fall", "rise"):
-            L += _table(f"{edge}_constraint", CONSTRAINT_TEMPLATE, c[kind][edge], c["slews"],
-                        c["slews"], ind)
+            L += _table(f"{edge}_constraint", CONSTRAINT_TEMPLATE, c[kind][edge], clk, d, ind)
         L += [f'{sp}related_pin : "{c["clock"]}";', f'{sp}timing_type : "{kind}_rising";',
               f"{sp[4:]}}}"]
     return L
@@ -517,6 +601,7 @@ def library_header(corner, descs):
              ("input_net_transition", "total_output_net_capacitance"), 5),
             ("lu_table_template", CONSTRAINT_TEMPLATE,
              ("related_pin_transition", "constrained_pin_transition"), 3),
+            ("lu_table_template", WIDTH_TEMPLATE, ("related_pin_transition",), 3),
             ("power_lut_template", POWER_IN_TEMPLATE, ("input_transition_time",), 5),
             ("power_lut_template", POWER_OUT_TEMPLATE,
              ("input_transition_time", "total_output_net_capacitance"), 5)):
@@ -587,11 +672,14 @@ def cell_lines(data, desc):
         w('            direction : "input";')
         w(f'            fall_capacitance : {cf:.10f};')
         L.extend(power_group(data["pin_power"][pin]))
-        w(f'            max_transition : {MAX_TRANSITION:.10f};')
+        limit = clock_max_transition(desc) if pin == desc.clock else MAX_TRANSITION
+        w(f'            max_transition : {limit:.10f};')
         L.extend(related)
         w(f'            rise_capacitance : {cr:.10f};')
         if data.get("constraints") and pin == desc.data_pin:
             L.extend(constraint_tables({**data["constraints"], "clock": desc.clock}))
+        if data.get("pulse_width") and pin == desc.clock:
+            L.extend(width_group(data["pulse_width"], desc.clock, desc.outputs[0]))
         w('        }')
     nodes = internal_nodes(desc)
     for node in nodes.values():
@@ -692,10 +780,13 @@ def main(argv=None):
     if c:   # its sweeps and run time, for the record and bench/bench.py
         for kind in ("setup", "hold"):
             for edge in ("rise", "fall"):
-                print(f"{kind} {edge} (ps; rows CLK slew, columns D slew {c['slews']}): "
+                print(f"{kind} {edge} (ps; rows CLK slew {axes(c)[0]}, columns D slew "
+                      f"{axes(c)[1]}): "
                       + " | ".join(" ".join(f"{v * 1e3:.1f}" for v in row) for row in c[kind][edge]))
         print(f"constraints: {c['transients']} transients, {c['seconds']:.0f} s, "
               f"{c['cpu_seconds']:.0f} s of ngspice CPU")
+    if data.get("pulse_width"):
+        print("\n".join(pulse_width.summary(data["pulse_width"])))
     print("wrote", a.out)
     return 0
 

@@ -6,8 +6,10 @@ Written from each cell's characterization data (build/<cell>/liberty_<corner>/
 data.json, left by views/liberty.py in the cell's sign-off) to DIR/ectype_ring__
 <kit corner>.lib (default lib/, the committed files). Every cell of the library
 (each folder of cells/ with a description) must have its data; a missing one, or
-one that is not JSON or is another cell's or corner's, is an error naming the cell
-and the file, and no file is written.
+one that is not JSON or is another cell's or corner's, or a flip-flop's without its
+clock's min_pulse_width (harness/pulse_width.py) or over other CLK transitions than its
+description implies (views/liberty.py clock_slews: its max_clock_transition), is an
+error naming the cell and the file, and no file is written.
 """
 import argparse
 import json
@@ -18,7 +20,7 @@ from common.kit import main_guard
 from common.kit import LIB_CORNERS
 from common.paths import LIB, library_lib, liberty_data
 from common.files import write_atomic
-from .liberty import library_text
+from .liberty import axes, clock_slews, library_text
 
 
 class MissingData(Exception):
@@ -40,7 +42,21 @@ def entries(corner):
         if not isinstance(data, dict) or data.get("cell") != cell or data.get("corner") != corner:
             got = (data.get("cell"), data.get("corner")) if isinstance(data, dict) else None
             raise MissingData(f"{path}: data of {got}, not of {cell} at {corner}")
-        out.append((data, description.of_cell(cell)))
+        desc = description.of_cell(cell)
+        if desc.clock is not None and not data.get("pulse_width"):
+            raise MissingData(f"{path}: a flip-flop's data without its clock's min_pulse_width; "
+                              f"sign {cell} off again")
+        if desc.clock is not None and not data.get("constraints"):
+            raise MissingData(f"{path}: a flip-flop's data without its setup and hold; "
+                              f"sign {cell} off again")
+        if desc.clock is not None:
+            want = list(clock_slews(desc))
+            got = [axes(data["constraints"])[0], data["pulse_width"]["slews"]]
+            if any(g != want for g in got):
+                raise MissingData(f"{path}: setup, hold and min_pulse_width over CLK transitions "
+                                  f"{got[0]} and {got[1]} ns, not {want} ns as its description "
+                                  f"implies (max_clock_transition); sign {cell} off again")
+        out.append((data, desc))
     return out
 
 

@@ -7,12 +7,18 @@ rows, 0.46 um sites, met1 rails 0.48 um, pins on li1. Large cells are double
 height (5.44 um) on a site of our own, `ec_dbl` (0.46 x 5.44 um, in
 `tech/ec_sites.lef`): VGND on both outer rails, VPWR in the middle.
 
-Today the library holds four cells: `ec_c2_1` (a static two-input Muller
+Today the library holds five cells: `ec_c2_1` (a static two-input Muller
 C-element), `ec_c2a_1` (a static asymmetric C-element: B acts on the rise
-only), `ec_dff_c2mos_1`, a positive-edge D flip-flop (the modified C2MOS
+only), two positive-edge D flip-flops, `ec_dff_c2mos_1` (the modified C2MOS
 master-slave latch of the flip-flop comparison paper, 24 transistors, double
 height, 7 sites, at its floor: 17.52 um2 against the kit's
-`sky130_fd_sc_hd__dfxtp_1` at 20.02 um2; `reports/area.md`), and `ec_mutex_1`,
+`sky130_fd_sc_hd__dfxtp_1` at 20.02 um2; `reports/area.md`) and
+`ec_dff_ppc603_1` (the paper's PowerPC 603 master-slave latch: a transmission
+gate into each latch, clocked feedback, one local clock inverter; 18
+transistors, double height, 7 sites at its floor as drawn, 17.52 um2; faster
+and of about half dfxtp_1's PDP on the harness's bench, `reports/dff_compare.md`;
+characterized and to be used with clock transitions up to 0.5 ns, above which
+it turns transparent around the clock edge), and `ec_mutex_1`,
 a two-way mutual-exclusion element (a cross-coupled NAND2 latch with a
 metastability filter on each grant, 12 transistors, double height, 5 sites, at
 its floor: 12.51 um2; its request-skew sweep on the extracted netlist finds no
@@ -190,7 +196,8 @@ include /path/to/ectype-ring/orfs/ectype_ring.mk
   PRE hook before the rows are taken out and its POST hook after they are back;
 - `DONT_USE_CELLS`: nothing by default. Synthesis may then map the design's plain D
   flip-flops to the library's (every flip-flop of the library has setup and hold arcs;
-  on ORFS's gcd Yosys picks `ec_dff_c2mos_1`, the smallest cell of that function). Set
+  on ORFS's gcd Yosys picks `ec_dff_c2mos_1`, of the smallest area of that function with
+  `ec_dff_ppc603_1`). Set
   `EC_FLIPFLOPS = 0` before the include line to add the library's flip-flops to
   `DONT_USE_CELLS`, for a design that wants only the C-elements and the mutex (which
   synthesis never infers: instantiate them).
@@ -244,8 +251,9 @@ TNS, timed register data pins, power.
 
 **Proof, in CI** (`tests/test_orfs.py`; each flow in its own work folder under
 `build/orfs/`, NUM_CORES from the cores the process may use, ORFS's files used in place):
-- `orfs/designs/ec_cells`: every cell of the library (four `ec_dff_c2mos_1` drawn as
-  a shift register, two more register bits that synthesis maps to it, `ec_c2_1`,
+- `orfs/designs/ec_cells`: every cell of the library (a shift register drawn of two
+  `ec_dff_c2mos_1` and two `ec_dff_ppc603_1`, two more register bits that synthesis
+  maps to `ec_dff_c2mos_1` (Yosys's choice between the two of equal area), `ec_c2_1`,
   `ec_c2a_1`, `ec_mutex_1`) with kit `inv_1` and one clock, through `$FLOW_HOME/Makefile`
   to `6_final.gds`, then `ec-check` with the decks: all pass;
 - ORFS's own gcd, its `config.mk` copied into the work folder with the include line
@@ -304,6 +312,11 @@ max_transition); and OpenSTA reads it beside the kit's Liberty of the same
 corner, links a netlist with one instance of every cell, times every arc of the
 file (each combinational and clock-to-output arc, a flip-flop's setup and hold)
 without a warning, and reports internal, switching and leakage power above zero.
+A flip-flop's description may state the largest clock transition it is characterized
+and used at (`max_clock_transition` in its `[ff]` table, ns: ec_dff_ppc603_1's 0.5, its
+one local clock inverter leaving it transparent around a slower edge): its clock pin's
+max_transition is that value and its setup, hold and min_pulse_width tables run over CLK
+transitions 0.01 ns, half of it and it (`signoff/crosscheck.py` checks both).
 Every check reads Liberty through one parser, liberty-parser (`views/libread.py`).
 The header comment of each file states what its tables mean: thresholds, the
 internal-power convention and, for flip-flops, the setup and hold rules.
@@ -472,6 +485,43 @@ For the arbiter (ec_mutex_1), R2's request is swept after R1's on the same grid:
 The report also cites the sign-off's request-skew sweep (`build/ec_mutex_1/skew/skew.json`,
 which names its command and commit), the mission's proof for the arbiter. One ngspice
 session per cell and corner, two at once.
+
+## Race-through of back-to-back flip-flops (`harness/race.py`)
+
+`make race` (`python -m harness.race CELL ... [--corners tt,ss,ff] [--netlist F]
+[--report]`) runs a pair of one flip-flop with FF1's Q wired straight to FF2's D (zero
+logic) on extracted netlists at tt, ss and ff: each stage's clock an ideal source
+through two kit `clkbuf_1`, FF2's the same path with its source delayed by an extra
+skew; FF1's D takes a stated sequence (both Q edges four times each). The pair passes
+at a skew when FF2's Q after every judged edge is FF1's Q before it, never FF1's new
+value. The margin is the largest extra skew to FF2 that still passes (a grid of 250 ps
+steps from 0, then 5 bisections); a second bench of its own re-checks 20 ps either
+side of it. The gate, in CI for every flip-flop of the library (`tests/test_race.py`):
+the pair passes at skew 0 at every corner and the re-check agrees. `reports/race.md`
+(made by `make race` at d1e6ca1): margins at tt, ss and ff of 218.8, 460.9 and
+132.8 ps for `ec_dff_ppc603_1`, 335.9, 640.6 and 218.8 ps for `ec_dff_c2mos_1`, 328.1,
+570.3 and 226.6 ps for the kit's `dfxtp_1` (its own extraction). The issue's planted
+fault, `ec_dff_ppc603_1` with its local clock inverter's devices at L 0.60 um (4 x;
+`tests/patches/ec_dff_ppc603_1_slow_clock_inverter.patch`, the copy's extraction
+matched to the patched schematic), still passes at every corner (margins 164.1, 515.6
+and 85.9 ps): a row of `UNMET.md`, and the test checks that the row is there while the
+fault is not caught. The clock paths' kit buffers give sharp edges; the cell's slower
+clock transitions are bounded by its Liberty (`max_clock_transition`, above).
+
+## min_pulse_width
+
+Every flip-flop's clock pin carries a `min_pulse_width` timing group, in the form of the
+kit's `dfxtp_1` (`rise_constraint` the least high pulse, `fall_constraint` the least low
+pulse, over the CLK transition), from `harness/pulse_width.py` on the extracted netlist
+at each corner: the least pulse after (high) or before (low) the capturing edge at which
+Q still takes D with Clk-to-Q within 10 % of its stable value, the worse of Q rising and
+falling, on a fixed grid refined by 6 bisections; a pulse is never narrower than its own
+ramp. OpenSTA reads it (`report_check_types -min_pulse_width`, in `signoff/sta_read.py`
+and `signoff/library_check.py`), and `signoff/mpw_check.py`, a bench of its own run by
+the sign-off's `cross` stage, captures at the written width + 5 ps and fails or pushes
+out at - 20 ps, high and low, at every corner. At CLK transition 0.01 ns (high / low,
+ps): `ec_dff_c2mos_1` tt 156.9 / 351.4, ss 312.9 / 660.2, ff 100.2 / 227.8;
+`ec_dff_ppc603_1` tt 120.9 / 244.0, ss 276.7 / 409.6, ff 72.9 / 171.3.
 
 ## Environment
 

@@ -106,93 +106,93 @@ Area: 17.52 um2 against 20.02 um2 (0.88 x).
 
 | figure | ec_dff_ppc603_1 | dfxtp_1 | ratio |
 |---|---|---|---|
-| delay: the worse minimum D-to-Q (ps) | 356.4 | 446.1 | 0.80 |
-| min D-to-Q, D rise (ps) | 320.6 | 411.5 | 0.78 |
-| min D-to-Q, D fall (ps) | 356.4 | 446.1 | 0.80 |
+| delay: the worse minimum D-to-Q (ps) | 351.6 | 446.1 | 0.79 |
+| min D-to-Q, D rise (ps) | 321.4 | 411.5 | 0.78 |
+| min D-to-Q, D fall (ps) | 351.6 | 446.1 | 0.79 |
 | optimum setup, D rise (ps) | 110.7 | 76.3 | 1.45 |
-| optimum setup, D fall (ps) | 101.5 | 115.7 | 0.88 |
-| Clk-to-Q at the optimum, D rise (ps) | 209.8 | 335.2 | 0.63 |
-| Clk-to-Q at the optimum, D fall (ps) | 254.8 | 330.4 | 0.77 |
-| stable Clk-to-Q, D rise (ps) | 194.0 | 311.4 | 0.62 |
-| stable Clk-to-Q, D fall (ps) | 211.1 | 315.3 | 0.67 |
-| setup sweep: fails below, D rise (ps) | 81.5 | 43.9 | 1.86 |
-| setup sweep: fails below, D fall (ps) | 34.0 | 93.9 | 0.36 |
-| setup sweep: 10 % push-out edge, D rise (ps) | 108.9 | 74.7 | 1.46 |
-| setup sweep: 10 % push-out edge, D fall (ps) | 136.4 | 108.0 | 1.26 |
+| optimum setup, D fall (ps) | 99.4 | 115.7 | 0.86 |
+| Clk-to-Q at the optimum, D rise (ps) | 210.7 | 335.2 | 0.63 |
+| Clk-to-Q at the optimum, D fall (ps) | 252.2 | 330.4 | 0.76 |
+| stable Clk-to-Q, D rise (ps) | 194.8 | 311.4 | 0.63 |
+| stable Clk-to-Q, D fall (ps) | 208.3 | 315.3 | 0.66 |
+| setup sweep: fails below, D rise (ps) | 80.3 | 43.9 | 1.83 |
+| setup sweep: fails below, D fall (ps) | 35.6 | 93.9 | 0.38 |
+| setup sweep: 10 % push-out edge, D rise (ps) | 109.3 | 74.7 | 1.46 |
+| setup sweep: 10 % push-out edge, D fall (ps) | 134.7 | 108.0 | 1.25 |
 | Liberty setup, D rise (ps) | 110.7 | 76.3 | 1.45 |
-| Liberty setup, D fall (ps) | 136.4 | 115.7 | 1.18 |
-| min hold + Clk-to-Q at, D rise (ps) | -29.2 | -27.2 | 1.08 |
-| min hold + Clk-to-Q at, D fall (ps) | 12.5 | -23.5 | - |
-| hold sweep: fails below, D rise (ps) | -54.6 | -35.4 | 1.54 |
-| hold sweep: fails below, D fall (ps) | -8.5 | -68.6 | 0.12 |
-| hold (Liberty: 10 % push-out edge), D rise (ps) | -12.7 | -33.4 | 0.38 |
-| hold (Liberty: 10 % push-out edge), D fall (ps) | 6.8 | -29.3 | - |
-| alternating: internal power (uW) | 8.17 | 19.65 | 0.42 |
-| alternating: clock power (uW) | 3.63 | 1.82 | 1.99 |
+| Liberty setup, D fall (ps) | 134.7 | 115.7 | 1.16 |
+| min hold + Clk-to-Q at, D rise (ps) | -29.8 | -27.2 | 1.10 |
+| min hold + Clk-to-Q at, D fall (ps) | 11.7 | -23.5 | - |
+| hold sweep: fails below, D rise (ps) | -55.8 | -35.4 | 1.58 |
+| hold sweep: fails below, D fall (ps) | -8.6 | -68.6 | 0.13 |
+| hold (Liberty: 10 % push-out edge), D rise (ps) | -12.6 | -33.4 | 0.38 |
+| hold (Liberty: 10 % push-out edge), D fall (ps) | 5.7 | -29.3 | - |
+| alternating: internal power (uW) | 7.92 | 19.65 | 0.40 |
+| alternating: clock power (uW) | 3.65 | 1.82 | 2.00 |
 | alternating: data power (uW) | 1.85 | 0.82 | 2.25 |
-| alternating: total power (uW) | 13.65 | 22.29 | 0.61 |
-| alternating: PDP (fJ) | 4.866 | 9.945 | 0.49 |
-| all ones: internal power (uW) | 3.47 | 10.59 | 0.33 |
-| all ones: clock power (uW) | 3.64 | 1.82 | 2.00 |
+| alternating: total power (uW) | 13.42 | 22.29 | 0.60 |
+| alternating: PDP (fJ) | 4.720 | 9.945 | 0.47 |
+| all ones: internal power (uW) | 3.29 | 10.59 | 0.31 |
+| all ones: clock power (uW) | 3.66 | 1.82 | 2.01 |
 | all ones: data power (uW) | -0.18 | -0.00 | - |
-| all ones: total power (uW) | 6.93 | 12.41 | 0.56 |
-| all ones: PDP (fJ) | 2.471 | 5.537 | 0.45 |
-| all zeros: internal power (uW) | 3.30 | 10.58 | 0.31 |
-| all zeros: clock power (uW) | 3.66 | 1.82 | 2.01 |
-| all zeros: data power (uW) | -0.00 | -0.00 | - |
-| all zeros: total power (uW) | 6.96 | 12.41 | 0.56 |
-| all zeros: PDP (fJ) | 2.481 | 5.535 | 0.45 |
-| pseudorandom: internal power (uW) | 5.78 | 15.12 | 0.38 |
-| pseudorandom: clock power (uW) | 3.64 | 1.82 | 2.00 |
-| pseudorandom: data power (uW) | 0.88 | 0.41 | 2.14 |
-| pseudorandom: total power (uW) | 10.30 | 17.36 | 0.59 |
-| pseudorandom: PDP (fJ) | 3.672 | 7.744 | 0.47 |
+| all ones: total power (uW) | 6.78 | 12.41 | 0.55 |
+| all ones: PDP (fJ) | 2.383 | 5.537 | 0.43 |
+| all zeros: internal power (uW) | 3.12 | 10.58 | 0.29 |
+| all zeros: clock power (uW) | 3.68 | 1.82 | 2.01 |
+| all zeros: data power (uW) | 0.00 | -0.00 | - |
+| all zeros: total power (uW) | 6.79 | 12.41 | 0.55 |
+| all zeros: PDP (fJ) | 2.388 | 5.535 | 0.43 |
+| pseudorandom: internal power (uW) | 5.57 | 15.12 | 0.37 |
+| pseudorandom: clock power (uW) | 3.66 | 1.82 | 2.00 |
+| pseudorandom: data power (uW) | 0.88 | 0.41 | 2.15 |
+| pseudorandom: total power (uW) | 10.11 | 17.36 | 0.58 |
+| pseudorandom: PDP (fJ) | 3.555 | 7.744 | 0.46 |
 
 ### ss (1.6 V, 100 C)
 
 | figure | ec_dff_ppc603_1 | dfxtp_1 | ratio |
 |---|---|---|---|
-| delay: the worse minimum D-to-Q (ps) | 684.1 | 778.2 | 0.88 |
-| min D-to-Q, D rise (ps) | 607.8 | 701.7 | 0.87 |
-| min D-to-Q, D fall (ps) | 684.1 | 778.2 | 0.88 |
-| optimum setup, D rise (ps) | 229.0 | 147.6 | 1.55 |
-| optimum setup, D fall (ps) | 171.4 | 218.5 | 0.78 |
-| Clk-to-Q at the optimum, D rise (ps) | 378.7 | 554.1 | 0.68 |
-| Clk-to-Q at the optimum, D fall (ps) | 512.7 | 559.7 | 0.92 |
-| stable Clk-to-Q, D rise (ps) | 344.2 | 514.0 | 0.67 |
-| stable Clk-to-Q, D fall (ps) | 431.8 | 531.5 | 0.81 |
-| setup sweep: fails below, D rise (ps) | 164.0 | 92.3 | 1.78 |
-| setup sweep: fails below, D fall (ps) | 60.9 | 166.8 | 0.37 |
-| setup sweep: 10 % push-out edge, D rise (ps) | 231.2 | 143.9 | 1.61 |
-| setup sweep: 10 % push-out edge, D fall (ps) | 221.6 | 204.8 | 1.08 |
-| Liberty setup, D rise (ps) | 231.2 | 147.6 | 1.57 |
-| Liberty setup, D fall (ps) | 221.6 | 218.5 | 1.01 |
-| min hold + Clk-to-Q at, D rise (ps) | -86.2 | -61.0 | 1.41 |
-| min hold + Clk-to-Q at, D fall (ps) | 34.6 | -39.5 | - |
-| hold sweep: fails below, D rise (ps) | -121.3 | -78.1 | 1.55 |
+| delay: the worse minimum D-to-Q (ps) | 677.0 | 778.2 | 0.87 |
+| min D-to-Q, D rise (ps) | 610.0 | 701.7 | 0.87 |
+| min D-to-Q, D fall (ps) | 677.0 | 778.2 | 0.87 |
+| optimum setup, D rise (ps) | 229.9 | 147.6 | 1.56 |
+| optimum setup, D fall (ps) | 169.5 | 218.5 | 0.78 |
+| Clk-to-Q at the optimum, D rise (ps) | 380.1 | 554.1 | 0.69 |
+| Clk-to-Q at the optimum, D fall (ps) | 507.5 | 559.7 | 0.91 |
+| stable Clk-to-Q, D rise (ps) | 346.3 | 514.0 | 0.67 |
+| stable Clk-to-Q, D fall (ps) | 426.5 | 531.5 | 0.80 |
+| setup sweep: fails below, D rise (ps) | 162.0 | 92.3 | 1.76 |
+| setup sweep: fails below, D fall (ps) | 60.3 | 166.8 | 0.36 |
+| setup sweep: 10 % push-out edge, D rise (ps) | 236.1 | 143.9 | 1.64 |
+| setup sweep: 10 % push-out edge, D fall (ps) | 219.0 | 204.8 | 1.07 |
+| Liberty setup, D rise (ps) | 236.1 | 147.6 | 1.60 |
+| Liberty setup, D fall (ps) | 219.0 | 218.5 | 1.00 |
+| min hold + Clk-to-Q at, D rise (ps) | -86.9 | -61.0 | 1.42 |
+| min hold + Clk-to-Q at, D fall (ps) | 33.2 | -39.5 | - |
+| hold sweep: fails below, D rise (ps) | -123.8 | -78.1 | 1.59 |
 | hold sweep: fails below, D fall (ps) | -12.4 | -119.3 | 0.10 |
-| hold (Liberty: 10 % push-out edge), D rise (ps) | -90.8 | -68.7 | 1.32 |
-| hold (Liberty: 10 % push-out edge), D fall (ps) | 24.1 | -43.6 | - |
-| alternating: internal power (uW) | 6.38 | 15.56 | 0.41 |
+| hold (Liberty: 10 % push-out edge), D rise (ps) | -91.8 | -68.7 | 1.34 |
+| hold (Liberty: 10 % push-out edge), D fall (ps) | 23.6 | -43.6 | - |
+| alternating: internal power (uW) | 6.24 | 15.56 | 0.40 |
 | alternating: clock power (uW) | 2.80 | 1.42 | 1.97 |
-| alternating: data power (uW) | 1.46 | 0.64 | 2.28 |
-| alternating: total power (uW) | 10.64 | 17.62 | 0.60 |
-| alternating: PDP (fJ) | 7.280 | 13.711 | 0.53 |
-| all ones: internal power (uW) | 2.75 | 8.37 | 0.33 |
-| all ones: clock power (uW) | 2.79 | 1.42 | 1.97 |
+| alternating: data power (uW) | 1.47 | 0.64 | 2.29 |
+| alternating: total power (uW) | 10.50 | 17.62 | 0.60 |
+| alternating: PDP (fJ) | 7.111 | 13.711 | 0.52 |
+| all ones: internal power (uW) | 2.62 | 8.37 | 0.31 |
+| all ones: clock power (uW) | 2.81 | 1.42 | 1.98 |
 | all ones: data power (uW) | -0.13 | -0.00 | - |
-| all ones: total power (uW) | 5.41 | 9.79 | 0.55 |
-| all ones: PDP (fJ) | 3.697 | 7.618 | 0.49 |
-| all zeros: internal power (uW) | 2.58 | 8.36 | 0.31 |
-| all zeros: clock power (uW) | 2.80 | 1.42 | 1.97 |
-| all zeros: data power (uW) | -0.00 | -0.00 | - |
-| all zeros: total power (uW) | 5.38 | 9.78 | 0.55 |
-| all zeros: PDP (fJ) | 3.680 | 7.614 | 0.48 |
-| pseudorandom: internal power (uW) | 4.53 | 11.97 | 0.38 |
+| all ones: total power (uW) | 5.29 | 9.79 | 0.54 |
+| all ones: PDP (fJ) | 3.580 | 7.618 | 0.47 |
+| all zeros: internal power (uW) | 2.46 | 8.36 | 0.29 |
+| all zeros: clock power (uW) | 2.81 | 1.42 | 1.98 |
+| all zeros: data power (uW) | 0.00 | -0.00 | - |
+| all zeros: total power (uW) | 5.27 | 9.78 | 0.54 |
+| all zeros: PDP (fJ) | 3.567 | 7.614 | 0.47 |
+| pseudorandom: internal power (uW) | 4.39 | 11.97 | 0.37 |
 | pseudorandom: clock power (uW) | 2.80 | 1.42 | 1.97 |
 | pseudorandom: data power (uW) | 0.70 | 0.32 | 2.18 |
-| pseudorandom: total power (uW) | 8.02 | 13.71 | 0.59 |
-| pseudorandom: PDP (fJ) | 5.488 | 10.671 | 0.51 |
+| pseudorandom: total power (uW) | 7.90 | 13.71 | 0.58 |
+| pseudorandom: PDP (fJ) | 5.345 | 10.671 | 0.50 |
 
 ## Goals
 
@@ -202,8 +202,8 @@ A goal not met is a row of `UNMET.md`.
 |---|---|---|---|---|---|
 | ec_dff_c2mos_1 PDP pseudorandom at tt | at most 0.8 x dfxtp_1 | 5.983 | 7.744 | 0.773 | met |
 | ec_dff_c2mos_1 PDP pseudorandom at ss | at most 0.8 x dfxtp_1 | 9.030 | 10.671 | 0.846 | not met |
-| ec_dff_ppc603_1 PDP pseudorandom at tt | at most 0.8 x dfxtp_1 | 3.672 | 7.744 | 0.474 | met |
-| ec_dff_ppc603_1 PDP pseudorandom at ss | at most 0.8 x dfxtp_1 | 5.488 | 10.671 | 0.514 | met |
+| ec_dff_ppc603_1 PDP pseudorandom at tt | at most 0.8 x dfxtp_1 | 3.555 | 7.744 | 0.459 | met |
+| ec_dff_ppc603_1 PDP pseudorandom at ss | at most 0.8 x dfxtp_1 | 5.345 | 10.671 | 0.501 | met |
 | ec_dff_ppc603_1 area | at most 0.75 x dfxtp_1 | 17.517 | 20.019 | 0.875 | not met |
 
 Min D-to-Q has no goal for ec_dff_c2mos_1: it sits at its area floor (7 sites) with no room to widen a device; speed is the goal of ec_dff_c2mos_2 (Release 2). Area goals compare um2 from the LEF files.
@@ -214,8 +214,8 @@ The flip-flop comparison paper, Section IV: the PowerPC 603 latch is "one of the
 
 | corner | faster in the paper | its delay ps | its PDP fJ | slower in the paper | its delay ps | its PDP fJ | ours |
 |---|---|---|---|---|---|---|---|
-| tt | ec_dff_ppc603_1 | 356.4 | 3.672 | ec_dff_c2mos_1 | 483.0 | 5.983 | agrees |
-| ss | ec_dff_ppc603_1 | 684.1 | 5.488 | ec_dff_c2mos_1 | 920.8 | 9.030 | agrees |
+| tt | ec_dff_ppc603_1 | 351.6 | 3.555 | ec_dff_c2mos_1 | 483.0 | 5.983 | agrees |
+| ss | ec_dff_ppc603_1 | 677.0 | 5.345 | ec_dff_c2mos_1 | 920.8 | 9.030 | agrees |
 
 ## Plots
 

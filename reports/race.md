@@ -1,22 +1,22 @@
 # Race-through of back-to-back flip-flops
 
-Made by `python -m harness.race ec_dff_ppc603_1 ec_dff_c2mos_1 sky130_fd_sc_hd__dfxtp_1 --folder build/race_report --report` at commit 40fc486 (with harness/race.py from the working tree, not committed). Each cell on its extracted netlist: ec_dff_ppc603_1 (its signed-off extraction), ec_dff_c2mos_1 (its signed-off extraction), sky130_fd_sc_hd__dfxtp_1 (the harness's own Magic extraction of the kit GDS, parasitic C).
+Made by `python -m harness.race ec_dff_ppc603_1 ec_dff_c2mos_1 sky130_fd_sc_hd__dfxtp_1 --report` at commit d1e6ca1. Each cell on its extracted netlist: ec_dff_ppc603_1 (its signed-off extraction), ec_dff_c2mos_1 (its signed-off extraction), sky130_fd_sc_hd__dfxtp_1 (the harness's own Magic extraction of the kit GDS, parasitic C).
 
 The gate: at every corner the pair passes at skew 0 (the second stage never takes the first stage's new value) and the re-check agrees. The margin is the largest extra clock skew to the second stage that still passes. Transients and ngspice CPU seconds: the race search + the re-check.
 
 | cell | corner | passes at skew 0 | margin (ps) | first failing skew (ps) | FF1's Q edge that fails first | re-check at skew (ps) | transients | ngspice CPU (s) |
 |---|---|---|---|---|---|---|---|---|
-| ec_dff_ppc603_1 | tt | yes | 218.8 | 226.6 | fall | agrees (198.8: both hold; 238.8: fall fails) | 7 + 2 | 16.2 + 7.2 |
-| ec_dff_ppc603_1 | ss | yes | 460.9 | 468.8 | fall | agrees (440.9: both hold; 480.9: fall fails) | 8 + 2 | 19.5 + 7.3 |
-| ec_dff_ppc603_1 | ff | yes | 132.8 | 140.6 | fall | agrees (112.8: both hold; 152.8: fall fails) | 7 + 2 | 17.4 + 7.3 |
-| ec_dff_c2mos_1 | tt | yes | 335.9 | 343.8 | fall | agrees (315.9: both hold; 355.9: fall fails) | 8 + 2 | 23.7 + 8.6 |
-| ec_dff_c2mos_1 | ss | yes | 640.6 | 648.4 | fall | agrees (620.6: both hold; 660.6: fall fails) | 9 + 2 | 26.5 + 8.4 |
-| ec_dff_c2mos_1 | ff | yes | 218.8 | 226.6 | fall | agrees (198.8: both hold; 238.8: rise, fall fails) | 7 + 2 | 21.6 + 8.6 |
-| sky130_fd_sc_hd__dfxtp_1 | tt | yes | 328.1 | 335.9 | rise | agrees (308.1: both hold; 348.1: rise fails) | 8 + 2 | 24.5 + 8.6 |
-| sky130_fd_sc_hd__dfxtp_1 | ss | yes | 570.3 | 578.1 | rise | agrees (550.3: both hold; 590.3: rise fails) | 9 + 2 | 26.1 + 8.6 |
-| sky130_fd_sc_hd__dfxtp_1 | ff | yes | 226.6 | 234.4 | rise | agrees (206.6: both hold; 246.6: rise fails) | 7 + 2 | 21.0 + 8.7 |
+| ec_dff_ppc603_1 | tt | yes | 218.8 | 226.6 | fall | agrees (198.8: both hold; 238.8: fall fails) | 7 + 2 | 17.3 + 6.9 |
+| ec_dff_ppc603_1 | ss | yes | 460.9 | 468.8 | fall | agrees (440.9: both hold; 480.9: fall fails) | 8 + 2 | 19.0 + 7.2 |
+| ec_dff_ppc603_1 | ff | yes | 132.8 | 140.6 | fall | agrees (112.8: both hold; 152.8: fall fails) | 7 + 2 | 17.6 + 7.4 |
+| ec_dff_c2mos_1 | tt | yes | 335.9 | 343.8 | fall | agrees (315.9: both hold; 355.9: fall fails) | 8 + 2 | 23.4 + 8.1 |
+| ec_dff_c2mos_1 | ss | yes | 640.6 | 648.4 | fall | agrees (620.6: both hold; 660.6: fall fails) | 9 + 2 | 25.5 + 8.2 |
+| ec_dff_c2mos_1 | ff | yes | 218.8 | 226.6 | fall | agrees (198.8: both hold; 238.8: rise, fall fails) | 7 + 2 | 20.5 + 8.4 |
+| sky130_fd_sc_hd__dfxtp_1 | tt | yes | 328.1 | 335.9 | rise | agrees (308.1: both hold; 348.1: rise fails) | 8 + 2 | 22.8 + 8.1 |
+| sky130_fd_sc_hd__dfxtp_1 | ss | yes | 570.3 | 578.1 | rise | agrees (550.3: both hold; 590.3: rise fails) | 9 + 2 | 24.9 + 8.2 |
+| sky130_fd_sc_hd__dfxtp_1 | ff | yes | 226.6 | 234.4 | rise | agrees (206.6: both hold; 246.6: rise fails) | 7 + 2 | 20.2 + 8.3 |
 
-sky130_fd_sc_hd__dfxtp_1: Magic extraction 1.8 s CPU, once for all corners.
+sky130_fd_sc_hd__dfxtp_1: Magic extraction 2.0 s CPU, once for all corners.
 
 tests/test_race.py runs every flip-flop of the library on its signed-off extraction at tt, ss and ff (the gate), sky130_fd_sc_hd__dfxtp_1's extraction at the three corners, and two planted faults: in a copy of ec_dff_c2mos_1's extraction the pull-up of its second local clock inverter with 10 times its L (after CLK rises the master's pull-up for D low stays on late), which must fail at skew 0 at tt; and tests/patches/ec_dff_ppc603_1_slow_clock_inverter.patch (the local clock inverter of ec_dff_ppc603_1 at L 0.60 um, 4 x) in a copy of its schematic and stick, extracted and checked against the patched schematic, at tt, ss and ff, which UNMET.md lists for as long as the pair of the copy passes at skew 0 at every corner.
 
