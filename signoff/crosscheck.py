@@ -750,7 +750,11 @@ def clock_limit(lib, desc, parts=PARTS):
         for k in ("rise_constraint", "fall_constraint"):
             if not libread.has(t, k):
                 continue
-            end = max(libread.lut(t, k)[0])
+            try:
+                end = max(libread.lut(t, k)[0])
+            except libread.LibertyError as e:     # a garbled table: a row, never a crash
+                bad.append(f"pin {pin}: {typ} related to {desc.clock}: {e}")
+                continue
             if abs(end - want) > LIMIT_EPS:
                 bad.append(f"pin {pin}: {typ} related to {desc.clock}: {k}: CLK index ends at "
                            f"{end:g} ns, not {want:g} ns, {said}")

@@ -11,8 +11,8 @@ netlist:
 
   setup: at the constraint tables' middle point (CLK slew index_1[1], D slew
          index_2[1], as the file writes them: 0.5 ns and 0.5 ns; for a flip-flop
-         whose description states max_clock_transition M, CLK M/2, e.g. 0.25 ns
-         for ec_dff_ppc603_1), for D rising and D falling, D's edge comes
+         whose description states max_clock_transition M, CLK M/2: 0.25 ns for
+         M = 0.5 ns), for D rising and D falling, D's edge comes
            setup + 5 ps before the clock: Q must capture it with Clk-to-Q within
                           10 % of the stable value;
            setup - 20 ps: Q must fail to capture it, or push out past 10 %;

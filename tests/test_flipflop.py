@@ -129,10 +129,11 @@ def test_liberty_has_the_ff_form(lib):
         i1, i2, vals = libread.lut(t, kind)
         assert (i1, i2) == (list(liberty.SLEWS), list(liberty.LOADS))
         assert all(0 < v < 5 for row in vals for v in row)
-    # timing groups: Q's one clock-to-output arc, D's setup and hold, none on CLK
+    # timing groups: Q's one clock-to-output arc, D's setup and hold, CLK's least pulses
     kinds = {pin: sorted(libread.attr(t, "timing_type") for t in libread.groups(libread.pin(cell, pin), "timing"))
              for pin in ("CLK", "D", "Q")}
-    assert kinds == {"CLK": [], "D": ["hold_rising", "setup_rising"], "Q": ["rising_edge"]}
+    assert kinds == {"CLK": ["min_pulse_width"], "D": ["hold_rising", "setup_rising"],
+                     "Q": ["rising_edge"]}
     assert not libread.groups(cell, "statetable")
     assert len(libread.groups(cell, "leakage_power")) == 8      # every (CLK, D, Q)
     for pin in ("CLK", "D"):

@@ -453,7 +453,7 @@ def test_rails_with_ground_and_power_swapped_fail(cells_run):
     """min and max changing places, for the rails: the same DEF read with the nets'
     roles swapped must put every double-height instance wrong."""
     d = CELLS_RESULTS / "6_final.def"
-    masters = {"ec_dff_c2mos_1", "ec_mutex_1"}
+    masters = {"ec_dff_c2mos_1", "ec_dff_ppc603_1", "ec_mutex_1"}
     right = double_height_placement(d, masters, "VSS", "VDD")
     swapped = double_height_placement(d, masters, "VDD", "VSS")
     assert len(right) == len(swapped) == 7

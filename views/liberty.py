@@ -33,11 +33,11 @@ cannot select (a flip-flop with the clock high: its state is in the master
 latch) is reached from one they can along the same path as above.
 A flip-flop's clock pin makes one clock cycle before the edge of its capacitance and
 own-energy points (the clock of a cell in use never rests long): the DC start leaves the
-inner node of an off clocked stack floating, and ec_dff_ppc603_1's CLK rise drew
-+0.14 fJ from there but returns 0.40 fJ to VPWR after one clock cycle (the independent
-bench, which reaches its states by input sequences, measured -0.34 fJ). Other pins start
-from the DC state as before (a cycle of ec_c2a_1's B moved its energy away from the
-independent bench's).
+inner node of an off clocked stack floating, and the PowerPC 603 flip-flop's CLK rise
+drew +0.14 fJ from there but returns 0.40 fJ to VPWR after one clock cycle at tt (the
+independent bench, which reaches its states by input sequences, measured -0.34 fJ).
+Other pins start from the DC state as before (a cycle of the asymmetric C-element's B
+moved its energy away from the independent bench's).
 Internal energy (internal_power, pJ) is VDD times the charge each point draws from
 VPWR over its event (the window's leakage, pA for ns, is left in): on
 an input pin, at every table slew in the state of the capacitance ramp (no

@@ -39,7 +39,7 @@ OpenROAD/OpenSTA, Icarus Verilog and the sky130A kit at `$PDK_ROOT`, as on the
 
 ```
 make library    # every cell through sign-off, its views and reports (harness included), the routed block and the ORFS test design
-make test       # the test suite, planted faults included (55 minutes on 2 cores at 2b2b1f3, fresh venv included: How long CI takes)
+make test       # the test suite, planted faults included (37 minutes on 2 cores at f98adae, fresh venv included: How long CI takes)
 ```
 
 Both first make the project's venv (`.venv`, Python 3.11, Hdl21 7.0.0 with
@@ -383,7 +383,16 @@ sign-off CPU of its kind, the rest of the session held at today's, over the sess
 own use of its 2 cores. The record must come from a whole, passing suite on 2 cores
 (`taskset -c 0,1 make test`).
 
-Measured: `CI=true bash .ci/run` on a fresh clone of 2b2b1f3 with a copy of `shared/`
+Measured at f98adae (five cells, min_pulse_width and the race test in): `CI=true bash
+.ci/run` on a fresh clone with a copy of `shared/` beside it and an empty HOME, on 2 cores
+(`taskset -c 0,1`; another test run of the session on 6 other cores): 36 min 53 s,
+36 min 13 s of them pytest, 1981 tests passed and 4 failed (test expectations that the
+next commit brings up to date: the clock pin's new timing group, the third double-height
+master in ec_cells, a crosscheck crash on a garbled width table, a cell named in a
+docstring); every sign-off and flow ran. Its record is not of a passing suite, so the
+projection below is still that of 2b2b1f3.
+
+Earlier: `CI=true bash .ci/run` on a fresh clone of 2b2b1f3 with a copy of `shared/`
 beside it and an empty HOME, on 2 cores (`taskset -c 0,1`; the session's other work ran
 on the other cores): 54 min 37 s, 1568 tests passed, 53 min 12 s of them pytest, whose
 four sign-offs side by side took the first 15.5 minutes. The flip-flop's setup and hold
