@@ -39,7 +39,7 @@ OpenROAD/OpenSTA, Icarus Verilog and the sky130A kit at `$PDK_ROOT`, as on the
 
 ```
 make library    # every cell through sign-off, its views and reports (harness included), the routed block and the ORFS test design
-make test       # the test suite, planted faults included (37 minutes on 2 cores at f98adae, fresh venv included: How long CI takes)
+make test       # the test suite, planted faults included (39 minutes on 2 cores at 593c900, fresh venv included: How long CI takes)
 ```
 
 Both first make the project's venv (`.venv`, Python 3.11, Hdl21 7.0.0 with
@@ -383,14 +383,12 @@ sign-off CPU of its kind, the rest of the session held at today's, over the sess
 own use of its 2 cores. The record must come from a whole, passing suite on 2 cores
 (`taskset -c 0,1 make test`).
 
-Measured at f98adae (five cells, min_pulse_width and the race test in): `CI=true bash
+Measured at 593c900 (five cells, min_pulse_width and the race test in): `CI=true bash
 .ci/run` on a fresh clone with a copy of `shared/` beside it and an empty HOME, on 2 cores
-(`taskset -c 0,1`; another test run of the session on 6 other cores): 36 min 53 s,
-36 min 13 s of them pytest, 1981 tests passed and 4 failed (test expectations that the
-next commit brings up to date: the clock pin's new timing group, the third double-height
-master in ec_cells, a crosscheck crash on a garbled width table, a cell named in a
-docstring); every sign-off and flow ran. Its record is not of a passing suite, so the
-projection below is still that of 2b2b1f3.
+(`taskset -c 0,1`, nothing else running): 38 min 41 s, 38 min 0 s of them pytest, 1985
+tests passed, 63.9 min of CPU. The projection from that run's record: 70.2 minutes on 2
+cores for the mission's 13 cells (a flip-flop's sign-off 8.4 min of CPU), past the
+project's goal of 45 (`UNMET.md`).
 
 Earlier: `CI=true bash .ci/run` on a fresh clone of 2b2b1f3 with a copy of `shared/`
 beside it and an empty HOME, on 2 cores (`taskset -c 0,1`; the session's other work ran
