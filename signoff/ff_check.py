@@ -296,29 +296,35 @@ def text(rs):
                      f"(reference {r['reference']:.5g}; {r['limit']})" for r in rs)
 
 
-@main_guard
-def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+def bench_main(prog, check_fn, error, argv=None, about=None):
+    """The command line of a flip-flop bench (this one, signoff/mpw_check.py): LIB NETLIST
+    CELL [--desc FILE]; check_fn(lib, netlist, desc, folder) -> (ok, rows); error: the
+    bench's own CheckError. Exit 0 pass, 1 fail, 2 bad input or a failed bench."""
+    ap = argparse.ArgumentParser(prog=prog, description=about)
     ap.add_argument("lib")
     ap.add_argument("netlist")
     ap.add_argument("cell")
     ap.add_argument("--desc", help="the cell description (default cells/CELL/CELL.toml)")
     a = ap.parse_args(argv)
     kit.kit_root()
-    desc = description.load_or_exit(a.cell, a.desc, "ff_check")
+    desc = description.load_or_exit(a.cell, a.desc, prog)
     if desc.clock is None:
-        print(f"ff_check: {a.cell} has no clock: not a flip-flop", file=sys.stderr)
+        print(f"{prog}: {a.cell} has no clock: not a flip-flop", file=sys.stderr)
         return 2
     try:
-        folder = cell_build(desc.name) / f"ff_check_{Path(a.lib).stem}"
-        ok, rs = check(a.lib, a.netlist, desc, folder)
-    except (CheckError, sb.BenchError, ToolError) as e:
-        print(f"ff_check: {e}", file=sys.stderr)
+        folder = cell_build(desc.name) / f"{prog}_{Path(a.lib).stem}"
+        ok, rs = check_fn(a.lib, a.netlist, desc, folder)
+    except (error, sb.BenchError, ToolError) as e:
+        print(f"{prog}: {e}", file=sys.stderr)
         return 2
     print(text(rs))
-    print("ff_check:", "PASS" if ok else "FAIL")
+    print(f"{prog}:", "PASS" if ok else "FAIL")
     return 0 if ok else 1
 
+
+@main_guard
+def main(argv=None):
+    return bench_main("ff_check", check, CheckError, argv, __doc__.splitlines()[0])
 
 if __name__ == "__main__":
     sys.exit(main())

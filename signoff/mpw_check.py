@@ -31,18 +31,17 @@ CheckError naming it (exit 2); so is a Q that is not at D's old level before the
 capturing edge, or a stable run that does not capture.
 Exit 0 when every check passes, 1 when one fails, 2 on bad input, 3 nokit.
 """
-import argparse
 import math
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from common import description, kit
+from common import kit
 from common.kit import main_guard
 from common.paths import cell_build
-from common.run import ToolError
 from harness import constraints, netlists
+from signoff import ff_check
 from signoff import spicebench as sb
 from views import libread
 
@@ -352,34 +351,12 @@ def check(lib, netlist, desc, folder=None):
     return all(r["ok"] for r in rs), rs
 
 
-def text(rs):
-    return "\n".join(f"{'ok  ' if r['ok'] else 'FAIL'} {r['check']}: {r['measured']:.5g} "
-                     f"(reference {r['reference']:.5g}; {r['limit']})" for r in rs)
+text = ff_check.text      # one line per row, as the setup/hold bench prints its own
 
 
 @main_guard
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("lib")
-    ap.add_argument("netlist")
-    ap.add_argument("cell")
-    ap.add_argument("--desc", help="the cell description (default cells/CELL/CELL.toml)")
-    a = ap.parse_args(argv)
-    kit.kit_root()
-    desc = description.load_or_exit(a.cell, a.desc, "mpw_check")
-    if desc.clock is None:
-        print(f"mpw_check: {a.cell} has no clock: not a flip-flop", file=sys.stderr)
-        return 2
-    try:
-        folder = cell_build(desc.name) / f"mpw_check_{Path(a.lib).stem}"
-        ok, rs = check(a.lib, a.netlist, desc, folder)
-    except (CheckError, sb.BenchError, ToolError) as e:
-        print(f"mpw_check: {e}", file=sys.stderr)
-        return 2
-    print(text(rs))
-    print("mpw_check:", "PASS" if ok else "FAIL")
-    return 0 if ok else 1
-
+    return ff_check.bench_main("mpw_check", check, CheckError, argv, __doc__.splitlines()[0])
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -162,6 +162,7 @@ def leak_point(desc, key, vec, state):
     ff, -40 C Newton fails there and gmin stepping lands a latch in either state."""
     path = dc_path(desc, vec, state)
     steps = path + [path[-1]] * (3 - len(path))      # at t=0, after T_SET, after T0
+    steps.insert(2, steps[1])                        # no cycle between T_PRE and T_BACK
     return dict(key=key, mode="leak", state=state,
                 levels={p: tuple(s[k] for s in steps) for k, p in enumerate(desc.inputs)})
 
@@ -202,8 +203,7 @@ def deck(netlist, desc, points, corner):
     d += ".control\n"
     for pt in points:
         lv, state = pt["levels"], pt["state"]
-        for p, lvl in lv.items():
-            a, b, pre, c = lvl if len(lvl) == 4 else (lvl[0], lvl[1], lvl[1], lvl[2])
+        for p, (a, b, pre, c) in lv.items():     # levels() and leak_point()'s four
             p = p.lower()
             d += (f"alterparam {p}0={a}\nalterparam {p}1={b}\nalterparam {p}3={pre}\n"
                   f"alterparam {p}2={c}\n")
