@@ -1,9 +1,10 @@
 # ectype-ring: SKY130 test-structure cells.
 #   make library          every cell through sign-off, its views (the Liberty files of lib/,
-#                         one per corner) and reports, and the routed block
+#                         one per corner) and reports, and the Release 1 block
 #   make test             the test suite (planted faults included)
 #   make cell CELL=name   sign off one cell by name (check mode: committed views must match)
-#   make block            place, route and sign off the block
+#   make block            the Release 1 block (blocks/release1) through OpenROAD-flow-scripts
+#                         with the recipe and block.signoff: writes reports/block_r1.md
 #   make orfs             the test design of every cell through OpenROAD-flow-scripts with the
 #                         library's recipe (orfs/ectype_ring.mk), and the recipe's checks
 #   make orfs-gcd         ORFS's gcd as shipped and with the recipe; writes reports/orfs_gcd.md
@@ -36,7 +37,7 @@ library: venv
 	$(VPY) -m signoff.cell $(CELLS) --update
 	$(VPY) -m views.library
 	for f in lib/*.lib; do $(VPY) -m signoff.library_check $$f || exit 1; done
-	$(VPY) -m block.build build/block
+	$(MAKE) block
 	$(VPY) -m orfs.run ec_cells --decks
 	$(MAKE) reports
 
@@ -51,7 +52,7 @@ cell: venv
 	$(VPY) -m signoff.cell $(CELL)
 
 block: venv
-	$(VPY) -m block.build build/block
+	$(VPY) -m block.signoff blocks/release1 --report reports/block_r1.md
 
 orfs: venv
 	$(VPY) -m orfs.run ec_cells --decks

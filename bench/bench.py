@@ -1,8 +1,8 @@
 """Wall and CPU seconds of each stage, for every cell of the library; for each Liberty
 corner the characterizer's points and a flip-flop's constraint transients by part
-with their ngspice CPU seconds; the routed block, the OpenROAD-flow-scripts flows (the
-test design ec_cells and ORFS's gcd, with the recipe and as shipped, Verilog to
-6_final.gds, and the recipe's checks), the flip-flop harness on the kit's dfxtp_1 and
+with their ngspice CPU seconds; the Release 1 block (block.signoff, by stage); the
+OpenROAD-flow-scripts flows (the test design ec_cells and ORFS's gcd, with the recipe
+and as shipped, Verilog to 6_final.gds, and the recipe's checks), the flip-flop harness on the kit's dfxtp_1 and
 the handshake harness on the handshake cells; then the CI projection for the mission's
 cells (bench/projection.py, from the last `make test` on 2 cores). Prints, asserts
 nothing.
@@ -19,10 +19,10 @@ import sys
 import time
 from pathlib import Path
 
-from block import build as block
+from block import signoff as block
 from common.description import library
 from common.kit import LIB_CORNERS, main_guard
-from common.paths import BUILD, cell_build, liberty_data
+from common.paths import BUILD, REPO, cell_build, liberty_data
 from harness import bench as hbench
 from harness import handshake
 from harness import run as harness
@@ -78,7 +78,7 @@ def main(argv):
         return 1
     cell_times = {c: read_times(cell_build(c)) for c in library()}
     t1 = time.monotonic()
-    block.build(out / "block")
+    blk = block.signoff(REPO / "blocks" / "release1", out / "release1")
     t2 = time.monotonic()
     flows = orfs_flows(out / "orfs")
     t2_orfs = time.monotonic()
@@ -93,10 +93,11 @@ def main(argv):
             print(f"{cell:<16}{name:<10}{wall:9.1f}{cpu:9.1f}")
         print(f"{cell:<16}{'total':<10}{sum(t[1] for t in times):9.1f}{sum(t[2] for t in times):9.1f}")
     print_liberty(library())
-    print(f"\n{'stage':<27} seconds")
-    for line in (out / "block" / "timings.txt").read_text().splitlines()[1:]:
-        print(f"{'block':<10} {line}")
-    print(f"{'block':<10} {'(with python)':<17}{t2 - t1:8.2f}")
+    print(f"\nRelease 1 block, block.signoff ({'PASS' if blk['pass'] else 'FAIL'}):")
+    print(f"  {'stage':<10}{'wall s':>9}{'CPU s':>9}")
+    for name, t in blk["stage_seconds"].items():
+        print(f"  {name:<10}{t['wall']:9.1f}{t['cpu']:9.1f}")
+    print(f"  {'all':<10}{t2 - t1:9.1f}")
     print(f"\nOpenROAD-flow-scripts, NUM_CORES={orfs.cores()}:")
     for name, t in flows.items():
         print(f"  {name:<48}{t:8.1f}")

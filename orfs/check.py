@@ -29,17 +29,17 @@ from collections import Counter
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from block.build import cell_counts, double_height_placement, drc_magic, pins_to_drawing, \
-    placement_line, route_violations
 from common import kit
 from common.lef import lef_sizes
 from common.run import ToolError, run
+from orfs.defread import ROW_H, cell_counts, double_height_placement, placement_line, \
+    route_violations
+from orfs.layout import drc_magic, pins_to_drawing
 from orfs.lvs import ec_lvs, env, flow_lefs
 from signoff.klayout_drc import klayout_drc, mr_drc
 from signoff.library_check import TOTAL
 
 HERE = Path(__file__).resolve().parent
-ROW_H = 2.72
 DRVS = re.compile(r"Number of violations\s*=\s*(\d+)")
 
 
@@ -144,7 +144,7 @@ def timing(regs: list) -> dict:
 
 def decks(results: Path, out: Path, top: str) -> dict:
     """Items of both kit KLayout decks and errors of Magic's drc(full) on a copy of
-    6_final.gds with its pins drawn as metal (block/build.py, pins_to_drawing)."""
+    6_final.gds with its pins drawn as metal (orfs/layout.py, pins_to_drawing)."""
     src = results / "6_final.gds"
     if not src.is_file():
         raise ToolError(f"no final GDS {src}")

@@ -21,6 +21,7 @@
 #                    run (EC_USER_PRE_PDN_TCL, EC_USER_POST_PDN_TCL).
 #   DONT_USE_CELLS   the library's flip-flops, only when EC_FLIPFLOPS = 0 (set before this
 #                    line); by default synthesis may map the design's flip-flops to them.
+#                    And the cells a design leaves out of EC_CELLS (below), when it names them.
 #
 # Targets it adds, run after `make finish` with the same DESIGN_CONFIG:
 #   ec-lvs     Magic extraction of 6_final.gds against a flat power-pin netlist written
@@ -41,10 +42,17 @@ EC_BUILD ?= $(EC_HOME)/build
 EC_PYTHON ?= $(EC_HOME)/.venv/bin/python
 EC_FLIPFLOPS ?= 1
 
-# every folder of cells/ with a description is a cell of the library
-EC_CELLS := $(patsubst $(EC_HOME)/cells/%/,%,$(sort $(dir $(wildcard $(EC_HOME)/cells/*/*.toml))))
-EC_FLIPFLOP_CELLS := $(patsubst $(EC_HOME)/cells/%/,%,$(dir $(shell grep -l '^kind *= *"flip-flop"' \
-                       $(EC_HOME)/cells/*/*.toml)))
+# every folder of cells/ with a description is a cell of the library; a design may name
+# the cells it uses (EC_CELLS, set before this line): only theirs are read and built
+# first, and the others are kept out of synthesis
+EC_ALL_CELLS := $(patsubst $(EC_HOME)/cells/%/,%,$(sort $(dir $(wildcard $(EC_HOME)/cells/*/*.toml))))
+EC_CELLS ?= $(EC_ALL_CELLS)
+EC_UNKNOWN := $(filter-out $(EC_ALL_CELLS),$(EC_CELLS))
+ifneq ($(EC_UNKNOWN),)
+  $(error ectype_ring.mk: EC_CELLS names $(firstword $(EC_UNKNOWN)), not a cell of $(EC_HOME)/cells)
+endif
+EC_FLIPFLOP_CELLS := $(filter $(EC_CELLS),$(patsubst $(EC_HOME)/cells/%/,%,$(dir $(shell \
+                       grep -l '^kind *= *"flip-flop"' $(EC_HOME)/cells/*/*.toml))))
 EC_SITES := $(shell sed -n 's/^SITE  *\([A-Za-z0-9_]*\).*/\1/p' $(EC_HOME)/tech/ec_sites.lef)
 EC_LIB_TT := $(EC_HOME)/lib/ectype_ring__tt_025C_1v80.lib
 EC_LIB_SS := $(EC_HOME)/lib/ectype_ring__ss_100C_1v60.lib
@@ -75,6 +83,7 @@ export POST_PDN_TCL := $(EC_HOME)/orfs/pdn_post.tcl
 ifeq ($(EC_FLIPFLOPS),0)
   export DONT_USE_CELLS += $(EC_FLIPFLOP_CELLS)
 endif
+export DONT_USE_CELLS += $(filter-out $(EC_CELLS),$(EC_ALL_CELLS))
 
 # The checks run the library's Python (its venv, made by `make library`) in the flow's
 # environment: ORFS exports RESULTS_DIR, PLATFORM_DIR, LIB_FILES and the rest to them.

@@ -19,7 +19,7 @@ from pathlib import Path
 from common import kit
 from common.paths import BUILD, REPORTS, REPO
 from common.run import ToolError
-from block.build import drc_magic, pins_to_drawing
+from orfs.layout import drc_magic, pins_to_drawing
 from orfs.run import cores, ec_check, flow, flow_dir, flow_home, shipped_figures
 
 REPORT_MD = REPORTS / "orfs_gcd.md"

@@ -21,7 +21,7 @@ import shutil
 import sys
 from pathlib import Path
 
-from block.build import extract, fresh, lvs as netgen_lvs, pins_to_drawing
+from orfs.layout import extract, fresh, lvs as netgen_lvs, pins_to_drawing
 from common import kit
 from common.run import ToolError, run
 
@@ -77,7 +77,7 @@ def ec_lvs(results: Path, out: Path, top: str, lefs: list, cell_spices: list):
     gds = out / f"{top}.gds"
     shutil.copyfile(gds_in, gds)
     # the flow writes pins on the pin datatype only; Magic reads them as metal once
-    # they are on the drawing datatype too (as block/build.py does for the block)
+    # they are on the drawing datatype too
     pins_to_drawing(gds, top)
     verilog = netlist_from_def(out, def_in, top, lefs)
     layout = extract(out, gds, top)

@@ -10,27 +10,51 @@ import pytest
 # run from anywhere: the repo root holds the stage packages
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+import ci_order  # noqa: E402  (tests/ci_order.py: the CI stages and the sign-offs' start order)
 from common.description import library  # noqa: E402
+from common.jobs import cpus  # noqa: E402
 from common.paths import BUILD, CELLS, REPO, cell_build  # noqa: E402
 from common.run import cpu_seconds  # noqa: E402
 from signoff.cell import Signoff, StageFailed, read_times, start, stop  # noqa: E402
 
 # Every folder of cells/ with a description is a cell: adding a folder adds its sign-off.
 LIBRARY = library()
-_started, _signed = {}, {}
+_signed = {}
+
+# The CI order of the session (the mission's CI paragraph): tests/stages.txt lists the
+# stages and what goes in each, cells/planned.txt each cell's release; tests/ci_order.py
+# sorts the items by stage and stops the session after a stage with a failed test.
+CI = ci_order.CiOrder(Path(__file__).resolve().parent / "stages.txt", CELLS / "planned.txt",
+                      CELLS, Path(__file__).resolve().parent)
+
+# What runs when, besides the tests themselves: the first signoff_of() call starts the
+# sign-off of every central cell (the release stages.txt names central), all at once, each
+# in a process of its own; each further cell's sign-off starts when fewer sign-offs run
+# than the run has job slots (one per core, common/jobs.py), or at once when a test asks
+# for that cell. The central cells so get the slots first (a slot goes to whichever tool
+# asks first, with no queue) and no core waits on the held-back ones. The tests of the
+# central stage wait for the central sign-offs alone; every test waits for its own cell.
+SIGNOFFS = ci_order.Starts(LIBRARY, CI.central, len(cpus()), start)
+
+
+def pytest_addoption(parser):
+    ci_order.addoption(parser)
+
+
+def pytest_configure(config):
+    config.pluginmanager.register(CI, "ci_order")
 
 
 def signoff_of(cell):
     """The cell rebuilt from its sources through every sign-off stage, in check mode
     (committed LEF and Liberty must match), into build/<cell>, once per session. The
-    first call starts every cell of the library side by side, each in a process of its
-    own (signoff.cell.start; their tools share the run's job slots, common/jobs.py);
-    each call waits for its own cell. The extracted netlist, GDS and reference SPICE it
-    leaves are what later tests use; its stage times are read from the build."""
+    first call starts the library's sign-offs side by side, the central cells' first
+    (SIGNOFFS above: signoff.cell.start; their tools share the run's job slots,
+    common/jobs.py); each call waits for its own cell. The extracted netlist, GDS and
+    reference SPICE it leaves are what later tests use; its stage times are read from
+    the build."""
     if cell not in _signed:
-        if not _started:
-            _started.update({c: start(c) for c in LIBRARY})
-        p = _started.get(cell) or _started.setdefault(cell, start(cell))
+        p = SIGNOFFS.process(cell)
         if p.wait():
             log = cell_build(cell) / "signoff.log"
             raise StageFailed(f"{cell}: the sign-off failed; {log}:\n"
@@ -53,7 +77,7 @@ def pytest_sessionfinish(session, exitstatus):
     the whole suite records its wall and CPU seconds and each cell's sign-off in
     build/ci_times.json, from which bench/projection.py projects CI for the mission's
     cells (a record, never a gate); a session of part of it leaves that record alone."""
-    for p in _started.values():
+    for p in SIGNOFFS.close():
         stop(p)
     whole = session.config.args in ([str(REPO / "tests")], ["tests"]) and \
         not session.config.getoption("keyword") and not session.config.getoption("markexpr")
@@ -106,3 +130,20 @@ def one_clear_line(r, code, *words):
     assert len(lines) == 1 and "Traceback" not in r.stderr, r.stderr
     for w in words:
         assert w in lines[0], lines[0]
+
+
+RELEASE1 = REPO / "blocks" / "release1"
+
+
+@pytest.fixture(scope="session")
+def release1(tmp_path_factory):
+    """The Release 1 block (blocks/release1) through block.signoff once per session, every
+    stage: (work folder, result). The recipe reads the GDS and reference SPICE of the
+    cells the block names (EC_CELLS in its config.mk), so their sign-offs come first."""
+    from block.signoff import block_cells, signoff
+    for cell in block_cells(RELEASE1) or LIBRARY:
+        signoff_of(cell)
+    work = tmp_path_factory.mktemp("release1")
+    r = signoff(RELEASE1, work)
+    print("\n" + json.dumps({k: r[k] for k in ("failures", "stage_seconds")}, indent=1))
+    return work, r

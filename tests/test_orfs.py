@@ -22,7 +22,7 @@ import subprocess
 import pytest
 
 import conftest
-from block.build import double_height_placement
+from orfs.defread import double_height_placement
 from common.paths import BUILD, REPO
 from common.run import ToolError
 from orfs import check, gcd_report, run
@@ -245,6 +245,29 @@ def test_recipe_sets_orfs_variables(views, tmp_path):
     assert got["PRE_PDN_TCL"].strip() == str(REPO / "orfs" / "pdn_pre.tcl")
     assert got["POST_PDN_TCL"].strip() == str(REPO / "orfs" / "pdn_post.tcl")
     assert str(REPO / "lib" / "ectype_ring__tt_025C_1v80.lib") in got["LIB_FILES"].split()
+
+
+def test_a_design_naming_its_cells_reads_only_theirs(views, tmp_path):
+    """EC_CELLS set before the include line (as blocks/release1 does): the LEFs, GDS and
+    reference SPICE of those cells only, the other cells kept out of synthesis; a name
+    that is not a cell stops make with one line naming it."""
+    used = ["ec_c2_1", "ec_mutex_1"]
+    cfg = user_config(tmp_path, f"EC_CELLS = {' '.join(used)}")
+    p = make_print(cfg, tmp_path, "ADDITIONAL_LEFS", "ADDITIONAL_GDS", "DONT_USE_CELLS",
+                   "EC_SPICE")
+    assert p.returncode == 0, p.stderr
+    got = dict(l.split(":", 1) for l in p.stdout.splitlines() if ":" in l)
+    assert got["ADDITIONAL_LEFS"].split()[1:] == [str(REPO / "cells" / c / f"{c}.lef") for c in used]
+    assert got["ADDITIONAL_GDS"].split() == [str(BUILD / c / f"{c}.gds") for c in used]
+    assert got["EC_SPICE"].split() == [str(BUILD / c / "ref.spice") for c in used]
+    dont = got["DONT_USE_CELLS"].split()
+    assert all(c in dont for c in conftest.LIBRARY if c not in used)
+    assert not any(c in dont for c in used)
+    bad = user_config(tmp_path, "EC_CELLS = ec_c2_1 nokit_cell_1")
+    p = make_print(bad, tmp_path, "ADDITIONAL_LEFS")
+    assert p.returncode != 0
+    lines = p.stderr.strip().splitlines()
+    assert len(lines) == 1 and "EC_CELLS names nokit_cell_1" in lines[0], p.stderr
 
 
 def test_recipe_without_gds_stops_with_one_clear_line(tmp_path):
@@ -497,7 +520,7 @@ def test_ec_check_without_a_finished_run_writes_no_report_and_fails(views, tmp_p
 
 
 def test_a_missing_route_report_fails(tmp_path):
-    from block.build import route_violations
+    from orfs.defread import route_violations
     with pytest.raises(ToolError, match="no report"):
         route_violations(tmp_path / "5_route_drc.rpt", 0)
 

@@ -22,9 +22,12 @@ it turns transparent around the clock edge), and `ec_mutex_1`,
 a two-way mutual-exclusion element (a cross-coupled NAND2 latch with a
 metastability filter on each grant, 12 transistors, double height, 5 sites, at
 its floor: 12.51 um2; its request-skew sweep on the extracted netlist finds no
-skew, down to the latch's balance, at which both grants rise; `cells/ec_mutex_1/README.md`). One routed block
-holds a 4-stage C-element FIFO control and one flip-flop on a double-height
-row. The flip-flop harness (`reports/harness_dfxtp_1.md`, proven on `dfxtp_1`)
+skew, down to the latch's balance, at which both grants rise; `cells/ec_mutex_1/README.md`). The Release 1
+block (`blocks/release1/`, `reports/block_r1.md`) holds every Release 1 cell: an
+8-bit shift register of `ec_dff_c2mos_1`, a 4-stage Muller FIFO control of
+`ec_c2a_1` and `ec_c2_1`, and one `ec_mutex_1` arbiter, placed and routed by
+OpenROAD-flow-scripts with the library's recipe, timed at tt, ss and ff from its
+spec and simulated after extraction. The flip-flop harness (`reports/harness_dfxtp_1.md`, proven on `dfxtp_1`)
 puts `ec_dff_c2mos_1` beside `dfxtp_1` on one bench (`reports/dff_compare.md`),
 and its method gives the flip-flop's Liberty setup and hold tables. The
 library's Liberty is one file per corner holding every cell, as the kit ships
@@ -52,8 +55,10 @@ Other targets:
 
 ```
 make cell CELL=ec_c2_1   # sign off one cell by name; committed LEF/Liberty must match
-make block               # place, route and sign off the FIFO block and its double-height
-                         # flip-flop ec_dff_c2mos_1, signed off first (build/block)
+make block               # the Release 1 block (blocks/release1) through OpenROAD-flow-scripts
+                         # with the recipe, then block.signoff: the recipe's checks, the row
+                         # census, timing at tt, ss, ff, the extracted block in ngspice;
+                         # writes reports/block_r1.md (work folder build/blocks/release1)
 make orfs                # the test design of every cell through OpenROAD-flow-scripts with the
                          # recipe, and the recipe's checks, both KLayout decks included (build/orfs)
 make orfs-gcd            # ORFS's gcd as shipped and with the recipe: reports/orfs_gcd.md
@@ -88,8 +93,9 @@ git ignores.
 | `views/` | Liberty characterization (`liberty.py`), the library files (`library.py`), Liberty reading with liberty-parser (`libread.py`) and comparison (`lib_compare.py`), area report, the `UNMET.md` check (`unmet.py`) |
 | `lib/` | the library's Liberty, one file per corner (tt, ss, ff) holding every cell |
 | `harness/` | the flip-flop harness: bench, ngspice session, sweeps, power, checks, report, plots; Liberty setup and hold tables by its method (`constraints.py`) with its own finder (`liberty_sweep.py`, compared with the harness's by `finder_compare.py`); our flip-flops beside dfxtp_1 (`compare.py`); the same method on two-input handshake cells and the arbiter (`handshake.py`, `hs_bench.py`, `hs_report.py`) |
-| `block/` | the routed FIFO block with one double-height flip-flop: Verilog, OpenROAD Tcl, GDS merge, block DRC and LVS |
-| `orfs/` | the library in OpenROAD-flow-scripts: the recipe a design includes (`ectype_ring.mk`), its PDN hooks, its LVS (`lvs.py`) and checks (`check.py`, `final_check.tcl`), the test design of every cell (`designs/ec_cells/`), the runner (`run.py`) and gcd's side-by-side report (`gcd_report.py`) |
+| `blocks/<block>/` | a routed block, as an ORFS design folder: Verilog, `constraint.sdc`, `config.mk` (which includes the recipe), `timing.toml` (the timing spec), `stimulus.txt` (what the extracted block is driven with); `blocks/release1/` is the Release 1 block |
+| `block/` | the one sign-off program of any block folder (`python -m block.signoff BLOCK_DIR`): the flow, the recipe's checks, the row census, timing per corner (`timing.py`), the extracted block in ngspice against Icarus (`sim.py`); `row_inverters.tcl` puts a kit inverter in every row |
+| `orfs/` | the library in OpenROAD-flow-scripts: the recipe a design includes (`ectype_ring.mk`), its PDN hooks, its LVS (`lvs.py`) and checks (`check.py`, `final_check.tcl`), what they read of a DEF (`defread.py`) and do with the merged GDS (`layout.py`), the test design of every cell (`designs/ec_cells/`), the runner (`run.py`) and gcd's side-by-side report (`gcd_report.py`) |
 | `bench/` | stage timings and the CI projection (`projection.py`) (print, assert nothing) |
 | `tests/` | pytest; inputs we write in `tests/cases/`, files from elsewhere in `tests/fixtures/` |
 | `reports/` | generated reports that are committed (area, topology choice, harness of dfxtp_1, flip-flop comparison, handshake cells' harness, the two constraint finders side by side) |
@@ -161,10 +167,54 @@ upper one mirrored, gates that serve some rows only (a clocked stack with CK on
 its nfet and CKB on its pfet), nets crossing the middle rail in poly. Its LEF
 is on `ec_dbl`; it is checked between kit taps in both of its rows, beside
 itself, a mirrored copy and kit cells in both rows (the upper flipped), and
-under a second double row stacked on top sharing VGND. In the block, OpenROAD
-gets the site with `initialize_floorplan -additional_sites ec_dbl`; `pdngen`
-runs with the double rows taken out (KIT-NOTES), which `check_power_grid` on
-VPWR and VGND, a check of the rails under the placed flip-flop and LVS prove.
+under a second double row stacked on top sharing VGND. In a block, ORFS
+gets the site through the recipe's `ADDITIONAL_SITES` (`initialize_floorplan
+-additional_sites ec_dbl`); `pdngen` runs with the double rows taken out (KIT-NOTES,
+"OpenROAD-flow-scripts with the library's cells"), which `check_power_grid` on both
+supply nets, a check of the rails under every placed double-height cell and LVS
+prove.
+
+## A routed block (`blocks/`, `block/`)
+
+A block is a folder like a design of OpenROAD-flow-scripts: its Verilog,
+`constraint.sdc`, `config.mk` (which includes the recipe, `orfs/ectype_ring.mk`, and
+may name the cells it uses: `EC_CELLS`), `timing.toml` (the timing spec) and
+`stimulus.txt` (what its extracted netlist is driven with and must do). One program
+signs off any such folder: `python -m block.signoff blocks/release1 [--work DIR]
+[--report FILE]` (`make block` writes `reports/block_r1.md`). Its stages, each timed:
+
+1. `flow`: `make finish` of ORFS on the folder's `config.mk`, platform sky130hd. The
+   block's `POST_TAPCELL_TCL` (`block/row_inverters.tcl`) fixes one of its kit
+   inverters in every row before placement (the mission's Template).
+2. `check`: the recipe's `make ec-check EC_DECKS=1` (below): router, both supply nets'
+   `check_power_grid`, the rails under every double-height cell, LVS, Magic
+   `drc(full)` and both kit KLayout decks on the merged GDS.
+3. `census`: every single-height row of `6_final.def` holds a kit tap, a fill cell and
+   a kit inverter.
+4. `timing` (`block/timing.py`, `block/corner_sta.tcl`): OpenROAD's timer on
+   `6_final.odb` at tt, ss and ff, each with the kit's and the library's Liberty of that
+   corner and parasitics extracted by OpenRCX with the kit's rule file of that corner
+   (`rules.openrcx.sky130A.{nom,max,min}.calibre`); the SDC the flow wrote
+   (`6_final.sdc`), and the libraries and rule file each run reports having read, are
+   compared with `timing.toml`; setup met where the spec asks it (ss), hold where it
+   asks it (tt, ff), on every register pin and on the shift register's back-to-back
+   chain, whose stages must be wired Q to D with no cell between.
+5. `sim` (`block/sim.py`, `block/stimulus.py`): Magic's extraction of `6_final.gds`
+   with parasitic capacitances in ngspice at tt and ss (one thread each), driven as
+   `stimulus.txt` says; every sample is compared with Icarus on the routed netlist
+   `6_final.v` with the kit's and the library's Verilog models, and the block's stated
+   behaviour is checked: Release 1's 8-bit pattern read back bit-exact at the parallel
+   and the serial output, the FIFO's tokens leaving in the order they entered, the
+   arbiter granting both requesters in turn and never both.
+
+The Release 1 block (`blocks/release1/release1.v`) is three parts side by side: eight
+`ec_dff_c2mos_1` back to back on one clock; a 4-stage Muller FIFO control whose stage 0
+is `ec_c2a_1`, with the left acknowledge taken from stage 1 so that the asymmetric stage
+behaves as a symmetric one under a sender that waits for it (the Verilog's header says
+why); one `ec_mutex_1`. Its die is six rows high, with a power grid of its own
+(`blocks/release1/pdn.tcl`: the platform's met5 pitch of 27.2 um gives no met5 strap of
+the second net in six rows). `reports/block_r1.md` holds its figures and the command
+and commit that made them.
 
 ## Use the library in ORFS (`orfs/`)
 
@@ -200,9 +250,14 @@ include /path/to/ectype-ring/orfs/ectype_ring.mk
   `ec_dff_ppc603_1`). Set
   `EC_FLIPFLOPS = 0` before the include line to add the library's flip-flops to
   `DONT_USE_CELLS`, for a design that wants only the C-elements and the mutex (which
-  synthesis never infers: instantiate them).
+  synthesis never infers: instantiate them). A design that names the cells it uses
+  (`EC_CELLS = ec_c2_1 ec_mutex_1` before the include line, as `blocks/release1` does)
+  gets the LEFs, GDS and reference SPICE of those alone, so only their sign-offs must
+  have run, and the other cells go to `DONT_USE_CELLS`; a name that is not a cell stops
+  make with one line naming it.
 
-**What it does not do**: time ss and ff during the flow. The other corners' files are
+**What it does not do**: time ss and ff during the flow (`block/timing.py` times a
+block's finished run at the three corners). The other corners' files are
 `lib/ectype_ring__ss_100C_1v60.lib` and `lib/ectype_ring__ff_n40C_1v95.lib` (`EC_LIB_SS`,
 `EC_LIB_FF` in the recipe), named after the kit's own of the same corner, beside which
 they are read. ORFS times several corners through `CORNERS` and `<CORNER>_LIB_FILES`:
@@ -367,9 +422,16 @@ what they break; no option of the product exists to plant one.
 
 ## How long CI takes
 
-`make test` signs off each cell once a run: the tests share one signed-off build of each
-cell (`tests/conftest.py`, `signoff_of`), whose first call starts every cell's sign-off
-side by side, each a process of its own (`python -m signoff.cell CELL CELL ...` does the
+`make test` runs in the mission's order, in one pytest session: the central cells (the
+Release 1 cells of `cells/planned.txt`, and the tests that name no cell), then the
+Release 1 block, then the sequential cells' Liberty arcs, then the further cells
+(`tests/stages.txt` says which test goes where; `tests/ci_order.py` sorts the tests and,
+after a stage in which a test failed, stops the session with a line naming the stage and
+its failed tests, so the later stages do not run; `pytest --collect-only --stages` lists
+each test's stage). It signs off each cell once a run: the tests share one signed-off
+build of each cell (`tests/conftest.py`, `signoff_of`), whose first call starts the
+central cells' sign-offs side by side, each a process of its own, and a further cell's
+when fewer sign-offs run than there are job slots, or when a test asks for it (`python -m signoff.cell CELL CELL ...` does the
 same, and `make library` uses it); planted faults run only the stages they need, on
 copies, and no test characterizes a cell again. The tools of all those processes share
 the run's job slots (Environment, below). Each sign-off writes its stages' wall and CPU

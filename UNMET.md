@@ -34,9 +34,6 @@ Kinds: cell, block, structure, view, proof, planted fault, CI check, next.
 | ec_c3_1 | cell | Release 2: remaining cells | "ec_c3_1" | no folder |
 | ec_latch_1 | cell | Release 2: remaining cells | "ec_latch_1" | no folder |
 | ec_dff_c2mos_2 | cell | Release 2: remaining cells | "ec_dff_c2mos_2" | no folder |
-| Release 1 block: 8-bit shift register | block | Release 1: central cells | "Routed block: 8-bit shift register, a 4-stage C-element FIFO and one arbiter, placed with initialize_floorplan -additional_sites." | the block holds the 4-stage FIFO (ec_c2_1) and one ec_dff_c2mos_1; no shift register |
-| Release 1 block: one arbiter | block | Release 1: central cells | "Routed block: 8-bit shift register, a 4-stage C-element FIFO and one arbiter" | no arbiter: ec_mutex_1 is signed off as a cell, but the block holds only the FIFO and one flip-flop |
-| kit tap, fill and inverter cells in every row | block | Template | "Kit tap, fill and inverter cells are used in every row." | the block checks a kit tap and fill in every single-height row (the double-height row overlaps two of them); no check asks for a kit inverter in every row |
 | self-timed ring of C-elements | structure | Release 3: shuttle structures | "Self-timed ring of C-elements with a selectable token count." | not built |
 | reference inverter ring | structure | Release 3: shuttle structures | "Reference inverter ring from kit cells." | not built |
 | D-to-Clk offset macro | structure | Release 3: shuttle structures | "D-to-Clk offset macro: tapped kit-buffer delay line and mux feeding any DUT flip-flop." | not built |
@@ -46,7 +43,6 @@ Kinds: cell, block, structure, view, proof, planted fault, CI check, next.
 | a one-page datasheet per cell | view | Release 2: timing views | "a one-page datasheet per cell" | none |
 | KLayout XOR against the kit's cells | CI check | CI | "a KLayout XOR of diffusion, poly and first metal finds no cell equal to a kit cell" | not built |
 | stated swing of reduced-swing cells | CI check | CI | "reduced-swing cells must also reach a stated swing" | no such check (no reduced-swing cell yet; ec_dff_saff_1 may be one) |
-| CI order: central cells and block first | CI check | CI | "the central cells and, for row cells, the routed block come first, sequential cells with their Liberty arcs, and more cells only after these pass" | pytest runs every test; no stage stops the later ones when the central cells fail |
 | hold-race test of the hybrid cells | proof | Release 2: timing views | "Hybrid cells (HLFF, SDFF) get a hold-race test: a back-to-back shift pair with zero logic between the stages." | not built |
 | ring period prediction | proof | Release 3: proof | "Ring period predicted post-extraction at both corners." | not built |
 | offset macro's setup match | proof | Release 3: proof | "The offset macro's measured setup matches the cell's Liberty value within the macro's tap step." | not built |
