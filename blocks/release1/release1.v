@@ -1,6 +1,7 @@
 // release1: the Release 1 block of ectype-ring (the mission's "8-bit shift register, a
 // 4-stage C-element FIFO and one arbiter"), every Release 1 cell in one routed design for
-// OpenROAD-flow-scripts with the library's recipe (config.mk). Three independent parts:
+// OpenROAD-flow-scripts with the library's recipe (config.mk). Three parts that share no net
+// but the supplies:
 //
 // Shift register: eight ec_dff_c2mos_1 on one clock, back to back with no logic between
 // the stages; serial in sin, parallel out pout, serial out sout (the last stage through
