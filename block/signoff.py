@@ -23,6 +23,9 @@ is a failure naming it, and the stages after the flow need the flow:
            used compared with the spec
   sim      block/sim.py: ngspice on the Magic-extracted netlist with parasitic
            capacitances at tt and ss, each sample compared with Icarus on 6_final.v
+  cross    block/arrivals.py: the timer's clock-to-output arrival of every clocked
+           output, rise and fall, at tt and ss under the bench's load and edge, against
+           the greatest delay the extracted simulation shows for it
 Writes WORK/block_signoff.json and .txt (and the report file, with --report); exit 0
 when every check passes, 1 otherwise, 3 (`nokit: ...`) without the kit.
 """
@@ -35,13 +38,14 @@ import time
 from collections import Counter
 from pathlib import Path
 
+from block import arrivals, sim, timing
 from common import kit
 from common.paths import BUILD, REPO
 from common.run import ToolError, cpu_seconds
 from orfs.defread import cell_counts, def_rows
 from orfs.run import PLATFORM, cores, ec_check, flow, flow_dir
 
-STAGES = ("flow", "check", "census", "timing", "sim")
+STAGES = ("flow", "check", "census", "timing", "sim", "cross")
 
 
 def design_name(block_dir: Path) -> str:
@@ -137,7 +141,6 @@ class Stages:
 
 
 def signoff(block_dir: Path, work: Path) -> dict:
-    from block import sim, timing        # the two stages' own modules
     block_dir, work = Path(block_dir).resolve(), Path(work).resolve()
     design = design_name(block_dir)
     st = Stages()
@@ -167,6 +170,10 @@ def signoff(block_dir: Path, work: Path) -> dict:
         r["sim"] = st.run("sim", sim.simulate, work, design, block_dir, work / "sim")
         if r["sim"] is not None:
             st.failures += [f"sim: {x}" for x in r["sim"]["failures"]]
+            r["cross"] = st.run("cross", arrivals.cross_check, work, design, block_dir,
+                                work / "sim", work / "cross")
+            if r["cross"] is not None:
+                st.failures += [f"cross: {x}" for x in r["cross"]["failures"]]
     r["stage_seconds"] = st.times
     r["failures"] = st.failures
     r["pass"] = not st.failures and all(s in st.times for s in STAGES)
@@ -215,6 +222,27 @@ def report_lines(r: dict) -> list:
                     for c, v in tim.get("corners", {}).items()], ""]
     if sim:
         lines += [f"- {line}" for line in sim.get("summary", [])] + [""]
+    cross = r.get("cross") or {}
+    if cross:
+        lines += ["The timer's clock-to-output arrival of each clocked output under the "
+                  "bench's load and edge, against the greatest delay of the extracted "
+                  f"simulation (block/arrivals.py: within {100 * arrivals.REL_TOL:g} % or "
+                  f"{1000 * arrivals.ABS_TOL_NS:g} ps):", "",
+                  "| corner | sense | ports | timer ns | simulation, greatest ns | difference |",
+                  "|---|---|---|---|---|---|"]
+        for c, ports in cross["corners"].items():
+            for sense in ("rise", "fall"):
+                rows = [v[sense] for v in ports.values()
+                        if v.get(sense, {}).get("timer") is not None
+                        and v[sense].get("sim_max") is not None]
+                if not rows:
+                    continue
+                t = [v["timer"] for v in rows]
+                m = [v["sim_max"] for v in rows]
+                d = [100 * (v["timer"] / v["sim_max"] - 1) for v in rows]
+                lines.append(f"| {c} | {sense} | {len(rows)} | {min(t):.3f} to {max(t):.3f} | "
+                             f"{min(m):.3f} to {max(m):.3f} | {min(d):+.1f} to {max(d):+.1f} % |")
+        lines.append("")
     lines += ["| stage | wall s | CPU s |", "|---|---|---|",
               *[f"| {s} | {t['wall']:.1f} | {t['cpu']:.1f} |" for s, t in r["stage_seconds"].items()],
               ""]
