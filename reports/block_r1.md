@@ -1,6 +1,6 @@
 # Block release1: sign-off
 
-Made by `python -m block.signoff blocks/release1` at commit 686de18, 2 cores; PASS.
+Made by `python -m block.signoff blocks/release1` at commit fc7fb26, 2 cores; PASS.
 
 - die 51.06 x 27.20 um (1388.8 um2), core 40.02 x 16.32 um (653.1 um2), 6 single rows
 - utilization 0.642 (cells other than tap and fill: 419.2 um2)
@@ -43,15 +43,25 @@ Made by `python -m block.signoff blocks/release1` at commit 686de18, 2 cores; PA
 | ff | ectype_ring__ff_n40C_1v95 | rules.openrcx.sky130A.min.calibre | 3.076 | 0.125 | 0.125 |
 
 - extracted simulation: PASS
-- extraction 6.3 s: 434 transistors, 4412 parasitic capacitors (1322 of 0 F)
-- tt: ngspice 55.3 s, 201 samples, 0 unlike Icarus or undecided
-- ss: ngspice 54.6 s, 201 samples, 0 unlike Icarus or undecided
+- extraction 6.1 s: 434 transistors, 4412 parasitic capacitors (1322 of 0 F)
+- tt: ngspice 58.8 s, 201 samples, 0 unlike Icarus or undecided
+- ss: ngspice 56.1 s, 201 samples, 0 unlike Icarus or undecided
+
+The timer's clock-to-output arrival of each clocked output under the bench's load and edge, against the greatest delay of the extracted simulation (block/arrivals.py: within 15 % or 30 ps):
+
+| corner | sense | ports | timer ns | simulation, greatest ns | difference |
+|---|---|---|---|---|---|
+| tt | rise | 9 | 1.209 to 1.293 | 1.365 to 1.444 | -12.5 to -9.3 % |
+| tt | fall | 9 | 1.025 to 1.105 | 1.128 to 1.228 | -10.8 to -8.3 % |
+| ss | rise | 9 | 2.149 to 2.305 | 2.183 to 2.308 | -4.0 to -0.1 % |
+| ss | fall | 9 | 1.853 to 1.993 | 1.869 to 2.023 | -2.5 to +0.0 % |
 
 | stage | wall s | CPU s |
 |---|---|---|
-| flow | 50.1 | 53.8 |
-| check | 20.8 | 21.3 |
+| flow | 56.5 | 61.1 |
+| check | 22.1 | 22.8 |
 | census | 0.0 | 0.0 |
 | timing | 1.5 | 2.3 |
-| sim | 61.8 | 116.4 |
+| sim | 65.1 | 121.2 |
+| cross | 0.9 | 1.6 |
 
