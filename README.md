@@ -181,7 +181,8 @@ A block is a folder like a design of OpenROAD-flow-scripts: its Verilog,
 may name the cells it uses: `EC_CELLS`), `timing.toml` (the timing spec) and
 `stimulus.txt` (what its extracted netlist is driven with and must do). One program
 signs off any such folder: `python -m block.signoff blocks/release1 [--work DIR]
-[--report FILE]` (`make block` writes `reports/block_r1.md`). Its stages, each timed:
+[--report FILE]` (`make block` writes `reports/block_r1.md`). Its six stages, each
+timed:
 
 1. `flow`: `make finish` of ORFS on the folder's `config.mk`, platform sky130hd. The
    block's `POST_TAPCELL_TCL` (`block/row_inverters.tcl`) fixes one of its kit
@@ -206,6 +207,10 @@ signs off any such folder: `python -m block.signoff blocks/release1 [--work DIR]
    behaviour is checked: Release 1's 8-bit pattern read back bit-exact at the parallel
    and the serial output, the FIFO's tokens leaving in the order they entered, the
    arbiter granting both requesters in turn and never both.
+6. `cross` (`block/arrivals.py`): the timer's clock-to-output arrival of every clocked
+   output, rise and fall, at tt and ss under the bench's load and edge and without
+   derates, against the greatest delay the extracted simulation shows for it, within
+   15 % or 30 ps.
 
 The Release 1 block (`blocks/release1/release1.v`) is three parts side by side: eight
 `ec_dff_c2mos_1` back to back on one clock; a 4-stage Muller FIFO control whose stage 0
