@@ -43,7 +43,7 @@ from common import kit
 from common.paths import BUILD, REPO
 from common.run import ToolError, cpu_seconds
 from orfs.defread import cell_counts, def_rows
-from orfs.run import PLATFORM, cores, ec_check, flow, flow_dir
+from orfs.run import cores, ec_check, flow, flow_dir
 
 STAGES = ("flow", "check", "census", "timing", "sim", "cross")
 
@@ -188,7 +188,7 @@ def ns(v) -> str:
 
 def report_lines(r: dict) -> list:
     """The sign-off as Markdown: what reports/block_r1.md holds."""
-    chk, cen, tim, sim = (r.get(k) or {} for k in ("check", "census", "timing", "sim"))
+    chk, cen, tim, simr = (r.get(k) or {} for k in ("check", "census", "timing", "sim"))
     fig = chk.get("figures") or {}
     lines = [f"# Block {r['design']}: sign-off",
              "",
@@ -220,8 +220,8 @@ def report_lines(r: dict) -> list:
                   *[f"| {c} | {v.get('corner_lib', '')} | {v.get('rc_file', '')} | "
                     f"{ns(v.get('setup_ws'))} | {ns(v.get('hold_ws'))} | {ns(v.get('chain_hold_ws'))} |"
                     for c, v in tim.get("corners", {}).items()], ""]
-    if sim:
-        lines += [f"- {line}" for line in sim.get("summary", [])] + [""]
+    if simr:
+        lines += [f"- {line}" for line in simr.get("summary", [])] + [""]
     cross = r.get("cross") or {}
     if cross:
         lines += ["The timer's clock-to-output arrival of each clocked output under the "

@@ -3,10 +3,8 @@ checks, the row census, and the gates fed their input taken out, garbled or just
 their limits. Timing is tests/test_block_timing.py, the extracted simulation
 tests/test_block_sim.py; all three read the one session run (conftest.release1).
 """
-import json
 import re
 import shutil
-import subprocess
 
 import klayout.db as db
 import pytest
