@@ -42,7 +42,7 @@ OpenROAD/OpenSTA, Icarus Verilog and the sky130A kit at `$PDK_ROOT`, as on the
 
 ```
 make library    # every cell through sign-off, its views and reports (harness included), the routed block and the ORFS test design
-make test       # the test suite, planted faults included (39 minutes on 2 cores at 593c900, fresh venv included: How long CI takes)
+make test       # the test suite, planted faults included (52 minutes on 2 cores at 0a4b532: How long CI takes)
 ```
 
 Both first make the project's venv (`.venv`, Python 3.11, Hdl21 7.0.0 with
@@ -450,7 +450,17 @@ sign-off CPU of its kind, the rest of the session held at today's, over the sess
 own use of its 2 cores. The record must come from a whole, passing suite on 2 cores
 (`taskset -c 0,1 make test`).
 
-Measured at 593c900 (five cells, min_pulse_width and the race test in): `CI=true bash
+Measured at 0a4b532 (five cells, the Release 1 block and the CI order in):
+`taskset -c 2,3 .venv/bin/python -m pytest -q -p no:cacheprovider --durations=120 tests`
+on a fresh clone with a copy of `shared/` beside it and an empty HOME, nothing else
+running: 52 min 10 s, 2347 tests passed, 88.9 min of CPU (use 0.85). The Release 1
+block's stage took about 4 minutes of it (its sign-off 137 s, the planted faults and
+checks the rest). The projection from that run's record: 96.1 minutes on 2 cores for
+the mission's 13 cells, past the project's goal of 45 (`UNMET.md`). A flip-flop's
+sign-off took 11.7 min of CPU there, 8.4 at 593c900 with the same stages: CPU seconds of
+the same work differ from run to run on this machine.
+
+Earlier, at 593c900 (five cells, min_pulse_width and the race test in): `CI=true bash
 .ci/run` on a fresh clone with a copy of `shared/` beside it and an empty HOME, on 2 cores
 (`taskset -c 0,1`, nothing else running): 38 min 41 s, 38 min 0 s of them pytest, 1985
 tests passed, 63.9 min of CPU. The projection from that run's record: 70.2 minutes on 2
