@@ -239,26 +239,11 @@ TIMER_REQUIRED = (("libs", "EC_LIB"), ("units", "EC_UNITS"), ("clocks", "EC_CLOC
 
 
 def read_timer_log(text: str, where) -> dict:
-    """The EC_ lines of block/arrivals.tcl. A line that does not parse, an EC_ line of no
-    known kind, a line after EC_DONE or a kind of line missing is a ToolError naming the
-    log (where) and line."""
-    out = dict(libs=[], clocks={}, rcx=[], loads={}, slews={}, arrivals={}, log=str(where))
-    for n, line in enumerate(text.splitlines(), 1):
-        f = line.split()
-        if not f or not f[0].startswith("EC_"):
-            continue
-        try:
-            if out.get("done"):
-                raise ValueError("after EC_DONE")
-            if f[0] not in TIMER_LINES:
-                raise ValueError(f"no line kind {f[0]}")
-            TIMER_LINES[f[0]](out, f)
-        except ValueError as e:
-            raise ToolError(f"{where}:{n}: unparsed line '{line.strip()}' ({e})")
-    missing = [tag for key, tag in TIMER_REQUIRED if key not in out or out[key] in ([], {})]
-    if missing:
-        raise ToolError(f"{where}: arrivals.tcl printed no {', '.join(missing)}")
-    return out
+    """The EC_ lines of block/arrivals.tcl (timing.read_ec_lines: a line that does not
+    parse, of no known kind, after EC_DONE, or a kind missing is a ToolError)."""
+    return timing.read_ec_lines(text, where, TIMER_LINES, TIMER_REQUIRED,
+                                dict(libs=[], clocks={}, rcx=[], loads={}, slews={},
+                                     arrivals={}, log=str(where)), "arrivals.tcl")
 
 
 def load_timer_log(path) -> dict:

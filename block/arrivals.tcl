@@ -24,6 +24,8 @@
 #                               derate really was taken out
 #   EC_DONE                     the last line: everything above was printed
 
+source [file join [file dirname [info script]] rcx.tcl]
+
 proc ns_or_none {value} {
   if {$value eq "" || [string is double -strict $value] == 0 || abs($value) > 1e20} {
     return NONE
@@ -45,15 +47,7 @@ proc extract {rules spef tmp} {
   # the same extraction as the timing stage's (block/corner_sta.tcl): OpenRCX with the
   # corner's rule file, its own log line naming the file it read, then the timer reads
   # the parasitics back from the SPEF
-  define_process_corner -ext_model_index 0 X
-  tee -file $tmp -quiet [list extract_parasitics -ext_model_file $rules]
-  set f [open $tmp]
-  foreach line [split [read $f] "\n"] {
-    if {[regexp {RCX-0435\] Reading extraction model file (\S+)} $line -> path]} {
-      puts "EC_RCX $path"
-    }
-  }
-  close $f
+  rcx_extract $rules $tmp
   write_spef $spef
   read_spef $spef
 }

@@ -23,6 +23,8 @@
 #   EC_DRV slew cap            max_transition and max_capacitance violations (counts)
 #   EC_DONE                    the last line: everything above was printed
 
+source [file join [file dirname [info script]] rcx.tcl]
+
 proc ns_or_inf {value} {
   # an untimed pin has an infinite slack, printed as INF so it is never read as a number
   if {$value eq "" || [string is double -strict $value] == 0 || abs($value) > 1e20} {
@@ -47,15 +49,7 @@ proc print_libraries {} {
 proc extract {rules spef tmp} {
   # OpenRCX needs a process corner before it extracts; its own log line names the rule
   # file it read, kept by tee and printed as EC_RCX
-  define_process_corner -ext_model_index 0 X
-  tee -file $tmp -quiet [list extract_parasitics -ext_model_file $rules]
-  set f [open $tmp]
-  foreach line [split [read $f] "\n"] {
-    if {[regexp {RCX-0435\] Reading extraction model file (\S+)} $line -> path]} {
-      puts "EC_RCX $path"
-    }
-  }
-  close $f
+  rcx_extract $rules $tmp
   set total 0.0
   foreach net [[ord::get_db_block] getNets] {
     if {[$net isSpecial]} { continue }

@@ -528,11 +528,11 @@ REQUIRED_LINES = (("libs", "EC_LIB"), ("units", "EC_UNITS"), ("clocks", "EC_CLOC
                   ("slew_violations", "EC_DRV"), ("done", "EC_DONE"))
 
 
-def read_corner(text: str, where) -> dict:
-    """The EC_ lines of block/corner_sta.tcl. A line that does not parse, an EC_ line of
-    no known kind, a line after EC_DONE or a kind of line missing is a ToolError naming
-    the log (where) and line."""
-    out = dict(libs=[], clocks={}, ports={}, rcx=[], regs=[], chain_nets={}, log=str(where))
+def read_ec_lines(text: str, where, kinds: dict, required, out: dict, script: str) -> dict:
+    """The EC_ lines a Tcl script of ours printed, into out: each kind's reader (kinds:
+    tag -> reader(out, fields)) files its line. A line that does not parse, an EC_ line
+    of no known kind, a line after EC_DONE or a required kind of line missing
+    (required: (key of out, tag) pairs) is a ToolError naming the log (where) and line."""
     for n, line in enumerate(text.splitlines(), 1):
         f = line.split()
         if not f or not f[0].startswith("EC_"):
@@ -540,15 +540,22 @@ def read_corner(text: str, where) -> dict:
         try:
             if out.get("done"):
                 raise ValueError("after EC_DONE")
-            if f[0] not in READBACK:
+            if f[0] not in kinds:
                 raise ValueError(f"no line kind {f[0]}")
-            READBACK[f[0]](out, f)
+            kinds[f[0]](out, f)
         except ValueError as e:
             raise ToolError(f"{where}:{n}: unparsed line '{line.strip()}' ({e})")
-    missing = [tag for key, tag in REQUIRED_LINES if key not in out or out[key] in ([], {})]
+    missing = [tag for key, tag in required if key not in out or out[key] in ([], {})]
     if missing:
-        raise ToolError(f"{where}: corner_sta.tcl printed no {', '.join(missing)}")
+        raise ToolError(f"{where}: {script} printed no {', '.join(missing)}")
     return out
+
+
+def read_corner(text: str, where) -> dict:
+    """The EC_ lines of block/corner_sta.tcl (read_ec_lines)."""
+    return read_ec_lines(text, where, READBACK, REQUIRED_LINES,
+                         dict(libs=[], clocks={}, ports={}, rcx=[], regs=[], chain_nets={},
+                              log=str(where)), "corner_sta.tcl")
 
 
 def worst(values) -> float:
