@@ -195,7 +195,9 @@ timed:
 4. `timing` (`block/timing.py`, `block/corner_sta.tcl`): OpenROAD's timer on
    `6_final.odb` at tt, ss and ff, each with the kit's and the library's Liberty of that
    corner and parasitics extracted by OpenRCX with the kit's rule file of that corner
-   (`rules.openrcx.sky130A.{nom,max,min}.calibre`); the SDC the flow wrote
+   (`rules.openrcx.sky130A.{nom,max,min}.calibre`: tt with nominal RC, ss with
+   maximum, ff with minimum; the program's own table, `FLOW_RC`, which the spec's
+   corner-RC pairs must equal); the SDC the flow wrote
    (`6_final.sdc`), and the libraries and rule file each run reports having read, are
    compared with `timing.toml`; setup met where the spec asks it (ss), hold where it
    asks it (tt, ff), on every register pin and on the shift register's back-to-back
