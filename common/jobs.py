@@ -61,3 +61,21 @@ def slot(folder=None, count=None):
                 f.close()
             return
         time.sleep(POLL)
+
+
+def free_slots(folder=None, count=None):
+    """How many of the slots no one holds at this moment (each tried and let go at
+    once): the test session's background work starts more only where one stands free."""
+    folder = Path(folder) if folder else slots_folder()
+    count = count or len(cpus())
+    folder.mkdir(parents=True, exist_ok=True)
+    free = 0
+    for k in range(count):
+        with open(folder / f"slot.{k}", "a") as f:
+            try:
+                fcntl.flock(f, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                continue
+            fcntl.flock(f, fcntl.LOCK_UN)
+            free += 1
+    return free

@@ -222,8 +222,13 @@ class Signoff:
 
     def run(self, only=None):
         """Run the stages (or those in only) in order; return [(stage, wall s, CPU s)],
-        also written to stage_times.txt."""
+        also written to stage_times.txt, a line added as each stage passes."""
         times = []
+        log = self.out / "stage_times.txt"
+        # written again after every stage, so that work waiting on a stage (the test
+        # session's background jobs, tests/background.py) starts as soon as it is done;
+        # a file of an earlier run must never read as this run's progress
+        log.unlink(missing_ok=True)
         for name in self.stages():
             if only and name not in only:
                 continue
@@ -238,9 +243,8 @@ class Signoff:
                 # fails with the tool's own message, never a traceback
                 raise StageFailed(f"{name}: {e}") from e
             times.append((name, time.time() - t0, cpu_seconds() - c0))
+            write_atomic(log, "".join(f"{n} {t:.2f} {c:.2f}\n" for n, t, c in times))
             print(f"[{self.cell}] {name} ok ({times[-1][1]:.1f} s)", flush=True)
-        (self.out / "stage_times.txt").write_text(
-            "".join(f"{n} {t:.2f} {c:.2f}\n" for n, t, c in times))
         return times
 
 

@@ -22,12 +22,11 @@ message naming the stage and its failed tests; the run exits non-zero (pytest's 
 interrupted). --stages prints each item's stage, the count of each stage, the modules
 split across stages and the module fixtures a split sets up more than once.
 
-Starts is when each cell's sign-off starts (tests/conftest.py signoff_of): the central
-cells' first, the further cells' once a job slot would otherwise stand idle.
+When each cell's sign-off starts is tests/background.py's (the central cells' at the end
+of collection, the further cells' once a job slot stands idle).
 """
 import fnmatch
 import re
-import threading
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -348,61 +347,3 @@ def stop_message(stage, failed, later):
     n = len(failed)
     return (f"stage '{stage}' failed ({n} test{'s' if n != 1 else ''}: {', '.join(failed)}): "
             f"the later stages did not run ({', '.join(later)})")
-
-
-class Starts:
-    """When each cell's background sign-off starts. The first request starts the sign-off
-    of every central cell at once; each further cell's waits until fewer sign-offs run
-    than the run has job slots (`slots`), and starts at once when a test requests it.
-    The job slots (common/jobs.py) go to whichever tool asks first, with no queue: a
-    further cell started beside the central ones would take slots from them from its
-    first tool on, while held back until a slot would stand idle it takes none.
-
-    start(cell) returns the process (poll(), wait()); a thread per process waits for
-    its end to start the next waiting cell. close() ends the starting and returns every
-    process started, for the caller to stop."""
-
-    def __init__(self, cells, central, slots, start):
-        self.cells, self.central, self.slots, self.start = list(cells), central, slots, start
-        self.started, self.waiting, self.threads = {}, [], []
-        self.begun, self.open = False, True
-        self.lock = threading.Lock()
-
-    def process(self, cell):
-        """The sign-off process of cell, started now if it was not."""
-        with self.lock:
-            if not self.begun:
-                self.begun = True
-                central = [c for c in self.cells if self.central(c)]
-                for c in central:
-                    self._start(c)
-                self.waiting = [c for c in self.cells if c not in central]
-                self._fill()
-            if cell not in self.started:
-                if cell in self.waiting:
-                    self.waiting.remove(cell)
-                self._start(cell)
-            return self.started[cell]
-
-    def close(self):
-        with self.lock:
-            self.open = False
-            return list(self.started.values())
-
-    def _start(self, cell):
-        p = self.started[cell] = self.start(cell)
-        t = threading.Thread(target=self._ended, args=(p,), daemon=True)
-        self.threads.append(t)
-        t.start()
-
-    def _ended(self, p):
-        p.wait()
-        with self.lock:
-            self._fill()
-
-    def _fill(self):
-        """Start waiting cells, in library order, while fewer sign-offs run than slots."""
-        running = sum(p.poll() is None for p in self.started.values())
-        while self.open and self.waiting and running < self.slots:
-            self._start(self.waiting.pop(0))
-            running += 1

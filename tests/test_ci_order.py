@@ -4,12 +4,11 @@ plugin as tests/conftest.py, over fake stages, a fake cells/planned.txt and fake
 folders. A failure in a stage stops the session after that stage's last test and names
 the stage and its tests; a passing run runs every stage in order; a test naming a cell of
 another release runs in the last stage; the stages file and the release list fed missing,
-garbled or stale lines fail with FILE:LINE. The sign-offs' start order (ci_order.Starts)
-on fake processes."""
+garbled or stale lines fail with FILE:LINE. When the sign-offs start is
+tests/background.py's (tests/test_background.py)."""
 import re
 import subprocess
 import sys
-import threading
 from pathlib import Path
 
 import pytest
@@ -409,91 +408,3 @@ def test_the_suites_own_stages_file_reads(tmp_path):
     releases = ci_order.read_releases(REPO / "cells" / "planned.txt", REPO / "cells")
     assert {c for c, r in releases.items() if r == 1} == {
         "ec_c2_1", "ec_c2a_1", "ec_dff_c2mos_1", "ec_mutex_1"}
-
-
-# ---------------------------------------------------------------- the sign-offs' start order
-
-class FakeProcess:
-    """A sign-off process that runs until end() is called."""
-
-    def __init__(self, cell):
-        self.cell, self.done = cell, threading.Event()
-
-    def end(self):
-        self.done.set()
-
-    def poll(self):
-        return 0 if self.done.is_set() else None
-
-    def wait(self):
-        self.done.wait()
-        return 0
-
-
-def starts(slots=2, cells=("c1", "f1", "c2", "c3", "f2")):
-    log = []
-
-    def start(cell):
-        log.append(cell)
-        return FakeProcess(cell)
-    return ci_order.Starts(cells, lambda c: c.startswith("c"), slots, start), log
-
-
-def ended(s, cell):
-    """cell's process ends; its waiting thread has started what it starts."""
-    p = s.started[cell]
-    p.end()
-    s.threads[list(s.started).index(cell)].join()
-
-
-@pytest.fixture
-def finish():
-    """Every fake process a test started ends with the test, and its thread with it."""
-    made = []
-    yield made.append
-    for s in made:
-        s.close()
-        for p in list(s.started.values()):
-            p.end()
-        for t in s.threads:
-            t.join()
-
-
-def test_central_cells_start_first_and_further_cells_when_a_slot_would_idle(finish):
-    """Three central sign-offs on two slots: the further ones wait until one central is
-    left running (fewer than the slots), then start one at a time in library order."""
-    s, log = starts()
-    finish(s)
-    s.process("c2")
-    assert log == ["c1", "c2", "c3"]
-    ended(s, "c1")
-    assert log == ["c1", "c2", "c3"]            # two still run: as many as the slots
-    ended(s, "c3")
-    assert log == ["c1", "c2", "c3", "f1"]      # one left: f1 fills the slot
-    ended(s, "c2")
-    assert log == ["c1", "c2", "c3", "f1", "f2"]
-
-
-def test_a_requested_further_cell_starts_at_once(finish):
-    s, log = starts()
-    finish(s)
-    s.process("c1")
-    s.process("f2")
-    assert log == ["c1", "c2", "c3", "f2"] and s.waiting == ["f1"]
-
-
-def test_a_first_request_for_a_further_cell_starts_the_central_ones_too(finish):
-    s, log = starts(slots=8)
-    finish(s)
-    s.process("f2")
-    assert log == ["c1", "c2", "c3", "f1", "f2"]     # eight slots: nothing waits
-
-
-def test_nothing_starts_after_close(finish):
-    s, log = starts()
-    finish(s)
-    s.process("c1")
-    procs = s.close()
-    for c in ("c1", "c2", "c3"):
-        ended(s, c)
-    assert log == ["c1", "c2", "c3"] and [p.cell for p in procs] == log

@@ -14,6 +14,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
+import background
 from common import description, kit
 from common.paths import REPO
 from harness import handshake as hs
@@ -369,18 +370,25 @@ def test_one_corner_failing_fails_the_run(tmp_path, monkeypatch, failing):
 
 # ---------------------------------------------------------------- the real cells, tt and ss
 
-@pytest.fixture(scope="module")
-def real(tmp_path_factory):
-    """Both cells signed off, then the harness on each extraction at tt and ss (one
-    session per corner, two at a time) into a folder of the test's own."""
-    from conftest import signoff_of   # the instance pytest loaded: one sign-off per session
-    root = tmp_path_factory.mktemp("handshake")
+@background.fixture(needs=[(c, "extract") for c in CELLS])
+def real_runs(folder):
+    """The harness on each cell's extraction at tt and ss (one session per corner, two at
+    a time) into a folder of its own, in the background as soon as the extractions exist
+    (tests/background.py)."""
     out = {}
     for cell in CELLS:
-        signoff_of(cell)
-        for r in hs.run_cell(cell, list(CORNERS), root=root):
+        for r in hs.run_cell(cell, list(CORNERS), root=folder):
             out[(cell, r["corner"])] = r
-    return root, out
+    return folder, out
+
+
+@pytest.fixture(scope="module")
+def real(real_runs):
+    """real_runs, both cells signed off."""
+    from conftest import signoff_of   # the instance pytest loaded: one sign-off per session
+    for cell in CELLS:
+        signoff_of(cell)
+    return real_runs
 
 
 def test_runs_write_their_results(real):

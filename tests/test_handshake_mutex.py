@@ -13,6 +13,8 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
+import background
+
 from common import description, kit
 from common.paths import REPO
 from harness import handshake as hs
@@ -413,12 +415,19 @@ def test_missing_input_one_line(tmp_path, args, words):
 
 # ---------------------------------------------------------------- the real cell, tt and ss
 
+@background.fixture(needs=[(CELL, "extract")])
+def real_runs(folder):
+    """The harness on the extraction at tt and ss, in the background as soon as it exists
+    (tests/background.py)."""
+    return folder, {r["corner"]: r for r in hs.run_cell(CELL, list(CORNERS), root=folder)}
+
+
 @pytest.fixture(scope="module")
-def real(tmp_path_factory):
+def real(real_runs):
+    """real_runs, the cell signed off."""
     from conftest import signoff_of   # one sign-off per pytest session
-    root = tmp_path_factory.mktemp("handshake_mutex")
     signoff_of(CELL)
-    return root, {r["corner"]: r for r in hs.run_cell(CELL, list(CORNERS), root=root)}
+    return real_runs
 
 
 def test_real_figures(real):

@@ -13,6 +13,8 @@ from types import SimpleNamespace
 
 import pytest
 
+import background
+
 from common.paths import REPO
 from harness import checks, power, recheck, report
 from harness.sweep import Counts, Point, SweepError, find
@@ -747,11 +749,12 @@ def test_nokit(tmp_path, env):
 
 # ---------------------------------------------------------------- dfxtp_1, tt and ss
 
-@pytest.fixture(scope="module")
-def dfxtp(tmp_path_factory):
+@background.fixture()
+def dfxtp(folder):
     """The harness on the kit's dfxtp_1: its Magic extraction and its bare
-    netlist, at tt and ss (four sessions, two at a time)."""
-    build = tmp_path_factory.mktemp("harness") / "build"
+    netlist, at tt and ss (four sessions, two at a time), in the background from the
+    session's start (it reads no sign-off; tests/background.py)."""
+    build = folder / "build"
     r = cli([DFF, "--corners", "tt,ss"], build)
     print(r.stdout[-6000:])
     out = build / "harness" / DFF
@@ -838,14 +841,21 @@ def test_committed_report_matches_a_fresh_run(dfxtp):
 C2MOS = "ec_dff_c2mos_1"
 
 
-@pytest.fixture(scope="module")
-def c2mos():
+@background.fixture(needs=[(C2MOS, "extract")])
+def c2mos_runs(folder):
     """The harness on ec_dff_c2mos_1's signed-off extraction at tt and ss (into the
-    build folder, where `make reports` puts it)."""
-    import conftest
+    build folder, where `make reports` puts it).
+    In the background as soon as the extraction exists (tests/background.py)."""
     from harness import bench, run
-    conftest.signoff_of(C2MOS)
     return {r["corner"]: r for r in run.run_cell(C2MOS, ["tt", "ss"], bench.Spec())}
+
+
+@pytest.fixture(scope="module")
+def c2mos(c2mos_runs):
+    """c2mos_runs, the cell signed off."""
+    import conftest
+    conftest.signoff_of(C2MOS)
+    return c2mos_runs
 
 
 def test_c2mos_agrees_with_its_independent_resimulation(c2mos):
@@ -857,13 +867,20 @@ def test_c2mos_agrees_with_its_independent_resimulation(c2mos):
 PPC = "ec_dff_ppc603_1"
 
 
-@pytest.fixture(scope="module")
-def ppc603():
-    """The harness on ec_dff_ppc603_1's signed-off extraction at tt and ss."""
-    import conftest
+@background.fixture(needs=[(PPC, "extract")])
+def ppc603_runs(folder):
+    """The harness on ec_dff_ppc603_1's signed-off extraction at tt and ss.
+    In the background as soon as the extraction exists (tests/background.py)."""
     from harness import bench, run
-    conftest.signoff_of(PPC)
     return {r["corner"]: r for r in run.run_cell(PPC, ["tt", "ss"], bench.Spec())}
+
+
+@pytest.fixture(scope="module")
+def ppc603(ppc603_runs):
+    """ppc603_runs, the cell signed off."""
+    import conftest
+    conftest.signoff_of(PPC)
+    return ppc603_runs
 
 
 def test_ppc603_agrees_with_its_independent_resimulation(ppc603):

@@ -21,6 +21,7 @@ import subprocess
 
 import pytest
 
+import background
 import conftest
 from orfs.defread import double_height_placement
 from common.paths import BUILD, REPO
@@ -56,18 +57,39 @@ def flow_and_check(design, work, decks=False, config=None, env_extra=None):
     return r
 
 
-@pytest.fixture(scope="module")
-def cells_run(views):
+# each flow reads every cell's GDS and reference SPICE (their sign-offs' lvs stage): it
+# runs in the background as soon as those exist (tests/background.py); its tests wait for
+# the sign-offs too (views)
+FLOW_NEEDS = [(c, "lvs") for c in conftest.LIBRARY]
+
+
+@background.fixture(needs=FLOW_NEEDS)
+def cells_flow(folder):
     return flow_and_check("ec_cells", WORK / "ec_cells", decks=True)
 
 
 @pytest.fixture(scope="module")
-def gcd_run(views):
+def cells_run(views, cells_flow):
+    return cells_flow
+
+
+@background.fixture(needs=FLOW_NEEDS)
+def gcd_flow(folder):
     return flow_and_check("gcd", WORK / "gcd")
 
 
 @pytest.fixture(scope="module")
-def no_hooks_run(views):
+def gcd_run(views, gcd_flow):
+    return gcd_flow
+
+
+@pytest.fixture(scope="module")
+def no_hooks_run(views, no_hooks_flow):
+    return no_hooks_flow
+
+
+@background.fixture(needs=FLOW_NEEDS)
+def no_hooks_flow(folder):
     """Deliberate test bug: ec_cells through a copy of the recipe with its PDN hooks taken
     out (the patch); EC_HOME points the copy at the library. ORFS's own final report
     may stop the first `make finish` on the supplies' connectivity (PSM-0069); a second

@@ -1,6 +1,7 @@
-"""The CI projection (bench/projection.py) on made-up records: its arithmetic, and the
-records it refuses (none, garbled, of part of the suite, failed, not on 2 cores, a
-planned kind never measured). It prints figures and gates nothing."""
+"""The CI projection (bench/projection.py) on made-up records: its arithmetic with the
+planned blocks, the heaviest tests and each kind's stage costs it prints, and the records
+it refuses (none, garbled, of part of the suite, failed, not on 2 cores, a planned kind
+never measured, no block measured). It prints figures and gates nothing."""
 import json
 import subprocess
 import sys
@@ -17,22 +18,69 @@ def record(**change):
          "signoffs": {"ff_a": {"kind": "flip-flop", "wall": 600.0, "cpu": 900.0},
                       "c_a": {"kind": "state-holding", "wall": 100.0, "cpu": 100.0},
                       "c_b": {"kind": "state-holding", "wall": 100.0, "cpu": 300.0},
-                      "m_a": {"kind": "arbiter", "wall": 200.0, "cpu": 280.0}}}
+                      "m_a": {"kind": "arbiter", "wall": 200.0, "cpu": 280.0}},
+         "blocks": {"release1": {"cpu": 200.0}}}
     r.update(change)
     return r
 
 
 def test_projection_arithmetic():
-    """Kind cost = the mean of its cells; the rest = CPU less the sign-offs; the cells at
-    their kind's cost; minutes = (rest + cells) / (2 x use), use = CPU / (2 x wall)."""
+    """Kind cost = the mean of its cells; the rest = CPU less the sign-offs and the built
+    blocks; the cells at their kind's cost, a block not built at the built ones' mean;
+    minutes = (rest + cells + blocks) / (2 x use), use = CPU / (2 x wall)."""
     planned = {"a": "flip-flop", "b": "flip-flop", "c": "state-holding", "d": "arbiter"}
-    p = pj.project(record(), planned)
+    p = pj.project(record(), planned, ["release1", "ring", "macro"])
     assert p["cost"] == {"flip-flop": 900.0, "state-holding": 200.0, "arbiter": 280.0}
-    assert p["rest"] == pytest.approx(2880 - 1580)
+    assert p["rest"] == pytest.approx(2880 - 1580 - 200)
     assert p["cells"] == pytest.approx(2 * 900 + 200 + 280)
+    assert p["blocks"] == {"release1": 200.0, "ring": 200.0, "macro": 200.0}
     assert p["use"] == pytest.approx(2880 / 3600)
-    assert p["minutes"] == pytest.approx((1300 + 2280) / (2 * 0.8) / 60)
+    assert p["minutes"] == pytest.approx((1100 + 2280 + 600) / (2 * 0.8) / 60)
     assert p["count"] == {"flip-flop": 2, "state-holding": 1, "arbiter": 1}
+
+
+def test_a_built_block_counts_at_its_own_cost_the_others_at_the_mean():
+    r = record(blocks={"release1": {"cpu": 200.0}, "ring": {"cpu": 400.0}})
+    p = pj.project(r, {"a": "flip-flop"}, ["release1", "ring", "macro"])
+    assert p["blocks"] == {"release1": 200.0, "ring": 400.0, "macro": 300.0}
+    assert p["rest"] == pytest.approx(2880 - 1580 - 600)
+
+
+def test_planned_blocks_without_a_measured_block_are_refused():
+    with pytest.raises(pj.ProjectionError, match="no block's cost"):
+        pj.project(record(blocks={}), {"a": "flip-flop"}, ["release1"])
+
+
+def test_the_planned_blocks_file_reads_and_refuses_bad_lines(tmp_path):
+    assert pj.read_planned_blocks(REPO / "blocks" / "planned.txt") == [
+        "release1", "reference_ring", "offset_macro", "selftimed_ring", "mutex_skew_macro",
+        "dut_array"]
+    bad = tmp_path / "planned.txt"
+    for text in ("release1 1\nring\n", "release1 1\nrelease1 3\n", "ring three\n"):
+        bad.write_text(text)
+        with pytest.raises(pj.ProjectionError, match=r"planned.txt:\d+: expected: NAME RELEASE"):
+            pj.read_planned_blocks(bad)
+    with pytest.raises(pj.ProjectionError, match="cannot read"):
+        pj.read_planned_blocks(tmp_path / "none.txt")
+
+
+def test_heaviest_tests_are_the_most_cpu_in_either_order():
+    """Two tests of unequal CPU given in both orders: the larger first (the CPU of their
+    own, not the wall)."""
+    a = {"wall": 5.0, "cpu": 90.0, "stage": "s"}
+    b = {"wall": 50.0, "cpu": 10.0, "stage": "s"}
+    for times in ({"a": a, "b": b}, {"b": b, "a": a}):
+        tests, _ = pj.heaviest(record(test_times=times), n=1)
+        assert tests == [("a", a)]
+
+
+def test_stage_cpu_is_each_kinds_mean_in_either_order():
+    for x, y in ((10.0, 30.0), (30.0, 10.0)):
+        r = record(signoffs={"c_a": {"kind": "state-holding", "cpu": 0, "wall": 0,
+                                     "stages": {"liberty": {"cpu": x, "wall": 1}}},
+                             "c_b": {"kind": "state-holding", "cpu": 0, "wall": 0,
+                                     "stages": {"liberty": {"cpu": y, "wall": 1}}}})
+        assert pj.stage_cpu_by_kind(r) == {"state-holding": {"liberty": 20.0}}
 
 
 def test_kind_cost_is_the_mean_in_either_order():

@@ -20,9 +20,10 @@ from types import SimpleNamespace
 import hdl21
 import pytest
 
+import background
 import conftest
 from common import description
-from common.paths import REPO, REPORTS, cell_src
+from common.paths import REPO, REPORTS, cell_build, cell_src
 from harness import race
 from signoff import spicebench as sb
 from signoff.cell import Signoff
@@ -613,14 +614,15 @@ def pex():
     return conftest.signoff_of(CELL).out / f"{CELL}.pex.spice"
 
 
-@pytest.fixture(scope="module")
-def runs(tmp_path_factory):
+@background.fixture(needs=[(c, "extract") for c in FLIPFLOPS])
+def runs(folder):
     """One race run (the search and the re-check, a session each) per cell and corner,
-    shared by the tests below: every flip-flop of the library on its signed-off
+    shared by the tests below, in the background as soon as the flip-flops' extractions
+    exist (tests/background.py): every flip-flop of the library on its signed-off
     extraction and dfxtp_1 on the harness's extraction of the kit GDS, at tt, ss and ff.
-    The table printed holds each run's transients and ngspice CPU seconds."""
-    pexes = {c: conftest.signoff_of(c).out / f"{c}.pex.spice" for c in FLIPFLOPS}
-    folder = tmp_path_factory.mktemp("race")
+    The table printed (in the job's log) holds each run's transients and ngspice CPU
+    seconds."""
+    pexes = {c: cell_build(c) / f"{c}.pex.spice" for c in FLIPFLOPS}
     out = race.run_cells(FLIPFLOPS + [KIT_FF], list(race.CORNERS), folder)
     print(race.table(out))
     return SimpleNamespace(out=out, pexes=pexes, folder=folder)
@@ -646,6 +648,7 @@ def check_run(o, folder, cell):
 def test_race_gate_on_the_signed_off_extraction(runs, cell):
     """The gate: the flip-flop's signed-off extraction passes at skew 0 at tt, ss and ff
     and the independent re-check agrees at each."""
+    conftest.signoff_of(cell)           # the extraction the runs read is signed off
     o = runs.out[cell]
     assert o["source"] == "signed-off" and Path(o["netlist"]) == runs.pexes[cell]
     check_run(o, runs.folder, cell)
