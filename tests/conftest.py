@@ -86,6 +86,8 @@ def pytest_collection_finish(session):
     if session.config.option.collectonly:
         return
     wanted = set().union(*(background.jobs_of(i) for i in session.items)) if session.items else set()
+    if _whole(session):                 # every cell's sign-off is read by some test
+        wanted |= {f"signoff {c}" for c in LIBRARY}
     SCHEDULER.begin(first=CENTRAL if _whole(session) else [],
                     wanted=sorted(wanted, key=list(SCHEDULER.jobs).index))
 
