@@ -294,12 +294,12 @@ def fixture(needs=(), scope="module"):
                           result=lambda: pickle.loads(out.read_bytes()),
                           before=lambda: out.unlink(missing_ok=True)))
 
-        @pytest.fixture(scope=scope, name=fn.__name__)
         def wrapper():
             return SCHEDULER.result(name)
+        # on the function itself: the fixture's definition (FixtureDef.func) is this
         wrapper.background_job = name
         wrapper.__doc__ = fn.__doc__
-        return wrapper
+        return pytest.fixture(scope=scope, name=fn.__name__)(wrapper)
     return deco
 
 

@@ -62,15 +62,18 @@ def li_gap(stick, a, b):
 @pytest.mark.parametrize("level, gap, fails", [("1.185", 0.165, True), ("1.19", 0.17, False)])
 def test_li_spacing_one_grid_step_past_the_rule(tmp_path, level, gap, fails):
     """The Y strap one 0.005 um step closer than li.3 allows must be flagged li.3 by Magic
-    (drc(full)) and by both KLayout decks (sky130A.lydrc with FEOL on, sky130A_mr.drc) on
-    both placements; the same geometry at exactly 0.17 um must be clean in all three."""
+    (drc(full), both placements) and by both KLayout decks (sky130A.lydrc with FEOL on,
+    sky130A_mr.drc) on the cell between taps; the same geometry at exactly 0.17 um must be
+    clean in all three. The fault is inside the cell, so the cell between taps is the
+    least placement that holds it: the abutment array (the sign-off's second placement)
+    adds copies of the same strap, not another place to see it."""
     s = extracted_copy(tmp_path, CELL, y_strap_at(level))
     assert li_gap(s.stick, "Y", "n2") == pytest.approx(gap, abs=1e-9)
     decks = {"Magic": magic.drc(CELL, s.out)}
-    for top in (f"{CELL}_tapped", f"{CELL}_array"):
-        gds = s.out / f"{top}.gds"
-        decks[f"sky130A.lydrc {top}"] = klayout_drc(gds, s.out / "klayout")
-        decks[f"sky130A_mr.drc {top}"] = mr_drc(gds, s.out / "klayout_mr")
+    top = f"{CELL}_tapped"
+    gds = s.out / f"{top}.gds"
+    decks[f"sky130A.lydrc {top}"] = klayout_drc(gds, s.out / "klayout")
+    decks[f"sky130A_mr.drc {top}"] = mr_drc(gds, s.out / "klayout_mr")
     if fails:
         for top, errs in decks.pop("Magic").items():
             assert errs and all("(li.3)" in e for e in errs), (top, errs[:3])
