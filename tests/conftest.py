@@ -1,5 +1,6 @@
 import json
 import os
+import signal
 import subprocess
 import sys
 import time
@@ -45,6 +46,13 @@ def pytest_addoption(parser):
 
 def pytest_configure(config):
     config.pluginmanager.register(CI, "ci_order")
+    # a session ended by SIGTERM (a CI time-out, a user) ends as one stopped by Ctrl-C:
+    # pytest_sessionfinish runs and stops the background jobs' process groups with it
+    signal.signal(signal.SIGTERM, _interrupted)
+
+
+def _interrupted(signum, frame):
+    raise KeyboardInterrupt(f"signal {signum}")
 
 
 def signoff_of(cell):
