@@ -18,6 +18,11 @@ from pathlib import Path
 
 _held = threading.local()
 POLL = 0.05     # s between looks at the slots: how often, not how long
+# Set in a tool's environment by common/run.py, which holds a slot while the tool runs:
+# the tool (an ORFS make that runs our own checks, say) may use that slot for one tool
+# of its own at a time, instead of waiting for a second slot while its parent's idles.
+INHERITED = "EC_JOB_SLOT"
+_inherited = threading.Semaphore(1)
 
 
 def cpus():
@@ -33,13 +38,22 @@ def slots_folder(cpu_set=None):
 @contextmanager
 def slot(folder=None, count=None):
     """Hold one of count slots (default: one per core of the CPU set) while the block
-    runs; wait while every slot is held."""
+    runs; wait while every slot is held. In a tool run under a slot (INHERITED set), the
+    first holder at a time takes its parent's slot instead."""
     if getattr(_held, "depth", 0):
         _held.depth += 1
         try:
             yield
         finally:
             _held.depth -= 1
+        return
+    if os.environ.get(INHERITED) and _inherited.acquire(blocking=False):
+        _held.depth = 1
+        try:
+            yield
+        finally:
+            _held.depth = 0
+            _inherited.release()
         return
     folder = Path(folder) if folder else slots_folder()
     count = count or len(cpus())

@@ -1,5 +1,6 @@
 """Run an EDA tool in a folder, keep its log, and fail with a readable message. Each run
 holds one of the run's job slots (common/jobs.py): never more tools at once than cores."""
+import os
 import resource
 import subprocess
 from pathlib import Path
@@ -15,6 +16,8 @@ def run(cmd, cwd: Path, log: str, check=True, env=None, stdin=None):
     """Run cmd in cwd, writing stdout+stderr to cwd/log; return the text."""
     cwd = Path(cwd)
     cwd.mkdir(parents=True, exist_ok=True)
+    # the tool runs in this slot; one of our own tools it starts may run in it too
+    env = dict(os.environ if env is None else env, **{jobs.INHERITED: "1"})
     try:
         with jobs.slot():
             p = subprocess.run(cmd, cwd=cwd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,

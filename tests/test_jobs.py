@@ -116,3 +116,35 @@ def test_stage_times_are_read_whole(tmp_path):
         (tmp_path / "stage_times.txt").write_text("compile 0.02 0.02\n" + bad)
         with pytest.raises(StageFailed, match=r"stage_times.txt:2: unparsed stage time"):
             read_times(tmp_path)
+
+
+INHERITOR = """
+import os, sys, threading
+from common import jobs
+folder, log = sys.argv[1], sys.argv[2]
+order = []
+def one(k):
+    with jobs.slot(folder, count=1):
+        order.append(f"in{k}")
+        order.append(f"out{k}")
+ts = [threading.Thread(target=one, args=(k,)) for k in range(2)]
+for t in ts: t.start()
+for t in ts: t.join()
+open(log, "w").write(" ".join(order))
+"""
+
+
+def test_a_tool_run_under_a_slot_uses_its_parents_slot(tmp_path):
+    """A tool that common/run.py runs inside a slot gets jobs.INHERITED in its
+    environment: with its parent holding the only slot, its own tools run one at a time
+    in it (two threads: each one's 'in' followed by its 'out') instead of waiting for a
+    slot that its parent holds."""
+    log = tmp_path / "log.txt"
+    folder = tmp_path / "slots"
+    with jobs.slot(folder, count=1):
+        assert jobs.free_slots(folder, 1) == 0
+        out = runmod.run([sys.executable, "-c", INHERITOR, str(folder), str(log)],
+                         cwd=tmp_path, log="inheritor.log")
+    words = log.read_text().split()
+    assert sorted(words) == ["in0", "in1", "out0", "out1"], out
+    assert words[1] == words[0].replace("in", "out") and words[3] == words[2].replace("in", "out")
