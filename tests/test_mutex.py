@@ -120,8 +120,10 @@ NO_FILTER = [
 
 def test_filter_removed_raises_both_grants(tmp_path):
     """Plain inverters as the output stages: at the balance of the latch both grants
-    rise together, and the sweep (same grid, same refinement) fails at tt and ss on
-    the faulted copy's extraction for that reason."""
+    rise together. The smallest run that must see it is the sweep's one point at skew
+    0 (the grid's balance point) at tt: on the faulted copy's extraction that point fails
+    for that reason, while the same point of the signed-off cell's sweep (the same bench
+    at tt, in its skew.json) passes with its smaller grant under the limit."""
     text = STICK.read_text()
     for old, new in NO_FILTER:
         assert old in text, old
@@ -129,12 +131,15 @@ def test_filter_removed_raises_both_grants(tmp_path):
     text = ("# DELIBERATE TEST BUG (tests/test_mutex.py): the metastability filter removed,\n"
             "# each grant's pull-up pfet on VPWR instead of the other latch node.\n" + text)
     s = extracted_copy(tmp_path, CELL, text)
-    ok, results, texts = ms.check(s.out / f"{CELL}.pex.spice", s.desc, tmp_path / "skew")
+    ok, results, texts = ms.check(s.out / f"{CELL}.pex.spice", s.desc, tmp_path / "skew",
+                                  corners=("tt",), skews=(0.0,))
     assert not ok
-    for c, pts in results.items():
-        both = [p for p in pts if "both grants up" in p["why"]]
-        assert both, f"{c}: the filter-removed copy passed:\n{texts[c]}"
-        assert ms.worst(pts)[0]["overlap_v"] >= ms.OVERLAP_FRAC * sb.CORNERS[c][1]
+    (point,) = [p for p in results["tt"] if p["skew_ps"] == 0.0]
+    assert "both grants up" in point["why"], texts["tt"]
+    assert point["overlap_v"] >= ms.OVERLAP_FRAC * sb.CORNERS["tt"][1]
+    signed = json.loads((signoff_of(CELL).out / "skew" / "skew.json").read_text())
+    (same,) = [p for p in signed["corners"]["tt"]["points"] if p["skew_ps"] == 0.0]
+    assert not same["why"] and same["overlap_v"] < ms.OVERLAP_FRAC * sb.CORNERS["tt"][1]
 
 
 # ---------------------------------------------------------------- the judge's limits
