@@ -17,7 +17,9 @@ When (Scheduler): at the end of collection the sign-off of every central cell st
 (tests/stages.txt), and every job that a selected test uses is marked wanted. A wanted
 job starts when each stage it needs is done and a job slot of the run (common/jobs.py)
 has stood free for two looks in a row (its tools would wait for a slot otherwise, and
-a slot that stands free is a core doing nothing), in the order the jobs were declared:
+a slot that stands free is a core doing nothing), the looks counted anew some seconds
+after each start (GRACE: the new job reaches its first tool), in the order the jobs were
+declared:
 the further cells' sign-offs first, then the fixtures in module order. A test that asks
 for a job starts it as soon as its needs are done, idle slot or not. A job whose needed
 sign-off failed does not start; the test that asks for it fails with the sign-off's log.
@@ -47,6 +49,8 @@ from common import jobs  # noqa: E402
 
 POLL = 0.2          # s between the scheduler's looks: how often, not how long
 IDLE_LOOKS = 2      # a slot free this many looks in a row: start the next job
+GRACE = 10          # looks after a start before slots count as idle again: the new job's
+                    # process takes a second or two to reach its first tool
 CHILD = "EC_BACKGROUND_JOB"   # set in a fixture job's process: it must not start sign-offs
 
 
@@ -213,7 +217,7 @@ class Scheduler:
         for j in waiting:
             if not j.started and self._ready(j):
                 self._start(j)
-                self.idle = 0
+                self.idle = -GRACE
                 return
 
     # ------------------------------------------------------------ asking

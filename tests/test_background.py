@@ -249,3 +249,17 @@ def test_free_slots_counts_the_slots_no_one_holds(tmp_path):
     assert jobs.free_slots(tmp_path, 2) == 1
     held.release(0)
     assert jobs.free_slots(tmp_path, 2) == 2
+
+
+def test_after_a_start_the_next_job_waits_some_looks(sched, tmp_path):
+    """Two wanted jobs and both slots free: the first starts, the second only after
+    GRACE more looks (the first's process has not reached its first tool yet, so the
+    slots still look free), not at the next look."""
+    a, a_mark, a_go = worker(sched, tmp_path, "a")
+    b, b_mark, _ = worker(sched, tmp_path, "b", go=False)
+    sched.begin(wanted=["a", "b"])
+    assert until(lambda: a.started)
+    first = sched.looks
+    assert until(lambda: b.started)
+    assert sched.looks - first >= bg.GRACE
+    Path(a_go).touch()
