@@ -6,24 +6,48 @@ LIB may hold many cells; CELL's group is checked at the corner LIB names
 (its default_operating_conditions). It shares no measurement code with the
 characterizer (views/liberty.py), the harness or spicebench.parse_blocks:
 
-  stimulus  every input pin is driven by a kit inverter (DRIVER, the kit's
-            subckt used by reference) whose input is an ideal PWL source, with
-            DRIVER_LOAD at its output and a 0 V source between it and the pin
-            (the pin's current). The drivers have their own supply; the cell's
-            VPWR (and VPB) its own source, so its current is the cell's alone.
-            A state is reached by a transient: an input sequence found from the
-            description that sets the outputs whatever the DC start held
-            (path_to), one input moving at a time, STEP apart.
+  points    every table is read at the fixed list of signoff/points.py, the same
+            on every cell: its first index value, its last within the pin's
+            limit (an input's max_transition, an output's max_capacitance) and
+            its middle one on each axis; a delay, transition or output energy
+            table (transition x load) at its four corners and its middle, an
+            input's own energy (over its transition) at its two ends and its
+            middle; a capacitance or a state's leakage is its own point. Every
+            point is a table entry. An entry off the list is held by the
+            liberty stage (the committed file within 1 % or 0.5 ps of the one
+            regenerated: views/lib_compare.py).
+  stimulus  every input pin is an ideal source: a linear ramp whose 20-80 % time
+            (at the file's slew thresholds and derate) is the point's transition,
+            the condition the file's header states for its tables; the source's
+            current is the pin's. The cell's VPWR (and VPB) has its own source, so
+            its current is the cell's alone; each output drives a capacitor of the
+            point's load. (A kit inverter drove the pins before, at a transition
+            between table points: at the tables' slow end its edge, not a ramp,
+            moved delays by 10-15 ps, past the tolerances.)
+            The output tables' events are made by one walk of the input vectors
+            (walk(): from a DC start, path_to the first event's state whatever
+            the outputs held, then breadth first to each event not yet made, one
+            input moving at a time, never into an arbiter's race), the same moves
+            at every point, each point one transient: a state reached once serves
+            every event from it. Each move is followed by its ramp, STEP, and
+            SETTLE_PER_F x the load where an output moves. An input's own events
+            (capacitance, own energy) start from DC instead, path_to their state
+            and then the edge, one transient each: the state views/liberty.py
+            defines for them (the history of floating stack nodes moved an own
+            energy by up to 4 x in a walk).
   measures  ngspice writes the waveforms (wrdata); crossings, transitions and
             integrals are computed here with numpy (linear between time
             points, trapezoid integrals), at the file's own thresholds
-            (input/output_threshold_pct_*, slew_lower/upper_threshold_pct_*).
-            Each figure is compared with the file's table interpolated
-            (views.libread.interp) at the MEASURED pin slew and the load.
-            A waveform file that is empty, ragged, not numbers, not rising
-            in time or ending before its run does stops the bench (exit 2),
-            naming the file and line (read_wave); a run whose pin made no
-            whole edge fails the rows that read it.
+            (input/output_threshold_pct_*, slew_lower/upper_threshold_pct_*), in
+            each move's window [its time - PRE, the next move's - PRE]. Each
+            figure is compared with the file's table (views.libread.interp) at
+            the MEASURED pin slew and the point's load. A waveform file that is
+            empty, ragged, not numbers, not rising in time or ending before its
+            run does stops the bench (exit 2), naming the file and line
+            (read_wave); a move whose pin made no whole edge fails the rows
+            that read it. The transients' steps: see TRTOL.
+  rows      every check leaves its rows in its folder (ROWS, read_rows), for the
+            tests to read the sign-off's cross stage instead of running it again.
 
 What it checks, against the file's entry:
   entries   the description (its arcs with their output edges, its inputs, its
@@ -38,72 +62,70 @@ What it checks, against the file's entry:
             table and of the min_pulse_width tables ends there: no point past the
             transition the file allows, none of its range left to extrapolation.
   delay, transition  every timing group (combinational, rising_edge) of every
-            output: cell_rise/fall, rise/fall_transition, the worst over every
-            stable start state in which the timing_sense's input edge makes
-            that output edge (none: a failing row naming the edge). One point
-            per table: the driver gives a pin slew in the tables' middle region
-            (0.05-0.27 ns: inv_1 into DRIVER_LOAD, faster falling than rising),
-            and the load is the index_2 value within the output's
-            max_capacitance where the group's rise and fall tables differ most
-            at the middle slew row (there a swap of the two shows most; a group
-            with one edge takes the smallest load).
-  capacitance  rise/fall_capacitance of every input: the pin's charge over its
-            edge / VDD, in the pin's state (pin_state: of the states where that
-            edge moves no output, the one nearest the pin's level before it;
-            the state views/liberty.py defines for these entries).
+            output: cell_rise/fall, rise/fall_transition at each point of POINTS,
+            the worst over every stable start state in which the timing_sense's
+            input edge makes that output edge (none: a failing row naming the
+            edge).
+  capacitance  rise/fall_capacitance of every input at the middle transition
+            (CAP_POINT): the pin's charge over its edge / VDD, in the pin's state
+            (pin_state: of the states where that edge moves no output, the one
+            nearest the pin's level before it; the state views/liberty.py
+            defines for these entries).
   leakage   every leakage_power group (one with no `when` fails: no state to
             set): its `when` parsed here, the state set by
             a transient, then a Gear transient to LEAK_END at a gmin far below
             the default (LEAK_GMIN); the cell's supply current at the end x VDD,
             settled when the current at LEAK_END/10 agrees within LEAK_SETTLED
             (else a failing row); cell_leakage_power: the mean of the states.
-  internal_power  an input pin's rise/fall_power (no related_pin): the cell's
-            VPWR energy over its edge in the pin's state, less the state's
-            leakage over the window. An output's group related to R: the VPWR
-            energy of the R edge that makes the output rise (fall), less
-            C_load x VDD^2 for a rising output, less R's own energy for that
-            edge (measured here), the worst over start states; at the table's
-            smallest load (there the internal part is the largest share of the
-            total; at a heavy load it is a small difference of large numbers).
+  internal_power  an input pin's rise/fall_power (no related_pin) at its three
+            transitions: the cell's VPWR energy over its edge in the pin's state,
+            less the state's leakage over the window. An output's group related
+            to R, at each point of POINTS: the VPWR energy of the R edge that makes
+            the output rise (fall), less C_load x VDD^2 for each output it raises,
+            less R's own energy for that edge at the same transition (measured
+            here), the worst over start states.
   setup, hold (a cell with a clock): signoff.ff_check's rows (its own two
-            sessions and its own tolerance: the true value within -20..+5 ps);
-            its CheckError (e.g. a table it reads is missing) a failing row.
+            sessions and its own tolerance: the true value within -20..+5 ps, at
+            the fixed points of every setup and hold table); its CheckError (e.g.
+            a table it reads is missing) a failing row.
   min_pulse_width (a cell with a clock): signoff.mpw_check's rows (its own session:
             the clock's high and low pulse at the written width + 5 ps captures, at
-            - 20 ps fails or pushes out, at every CLK slew of the table); its
-            CheckError a failing row.
-One ngspice session (single-threaded) runs every transient of this bench:
-about 20 for a C-element, 5-7 s per corner on one core; 16 for the flip-flop,
-11 s, plus ff_check's 25 s and mpw_check's 15 s.
+            - 20 ps fails or pushes out, at every CLK slew of the table: the first,
+            middle and last of its three); its CheckError a failing row.
+One ngspice session (single-threaded) runs every transient of this bench (5 walks,
+the inputs' own runs and the leakage runs): 0.4-0.8 s of CPU per corner for a
+C-element or the arbiter, 1-2 s for a flip-flop, plus ff_check's 5-7 s and
+mpw_check's 3 s (signoff.crosscheck on the signed-off extractions at tt, ss and ff).
 
 Tolerances (TOL): a figure passes within max(REL x |table|, ABS) (gate()).
 They must fail a table scaled by 0.5 or 2 (100 % / 50 % off the table, at
 the smallest table value of each kind too: tests/test_crosscheck.py), rise
-and fall swapped (at the chosen loads the two differ by a third or more in our
-cells), another corner's cell group (ss delays are 1.6-1.9 x tt); a flipped
+and fall swapped (they differ by a third or more at some point of every arc of
+our cells), another corner's cell group (ss delays are 1.6-1.9 x tt); a flipped
 timing_sense fails by construction (no state makes the edge), setup and hold
 swapped in ff_check. They must pass the real files at tt, ss and ff, where
-this bench differs from the characterizer by its waveform (an inverter's
-with a slow tail, not a linear ramp, at a slew between table points), its
-transient path to a state and its windows. The largest differences found on
-the three cells at tt, ss and ff:
-  delay        REL 0.12, ABS 0.005 ns   found 7 % (the input's tail; at light
-               loads and slow ss slews), 32 ps (3.6 % of 0.89 ns)
-  transition   REL 0.06, ABS 0.003 ns   found 1.5 %, 0.9 ps
-  capacitance  REL 0.05, ABS 5e-5 pF    found 1.2 %, 0.016 fF
+this bench differs from the characterizer by its transient path to a state, its
+windows and its step control. The largest differences found on the five cells at
+tt, ss and ff, at every point (the module at its own commit, the extractions of
+their sign-off):
+  delay        REL 0.12, ABS 0.005 ns   found 4.7 % (ec_dff_c2mos_1 CLK->Q fall at
+               ff, CLK 1.5 ns, 0.5 fF), 8.9 ps (1.4 % of 0.63 ns)
+  transition   REL 0.06, ABS 0.003 ns   found 4.8 % (the same entry's
+               fall_transition), 2.6 ps
+  capacitance  REL 0.05, ABS 5e-5 pF    found 0.7 %, 0.022 fF
   leakage      REL 0.15, ABS 5e-4 nW    found 0.4 % (both benches read the same
                DC; ABS is 0.3 pA at 1.8 V, far under a state's ~2 pA)
-  energy       REL 0.25, ABS 1e-4 pJ    found 3.3 % on the C-elements and 14 %
-               on the flip-flop (its Q fall_power at every corner): its clock
-               energy splits between the CLK edges differently here (a start
-               state reached by a transient, not a DC one; rise + fall agree
-               within 1 %). ABS keeps a 0.5 fJ entry's halving past the limit.
+  energy       REL 0.25, ABS 1e-4 pJ    found 5.6 % on entries of 1 fJ and more,
+               22 % (0.09 fJ) on ec_dff_ppc603_1's D rise own energy (-0.4 fJ),
+               0.075 fJ on entries under 0.4 fJ. ABS keeps a 0.5 fJ entry's halving
+               past the limit.
                (This bench found the characterizer taking i(VPWR) at each run's
                last point out as leakage: that point was +-0.26 uA, not pA, and
                moved single entries by up to 43 %; fixed there.)
 Exit 0 all pass, 1 a check fails, 2 bad input, 3 nokit.
 """
 import argparse
+import json
 import math
 import re
 import sys
@@ -115,22 +137,27 @@ import numpy as np
 
 from common import description, kit
 from common.description import MAX_TRANSITION
+from common.files import write_atomic
 from common.kit import main_guard
 from common.paths import cell_build
 from common.run import ToolError
-from harness import netlists
 from signoff import ff_check, mpw_check
+from signoff.points import AXIS, LIMIT_EPS, POINTS, axis_point
 from signoff import spicebench as sb
 from views import libread
 
-DRIVER = "sky130_fd_sc_hd__inv_1"
-DRIVER_LOAD = 15e-15        # F at each driver's output: a pin slew near the tables' middle
-DRIVER_RAMP = 0.05e-9       # s, 0-100 % of the ideal ramp at the driver's input
-STEP = 1.5e-9               # s between the steps of a state-setting sequence, light load
-SETTLE_PER_F = 200e-9 / 1e-12   # s per F of load added to each wait (0.1 pF: 20 ns)
-TAIL = 3e-9                 # s after the measured edge, light load
-PRE = 0.2e-9                # s before the measured edge where the windows open
-MAX_STEP = 2e-12            # s, the transient's largest step
+T_START = 0.5e-9            # s: the first move of a run
+STEP = 1.5e-9               # s after each move's input ramp ends
+SETTLE_PER_F = 200e-9 / 1e-12   # s per F of load after a move that moves an output (0.1 pF: 20 ns)
+PRE = 0.2e-9                # s before a move where its window opens
+# The runs' step control: the truncation error held to TRTOL and RELTOL (ngspice's
+# defaults 7 and 1e-3), so that steps are fine where edges are and long between them,
+# none longer than MAX_STEP. Against runs of 0.5 ps steps (ec_c2_1 at tt, every row):
+# delays within 0.04 %, transitions 0.25 %, energies 0.14 %, capacitances 0.013 %, at
+# 0.035 x their CPU (2 ps steps, the bench's former setting: 0.06 %, at 0.25 x; 100 ps
+# steps with the defaults: 25 % off).
+TRTOL, RELTOL = 0.3, 3e-6
+MAX_STEP = 1e-9             # s
 LEAK_END = 1.0              # s: the leakage transient ends settled (Gear)
 # ngspice's default gmin (1e-12 S across every junction) draws pA at 1.8 V, more than
 # the cells leak: the leakage runs take a gmin far below it
@@ -340,29 +367,43 @@ def pins_of(cell, direction):
             if libread.attr(p, "direction") == direction]
 
 
-def middle_load(tg, max_cap=None):
-    """The index_2 load, within the output's max_capacitance, where the rise and fall
-    tables differ most at the middle slew row (the smaller relative difference of
-    delay and transition)."""
-    best, where = -1.0, None
-    pairs = [("cell_rise", "cell_fall"), ("rise_transition", "fall_transition")]
-    kinds = [k for k in KINDS if libread.has(tg, k)]
-    if not kinds:
-        return None
-    i2 = libread.lut(tg, kinds[0])[1]
-    for j in range(len(i2)):
-        if max_cap is not None and i2[j] > max_cap and j > 0:
-            continue
-        diffs = []
-        for a, b in pairs:
-            if libread.has(tg, a) and libread.has(tg, b):
-                ra, rb = libread.lut(tg, a)[2], libread.lut(tg, b)[2]
-                m = len(ra) // 2
-                diffs.append(abs(ra[m][j] - rb[m][j]) / max(abs(ra[m][j]), abs(rb[m][j]), 1e-12))
-        score = min(diffs) if diffs else 0.0
-        if score > best:
-            best, where = score, i2[j]
-    return where
+# the slew an input pin's capacitance is read at (its own energy: at each of AXIS)
+CAP_POINT = "middle"
+
+
+def slew_axis(lib, cell, pin):
+    """(index, limit) of an input pin's transition: index_1 of the first table that reads
+    it (a timing group related to it, else its own internal_power), and its max_transition
+    (else the file's default_max_transition)."""
+    for o in pins_of(cell, "output"):
+        for g in libread.timings(cell, o) + libread.groups(libread.pin(cell, o), "internal_power"):
+            if libread.attr(g, "related_pin") == pin:
+                for k in KINDS + ("rise_power", "fall_power"):
+                    if libread.has(g, k):
+                        return libread.lut(g, k)[0], pin_limit(lib, cell, pin, "max_transition")
+    own = libread.internal_power(cell, pin)
+    for k in ("rise_power", "fall_power"):
+        if own is not None and libread.has(own, k):
+            return libread.lut(own, k)[0], pin_limit(lib, cell, pin, "max_transition")
+    return None, None
+
+
+def load_axis(lib, cell, out):
+    """(index, limit) of an output's load: index_2 of its first timing (else internal_power)
+    table, and its max_capacitance."""
+    pg = libread.pin(cell, out)
+    for g in libread.timings(cell, out) + libread.groups(pg, "internal_power"):
+        for k in KINDS + ("rise_power", "fall_power"):
+            if libread.has(g, k):
+                i2 = libread.lut(g, k)[1]
+                if i2:
+                    return i2, libread.num(pg, "max_capacitance")
+    return None, None
+
+
+def pin_limit(lib, cell, pin, name):
+    got = libread.num(libread.pin(cell, pin), name)
+    return libread.num(lib, f"default_{name}") if got is None else got
 
 
 # ---------------------------------------------------------------- waveforms
@@ -436,7 +477,7 @@ def read_wave(path, end, columns):
 def columns(desc):
     """The columns every run's waveform holds (the deck's wrdata vectors)."""
     return ([f"v({node(p)})" for p in desc.inputs + desc.outputs] + ["i(vdut)"]
-            + [f"i(vs_{node(p)})" for p in desc.inputs])
+            + [f"i(vi_{node(p)})" for p in desc.inputs])
 
 
 # ---------------------------------------------------------------- runs
@@ -445,51 +486,162 @@ def node(pin):
     return pin.lower()
 
 
-def run_times(path, load):
-    """Times of the sequence's steps and of the measured edge (s), for a load (F)."""
-    wait = STEP + SETTLE_PER_F * load
-    steps = [0.5e-9 + k * wait for k in range(len(path) - 1)]
-    t0 = (steps[-1] if steps else 0.0) + wait
-    return steps, t0, t0 + DRIVER_RAMP + TAIL + SETTLE_PER_F * load
+def outputs_after(desc, v, w, state):
+    """The outputs after the inputs move from v to w, from a known state (None: unknown)."""
+    return None if state is None else move(desc, v, w, state)
 
 
-def driver_pwl(levels, times, vdd):
-    """PWL text of a driver's input: the inverse of the pin's levels, moving at times."""
-    pts, cur = [(0.0, 1 - levels[0])], 1 - levels[0]
-    for t, lv in zip(times, levels[1:]):
-        if 1 - lv != cur:
-            pts += [(t, cur), (t + DRIVER_RAMP, 1 - lv)]
-            cur = 1 - lv
+def walk(desc, events):
+    """The moves [(vector before, state before or None, pin)] of one input sequence, one
+    input moving at a time, that makes every event (vector, state, pin: that pin's edge
+    from that stable state) at least once. From a DC start, path_to the first event's
+    state (whatever the outputs held at the start: their state is unknown until the
+    sequence sets it); then from the known state the shortest sequence (breadth first,
+    never into an arbiter's race) to the start of the nearest event not yet made, that
+    event's move, and so on. A move counts for an event wherever it is made."""
+    if not events:
+        return []
+    outs = list(product((0, 1), repeat=len(desc.outputs)))
+    todo = list(dict.fromkeys(events))
+    seq = path_to(desc, *todo[0][:2])
+    held = frozenset(settle(desc, seq[0], s) for s in outs)
+    moves = []
+
+    def make(v, s, w):
+        pin = desc.inputs[[a != b for a, b in zip(v, w)].index(True)]
+        moves.append((v, s, pin))
+        if (v, s, pin) in todo:
+            todo.remove((v, s, pin))
+        return w, move(desc, v, w, s)
+
+    for u, v in zip(seq, seq[1:]):
+        pin = desc.inputs[[a != b for a, b in zip(u, v)].index(True)]
+        known = next(iter(held)) if len(held) == 1 else None
+        moves.append((u, known, pin))
+        if known is not None and (u, known, pin) in todo:
+            todo.remove((u, known, pin))
+        held = frozenset(move(desc, u, v, s) for s in held)
+    vec, state = seq[-1], next(iter(held))
+    while todo:
+        starts = {(v, s) for v, s, _ in todo}
+        back, queue, goal = {(vec, state): None}, deque([(vec, state)]), None
+        while queue:
+            node_ = queue.popleft()
+            if node_ in starts:
+                goal = node_
+                break
+            v, s = node_
+            for k in range(len(v)):
+                w = v[:k] + (1 - v[k],) + v[k + 1:]
+                if not desc.decided(w, desc.step(v, w, s)):
+                    continue        # an arbiter's race: never driven
+                nxt = (w, move(desc, v, w, s))
+                if nxt not in back:
+                    back[nxt] = node_
+                    queue.append(nxt)
+        if goal is None:
+            v, s, pin = todo[0]
+            raise CrossError(f"{desc.name}: no input sequence reaches {v} with outputs {s} "
+                             f"from {vec} with {state}")
+        path = []
+        while goal is not None:
+            path.append(goal)
+            goal = back[goal]
+        for (v, s), (w, _) in zip(path[::-1], path[::-1][1:]):
+            vec, state = make(v, s, w)
+        pin = next(p for v, s, p in todo if (v, s) == (vec, state))
+        i = desc.inputs.index(pin)
+        vec, state = make(vec, state, vec[:i] + (1 - vec[i],) + vec[i + 1:])
+    return moves
+
+
+def point_name(point):
+    return f"slew {point[0]}, load {point[1]}"
+
+
+def ramp(slew, edge, th):
+    """0-100 % time (s) of a linear ramp whose slew, as the tables' index reads it (s),
+    is `slew` at the file's thresholds: slew x derate / (upper - lower)."""
+    return slew * th["derate"] / (th[edge]["hi"] - th[edge]["lo"])
+
+
+def make_walk(desc, key, moves, slews, loads, th):
+    """One transient of the moves: slews {pin: s, as the tables read it}, loads {output: F}.
+    Each move's input ramp (linear, of the pin's slew) starts at its time; then a wait:
+    the ramp, STEP, and SETTLE_PER_F x the load where the move may move an output (its
+    state unknown, or an output moves). A move's figures are read in the window
+    [time - PRE, next time - PRE]."""
+    times, ramps, t = [], [], T_START
+    for v, s, pin in moves:
+        i = desc.inputs.index(pin)
+        r = ramp(slews[pin], "rise" if v[i] == 0 else "fall", th)
+        times.append(t)
+        ramps.append(r)
+        w = v[:i] + (1 - v[i],) + v[i + 1:]
+        after = outputs_after(desc, v, w, s)
+        moving = after is None or after != s
+        t += r + STEP + (SETTLE_PER_F * max(loads.values(), default=0.0) if moving else 0.0)
+    return dict(key=key, moves=moves, times=times, ramps=ramps, end=t, loads=loads,
+                slews=slews, leak=False)
+
+
+def move_runs(wk, desc):
+    """The moves of a walk as runs: each a dict with the run's key (WALK#k), its vector
+    and state before, its pin, the vectors before and after (path), its time (t0), its
+    window [a, b] and the walk's output loads."""
+    out = []
+    for k, (v, s, pin) in enumerate(wk["moves"]):
+        i = desc.inputs.index(pin)
+        t0 = wk["times"][k]
+        b = wk["times"][k + 1] - PRE if k + 1 < len(wk["times"]) else wk["end"]
+        out.append(dict(key=f"{wk['key']}#{k}", walk=wk["key"], vec=v, state=s, pin=pin,
+                        path=[v, v[:i] + (1 - v[i],) + v[i + 1:]], t0=t0, a=t0 - PRE, b=b,
+                        loads=wk["loads"], leak=False))
+    return out
+
+
+def leak_run(desc, vec, state):
+    """One transient to a stable state (the path's moves STEP apart, 0.1 ns ramps), then
+    held (Gear) to LEAK_END."""
+    key = "leak_" + "".join(map(str, tuple(vec) + tuple(state)))
+    path = path_to(desc, vec, state)
+    times = [T_START + k * STEP for k in range(len(path) - 1)]
+    return dict(key=key, vec=tuple(vec), state=tuple(state), path=path, times=times,
+                ramps=[LEAK_RAMP] * len(times), end=LEAK_END, leak=True)
+
+
+LEAK_RAMP = 0.1e-9          # s, the leakage runs' input ramps
+
+
+def source_pwl(levels, times, ramps, vdd):
+    """PWL text of an input: its levels, each move's ramp starting at its time."""
+    pts, cur = [(0.0, levels[0])], levels[0]
+    for t, r, lv in zip(times, ramps, levels[1:]):
+        if lv != cur:
+            pts += [(t, cur), (t + r, lv)]
+            cur = lv
     return "[ " + " ".join(f"{t:.6g} {x * vdd:.4g}" for t, x in pts) + " ]"
 
 
-def make_run(desc, vec, state, pin=None, load=0.0, leak=False):
-    """One transient: the sequence to (vec, state), then pin's edge (None: none).
-    Its key names what it does, so that two entries needing it share it."""
-    bits = "".join(map(str, tuple(vec) + tuple(state)))
-    key = f"leak_{bits}" if leak else f"edge_{pin}_{bits}_{load * 1e15:.4g}fF"
-    path = path_to(desc, vec, state)
-    if pin is not None:
-        i = desc.inputs.index(pin)
-        path = path + [vec[:i] + (1 - vec[i],) + vec[i + 1:]]
-    steps, t0, end = run_times(path if pin is None else path[:-1], load)
-    times = steps + ([t0] if pin is not None else [])
-    return dict(key=key, vec=vec, state=state, pin=pin, load=load, leak=leak, t0=t0,
-                end=LEAK_END if leak else end, path=path, times=times)
+def levels_of(run, desc, k):
+    """Input k's level at the start and after each move of a run."""
+    if run["leak"]:
+        return [v[k] for v in run["path"]]
+    first = run["moves"][0][0]
+    return [first[k]] + [(1 - v[k]) if p == desc.inputs[k] else v[k] for v, _, p in run["moves"]]
 
 
-def deck(netlist, desc, kitcells, corner, runs):
-    """One ngspice session: every run, the leakage runs (Gear) last."""
-    vdd = sb.CORNERS[corner][1]
-    d = sb.header(corner, netlist, with_hd=False)        # its Vdd feeds the drivers only
-    d += f".include {Path(kitcells).resolve()}\nVdut vdut 0 {vdd}\n"
+def deck(netlist, desc, corner, runs):
+    """One ngspice session: every walk (trap, truncation error held to TRTOL and RELTOL),
+    then every leakage run (Gear, ngspice's default tolerances). Each input pin is an
+    ideal source (its current is the pin's), the outputs plain capacitors."""
+    section, vdd, temp = sb.CORNERS[corner]
+    d = (f"* crosscheck bench, corner {corner}\n{sb.models(section)}.temp {temp}\n"
+         f".include {Path(netlist).resolve()}\nVdut vdut 0 {vdd}\n")
     sig = {}
     for p in desc.inputs:
-        n = node(p)
-        d += (f"Vi_{n} i_{n} 0 pwl(0 0 1 0)\n"
-              + sb.instance_line(kitcells, DRIVER, f"D{n}", {"A": f"i_{n}", "Y": f"d_{n}"}) + "\n"
-              + f"Cd_{n} d_{n} 0 {DRIVER_LOAD:.4g}\nVs_{n} d_{n} {n} 0\n")
-        sig[p] = n
+        d += f"Vi_{node(p)} {node(p)} 0 pwl(0 0 1 0)\n"
+        sig[p] = node(p)
     for o in desc.outputs:
         sig[o] = node(o)
         d += f"Cl_{node(o)} {node(o)} 0 1e-18\n"
@@ -498,15 +650,16 @@ def deck(netlist, desc, kitcells, corner, runs):
     d += ".control\nset wr_singlescale\nset wr_vecnames\n"
     for r in sorted(runs, key=lambda r: r["leak"]):
         for k, p in enumerate(desc.inputs):
-            w = driver_pwl([v[k] for v in r["path"]], r["times"], vdd)
-            d += f"alter @vi_{node(p)}[pwl] = {w}\n"
+            d += (f"alter @vi_{node(p)}[pwl] = "
+                  f"{source_pwl(levels_of(r, desc, k), r['times'], r['ramps'], vdd)}\n")
         for o in desc.outputs:
-            d += f"alter cl_{node(o)} = {max(r['load'], 1e-18):.6g}\n"
+            d += f"alter cl_{node(o)} = {max(r.get('loads', {}).get(o, 0.0), 1e-18):.6g}\n"
         if r["leak"]:
-            d += (f"option method=gear gmin={LEAK_GMIN:g}\n"
+            d += (f"option method=gear trtol=7 reltol=1e-3 gmin={LEAK_GMIN:g}\n"
                   f"tran 1p {LEAK_END:g} 0 {LEAK_END / 10:g}\n")
         else:
-            d += f"option method=trap\ntran 1p {r['end']:.6g} 0 {MAX_STEP:.3g}\n"
+            d += (f"option method=trap trtol={TRTOL:g} reltol={RELTOL:g}\n"
+                  f"tran 1p {r['end']:.12g} 0 {MAX_STEP:.3g}\n")
         d += f"wrdata {r['key']}.txt {vecs}\ndestroy all\n"
     return d + ".endc\n.end\n"
 
@@ -514,10 +667,9 @@ def deck(netlist, desc, kitcells, corner, runs):
 def simulate(netlist, desc, corner, runs, folder):
     """Run the session; {key: waves} with the run's columns by name."""
     folder = Path(folder)
-    kitcells = netlists.write_kit_subckts([DRIVER], folder / "driver.spice")
     for r in runs:
         (folder / f"{r['key']}.txt").unlink(missing_ok=True)
-    sb.run_deck(folder, deck(netlist, desc, kitcells, corner, runs), name="crosscheck")
+    sb.run_deck(folder, deck(netlist, desc, corner, runs), name="crosscheck")
     return read_waves(folder, desc, runs)
 
 
@@ -532,29 +684,32 @@ def read_waves(folder, desc, runs):
     return out
 
 
-# ---------------------------------------------------------------- figures of one run
+# ---------------------------------------------------------------- figures of one move
 
 def event(w, r, desc, vdd, th):
-    """Figures of a run's measured edge (SI): pin slew, charge and cell energy in
-    the window [t0 - PRE, end], and per output its delay, transition and end level."""
-    t = w["time"]
+    """Figures of a move (SI), in its window [a, b]: the pin's slew, its charge and the
+    cell's energy over the window, and per output its delay, transition, level at the
+    move (pre) and at the window's end, and its swing in the window."""
+    a, b = r["a"], r["b"]
+    m = w["time"] <= b * (1 + 1e-9)
+    t = w["time"][m]
     pin = node(r["pin"])
     i = desc.inputs.index(r["pin"])
     in_edge = "rise" if r["vec"][i] == 0 else "fall"
-    a, b = r["t0"] - PRE, r["end"]
-    t_in = crossing(t, w[f"v({pin})"], th[in_edge]["inp"] * vdd, in_edge == "rise", a)
-    f = dict(in_edge=in_edge, slew=slew(t, w[f"v({pin})"], vdd, in_edge, th, a), t_in=t_in,
-             charge=integral(t, w[f"i(vs_{pin})"], a, b),
-             energy=-vdd * integral(t, w["i(vdut)"], a, b), window=b - a, out={})
-    for o in desc.outputs:
-        y = w[f"v({node(o)})"]
-        k = desc.outputs.index(o)
-        e = "rise" if r["state"][k] == 0 else "fall"
+    t_in = crossing(t, w[f"v({pin})"][m], th[in_edge]["inp"] * vdd, in_edge == "rise", a)
+    f = dict(in_edge=in_edge, slew=slew(t, w[f"v({pin})"][m], vdd, in_edge, th, a), t_in=t_in,
+             charge=integral(t, w[f"i(vi_{pin})"][m], a, b),
+             energy=-vdd * integral(t, w["i(vdut)"][m], a, b), window=b - a, out={})
+    inside = t >= a
+    for k, o in enumerate(desc.outputs):
+        y = w[f"v({node(o)})"][m]
+        pre = float(np.interp(r["t0"], t, y))
+        e = "rise" if (r["state"][k] if r["state"] is not None else round(pre / vdd)) == 0 else "fall"
         t_out = crossing(t, y, th[e]["out"] * vdd, e == "rise", a)
-        f["out"][o] = dict(edge=e, end=y[-1], pre=float(np.interp(r["t0"], t, y)),
+        f["out"][o] = dict(edge=e, end=float(y[-1]), pre=pre,
                            delay=None if t_out is None or t_in is None else t_out - t_in,
                            transition=slew(t, y, vdd, e, th, a),
-                           swing=float(np.max(y[t >= a]) - np.min(y[t >= a])))
+                           swing=float(np.max(y[inside]) - np.min(y[inside])))
     return f
 
 
@@ -574,8 +729,10 @@ def unset(desc, levels, state, vdd):
 
 # ---------------------------------------------------------------- the check
 
-def timing_items(cell, desc, out, u, add):
-    """One item per output edge of each combinational or rising_edge timing group."""
+def timing_items(cell, desc, out):
+    """Per output edge of each combinational or rising_edge timing group, one item per
+    point of POINTS: its events (every start state where the group's input edge makes
+    that output edge), read at the point's walk."""
     items = []
     for tg in libread.timings(cell, out):
         ttype = libread.attr(tg, "timing_type") or "combinational"
@@ -584,15 +741,14 @@ def timing_items(cell, desc, out, u, add):
         rel, sense = libread.attr(tg, "related_pin"), libread.attr(tg, "timing_sense")
         if rel not in desc.inputs:
             raise CrossError(f"timing of {out} related to {rel}: not an input of {desc.name}")
-        load = middle_load(tg, libread.num(libread.pin(cell, out), "max_capacitance"))
         for e in EDGES:
             kinds = [k for k in (f"cell_{e}", f"{e}_transition") if libread.has(tg, k)]
             if kinds:
-                keys = [add(make_run(desc, v, s, rel, load * u["cap"]))
-                        for ie in input_edges(ttype, sense, e)
-                        for v, s in edge_states(desc, rel, ie, out, e)]
-                items.append(dict(kind="arc", tg=tg, rel=rel, out=out, edge=e, sense=sense,
-                                  ttype=ttype, load=load, tables=kinds, keys=keys))
+                events = [(v, s, rel) for ie in input_edges(ttype, sense, e)
+                          for v, s in edge_states(desc, rel, ie, out, e)]
+                items += [dict(kind="arc", tg=tg, rel=rel, out=out, edge=e, sense=sense,
+                               ttype=ttype, tables=kinds, point=pt, events=events)
+                          for pt in POINTS]
     return items
 
 
@@ -605,9 +761,9 @@ def arc_of(cell, out, rel):
     return "combinational", "non_unate"
 
 
-def out_power_items(cell, desc, out, u, add):
-    """One item per edge table of each internal_power group of out with a related_pin,
-    at the table's smallest load."""
+def out_power_items(cell, desc, out):
+    """Per edge table of each internal_power group of out with a related_pin, one item
+    per point of POINTS: its events ((input edge, event) of every start state)."""
     items = []
     for ip in libread.groups(libread.pin(cell, out), "internal_power"):
         rel = libread.attr(ip, "related_pin")
@@ -618,12 +774,10 @@ def out_power_items(cell, desc, out, u, add):
         ttype, sense = arc_of(cell, out, rel)
         for e in EDGES:
             if libread.has(ip, f"{e}_power"):
-                load = libread.lut(ip, f"{e}_power")[1][0]
-                keys = [(ie, add(make_run(desc, v, s, rel, load * u["cap"])))
-                        for ie in input_edges(ttype, sense, e)
-                        for v, s in edge_states(desc, rel, ie, out, e)]
-                items.append(dict(kind="out_power", ip=ip, rel=rel, out=out, edge=e,
-                                  load=load, keys=keys))
+                events = [(ie, (v, s, rel)) for ie in input_edges(ttype, sense, e)
+                          for v, s in edge_states(desc, rel, ie, out, e)]
+                items += [dict(kind="out_power", ip=ip, rel=rel, out=out, edge=e, point=pt,
+                               events=events) for pt in POINTS]
     return items
 
 
@@ -715,9 +869,6 @@ def missing(cell, desc, parts=PARTS):
     return gone
 
 
-LIMIT_EPS = 1e-6    # ns: the writer's index and limits agree to its 7 decimals
-
-
 def clock_limit(lib, desc, parts=PARTS):
     """Problems of a flip-flop's clock transition limit (none for a cell without a
     clock), each named: the clock pin's max_transition (else the file's
@@ -762,32 +913,79 @@ def clock_limit(lib, desc, parts=PARTS):
 
 
 def plan(lib, desc, u, parts=PARTS):
-    """The file's entries of the given parts to check (items) and the runs they need,
-    each run once."""
+    """The file's entries of the given parts to check (items) and the transients they
+    need (runs), each once: for the outputs' tables one walk per point of POINTS (the
+    same moves at each; the point's slews, loads and waits); for each input pin's edge
+    one run per slew point (its capacitance at CAP_POINT): path_to its state from a DC
+    start, then its edge, the state views/liberty.py defines for these entries (its
+    energy moves by up to 4 x with the history of floating stack nodes); the leakage runs."""
     cell = libread.cell(lib, desc.name)
-    runs, items = {}, []
-
-    def add(run):
-        runs.setdefault(run["key"], run)
-        return run["key"]
-
+    th = thresholds(lib)
+    items = []
     for out in pins_of(cell, "output"):
         if out not in desc.outputs:
             raise CrossError(f"output pin {out} of the file is not an output of {desc.name}")
         if "timing" in parts:
-            items += timing_items(cell, desc, out, u, add)
+            items += timing_items(cell, desc, out)
         if "power" in parts:
-            items += out_power_items(cell, desc, out, u, add)
+            items += out_power_items(cell, desc, out)
+    outputs = [o for o in desc.outputs if o in pins_of(cell, "output")]
+
+    def slews_at(which):
+        return {p: axis_point(*slew_or_free(lib, cell, p), which) * u["time"] for p in desc.inputs}
+
+    def loads_at(which):
+        loads = {o: 0.0 for o in desc.outputs}
+        for o in outputs:
+            index, limit = load_axis(lib, cell, o)
+            loads[o] = 0.0 if index is None else axis_point(index, limit, which) * u["cap"]
+        return loads
+
+    runs, keys = {}, {}
+    events = []
+    for it in items:
+        events += [x for _, x in it["events"]] if it["kind"] == "out_power" else it["events"]
+    if events:
+        moves = walk(desc, events)
+        for pt in POINTS:
+            wk = make_walk(desc, "walk_" + "_".join(pt), moves, slews_at(pt[0]), loads_at(pt[1]), th)
+            runs[wk["key"]] = wk
+            for r in move_runs(wk, desc):
+                if r["state"] is not None:
+                    keys.setdefault((pt, (r["vec"], r["state"], r["pin"])), r["key"])
+    for it in items:
+        pt = it["point"]
+        if it["kind"] == "arc":
+            it["keys"] = [keys[(pt, x)] for x in it["events"]]
+        else:
+            it["keys"] = [(ie, keys[(pt, x)]) for ie, x in it["events"]]
+    pin_keys = {}
     if "capacitance" in parts or "power" in parts:     # the pin's charge and own energy
         for p, e in product(desc.inputs, EDGES):
-            if feeds(cell, p, e, parts):
-                vs = pin_state(desc, p, e)
-                key = add(make_run(desc, *vs, p, 0.0)) if vs else None
-                items.append(dict(kind="pin", pin=p, edge=e, key=key, parts=parts))
+            if not feeds(cell, p, e, parts):
+                continue
+            vs = pin_state(desc, p, e)
+            for which in AXIS:
+                cap = "capacitance" in parts and which == CAP_POINT
+                if not (cap or "power" in parts):
+                    continue
+                key = None
+                if vs:
+                    wk = make_walk(desc, f"pin_{node(p)}_{e}_{which}", walk(desc, [(*vs, p)]),
+                                   slews_at(which), {o: 0.0 for o in desc.outputs}, th)
+                    runs[wk["key"]] = wk
+                    key = move_runs(wk, desc)[-1]["key"]
+                pin_keys[(p, e, which)] = key
+                items.append(dict(kind="pin", pin=p, edge=e, key=key, slew_point=which,
+                                  cap=cap, parts=parts))
+    for it in items:
+        if it["kind"] == "out_power":       # the related pin's own energy at the same slew
+            it["own"] = {ie: pin_keys.get((it["rel"], ie, it["point"][0])) for ie in EDGES}
     if "power" in parts:             # the start states' leakage, taken out of the energies
-        for r in list(runs.values()):
-            if r["pin"] is not None:
-                add(make_run(desc, r["vec"], r["state"], leak=True))
+        for r in [m for wk in list(runs.values()) for m in move_runs(wk, desc)]:
+            if r["state"] is not None:
+                lr = leak_run(desc, r["vec"], r["state"])
+                runs.setdefault(lr["key"], lr)
     if "leakage" in parts:
         whens = []
         for g in libread.groups(cell, "leakage_power"):
@@ -796,32 +994,56 @@ def plan(lib, desc, u, parts=PARTS):
                 whens.append((None, value, None))
                 continue
             v, s = parse_when(desc, str(when))
-            whens.append((when, value, add(make_run(desc, v, s, leak=True))))
+            lr = leak_run(desc, v, s)
+            whens.append((when, value, runs.setdefault(lr["key"], lr)["key"]))
         items.append(dict(kind="leak", whens=whens,
                           cell_value=libread.num(cell, "cell_leakage_power")))
     return list(runs.values()), items
 
 
+FREE_SLEW = 0.1     # ns: the slew of a pin that reads no table (its capacitance alone)
+
+
+def slew_or_free(lib, cell, pin):
+    index, limit = slew_axis(lib, cell, pin)
+    return ([FREE_SLEW], None) if index is None else (index, limit)
+
+
+class _Lazy(dict):
+    """A dict that computes a missing key's value once (fn(key))."""
+
+    def __init__(self, fn):
+        super().__init__()
+        self.fn = fn
+
+    def __missing__(self, key):
+        self[key] = self.fn(key)
+        return self[key]
+
+
 class Figures:
-    """Every run's figures, in SI, and the file's units and thresholds."""
+    """Every move's and leakage run's figures, in SI, and the file's units and thresholds."""
 
     def __init__(self, runs, waves, lib, desc, corner):
         self.vdd = sb.CORNERS[corner][1]
         self.corner, self.desc = corner, desc
         self.th, self.u = thresholds(lib), units(lib)
-        self.runs = {r["key"]: r for r in runs}
-        self.ev = {k: event(waves[k], r, desc, self.vdd, self.th)
-                   for k, r in self.runs.items() if r["pin"] is not None}
+        self.runs = {}
+        for r in runs:
+            for m in ([r] if r["leak"] else move_runs(r, desc)):
+                self.runs[m["key"]] = m
+        self.ev = _Lazy(lambda k: event(waves[self.runs[k]["walk"]], self.runs[k], desc,
+                                        self.vdd, self.th))
         self.leak = {k: leak_current(waves[k], desc) for k, r in self.runs.items() if r["leak"]}
 
     def energy(self, key):
-        """The cell's supply energy of a run's event less its start state's leakage (J)."""
+        """The cell's supply energy of a move's window less its start state's leakage (J)."""
         r, f = self.runs[key], self.ev[key]
         i_leak = self.leak["leak_" + "".join(map(str, r["vec"] + r["state"]))][0]
         return f["energy"] - i_leak * self.vdd * f["window"]
 
     def slew(self, key):
-        """The run's pin slew as the tables' index reads it (file time unit)."""
+        """The move's pin slew as the tables' index reads it (file time unit)."""
         return self.transition(self.ev[key]["slew"])
 
     def transition(self, seconds):
@@ -830,15 +1052,15 @@ class Figures:
         return seconds / self.th["derate"] / self.u["time"]
 
     def not_set(self, key):
-        """'' when the run's outputs sat at its start state just before its edge."""
+        """'' when the outputs sat at the move's start state just before its edge."""
         r = self.runs[key]
         pre = [self.ev[key]["out"][o]["pre"] for o in self.desc.outputs]
         return unset(self.desc, pre, r["state"], self.vdd)
 
     def fault(self, key):
-        """Why a run's figures cannot be read ('' when they can): its pin made no whole
+        """Why a move's figures cannot be read ('' when they can): its pin made no whole
         edge (no slew or delay threshold crossed: no slew to read a table at), or the
-        sequence left an output off the start state."""
+        walk left an output off the start state."""
         f = self.ev[key]
         if f["slew"] is None or f["t_in"] is None:
             return f"{self.runs[key]['pin']} made no whole {f['in_edge']} edge in run {key}"
@@ -847,7 +1069,7 @@ class Figures:
 
 
 def pin_rows(it, fg, cell):
-    """Capacitance and own energy of one pin edge."""
+    """A pin edge's capacitance (at CAP_POINT) and own energy (at its slew point)."""
     p, e, k = it["pin"], it["edge"], it["key"]
     name = f"{fg.corner}: pin {p} {e}"
     if k is None:
@@ -859,20 +1081,21 @@ def pin_rows(it, fg, cell):
     rows = []
     pg = libread.pin(cell, p)
     ref = cap_of(pg, e)
-    if ref is not None and "capacitance" in it["parts"]:
+    if ref is not None and it["cap"]:
         cap = abs(fg.ev[k]["charge"]) / fg.vdd / fg.u["cap"]
         rows.append(gate(f"{name}: {e}_capacitance (pF)", cap, ref, "capacitance"))
     ip = libread.internal_power(cell, p)
     if ip is not None and libread.has(ip, f"{e}_power") and "power" in it["parts"]:
         sl = fg.slew(k)
-        ref = libread.interp(*libread.lut(ip, f"{e}_power"), sl)
-        rows.append(gate(f"{name}: internal {e}_power at slew {sl:.4g} ns (pJ)",
-                         fg.energy(k) / fg.u["energy"], ref, "energy"))
+        index = libread.lut(ip, f"{e}_power")[0]
+        what = f"{name}: internal {e}_power at slew {sl:.4g} ns (slew {it['slew_point']}) (pJ)"
+        ref = libread.interp(index, None, libread.lut(ip, f"{e}_power")[2], sl)
+        rows.append(gate(what, fg.energy(k) / fg.u["energy"], ref, "energy"))
     return rows
 
 
 def arc_rows(it, fg):
-    """Delay and transition of one output edge: the worst start state."""
+    """Delay and transition of one output edge at one point: the worst start state."""
     rel, o, e = it["rel"], it["out"], it["edge"]
     name = f"{fg.corner}: {rel} -> {o} {e} ({it['ttype']}, {it['sense']})"
     if not it["keys"]:
@@ -887,6 +1110,7 @@ def arc_rows(it, fg):
     bad = [f for f in fs if abs(f["out"][o]["end"] - rail) > SWITCHED * fg.vdd]
     if bad:
         return [fail_row(name, f"{o} did not {e} (ended at {bad[0]['out'][o]['end']:.3f} V)")]
+    load = fg.runs[it["keys"][0]]["loads"][o] / fg.u["cap"]
     rows = []
     for kind, m in ((f"cell_{e}", "delay"), (f"{e}_transition", "transition")):
         if kind not in it["tables"]:
@@ -897,15 +1121,17 @@ def arc_rows(it, fg):
             continue
         n = int(np.argmax(vals))          # the worst state; its pin slew reads the table
         sl = fg.slew(it["keys"][n])
-        ref = libread.interp(*libread.lut(it["tg"], kind), sl, it["load"])
+        what = (f"{name}: {kind} at slew {sl:.4g} ns, load {load:g} pF "
+                f"({point_name(it['point'])}) (ns, worst of {len(fs)} states)")
+        ref = libread.interp(*libread.lut(it["tg"], kind), sl, load)
         got = vals[n] / fg.u["time"] if m == "delay" else fg.transition(vals[n])
-        rows.append(gate(f"{name}: {kind} at slew {sl:.4g} ns, load {it['load']:g} pF "
-                         f"(ns, worst of {len(fs)} states)", got, ref, m))
+        rows.append(gate(what, got, ref, m))
     return rows
 
 
-def power_rows(it, fg, pin_items):
-    """An output's internal energy for one edge of its related pin: the worst start state."""
+def power_rows(it, fg):
+    """An output's internal energy for one edge of its related pin at one point: the worst
+    start state, less the related pin's own energy of that edge in the same walk."""
     rel, o, e = it["rel"], it["out"], it["edge"]
     name = f"{fg.corner}: {o} {e}_power related to {rel}"
     if not it["keys"]:
@@ -915,23 +1141,24 @@ def power_rows(it, fg, pin_items):
         return [fail_row(name, unreached[0])]
     vals = []
     for ie, k in it["keys"]:
-        own = pin_items.get((rel, ie))
+        own = it["own"].get(ie)
         if own is None:
             return [fail_row(name, f"no input energy of {rel} {ie} to take out")]
         if fg.fault(own):
             return [fail_row(name, f"no input energy of {rel} {ie} to take out: {fg.fault(own)}")]
         r = fg.runs[k]
-        # every output carries the run's load; an arbiter's hand-over moves two, and
+        # each output carries the walk's load; an arbiter's hand-over moves two, and
         # the file shares the event among the outputs it moves (its header says so)
         after = move(fg.desc, r["path"][-2], r["path"][-1], r["state"])
-        rising = sum(b > a for a, b in zip(r["state"], after))
+        load = sum(r["loads"][x] for x, a, b in zip(fg.desc.outputs, r["state"], after) if b > a)
         moved = sum(a != b for a, b in zip(r["state"], after))
-        vals.append(((fg.energy(k) - rising * r["load"] * fg.vdd ** 2 - fg.energy(own)) / moved,
-                     fg.slew(k)))
-    energy, sl = max(vals)
-    ref = libread.interp(*libread.lut(it["ip"], f"{e}_power"), sl, it["load"])
-    return [gate(f"{name} at slew {sl:.4g} ns, load {it['load']:g} pF (pJ, worst of "
-                 f"{len(vals)} states)", energy / fg.u["energy"], ref, "energy")]
+        vals.append(((fg.energy(k) - load * fg.vdd ** 2 - fg.energy(own)) / moved, fg.slew(k), k))
+    energy, sl, k = max(vals)
+    load = fg.runs[k]["loads"][o] / fg.u["cap"]
+    what = (f"{name} at slew {sl:.4g} ns, load {load:g} pF ({point_name(it['point'])}) "
+            f"(pJ, worst of {len(vals)} states)")
+    ref = libread.interp(*libread.lut(it["ip"], f"{e}_power"), sl, load)
+    return [gate(what, energy / fg.u["energy"], ref, "energy")]
 
 
 def leak_rows(it, fg):
@@ -968,8 +1195,6 @@ def rows_of(items, runs, waves, lib, desc, corner):
     """Check rows from the figures of every run."""
     fg = Figures(runs, waves, lib, desc, corner)
     cell = libread.cell(lib, desc.name)
-    pin_items = {(it["pin"], it["edge"]): it["key"] for it in items
-                 if it["kind"] == "pin" and it["key"] is not None}
     out = []
     for it in items:
         if it["kind"] == "pin":
@@ -977,7 +1202,7 @@ def rows_of(items, runs, waves, lib, desc, corner):
         elif it["kind"] == "arc":
             out += arc_rows(it, fg)
         elif it["kind"] == "out_power":
-            out += power_rows(it, fg, pin_items)
+            out += power_rows(it, fg)
         else:
             out += leak_rows(it, fg)
     return out
@@ -992,6 +1217,7 @@ def check(lib_path, netlist, desc, folder=None, parts=PARTS):
         raise sb.BenchError(f"{netlist}: no such netlist")
     folder = Path(folder or cell_build(desc.name) / f"crosscheck_{Path(lib_path).stem}")
     folder.mkdir(parents=True, exist_ok=True)
+    (folder / ROWS).unlink(missing_ok=True)
     gone = missing(libread.cell(lib, desc.name), desc, parts)
     rows = [fail_row(f"{corner}: {g}", "missing from the cell group") for g in gone]
     rows += [fail_row(f"{corner}: {p}", "the clock's transition limit")
@@ -1012,7 +1238,28 @@ def check(lib_path, netlist, desc, folder=None, parts=PARTS):
     if not rows:        # nothing checked is no pass
         rows = [fail_row(f"{corner}: {desc.name}", f"no entry of the parts {', '.join(parts)} "
                                                    f"to check")]
+    plain = [dict(check=str(r["check"]), measured=float(r["measured"]),
+                  reference=float(r["reference"]), limit=str(r["limit"]), ok=bool(r["ok"]))
+             for r in rows]
+    write_atomic(folder / ROWS, json.dumps(dict(corner=corner, parts=list(parts), rows=plain),
+                                           indent=0) + "\n")
     return all(r["ok"] for r in rows), rows
+
+
+ROWS = "rows.json"     # a check's rows, left in its folder for the tests (read_rows)
+
+
+def read_rows(folder):
+    """(corner, parts, rows) of the check a folder holds (ROWS); a missing or garbled file
+    is a CrossError naming it."""
+    path = Path(folder) / ROWS
+    if not path.exists():
+        raise CrossError(f"{path}: no rows (the check did not finish)")
+    try:
+        got = json.loads(path.read_text())
+        return got["corner"], tuple(got["parts"]), got["rows"]
+    except (ValueError, KeyError, TypeError) as e:
+        raise CrossError(f"{path}: not a check's rows ({e})") from None
 
 
 text = ff_check.text      # one line per row, as the flip-flop bench prints its own

@@ -5,24 +5,28 @@
 It shares no measurement code with the characterizers (harness/constraints.py
 for setup and hold, views/liberty.py for CLK->Q) nor with the harness: no sweep
 and no search, each offset fixed from the Liberty value, its own waveforms and
-timeline, one ngspice batch run per bench, ngspice's trig/targ measures. At the
+timeline, ngspice's trig/targ measures. At the
 corner the file names (its default_operating_conditions), on the extracted
 netlist:
 
-  setup: at the constraint tables' middle point (CLK slew index_1[1], D slew
-         index_2[1], as the file writes them: 0.5 ns and 0.5 ns; for a flip-flop
-         whose description states max_clock_transition M, CLK M/2: 0.25 ns for
-         M = 0.5 ns), for D rising and D falling, D's edge comes
+  setup: at the fixed points of every setup table (signoff/points.py: the four
+         corners and the middle of CLK transition x D transition, within the
+         clock's and D's max_transition; 0.01, 0.5 and 1.5 ns on each axis as the
+         file writes them, the CLK axis 0.01, 0.25 and 0.5 ns for a flip-flop whose
+         description states max_clock_transition 0.5 ns), for D rising and D
+         falling, D's edge comes
            setup + 5 ps before the clock: Q must capture it with Clk-to-Q within
                           10 % of the stable value;
            setup - 20 ps: Q must fail to capture it, or push out past 10 %;
-  hold:  the same, with D's trailing edge hold + 5 ps and hold - 20 ps after the
-         clock (Q must keep, or lose, the level D had at the clock);
+  hold:  the same at the hold tables' points, with D's trailing edge hold + 5 ps
+         and hold - 20 ps after the clock (Q must keep, or lose, the level D had
+         at the clock);
   CLK->Q: cell_rise and cell_fall at the middle point of the rising_edge tables
          (an ideal CLK ramp of that slew, a capacitor of that load): within 5 %
          or 2 ps of the table.
 The stable value is Clk-to-Q with D settled long before the clock and kept long
-after. Q is "captured" when it ends within 10 % of VDD of its new rail. The
+after, at the point's slews. Every point's runs share one session; the CLK->Q runs
+another. Q is "captured" when it ends within 10 % of VDD of its new rail. The
 Q load of the setup and hold bench is the characterizer's (harness/constraints.py
 SPEC: a kit inv_1 input plus 2 fF; the Liberty file's header states it). Only its
 ramps, timeline and measures are its own.
@@ -41,6 +45,7 @@ from common.paths import cell_build
 from common.run import ToolError
 from harness import constraints, netlists
 from signoff import spicebench as sb
+from signoff.points import table_points
 from views import libread
 
 CAPTURE_PS, MISS_PS = 5.0, 20.0   # ps past and short of the Liberty value
@@ -49,7 +54,13 @@ SETTLED = 0.10                    # Q within 10 % of VDD of its rail
 CLKQ_REL, CLKQ_ABS = 0.05, 0.002  # CLK->Q: within 5 % or 2 ps (ns)
 # the Q load of the setup and hold bench: the characterizer's, which defines the tables
 Q_LOAD_CELL, Q_LOAD_FF = constraints.SPEC.q_load_cell, constraints.SPEC.q_load_ff
-STEP = 0.001                      # ns, the largest time step
+# The step control: the truncation error held to TRTOL and RELTOL (ngspice's defaults 7 and
+# 1e-3), so that steps are fine where edges are and long between them (none longer than
+# TMAX). Measured on ec_dff_c2mos_1 at tt against TRTOL 0.1 and RELTOL 1e-6: every
+# Clk-to-Q within 0.26 ps, at 0.53 x its CPU (that one within 0.26 ps of 1 ps steps, the
+# bench's former setting, at 0.17 x their CPU); every verdict the same.
+TRTOL, RELTOL = 0.3, 3e-6
+TMAX = 0.2                        # ns
 T1 = 0.2                          # ns: the loading clock pulse starts
 EDGES = ("rise", "fall")
 
@@ -141,48 +152,60 @@ def data(f, rd, dold, lead, trail, vdd):
 
 # ---------------------------------------------------------------- benches
 
-def constraint_runs(values, vdd, rc, rd):
-    """The frame and (name, dold, lead, trail) of every run (see data()); values:
-    the Liberty setup and hold (ns) by kind and D edge."""
-    f = frame(rc, rd)
+def constraint_runs(group, tag=""):
+    """The frame and (name, dold, lead, trail) of every run of a point group (see data()):
+    its stable runs and, per table it holds (kind and D edge), the +5 ps and -20 ps runs;
+    names led by tag."""
+    f = frame(ramp(group["clk"]), ramp(group["d"]))
     settled = f["t_cap"] - f["t_d0"]          # D's earliest edge: settled long before
-    runs = [(f"stable_{e}", 0 if e == "rise" else 1, settled, None) for e in EDGES]
-    for e in EDGES:
-        s = values["setup"][e]
-        dold = 0 if e == "rise" else 1        # setup: D makes its e edge before the clock
-        runs += [(f"setup_{e}_capture", dold, s + CAPTURE_PS * 1e-3, None),
-                 (f"setup_{e}_miss", dold, s - MISS_PS * 1e-3, None)]
-        h = values["hold"][e]
-        dold = 1 if e == "rise" else 0        # hold: D's trailing e edge after the clock
-        runs += [(f"hold_{e}_capture", dold, settled, h + CAPTURE_PS * 1e-3),
-                 (f"hold_{e}_miss", dold, settled, h - MISS_PS * 1e-3)]
+    runs = [(f"{tag}stable_{e}", 0 if e == "rise" else 1, settled, None) for e in EDGES]
+    for kind, e in group["tables"]:
+        v = group["values"][(kind, e)]
+        if kind == "setup":
+            dold = 0 if e == "rise" else 1    # setup: D makes its e edge before the clock
+            runs += [(f"{tag}setup_{e}_capture", dold, v + CAPTURE_PS * 1e-3, None),
+                     (f"{tag}setup_{e}_miss", dold, v - MISS_PS * 1e-3, None)]
+        else:
+            dold = 1 if e == "rise" else 0    # hold: D's trailing e edge after the clock
+            runs += [(f"{tag}hold_{e}_capture", dold, settled, v + CAPTURE_PS * 1e-3),
+                     (f"{tag}hold_{e}_miss", dold, settled, v - MISS_PS * 1e-3)]
     return f, runs
 
 
-def constraint_deck(netlist, cell, pins, kitcells, corner, values, clk_slew, d_slew):
+def control(f, rc, rd, vdd, dold, lead, trail):
+    """The run's .control lines before its measures: the sources and the transient."""
+    return [f"alter @vc[pwl] = {clock(f, rc, vdd)}",
+            f"alter @vdd_in[pwl] = {data(f, rd, dold, lead, trail, vdd)}",
+            f"option trtol={TRTOL:g} reltol={RELTOL:g}",
+            f"tran {TMAX}n {f['t_end']:.4f}n 0 {TMAX}n"]
+
+
+def constraint_deck(netlist, cell, pins, kitcells, corner, groups):
+    """Every point group's runs in one session; returns the deck and the runs' names."""
     section, vdd, temp = sb.CORNERS[corner]
-    rc, rd = ramp(clk_slew), ramp(d_slew)
-    f, runs = constraint_runs(values, vdd, rc, rd)
     vh = vdd / 2
-    L = [f"* independent setup/hold check: {cell} {corner}",
-         f".lib {kit.spice_lib()} {section}", f".temp {temp}",
+    L = [f"* independent setup/hold check: {cell} {corner}", sb.models(section).rstrip(),
+         f".temp {temp}",
          f".include {Path(kitcells).resolve()}", f".include {Path(netlist).resolve()}",
          f"Vp vp 0 {vdd}", "Vc c 0 pwl(0 0 1n 0)", "Vdd_in dd 0 pwl(0 0 1n 0)",
          sb.instance_line(netlist, cell, "DUT", {pins["CLK"]: "c", pins["D"]: "dd",
                                                  pins["Q"]: "qq"}, supply="vp"),
          sb.instance_line(kitcells, Q_LOAD_CELL, "LD", {"A": "qq", "Y": "ld"}, supply="vp"),
          f"Cq qq 0 {Q_LOAD_FF}f", ".control"]
-    for name, dold, lead, trail in runs:
-        qdir = "fall" if dold else "rise"     # Q takes D's new level, 1 - dold, at the clock
-        L += [f"alter @vc[pwl] = {clock(f, rc, vdd)}",
-              f"alter @vdd_in[pwl] = {data(f, rd, dold, lead, trail, vdd)}",
-              f"tran {STEP}n {f['t_end']:.4f}n 0 {STEP}n",
-              f"echo @@RUN {name}",
-              f"meas tran cq trig v(c) val={vh} rise=2 targ v(qq) val={vh} {qdir}=1 "
-              f"td={f['t_d0']:.4f}n",
-              f"meas tran qend find v(qq) at={f['t_end'] - 0.1:.4f}n",
-              "destroy all"]
-    return "\n".join(L + [".endc", ".end"]) + "\n", runs
+    names = []
+    for n, g in enumerate(groups):
+        rc, rd = ramp(g["clk"]), ramp(g["d"])
+        f, runs = constraint_runs(g, f"g{n}_")
+        for name, dold, lead, trail in runs:
+            qdir = "fall" if dold else "rise"     # Q takes D's new level, 1 - dold, at the clock
+            L += control(f, rc, rd, vdd, dold, lead, trail) + [
+                f"echo @@RUN {name}",
+                f"meas tran cq trig v(c) val={vh} rise=2 targ v(qq) val={vh} {qdir}=1 "
+                f"td={f['t_d0']:.4f}n",
+                f"meas tran qend find v(qq) at={f['t_end'] - 0.1:.4f}n",
+                "destroy all"]
+            names.append(name)
+    return "\n".join(L + [".endc", ".end"]) + "\n", names
 
 
 def clkq_deck(netlist, cell, pins, corner, slew, load):
@@ -191,60 +214,71 @@ def clkq_deck(netlist, cell, pins, corner, slew, load):
     rc = ramp(slew)
     f = frame(rc, ramp(0.05))
     vh = vdd / 2
-    L = [f"* independent CLK->Q check: {cell} {corner}",
-         f".lib {kit.spice_lib()} {section}", f".temp {temp}",
-         f".include {Path(netlist).resolve()}",
+    L = [f"* independent CLK->Q check: {cell} {corner}", sb.models(section).rstrip(),
+         f".temp {temp}", f".include {Path(netlist).resolve()}",
          f"Vp vp 0 {vdd}", "Vc c 0 pwl(0 0 1n 0)", "Vdd_in dd 0 pwl(0 0 1n 0)",
          sb.instance_line(netlist, cell, "DUT", {pins["CLK"]: "c", pins["D"]: "dd",
                                                  pins["Q"]: "qq"}, supply="vp"),
          f"Cq qq 0 {load}p", ".control"]
     for e in EDGES:
         dold = 0 if e == "rise" else 1
-        L += [f"alter @vc[pwl] = {clock(f, rc, vdd)}",
-              f"alter @vdd_in[pwl] = {data(f, ramp(0.05), dold, f['t_cap'] - f['t_d0'], None, vdd)}",
-              f"tran {STEP}n {f['t_end']:.4f}n 0 {STEP}n",
-              f"echo @@RUN clkq_{e}",
-              f"meas tran cq trig v(c) val={vh} rise=2 targ v(qq) val={vh} {e}=1 td={f['t_d0']:.4f}n",
-              "destroy all"]
+        L += control(f, rc, ramp(0.05), vdd, dold, f["t_cap"] - f["t_d0"], None) + [
+            f"echo @@RUN clkq_{e}",
+            f"meas tran cq trig v(c) val={vh} rise=2 targ v(qq) val={vh} {e}=1 td={f['t_d0']:.4f}n",
+            "destroy all"]
     return "\n".join(L + [".endc", ".end"]) + "\n"
 
 
 # ---------------------------------------------------------------- the check
 
 def liberty_points(lib, desc):
-    """From the parsed Liberty: the corner, the constraint middle point with its setup
-    and hold values, and the CLK->Q middle point with its two table values (ns, pF)."""
+    """From the parsed Liberty: the corner, the pins, the point groups of the setup and
+    hold tables and the CLK->Q middle point with its two table values (ns, pF).
+    Each table (setup and hold, D rising and falling) is read at the fixed points of
+    signoff/points.py (CLK transition x D transition, within the clock's and D's
+    max_transition); a group is one (CLK slew, D slew) with the tables read there:
+    [{"clk", "d", "points": [point], "tables": [(kind, edge)], "values": {(kind, edge): ns}}]."""
     cell = libread.cell(lib, desc.name)
     d = desc.data_pin
     q = desc.outputs[0]
-    values, slews = {}, None
+    limit = {p: limit_of(lib, cell, p) for p in (desc.clock, d)}
+    groups = {}
     for kind in ("setup", "hold"):
         t = libread.timing(cell, d, desc.clock, f"{kind}_rising")
-        values[kind] = {}
         for e in EDGES:
             i1, i2, v = libread.lut(t, f"{e}_constraint")
-            i, j = len(i1) // 2, len(i2) // 2
-            slews = (i1[i], i2[j])
-            values[kind][e] = v[i][j]
+            for pt, (i, j) in table_points(i1, i2, limit[desc.clock], limit[d]):
+                g = groups.setdefault((i1[i], i2[j]), dict(clk=i1[i], d=i2[j], points=[],
+                                                           tables=[], values={}))
+                if pt not in g["points"]:
+                    g["points"].append(pt)
+                g["tables"].append((kind, e))
+                g["values"][(kind, e)] = v[i][j]
     t = libread.timing(cell, q, desc.clock, "rising_edge")
     clkq = {}
     for e in EDGES:
         i1, i2, v = libread.lut(t, f"cell_{e}")
         i, j = len(i1) // 2, len(i2) // 2
         clkq[e] = (i1[i], i2[j], v[i][j])
-    return libread.corner(lib), {"CLK": desc.clock, "D": d, "Q": q}, values, slews, clkq
+    return libread.corner(lib), {"CLK": desc.clock, "D": d, "Q": q}, list(groups.values()), clkq
+
+
+def limit_of(lib, cell, pin):
+    """A pin's max_transition, else the file's default_max_transition."""
+    got = libread.num(libread.pin(cell, pin), "max_transition")
+    return libread.num(lib, "default_max_transition") if got is None else got
 
 
 def simulate(lib, netlist, desc, folder):
-    """Both benches; returns (corner, values, slews, clkq, {run: {cq, qend}})."""
+    """Both benches; returns (corner, groups, clkq, {run: {cq, qend}})."""
     try:
-        corner, pins, values, slews, clkq = liberty_points(libread.load(lib), desc)
+        corner, pins, groups, clkq = liberty_points(libread.load(lib), desc)
     except ValueError as e:
         raise CheckError(f"{lib}: {e}")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     kitcells = netlists.write_kit_subckts([Q_LOAD_CELL], folder / "load.spice")
-    deck, _ = constraint_deck(netlist, desc.name, pins, kitcells, corner, values, *slews)
+    deck, _ = constraint_deck(netlist, desc.name, pins, kitcells, corner, groups)
     got = sb.parse_blocks(sb.run_deck(folder, deck, name="constraints"), ("cq", "qend"),
                           folder / "constraints.log")
     slew, load, _ = clkq["rise"]
@@ -253,25 +287,26 @@ def simulate(lib, netlist, desc, folder):
                                ("cq",), folder / "clkq.log"))
     ns = {k: {m: (v * 1e9 if v is not None and m == "cq" else v) for m, v in ms.items()}
           for k, ms in got.items()}
-    return corner, values, slews, clkq, ns
+    return corner, groups, clkq, ns
 
 
-def rows(corner, values, slews, clkq, got, vdd):
-    """Check rows (ns) from the Liberty values and the re-simulated measures."""
+def rows(corner, groups, clkq, got, vdd):
+    """Check rows (ns) from the Liberty values and the re-simulated measures: per point
+    group, per table it holds, the +5 ps and -20 ps rows; then CLK->Q."""
     out = []
-    at = f"CLK slew {slews[0]:g} ns, D slew {slews[1]:g} ns"
-    for kind in ("setup", "hold"):
-        for e in EDGES:
+    for n, g in enumerate(groups):
+        at = f"CLK slew {g['clk']:g} ns, D slew {g['d']:g} ns"
+        for kind, e in g["tables"]:
             new = (1 if e == "rise" else 0) if kind == "setup" else (0 if e == "rise" else 1)
-            stable, _ = measures(got, corner, f"stable_{'rise' if new else 'fall'}",
+            stable, _ = measures(got, corner, f"g{n}_stable_{'rise' if new else 'fall'}",
                                  ("cq", "qend"))
             if stable is None:
                 raise CheckError(f"{corner}: Q did not follow D with a long setup "
-                                 f"({'rise' if new else 'fall'})")
-            v = values[kind][e]
+                                 f"({'rise' if new else 'fall'}, {at})")
+            v = g["values"][(kind, e)]
             for tag, gate, ps in (("capture", capture_gate, +CAPTURE_PS),
                                   ("miss", miss_gate, -MISS_PS)):
-                cq, qend = measures(got, corner, f"{kind}_{e}_{tag}", ("cq", "qend"))
+                cq, qend = measures(got, corner, f"g{n}_{kind}_{e}_{tag}", ("cq", "qend"))
                 word = "captures" if tag == "capture" else "fails or pushes out"
                 out.append(gate(f"{corner}: {kind} D {e} {v * 1e3:.1f} ps {ps:+.0f} ps ({at}): "
                                 f"Q {word} (Clk-to-Q, ns)", cq, qend, stable, new, vdd))
@@ -284,9 +319,9 @@ def rows(corner, values, slews, clkq, got, vdd):
 
 def check(lib, netlist, desc, folder=None):
     """Return (ok, rows)."""
-    corner, values, slews, clkq, got = simulate(
+    corner, groups, clkq, got = simulate(
         lib, netlist, desc, folder or cell_build(desc.name) / "ff_check")
-    rs = rows(corner, values, slews, clkq, got, sb.CORNERS[corner][1])
+    rs = rows(corner, groups, clkq, got, sb.CORNERS[corner][1])
     return all(r["ok"] for r in rs), rs
 
 

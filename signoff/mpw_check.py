@@ -37,7 +37,6 @@ from pathlib import Path
 
 import numpy as np
 
-from common import kit
 from common.kit import main_guard
 from common.paths import cell_build
 from harness import constraints, netlists
@@ -50,7 +49,13 @@ PUSHOUT = 0.10                    # Clk-to-Q within 10 % of its stable value
 SETTLED = 0.10                    # Q within 10 % of VDD of its rail
 FLOOR_PS = 0.5                    # a width this close to the ramp is the floor
 Q_LOAD_CELL, Q_LOAD_FF = constraints.SPEC.q_load_cell, constraints.SPEC.q_load_ff
-STEP = 0.001                      # ns, the largest time step at a fast clock
+# The step control: the truncation error held to TRTOL and RELTOL (ngspice's defaults 7 and
+# 1e-3), so that steps are fine where edges are and long between them (none longer than
+# TMAX). Measured on ec_dff_c2mos_1 at tt against 1 ps steps (the bench's former setting
+# was 1 ps, or the CLK ramp / 400 at a slow clock): every stable and +5 ps Clk-to-Q within
+# 0.06 ps, every verdict the same, at 0.15 x their CPU.
+TRTOL, RELTOL = 0.3, 3e-6
+TMAX = 0.2                        # ns
 T1 = 0.3                          # ns: the loading clock edge (50 %)
 D_RAMP = 0.03                     # ns, D's 0-100 % ramp
 PULSES = {"high": "rise_constraint", "low": "fall_constraint"}
@@ -66,12 +71,6 @@ class CheckError(Exception):
 def ramp(slew):
     """0-100 % time of a linear ramp with this 20-80 % time."""
     return slew / 0.6
-
-
-def step(r):
-    """The largest time step (ns) at a CLK ramp r: STEP, or r / 400 where that is longer
-    (a slow clock's Q edges are slow too)."""
-    return max(STEP, r / 400)
 
 
 def settle(r):
@@ -143,19 +142,20 @@ def runs_of(values, slews):
 def deck(netlist, cell, pins, kitcells, corner, runs):
     section, vdd, temp = sb.CORNERS[corner]
     L = [f"* independent min_pulse_width check: {cell} {corner}",
-         f".lib {kit.spice_lib()} {section}", f".temp {temp}",
+         sb.models(section).rstrip(), f".temp {temp}",
          f".include {Path(kitcells).resolve()}", f".include {Path(netlist).resolve()}",
          f"Vpw vpw 0 {vdd}", "Vck ck 0 pwl(0 0 1n 0)", "Vdin din 0 pwl(0 0 1n 0)",
          sb.instance_line(netlist, cell, "DUT", {pins["CLK"]: "ck", pins["D"]: "din",
                                                  pins["Q"]: "qo"}, supply="vpw"),
          sb.instance_line(kitcells, Q_LOAD_CELL, "LQ", {"A": "qo", "Y": "lq"}, supply="vpw"),
-         f"Cqo qo 0 {Q_LOAD_FF}f", ".control", "set wr_singlescale", "set wr_vecnames"]
+         f"Cqo qo 0 {Q_LOAD_FF}f", ".control", "set wr_singlescale", "set wr_vecnames",
+         f"option trtol={TRTOL:g} reltol={RELTOL:g}"]
     for name, slew, pulse, e, w in runs:
         r, p = ramp(slew), plan(pulse, w, ramp(slew))
         new = 1 if e == "rise" else 0
         L += [f"alter @vck[pwl] = {wave(p['clock'], 0, r, vdd)}",
               f"alter @vdin[pwl] = {wave([(p['t_d'], new)], 1 - new, D_RAMP, vdd)}",
-              f"tran {step(r):.4f}n {p['end']:.4f}n 0 {step(r):.4f}n",
+              f"tran {TMAX}n {p['end']:.4f}n 0 {TMAX}n",
               f"wrdata {name}.txt v(ck) v(qo)", "destroy all"]
     return "\n".join(L + [".endc", ".end"]) + "\n"
 

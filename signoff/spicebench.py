@@ -89,6 +89,33 @@ def header(corner: str, netlist: Path, with_hd: bool) -> str:
     return "\n".join(out) + "\n"
 
 
+def models(section: str) -> str:
+    """The kit's models at a corner as the lines of its `.lib SECTION` block of the
+    combined library (`.param` and `.include`, each include made absolute): the same
+    files and parameters as `.lib FILE SECTION`, for which ngspice reads the files of
+    every section of the library (about 3.5 s of CPU a session against 0.15 s). A line
+    of the block that is neither is a BenchError naming the file and line."""
+    lib = kit.spice_lib()
+    lines = lib.read_text().splitlines()
+    head = [i for i, s in enumerate(lines) if s.split()[:2] == [".lib", section]]
+    if not head:
+        raise BenchError(f"{lib}: no .lib {section} section")
+    out = []
+    for n in range(head[0] + 1, len(lines)):
+        tok = lines[n].split()
+        if not tok or tok[0].startswith("*"):
+            continue
+        if tok[0].lower() == ".endl":
+            return "\n".join(out) + "\n"
+        if tok[0].lower() == ".param":
+            out.append(lines[n].strip())
+        elif tok[0].lower() == ".include" and len(tok) == 2:
+            out.append(f".include {(lib.parent / tok[1].strip(chr(34) + chr(39))).resolve()}")
+        else:
+            raise BenchError(f"{lib}:{n + 1}: neither .param nor .include in section {section}")
+    raise BenchError(f"{lib}:{head[0] + 1}: section {section} has no .endl")
+
+
 def dc_end_tran() -> str:
     """.control lines: a transient from the op to DC_END_S (Gear), trap restored after."""
     return f"option method=gear\ntran 1p {DC_END_S:g} 0 {DC_END_S / 10:g}\noption method=trap\n"
