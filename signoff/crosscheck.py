@@ -1,6 +1,6 @@
 """A second, independent bench for one cell's Liberty entries, by simulation.
 
-    python -m signoff.crosscheck LIB NETLIST CELL [--desc FILE] [--folder DIR]
+    python -m signoff.crosscheck LIB NETLIST CELL [--desc FILE] [--folder DIR] [--parts P,P]
 
 LIB may hold many cells; CELL's group is checked at the corner LIB names
 (its default_operating_conditions). It shares no measurement code with the
@@ -729,7 +729,7 @@ def unset(desc, levels, state, vdd):
 
 # ---------------------------------------------------------------- the check
 
-def timing_items(cell, desc, out):
+def timing_items(cell, desc, out, points=POINTS):
     """Per output edge of each combinational or rising_edge timing group, one item per
     point of POINTS: its events (every start state where the group's input edge makes
     that output edge), read at the point's walk."""
@@ -748,7 +748,7 @@ def timing_items(cell, desc, out):
                           for v, s in edge_states(desc, rel, ie, out, e)]
                 items += [dict(kind="arc", tg=tg, rel=rel, out=out, edge=e, sense=sense,
                                ttype=ttype, tables=kinds, point=pt, events=events)
-                          for pt in POINTS]
+                          for pt in points]
     return items
 
 
@@ -761,7 +761,7 @@ def arc_of(cell, out, rel):
     return "combinational", "non_unate"
 
 
-def out_power_items(cell, desc, out):
+def out_power_items(cell, desc, out, points=POINTS):
     """Per edge table of each internal_power group of out with a related_pin, one item
     per point of POINTS: its events ((input edge, event) of every start state)."""
     items = []
@@ -777,7 +777,7 @@ def out_power_items(cell, desc, out):
                 events = [(ie, (v, s, rel)) for ie in input_edges(ttype, sense, e)
                           for v, s in edge_states(desc, rel, ie, out, e)]
                 items += [dict(kind="out_power", ip=ip, rel=rel, out=out, edge=e, point=pt,
-                               events=events) for pt in POINTS]
+                               events=events) for pt in points]
     return items
 
 
@@ -912,13 +912,15 @@ def clock_limit(lib, desc, parts=PARTS):
     return bad
 
 
-def plan(lib, desc, u, parts=PARTS):
+def plan(lib, desc, u, parts=PARTS, points=POINTS):
     """The file's entries of the given parts to check (items) and the transients they
     need (runs), each once: for the outputs' tables one walk per point of POINTS (the
     same moves at each; the point's slews, loads and waits); for each input pin's edge
     one run per slew point (its capacitance at CAP_POINT): path_to its state from a DC
     start, then its edge, the state views/liberty.py defines for these entries (its
-    energy moves by up to 4 x with the history of floating stack nodes); the leakage runs."""
+    energy moves by up to 4 x with the history of floating stack nodes); the leakage runs.
+    points: the points of POINTS read (fewer for a test of a planted fault); the inputs'
+    own energies at the transitions they name."""
     cell = libread.cell(lib, desc.name)
     th = thresholds(lib)
     items = []
@@ -926,9 +928,9 @@ def plan(lib, desc, u, parts=PARTS):
         if out not in desc.outputs:
             raise CrossError(f"output pin {out} of the file is not an output of {desc.name}")
         if "timing" in parts:
-            items += timing_items(cell, desc, out)
+            items += timing_items(cell, desc, out, points)
         if "power" in parts:
-            items += out_power_items(cell, desc, out)
+            items += out_power_items(cell, desc, out, points)
     outputs = [o for o in desc.outputs if o in pins_of(cell, "output")]
 
     def slews_at(which):
@@ -947,7 +949,7 @@ def plan(lib, desc, u, parts=PARTS):
         events += [x for _, x in it["events"]] if it["kind"] == "out_power" else it["events"]
     if events:
         moves = walk(desc, events)
-        for pt in POINTS:
+        for pt in points:
             wk = make_walk(desc, "walk_" + "_".join(pt), moves, slews_at(pt[0]), loads_at(pt[1]), th)
             runs[wk["key"]] = wk
             for r in move_runs(wk, desc):
@@ -967,7 +969,7 @@ def plan(lib, desc, u, parts=PARTS):
             vs = pin_state(desc, p, e)
             for which in AXIS:
                 cap = "capacitance" in parts and which == CAP_POINT
-                if not (cap or "power" in parts):
+                if not (cap or "power" in parts and which in {p[0] for p in points}):
                     continue
                 key = None
                 if vs:
@@ -1208,9 +1210,10 @@ def rows_of(items, runs, waves, lib, desc, corner):
     return out
 
 
-def check(lib_path, netlist, desc, folder=None, parts=PARTS):
+def check(lib_path, netlist, desc, folder=None, parts=PARTS, points=POINTS):
     """Return (ok, rows) for desc's cell in the Liberty file at lib_path; parts: which
-    entries (all by default; fewer for a test of a planted fault, fewer runs)."""
+    entries, points: at which points of POINTS (all by default; fewer for a test of a
+    planted fault, fewer runs; the flip-flop benches' at the same points)."""
     lib = libread.load(lib_path)
     corner = libread.corner(lib)
     if not Path(netlist).is_file():
@@ -1222,17 +1225,18 @@ def check(lib_path, netlist, desc, folder=None, parts=PARTS):
     rows = [fail_row(f"{corner}: {g}", "missing from the cell group") for g in gone]
     rows += [fail_row(f"{corner}: {p}", "the clock's transition limit")
              for p in clock_limit(lib, desc, parts)]
-    runs, items = plan(lib, desc, units(lib), parts)
+    runs, items = plan(lib, desc, units(lib), parts, points)
     waves = simulate(netlist, desc, corner, runs, folder) if runs else {}
     rows += rows_of(items, runs, waves, lib, desc, corner)
     if desc.clock is not None and "constraints" in parts:
         try:
-            rows += ff_check.check(lib_path, netlist, desc, folder / "ff_check")[1]
+            rows += ff_check.check(lib_path, netlist, desc, folder / "ff_check", points)[1]
         except ff_check.CheckError as e:     # e.g. a table it reads is missing: named
             rows.append(fail_row(f"{corner}: setup and hold (signoff.ff_check)", str(e)))
     if desc.clock is not None and "pulse_width" in parts:
         try:
-            rows += mpw_check.check(lib_path, netlist, desc, folder / "mpw_check")[1]
+            rows += mpw_check.check(lib_path, netlist, desc, folder / "mpw_check",
+                                    tuple(dict.fromkeys(p[0] for p in points)))[1]
         except mpw_check.CheckError as e:    # e.g. the group is missing: named
             rows.append(fail_row(f"{corner}: min_pulse_width (signoff.mpw_check)", str(e)))
     if not rows:        # nothing checked is no pass
@@ -1241,7 +1245,8 @@ def check(lib_path, netlist, desc, folder=None, parts=PARTS):
     plain = [dict(check=str(r["check"]), measured=float(r["measured"]),
                   reference=float(r["reference"]), limit=str(r["limit"]), ok=bool(r["ok"]))
              for r in rows]
-    write_atomic(folder / ROWS, json.dumps(dict(corner=corner, parts=list(parts), rows=plain),
+    write_atomic(folder / ROWS, json.dumps(dict(corner=corner, parts=list(parts),
+                                                points=[list(p) for p in points], rows=plain),
                                            indent=0) + "\n")
     return all(r["ok"] for r in rows), rows
 
@@ -1250,14 +1255,15 @@ ROWS = "rows.json"     # a check's rows, left in its folder for the tests (read_
 
 
 def read_rows(folder):
-    """(corner, parts, rows) of the check a folder holds (ROWS); a missing or garbled file
-    is a CrossError naming it."""
+    """(corner, parts, points, rows) of the check a folder holds (ROWS); a missing or
+    garbled file is a CrossError naming it."""
     path = Path(folder) / ROWS
     if not path.exists():
         raise CrossError(f"{path}: no rows (the check did not finish)")
     try:
         got = json.loads(path.read_text())
-        return got["corner"], tuple(got["parts"]), got["rows"]
+        return (got["corner"], tuple(got["parts"]), tuple(tuple(p) for p in got["points"]),
+                got["rows"])
     except (ValueError, KeyError, TypeError) as e:
         raise CrossError(f"{path}: not a check's rows ({e})") from None
 
@@ -1279,7 +1285,13 @@ def main(argv=None):
     ap.add_argument("cell")
     ap.add_argument("--desc", help="the cell description (default cells/CELL/CELL.toml)")
     ap.add_argument("--folder", help="run folder (default build/CELL/crosscheck_<LIB stem>)")
+    ap.add_argument("--parts", default=",".join(PARTS),
+                    help=f"the parts checked, comma-separated (default all: {','.join(PARTS)})")
     a = ap.parse_args(argv)
+    parts = tuple(a.parts.split(","))
+    if not set(parts) <= set(PARTS):
+        print(f"crosscheck: --parts {a.parts}: not among {', '.join(PARTS)}", file=sys.stderr)
+        return 2
     kit.kit_root()
     try:
         lib = libread.load(a.lib)
@@ -1289,7 +1301,7 @@ def main(argv=None):
             print(f"crosscheck: {a.netlist}: no such netlist", file=sys.stderr)
             return 2
         desc = description.load(a.desc or description.path_of(a.cell), a.cell)
-        ok, rs = check(a.lib, a.netlist, desc, a.folder)
+        ok, rs = check(a.lib, a.netlist, desc, a.folder, parts)
     except (libread.LibertyError, CrossError) as e:      # the file's fault: name it
         print(f"crosscheck: {named(a.lib, e)}", file=sys.stderr)
         return 2

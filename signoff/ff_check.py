@@ -45,7 +45,7 @@ from common.paths import cell_build
 from common.run import ToolError
 from harness import constraints, netlists
 from signoff import spicebench as sb
-from signoff.points import table_points
+from signoff.points import POINTS, table_points
 from views import libread
 
 CAPTURE_PS, MISS_PS = 5.0, 20.0   # ps past and short of the Liberty value
@@ -231,7 +231,7 @@ def clkq_deck(netlist, cell, pins, corner, slew, load):
 
 # ---------------------------------------------------------------- the check
 
-def liberty_points(lib, desc):
+def liberty_points(lib, desc, points=POINTS):
     """From the parsed Liberty: the corner, the pins, the point groups of the setup and
     hold tables and the CLK->Q middle point with its two table values (ns, pF).
     Each table (setup and hold, D rising and falling) is read at the fixed points of
@@ -247,7 +247,7 @@ def liberty_points(lib, desc):
         t = libread.timing(cell, d, desc.clock, f"{kind}_rising")
         for e in EDGES:
             i1, i2, v = libread.lut(t, f"{e}_constraint")
-            for pt, (i, j) in table_points(i1, i2, limit[desc.clock], limit[d]):
+            for pt, (i, j) in table_points(i1, i2, limit[desc.clock], limit[d], points):
                 g = groups.setdefault((i1[i], i2[j]), dict(clk=i1[i], d=i2[j], points=[],
                                                            tables=[], values={}))
                 if pt not in g["points"]:
@@ -269,10 +269,10 @@ def limit_of(lib, cell, pin):
     return libread.num(lib, "default_max_transition") if got is None else got
 
 
-def simulate(lib, netlist, desc, folder):
+def simulate(lib, netlist, desc, folder, points=POINTS):
     """Both benches; returns (corner, groups, clkq, {run: {cq, qend}})."""
     try:
-        corner, pins, groups, clkq = liberty_points(libread.load(lib), desc)
+        corner, pins, groups, clkq = liberty_points(libread.load(lib), desc, points)
     except ValueError as e:
         raise CheckError(f"{lib}: {e}")
     folder = Path(folder)
@@ -317,10 +317,11 @@ def rows(corner, groups, clkq, got, vdd):
     return out
 
 
-def check(lib, netlist, desc, folder=None):
-    """Return (ok, rows)."""
+def check(lib, netlist, desc, folder=None, points=POINTS):
+    """Return (ok, rows); points: the tables' points checked (all of POINTS by default;
+    fewer for a test of a planted fault)."""
     corner, groups, clkq, got = simulate(
-        lib, netlist, desc, folder or cell_build(desc.name) / "ff_check")
+        lib, netlist, desc, folder or cell_build(desc.name) / "ff_check", points)
     rs = rows(corner, groups, clkq, got, sb.CORNERS[corner][1])
     return all(r["ok"] for r in rs), rs
 

@@ -42,6 +42,7 @@ from common.paths import cell_build
 from harness import constraints, netlists
 from signoff import ff_check
 from signoff import spicebench as sb
+from signoff.points import AXIS, axis_point
 from views import libread
 
 CAPTURE_PS, MISS_PS = 5.0, 20.0   # ps past and short of the Liberty value
@@ -123,11 +124,13 @@ def miss_width(w, r):
     return max(w - MISS_PS * 1e-3, r) if w - r > FLOOR_PS * 1e-3 else None
 
 
-def runs_of(values, slews):
+def runs_of(values, slews, keep=None):
     """Every run: (name, slew, pulse, Q edge, width ns), with its row's role in the name.
-    values: {pulse: [width per slew]}."""
+    values: {pulse: [width per slew]}; keep: the slew indexes run (None: all)."""
     runs = []
     for i, slew in enumerate(slews):
+        if keep is not None and i not in keep:
+            continue
         r = ramp(slew)
         for e in EDGES:
             runs.append((f"s{i}_stable_{e}", slew, "high", e, settle(r)))
@@ -237,17 +240,22 @@ def liberty_widths(lib, desc):
     return libread.corner(lib), slews, values
 
 
-def simulate(lib, netlist, desc, folder):
-    """The bench; returns (corner, slews, values, runs, {run name: figures})."""
+def simulate(lib, netlist, desc, folder, points=AXIS):
+    """The bench at the CLK slews `points` names (signoff/points.py AXIS: first, middle,
+    last of the table's three: all of them by default; fewer for a test of a planted
+    fault); returns (corner, slews, values, runs, {run name: figures})."""
     try:
-        corner, slews, values = liberty_widths(libread.load(lib), desc)
+        library = libread.load(lib)
+        corner, slews, values = liberty_widths(library, desc)
+        limit = ff_check.limit_of(library, libread.cell(library, desc.name), desc.clock)
     except ValueError as e:
         raise CheckError(f"{lib}: {e}")
+    keep = {slews.index(axis_point(slews, limit, w)) for w in points}
     vdd = sb.CORNERS[corner][1]
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     kitcells = netlists.write_kit_subckts([Q_LOAD_CELL], folder / "load.spice")
-    runs = runs_of(values, slews)
+    runs = runs_of(values, slews, keep)
     for name, *_ in runs:
         (folder / f"{name}.txt").unlink(missing_ok=True)
     pins = {"CLK": desc.clock, "D": desc.data_pin, "Q": desc.outputs[0]}
@@ -326,11 +334,14 @@ def miss_row(at, fs, stable, vdd, w, r):
 
 def rows(corner, slews, values, runs, got, vdd):
     """Check rows (ns) from the Liberty widths and the re-simulated figures: per slew
-    and pulse, the +5 ps row and the -20 ps (or floor) row."""
+    run and pulse, the +5 ps row and the -20 ps (or floor) row."""
     names = {n for n, *_ in runs}
+    ran = {int(n[1:n.index("_")]) for n in names}
     fig = figures_of(got, corner, vdd)
     out = []
     for i, slew in enumerate(slews):
+        if i not in ran:
+            continue
         r, stable = ramp(slew), stable_of(fig, corner, i, slew, vdd)
         for pulse, kind in PULSES.items():
             w = values[pulse][i]
@@ -343,10 +354,10 @@ def rows(corner, slews, values, runs, got, vdd):
     return out
 
 
-def check(lib, netlist, desc, folder=None):
-    """Return (ok, rows)."""
+def check(lib, netlist, desc, folder=None, points=AXIS):
+    """Return (ok, rows); points: the CLK slews checked (AXIS names; all by default)."""
     corner, slews, values, runs, got = simulate(
-        lib, netlist, desc, folder or cell_build(desc.name) / "mpw_check")
+        lib, netlist, desc, folder or cell_build(desc.name) / "mpw_check", points)
     rs = rows(corner, slews, values, runs, got, sb.CORNERS[corner][1])
     return all(r["ok"] for r in rs), rs
 

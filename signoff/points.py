@@ -31,11 +31,11 @@ def axis_point(index, limit, which):
     return mid if mid < last else below[len(below) // 2]
 
 
-def table_points(i1, i2, limit1, limit2):
-    """[(point, (k1, k2))] of a 2-D table: each point of POINTS with its indexes into
+def table_points(i1, i2, limit1, limit2, points=POINTS):
+    """[(point, (k1, k2))] of a 2-D table: each point of `points` with its indexes into
     index_1 and index_2 (two points at one entry appear once, the first named)."""
     out, seen = [], set()
-    for p in POINTS:
+    for p in points:
         k = (i1.index(axis_point(i1, limit1, p[0])), i2.index(axis_point(i2, limit2, p[1])))
         if k not in seen:
             seen.add(k)

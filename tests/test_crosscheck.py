@@ -1,10 +1,15 @@
 """signoff/crosscheck.py, the second bench of a cell's Liberty entries: its gate just
 inside and just past each limit (and LEAK_SETTLED's and SWITCHED's, on synthetic
 waveforms), its min/max selections on unequal inputs in both orders, its `when`
-parser and state finder on good and bad input, the entries a complete cell group
-must hold (each one removed must fail, named), garbled waveform files, the CLI on
-bad input, and planted faults in the library's tt, ss and ff files, each of which
-must fail at the entry it changed while the rest of its file passes."""
+parser, state finder and walk on good and bad input, the fixed list of points
+(signoff/points.py), the entries a complete cell group must hold (each one removed must
+fail, named), garbled waveform and rows files, the CLI on bad input; the sign-off's
+cross stage read from the rows it left (every part at every point passed, at tt, ss and
+ff: the session's one run of the bench); planted faults in the library's tt, ss and ff
+files, each run on the smallest part that must see it (its corner, its part, the
+tables' middle point) and failing at the entry it changed while the rest of that run
+passes, the same run passing on the undamaged file; and an entry off the list doubled,
+which the liberty stage's comparison of committed and regenerated figures fails."""
 import os
 import subprocess
 import sys
@@ -17,9 +22,10 @@ import pytest
 
 import conftest
 import libfaults as lf
-from common import description
+from common import description, kit
 from common.paths import REPO, library_lib
 from signoff import crosscheck as X
+from signoff import points as PT
 from signoff import spicebench as sb
 from views import libread
 
@@ -73,9 +79,10 @@ def test_tolerances_catch_half_and_double():
     """At the smallest table value of its kind in our files, a table scaled by 0.5 or 2
     is past the limit even when the bench is off by the most it was found off (the
     module docstring), in either direction; the true value passes."""
-    # kind -> (smallest |table| in our files, the bench's largest difference found)
-    cases = {"delay": (0.05, 0.07), "transition": (0.025, 0.02), "capacitance": (0.001, 0.02),
-             "leakage": (0.004, 0.02), "energy": (0.0005, 0.15)}
+    # kind -> (smallest |table| in our files, the bench's largest difference found: the
+    # module docstring; energy on the entries under 0.5 fJ, where the absolute part rules)
+    cases = {"delay": (0.05, 0.05), "transition": (0.025, 0.05), "capacitance": (0.001, 0.01),
+             "leakage": (0.004, 0.01), "energy": (0.0005, 0.22)}
     for kind, (true, err) in cases.items():
         for m in (true * (1 - err), true * (1 + err)):
             assert X.gate(kind, m, true, kind)["ok"], (kind, m)
@@ -483,21 +490,32 @@ def test_leakage_without_when_or_value_fails(tmp_path):
 
 VDD = sb.CORNERS["tt"][1]
 TT = libread.load(library_lib("tt"))
+TH = X.thresholds(TT)
 
 
-def edge_wave(desc, r, delay=0.2e-9, ramp=0.1e-9, pin_ramp=0.1e-9, out_end=None, qdd=0.0,
+def edge_run(desc, vec, state, pin, load=2e-15, slew=0.1e-9, key=None):
+    """A walk of one event (path_to its state from a DC start, then pin's edge), `load` on
+    every output, every pin's slew `slew`: (the walk, the run of its last move)."""
+    key = key or f"walk_{pin}_{''.join(map(str, tuple(vec) + tuple(state)))}"
+    wk = X.make_walk(desc, key, X.walk(desc, [(tuple(vec), tuple(state), pin)]),
+                     {p: slew for p in desc.inputs}, {o: load for o in desc.outputs}, TH)
+    return wk, X.move_runs(wk, desc)[-1]
+
+
+def edge_wave(desc, wk, r, delay=0.2e-9, ramp=0.1e-9, pin_ramp=0.1e-9, out_end=None, qdd=0.0,
               qin=0.0, points=4001):
-    """Synthetic waveforms of an edge run r, in the columns the deck writes: the inputs at
-    r's vector, the pin ramping over pin_ramp from t0; each output the edge moves ramps
-    from its start level `delay` after t0 over `ramp` to out_end (default its new rail);
-    the supply gives qdd over that ramp, the pin's source qin over the pin's ramp (C)."""
-    t = np.linspace(0.0, r["end"], points)
+    """Synthetic waveforms of a walk wk whose last move is r, in the columns the deck
+    writes: the inputs at r's vector, the pin ramping over pin_ramp from r's time t0; each
+    output the move moves ramps from its start level `delay` after t0 over `ramp` to
+    out_end (default its new rail); the supply gives qdd over that ramp, the pin's source
+    qin over the pin's ramp (C)."""
+    t = np.linspace(0.0, wk["end"], points)
     t0, after = r["t0"], X.move(desc, r["path"][-2], r["path"][-1], r["state"])
     w = {"time": t, "i(vdut)": np.where((t >= t0 + delay) & (t <= t0 + delay + ramp), -qdd / ramp, 0.0)}
     for k, p in enumerate(desc.inputs):
         w[f"v({X.node(p)})"] = np.interp(t, [t0, t0 + pin_ramp], [r["vec"][k] * VDD, r["path"][-1][k] * VDD])
         q = qin if p == r["pin"] else 0.0
-        w[f"i(vs_{X.node(p)})"] = np.where((t >= t0) & (t <= t0 + pin_ramp), q / pin_ramp, 0.0)
+        w[f"i(vi_{X.node(p)})"] = np.where((t >= t0) & (t <= t0 + pin_ramp), q / pin_ramp, 0.0)
     for k, o in enumerate(desc.outputs):
         a = r["state"][k] * VDD
         b = a if after[k] == r["state"][k] else after[k] * VDD if out_end is None else out_end
@@ -512,7 +530,7 @@ def leak_wave(desc, r, end, tenth):
     w = {"time": t, "i(vdut)": -np.array([tenth, tenth, tenth, (tenth + end) / 2, end])}
     for k, p in enumerate(desc.inputs):
         w[f"v({X.node(p)})"] = np.full(len(t), r["vec"][k] * VDD)
-        w[f"i(vs_{X.node(p)})"] = np.zeros(len(t))
+        w[f"i(vi_{X.node(p)})"] = np.zeros(len(t))
     for k, o in enumerate(desc.outputs):
         w[f"v({X.node(o)})"] = np.full(len(t), r["state"][k] * VDD)
     return w
@@ -530,15 +548,15 @@ def write_wave(path, w, desc):
 
 def a_wave_file(tmp_path):
     d = DESC[C2]
-    r = X.make_run(d, (0, 1), (0,), "A", 2e-15)
-    return r, write_wave(tmp_path / f"{r['key']}.txt", edge_wave(d, r, points=201), d)
+    wk, r = edge_run(d, (0, 1), (0,), "A")
+    return wk, write_wave(tmp_path / f"{wk['key']}.txt", edge_wave(d, wk, r, points=201), d)
 
 
 def test_read_wave_reads_what_ngspice_writes(tmp_path):
-    r, f = a_wave_file(tmp_path)
-    w = X.read_wave(f, r["end"], X.columns(DESC[C2]))
+    wk, f = a_wave_file(tmp_path)
+    w = X.read_wave(f, wk["end"], X.columns(DESC[C2]))
     assert set(w) == {"time"} | set(X.columns(DESC[C2])) and len(w["time"]) == 201
-    assert w["time"][-1] == pytest.approx(r["end"])
+    assert w["time"][-1] == pytest.approx(wk["end"])
 
 
 def garble(text, how):
@@ -575,10 +593,10 @@ def garble(text, how):
 ])
 def test_a_garbled_waveform_file_stops_the_bench(tmp_path, how, words):
     """read_wave (every run's file goes through it) names the file and its line."""
-    r, f = a_wave_file(tmp_path)
+    wk, f = a_wave_file(tmp_path)
     f.write_text(garble(f.read_text(), how))
     with pytest.raises(sb.BenchError) as e:
-        X.read_waves(tmp_path, DESC[C2], [r])
+        X.read_waves(tmp_path, DESC[C2], [wk])
     assert str(e.value).startswith(f"{f}{words}"), str(e.value)
 
 
@@ -596,15 +614,20 @@ def truncating(run_deck, victim):
 
 def test_check_and_cli_fail_a_truncated_waveform(tmp_path, monkeypatch, capsys):
     """A run's file cut short after ngspice wrote it: check() raises the file's name and
-    line, the CLI exits 2 with that one line (four runs of the stand-in netlist: the cell
-    group keeps its capacitances only)."""
+    line, the CLI exits 2 with that one line (the stand-in netlist's four runs of the
+    inputs' capacitances: the cell group keeps its capacitances only)."""
     d = DESC[C2]
-    key = X.make_run(d, *X.pin_state(d, "A", "rise"), "A", 0.0)["key"]
-    monkeypatch.setattr(X.sb, "run_deck", truncating(X.sb.run_deck, f"{key}.txt"))
     p = lf.write(tmp_path, "caps_only", library_lib("tt"),
                  strip_kind(C2, "timing", "internal_power", "leakage_power"))
+    lib = libread.load(p)
+    runs, _ = X.plan(lib, d, X.units(lib), ("capacitance",))
+    assert sorted(r["key"] for r in runs) == [f"pin_{x}_middle" for x in ("a_fall", "a_rise",
+                                                                          "b_fall", "b_rise")]
+    key = "pin_a_rise_middle"
+    monkeypatch.setattr(X.sb, "run_deck", truncating(X.sb.run_deck, f"{key}.txt"))
     with pytest.raises(sb.BenchError, match=rf"{key}\.txt:\d+: ends at .* \(truncated\)"):
         X.check(p, STANDIN, d, tmp_path / "run", ("capacitance",))
+    assert not (tmp_path / "run" / X.ROWS).exists()
     assert X.main([str(p), str(STANDIN), C2, "--folder", str(tmp_path / "cli")]) == 2
     err = capsys.readouterr().err.strip().splitlines()
     assert len(err) == 1 and f"{key}.txt:" in err[0] and "(truncated)" in err[0], err
@@ -627,7 +650,7 @@ def test_leak_settled_just_inside_passes_just_past_fails(part, side):
     end = ab / rel * (3.0 if part == "relative" else 1 / 3.0)
     lim = max(rel * end, ab)
     assert lim == pytest.approx(rel * end if part == "relative" else ab)
-    r = X.make_run(d, (0, 0), (0,), leak=True)
+    r = X.leak_run(d, (0, 0), (0,))
     for margin, ok in ((-EPS, True), (+EPS, False)):
         tenth = end + (1 if side == "above" else -1) * lim * (1 + margin)
         fg = figures([r], [leak_wave(d, r, end, tenth)])
@@ -652,10 +675,10 @@ def flat(v, i1=(0.01, 1.5), i2=(0.0005, 0.1)):
     return [[v] * len(i2) for _ in i1]
 
 
-def arc_item(tg_, edge, keys, load=0.002):
+def arc_item(tg_, edge, keys, point=("first", "first")):
     return dict(kind="arc", tg=tg_, rel="A", out="Y", edge=edge, sense="positive_unate",
-                ttype="combinational", load=load, tables=[f"cell_{edge}", f"{edge}_transition"],
-                keys=keys)
+                ttype="combinational", tables=[f"cell_{edge}", f"{edge}_transition"],
+                keys=keys, point=point)
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
@@ -665,11 +688,11 @@ def test_switched_just_inside_passes_just_past_fails(edge):
     file's tables hold what the waveform gives, so only SWITCHED decides."""
     d = DESC[C2]
     (v, s), = X.edge_states(d, "A", edge, "Y", edge)
-    r = X.make_run(d, v, s, "A", 2e-15)
+    wk, r = edge_run(d, v, s, "A")
     rail = VDD if edge == "rise" else 0.0
     for margin, ok in ((-EPS, True), (+EPS, False)):
         off = X.SWITCHED * VDD * (1 + margin)
-        fg = figures([r], [edge_wave(d, r, out_end=rail - off if edge == "rise" else rail + off)])
+        fg = figures([wk], [edge_wave(d, wk, r, out_end=rail - off if edge == "rise" else rail + off)])
         y = fg.ev[r["key"]]["out"]["Y"]
         tg_ = timing_group({f"cell_{edge}": flat(y["delay"] / fg.u["time"]),
                             f"{edge}_transition": flat(fg.transition(y["transition"]))})
@@ -682,23 +705,24 @@ def test_a_run_whose_pin_never_moved_fails_its_rows():
     """A waveform in which the pin stays at its level (the edge never came): no pin slew to
     read a table at, so the arc's row and the pin's row fail, naming the run."""
     d = DESC[C2]
-    arc = X.make_run(d, (0, 1), (0,), "A", 2e-15)
-    own = X.make_run(d, *X.pin_state(d, "A", "rise"), "A", 0.0)
-    waves = [edge_wave(d, arc), edge_wave(d, own)]
+    arc, ra = edge_run(d, (0, 1), (0,), "A")
+    own, ro = edge_run(d, *X.pin_state(d, "A", "rise"), "A", load=0.0)
+    waves = [edge_wave(d, arc, ra), edge_wave(d, own, ro)]
     for w in waves:
         w["v(a)"] = np.zeros_like(w["time"])
     fg = figures([arc, own], waves)
     tg_ = timing_group({"cell_rise": flat(0.1), "rise_transition": flat(0.1)})
-    for row in (X.arc_rows(arc_item(tg_, "rise", [arc["key"]]), fg)
-                + X.pin_rows(dict(kind="pin", pin="A", edge="rise", key=own["key"], parts=X.PARTS),
-                             fg, libread.cell(TT, C2))):
-        assert not row["ok"] and "A made no whole rise edge in run edge_A_" in row["check"], row
+    pin = dict(kind="pin", pin="A", edge="rise", key=ro["key"], parts=X.PARTS, cap=True,
+               slew_point="middle")
+    for row, r in [(x, ra) for x in X.arc_rows(arc_item(tg_, "rise", [ra["key"]]), fg)] + \
+                  [(x, ro) for x in X.pin_rows(pin, fg, libread.cell(TT, C2))]:
+        assert not row["ok"] and f"A made no whole rise edge in run {r['key']}" in row["check"], row
 
 
 @pytest.mark.parametrize("level", [0, 1])
 @pytest.mark.parametrize("side", ["toward the other rail", "beyond the rail"])
 def test_unset_just_inside_passes_just_past_fails(level, side):
-    """A state's output level (leakage runs, an edge run's start) within 10 % of VDD of
+    """A state's output level (leakage runs, a move's start) within 10 % of VDD of
     its rail: high and low, off the rail on either side."""
     d = DESC[C2]
     inward = (1 if level == 0 else -1) * (1 if side == "toward the other rail" else -1)
@@ -715,10 +739,10 @@ def test_arc_rows_take_each_kinds_worst_state_in_either_order():
     rise_transition the slower edge at its own run's slew, whichever order they come in.
     The tables rise with slew, so a table read at the other run's slew differs."""
     d = DESC[C2]
-    r1 = X.make_run(d, (0, 1), (0,), "A", 2e-15)
-    r2 = dict(r1, key=r1["key"] + "_b")
-    fg = figures([r1, r2], [edge_wave(d, r1, delay=0.2e-9, ramp=0.3e-9, pin_ramp=0.1e-9),
-                            edge_wave(d, r2, delay=0.5e-9, ramp=0.1e-9, pin_ramp=0.3e-9)])
+    w1, r1 = edge_run(d, (0, 1), (0,), "A", key="walk_1")
+    w2, r2 = edge_run(d, (0, 1), (0,), "A", key="walk_2")
+    fg = figures([w1, w2], [edge_wave(d, w1, r1, delay=0.2e-9, ramp=0.3e-9, pin_ramp=0.1e-9),
+                            edge_wave(d, w2, r2, delay=0.5e-9, ramp=0.1e-9, pin_ramp=0.3e-9)])
     tg_ = timing_group({"cell_rise": [[0.2, 0.2], [0.9, 0.9]], "rise_transition": [[0.1, 0.1], [0.8, 0.8]]})
     ev = {k: fg.ev[k]["out"]["Y"] for k in (r1["key"], r2["key"])}
     assert ev[r2["key"]]["delay"] > ev[r1["key"]]["delay"]
@@ -736,26 +760,26 @@ def test_power_rows_take_the_largest_energy_in_either_order():
     """Two start states of one output edge, the second drawing more from VPWR: the row
     holds the larger internal energy (less the load's and the pin's own), at its run's slew."""
     d = DESC[C2]
-    r1 = X.make_run(d, (0, 1), (0,), "A", 2e-15)
-    r2 = dict(r1, key=r1["key"] + "_b")
-    own = X.make_run(d, *X.pin_state(d, "A", "rise"), "A", 0.0)
-    leaks = [X.make_run(d, r["vec"], r["state"], leak=True) for r in (r1, own)]
-    fg = figures([r1, r2, own] + leaks,
-                 [edge_wave(d, r1, qdd=50e-15, pin_ramp=0.1e-9),
-                  edge_wave(d, r2, qdd=80e-15, pin_ramp=0.3e-9),
-                  edge_wave(d, own, qdd=5e-15)] + [leak_wave(d, r, 0.0, 0.0) for r in leaks])
+    w1, r1 = edge_run(d, (0, 1), (0,), "A", key="walk_1")
+    w2, r2 = edge_run(d, (0, 1), (0,), "A", key="walk_2")
+    wo, own = edge_run(d, *X.pin_state(d, "A", "rise"), "A", load=0.0)
+    leaks = [X.leak_run(d, r["vec"], r["state"]) for r in (r1, own)]
+    fg = figures([w1, w2, wo] + leaks,
+                 [edge_wave(d, w1, r1, qdd=50e-15, pin_ramp=0.1e-9),
+                  edge_wave(d, w2, r2, qdd=80e-15, pin_ramp=0.3e-9),
+                  edge_wave(d, wo, own, qdd=5e-15)] + [leak_wave(d, r, 0.0, 0.0) for r in leaks])
     ip = libread.parse('library (x) { cell (c) { pin (Y) { internal_power () { related_pin : "A"; '
                        'rise_power (t) { index_1("0.01, 1.5"); index_2("0.0005, 0.1"); '
                        'values("0.01, 0.01", "0.09, 0.09"); } } } } }')
     ip = libread.internal_power(libread.cell(ip, "c"), "Y", "A")
 
     def internal(k):
-        return (fg.energy(k) - r1["load"] * VDD ** 2 - fg.energy(own["key"])) / fg.u["energy"]
+        return (fg.energy(k) - r1["loads"]["Y"] * VDD ** 2 - fg.energy(own["key"])) / fg.u["energy"]
     assert internal(r2["key"]) > internal(r1["key"]) > 0
     for keys in ([r1["key"], r2["key"]], [r2["key"], r1["key"]]):
-        it = dict(kind="out_power", ip=ip, rel="A", out="Y", edge="rise", load=0.0005,
-                  keys=[("rise", k) for k in keys])
-        row, = X.power_rows(it, fg, {("A", "rise"): own["key"]})
+        it = dict(kind="out_power", ip=ip, rel="A", out="Y", edge="rise", point=("first", "first"),
+                  keys=[("rise", k) for k in keys], own={"rise": own["key"]})
+        row, = X.power_rows(it, fg)
         assert row["measured"] == pytest.approx(internal(r2["key"]))
         assert f"at slew {fg.slew(r2['key']):.4g} ns" in row["check"]
 
@@ -767,43 +791,100 @@ def test_an_outputs_swing_is_its_highest_less_its_lowest():
     for (v, s), moves in ((X.edge_states(d, "A", "rise", "Y", "rise")[0], True),
                           (X.edge_states(d, "A", "fall", "Y", "fall")[0], True),
                           (X.pin_state(d, "A", "rise"), False)):
-        r = X.make_run(d, v, s, "A", 0.0)
-        sw = X.event(edge_wave(d, r), r, d, VDD, X.thresholds(TT))["out"]["Y"]["swing"]
+        wk, r = edge_run(d, v, s, "A", load=0.0)
+        sw = X.event(edge_wave(d, wk, r), r, d, VDD, TH)["out"]["Y"]["swing"]
         assert sw == pytest.approx(VDD if moves else 0.0, abs=1e-9), (v, s)
 
 
-I1 = (0.01, 0.05, 0.2, 0.6, 1.5)        # the middle row is the third
-I2 = (0.0005, 0.002, 0.008, 0.03, 0.1)  # not symmetric about its middle
+# ---------------------------------------------------------------- the fixed list of points
+
+I1 = [0.01, 0.05, 0.2, 0.6, 1.5]
+I2 = [0.0005, 0.002, 0.008, 0.03, 0.1]
 
 
-def differing(d_delay, d_trans, one_edge=False):
-    """A timing group whose fall tables exceed the rise tables by the fractions d_* per
-    load in the middle slew row; the other rows differ most at the smallest load."""
-    def rows(d):
-        return [[1.0 + (x if i == len(I1) // 2 else (9.0 if j == 0 else 0.0)) for j, x in enumerate(d)]
-                for i in range(len(I1))]
-    t = {"cell_rise": rows([0] * 5), "rise_transition": rows([0] * 5)}
-    if not one_edge:
-        t.update({"cell_fall": rows(d_delay), "fall_transition": rows(d_trans)})
-    return timing_group(t, I1, I2)
-
-
-@pytest.mark.parametrize("d_delay, d_trans, max_cap, load", [
-    ([0, 0.5, 0, 0.2, 0], [0, 0.5, 0, 0.2, 0], None, 0.002),     # largest difference at 0.002
-    ([0, 0.2, 0, 0.5, 0], [0, 0.2, 0, 0.5, 0], None, 0.03),      # the same, other order
-    ([0, 0.5, 0, 0.2, 0], [0, 0.1, 0, 0.3, 0], None, 0.03),      # the smaller of the two counts
-    ([0, 0.2, 0, 0.1, 0], [0, 0.3, 0, 0.5, 0], None, 0.002),     # the same, other order
-    ([0, 0.2, 0, 0.5, 0], [0, 0.2, 0, 0.5, 0], 0.01, 0.002),     # 0.03 above max_capacitance
-    ([0, 0.2, 0, 0.5, 0], [0, 0.2, 0, 0.5, 0], 0.0001, 0.0005),  # the smallest load always allowed
+@pytest.mark.parametrize("index, limit, want", [
+    (I1, None, (0.01, 0.2, 1.5)),
+    (I1, 1.5, (0.01, 0.2, 1.5)),                  # the limit at the last value: it is in
+    (I1, 1.5 - 2 * PT.LIMIT_EPS, (0.01, 0.2, 0.6)),   # just short of it: the one before
+    (I1, 1.5 - PT.LIMIT_EPS / 2, (0.01, 0.2, 1.5)),   # within the writer's 7 decimals: in
+    (I1, 0.5, (0.01, 0.05, 0.2)),   # ec_dff_ppc603_1's clock: the middle below the last
+    (I2, 0.0577, (0.0005, 0.008, 0.03)),          # ec_c2_1's max_capacitance at tt
+    (I2, 0.0001, (0.0005, 0.0005, 0.0005)),       # below the first value: the first
+    ([0.01, 0.5, 1.5], None, (0.01, 0.5, 1.5)),   # the constraint tables' axes
 ])
-def test_middle_load_takes_the_load_where_rise_and_fall_differ_most(d_delay, d_trans, max_cap, load):
-    assert X.middle_load(differing(d_delay, d_trans), max_cap) == load
+def test_axis_points_are_first_middle_and_last_within_the_limit(index, limit, want):
+    assert tuple(PT.axis_point(index, limit, w) for w in PT.AXIS) == (want[0], want[1], want[2])
 
 
-def test_middle_load_of_a_one_edge_group_or_none():
-    """One edge: nothing to tell apart, the smallest load; no table: no load."""
-    assert X.middle_load(differing(None, None, one_edge=True), 0.06) == I2[0]
-    assert X.middle_load(timing_group({}, I1, I2)) is None
+def test_table_points_are_the_corners_and_the_middle_each_once():
+    got = PT.table_points(I1, I2, 1.5, 0.0577)
+    assert [k for _, k in got] == [(0, 0), (0, 3), (4, 0), (4, 3), (2, 2)]
+    assert [p for p, _ in got] == list(PT.POINTS)
+    # a table of one entry: every point is that entry, listed once
+    assert PT.table_points([0.1], [0.002], None, None) == [(PT.POINTS[0], (0, 0))]
+
+
+def all_events(cell):
+    """Every event the outputs' tables of a cell read: (vector, state, pin)."""
+    d, c = DESC[cell], libread.cell(TT, cell)
+    items = [it for o in X.pins_of(c, "output")
+             for it in X.timing_items(c, d, o) + X.out_power_items(c, d, o)]
+    return d, [x for it in items for x in ([x for _, x in it["events"]]
+                                          if it["kind"] == "out_power" else it["events"])]
+
+
+@pytest.mark.parametrize("cell", conftest.LIBRARY)
+def test_the_walk_makes_every_event_from_any_dc_start(cell):
+    """walk() moves one input at a time, never into an arbiter's race, and makes every
+    event its cell's tables read, from its stated state, whatever the outputs held at
+    the DC start; the moves before the state is known are those of path_to."""
+    d, events = all_events(cell)
+    moves = X.walk(d, events)
+    assert moves and set(events) <= {m for m in moves if m[1] is not None}
+    for start in product((0, 1), repeat=len(d.outputs)):
+        v, s = moves[0][0], X.settle(d, moves[0][0], start)
+        for u, known, pin in moves:
+            assert u == v and (known is None or known == s), (u, known, pin, s)
+            i = d.inputs.index(pin)
+            w = v[:i] + (1 - v[i],) + v[i + 1:]
+            assert d.decided(w, d.step(v, w, s))
+            v, s = w, X.move(d, v, w, s)
+
+
+def test_a_walk_to_an_unreachable_event_fails():
+    holder = description.load(CASES / "crosscheck_holder.toml", "holder")
+    with pytest.raises(X.CrossError, match=r"holder: no input sequence sets the outputs"):
+        X.walk(holder, [((0,), (1,), holder.inputs[0])])
+
+
+def test_a_move_of_an_output_waits_for_its_load():
+    """make_walk: after a move its ramp and STEP, and SETTLE_PER_F x the load where an output
+    moves (or may: its state unknown); the last move's window ends at the walk's end."""
+    d = DESC[C2]
+    moves = X.walk(d, [((0, 1), (0,), "A")])        # from (0, 0): B rises (quiet), A rises (Y)
+    assert [m[2] for m in moves] == ["B", "A"]
+    wk = X.make_walk(d, "w", moves, {"A": 0.2e-9, "B": 0.2e-9}, {"Y": 10e-15}, TH)
+    r = X.ramp(0.2e-9, "rise", TH)
+    assert r == pytest.approx(0.2e-9 / 0.6)
+    assert wk["times"][1] - wk["times"][0] == pytest.approx(r + X.STEP)
+    assert wk["end"] - wk["times"][1] == pytest.approx(r + X.STEP + X.SETTLE_PER_F * 10e-15)
+    assert X.move_runs(wk, d)[-1]["b"] == wk["end"]
+
+
+# ---------------------------------------------------------------- rows left for the tests
+
+def test_a_check_leaves_its_rows_and_a_bad_rows_file_is_named(tmp_path):
+    """check() writes the rows it returns (ROWS, read_rows); a missing or garbled file is
+    a CrossError naming it."""
+    ok, rows = X.check(library_lib("tt"), STANDIN, DESC[C2], tmp_path / "run", ("constraints",))
+    corner, parts, points, got = X.read_rows(tmp_path / "run")
+    assert (corner, parts, points) == ("tt", ("constraints",), PT.POINTS)
+    assert [r["check"] for r in got] == [r["check"] for r in rows] and not any(r["ok"] for r in got)
+    with pytest.raises(X.CrossError, match=r"rows\.json: no rows"):
+        X.read_rows(tmp_path)
+    (tmp_path / X.ROWS).write_text('{"corner": "tt", "rows": []}\n')
+    with pytest.raises(X.CrossError, match=r"rows\.json: not a check's rows"):
+        X.read_rows(tmp_path)
 
 
 # ---------------------------------------------------------------- planted faults, tt, ss, ff
@@ -844,7 +925,11 @@ def leak_of(lib, when, cell=C2):
                 if libread.attr(g, "when") == when)
 
 
-# name -> (cell, corner, fault, parts checked, words every failing row holds)
+# name -> (cell, corner, fault, parts checked, words every failing row holds). Each copy
+# runs the smallest part that must see its fault: its corner, its part, the tables' middle
+# point (SMALL: every one of these faults moves the entries there); the same run on the
+# undamaged file passes (test_undamaged_file_passes_the_same_run).
+SMALL = (("middle", "middle"),)
 FAULTS = {
     "cell_rise x0.5": (C2, "tt", lambda l: lf.scale(tg(l), "cell_rise", 0.5), ("timing",),
                        ["A -> Y rise", "cell_rise"]),
@@ -879,34 +964,61 @@ FAULTS = {
     "ff: one state's leakage doubled": (C2, "ff", lambda l: set_num(leak_of(l, "!A&B&Y"), "value", 2.0),
                                         ("leakage",), ['ff: leakage_power when "!A&B&Y"']),
 }
+# the smaller runs of the faults, on the undamaged committed file: (cell, corner, parts)
+UNDAMAGED = sorted({(cell, corner, parts) for cell, corner, _, parts, _ in FAULTS.values()})
 
 
 @pytest.fixture(scope="module")
 def fault_runs(tmp_path_factory):
-    """The untouched tt file (every part) and each faulted copy (the parts its fault
-    touches, at its file's corner), two ngspice sessions at a time."""
+    """Each faulted copy and each undamaged file, the smaller run (the parts its fault
+    touches at its file's corner, at SMALL), two ngspice sessions at a time."""
     tmp = tmp_path_factory.mktemp("crosscheck_faults")
-    jobs = {"untouched": (C2, library_lib("tt"), X.PARTS)}
+    jobs = {}
     for name, (cell, corner, fault, parts, _) in FAULTS.items():
         jobs[name] = (cell, lf.write(tmp, name.replace(":", ""), library_lib(corner), fault), parts)
+    for cell, corner, parts in UNDAMAGED:
+        jobs[(cell, corner, parts)] = (cell, library_lib(corner), parts)
     for cell in {c for c, _, _ in jobs.values()}:
         pex(cell)                       # the sign-off, once, before the threads
 
     def one(item):
         name, (cell, path, parts) = item
-        return X.check(path, pex(cell), DESC[cell], tmp / path.stem, parts)
+        folder = tmp / ("_".join([cell, path.stem] + list(parts)) if isinstance(name, tuple)
+                        else path.stem)
+        return X.check(path, pex(cell), DESC[cell], folder, parts, SMALL)
 
     with ThreadPoolExecutor(max_workers=2) as ex:
         return dict(zip(jobs, ex.map(one, jobs.items())))
 
 
-def test_untouched_file_passes(fault_runs):
-    ok, rows = fault_runs["untouched"]
-    assert ok, X.text([r for r in rows if not r["ok"]])
+@pytest.mark.parametrize("run", UNDAMAGED, ids=["-".join([c, k] + list(p)) for c, k, p in UNDAMAGED])
+def test_undamaged_file_passes_the_same_run(fault_runs, run):
+    ok, rows = fault_runs[run]
+    assert ok and rows, X.text([r for r in rows if not r["ok"]])
+
+
+def signed_rows(cell, corner):
+    """The rows of the sign-off's cross stage at a corner (every part, every point), from
+    the file it left (crosscheck.ROWS): the session's one run of the bench."""
+    return X.read_rows(conftest.signoff_of(cell).out / f"crosscheck_{corner}")
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+@pytest.mark.parametrize("cell", conftest.LIBRARY)
+def test_signoff_cross_stage_checked_every_part_at_every_point(cell, corner):
+    """The sign-off's cross stage (its fresh Liberty, which the liberty stage held within
+    1 % / 0.5 ps of the committed file) checked every part at every point of the list,
+    and every row passed; its rows name every entry kind and every point."""
+    got_corner, parts, points, rows = signed_rows(cell, corner)
+    assert (got_corner, parts, points) == (corner, X.PARTS, PT.POINTS)
+    assert rows and all(r["ok"] for r in rows), X.text([r for r in rows if not r["ok"]])
     kinds = " ".join(r["check"] for r in rows)
-    for words in ("cell_rise", "fall_transition", "rise_capacitance", "fall_power",
-                  "Y rise_power related to B", "leakage_power when", "cell_leakage_power"):
+    for words in ["cell_rise", "fall_transition", "rise_capacitance", "fall_power", "rise_power related to",
+                  "leakage_power when", "cell_leakage_power"] + \
+            [f"({X.point_name(p)})" for p in PT.POINTS] + [f"(slew {w})" for w in PT.AXIS]:
         assert words in kinds, words
+    if DESC[cell].clock is not None:
+        assert "setup D rise" in kinds and "hold D fall" in kinds and "min_pulse_width" in kinds
 
 
 @pytest.mark.parametrize("name", list(FAULTS))
@@ -935,11 +1047,96 @@ def test_stripped_kind_fails_once_per_arc(fault_runs):
     assert "rise_transition" in checked and "cell_fall" in checked, checked
 
 
-def test_cli_fails_a_planted_fault(tmp_path):
-    """A delay table doubled: exit 1, the failing row names the entry."""
+def test_cli_fails_a_planted_fault_and_passes_the_undamaged_file(tmp_path):
+    """A delay table doubled, its part alone (--parts timing): exit 1, the failing rows name
+    the entry; the same run on the undamaged file exits 0."""
     p = lf.write(tmp_path, "double", library_lib("tt"), lambda l: lf.scale(tg(l), "cell_fall", 2.0))
-    r = cli([p, pex(C2), C2, "--folder", tmp_path / "run"], tmp_path)
+    r = cli([p, pex(C2), C2, "--folder", tmp_path / "run", "--parts", "timing"], tmp_path)
     assert r.returncode == 1, r.stdout + r.stderr
     failed = [line for line in r.stdout.splitlines() if line.startswith("FAIL")]
     assert failed and all("A -> Y fall" in f and "cell_fall" in f for f in failed), r.stdout
     assert r.stdout.rstrip().endswith("crosscheck: FAIL")
+    r = cli([library_lib("tt"), pex(C2), C2, "--folder", tmp_path / "good", "--parts", "timing"],
+            tmp_path)
+    assert r.returncode == 0 and r.stdout.rstrip().endswith("crosscheck: PASS"), r.stdout + r.stderr
+    assert "cell_fall" in r.stdout and "leakage" not in r.stdout
+
+
+def test_cli_refuses_an_unknown_part(tmp_path):
+    one_line(cli([library_lib("tt"), STANDIN, C2, "--parts", "timing,delays"], tmp_path),
+             ["--parts timing,delays: not among"])
+
+
+# ---------------------------------------------------------------- an entry off the list
+
+def double_entry(i, j):
+    def fault(lib):
+        """Deliberate test bug: one entry (i, j) of ec_c2_1's A -> Y cell_rise table at twice
+        its value."""
+        t = tg(lib)
+        rows = libread.lut(t, "cell_rise")[2]
+        rows[i][j] *= 2.0
+        lf.set_values(t, "cell_rise", rows)
+    return fault
+
+
+def test_an_entry_off_the_list_doubled_fails_the_liberty_stages_comparison(tmp_path):
+    """One value of one table off by 2x at a point the list does not sample (ec_c2_1's
+    A -> Y cell_rise at slew index 1, load index 3, in a copy of the committed tt file):
+    the cross stage's benches do not read it, and the liberty stage's comparison of the
+    committed file with the one the sign-off regenerated (views/lib_compare.py, the cell's
+    group within 1 % or 0.5 ps) fails on that entry alone; the undamaged file passes it."""
+    c = libread.cell(TT, C2)
+    i1, i2, rows = libread.lut(tg(TT), "cell_rise")
+    limits = (X.pin_limit(TT, c, "A", "max_transition"), libread.num(libread.pin(c, "Y"), "max_capacitance"))
+    sampled = [k for _, k in PT.table_points(i1, i2, *limits)]
+    assert (1, 3) not in sampled and (1, 3) != (0, 0), sampled
+    damaged = lf.write(tmp_path, "entry_x2", library_lib("tt"), double_entry(1, 3))
+    fresh = conftest.signoff_of(C2).lib_of("tt")
+    for path, bad in ((library_lib("tt"), []), (damaged, [f"values[{1 * len(i2) + 3}] "
+                                                          f"{2 * rows[1][3]:g} against "])):
+        r = subprocess.run([sys.executable, "-m", "views.lib_compare", path, fresh, "--cell", C2],
+                           cwd=REPO, capture_output=True, text=True)
+        off = [line for line in r.stdout.splitlines() if line.startswith("Liberty figure off:")]
+        assert r.returncode == (1 if bad else 0), r.stdout + r.stderr
+        assert len(off) == len(bad) and all(b in o and "cell_rise(del_1_5_5)" in o
+                                            for b, o in zip(bad, off)), off
+
+
+# ---------------------------------------------------------------- the kit's models by their includes
+
+def op_deck(models):
+    return (f"* models\n{models}\n.temp 25\nVd d 0 1.8\nVg g 0 0.9\n"
+            "Xn d g 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"
+            "Xp 0 g d d sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\n"
+            ".control\nop\nprint i(vd)\n.endc\n.end\n")
+
+
+def test_models_load_the_kits_section_by_its_includes(tmp_path):
+    """sb.models(corner) is the kit's `.lib FILE SECTION` block as its own .param and
+    .include lines: the same operating point, to the last digit printed, as the .lib line
+    (which makes ngspice read every section's files) at tt, ss and ff."""
+    for corner in ("tt", "ss", "ff"):
+        text = sb.models(corner)
+        assert all(line.startswith((".param ", ".include /")) for line in text.splitlines())
+        got = [sb.run_deck(tmp_path / f"{corner}_{k}", op_deck(m), "op") for k, m in
+               (("lib", f".lib {kit.spice_lib()} {corner}"), ("includes", text))]
+        cur = [[x for x in g.splitlines() if x.strip().startswith("i(vd)")] for g in got]
+        assert cur[0] and cur[0] == cur[1], cur
+
+
+def test_models_of_a_section_that_is_not_there_or_not_plain_fail(tmp_path, monkeypatch):
+    """A section missing, without its .endl, or holding another statement: a BenchError
+    naming the library file (and line)."""
+    lib = tmp_path / "kit.lib.spice"
+    monkeypatch.setattr(sb.kit, "spice_lib", lambda: lib)
+    lib.write_text(".lib tt\n.param a=1\n.include x.spice\n.endl tt\n")
+    assert sb.models("tt") == f".param a=1\n.include {tmp_path / 'x.spice'}\n"
+    for text, words in ((".lib ss\n.endl ss\n", f"{lib}: no .lib tt section"),
+                        (".lib tt\n.param a=1\n", f"{lib}:1: section tt has no .endl"),
+                        (".lib tt\n.lib other.spice tt\n.endl tt\n",
+                         f"{lib}:2: neither .param nor .include in section tt")):
+        lib.write_text(text)
+        with pytest.raises(sb.BenchError) as e:
+            sb.models("tt")
+        assert str(e.value) == words

@@ -1,7 +1,10 @@
 """ec_dff_c2mos_1's timing views: setup and hold tables from the harness's method at
 tt, ss and ff, checked by a bench of their own (signoff/ff_check.py) with its gates
-just inside and just past their limits, planted faults in the Liberty, OpenSTA
-on a reg-to-reg pair, and bad input."""
+just inside and just past their limits, at the fixed points of signoff/points.py (the
+sign-off's cross stage ran it at every point and corner: its rows are read here);
+planted faults in the Liberty, each run on the tables' middle point alone (the smallest
+part that sees it) beside the same run on the undamaged file; OpenSTA on a reg-to-reg
+pair, and bad input."""
 import os
 import subprocess
 import sys
@@ -14,7 +17,8 @@ import libfaults as lf
 from common import description
 from common.paths import REPO, library_lib
 from harness import constraints
-from signoff import ff_check, sta_read
+from signoff import crosscheck, ff_check, sta_read
+from signoff.points import POINTS
 from signoff import spicebench as sb
 from views import libread, liberty
 
@@ -23,6 +27,7 @@ DESC = description.of_cell(CELL)
 CORNERS = ("tt", "ss", "ff")
 EDGES = ("rise", "fall")
 EPS = 1e-6
+SMALL = (("middle", "middle"),)     # the smallest part of ff_check that sees each fault here
 
 
 def lib(corner):
@@ -93,40 +98,59 @@ def test_setup_is_slower_at_ss_and_fall_is_the_slow_edge():
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-@pytest.mark.parametrize("cell,clk", [("ec_dff_c2mos_1", 0.5), ("ec_dff_ppc603_1", 0.25)])
-def test_ff_check_reads_each_cells_middle_point(cell, clk, corner):
-    """ff_check's setup and hold runs sit at the tables' middle point as each cell's file
-    writes it: CLK 0.5 ns, D 0.5 ns; ec_dff_ppc603_1 (max_clock_transition 0.5 ns, CLK
-    index 0.01, 0.25, 0.5) CLK 0.25 ns, D 0.5 ns."""
-    _, _, values, slews, _ = ff_check.liberty_points(lib(corner), description.of_cell(cell))
-    assert slews == (clk, 0.5)
-    t = libread.timing(libread.cell(lib(corner), cell), "D", "CLK", "setup_rising")
-    assert values["setup"]["rise"] == libread.lut(t, "rise_constraint")[2][1][1]
+@pytest.mark.parametrize("cell,clk", [("ec_dff_c2mos_1", (0.01, 0.5, 1.5)),
+                                      ("ec_dff_ppc603_1", (0.01, 0.25, 0.5))])
+def test_ff_check_reads_each_cells_fixed_points(cell, clk, corner):
+    """ff_check's setup and hold runs sit at the fixed points of signoff/points.py as each
+    cell's file writes its tables: the four corners and the middle of CLK x D transition
+    (D 0.01, 0.5, 1.5 ns; CLK the same, or for ec_dff_ppc603_1, max_clock_transition 0.5 ns,
+    0.01, 0.25, 0.5 ns), every table of the four (setup, hold; D rise, fall) at each, its
+    value the table's entry there."""
+    lib_ = lib(corner)
+    _, _, groups, _ = ff_check.liberty_points(lib_, description.of_cell(cell))
+    first, mid, last = clk
+    assert [(g["clk"], g["d"]) for g in groups] == [(first, 0.01), (first, 1.5), (last, 0.01),
+                                                    (last, 1.5), (mid, 0.5)]
+    c = libread.cell(lib_, cell)
+    for g in groups:
+        assert sorted(g["tables"]) == sorted((k, e) for k in ("setup", "hold") for e in EDGES)
+        for kind, e in g["tables"]:
+            i1, i2, v = libread.lut(libread.timing(c, "D", "CLK", f"{kind}_rising"), f"{e}_constraint")
+            assert g["values"][(kind, e)] == v[i1.index(g["clk"])][i2.index(g["d"])]
+    middle, = ff_check.liberty_points(lib_, description.of_cell(cell), SMALL)[2]
+    assert (middle["clk"], middle["d"]) == (mid, 0.5)
 
 
 # ---------------------------------------------------------------- gates, no simulation
 
 def synthetic(vdd=1.8):
-    """Liberty points and re-simulated measures that pass every gate."""
+    """Liberty points (one group, at CLK 0.5 ns and D 0.5 ns) and re-simulated measures
+    that pass every gate."""
     values = {"setup": {"rise": 0.09, "fall": 0.28}, "hold": {"rise": -0.06, "fall": -0.17}}
     clkq = {"rise": (0.2, 0.008, 0.466), "fall": (0.2, 0.008, 0.336)}
     stable = {"rise": 0.44, "fall": 0.35}
-    got = {f"stable_{e}": {"cq": stable[e], "qend": vdd if e == "rise" else 0.0} for e in EDGES}
+    got = {f"g0_stable_{e}": {"cq": stable[e], "qend": vdd if e == "rise" else 0.0} for e in EDGES}
     for kind in ("setup", "hold"):
         for e in EDGES:
             new = (e == "rise") if kind == "setup" else (e != "rise")
             q = "rise" if new else "fall"
             rail = vdd if new else 0.0
-            got[f"{kind}_{e}_capture"] = {"cq": stable[q] * 1.05, "qend": rail}
-            got[f"{kind}_{e}_miss"] = {"cq": None, "qend": vdd - rail}
+            got[f"g0_{kind}_{e}_capture"] = {"cq": stable[q] * 1.05, "qend": rail}
+            got[f"g0_{kind}_{e}_miss"] = {"cq": None, "qend": vdd - rail}
     for e in EDGES:
         got[f"clkq_{e}"] = {"cq": clkq[e][2]}
     return values, clkq, got, stable
 
 
+def group(values):
+    tables = [(k, e) for k in ("setup", "hold") for e in EDGES]
+    return dict(clk=0.5, d=0.5, points=[("middle", "middle")], tables=tables,
+                values={(k, e): values[k][e] for k, e in tables})
+
+
 def verdict(got, values=None, clkq=None, vdd=1.8, corner="tt"):
     v, c, _, _ = synthetic(vdd)
-    rows = ff_check.rows(corner, values or v, (0.5, 0.5), clkq or c, got, vdd)
+    rows = ff_check.rows(corner, [group(values or v)], clkq or c, got, vdd)
     return {r["check"]: r["ok"] for r in rows}
 
 
@@ -155,7 +179,7 @@ def test_capture_push_out_limit(kind, edge, corner):
     vdd = sb.CORNERS[corner][1]
     for margin, ok in ((-EPS, True), (+EPS, False)):
         _, _, got, stable = synthetic(vdd)
-        got[f"{kind}_{edge}_capture"]["cq"] = stable[_q_edge(kind, edge)] * 1.10 + margin
+        got[f"g0_{kind}_{edge}_capture"]["cq"] = stable[_q_edge(kind, edge)] * 1.10 + margin
         v = verdict(got, vdd=vdd, corner=corner)
         assert one(v, f"{kind} D {edge}", "+5 ps") is ok, margin
         assert sum(not x for x in v.values()) == (0 if ok else 1)
@@ -171,7 +195,7 @@ def test_miss_push_out_limit(kind, edge, corner):
     for margin, ok in ((+EPS, True), (-EPS, False)):
         _, _, got, stable = synthetic(vdd)
         q = _q_edge(kind, edge)
-        got[f"{kind}_{edge}_miss"] = {"cq": stable[q] * 1.10 + margin,
+        got[f"g0_{kind}_{edge}_miss"] = {"cq": stable[q] * 1.10 + margin,
                                       "qend": vdd if q == "rise" else 0.0}
         v = verdict(got, vdd=vdd, corner=corner)
         assert one(v, f"{kind} D {edge}", "-20 ps") is ok, margin
@@ -190,9 +214,9 @@ def test_settled_limit(kind, edge, vdd):
     for margin, captured in ((-EPS, True), (+EPS, False)):
         qend = rail + toward * (0.1 * vdd + margin)
         _, _, got, stable = synthetic(vdd)
-        got[f"{kind}_{edge}_capture"]["qend"] = qend
+        got[f"g0_{kind}_{edge}_capture"]["qend"] = qend
         assert one(verdict(got, vdd=vdd), f"{kind} D {edge}", "+5 ps") is captured
-        got[f"{kind}_{edge}_miss"] = {"cq": stable[q], "qend": qend}
+        got[f"g0_{kind}_{edge}_miss"] = {"cq": stable[q], "qend": qend}
         assert one(verdict(got, vdd=vdd), f"{kind} D {edge}", "-20 ps") is (not captured)
 
 
@@ -218,13 +242,13 @@ def test_clkq_tolerance(edge, size, side, corner):
 
 def test_missing_stable_point_is_a_bench_error():
     _, _, got, _ = synthetic()
-    got["stable_rise"]["cq"] = None
+    got["g0_stable_rise"]["cq"] = None
     with pytest.raises(ff_check.CheckError, match="long setup"):
         verdict(got)
 
 
-RUNS = [f"stable_{e}" for e in EDGES] + [f"{k}_{e}_{t}" for k in ("setup", "hold")
-                                          for e in EDGES for t in ("capture", "miss")] \
+RUNS = [f"g0_stable_{e}" for e in EDGES] + [f"g0_{k}_{e}_{t}" for k in ("setup", "hold")
+                                             for e in EDGES for t in ("capture", "miss")] \
     + [f"clkq_{e}" for e in EDGES]
 
 
@@ -276,7 +300,7 @@ def test_miss_without_a_crossing_must_end_away_from_the_new_rail(kind, edge, cor
     toward = -1 if q == "rise" else 1
     for margin, ok in ((+EPS, True), (-EPS, False)):
         _, _, got, _ = synthetic(vdd)
-        got[f"{kind}_{edge}_miss"] = {"cq": None, "qend": rail + toward * (0.1 * vdd + margin)}
+        got[f"g0_{kind}_{edge}_miss"] = {"cq": None, "qend": rail + toward * (0.1 * vdd + margin)}
         v = verdict(got, vdd=vdd, corner=corner)
         assert one(v, f"{kind} D {edge}", "-20 ps") is ok, margin
         assert sum(not x for x in v.values()) == (0 if ok else 1)
@@ -287,7 +311,7 @@ def test_failed_clkq_measure_is_a_failed_row(edge):
     """CLK->Q whose measure failed: a failing row, printed (as nan), not a crash."""
     v, c, got, _ = synthetic()
     got[f"clkq_{edge}"]["cq"] = None
-    rows = ff_check.rows("tt", v, (0.5, 0.5), c, got, 1.8)
+    rows = ff_check.rows("tt", [group(v)], c, got, 1.8)
     bad = [r for r in rows if not r["ok"]]
     assert [r["check"].split(" at ")[0] for r in bad] == [f"tt: CLK->Q cell_{edge}"]
     assert f"FAIL tt: CLK->Q cell_{edge}" in ff_check.text(rows) and "nan" in ff_check.text(rows)
@@ -332,19 +356,46 @@ FAULTS = {
 }
 
 
-def test_resimulation_passes_and_catches_each_planted_fault(pex, tmp_path):
-    """The committed tt Liberty passes; each faulted copy fails, at the entries it changed."""
-    libs = {"good": library_lib("tt")}
+def test_signoff_cross_stage_passed_setup_hold_and_clk_q():
+    """The sign-off's cross stage (the session's one run of ff_check per corner, on the
+    fresh Liberty the liberty stage held within 1 % / 0.5 ps of the committed file) passed
+    every setup, hold and CLK->Q row, at every fixed point: its rows, read from the file it
+    left."""
+    for corner in CORNERS:
+        got, parts, points, rows = crosscheck.read_rows(
+            conftest.signoff_of(CELL).out / f"crosscheck_{corner}")
+        assert (got, parts, points) == (corner, crosscheck.PARTS, POINTS)
+        ff = [r for r in rows if " setup D " in r["check"] or " hold D " in r["check"]
+              or "CLK->Q cell_" in r["check"]]
+        assert len(ff) == 5 * 2 * 2 * 2 + 2 and all(r["ok"] for r in ff), \
+            ff_check.text([r for r in ff if not r["ok"]])
+
+
+@pytest.fixture(scope="module")
+def small_runs(pex, tmp_path_factory):
+    """ff_check on the smallest part that must see each planted fault (tt, the tables'
+    middle point), and the same run on the undamaged file, two at a time."""
+    tmp = tmp_path_factory.mktemp("ff_check")
+    libs = {"undamaged": library_lib("tt")}
     for name, fault in FAULTS.items():
-        libs[name] = lf.write(tmp_path, name, library_lib("tt"), fault)
+        libs[name] = lf.write(tmp, name, library_lib("tt"), fault)
     with ThreadPoolExecutor(max_workers=2) as ex:
-        res = dict(zip(libs, ex.map(
-            lambda kv: ff_check.check(kv[1], pex, DESC, tmp_path / kv[0].replace(" ", "_")),
+        return dict(zip(libs, ex.map(
+            lambda kv: ff_check.check(kv[1], pex, DESC, tmp / kv[0].replace(" ", "_"), SMALL),
             libs.items())))
-    failed = {k: [r["check"] for r in rows if not r["ok"]] for k, (_, rows) in res.items()}
-    assert res["good"][0], failed["good"]
+
+
+def test_undamaged_file_passes_the_small_run(small_runs):
+    ok, rows = small_runs["undamaged"]
+    assert ok and len(rows) == 2 * 2 * 2 + 2, ff_check.text(rows)
+    assert all("CLK slew 0.5 ns, D slew 0.5 ns" in r["check"] for r in rows[:-2])
+
+
+def test_resimulation_catches_each_planted_fault(small_runs):
+    """Each faulted copy fails, at the entries it changed."""
+    failed = {k: [r["check"] for r in rows if not r["ok"]] for k, (_, rows) in small_runs.items()}
     for name in FAULTS:
-        assert not res[name][0], name
+        assert not small_runs[name][0], name
     assert all("setup" in f or "hold" in f for f in failed["setup and hold swapped"])
     assert any("setup D fall" in f and "+5 ps" in f for f in failed["D rise and fall swapped"])
     assert any("setup D rise" in f and "-20 ps" in f for f in failed["D rise and fall swapped"])

@@ -5,7 +5,9 @@ its gates just inside and just past their limits on synthetic figures; on the
 extracted netlist the committed files pass at every corner while planted copies fail
 at their rows (the width 2x and 0.5x, high and low swapped, the less of the two Q
 edges, just past +5 ps and -20 ps on each side, one corner wrong), and a removed or
-garbled group fails."""
+garbled group fails. The committed files of every corner are read from the sign-off's
+cross stage (the session's one run of the bench, every slew); each planted copy runs at
+the fastest clock alone, beside the same run on the undamaged file."""
 import json
 import os
 import subprocess
@@ -23,6 +25,7 @@ from common import description
 from common.paths import REPO, library_lib, liberty_data
 from harness import pulse_width as pw
 from signoff import crosscheck, mpw_check, sta_read
+from signoff.points import POINTS
 from signoff import spicebench as sb
 from views import libread, liberty
 
@@ -603,10 +606,14 @@ def signed():
     return s.out / f"{CELL}.pex.spice", json.loads(liberty_data(CELL, "tt", s.out).read_text())
 
 
+SMALL = ("first",)      # the fastest clock: the smallest part that sees each fault below
+
+
 @pytest.fixture(scope="module")
 def runs(signed, tmp_path_factory):
-    """The committed file of each corner, and faulted copies (tt unless named), each
-    checked by signoff/mpw_check.py, two ngspice runs at a time."""
+    """Faulted copies (tt unless named), each checked by signoff/mpw_check.py at the fastest
+    clock alone (SMALL: the widths each fault moves, or that show it), and the undamaged file
+    of each corner they use, the same run, two ngspice runs at a time."""
     pex, data = signed
     tmp = tmp_path_factory.mktemp("mpw")
     faults = {
@@ -624,13 +631,13 @@ def runs(signed, tmp_path_factory):
                                                             fault_shift("low", -5 + PAST_PS)]),
         "ss: high x0.5": ("ss", [fault_scale("high", 0.5)]),
     }
-    jobs = {c: library_lib(c) for c in CORNERS}
+    jobs = {c: library_lib(c) for c in sorted({c for c, _ in faults.values()})}
     for name, (corner, fs) in faults.items():
         jobs[name] = lf.write(tmp, name.replace(":", "").replace(",", ""), library_lib(corner), *fs)
 
     def one_job(item):
         name, path = item
-        return mpw_check.check(path, pex, DESC, tmp / f"run_{Path(path).stem}")
+        return mpw_check.check(path, pex, DESC, tmp / f"run_{Path(path).stem}", SMALL)
     with ThreadPoolExecutor(max_workers=2) as ex:
         return dict(zip(jobs, ex.map(one_job, jobs.items())))
 
@@ -639,41 +646,75 @@ def failed(res):
     return [r["check"] for r in res[1] if not r["ok"]]
 
 
+def signed_mpw_rows(corner):
+    """The min_pulse_width rows of the sign-off's cross stage at a corner (the session's one
+    run of mpw_check, every CLK slew), from the rows file it left."""
+    got, parts, points, rows = crosscheck.read_rows(
+        conftest.signoff_of(CELL).out / f"crosscheck_{corner}")
+    assert (got, parts, points) == (corner, crosscheck.PARTS, POINTS)
+    return [r for r in rows if "min_pulse_width" in r["check"]]
+
+
 @pytest.mark.parametrize("corner", CORNERS)
-def test_committed_file_passes(runs, corner):
-    ok, rows = runs[corner]
-    assert ok, mpw_check.text([r for r in rows if not r["ok"]])
+def test_signoff_cross_stage_passed_every_width(corner):
+    """The sign-off's cross stage checked the fresh file (which the liberty stage held
+    within 1 % / 0.5 ps of the committed one) at every CLK slew, both pulses, +5 ps and
+    -20 ps (or the floor): every row passed."""
+    rows = signed_mpw_rows(corner)
+    assert rows and all(r["ok"] for r in rows), mpw_check.text([r for r in rows if not r["ok"]])
     assert len(rows) == 12
     for pulse, kind in PULSES.items():
-        assert any(f"{pulse} ({kind})" in r["check"] and "+5 ps" in r["check"] for r in rows)
+        for s in ("0.01", "0.5", "1.5"):
+            assert any(f"{pulse} ({kind})" in r["check"] and f"slew {s} ns +5 ps" in r["check"]
+                       for r in rows), (pulse, s)
         assert any(f"{pulse} ({kind})" in r["check"] and "-20.0 ps" in r["check"] for r in rows)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_undamaged_file_passes_the_same_run(runs, corner):
+    ok, rows = runs[corner]
+    assert ok and len(rows) == 4, mpw_check.text(rows)
+    assert all("slew 0.01 ns" in r["check"] for r in rows)
 
 
 def is_row(check, pulse, *words):
     return f"min_pulse_width {pulse} (" in check and all(w in check for w in words)
 
 
+def committed_widths(corner="tt"):
+    return widths(libread.load(library_lib(corner)))
+
+
 @pytest.mark.parametrize("big,small", [("high", "low"), ("low", "high")])
 def test_doubled_and_halved_fail(runs, big, small):
-    """A doubled width passes its -20 ps run (Q captures): fails there, at every slew; a
-    halved one fails its +5 ps run (or is narrower than a full pulse)."""
+    """A doubled width passes its -20 ps run (Q captures): fails there; a halved one fails
+    its +5 ps run (or is narrower than a full pulse): at the fastest clock."""
     bad = failed(runs[f"{big} x2, {small} x0.5" if big == "high" else "high x0.5, low x2"])
-    for s in ("0.01", "0.5", "1.5"):
-        assert any(is_row(f, big, f"slew {s} ns -") for f in bad), (s, bad)
-        assert any(is_row(f, small, f"slew {s} ns +5 ps") for f in bad), (s, bad)
+    assert any(is_row(f, big, "slew 0.01 ns -") for f in bad), bad
+    assert any(is_row(f, small, "slew 0.01 ns +5 ps") for f in bad), bad
     assert all(is_row(f, big, " -") or is_row(f, small) for f in bad), bad
 
 
 def test_swapped_high_and_low_fail(runs):
+    """Swapped, the widths differ at the fastest clock alone (at 0.5 and 1.5 ns both pulses
+    are the ramp: the copy's rows there are the committed file's, which pass in the
+    sign-off): there the high pulse fails -20 ps, the low one +5 ps."""
+    w = committed_widths()
+    assert w["high"][1][1:] == w["low"][1][1:] and w["high"][1][0] != w["low"][1][0]
     bad = failed(runs["high and low swapped"])
     assert sorted(bad) == sorted([b for b in bad if "slew 0.01 ns" in b]) and len(bad) == 2, bad
     assert any(is_row(f, "high", "-20.0 ps") for f in bad)      # the low width, wider
     assert any(is_row(f, "low", "+5 ps") for f in bad)          # the high width, narrower
 
 
-def test_less_of_the_two_edges_fails(runs):
+def test_less_of_the_two_edges_fails(runs, signed):
     """Written as the less of the two Q edges, each pulse's +5 ps run at the fastest
-    clock loses the worse edge (the edges differ by tens of ps there)."""
+    clock loses the worse edge (the edges differ by tens of ps there; at the slower clocks
+    both are the ramp, the copy's widths the committed file's)."""
+    e = signed[1]["pulse_width"]["edges"]
+    for pulse in PULSES:
+        assert [min(r, f) for r, f in zip(e[pulse]["rise"], e[pulse]["fall"])][1:] == \
+            pytest.approx(committed_widths()[pulse][1][1:], abs=5e-4)
     bad = failed(runs["the less of the two Q edges"])
     assert len(bad) == 2 and all("slew 0.01 ns +5 ps" in f for f in bad), bad
 
@@ -695,9 +736,13 @@ def test_just_past_each_criterion_fails_just_inside_passes(runs, name, rows):
 
 
 def test_one_corner_wrong_fails_that_corner_alone(runs):
+    """The ss copy's halved high widths fail there; the sign-off's rows of tt and ff (every
+    slew) pass."""
     bad = failed(runs["ss: high x0.5"])
     assert bad and all(f.startswith("ss: ") and is_row(f, "high") for f in bad), bad
-    assert runs["tt"][0] and runs["ff"][0]
+    for corner in ("tt", "ff"):
+        rows = signed_mpw_rows(corner)
+        assert rows and all(r["ok"] for r in rows)
 
 
 def test_removed_or_garbled_group_fails(signed, tmp_path):
