@@ -108,17 +108,17 @@ this bench differs from the characterizer by its transient path to a state, its
 windows and its step control. The largest differences found on the five cells at
 tt, ss and ff, at every point (the module at its own commit, the extractions of
 their sign-off):
-  delay        REL 0.12, ABS 0.005 ns   found 4.7 % (ec_dff_c2mos_1 CLK->Q fall at
-               ff, CLK 1.5 ns, 0.5 fF), 8.9 ps (1.4 % of 0.63 ns)
+  delay        REL 0.12, ABS 0.005 ns   found 4.7 % (a flip-flop's CLK->Q fall at
+               ff, CLK 1.5 ns, 0.5 fF), 9.0 ps (1.0 % of 0.90 ns)
   transition   REL 0.06, ABS 0.003 ns   found 4.8 % (the same entry's
-               fall_transition), 2.6 ps
-  capacitance  REL 0.05, ABS 5e-5 pF    found 0.7 %, 0.022 fF
+               fall_transition), 2.7 ps
+  capacitance  REL 0.05, ABS 5e-5 pF    found 0.7 %, 0.019 fF
   leakage      REL 0.15, ABS 5e-4 nW    found 0.4 % (both benches read the same
                DC; ABS is 0.3 pA at 1.8 V, far under a state's ~2 pA)
-  energy       REL 0.25, ABS 1e-4 pJ    found 5.6 % on entries of 1 fJ and more,
-               22 % (0.09 fJ) on ec_dff_ppc603_1's D rise own energy (-0.4 fJ),
-               0.075 fJ on entries under 0.4 fJ. ABS keeps a 0.5 fJ entry's halving
-               past the limit.
+  energy       REL 0.25, ABS 1e-4 pJ    found 5.5 % on entries of 1 fJ and more;
+               0.09 fJ (22 %) on a flip-flop's D rise own energy of -0.40 fJ, 0.074
+               fJ on entries under 0.4 fJ. ABS keeps a 0.5 fJ entry's halving past
+               the limit.
                (This bench found the characterizer taking i(VPWR) at each run's
                last point out as leakage: that point was +-0.26 uA, not pA, and
                moved single entries by up to 43 %; fixed there.)
@@ -152,7 +152,7 @@ SETTLE_PER_F = 200e-9 / 1e-12   # s per F of load after a move that moves an out
 PRE = 0.2e-9                # s before a move where its window opens
 # The runs' step control: the truncation error held to TRTOL and RELTOL (ngspice's
 # defaults 7 and 1e-3), so that steps are fine where edges are and long between them,
-# none longer than MAX_STEP. Against runs of 0.5 ps steps (ec_c2_1 at tt, every row):
+# none longer than MAX_STEP. Against runs of 0.5 ps steps (the static C-element at tt, every row):
 # delays within 0.04 %, transitions 0.25 %, energies 0.14 %, capacitances 0.013 %, at
 # 0.035 x their CPU (2 ps steps, the bench's former setting: 0.06 %, at 0.25 x; 100 ps
 # steps with the defaults: 25 % off).

@@ -52,7 +52,7 @@ FLOOR_PS = 0.5                    # a width this close to the ramp is the floor
 Q_LOAD_CELL, Q_LOAD_FF = constraints.SPEC.q_load_cell, constraints.SPEC.q_load_ff
 # The step control: the truncation error held to TRTOL and RELTOL (ngspice's defaults 7 and
 # 1e-3), so that steps are fine where edges are and long between them (none longer than
-# TMAX). Measured on ec_dff_c2mos_1 at tt against 1 ps steps (the bench's former setting
+# TMAX). Measured on the C2MOS flip-flop at tt against 1 ps steps (the bench's former setting
 # was 1 ps, or the CLK ramp / 400 at a slow clock): every stable and +5 ps Clk-to-Q within
 # 0.06 ps, every verdict the same, at 0.15 x their CPU.
 TRTOL, RELTOL = 0.3, 3e-6

@@ -356,7 +356,7 @@ this session.
 7. an arbiter only (sign-off stage `skew`, `signoff/mutex_sweep.py`): the request-skew sweep on the extracted netlist at tt and ss, one ngspice session per corner, each request through a kit `inv_1`, each grant loaded by one: 51 skews of R2 after R1 from -100 to +100 ps (0, +-0.1, +-0.25, +-0.5, +-1 ps and on out), then 24 bisections of the skew where the winner changes (the latch's balance, where it stays metastable longest). At every point: the smaller grant stays under 0.1 x VDD at every time point (both grants are never up), exactly one grant is up at the end, and it settles (its last rise through 90 % of VDD) within 4 ns at tt and 15 ns at ss of the first request. JSON and a plot (`build/<cell>/skew/`). The mission's planted fault, the filter removed (plain inverters as the output stages, an edit of a copy of the stick diagram), must fail it at both corners (`tests/test_mutex.py`);
 8. LEF from Magic, each pin checked against its layout shape, on the site of the cell's height, equal to the committed one;
 9. Liberty characterized on the extracted netlist at tt (1.80 V, 25 C), ss (1.60 V, 100 C) and ff (1.95 V, -40 C), the corners at once, into a library of the cell alone under `build/<cell>/` and its data (JSON): only the arcs and edges the description allows (an input edge that moves the output alone; where several side states do, the slower is kept), NLDM delay and transition tables, internal_power (each input pin's own energy per edge, and per arc the energy of the event less C VDD^2 for each output it raises and the related pin's own energy, shared equally among the outputs the event moves: an arbiter's hand-over moves two), leakage per state with `when` and the cell's mean, rise and fall pin capacitance, max_capacitance where the transition tables at the largest input slew reach max_transition, a statetable for a cell that holds, an `ff` group and rising-edge CLK->Q tables for a flip-flop, and its setup_rising and hold_rising tables by the harness's method (below). In check mode the cell's group of each committed library file must be within 1% (or 0.5 ps for delay, transition and constraint tables) of the fresh one, compared group by group by the parser (`views/lib_compare.py`). OpenSTA reads each fresh file beside the kit's Liberty of the same corner; for a flip-flop it times a reg-to-reg pair with zero logic between: hold met, and the library setup and hold times equal to the tables interpolated at the reported slews;
-10. an independent bench (`signoff/crosscheck.py`) re-measures every entry type of the fresh file at each corner, sharing no measurement code with the characterizer: every input driven through a kit `inv_1` (15 fF on its output), states reached by input sequences instead of a DC start, waveforms written by ngspice and crossings, slews and integrals computed in numpy at the file's own thresholds, each figure against the table interpolated at the measured pin slew. It checks cell_rise, cell_fall, rise_transition and fall_transition of every arc (the input edge from the file's timing_sense; the worst start state; at the load where rise and fall differ most), rise and fall capacitance of every pin, leakage of every `when` state and the cell's mean, the internal_power of every input pin and every arc, each within max(rel x |table|, abs): delay 12 % or 5 ps, transition 6 % or 3 ps, capacitance 5 % or 0.05 fF, leakage 15 % or 0.0005 nW, energy 25 % or 0.1 fJ (about twice the largest difference found at tt, ss and ff, and under half the error of a table scaled by 0.5 or 2). Setup, hold and CLK->Q of a flip-flop come from a bench of their own (`signoff/ff_check.py`: fixed offsets, no sweep, its own deck and trig/targ measures), at the constraint tables' middle point (CLK and D slews 0.5 ns), for D rising and falling: D's edge at setup + 5 ps must be captured with Clk-to-Q within 10 % of its stable value, at setup - 20 ps it must fail or push out past 10 %, the same for hold with D's trailing edge; CLK->Q cell_rise and cell_fall at their middle point within 5 % or 2 ps. An entry the description implies (each arc's timing and power tables, each pin's capacitance and power, each output's max_capacitance, a leakage per stable state, a flip-flop's setup and hold) that the file lacks is a failing row by name, and a check with no rows fails. Planted faults that must fail (`tests/test_crosscheck.py`): a delay table scaled by 0.5 and by 2, cell_rise and cell_fall swapped, timing_sense flipped, a power table doubled, a pin capacitance halved, a leakage doubled, the ss cell group in the tt file, setup and hold swapped (in the tt file), one arc's cell_fall doubled in the ss file, one state's leakage doubled in the ff file, and tables stripped from a cell group;
+10. an independent bench (`signoff/crosscheck.py`) re-measures every entry type of the fresh file at each corner, sharing no measurement code with the characterizer, at a fixed list of points the same on every cell (`signoff/points.py`): on each axis of a table its first index value, its last within the pin's limit (an input's max_transition, an output's max_capacitance) and its middle one; a delay, transition or output energy table at its four corners and its middle, an input's own energy (1-D, over its transition) at its two ends and its middle, a setup or hold table (CLK x D transition) at its four corners and its middle, a min_pulse_width table at its three CLK transitions; a pin capacitance or a state's leakage is its own point. Every point is a table entry; an entry off the list is held by step 9's comparison of the committed and regenerated files (`tests/test_crosscheck.py` doubles one and shows that comparison failing on it). Each input is an ideal linear ramp of the point's transition (the condition the file's header states), each output a capacitor of the point's load; the outputs' events are made by one walk of the input vectors per point (a state reached once serves every event from it), an input's own events from a DC start, its state reached by an input sequence; waveforms written by ngspice and crossings, slews and integrals computed in numpy at the file's own thresholds, each figure against the table at the measured pin slew; the steps held by ngspice's truncation-error control (fine where edges are), the kit's model section loaded by its own includes (`signoff/spicebench.py` `models`: the same models, 0.15 s a session against 3.5 s for the `.lib` line). It checks cell_rise, cell_fall, rise_transition and fall_transition of every arc (the input edge from the file's timing_sense; the worst start state), rise and fall capacitance of every pin, leakage of every `when` state and the cell's mean, the internal_power of every input pin and every arc, each within max(rel x |table|, abs): delay 12 % or 5 ps, transition 6 % or 3 ps, capacitance 5 % or 0.05 fF, leakage 15 % or 0.0005 nW, energy 25 % or 0.1 fJ (above the largest difference found at tt, ss and ff on the five cells at every point, and under half the error of a table scaled by 0.5 or 2). Setup, hold and CLK->Q of a flip-flop come from a bench of their own (`signoff/ff_check.py`: fixed offsets, no sweep, its own deck and trig/targ measures), at every point of the setup and hold tables, for D rising and falling: D's edge at setup + 5 ps must be captured with Clk-to-Q within 10 % of its stable value, at setup - 20 ps it must fail or push out past 10 %, the same for hold with D's trailing edge; CLK->Q cell_rise and cell_fall at their middle point within 5 % or 2 ps. An entry the description implies (each arc's timing and power tables, each pin's capacitance and power, each output's max_capacitance, a leakage per stable state, a flip-flop's setup and hold) that the file lacks is a failing row by name, and a check with no rows fails. The stage leaves its rows in `build/<cell>/crosscheck_<corner>/rows.json`, which the tests read instead of running the benches again. Planted faults that must fail (`tests/test_crosscheck.py`), each on the smallest run that sees it (its corner, its part, the tables' middle point) beside the same run on the undamaged file: a delay table scaled by 0.5 and by 2, cell_rise and cell_fall swapped, timing_sense flipped, a power table doubled, a pin capacitance halved, a leakage doubled, the ss cell group in the tt file, setup and hold swapped (in the tt file), one arc's cell_fall doubled in the ss file, one state's leakage doubled in the ff file, and tables stripped from a cell group;
 11. the area report, `reports/area.md`: each cell's sites, floor, area, and ratios to dfxtp_1 and to its nearest kit cell (in check mode it must equal a fresh one).
 
 ## The Liberty files (`lib/`)
