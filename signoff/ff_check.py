@@ -56,9 +56,10 @@ CLKQ_REL, CLKQ_ABS = 0.05, 0.002  # CLK->Q: within 5 % or 2 ps (ns)
 Q_LOAD_CELL, Q_LOAD_FF = constraints.SPEC.q_load_cell, constraints.SPEC.q_load_ff
 # The step control: the truncation error held to TRTOL and RELTOL (ngspice's defaults 7 and
 # 1e-3), so that steps are fine where edges are and long between them (none longer than
-# TMAX). Measured on the C2MOS flip-flop at tt against TRTOL 0.1 and RELTOL 1e-6: every
-# Clk-to-Q within 0.26 ps, at 0.53 x its CPU (that one within 0.26 ps of 1 ps steps, the
-# bench's former setting, at 0.17 x their CPU); every verdict the same.
+# TMAX). Measured on the C2MOS flip-flop at tt, every point, against TRTOL 0.1 and RELTOL
+# 1e-6: the Clk-to-Q of every stable, +5 ps and CLK->Q run within 0.26 ps (the -20 ps runs'
+# are pushed out, where a step moves them more), at 0.53 x its CPU; that one within 0.26 ps
+# of 1 ps steps (the bench's former setting) at 0.17 x their CPU; every verdict the same.
 TRTOL, RELTOL = 0.3, 3e-6
 TMAX = 0.2                        # ns
 T1 = 0.2                          # ns: the loading clock pulse starts
