@@ -37,12 +37,12 @@ from pathlib import Path
 
 import numpy as np
 
-from common import kit
 from common.kit import main_guard
 from common.paths import cell_build
 from harness import constraints, netlists
 from signoff import ff_check
 from signoff import spicebench as sb
+from signoff.points import AXIS, axis_point
 from views import libread
 
 CAPTURE_PS, MISS_PS = 5.0, 20.0   # ps past and short of the Liberty value
@@ -50,7 +50,13 @@ PUSHOUT = 0.10                    # Clk-to-Q within 10 % of its stable value
 SETTLED = 0.10                    # Q within 10 % of VDD of its rail
 FLOOR_PS = 0.5                    # a width this close to the ramp is the floor
 Q_LOAD_CELL, Q_LOAD_FF = constraints.SPEC.q_load_cell, constraints.SPEC.q_load_ff
-STEP = 0.001                      # ns, the largest time step at a fast clock
+# The step control: the truncation error held to TRTOL and RELTOL (ngspice's defaults 7 and
+# 1e-3), so that steps are fine where edges are and long between them (none longer than
+# TMAX). Measured on the C2MOS flip-flop at tt against 1 ps steps (the bench's former setting
+# was 1 ps, or the CLK ramp / 400 at a slow clock): every stable and +5 ps Clk-to-Q within
+# 0.06 ps, every verdict the same, at 0.15 x their CPU.
+TRTOL, RELTOL = 0.3, 3e-6
+TMAX = 0.2                        # ns
 T1 = 0.3                          # ns: the loading clock edge (50 %)
 D_RAMP = 0.03                     # ns, D's 0-100 % ramp
 PULSES = {"high": "rise_constraint", "low": "fall_constraint"}
@@ -66,12 +72,6 @@ class CheckError(Exception):
 def ramp(slew):
     """0-100 % time of a linear ramp with this 20-80 % time."""
     return slew / 0.6
-
-
-def step(r):
-    """The largest time step (ns) at a CLK ramp r: STEP, or r / 400 where that is longer
-    (a slow clock's Q edges are slow too)."""
-    return max(STEP, r / 400)
 
 
 def settle(r):
@@ -124,11 +124,13 @@ def miss_width(w, r):
     return max(w - MISS_PS * 1e-3, r) if w - r > FLOOR_PS * 1e-3 else None
 
 
-def runs_of(values, slews):
+def runs_of(values, slews, keep=None):
     """Every run: (name, slew, pulse, Q edge, width ns), with its row's role in the name.
-    values: {pulse: [width per slew]}."""
+    values: {pulse: [width per slew]}; keep: the slew indexes run (None: all)."""
     runs = []
     for i, slew in enumerate(slews):
+        if keep is not None and i not in keep:
+            continue
         r = ramp(slew)
         for e in EDGES:
             runs.append((f"s{i}_stable_{e}", slew, "high", e, settle(r)))
@@ -143,19 +145,20 @@ def runs_of(values, slews):
 def deck(netlist, cell, pins, kitcells, corner, runs):
     section, vdd, temp = sb.CORNERS[corner]
     L = [f"* independent min_pulse_width check: {cell} {corner}",
-         f".lib {kit.spice_lib()} {section}", f".temp {temp}",
+         sb.models(section).rstrip(), f".temp {temp}",
          f".include {Path(kitcells).resolve()}", f".include {Path(netlist).resolve()}",
          f"Vpw vpw 0 {vdd}", "Vck ck 0 pwl(0 0 1n 0)", "Vdin din 0 pwl(0 0 1n 0)",
          sb.instance_line(netlist, cell, "DUT", {pins["CLK"]: "ck", pins["D"]: "din",
                                                  pins["Q"]: "qo"}, supply="vpw"),
          sb.instance_line(kitcells, Q_LOAD_CELL, "LQ", {"A": "qo", "Y": "lq"}, supply="vpw"),
-         f"Cqo qo 0 {Q_LOAD_FF}f", ".control", "set wr_singlescale", "set wr_vecnames"]
+         f"Cqo qo 0 {Q_LOAD_FF}f", ".control", "set wr_singlescale", "set wr_vecnames",
+         f"option trtol={TRTOL:g} reltol={RELTOL:g}"]
     for name, slew, pulse, e, w in runs:
         r, p = ramp(slew), plan(pulse, w, ramp(slew))
         new = 1 if e == "rise" else 0
         L += [f"alter @vck[pwl] = {wave(p['clock'], 0, r, vdd)}",
               f"alter @vdin[pwl] = {wave([(p['t_d'], new)], 1 - new, D_RAMP, vdd)}",
-              f"tran {step(r):.4f}n {p['end']:.4f}n 0 {step(r):.4f}n",
+              f"tran {TMAX}n {p['end']:.4f}n 0 {TMAX}n",
               f"wrdata {name}.txt v(ck) v(qo)", "destroy all"]
     return "\n".join(L + [".endc", ".end"]) + "\n"
 
@@ -237,17 +240,22 @@ def liberty_widths(lib, desc):
     return libread.corner(lib), slews, values
 
 
-def simulate(lib, netlist, desc, folder):
-    """The bench; returns (corner, slews, values, runs, {run name: figures})."""
+def simulate(lib, netlist, desc, folder, points=AXIS):
+    """The bench at the CLK slews `points` names (signoff/points.py AXIS: first, middle,
+    last of the table's three: all of them by default; fewer for a test of a planted
+    fault); returns (corner, slews, values, runs, {run name: figures})."""
     try:
-        corner, slews, values = liberty_widths(libread.load(lib), desc)
+        library = libread.load(lib)
+        corner, slews, values = liberty_widths(library, desc)
+        limit = ff_check.limit_of(library, libread.cell(library, desc.name), desc.clock)
     except ValueError as e:
         raise CheckError(f"{lib}: {e}")
+    keep = {slews.index(axis_point(slews, limit, w)) for w in points}
     vdd = sb.CORNERS[corner][1]
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     kitcells = netlists.write_kit_subckts([Q_LOAD_CELL], folder / "load.spice")
-    runs = runs_of(values, slews)
+    runs = runs_of(values, slews, keep)
     for name, *_ in runs:
         (folder / f"{name}.txt").unlink(missing_ok=True)
     pins = {"CLK": desc.clock, "D": desc.data_pin, "Q": desc.outputs[0]}
@@ -326,11 +334,14 @@ def miss_row(at, fs, stable, vdd, w, r):
 
 def rows(corner, slews, values, runs, got, vdd):
     """Check rows (ns) from the Liberty widths and the re-simulated figures: per slew
-    and pulse, the +5 ps row and the -20 ps (or floor) row."""
+    run and pulse, the +5 ps row and the -20 ps (or floor) row."""
     names = {n for n, *_ in runs}
+    ran = {int(n[1:n.index("_")]) for n in names}
     fig = figures_of(got, corner, vdd)
     out = []
     for i, slew in enumerate(slews):
+        if i not in ran:
+            continue
         r, stable = ramp(slew), stable_of(fig, corner, i, slew, vdd)
         for pulse, kind in PULSES.items():
             w = values[pulse][i]
@@ -343,10 +354,10 @@ def rows(corner, slews, values, runs, got, vdd):
     return out
 
 
-def check(lib, netlist, desc, folder=None):
-    """Return (ok, rows)."""
+def check(lib, netlist, desc, folder=None, points=AXIS):
+    """Return (ok, rows); points: the CLK slews checked (AXIS names; all by default)."""
     corner, slews, values, runs, got = simulate(
-        lib, netlist, desc, folder or cell_build(desc.name) / "mpw_check")
+        lib, netlist, desc, folder or cell_build(desc.name) / "mpw_check", points)
     rs = rows(corner, slews, values, runs, got, sb.CORNERS[corner][1])
     return all(r["ok"] for r in rs), rs
 
