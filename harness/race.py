@@ -315,8 +315,12 @@ def _proc_cpu(pid):
     return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
 
 
-def run_corner(netlist, cell, pins, corner, folder):
-    """The verdict at skew 0 and the margin of one netlist at one corner, one session."""
+def run_corner(netlist, cell, pins, corner, folder, grid=GRID_PS, bisections=BISECTIONS,
+               recheck_too=True):
+    """The verdict at skew 0 and the margin of one netlist at one corner, one session,
+    then the re-check. grid=(0.0,), bisections=0, recheck_too=False: the verdict at skew
+    0 alone (one transient; the margin is then 0 where it passes), the least run that
+    tells whether a pair races."""
     vdd = sb.CORNERS[corner][1]
     folder = Path(folder)
     kitcells = netlists.write_kit_subckts(sorted(set(CLOCK_BUFFERS) | {Q_LOAD_CELL}),
@@ -343,16 +347,17 @@ def run_corner(netlist, cell, pins, corner, folder):
                 fails[skew_ps] = (failures(rows, skew_ps), first_edge(rows))
             return ok
 
-        found = search(passes)
+        found = search(passes, grid, bisections)
         cpu = _proc_cpu(s.proc.pid)
         transients = s.transients
-    lines0, _ = fails.get(GRID_PS[0], ([], None))
+    lines0, _ = fails.get(sorted(grid)[0], ([], None))
     lines, edge = fails.get(found["first_fail"], ([], None))
     res = {"cell": cell, "corner": corner, "vdd": vdd, "temp": sb.CORNERS[corner][2],
            "netlist": str(netlist), "passes_at_0": found["margin"] is not None, **found,
            "fails_at_0": lines0, "first_fail_lines": lines, "limiting_edge": edge,
            "transients": transients, "cpu_seconds": cpu, "seconds": time.monotonic() - t0}
-    res["recheck"] = recheck(netlist, cell, pins, corner, folder / "recheck", res)
+    res["recheck"] = recheck(netlist, cell, pins, corner, folder / "recheck", res) \
+        if recheck_too else None
     write_atomic(folder / "race.json", json.dumps(res, indent=1) + "\n")
     return res
 

@@ -748,25 +748,21 @@ def unmet_rows(figure, path=UNMET):
 
 
 def fault_problems(results, rows, corners=race.CORNERS):
-    """Why the planted fault's race runs and UNMET.md disagree (empty: they agree). Every
-    corner must have run with its re-check agreeing (a disagreement is no result). The
-    fault is caught where the pair of the copy fails at skew 0 at some corner by the
-    race verdict itself: then UNMET.md has no row for it; not caught, one row."""
+    """Why the planted fault's race verdicts and UNMET.md disagree (empty: they agree).
+    Every corner must have a verdict (a lost corner is no result). The fault is caught
+    where the pair of the copy fails at skew 0 at some corner by the race verdict itself:
+    then UNMET.md has no row for it; not caught, one row."""
     got = [r["corner"] for r in results]
-    why = [] if got == list(corners) else [f"corners {', '.join(got)}, not {', '.join(corners)}"]
-    why += [f"{r['corner']}: re-check: " + "; ".join(r["recheck"]["why"])
-            for r in results if not r["recheck"]["ok"]]
-    if why:
-        return why
+    if got != list(corners):
+        return [f"corners {', '.join(got)}, not {', '.join(corners)}"]
+    why = []
     caught = [r["corner"] for r in results if not r["passes_at_0"]]
     if caught and rows:
         why.append(f"caught (fails at skew 0 at {', '.join(caught)}), yet UNMET.md has "
                    f"{len(rows)} row(s) '{FAULT_FIGURE}'")
     if not caught and len(rows) != 1:
-        why.append("not caught (passes at skew 0 at every corner, margins "
-                   + ", ".join(f"{r['corner']} {race.margin_text(r)} ps" for r in results)
-                   + f"), and UNMET.md has {len(rows)} rows '{FAULT_FIGURE}' under "
-                   "'Figures not met', not one")
+        why.append(f"not caught (passes at skew 0 at every corner), and UNMET.md has "
+                   f"{len(rows)} rows '{FAULT_FIGURE}' under 'Figures not met', not one")
     return why
 
 
@@ -783,13 +779,11 @@ def test_fault_and_unmet_agree(fails_at, n_rows):
 
 
 @pytest.mark.parametrize("corner", race.CORNERS)
-def test_fault_result_with_a_disagreeing_recheck_or_a_lost_corner_is_no_result(corner):
+def test_fault_result_with_a_lost_corner_is_no_result(corner):
     for n_rows in (0, 1):
         rows = [{"figure": FAULT_FIGURE}] * n_rows
-        results = [_result(k, 150.0, 157.8, rc_ok=k != corner) for k in race.CORNERS]
-        assert fault_problems(results, rows)
         results = [_result(k, 150.0, 157.8) for k in race.CORNERS if k != corner]
-        assert fault_problems(results, rows)
+        assert fault_problems(results, rows) == [f"corners {', '.join(c for c in race.CORNERS if c != corner)}, not tt, ss, ff"]
 
 
 def test_unmet_rows_read_the_figures_table(tmp_path):
@@ -805,11 +799,22 @@ def test_unmet_rows_read_the_figures_table(tmp_path):
         unmet_rows(FAULT_FIGURE, tmp_path / "none.md")
 
 
-def test_planted_slow_clock_inverter(fault_copy, tmp_path):
-    """The patched copy's pair at tt, ss and ff: caught (fails at skew 0 at some corner)
-    with no row in UNMET.md, or not caught with its row there (a listed miss)."""
+def test_planted_slow_clock_inverter(fault_copy, runs, tmp_path):
+    """The patched copy's pair at skew 0 at tt, ss and ff, the race verdict alone (one
+    transient of the search's bench a corner: whether the pair races is all the fault
+    can change; its margin and re-check are the report's): caught (fails at some corner)
+    with no row in UNMET.md, or not caught with its row there (a listed miss). The same
+    run on the cell's own extraction is the first point of the gate's search (runs),
+    which passes at every corner."""
     assert fault_copy.lvs["patched"] == (True, "circuits match uniquely")
-    out = race.run_cells([FAULT], list(race.CORNERS), tmp_path / "runs", netlist=fault_copy.pex)
-    print(race.table(out))
-    why = fault_problems(out[FAULT]["results"], unmet_rows(FAULT_FIGURE))
+    pins = race.pins_of(FAULT)
+    results = sb.run_parallel([
+        lambda k=k: race.run_corner(fault_copy.pex, FAULT, pins, k, tmp_path / k, grid=(0.0,),
+                                    bisections=0, recheck_too=False)
+        for k in race.CORNERS])
+    for r in results:
+        assert r["transients"] == 1 and r["points"] == [(0.0, r["passes_at_0"])]
+    own = {r["corner"]: r for r in runs.out[FAULT]["results"]}
+    assert all(own[k]["points"][0] == (0.0, True) for k in race.CORNERS)
+    why = fault_problems(results, unmet_rows(FAULT_FIGURE))
     assert not why, "\n".join(why)

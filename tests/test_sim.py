@@ -61,9 +61,14 @@ def test_sim_standin_tt_ss(tmp_path):
     assert (tmp_path / "sim_tt.txt").exists() and (tmp_path / "sim_ss.txt").exists()
 
 
-def test_sim_extracted_tt_ss(tmp_path, pex):
-    ok, texts = sim_cell.check(pex, DESC, tmp_path, ("tt", "ss"))
-    assert ok, texts
+def test_sim_extracted_tt_ss(signed_off):
+    """The sign-off's sim stage on the extraction (its one run of this bench at each
+    corner, not a second): every sample ok at tt and at ss."""
+    for corner in ("tt", "ss"):
+        table = (signed_off.out / "sim" / f"sim_{corner}.txt").read_text().splitlines()
+        rows = [l for l in table[2:-1] if l.strip()]
+        assert rows and all(l.endswith("  ok") for l in rows), table
+        assert table[-1] == f"{corner}: PASS ({len(rows)} samples, 0 bad)", table[-1]
 
 
 # Planted faults on the stand-in, each at tt (two ngspice runs side by side):
