@@ -18,7 +18,7 @@ against the figure rows, and each row's words against the mission.
 | CI projection for the mission's cells on 2 cores | at most 45 minutes (the project's goal, under the mission's 60) | 96.1 min: `python -m bench.projection` on the record of `taskset -c 2,3 .venv/bin/python -m pytest -q -p no:cacheprovider --durations=120 tests` on a fresh clone of 0a4b532 (empty HOME, nothing else running: 52.1 min, 2347 tests passed, 88.9 min of CPU, use 0.85); a flip-flop's sign-off 11.7 min of CPU (the mean of ec_dff_c2mos_1 and ec_dff_ppc603_1), a C-element's 2.5, the arbiter's 4.8, the rest of CI 55.7 (the Release 1 block's stage among it); the 13 planned cells 108.1 | bench/projection.py: under 45 minutes at this run's use of its cores (0.85) the whole of CI may take 76.5 min of CPU, and the rest of CI alone takes 55.7 (the ORFS flows, the block, the harnesses, the race test and their checks), so the 13 cells would have 20.8 min: eight flip-flops' sign-offs alone take 93.6. The same suite's CPU per sign-off differs from run to run on this machine (a flip-flop's 8.4 min at 593c900). Closing it needs CI to sign off only the cells whose sources or flow code a landing changes, or more than 2 cores |
 | ec_dff_ppc603_1 area | at most 0.75 x dfxtp_1 (the goal of its issue: 6 double sites, 15.01 um2) | 0.88 x: 7 double sites, 17.52 um2 against 20.02 um2 (reports/dff_compare.md, Goals; reports/area.md) | cells/ec_dff_ppc603_1/ec_dff_ppc603_1.stick: its upper tier holds the slave latch on one strip and the local clock inverter on a strip of its own, and that row's floor is 3.08 um, above 6 sites (2.76 um). Five devices reach a rail (the three inverters and the two feedback stacks), so three rail contacts and two strips at least; the strips' ends are D, Q, CKB and one rail contact. Nets cross between the tiers only in poly, past the p rows: with the master in the lower tier and the slave in the upper, MB (a diffusion node in both) crosses on the master feedback's gate column, 0.075 um from the upper strips on each side. No arrangement of 6 sites was found in the session that drew it: the others tried put MB and M across the tiers on columns that collide with gates of the other tier |
 | ec_dff_c2mos_1 PDP pseudorandom at ss | at most 0.8 x dfxtp_1 | 0.85 x (9.03 fJ against 10.67 fJ); at tt 0.77 x, met | reports/dff_compare.md (Goals): the harness on both extractions at ss (1.60 V, 100 C); ec_dff_c2mos_1 sits at its area floor, so no device can be widened within its 7 sites |
-| ec_dff_ppc603_1 race test planted fault | caught: the pair of the patched copy fails at skew 0 at some corner | not caught: the pair of the patched copy passes at skew 0 at tt, ss and ff, margins 164.1, 515.6 and 85.9 ps (the cell's own 218.8, 460.9 and 132.8 ps), the independent re-check agreeing at each; past the margin the pair first fails where FF1's Q rises while FF2's Q is 1 (Q2 Q1 D 1 0 1 before the edge) at tt (171.9 ps) and ff (93.8 ps), and where FF1's Q falls while FF2's Q is 0 (0 1 0) at ss (523.4 ps), the state where the cell's own first fails at every corner (`python -m harness.race ec_dff_ppc603_1 --netlist` on the patched copy's extraction, at d1e6ca1 with the Liberty work of the next commit in the working tree) | tests/patches/ec_dff_ppc603_1_slow_clock_inverter.patch (both devices of the local clock inverter at L 0.60 um, 4 x, its nfet 0.42 um wide); tests/test_race.py (test_planted_slow_clock_inverter: the copy compiled, extracted and matched to the patched schematic in netgen, then the race test at tt, ss and ff). The slowed inverter takes 54.7 ps of the margin at tt and 46.9 ps at ff and adds 54.7 ps at ss; the least margin of the copy, 85.9 ps at ff, is extra skew to the second stage's clock that the pair of the copy still holds |
+| ec_dff_ppc603_1 race test planted fault | caught: the pair of the patched copy fails at skew 0 at some corner | not caught: the pair of the patched copy passes at skew 0 at tt, ss and ff, margins 164.1, 515.6 and 85.9 ps (the cell's own 218.8, 460.9 and 132.8 ps), the independent re-check agreeing at each; past the margin the pair first fails where FF1's Q rises while FF2's Q is 1 (Q2 Q1 D 1 0 1 before the edge) at tt (171.9 ps) and ff (93.8 ps), and where FF1's Q falls while FF2's Q is 0 (0 1 0) at ss (523.4 ps), the state where the cell's own first fails at every corner (`python -m harness.race ec_dff_ppc603_1 --netlist` on the patched copy's extraction, at d1e6ca1 with the Liberty work of the next commit in the working tree) | tests/patches/ec_dff_ppc603_1_slow_clock_inverter.patch (both devices of the local clock inverter at L 0.60 um, 4 x, its nfet 0.42 um wide); tests/test_race.py (test_planted_slow_clock_inverter: the copy compiled, extracted and matched to the patched schematic in netgen, then the race verdict at skew 0 at tt, ss and ff, one transient a corner; the margins above are from the full search of the command named). The slowed inverter takes 54.7 ps of the margin at tt and 46.9 ps at ff and adds 54.7 ps at ss; the least margin of the copy, 85.9 ps at ff, is extra skew to the second stage's clock that the pair of the copy still holds |
 
 ## Not built yet
 
