@@ -435,21 +435,43 @@ Release 1 block, then the sequential cells' Liberty arcs, then the further cells
 (`tests/stages.txt` says which test goes where; `tests/ci_order.py` sorts the tests and,
 after a stage in which a test failed, stops the session with a line naming the stage and
 its failed tests, so the later stages do not run; `pytest --collect-only --stages` lists
-each test's stage). It signs off each cell once a run: the tests share one signed-off
-build of each cell (`tests/conftest.py`, `signoff_of`), whose first call starts the
-central cells' sign-offs side by side, each a process of its own, and a further cell's
-when fewer sign-offs run than there are job slots, or when a test asks for it (`python -m signoff.cell CELL CELL ...` does the
-same, and `make library` uses it); planted faults run only the stages they need, on
-copies, and no test characterizes a cell again. The tools of all those processes share
-the run's job slots (Environment, below). Each sign-off writes its stages' wall and CPU
-seconds (its process and its tools) to `build/CELL/stage_times.txt`.
+each test's stage).
 
-A session of the whole suite leaves `build/ci_times.json` (its wall and CPU seconds,
-cores and each cell's sign-off), a record that gates nothing. From it
-`python -m bench.projection` (which `make bench` prints last) projects CI on 2 cores for
-the mission's cell list (`cells/planned.txt`): each planned cell at the measured
-sign-off CPU of its kind, the rest of the session held at today's, over the session's
-own use of its 2 cores. The record must come from a whole, passing suite on 2 cores
+The tests run one at a time; the heavy work runs beside them, each piece a process of its
+own (`tests/background.py`), so that both cores stay busy:
+- each cell's sign-off, once a run (`python -m signoff.cell CELL`): the central cells'
+  start when the whole suite's collection ends, the further cells' as soon as a job slot
+  stands idle, or at once when a test asks for one (`tests/conftest.py`, `signoff_of`).
+  A sign-off writes `build/CELL/stage_times.txt` a line more after each stage it passed
+  (its wall and CPU seconds: its process and its tools);
+- each module fixture declared `@background.fixture(needs=[(CELL, STAGE), ...])`: the
+  Release 1 block (`conftest.release1_run`), the race runs, the flip-flop harness on
+  dfxtp_1 (it reads no sign-off: it starts with the session) and on each flip-flop, the
+  handshake harness, and the ORFS flows of `tests/test_orfs.py`. Each starts once the
+  sign-off stages it reads are done (an extraction: `extract`; every cell's GDS and
+  reference SPICE for a flow: `lvs`) and a slot has stood idle for two looks of the
+  scheduler, in the order they are declared; a test that asks for one starts it at once.
+  Its function runs in a process of its own with a folder of its own; its return value
+  is the fixture's. A job whose sign-off failed does not start, and the test that asks
+  for it fails with the sign-off's log.
+A test waits only for what it reads. Planted faults run on copies, each on the smallest
+run that sees it (a corner, a part, a point of a sweep) beside the same run on the
+undamaged cell, and no test characterizes or re-checks a cell again: tests read the
+sign-off's own results (its sim tables, its cross stage's rows, its skew sweep). The tools
+of all those processes share the run's job slots (Environment, below).
+
+A session of the whole suite leaves `build/ci_times.json`, a record that gates nothing:
+its wall and CPU seconds and cores; each test's wall and CPU seconds of its own (the
+session's less the background jobs reaped meanwhile) and its stage; each background
+job's (read with `os.wait4` when it ends: its process and every process under it); each
+cell's sign-off by stage; the Release 1 block's cost (its background job and the tests of
+its stage). From it `python -m bench.projection` (which `make bench` prints last) prints
+the 20 tests with the most CPU of their own, every background job, each kind's sign-off
+CPU by stage, and projects CI on 2 cores for the mission's cell list (`cells/planned.txt`)
+and its blocks (`blocks/planned.txt`): each planned cell at the measured sign-off CPU of
+its kind, each block at its own measured cost or, not built yet, at the built blocks'
+mean, the rest of the session held at today's, over the session's own use of its 2 cores
+(CPU / (2 x wall)). The record must come from a whole, passing suite on 2 cores
 (`taskset -c 0,1 make test`).
 
 Measured at 0a4b532 (five cells, the Release 1 block and the CI order in):
@@ -620,4 +642,6 @@ ps): `ec_dff_c2mos_1` tt 156.9 / 351.4, ss 312.9 / 660.2, ff 100.2 / 227.8;
   process's CPU set, shared by every process of the run: cells signed off side by side,
   a cell's three Liberty corners and the harness's sessions wait for a free slot, so
   never more tools run at once than cores. Runs pinned to other cores (`taskset`) have
-  slots of their own.
+  slots of their own. A tool run in a slot gets `EC_JOB_SLOT` in its environment: one
+  of our own tools that it starts in turn (the recipe's checks inside an ORFS `make`)
+  runs in its parent's slot instead of waiting for another, one at a time.
