@@ -93,11 +93,11 @@ git ignores.
 | `views/` | Liberty characterization (`liberty.py`), the library files (`library.py`), Liberty reading with liberty-parser (`libread.py`) and comparison (`lib_compare.py`), area report, the `UNMET.md` check (`unmet.py`) |
 | `lib/` | the library's Liberty, one file per corner (tt, ss, ff) holding every cell |
 | `harness/` | the flip-flop harness: bench, ngspice session, sweeps, power, checks, report, plots; Liberty setup and hold tables by its method (`constraints.py`) with its own finder (`liberty_sweep.py`, compared with the harness's by `finder_compare.py`); our flip-flops beside dfxtp_1 (`compare.py`); the same method on two-input handshake cells and the arbiter (`handshake.py`, `hs_bench.py`, `hs_report.py`) |
-| `blocks/<block>/` | a routed block, as an ORFS design folder: Verilog, `constraint.sdc`, `config.mk` (which includes the recipe), `timing.toml` (the timing spec), `stimulus.txt` (what the extracted block is driven with); `blocks/release1/` is the Release 1 block |
+| `blocks/<block>/` | a routed block, as an ORFS design folder: Verilog, `constraint.sdc`, `config.mk` (which includes the recipe), `timing.toml` (the timing spec), `stimulus.txt` (what the extracted block is driven with); `blocks/release1/` is the Release 1 block; `blocks/planned.txt` lists every block the mission names, built or not (read by the CI projection) |
 | `block/` | the one sign-off program of any block folder (`python -m block.signoff BLOCK_DIR`): the flow, the recipe's checks, the row census, timing per corner (`timing.py`), the extracted block in ngspice against Icarus (`sim.py`); `row_inverters.tcl` puts a kit inverter in every row |
 | `orfs/` | the library in OpenROAD-flow-scripts: the recipe a design includes (`ectype_ring.mk`), its PDN hooks, its LVS (`lvs.py`) and checks (`check.py`, `final_check.tcl`), what they read of a DEF (`defread.py`) and do with the merged GDS (`layout.py`), the test design of every cell (`designs/ec_cells/`), the runner (`run.py`) and gcd's side-by-side report (`gcd_report.py`) |
-| `bench/` | stage timings and the CI projection (`projection.py`) (print, assert nothing) |
-| `tests/` | pytest; inputs we write in `tests/cases/`, files from elsewhere in `tests/fixtures/` |
+| `bench/` | stage timings, the heaviest tests of the last CI record and the CI projection (`projection.py`) (print, assert nothing) |
+| `tests/` | pytest; inputs we write in `tests/cases/`, files from elsewhere in `tests/fixtures/`; the session's order (`stages.txt`, `ci_order.py`) and its background work (`background.py`: the sign-offs and the heavy fixtures beside the tests) |
 | `reports/` | generated reports that are committed (area, topology choice, harness of dfxtp_1, flip-flop comparison, handshake cells' harness, the two constraint finders side by side) |
 
 ## A cell is a folder
