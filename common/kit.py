@@ -65,6 +65,40 @@ def spice_lib() -> Path:
     return kit_root() / "libs.tech/combined/sky130.lib.spice"
 
 
+def spice_section(section) -> str:
+    """The deck lines of one corner's section of the combined model library: the same
+    .param and .include lines that `.lib FILE SECTION` reads (include paths made absolute),
+    for a deck to hold in place of that line. The same models in the same order; ngspice
+    loads them in a twentieth of the time (0.16 s against 3.5 s at tt on this machine), as a
+    .lib line makes it read the files of every section of the file. The section is read
+    from the kit's file at run time; a section that is missing, unterminated or holds a
+    line other than a comment, .param or .include is a NoKit naming FILE:LINE (line 1
+    for a missing section)."""
+    lib = spice_lib()
+    lines, inside, start = [], False, None
+    for n, raw in enumerate(lib.read_text().splitlines(), 1):
+        words = raw.split()
+        if not inside:
+            inside = words[:2] == [".lib", section]
+            start = n
+            continue
+        if words[:1] == [".endl"]:
+            return f"* the lines of `.lib {lib} {section}` (common/kit.py spice_section)\n" \
+                + "".join(x + "\n" for x in lines)
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".param":
+            lines.append(raw.strip())
+        elif words[0].lower() == ".include" and len(words) == 2:
+            lines.append(f".include {lib.parent / words[1].strip(chr(34))}")
+        else:
+            raise NoKit(f"{lib}:{n}: '{raw.strip()}' in section {section}: only .param and "
+                        f".include lines are read")
+    if inside:
+        raise NoKit(f"{lib}:{start}: section '.lib {section}' has no .endl")
+    raise NoKit(f"{lib}:1: no section '.lib {section}'")
+
+
 def hd(*parts) -> Path:
     """A file of the kit's sky130_fd_sc_hd library, used by reference, never copied."""
     return kit_root().joinpath("libs.ref/sky130_fd_sc_hd", *parts)

@@ -3,8 +3,10 @@ minimum-D-to-Q method (Stojanovic & Oklobdzija 1999), at one corner.
 
     python -m harness.constraints NETLIST CELL CORNER [OUT.json]   (prints the tables)
 
-Each table point is a probe per D edge (the stable Clk-to-Q that sets the sweep's
-time unit, as in the harness) and one sweep per kind and D edge on the Liberty bench:
+Each row of the table (a CLK slew) has a probe per D edge (the stable Clk-to-Q that
+sets the sweeps' time unit, as in the harness; D settles long before the clock there, so
+one probe at the row's first D slew serves its points), and each table point one sweep
+per kind and D edge on the Liberty bench:
 CLK and D are ideal linear ramps at the DUT pins whose 20-80 % times are the table's
 slews (a Liberty table is indexed by the transition at the pin, not by a driver), and
 Q drives the harness's load (a kit inv_1 input plus 2 fF). Offsets are between the
@@ -24,11 +26,19 @@ the edge by about as much in every row); for hold in the first row and column, t
 neighbour's hold edge moved against the setup edge's own move (a slower D or CLK edge
 moves setup and hold edges by about as much the other way).
 
+The sweeps' transients restart from saved states (harness/timing.py, "Restarts"): a
+row's setup sweeps from a reference of the loading pulse and the quiet stretch after it
+(one per D edge, CLK and D held), each table point's from a hold reference per D edge
+(D's first edge too, itself restarted from the row's): a point runs from the latest
+state that shares its waves, LEAD u before its own edge, checked against the reference.
+
 Axes, as the kit's constraint tables: index_1 the CLK (related pin) slew,
 index_2 the D (constrained pin) slew, each SLEWS by default; a flip-flop whose
 description bounds its clock transition (max_clock_transition) takes its own CLK
 slews (views/liberty.py clock_slews). One ngspice session per corner; the point
-counts of the sweep (Counts) fix the work, not a time.
+counts of the sweep (Counts) fix the work, not a time. The result's parts count the
+sweeps' transients by part, the probes, and the references with any transient run
+again (timing.run).
 """
 import argparse
 import json
@@ -62,7 +72,7 @@ def deck(netlist, cell, kitcells, corner, spec=SPEC):
     section, vdd, temp = sb.CORNERS[corner]
     pins = {k: v.upper() for k, v in spec.pins.items()}
     d = [f"* ectype-ring Liberty constraint bench: {cell}, corner {corner} ({vdd} V, {temp} C)",
-         f".lib {kit.spice_lib()} {section}",
+         kit.spice_section(section).rstrip("\n"),
          f".temp {temp}",
          f".include {Path(kitcells).resolve()}",
          f".include {Path(netlist).resolve()}",
@@ -112,26 +122,42 @@ class Hints:
             self.minima[(kind, edge, i, j)] = sw["opt_offset"] - sw["stable_boundary"]
 
 
-def table_point(s, vdd, i, j, clk_slew, d_slew, counts, hints):
+def row_probes(s, vdd, clk_slew, d_slew):
+    """The stable Clk-to-Q (ns) by D edge at one CLK slew: a probe per D edge (D settles
+    long before the clock there, so the row's first D slew serves all its points)."""
+    return {edge: timing.probe(s, vdd, edge, bench.full_ramp(clk_slew),
+                               bench.full_ramp(d_slew))[0].clk_q for edge in EDGES}
+
+
+def table_point(s, vdd, i, j, clk_slew, d_slew, counts, hints, stable, row_refs=()):
     """Setup and hold (ns) for both D edges at table point (i, j), CLK slew clk_slew and
-    D slew d_slew, with each sweep's figures."""
+    D slew d_slew, with each sweep's figures. stable: the row's probes (row_probes);
+    row_refs: the row's setup References (timing.row_reference; on a session with
+    states the point adds a hold reference per D edge: each point restarts from the
+    latest that serves it)."""
     clk_ramp, d_ramp = bench.full_ramp(clk_slew), bench.full_ramp(d_slew)
     where = f"at CLK slew {clk_slew} ns, D slew {d_slew} ns (see {s.log.name})"
-    stable = {}
-    for edge in EDGES:
-        p, _ = timing.probe(s, vdd, edge, clk_ramp, d_ramp)
-        stable[edge] = p.clk_q
     tl = timing.Timeline(max(stable.values()), clk_ramp, d_ramp)
     values, sweeps = {k: {} for k in KINDS}, {k: {} for k in KINDS}
+    # every sweep of the point may restart from any of these: the setup sweeps' top points
+    # (D's edge where a hold sweep's first edge is) from a hold reference
+    refs = list(row_refs) + ([timing.hold_reference(s, vdd, tl, e, row_refs) for e in EDGES]
+                             if s.nodes else [])
     for kind in KINDS:
         for edge in EDGES:
-            measure = (lambda k, e: lambda x: timing.point(s, vdd, tl, k, e, x)[0])(kind, edge)
+            held = []
+
+            def measure(x, kind=kind, edge=edge, refs=refs, held=held):
+                p, r = timing.point(s, vdd, tl, kind, edge, x, refs=refs)
+                held.append(r.get("held", 0.0))
+                return p
             try:
                 sw = find_liberty(measure, *tl.sweep_range(kind), kind, counts,
                                   hint=hints.edge(kind, edge, i, j),
                                   min_hint=hints.minimum(kind, edge, i, j))
             except SweepError as e:
                 raise ConstraintError(f"{kind} {edge}: {e} {where}")
+            sw["held"] = max(held, default=0.0)
             hints.record(kind, edge, i, j, sw)
             values[kind][edge], sweeps[kind][edge] = sw["liberty"], sw
     return values, sweeps
@@ -151,10 +177,18 @@ def characterize(netlist, cell, corner, folder, clk_slews=SLEWS, d_slews=SLEWS, 
     t0, cpu0 = time.monotonic(), cpu_seconds(own=False)
     tables = {k: {e: [[None] * len(d_slews) for _ in clk_slews] for e in EDGES} for k in KINDS}
     sweeps, hints = [], Hints()
-    with Session(folder, deck(netlist, cell, kitcells, corner, spec), name="constraints") as s:
+    with Session(folder, deck(netlist, cell, kitcells, corner, spec), name="constraints",
+                 states=True) as s:
         for i, sc in enumerate(clk_slews):
+            stable = row_probes(s, vdd, sc, d_slews[0])
+            tls = [timing.Timeline(max(stable.values()), bench.full_ramp(sc), bench.full_ramp(sd))
+                   for sd in d_slews]
+            # the fall edge's first: its D level is the fall probe's (one reset fewer)
+            refs = {e: timing.row_reference(s, vdd, tls[0], e, max(t.t_cap for t in tls))
+                    for e in reversed(EDGES)} if s.nodes else {}
+            refs = [refs[e] for e in EDGES if e in refs]
             for j, sd in enumerate(d_slews):
-                values, sw = table_point(s, vdd, i, j, sc, sd, counts, hints)
+                values, sw = table_point(s, vdd, i, j, sc, sd, counts, hints, stable, refs)
                 for kind in KINDS:
                     for edge in EDGES:
                         tables[kind][edge][i][j] = values[kind][edge]
@@ -165,7 +199,8 @@ def characterize(netlist, cell, corner, folder, clk_slews=SLEWS, d_slews=SLEWS, 
     for sw in sweeps:
         for k, n in sw["parts"].items():
             parts[k] = parts.get(k, 0) + n
-    parts["probe"] = transients - sum(parts.values())
+    parts["probe"] = len(EDGES) * len(clk_slews)
+    parts["reference"] = transients - sum(parts.values())     # and any run again
     return {"cell": cell, "corner": corner, "clk_slews": list(clk_slews),
             "d_slews": list(d_slews), **tables, "sweeps": sweeps,
             "q_load": f"{spec.q_load_cell} input + {spec.q_load_ff:g} fF",

@@ -29,7 +29,10 @@ The width of each pulse is the larger over Q rising and Q falling (the worse edg
 The table runs over the constraint tables' CLK slews (constraints.SLEWS, the kit's
 index, or those of a flip-flop whose description bounds its clock transition:
 views/liberty.py clock_slews); one ngspice session per corner; counts, never seconds,
-bound every part.
+bound every part. The sweeps' runs (and the run twice as wide) restart from the wide
+run of their Q edge (harness/timing.py, "Restarts"; that run kept until LEAD - STEP u
+before its capturing rise): a high pulse's runs before that rise, a low pulse's in the
+low pulse, each checked against the wide run.
 """
 import argparse
 import json
@@ -42,7 +45,7 @@ from common.kit import main_guard
 from common.paths import cell_build
 from common.run import cpu_seconds
 from signoff import spicebench as sb
-from . import bench, constraints, netlists
+from . import bench, constraints, netlists, timing
 from .session import Session
 
 SLEWS = constraints.SLEWS    # ns, 20-80 % CLK transition: the table's index_1
@@ -109,24 +112,35 @@ def data_points(tl, new):
     return bench.levels([(tl.t_d, new)], 1 - new, D_RAMP)
 
 
-def measures(tl, new, w_low, w_high, vdd):
+def measures(tl, new, w_low, w_high, vdd, t0=0.0):
     """Clk-to-Q of the capturing edge, a crossing back, Q before the low pulse and at
-    the end."""
+    the end; t0: a restart's time (its run has no loading edge; Q before the low pulse is
+    read at its start where that comes earlier: the reference's own run held it)."""
     vh = vdd / 2
     up, back = ("rise", "fall") if new else ("fall", "rise")
     _, _, t_end = tl.times(w_low, w_high)
-    return [f"meas tran tclk when v(clk)={vh} rise=2",
-            f"meas tran tq when v(q)={vh} {up}=1 td={tl.t_d:.5f}n",
-            f"meas tran tback when v(q)={vh} {back}=1 td={tl.t_d:.5f}n",
-            f"meas tran qpre find v(q) at={tl.t_fall - tl.r / 2:.5f}n",
-            f"meas tran qend find v(q) at={t_end:.5f}n"]
+    td = max(tl.t_d - t0, 0.0)
+    return [f"meas tran tclk when v(clk)={vh} rise={1 if t0 else 2}",
+            f"meas tran tq when v(q)={vh} {up}=1 td={td:.5f}n",
+            f"meas tran tback when v(q)={vh} {back}=1 td={td:.5f}n",
+            f"meas tran qpre find v(q) at={max(tl.t_fall - tl.r / 2 - t0, 0.0):.5f}n",
+            f"meas tran qend find v(q) at={t_end - t0:.5f}n"]
 
 
-def run(s, vdd, tl, new, w_low, w_high):
-    """One run: {"clk_q": ns or None, "captured": Q took and kept the new level}."""
+def run(s, vdd, tl, new, w_low, w_high, ref=None, waves=None):
+    """One run: {"clk_q": ns or None, "captured": Q took and kept the new level, "held":
+    a restart's check}. ref: the wide run's Reference (harness/timing.py), from which the
+    run restarts where it serves it; waves: a file to write the run's node voltages to."""
     t_end = tl.times(w_low, w_high)[2]
-    r = s.transient(bench.alters(clock_points(tl, w_low, w_high), data_points(tl, new), vdd),
-                    bench.tran(t_end + 2 * tl.tmax, tl.tmax), measures(tl, new, w_low, w_high, vdd))
+    clk, d = clock_points(tl, w_low, w_high), data_points(tl, new)
+    t0 = None if ref is None else ref.restart(clk, d)
+    if t0 is None:
+        timing.from_start(s, clk, d, vdd)
+        r = timing.run(s, bench.alters(clk, d, vdd), t_end, tl.tmax,
+                       measures(tl, new, w_low, w_high, vdd), s.waves(waves) if waves else ())
+    else:
+        r = timing.restart(s, vdd, ref, t0, clk, d, t_end, tl.tmax,
+                           measures(tl, new, w_low, w_high, vdd, t0))
     qpre, qend = r.get("qpre"), r.get("qend")
     if qpre is None or abs(qpre - (1 - new) * vdd) > SETTLED * vdd:
         raise PulseError(f"Q is not at D's old level {1 - new} before the low pulse (Q = "
@@ -136,7 +150,10 @@ def run(s, vdd, tl, new, w_low, w_high):
     clk_q = (r["tq"] - r["tclk"]) * 1e9 if r.get("tq") is not None else None
     captured = clk_q is not None and r.get("tback") is None \
         and abs(qend - new * vdd) <= SETTLED * vdd
-    return {"w_low": w_low, "w_high": w_high, "clk_q": clk_q, "captured": captured}
+    out = {"w_low": w_low, "w_high": w_high, "clk_q": clk_q, "captured": captured}
+    if "held" in r:
+        out["held"] = r["held"]
+    return out
 
 
 def passes(p, stable):
@@ -147,7 +164,8 @@ def stable_clk_q(s, vdd, r):
     """The probe (both pulses wide on the unit PROBE_U; its time steps are coarse), then
     u (the larger Clk-to-Q of the two Q edges) and the stable value per edge at WIDE u,
     which must agree with the run twice as wide within FLAT (the same steps). Returns
-    (timeline, {edge: ns}, runs)."""
+    (timeline, {edge: ns}, runs, {edge: the wide run's Reference}) (References only on a
+    session with states)."""
     probe_tl = Timeline(PROBE_U, r)
     probe = {e: run(s, vdd, probe_tl, e == "rise", probe_tl.wide, probe_tl.wide) for e in EDGES}
     if not all(p["captured"] for p in probe.values()):
@@ -156,10 +174,19 @@ def stable_clk_q(s, vdd, r):
     if u > PROBE_U:
         raise PulseError(f"Clk-to-Q {u:.3f} ns is above the probe's unit {PROBE_U} ns")
     tl = Timeline(u, r)
-    stable, runs = {}, list(probe.values())
+    stable, runs, refs = {}, list(probe.values()), {}
     for e in EDGES:
-        a = run(s, vdd, tl, e == "rise", tl.wide, tl.wide)
-        b = run(s, vdd, tl, e == "rise", 2 * tl.wide, 2 * tl.wide)
+        path = s.folder / "reference.txt"
+        if path.exists():
+            path.unlink()
+        a = run(s, vdd, tl, e == "rise", tl.wide, tl.wide, waves=path.name if s.nodes else None)
+        if s.nodes:
+            # the wide run until LEAD - STEP u before its capturing rise: the sweeps' runs
+            # restart from it (high: before that rise; low: in the low pulse)
+            refs[e] = timing.Reference.read(
+                path, len(s.nodes), clock_points(tl, tl.wide, tl.wide), data_points(tl, e == "rise"),
+                tl.t_fall + tl.wide - tl.r / 2 - (timing.LEAD - timing.STEP) * tl.u, tl.u)
+        b = run(s, vdd, tl, e == "rise", 2 * tl.wide, 2 * tl.wide, refs.get(e))
         runs += [a, b]
         if not (a["captured"] and b["captured"]) \
                 or abs(a["clk_q"] - b["clk_q"]) > FLAT * b["clk_q"]:
@@ -167,7 +194,7 @@ def stable_clk_q(s, vdd, r):
                              f"{b['clk_q']} ns with pulses twice as wide (within {FLAT:.0%}) "
                              f"at CLK ramp {r:.4f} ns")
         stable[e] = a["clk_q"]
-    return tl, stable, runs
+    return tl, stable, runs, refs
 
 
 def least_width(ok, lo, step, grid=GRID, bisect=BISECT):
@@ -192,13 +219,14 @@ def least_width(ok, lo, step, grid=GRID, bisect=BISECT):
     return good, (bad, good)
 
 
-def sweep(s, vdd, tl, stable, pulse, edge):
-    """The least width of one pulse for one Q edge, with its points."""
+def sweep(s, vdd, tl, stable, pulse, edge, ref=None):
+    """The least width of one pulse for one Q edge, with its points; ref: the wide run's
+    Reference (restarts)."""
     new, pts = edge == "rise", []
 
     def ok(w):
         w_low, w_high = (w, tl.wide) if pulse == "low" else (tl.wide, w)
-        p = run(s, vdd, tl, new, w_low, w_high)
+        p = run(s, vdd, tl, new, w_low, w_high, ref)
         pts.append(p)
         return passes(p, stable[edge])
     width, bracket = least_width(ok, tl.r, STEP_U * tl.u)
@@ -225,12 +253,12 @@ def characterize(netlist, cell, corner, folder, slews=SLEWS, pins=None):
     edges = {p: {e: [] for e in EDGES} for p in PULSES}
     sweeps = []
     with Session(folder, constraints.deck(netlist, cell, kitcells, corner, spec),
-                 name="pulse_width") as s:
+                 name="pulse_width", states=True) as s:
         for slew in slews:
-            tl, stable, _ = stable_clk_q(s, vdd, ramp(slew))
+            tl, stable, _, refs = stable_clk_q(s, vdd, ramp(slew))
             for pulse in PULSES:
                 for e in EDGES:
-                    sw = sweep(s, vdd, tl, stable, pulse, e)
+                    sw = sweep(s, vdd, tl, stable, pulse, e, refs.get(e))
                     edges[pulse][e].append(sw["width"])
                     sweeps.append({"clk_slew": slew, "ramp": tl.r, "u": tl.u, **sw})
         transients = s.transients

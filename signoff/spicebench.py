@@ -76,11 +76,15 @@ def instance_line(netlist: Path, cell: str, name: str, signals: dict, supply="vd
     return f"X{name} {' '.join(nodes)} {cell}"
 
 
-def header(corner: str, netlist: Path, with_hd: bool) -> str:
-    """Title, models, temperature, the cell netlist (and the kit hd SPICE)."""
+def header(corner: str, netlist: Path, with_hd: bool, section_lines=False) -> str:
+    """Title, models, temperature, the cell netlist (and the kit hd SPICE). section_lines:
+    the model section's own lines (kit.spice_section: the same models, loaded faster) in
+    place of the .lib line."""
     section, vdd, temp = CORNERS[corner]
+    models = kit.spice_section(section).rstrip("\n") if section_lines \
+        else f".lib {kit.spice_lib()} {section}"
     out = [f"* ec bench, corner {corner}: {vdd} V, {temp} C",
-           f".lib {kit.spice_lib()} {section}",
+           models,
            f".temp {temp}",
            f".include {Path(netlist).resolve()}"]
     if with_hd:

@@ -46,7 +46,9 @@ output and less the related pin's own energy of the edge it makes in that start
 state (the file's header says why).
 max_capacitance keeps every transition table at the largest input slew within
 max_transition (MAX_TRANSITION).
-All points run in one ngspice session (models loaded once, alterparam/reset).
+All points run in one ngspice session (models loaded once): each point sets its input
+waves and loads (alter); the outputs' .ic takes an alterparam and a reset, which rebuilds
+the circuit, only where the point's start state differs from the last.
 
 A state-holding cell's state is written as a Liberty statetable (internal
 node IQ, output = IQ), the construct the kit uses for its clock-gate latches.
@@ -181,37 +183,46 @@ def energy_pj(r, vdd):
     return -vdd * r["qdd"] * 1e12
 
 
+def wave(levels, trf):
+    """Corner points (ns, 0/1) of one input of a point: levels (at t = 0, after T_SET,
+    between T_PRE and T_BACK, after T0), each move a 0.02 ns ramp, the last one trf."""
+    a, b, pre, c = levels
+    return [(0.0, a), (T_SET, a), (T_SET + 0.02, b), (T_PRE, b), (T_PRE + 0.02, pre),
+            (T_BACK, pre), (T_BACK + 0.02, b), (T0, b), (T0 + trf, c)]
+
+
 def deck(netlist, desc, points, corner):
     """One session; points: list of dicts with key, mode ('arc', 'cap' or 'leak') and,
-    for arc and cap, pin, levels, slew, load, out and edges."""
+    for arc and cap, pin, levels, slew, load, out and edges. Each point sets its input
+    waves and loads (alter); a reset (which rebuilds the circuit) only where the outputs'
+    .ic changes."""
     vdd = sb.CORNERS[corner][1]
-    d = sb.header(corner, netlist, with_hd=False)
-    names = [f"{p.lower()}{k}" for p in desc.inputs for k in range(4)]
-    d += ".param " + " ".join(f"{n}=0" for n in names) + " trf=0.1n cl=1f " \
-         + " ".join(f"n{o.lower()}=0" for o in desc.outputs) + "\n"
+    d = sb.header(corner, netlist, with_hd=False, section_lines=True)
+    d += ".param " + " ".join(f"n{o.lower()}=0" for o in desc.outputs) + "\n"
     for p in (x.lower() for x in desc.inputs):
-        d += (f"V{p} {p} 0 pwl(0 {{{p}0*{vdd}}} {T_SET}n {{{p}0*{vdd}}} {T_SET + 0.02}n "
-              f"{{{p}1*{vdd}}} {T_PRE}n {{{p}1*{vdd}}} {T_PRE + 0.02}n {{{p}3*{vdd}}} "
-              f"{T_BACK}n {{{p}3*{vdd}}} {T_BACK + 0.02}n {{{p}1*{vdd}}} "
-              f"{T0}n {{{p}1*{vdd}}} {{{T0}n+trf}} {{{p}2*{vdd}}})\n")
+        d += f"V{p} {p} 0 pwl(0 0 1n 0)\n"
     sig = {p: p.lower() for p in desc.inputs + desc.outputs}
     d += sb.instance_line(netlist, desc.name, "DUT", sig) + "\n"
     for o in (x.lower() for x in desc.outputs):
         # .ic holds the output's state in a transient's initial solution (a .nodeset
         # does not: at ff, -40 C Newton fails and gmin stepping forgets it)
-        d += f"Cl{o} {o} 0 {{cl}}\n.ic v({o})={{n{o}}}\n"
+        d += f"Cl{o} {o} 0 1f\n.ic v({o})={{n{o}}}\n"
     d += ".control\n"
+    held = None
     for pt in points:
         lv, state = pt["levels"], pt["state"]
-        for p, (a, b, pre, c) in lv.items():     # levels() and leak_point()'s four
-            p = p.lower()
-            d += (f"alterparam {p}0={a}\nalterparam {p}1={b}\nalterparam {p}3={pre}\n"
-                  f"alterparam {p}2={c}\n")
+        if state != held:
+            for o, b in zip(desc.outputs, state):
+                d += f"alterparam n{o.lower()}={b * vdd}\n"
+            d += "reset\n"
+            held = state
         trf = full_ramp(pt.get("slew", CAP_SLEW))
-        d += f"alterparam trf={trf:.6g}n\nalterparam cl={pt.get('load', LOADS[0]):.6g}p\n"
-        for o, b in zip(desc.outputs, state):
-            d += f"alterparam n{o.lower()}={b * vdd}\n"
-        d += f"reset\necho @@RUN {pt['key']}\n"
+        for p, levels in lv.items():     # levels() and leak_point()'s four
+            pts = " ".join(f"{t:.10g}n {v * vdd:.10g}" for t, v in wave(levels, trf))
+            d += f"alter @v{p.lower()}[pwl] = [ {pts} ]\n"
+        for o in (x.lower() for x in desc.outputs):
+            d += f"alter cl{o} = {pt.get('load', LOADS[0]):.6g}p\n"
+        d += f"echo @@RUN {pt['key']}\n"
         if pt["mode"] == "leak":
             d += (f"option gmin={LEAK_GMIN}\n" + sb.dc_end_tran() + f"option gmin={GMIN}\n"
                   + "let last = length(time) - 1\nlet ileak = i(vdd)[last]\n"

@@ -1,0 +1,181 @@
+"""A cell's Liberty stage at two commits: the CPU seconds of each part at each corner, and
+how far each entry type moved (reports/liberty_speed.md).
+
+    python -m bench.liberty_speed run TREE OUT CELL ...
+        the stages compile, extract and liberty (check mode: the committed library files
+        of TREE are compared) of each cell, one after another, with the code of TREE (a
+        checkout of the commit to measure), into OUT/CELL; TREE's commit goes to
+        OUT/commit.txt
+    python -m bench.liberty_speed report BEFORE AFTER [--cells CELL ...] [--report FILE]
+        the report from two such folders (prints it; --report writes it)
+
+Parts, each the CPU seconds of one ngspice session as the stage's data records them
+(build/CELL/liberty_CORNER/data.json): the characterizer's 82-point batch session
+(char), the setup and hold tables (constraints, with its transients) and the clock's
+pulse widths (pulse widths, with its transients); the stage's own CPU seconds (its
+process and every process it ran, the three corners and the comparisons with the
+committed files: stage_times.txt). Entries: views/lib_moves.py on each corner's fresh
+Liberty of the two folders, per entry type the largest change and its use of the
+regeneration rule (1 % or 0.5 ps, views/lib_compare.py; above 1 is an entry off).
+Counts and figures only: nothing here is a gate.
+"""
+import argparse
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+from common.kit import LIB_CORNERS
+from views import lib_moves, libread
+
+CORNERS = tuple(LIB_CORNERS)
+GOAL = 150.0      # s: a flip-flop's Liberty stage for the three corners (issue 48, item 4)
+RUN = """
+import sys
+from pathlib import Path
+from signoff.cell import Signoff
+s = Signoff(sys.argv[1], out=Path(sys.argv[2]))
+s.run(only=["compile", "extract", "liberty"])
+"""
+
+
+def run(tree, out, cells):
+    """The stages of each cell with TREE's code into OUT/CELL (its tools under this
+    process's CPU set and job slots)."""
+    tree, out = Path(tree).resolve(), Path(out).resolve()
+    out.mkdir(parents=True, exist_ok=True)
+    commit = subprocess.run(["git", "rev-parse", "--short=7", "HEAD"], cwd=tree,
+                            capture_output=True, text=True).stdout.strip()
+    (out / "commit.txt").write_text((commit or "unknown") + "\n")
+    env = dict(os.environ, PYTHONPATH=str(tree), EC_BUILD=str(out))
+    for cell in cells:
+        p = subprocess.run([sys.executable, "-c", RUN, cell, str(out / cell)], cwd=tree,
+                           env=env, text=True, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        (out / f"{cell}.log").write_text(p.stdout)
+        if p.returncode:
+            print(f"liberty_speed: {cell} failed (see {out / f'{cell}.log'})", file=sys.stderr)
+            return 1
+    return 0
+
+
+def stage_cpu(folder, cell):
+    """The liberty stage's CPU seconds (stage_times.txt), or None."""
+    path = Path(folder) / cell / "stage_times.txt"
+    for line in path.read_text().splitlines() if path.exists() else []:
+        f = line.split()
+        if f[:1] == ["liberty"]:
+            return float(f[2])
+    return None
+
+
+def parts(folder, cell, corner):
+    """{part: (CPU seconds, transients or None)} of one corner's data."""
+    d = json.loads((Path(folder) / cell / f"liberty_{corner}" / "data.json").read_text())
+    out = {"char": (d["char"]["cpu_seconds"], None)}
+    for key, name in (("constraints", "constraints"), ("pulse_width", "pulse widths")):
+        if d.get(key):
+            out[name] = (d[key]["cpu_seconds"], d[key]["transients"])
+    return out
+
+
+def fresh(folder, cell, corner):
+    return Path(folder) / cell / f"{cell}__{LIB_CORNERS[corner]}.lib"
+
+
+def entry_moves(before, after, cell):
+    """{entry type: the largest over the corners of lib_moves' row}."""
+    out = {}
+    for c in CORNERS:
+        t = lib_moves.moves(libread.load(fresh(before, cell, c)),
+                            libread.load(fresh(after, cell, c)), cell)
+        for kind, r in t.items():
+            o = out.setdefault(kind, {"n": 0, "abs": 0.0, "rel": 0.0, "use": 0.0, "where": ""})
+            o["n"] += r["n"]
+            o["abs"], o["rel"] = max(o["abs"], r["abs"]), max(o["rel"], r["rel"])
+            if r["use"] > o["use"] or not o["where"]:
+                o["use"], o["where"] = r["use"], f"{c}: {r['where']}"
+    return out
+
+
+def commit_of(folder):
+    path = Path(folder) / "commit.txt"
+    return path.read_text().strip() if path.exists() else "unknown"
+
+
+def report(before, after, cells, command):
+    b, a = commit_of(before), commit_of(after)
+    L = [f"# The Liberty stage's CPU at {b} and at {a}", "",
+         f"Made by `{command}` from the folders of `python -m bench.liberty_speed run` at "
+         f"commit {b} (before) and {a} (after): each cell's stages compile, extract and "
+         "liberty in check mode, one cell after the other, on 2 cores (`taskset -c 2,3`) "
+         "of a machine whose other cores ran other work (CPU seconds of the same work "
+         "differ by some 10 % from run to run there).", "",
+         f"The goal (issue 48, item 4): a flip-flop's Liberty stage at most {GOAL:g} s of "
+         "CPU for the three corners.", "",
+         "## CPU seconds", "",
+         "ngspice CPU of each session (transients in brackets), before -> after; the "
+         "stage: its process and every process it ran, the three corners at once.", "",
+         "| cell | corner | char | constraints | pulse widths |", "|---|---|---|---|---|"]
+    fmt = lambda p: "-" if p is None else (f"{p[0]:.1f}" + (f" ({p[1]})" if p[1] else ""))
+    for cell in cells:
+        for c in CORNERS:
+            pb, pa = parts(before, cell, c), parts(after, cell, c)
+            L.append(f"| {cell} | {c} | " + " | ".join(
+                f"{fmt(pb.get(k))} -> {fmt(pa.get(k))}"
+                for k in ("char", "constraints", "pulse widths")) + " |")
+    L += ["", "| cell | stage before (s) | stage after (s) | after / before | goal |",
+          "|---|---|---|---|---|"]
+    for cell in cells:
+        sb, sa = stage_cpu(before, cell), stage_cpu(after, cell)
+        ratio = f"{sa / sb:.2f}" if sb and sa else "-"
+        goal = "-" if sa is None else ("met" if sa <= GOAL else f"not met ({sa:.0f} s)")
+        L.append(f"| {cell} | {sb or 0:.1f} | {sa or 0:.1f} | {ratio} | {goal} |")
+    L += ["", "## Entries", "",
+          "Per entry type, over the three corners: the largest change, the largest relative "
+          "change and the largest use of the regeneration rule (1 % or, for delay, "
+          "transition and constraint tables, 0.5 ps; views/lib_compare.py), before -> after, "
+          "with the entry where that use lies. A use above 1 is an entry off.", ""]
+    for cell in cells:
+        t = entry_moves(before, after, cell)
+        L += [f"### {cell}", "", "| entry type | entries | largest change | largest relative | "
+              "largest use | where |", "|---|---|---|---|---|---|"]
+        for kind in sorted(t):
+            r = t[kind]
+            L.append(f"| {kind} | {r['n']} | {r['abs']:.4g} | {r['rel']:.3%} | {r['use']:.3f} "
+                     f"| {r['where']} |")
+        off = [k for k, r in t.items() if r["use"] > 1]
+        L += ["", f"Entries off: {', '.join(off) if off else 'none'}.", ""]
+    return "\n".join(L)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    sub = ap.add_subparsers(dest="what", required=True)
+    r = sub.add_parser("run")
+    r.add_argument("tree")
+    r.add_argument("out")
+    r.add_argument("cells", nargs="+")
+    p = sub.add_parser("report")
+    p.add_argument("before")
+    p.add_argument("after")
+    p.add_argument("--cells", nargs="+", default=["ec_dff_c2mos_1", "ec_dff_ppc603_1"])
+    p.add_argument("--report")
+    a = ap.parse_args(argv)
+    if a.what == "run":
+        return run(a.tree, a.out, a.cells)
+    command = "python -m bench.liberty_speed report " + " ".join(
+        (argv if argv is not None else sys.argv[1:])[1:])
+    try:
+        text = report(a.before, a.after, a.cells, command)
+    except (OSError, KeyError, ValueError, libread.LibertyError) as e:
+        print(f"liberty_speed: {e}", file=sys.stderr)
+        return 2
+    print(text)
+    if a.report:
+        Path(a.report).write_text(text + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -537,6 +537,26 @@ steps by about a picosecond between some neighbouring offsets (its time steps
 against the D edge), so both finders' optima move within that bottom, and the range
 is taken on the scan's running median.
 
+**Restarts and what is computed once** (the Liberty stage; `reports/liberty_speed.md`
+gives the CPU seconds of each part at each corner before and after, and how far every
+entry type moved): the stable Clk-to-Q probe runs once per CLK slew and D edge (D settles
+1.2 ns before the clock in it, so the row's first D slew serves every D slew); the
+loading pulse and the quiet stretch after it are simulated once per row and D edge, D's
+first edge of a hold sweep once per table point and D edge, and every swept transient
+restarts from the saved node voltages of such a stretch (`harness/timing.py`,
+"Restarts": the DUT's initial solution holds them, the sources shifted, LEAD u before the
+point's own edge after LEAD u of steady sources), each restart checked against its
+reference STEP u later (every node within 1 mV, else the stage fails: a state of another
+bench or on the wrong nodes never passes; `tests/test_restart.py` plants both); the
+pulse-width sweeps restart from their wide run the same way; the characterizer's points
+set their waves and loads with `alter` and rebuild the circuit only where the outputs'
+start state changes; and the Liberty decks hold the model section's own lines (`common/kit.py`
+`spice_section`) instead of a `.lib` line, which makes ngspice read every section's files
+(0.2 s against 3.6 s a load). Never fewer table points or bisections, a larger tolerance
+or a larger time step. The setup entries set by the optimum lie in the flat bottom of
+D-to-Q (reports/constraint_finder.md): any change of the simulated time steps moves them
+within it, by up to a few ps.
+
 **Our flip-flops beside dfxtp_1** (`harness/compare.py`, `reports/dff_compare.md`):
 the harness on each flip-flop's signed-off extraction and on dfxtp_1's own
 extraction, at tt and ss: area, minimum D-to-Q, optimum and Liberty setup, hold,
