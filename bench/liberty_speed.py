@@ -1,11 +1,11 @@
 """A cell's Liberty stage at two commits: the CPU seconds of each part at each corner, and
 how far each entry type moved (reports/liberty_speed.md).
 
-    python -m bench.liberty_speed run TREE OUT CELL ...
+    python -m bench.liberty_speed run TREE OUT CELL ... [--commit C]
         the stages compile, extract and liberty (check mode: the committed library files
         of TREE are compared) of each cell, one after another, with the code of TREE (a
-        checkout of the commit to measure), into OUT/CELL; TREE's commit goes to
-        OUT/commit.txt
+        checkout of the commit to measure, or `git archive C` unpacked: --commit names
+        it), into OUT/CELL; the commit goes to OUT/commit.txt
     python -m bench.liberty_speed report BEFORE AFTER [--cells CELL ...] [--report FILE]
         the report from two such folders (prints it; --report writes it)
 
@@ -27,6 +27,7 @@ import sys
 from pathlib import Path
 
 from common.kit import LIB_CORNERS
+from harness.timing import HELD
 from views import lib_moves, libread
 
 CORNERS = tuple(LIB_CORNERS)
@@ -40,13 +41,13 @@ s.run(only=["compile", "extract", "liberty"])
 """
 
 
-def run(tree, out, cells):
+def run(tree, out, cells, commit=None):
     """The stages of each cell with TREE's code into OUT/CELL (its tools under this
     process's CPU set and job slots)."""
     tree, out = Path(tree).resolve(), Path(out).resolve()
     out.mkdir(parents=True, exist_ok=True)
-    commit = subprocess.run(["git", "rev-parse", "--short=7", "HEAD"], cwd=tree,
-                            capture_output=True, text=True).stdout.strip()
+    commit = commit or subprocess.run(["git", "rev-parse", "--short=7", "HEAD"], cwd=tree,
+                                      capture_output=True, text=True).stdout.strip()
     (out / "commit.txt").write_text((commit or "unknown") + "\n")
     env = dict(os.environ, PYTHONPATH=str(tree), EC_BUILD=str(out))
     for cell in cells:
@@ -77,6 +78,17 @@ def parts(folder, cell, corner):
         if d.get(key):
             out[name] = (d[key]["cpu_seconds"], d[key]["transients"])
     return out
+
+
+def held(folder, cell, corner):
+    """The largest difference (V) of a restarted transient from its reference at its check
+    (harness/timing.py held) in one corner's constraint and pulse-width data, or None
+    where nothing restarted (data of code without restarts)."""
+    d = json.loads((Path(folder) / cell / f"liberty_{corner}" / "data.json").read_text())
+    got = [sw["held"] for sw in (d.get("constraints") or {}).get("sweeps", []) if "held" in sw]
+    got += [p["held"] for sw in (d.get("pulse_width") or {}).get("sweeps", [])
+            for p in sw["points"] if "held" in p]
+    return max(got) if got else None
 
 
 def fresh(folder, cell, corner):
@@ -131,6 +143,14 @@ def report(before, after, cells, command):
         ratio = f"{sa / sb:.2f}" if sb and sa else "-"
         goal = "-" if sa is None else ("met" if sa <= GOAL else f"not met ({sa:.0f} s)")
         L.append(f"| {cell} | {sb or 0:.1f} | {sa or 0:.1f} | {ratio} | {goal} |")
+    checks = [(cell, c, held(after, cell, c)) for cell in cells for c in CORNERS]
+    checks = [x for x in checks if x[2] is not None]
+    if checks:
+        worst = max(checks, key=lambda x: x[2])
+        L += ["", "The largest difference of a restarted transient from its reference at its "
+              f"check (harness/timing.py, limit {1e3 * HELD:g} mV): {worst[2] * 1e3:.3f} mV "
+              f"({worst[0]} at {worst[1]}); by cell and corner: "
+              + ", ".join(f"{c} {k} {v * 1e3:.3f}" for c, k, v in checks) + " mV."]
     L += ["", "## Entries", "",
           "Per entry type, over the three corners: the largest change, the largest relative "
           "change and the largest use of the regeneration rule (1 % or, for delay, "
@@ -156,6 +176,7 @@ def main(argv=None):
     r.add_argument("tree")
     r.add_argument("out")
     r.add_argument("cells", nargs="+")
+    r.add_argument("--commit", help="the commit TREE holds (where it is no git checkout)")
     p = sub.add_parser("report")
     p.add_argument("before")
     p.add_argument("after")
@@ -163,7 +184,7 @@ def main(argv=None):
     p.add_argument("--report")
     a = ap.parse_args(argv)
     if a.what == "run":
-        return run(a.tree, a.out, a.cells)
+        return run(a.tree, a.out, a.cells, a.commit)
     command = "python -m bench.liberty_speed report " + " ".join(
         (argv if argv is not None else sys.argv[1:])[1:])
     try:

@@ -24,9 +24,9 @@ at a restart time t0 from the reference's voltages there (the DUT's initial solu
 holds them), its sources shifted by -t0 and its measures read at their times less t0,
 with the same largest step (u / STEPS_PER_U). t0 is the latest of the reference's
 restart times (STEP u apart, down from STEP u before its end) that lies LEAD u or more
-before the point's waves part from the reference's and after LEAD u of steady sources
-(a state just after an edge still moves fast: a restart there strays from the
-reference by mV); of several references, the one with the latest t0. A D edge that
+before the point's waves part from the reference's and after SETTLE u of steady sources
+(the DUT still moves after an edge: a restart there strays from the reference by mV);
+of several references, the one with the latest t0. A D edge that
 came before t0 (a setup point far from the edge, from a hold reference) is read from
 the ideal source's own corners. Every restarted transient is checked where it still
 shares its waves with the reference, STEP u after t0: every node within HELD of the
@@ -52,6 +52,7 @@ PROBE_U = 0.5      # ns: unit of the probe transient, before u is known
 PROBE_TMAX = 0.002  # ns: the probe also measures the slews, so its steps are fine
 STEPS_PER_U = 40   # maximum time step = u / 40 (8 ps for u = 0.31 ns)
 LEAD = 0.5         # x u: a restart begins at least this long before the point's own edge
+SETTLE = 1.5       # x u: and at least this long after the last edge of its sources
 STEP = 0.25        # x u: the spacing of a reference's restart times
 HELD = 1e-3        # V: a restarted transient and its reference agree this well (the check)
 
@@ -253,15 +254,17 @@ class Reference:
     def restart(self, clk, d):
         """The restart time (ns) of a run of waves clk and d, or None: the latest restart
         time LEAD u or more before the run's waves part from these (and STEP u or more
-        before t_end) after LEAD u or more of steady sources (a state just after an edge
-        is still moving fast, and a restart there strays from the reference by mV)."""
+        before t_end) after SETTLE u or more of steady sources (the DUT still moves after
+        an edge, and a restart there strays from the reference by mV)."""
         part = parting([(self.clk, clk), (self.d, d)])
-        step, lead, top = STEP * self.u, LEAD * self.u, self.t_end - STEP * self.u
-        want = min(part - lead, top)
+        step, settle, top = STEP * self.u, SETTLE * self.u, self.t_end - STEP * self.u
+        want = min(part - LEAD * self.u, top)
         t0 = top - max(math.ceil((top - want) / step - 1e-9), 0) * step
-        if t0 - lead < self.t[0] or not (steady(clk, t0 - lead, t0) and steady(d, t0 - lead, t0)):
-            return None
-        return t0
+        while t0 - settle >= self.t[0]:
+            if steady(clk, t0 - settle, t0) and steady(d, t0 - settle, t0):
+                return t0
+            t0 -= step
+        return None
 
 
 def run_reference(session, vdd, clk, d, t_end, tmax, u, refs=()):

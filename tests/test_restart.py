@@ -6,6 +6,7 @@ check of every restarted transient (just inside and just past HELD, each sign, t
 largest of unequal differences in either order), bad reference files, a restart against
 a run from the beginning on the signed-off flip-flop, and planted faults (patches of a
 copy of harness/) that the check or the waves' guard must catch."""
+import json
 import math
 import shutil
 import subprocess
@@ -96,17 +97,27 @@ def test_restart_time_on_the_grid_lead_before_the_parting():
     assert ref.restart(CLK + [(7, 0), (7.05, 1)], [(0, 0)]) == pytest.approx(top)
 
 
-@pytest.mark.parametrize("side,serves", [(+1, True), (-1, False)])
-def test_restart_needs_lead_of_steady_sources(side, serves):
-    """A restart time LEAD u after the loading pulse's end (1.05 ns) is the earliest; D's
-    edge LEAD u after it, just past and just short: a restart there, or none."""
+@pytest.mark.parametrize("side", [+1, -1])
+def test_restart_needs_settled_sources(side):
+    """The earliest restart time after the loading pulse is SETTLE u after its end (1.05
+    ns); a D edge LEAD u after that, just past and just short: a restart there, or one
+    SETTLE u or more after the pulse's rise (0.15 ns), in its high stretch; none where
+    that stretch is shorter than SETTLE u."""
     u = 0.4
-    first = 1.05 + timing.LEAD * u + 1e-7               # the earliest restart, on the grid
+    first = 1.05 + timing.SETTLE * u + 1e-7               # on the grid
     ref = ref_of(CLK, [(0, 0)], first + 10 * timing.STEP * u, u)
     t0 = ref.restart(CLK, point_d(first + timing.LEAD * u + side * 1e-6))
-    assert (t0 is not None) is serves
-    if serves:
+    if side > 0:
         assert t0 == pytest.approx(first)
+    else:
+        assert 0.15 + timing.SETTLE * u <= t0 <= 1.0
+    long_high = [(0, 0), (0.1, 0), (0.15, 1), (3.0, 1), (3.05, 0)]
+    ref = ref_of(long_high, [(0, 0)], 3.05 + timing.SETTLE * u + 1e-7 + 20 * timing.STEP * u, u)
+    t0 = ref.restart(long_high, point_d(3.05 + timing.SETTLE * u + timing.LEAD * u - 1e-6))
+    assert 0.15 + timing.SETTLE * u <= t0 <= 3.0
+    short_high = [(0, 0), (0.1, 0), (0.15, 1), (0.5, 1), (0.55, 0)]
+    ref = ref_of(short_high, [(0, 0)], 0.55 + timing.SETTLE * u + 1e-7 + 20 * timing.STEP * u, u)
+    assert ref.restart(short_high, point_d(0.55 + timing.SETTLE * u + timing.LEAD * u - 1e-6)) is None
 
 
 def test_no_restart_before_the_reference_begins():
@@ -435,3 +446,36 @@ def test_moves_cli_exit_codes(tmp_path):
     assert run(lib_file(tmp_path, "off", d0="0.0210")).returncode == 1
     missing = run(tmp_path / "none.lib")
     assert missing.returncode == 2 and "no such Liberty file" in missing.stderr
+
+
+# ---------------------------------------------------------------- the speed report
+
+def speed_folder(tmp_path, name, cpu, d0):
+    """A folder as bench.liberty_speed run leaves it: one cell, three corners."""
+    from common.kit import LIB_CORNERS
+    root = tmp_path / name
+    (root / "c").mkdir(parents=True)
+    (root / "commit.txt").write_text(f"{name}\n")
+    (root / "c" / "stage_times.txt").write_text(f"compile 0.1 0.1\nliberty 50 {cpu}\n")
+    for corner in LIB_CORNERS:
+        (root / "c" / f"liberty_{corner}").mkdir()
+        data = {"char": {"cpu_seconds": cpu / 10},
+                "constraints": {"cpu_seconds": cpu / 2, "transients": 400},
+                "pulse_width": {"cpu_seconds": cpu / 5, "transients": 60}}
+        (root / "c" / f"liberty_{corner}" / "data.json").write_text(json.dumps(data))
+        (root / "c" / f"c__{LIB_CORNERS[corner]}.lib").write_text(LIB % {"cap": "0.00200", "d0": d0})
+    return root
+
+
+def test_speed_report_gives_each_part_and_entry_type(tmp_path):
+    from bench import liberty_speed
+    before = speed_folder(tmp_path, "aaaaaaa", 300.0, "0.0200")
+    after = speed_folder(tmp_path, "bbbbbbb", 140.0, "0.0203")
+    text = liberty_speed.report(before, after, ["c"], "cmd")
+    assert "at aaaaaaa and at bbbbbbb" in text and "Made by `cmd`" in text
+    assert "| c | tt | 30.0 -> 14.0 | 150.0 (400) -> 70.0 (400) | 60.0 (60) -> 28.0 (60) |" in text
+    assert "| c | 300.0 | 140.0 | 0.47 | met |" in text
+    assert "| cell_rise | 6 | 0.0003 |" in text and "Entries off: none." in text
+    off = speed_folder(tmp_path, "ccccccc", 160.0, "0.0210")
+    text = liberty_speed.report(before, off, ["c"], "cmd")
+    assert "not met (160 s)" in text and "Entries off: cell_rise." in text

@@ -545,7 +545,7 @@ loading pulse and the quiet stretch after it are simulated once per row and D ed
 first edge of a hold sweep once per table point and D edge, and every swept transient
 restarts from the saved node voltages of such a stretch (`harness/timing.py`,
 "Restarts": the DUT's initial solution holds them, the sources shifted, LEAD u before the
-point's own edge after LEAD u of steady sources), each restart checked against its
+point's own edge after SETTLE u of steady sources), each restart checked against its
 reference STEP u later (every node within 1 mV, else the stage fails: a state of another
 bench or on the wrong nodes never passes; `tests/test_restart.py` plants both); the
 pulse-width sweeps restart from their wide run the same way; the characterizer's points
