@@ -22,6 +22,7 @@ Counts and figures only: nothing here is a gate.
 import argparse
 import json
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -91,6 +92,26 @@ def held(folder, cell, corner):
     return max(got) if got else None
 
 
+def after_capture(folder, cell, corner):
+    """(simulated ns, of them after the capturing clock edge) of the constraint session's
+    transients that measure Q before that edge (the probes and the swept points; its log:
+    each tran line's end, its qpre measure's time), or None without a log."""
+    path = Path(folder) / cell / f"liberty_{corner}" / "constraints" / "constraints.log"
+    if not path.exists():
+        return None
+    total = after = 0.0
+    end = None
+    for line in path.read_text().splitlines():
+        m = re.fullmatch(r"tran \S+n (\S+)n 0 \S+n", line.strip())
+        if m:
+            end = float(m.group(1))
+        elif line.startswith("meas tran qpre find v(q) at=") and end is not None:
+            total += end
+            after += end - float(line.split("at=")[1].rstrip("n"))
+            end = None
+    return total, after
+
+
 def fresh(folder, cell, corner):
     return Path(folder) / cell / f"{cell}__{LIB_CORNERS[corner]}.lib"
 
@@ -151,6 +172,14 @@ def report(before, after, cells, command):
               f"check (harness/timing.py, limit {1e3 * HELD:g} mV): {worst[2] * 1e3:.3f} mV "
               f"({worst[0]} at {worst[1]}); by cell and corner: "
               + ", ".join(f"{c} {k} {v * 1e3:.3f}" for c, k, v in checks) + " mV."]
+    shares = [(cell, c, after_capture(after, cell, c)) for cell in cells for c in CORNERS]
+    shares = [x for x in shares if x[2] and x[2][0]]
+    if shares:
+        L += ["", f"What is left: of the time the constraint session simulates at {a} (its "
+              "probes and swept points), the share after the capturing clock edge (the "
+              "clock's ramp, Q's response and the method's wait to tstop = t_cap + 4 u + the "
+              "ramps' excess, which no restart skips): " + ", ".join(
+                  f"{c} {k} {a / s:.0%} of {s:.0f} ns" for c, k, (s, a) in shares) + "."]
     L += ["", "## Entries", "",
           "Per entry type, over the three corners: the largest change, the largest relative "
           "change and the largest use of the regeneration rule (1 % or, for delay, "

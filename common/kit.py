@@ -69,8 +69,9 @@ def spice_section(section) -> str:
     """The deck lines of one corner's section of the combined model library: the same
     .param and .include lines that `.lib FILE SECTION` reads (include paths made absolute),
     for a deck to hold in place of that line. The same models in the same order; ngspice
-    loads them in a twentieth of the time (0.16 s against 3.5 s at tt on this machine), as a
-    .lib line makes it read the files of every section of the file. The section is read
+    loads them in a twentieth of the time, as a .lib line makes it read the files of every
+    section of the file (`ngspice -b` of a deck of the tt models and one resistor: 0.16 s
+    of CPU against 3.5 s, at 10ccdc0). The section is read
     from the kit's file at run time; a section that is missing, unterminated or holds a
     line other than a comment, .param or .include is a NoKit naming FILE:LINE (line 1
     for a missing section)."""

@@ -60,7 +60,8 @@ def pairs(a, b, path=()):
         if x.name.startswith("index_") or (a.group_name in TIMED and not timed):
             continue
         kind = entry_type(path, a, x.name)
-        out += [(kind, f"{where} {x.name}[{k}]", u, v, timed) for k, (u, v) in enumerate(zip(na, nb))]
+        out += [(kind, f"{where} {x.name}[{k}]".strip(), u, v, timed)
+                for k, (u, v) in enumerate(zip(na, nb))]
     for ga, gb in zip(a.groups, b.groups):
         out += pairs(ga, gb, here)
     return out

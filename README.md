@@ -552,7 +552,8 @@ pulse-width sweeps restart from their wide run the same way; the characterizer's
 set their waves and loads with `alter` and rebuild the circuit only where the outputs'
 start state changes; and the Liberty decks hold the model section's own lines (`common/kit.py`
 `spice_section`) instead of a `.lib` line, which makes ngspice read every section's files
-(0.2 s against 3.6 s a load). Never fewer table points or bisections, a larger tolerance
+(0.2 s of CPU against 3.6 s to load the tt constraint deck: `ngspice -b` of that deck with
+`quit`, one core, at 10ccdc0). Never fewer table points or bisections, a larger tolerance
 or a larger time step. The setup entries set by the optimum lie in the flat bottom of
 D-to-Q (reports/constraint_finder.md): any change of the simulated time steps moves them
 within it, by up to a few ps.
