@@ -24,9 +24,10 @@ at a restart time t0 from the reference's voltages there (the DUT's initial solu
 holds them), its sources shifted by -t0 and its measures read at their times less t0,
 with the same largest step (u / STEPS_PER_U). t0 is the latest of the reference's
 restart times (STEP u apart, down from STEP u before its end) that lies LEAD u or more
-before the point's waves part from the reference's and after SETTLE u of steady sources
-(the DUT still moves after an edge: a restart there strays from the reference by mV);
-of several references, the one with the latest t0. A D edge that
+before the point's waves part from the reference's, its sources steady from SETTLE u
+before it to LEAD u after it (the DUT still moves after an edge: a restart there, or at
+an edge's start, strays from the reference by mV); of several references, the one with
+the latest t0. A D edge that
 came before t0 (a setup point far from the edge, from a hold reference) is read from
 the ideal source's own corners. Every restarted transient is checked where it still
 shares its waves with the reference, STEP u after t0: every node within HELD of the
@@ -254,14 +255,17 @@ class Reference:
     def restart(self, clk, d):
         """The restart time (ns) of a run of waves clk and d, or None: the latest restart
         time LEAD u or more before the run's waves part from these (and STEP u or more
-        before t_end) after SETTLE u or more of steady sources (the DUT still moves after
-        an edge, and a restart there strays from the reference by mV)."""
+        before t_end) within steady sources from SETTLE u before it to LEAD u after it
+        (the DUT still moves after an edge, and a restart there, or at an edge's start,
+        strays from the reference by mV)."""
         part = parting([(self.clk, clk), (self.d, d)])
         step, settle, top = STEP * self.u, SETTLE * self.u, self.t_end - STEP * self.u
         want = min(part - LEAD * self.u, top)
         t0 = top - max(math.ceil((top - want) / step - 1e-9), 0) * step
         while t0 - settle >= self.t[0]:
-            if steady(clk, t0 - settle, t0) and steady(d, t0 - settle, t0):
+            # steady LEAD u on, too: a restart at a shared edge's start strays as far
+            if steady(clk, t0 - settle, t0 + LEAD * self.u) and \
+                    steady(d, t0 - settle, t0 + LEAD * self.u):
                 return t0
             t0 -= step
         return None

@@ -115,6 +115,12 @@ def test_restart_needs_settled_sources(side):
     ref = ref_of(long_high, [(0, 0)], 3.05 + timing.SETTLE * u + 1e-7 + 20 * timing.STEP * u, u)
     t0 = ref.restart(long_high, point_d(3.05 + timing.SETTLE * u + timing.LEAD * u - 1e-6))
     assert 0.15 + timing.SETTLE * u <= t0 <= 3.0
+    # the pulse's fall comes LEAD u after the latest time SETTLE u into its high stretch:
+    # a restart there would start at the fall's edge
+    edge_after = [(0, 0), (0.1, 0), (0.15, 1), (0.15 + timing.SETTLE * u + 0.05, 1),
+                  (0.2 + timing.SETTLE * u + 0.05, 0)]
+    ref = ref_of(edge_after, [(0, 0)], 3.0, u)
+    assert ref.restart(edge_after, point_d(1.0)) is None     # not at 0.8, the fall's start
     short_high = [(0, 0), (0.1, 0), (0.15, 1), (0.5, 1), (0.55, 0)]
     ref = ref_of(short_high, [(0, 0)], 0.55 + timing.SETTLE * u + 1e-7 + 20 * timing.STEP * u, u)
     assert ref.restart(short_high, point_d(0.55 + timing.SETTLE * u + timing.LEAD * u - 1e-6)) is None
