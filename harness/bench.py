@@ -67,7 +67,7 @@ def deck(dut_netlist, cell, kitcells, corner, spec: Spec):
         return sb.instance_line(kitcells, subckt, name, {"A": a, "Y": y}, supply=supply)
 
     d = [f"* ectype-ring flip-flop harness: {cell}, corner {corner} ({vdd} V, {temp} C)",
-         f".lib {kit.spice_lib()} {section}",
+         kit.spice_section(section).rstrip("\n"),
          f".temp {temp}",
          f".include {Path(kitcells).resolve()}",
          f".include {Path(dut_netlist).resolve()}"]

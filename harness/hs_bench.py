@@ -80,7 +80,7 @@ def deck(dut_netlist, cell, kitcells, corner, spec: Spec):
         return sb.instance_line(kitcells, subckt, name, {"A": a, "Y": y}, supply=supply)
 
     d = [f"* ectype-ring handshake harness: {cell}, corner {corner} ({vdd} V, {temp} C)",
-         f".lib {kit.spice_lib()} {section}",
+         kit.spice_section(section).rstrip("\n"),
          f".temp {temp}",
          f".option gmin={GMIN:g}",
          f".include {Path(kitcells).resolve()}",

@@ -291,7 +291,7 @@ def deck(netlist, cell, pins, kitcells, corner):
         return sb.instance_line(kitcells, sub, name, {"A": a, out: y})
 
     d = [f"* ectype-ring race-through bench: {cell}, corner {corner} ({vdd} V, {temp} C)",
-         f".lib {kit.spice_lib()} {section}", f".temp {temp}",
+         kit.spice_section(section).rstrip("\n"), f".temp {temp}",
          f".include {Path(kitcells).resolve()}", f".include {Path(netlist).resolve()}",
          f"Vdd vdd 0 {vdd}",
          "Vc1 cs1 0 pwl(0 0 1n 0)", "Vc2 cs2 0 pwl(0 0 1n 0)", "Vd d1 0 pwl(0 0 1n 0)"]
@@ -382,7 +382,7 @@ RC_READ = 2.5         # ns after a stage's source edge, its Q is read
 
 def recheck_deck(netlist, cell, pins, kitcells, corner):
     section, vdd, temp = sb.CORNERS[corner]
-    d = [f"* race re-check: {cell} {corner}", f".lib {kit.spice_lib()} {section}",
+    d = [f"* race re-check: {cell} {corner}", kit.spice_section(section).rstrip("\n"),
          f".temp {temp}", f".include {Path(kitcells).resolve()}",
          f".include {Path(netlist).resolve()}", f"Vp vp 0 {vdd}",
          "Va ca 0 pwl(0 0 1n 0)", "Vb cb 0 pwl(0 0 1n 0)", "Vdin din 0 pwl(0 0 1n 0)"]

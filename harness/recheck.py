@@ -45,7 +45,7 @@ def deck(res, kitcells):
     d = (f"pwl(0 {{dold*{vdd}}} {{{t_cap:.5f}n-x}} {{dold*{vdd}}} {{{t_cap + e:.5f}n-x}} "
          f"{{(1-dold)*{vdd}}})")
     lines = [f"* independent re-check of the harness: {cell} {corner}",
-             f".lib {kit.spice_lib()} {section}", f".temp {temp}",
+             kit.spice_section(section).rstrip("\n"), f".temp {temp}",
              f".include {Path(kitcells).resolve()}", f".include {net.resolve()}",
              ".param x=0.5n dold=0",
              f"Vs vs 0 {vdd}", f"Vdut vdut 0 {vdd}",

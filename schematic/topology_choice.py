@@ -40,7 +40,7 @@ CASES = [("a", "weak keeper (8T)"), ("b", "mirror majority (12T)")]
 def deck(mirror_subckt):
     lines = [
         "* ec_c2_1 topology choice",
-        f".lib {kit.spice_lib()} tt",
+        kit.spice_section("tt").rstrip("\n"),
         KEEPER, mirror_subckt,
         "vdd vpwr 0 1.8",
         "va a 0 pwl(0 0 1n 0 1.1n 1.8 4n 1.8 4.1n 0)",

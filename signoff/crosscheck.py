@@ -636,7 +636,7 @@ def deck(netlist, desc, corner, runs):
     then every leakage run (Gear, ngspice's default tolerances). Each input pin is an
     ideal source (its current is the pin's), the outputs plain capacitors."""
     section, vdd, temp = sb.CORNERS[corner]
-    d = (f"* crosscheck bench, corner {corner}\n{sb.models(section)}.temp {temp}\n"
+    d = (f"* crosscheck bench, corner {corner}\n{kit.spice_section(section)}.temp {temp}\n"
          f".include {Path(netlist).resolve()}\nVdut vdut 0 {vdd}\n")
     sig = {}
     for p in desc.inputs:

@@ -185,7 +185,7 @@ def constraint_deck(netlist, cell, pins, kitcells, corner, groups):
     """Every point group's runs in one session; returns the deck and the runs' names."""
     section, vdd, temp = sb.CORNERS[corner]
     vh = vdd / 2
-    L = [f"* independent setup/hold check: {cell} {corner}", sb.models(section).rstrip(),
+    L = [f"* independent setup/hold check: {cell} {corner}", kit.spice_section(section).rstrip(),
          f".temp {temp}",
          f".include {Path(kitcells).resolve()}", f".include {Path(netlist).resolve()}",
          f"Vp vp 0 {vdd}", "Vc c 0 pwl(0 0 1n 0)", "Vdd_in dd 0 pwl(0 0 1n 0)",
@@ -215,7 +215,7 @@ def clkq_deck(netlist, cell, pins, corner, slew, load):
     rc = ramp(slew)
     f = frame(rc, ramp(0.05))
     vh = vdd / 2
-    L = [f"* independent CLK->Q check: {cell} {corner}", sb.models(section).rstrip(),
+    L = [f"* independent CLK->Q check: {cell} {corner}", kit.spice_section(section).rstrip(),
          f".temp {temp}", f".include {Path(netlist).resolve()}",
          f"Vp vp 0 {vdd}", "Vc c 0 pwl(0 0 1n 0)", "Vdd_in dd 0 pwl(0 0 1n 0)",
          sb.instance_line(netlist, cell, "DUT", {pins["CLK"]: "c", pins["D"]: "dd",

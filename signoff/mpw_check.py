@@ -37,6 +37,7 @@ from pathlib import Path
 
 import numpy as np
 
+from common import kit
 from common.kit import main_guard
 from common.paths import cell_build
 from harness import constraints, netlists
@@ -145,7 +146,7 @@ def runs_of(values, slews, keep=None):
 def deck(netlist, cell, pins, kitcells, corner, runs):
     section, vdd, temp = sb.CORNERS[corner]
     L = [f"* independent min_pulse_width check: {cell} {corner}",
-         sb.models(section).rstrip(), f".temp {temp}",
+         kit.spice_section(section).rstrip(), f".temp {temp}",
          f".include {Path(kitcells).resolve()}", f".include {Path(netlist).resolve()}",
          f"Vpw vpw 0 {vdd}", "Vck ck 0 pwl(0 0 1n 0)", "Vdin din 0 pwl(0 0 1n 0)",
          sb.instance_line(netlist, cell, "DUT", {pins["CLK"]: "ck", pins["D"]: "din",

@@ -76,13 +76,12 @@ def instance_line(netlist: Path, cell: str, name: str, signals: dict, supply="vd
     return f"X{name} {' '.join(nodes)} {cell}"
 
 
-def header(corner: str, netlist: Path, with_hd: bool, section_lines=False) -> str:
-    """Title, models, temperature, the cell netlist (and the kit hd SPICE). section_lines:
-    the model section's own lines (kit.spice_section: the same models, loaded faster) in
-    place of the .lib line."""
+def header(corner: str, netlist: Path, with_hd: bool) -> str:
+    """Title, models (the kit's model section by its own lines: kit.spice_section, the
+    same models as its .lib line, loaded in a twentieth of the time), temperature, the
+    cell netlist (and the kit hd SPICE)."""
     section, vdd, temp = CORNERS[corner]
-    models = kit.spice_section(section).rstrip("\n") if section_lines \
-        else f".lib {kit.spice_lib()} {section}"
+    models = kit.spice_section(section).rstrip("\n")
     out = [f"* ec bench, corner {corner}: {vdd} V, {temp} C",
            models,
            f".temp {temp}",
@@ -91,33 +90,6 @@ def header(corner: str, netlist: Path, with_hd: bool, section_lines=False) -> st
         out.append(f".include {kit.hd('spice', 'sky130_fd_sc_hd.spice')}")
     out.append(f"Vdd vdd 0 {vdd}")
     return "\n".join(out) + "\n"
-
-
-def models(section: str) -> str:
-    """The kit's models at a corner as the lines of its `.lib SECTION` block of the
-    combined library (`.param` and `.include`, each include made absolute): the same
-    files and parameters as `.lib FILE SECTION`, for which ngspice reads the files of
-    every section of the library (about 3.5 s of CPU a session against 0.15 s). A line
-    of the block that is neither is a BenchError naming the file and line."""
-    lib = kit.spice_lib()
-    lines = lib.read_text().splitlines()
-    head = [i for i, s in enumerate(lines) if s.split()[:2] == [".lib", section]]
-    if not head:
-        raise BenchError(f"{lib}: no .lib {section} section")
-    out = []
-    for n in range(head[0] + 1, len(lines)):
-        tok = lines[n].split()
-        if not tok or tok[0].startswith("*"):
-            continue
-        if tok[0].lower() == ".endl":
-            return "\n".join(out) + "\n"
-        if tok[0].lower() == ".param":
-            out.append(lines[n].strip())
-        elif tok[0].lower() == ".include" and len(tok) == 2:
-            out.append(f".include {(lib.parent / tok[1].strip(chr(34) + chr(39))).resolve()}")
-        else:
-            raise BenchError(f"{lib}:{n + 1}: neither .param nor .include in section {section}")
-    raise BenchError(f"{lib}:{head[0] + 1}: section {section} has no .endl")
 
 
 def dc_end_tran() -> str:

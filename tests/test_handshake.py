@@ -518,7 +518,7 @@ def independent_deck(cell, netlist, corner, edge):
                  if l.lower().startswith(".subckt " + cell.lower() + " "))
     inv = "sky130_fd_sc_hd__inv_1"   # ports A VGND VNB VPB VPWR Y
     d = [f"* independent check of the handshake harness: {cell} {edge} at {corner}",
-         f".lib {kit.spice_lib()} {section}", f".temp {temp}",
+         kit.spice_section(section).rstrip("\n"), f".temp {temp}",
          f".include {kit.hd('spice', 'sky130_fd_sc_hd.spice')}", f".include {netlist}",
          f"Vdd vdd 0 {vdd}"]
     for n, first in (("1", "a"), ("2", "b")):

@@ -458,7 +458,7 @@ def independent_deck(netlist, corner):
                  if l.lower().startswith(f".subckt {CELL} "))
     inv = "sky130_fd_sc_hd__inv_1"
     d = [f"* independent check of the handshake harness: {CELL} at {corner}",
-         f".lib {kit.spice_lib()} {section}", f".temp {temp}",
+         kit.spice_section(section).rstrip("\n"), f".temp {temp}",
          f".include {kit.hd('spice', 'sky130_fd_sc_hd.spice')}", f".include {netlist}",
          f"Vdd vdd 0 {vdd}"]
     for n, first in (("1", "r1"), ("2", "r2")):

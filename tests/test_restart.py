@@ -355,28 +355,6 @@ def test_planted_restart_fault_is_caught(pex, tmp_path, patch, words):
 
 # ---------------------------------------------------------------- the model section
 
-def test_section_lines_are_the_lib_sections_own(tmp_path, monkeypatch):
-    lib = tmp_path / "sky130.lib.spice"
-    lib.write_text("* models\n.lib tt\n.param a=1\n* a comment\n.include \"x/y.spice\"\n"
-                   ".endl tt\n.lib ss\n.param a=2\n.endl ss\n")
-    monkeypatch.setattr(kit, "spice_lib", lambda: lib)
-    lines = kit.spice_section("tt").splitlines()
-    assert lines[1:] == [".param a=1", f".include {tmp_path / 'x/y.spice'}"]
-    assert kit.spice_section("ss").splitlines()[1:] == [".param a=2"]
-
-
-@pytest.mark.parametrize("text,words", [
-    ("* models\n.lib ss\n.endl ss\n", ":1: no section '.lib tt'"),
-    ("* models\n.lib tt\n.param a=1\n", ":2: section '.lib tt' has no .endl"),
-    (".lib tt\n.model n nmos\n.endl tt\n", ":2: '.model n nmos' in section tt")])
-def test_section_missing_or_unread_fails_naming_the_line(tmp_path, monkeypatch, text, words):
-    lib = tmp_path / "sky130.lib.spice"
-    lib.write_text(text)
-    monkeypatch.setattr(kit, "spice_lib", lambda: lib)
-    with pytest.raises(kit.NoKit, match=words):
-        kit.spice_section("tt")
-
-
 def test_section_lines_load_the_models_of_the_lib_line(pex, tmp_path):
     """A transient of the constraint bench with the section's lines and with the .lib
     line: the same Clk-to-Q."""

@@ -197,7 +197,7 @@ def deck(netlist, desc, points, corner):
     waves and loads (alter); a reset (which rebuilds the circuit) only where the outputs'
     .ic changes."""
     vdd = sb.CORNERS[corner][1]
-    d = sb.header(corner, netlist, with_hd=False, section_lines=True)
+    d = sb.header(corner, netlist, with_hd=False)
     d += ".param " + " ".join(f"n{o.lower()}=0" for o in desc.outputs) + "\n"
     for p in (x.lower() for x in desc.inputs):
         d += f"V{p} {p} 0 pwl(0 0 1n 0)\n"
