@@ -7,7 +7,10 @@ how far each entry type moved (reports/liberty_speed.md).
         checkout of the commit to measure, or `git archive C` unpacked: --commit names
         it), into OUT/CELL; the commit goes to OUT/commit.txt
     python -m bench.liberty_speed report BEFORE AFTER [--cells CELL ...] [--report FILE]
-        the report from two such folders (prints it; --report writes it)
+        the report from such folders (prints it; --report writes it); BEFORE and AFTER
+        may each name several runs of one commit, comma-separated: each CPU figure is
+        then the least over them (another job on the machine only adds CPU seconds to
+        the same work), with every run's stage total beside it
 
 Parts, each the CPU seconds of one ngspice session as the stage's data records them
 (build/CELL/liberty_CORNER/data.json): the characterizer's 82-point batch session
@@ -81,6 +84,27 @@ def parts(folder, cell, corner):
     return out
 
 
+def least_parts(folders, cell, corner):
+    """parts() with each part's least CPU over the runs in folders (transients: the
+    first run's; a run of the same code makes the same)."""
+    runs = [parts(f, cell, corner) for f in folders]
+    return {k: (min(r[k][0] for r in runs), v[1]) for k, v in runs[0].items()}
+
+
+LOGS = {"char": "char.log", "constraints": "constraints/constraints.log",
+        "pulse widths": "pulse_width/pulse_width.log"}
+
+
+def time_points(folder, cell, corner, part):
+    """The time points ngspice kept in one session (the sum of its 'No. of Data Rows'
+    lines: its work, which the machine's load does not change), or None without a log."""
+    path = Path(folder) / cell / f"liberty_{corner}" / LOGS[part]
+    if not path.exists():
+        return None
+    return sum(int(m.group(1)) for m in re.finditer(r"No\. of Data Rows : (\d+)",
+                                                     path.read_text()))
+
+
 def held(folder, cell, corner):
     """The largest difference (V) of a restarted transient from its reference at its check
     (harness/timing.py held) in one corner's constraint and pulse-width data, or None
@@ -136,14 +160,23 @@ def commit_of(folder):
     return path.read_text().strip() if path.exists() else "unknown"
 
 
-def report(before, after, cells, command):
+def report(befores, afters, cells, command):
+    befores, afters = [Path(f) for f in befores], [Path(f) for f in afters]
+    before, after = befores[0], afters[0]
     b, a = commit_of(before), commit_of(after)
+    for f in befores[1:] + afters[1:]:
+        if commit_of(f) != commit_of(before if f in befores else after):
+            raise ValueError(f"{f}: runs of {commit_of(f)}, not of the first folder's commit")
+    n = lambda fs: f"{len(fs)} run{'s' if len(fs) > 1 else ''}"
     L = [f"# The Liberty stage's CPU at {b} and at {a}", "",
          f"Made by `{command}` from the folders of `python -m bench.liberty_speed run` at "
-         f"commit {b} (before) and {a} (after): each cell's stages compile, extract and "
-         "liberty in check mode, one cell after the other, on 2 cores (`taskset -c 2,3`) "
-         "of a machine whose other cores ran other work (CPU seconds of the same work "
-         "differ by some 10 % from run to run there).", "",
+         f"commit {b} (before, {n(befores)}) and {a} (after, {n(afters)}): each cell's "
+         "stages compile, extract and liberty in check mode, one cell after the other, on 2 "
+         "cores (`taskset -c 2,3`) of a machine whose other cores ran other work. The CPU "
+         "seconds of the same work differ from run to run there, by up to a third for one "
+         "session; each figure below is the least over the runs (another job only adds CPU "
+         "seconds), and the time points ngspice kept give each session's work apart from "
+         "the machine's load.", "",
          f"The goal (issue 48, item 4): a flip-flop's Liberty stage at most {GOAL:g} s of "
          "CPU for the three corners.", "",
          "## CPU seconds", "",
@@ -153,17 +186,30 @@ def report(before, after, cells, command):
     fmt = lambda p: "-" if p is None else (f"{p[0]:.1f}" + (f" ({p[1]})" if p[1] else ""))
     for cell in cells:
         for c in CORNERS:
-            pb, pa = parts(before, cell, c), parts(after, cell, c)
+            pb, pa = least_parts(befores, cell, c), least_parts(afters, cell, c)
             L.append(f"| {cell} | {c} | " + " | ".join(
                 f"{fmt(pb.get(k))} -> {fmt(pa.get(k))}"
                 for k in ("char", "constraints", "pulse widths")) + " |")
-    L += ["", "| cell | stage before (s) | stage after (s) | after / before | goal |",
-          "|---|---|---|---|---|"]
+    L += ["", "The work of each session, the time points ngspice kept (thousands; the same "
+          "at every run of the same code), before -> after:", "",
+          "| cell | corner | char | constraints | pulse widths |", "|---|---|---|---|---|"]
+    k = lambda n: "-" if n is None else f"{n / 1e3:.0f}"
     for cell in cells:
-        sb, sa = stage_cpu(before, cell), stage_cpu(after, cell)
+        for c in CORNERS:
+            L.append(f"| {cell} | {c} | " + " | ".join(
+                f"{k(time_points(before, cell, c, p))} -> {k(time_points(after, cell, c, p))}"
+                for p in ("char", "constraints", "pulse widths")) + " |")
+    L += ["", "The stage (s; the least over the runs, each run in brackets):", "",
+          "| cell | before | after | after / before | goal |", "|---|---|---|---|---|"]
+    for cell in cells:
+        sbs = [x for x in (stage_cpu(f, cell) for f in befores) if x is not None]
+        sas = [x for x in (stage_cpu(f, cell) for f in afters) if x is not None]
+        sb, sa = min(sbs, default=None), min(sas, default=None)
         ratio = f"{sa / sb:.2f}" if sb and sa else "-"
         goal = "-" if sa is None else ("met" if sa <= GOAL else f"not met ({sa:.0f} s)")
-        L.append(f"| {cell} | {sb or 0:.1f} | {sa or 0:.1f} | {ratio} | {goal} |")
+        each = lambda xs: " (" + ", ".join(f"{x:.1f}" for x in xs) + ")" if len(xs) > 1 else ""
+        L.append(f"| {cell} | {sb or 0:.1f}{each(sbs)} | {sa or 0:.1f}{each(sas)} | {ratio} "
+                 f"| {goal} |")
     checks = [(cell, c, held(after, cell, c)) for cell in cells for c in CORNERS]
     checks = [x for x in checks if x[2] is not None]
     if checks:
@@ -217,7 +263,7 @@ def main(argv=None):
     command = "python -m bench.liberty_speed report " + " ".join(
         (argv if argv is not None else sys.argv[1:])[1:])
     try:
-        text = report(a.before, a.after, a.cells, command)
+        text = report(a.before.split(","), a.after.split(","), a.cells, command)
     except (OSError, KeyError, ValueError, libread.LibertyError) as e:
         print(f"liberty_speed: {e}", file=sys.stderr)
         return 2

@@ -477,11 +477,26 @@ def test_speed_report_gives_each_part_and_entry_type(tmp_path):
     from bench import liberty_speed
     before = speed_folder(tmp_path, "aaaaaaa", 300.0, "0.0200")
     after = speed_folder(tmp_path, "bbbbbbb", 140.0, "0.0203")
-    text = liberty_speed.report(before, after, ["c"], "cmd")
+    text = liberty_speed.report([before], [after], ["c"], "cmd")
     assert "at aaaaaaa and at bbbbbbb" in text and "Made by `cmd`" in text
     assert "| c | tt | 30.0 -> 14.0 | 150.0 (400) -> 70.0 (400) | 60.0 (60) -> 28.0 (60) |" in text
     assert "| c | 300.0 | 140.0 | 0.47 | met |" in text
     assert "| cell_rise | 6 | 0.0003 |" in text and "Entries off: none." in text
     off = speed_folder(tmp_path, "ccccccc", 160.0, "0.0210")
-    text = liberty_speed.report(before, off, ["c"], "cmd")
+    text = liberty_speed.report([before], [off], ["c"], "cmd")
     assert "not met (160 s)" in text and "Entries off: cell_rise." in text
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_speed_report_takes_the_least_of_several_runs_in_either_order(tmp_path, order):
+    from bench import liberty_speed
+    before = speed_folder(tmp_path, "aaaaaaa", 300.0, "0.0200")
+    runs = [speed_folder(tmp_path / "1", "bbbbbbb", 170.0, "0.0203"),
+            speed_folder(tmp_path / "2", "bbbbbbb", 140.0, "0.0203")]
+    text = liberty_speed.report([before], runs[::-1] if order else runs, ["c"], "cmd")
+    assert "| c | tt | 30.0 -> 14.0 | 150.0 (400) -> 70.0 (400) |" in text
+    each = "(140.0, 170.0)" if order else "(170.0, 140.0)"
+    assert f"| c | 300.0 | 140.0 {each} | 0.47 | met |" in text
+    other = speed_folder(tmp_path / "3", "ddddddd", 100.0, "0.0203")
+    with pytest.raises(ValueError, match="runs of ddddddd"):
+        liberty_speed.report([before], [runs[0], other], ["c"], "cmd")

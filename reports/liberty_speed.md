@@ -1,6 +1,6 @@
-# The Liberty stage's CPU at 2bfebde and at f856afd
+# The Liberty stage's CPU at 2bfebde and at c8e1f29
 
-Made by `python -m bench.liberty_speed report build/speed/before build/speed/after --report reports/liberty_speed.md` from the folders of `python -m bench.liberty_speed run` at commit 2bfebde (before) and f856afd (after): each cell's stages compile, extract and liberty in check mode, one cell after the other, on 2 cores (`taskset -c 2,3`) of a machine whose other cores ran other work (CPU seconds of the same work differ by some 10 % from run to run there).
+Made by `python -m bench.liberty_speed report build/speed/before,build/speed2/before build/speed/after,build/speed2/after --report reports/liberty_speed.md` from the folders of `python -m bench.liberty_speed run` at commit 2bfebde (before, 2 runs) and c8e1f29 (after, 2 runs): each cell's stages compile, extract and liberty in check mode, one cell after the other, on 2 cores (`taskset -c 2,3`) of a machine whose other cores ran other work. The CPU seconds of the same work differ from run to run there, by up to a third for one session; each figure below is the least over the runs (another job only adds CPU seconds), and the time points ngspice kept give each session's work apart from the machine's load.
 
 The goal (issue 48, item 4): a flip-flop's Liberty stage at most 150 s of CPU for the three corners.
 
@@ -10,21 +10,34 @@ ngspice CPU of each session (transients in brackets), before -> after; the stage
 
 | cell | corner | char | constraints | pulse widths |
 |---|---|---|---|---|
-| ec_dff_c2mos_1 | tt | 19.5 -> 12.9 | 66.0 (408) -> 34.6 (419) | 16.9 (65) -> 9.2 (65) |
-| ec_dff_c2mos_1 | ss | 20.5 -> 14.2 | 53.6 (446) -> 30.9 (455) | 13.8 (66) -> 7.9 (66) |
-| ec_dff_c2mos_1 | ff | 20.3 -> 13.8 | 108.6 (416) -> 51.8 (429) | 21.4 (64) -> 13.8 (64) |
-| ec_dff_ppc603_1 | tt | 15.4 -> 9.5 | 49.4 (388) -> 30.7 (401) | 13.1 (67) -> 6.7 (67) |
-| ec_dff_ppc603_1 | ss | 15.8 -> 9.8 | 39.5 (407) -> 24.4 (421) | 11.9 (74) -> 6.7 (74) |
-| ec_dff_ppc603_1 | ff | 15.5 -> 9.8 | 64.7 (379) -> 38.6 (394) | 13.4 (66) -> 7.5 (66) |
+| ec_dff_c2mos_1 | tt | 19.1 -> 13.0 | 63.0 (408) -> 34.5 (418) | 16.9 (65) -> 10.2 (65) |
+| ec_dff_c2mos_1 | ss | 20.2 -> 14.4 | 53.6 (446) -> 31.0 (455) | 13.8 (66) -> 8.7 (66) |
+| ec_dff_c2mos_1 | ff | 20.3 -> 13.6 | 108.1 (416) -> 50.8 (429) | 20.1 (64) -> 13.1 (64) |
+| ec_dff_ppc603_1 | tt | 15.4 -> 9.7 | 49.4 (388) -> 30.9 (401) | 12.8 (67) -> 7.4 (67) |
+| ec_dff_ppc603_1 | ss | 15.0 -> 9.9 | 39.5 (407) -> 25.1 (421) | 11.9 (74) -> 7.5 (74) |
+| ec_dff_ppc603_1 | ff | 15.5 -> 9.5 | 64.7 (379) -> 39.1 (394) | 13.4 (66) -> 9.2 (66) |
 
-| cell | stage before (s) | stage after (s) | after / before | goal |
+The work of each session, the time points ngspice kept (thousands; the same at every run of the same code), before -> after:
+
+| cell | corner | char | constraints | pulse widths |
 |---|---|---|---|---|
-| ec_dff_c2mos_1 | 344.5 | 195.5 | 0.57 | not met (196 s) |
-| ec_dff_ppc603_1 | 242.1 | 149.2 | 0.62 | met |
+| ec_dff_c2mos_1 | tt | 135 -> 135 | 490 -> 223 | 96 -> 73 |
+| ec_dff_c2mos_1 | ss | 135 -> 135 | 401 -> 188 | 84 -> 64 |
+| ec_dff_c2mos_1 | ff | 135 -> 135 | 812 -> 352 | 130 -> 99 |
+| ec_dff_ppc603_1 | tt | 135 -> 135 | 481 -> 264 | 91 -> 69 |
+| ec_dff_ppc603_1 | ss | 135 -> 135 | 365 -> 199 | 91 -> 70 |
+| ec_dff_ppc603_1 | ff | 135 -> 135 | 653 -> 359 | 104 -> 79 |
 
-The largest difference of a restarted transient from its reference at its check (harness/timing.py, limit 1 mV): 0.336 mV (ec_dff_ppc603_1 at ff); by cell and corner: ec_dff_c2mos_1 tt 0.035, ec_dff_c2mos_1 ss 0.022, ec_dff_c2mos_1 ff 0.059, ec_dff_ppc603_1 tt 0.078, ec_dff_ppc603_1 ss 0.045, ec_dff_ppc603_1 ff 0.336 mV.
+The stage (s; the least over the runs, each run in brackets):
 
-What is left: of the time the constraint session simulates at f856afd (its probes and swept points), the share after the capturing clock edge (the clock's ramp, Q's response and the method's wait to tstop = t_cap + 4 u + the ramps' excess, which no restart skips): ec_dff_c2mos_1 tt 78% of 1888 ns, ec_dff_c2mos_1 ss 78% of 2997 ns, ec_dff_c2mos_1 ff 77% of 1547 ns, ec_dff_ppc603_1 tt 67% of 1360 ns, ec_dff_ppc603_1 ss 70% of 1890 ns, ec_dff_ppc603_1 ff 67% of 1132 ns.
+| cell | before | after | after / before | goal |
+|---|---|---|---|---|
+| ec_dff_c2mos_1 | 340.8 (344.5, 340.8) | 196.6 (205.9, 196.6) | 0.58 | not met (197 s) |
+| ec_dff_ppc603_1 | 242.1 (242.1, 247.3) | 155.8 (155.8, 163.9) | 0.64 | not met (156 s) |
+
+The largest difference of a restarted transient from its reference at its check (harness/timing.py, limit 1 mV): 0.059 mV (ec_dff_c2mos_1 at ff); by cell and corner: ec_dff_c2mos_1 tt 0.035, ec_dff_c2mos_1 ss 0.022, ec_dff_c2mos_1 ff 0.059, ec_dff_ppc603_1 tt 0.035, ec_dff_ppc603_1 ss 0.021, ec_dff_ppc603_1 ff 0.041 mV.
+
+What is left: of the time the constraint session simulates at c8e1f29 (its probes and swept points), the share after the capturing clock edge (the clock's ramp, Q's response and the method's wait to tstop = t_cap + 4 u + the ramps' excess, which no restart skips): ec_dff_c2mos_1 tt 78% of 1906 ns, ec_dff_c2mos_1 ss 77% of 3039 ns, ec_dff_c2mos_1 ff 77% of 1552 ns, ec_dff_ppc603_1 tt 67% of 1364 ns, ec_dff_ppc603_1 ss 67% of 1975 ns, ec_dff_ppc603_1 ff 66% of 1134 ns.
 
 ## Entries
 
@@ -66,7 +79,7 @@ Entries off: none.
 |---|---|---|---|---|---|
 | area | 3 | 0 | 0.000% | 0.000 | tt: area[0]: 17.5168 -> 17.5168 |
 | cell_fall | 75 | 1e-07 | 0.000% | 0.000 | tt: pin(Q) / timing() [related_pin CLK, timing_type rising_edge] / cell_fall(del_1_5_5) values[0]: 0.151716 -> 0.151716 |
-| cell_leakage_power | 3 | 2.7e-08 | 0.000% | 0.000 | tt: cell_leakage_power[0]: 0.0124267 -> 0.0124267 |
+| cell_leakage_power | 3 | 2.93e-08 | 0.000% | 0.000 | tt: cell_leakage_power[0]: 0.0124267 -> 0.0124267 |
 | cell_rise | 75 | 1e-06 | 0.000% | 0.000 | tt: pin(Q) / timing() [related_pin CLK, timing_type rising_edge] / cell_rise(del_1_5_5) values[6]: 0.151195 -> 0.151195 |
 | fall_power (arc) | 75 | 2e-06 | 0.011% | 0.011 | ff: pin(Q) / internal_power() [related_pin CLK] / fall_power(power_outputs_5_5) values[14]: 0.0187285 -> 0.0187265 |
 | fall_power (input pin) | 30 | 0 | 0.000% | 0.000 | tt: pin(CLK) / internal_power() / fall_power(power_inputs_5) values[0]: 0.0134284 -> 0.0134284 |
