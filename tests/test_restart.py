@@ -291,19 +291,22 @@ def setup_pair(s, vdd, tl, x, refs):
 
 
 def test_a_restart_meets_the_run_from_the_beginning(pex, tmp_path):
-    """Setup points near the push-out edge and far above it, on the signed-off flip-flop at
-    tt: the restarted transient's Clk-to-Q and offset against the run from the beginning."""
+    """Setup points a little above the push-out edge, on the signed-off flip-flop at tt:
+    the restarted transient's Clk-to-Q and offset against the run from the beginning. A
+    point whose D edge comes too soon after the loading pulse for a settled restart runs
+    from the beginning."""
     vdd = sb.CORNERS["tt"][1]
     with Session(tmp_path / "s", bench_of(pex, tmp_path), states=True) as s:
         stable = constraints.row_probes(s, vdd, 0.01, 0.01)
         tl = timing.Timeline(max(stable.values()), bench.full_ramp(0.01), bench.full_ramp(0.01))
         refs = [timing.row_reference(s, vdd, tl, e, tl.t_cap) for e in timing.EDGES]
-        for x in (0.3, 0.6):
+        for x in (0.3, 0.4):
             full, again = setup_pair(s, vdd, tl, x, refs)
             assert timing.latest(refs, *timing.waves("setup", "fall", x, tl))[0] is refs[1]
             assert again.captured and full.captured
             assert again.offset == pytest.approx(full.offset, abs=2e-5)
             assert again.clk_q == pytest.approx(full.clk_q, abs=2e-4)
+        assert timing.latest(refs, *timing.waves("setup", "fall", 0.6, tl)) == (None, None)
 
 
 # ---------------------------------------------------------------- planted faults
