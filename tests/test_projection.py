@@ -129,3 +129,30 @@ def test_cli_prints_the_projection_or_one_line(tmp_path):
     p = subprocess.run([sys.executable, "-m", "bench.projection", str(tmp_path / "none.json")],
                        cwd=REPO, capture_output=True, text=True)
     assert p.returncode == 1 and len(p.stderr.strip().splitlines()) == 1
+
+
+# ---------------------------------------------------------------- two records side by side
+
+from bench import records  # noqa: E402
+
+
+def test_records_list_the_heaviest_test_of_either_run_first_in_either_order():
+    """A test heavy before and light after, another the other way: the heavier of the two
+    runs' figures orders them, whichever record comes first."""
+    a = record(test_times={"x": {"wall": 1.0, "cpu": 90.0}, "y": {"wall": 1.0, "cpu": 10.0}})
+    b = record(test_times={"x": {"wall": 1.0, "cpu": 5.0}, "y": {"wall": 1.0, "cpu": 50.0}})
+    for one, two in ((a, b), (b, a)):
+        rows = records.heaviest_rows(one, two, 1)
+        assert len(rows) == 3 and rows[2].startswith("| x |"), rows
+
+
+def test_records_refuse_a_record_without_its_figures(tmp_path):
+    path = tmp_path / "r.json"
+    path.write_text(json.dumps({"wall": 1.0}))
+    with pytest.raises(ValueError, match="no 'cpu'"):
+        records.load(path)
+    good = tmp_path / "g.json"
+    good.write_text(json.dumps(record()))
+    p = subprocess.run([sys.executable, "-m", "bench.records", str(good), str(path)], cwd=REPO,
+                       capture_output=True, text=True)
+    assert p.returncode == 2 and "no 'cpu'" in p.stderr and "Traceback" not in p.stderr
