@@ -22,7 +22,8 @@ after each start (GRACE: the new job reaches its first tool), in the order the j
 declared:
 the further cells' sign-offs first, then the fixtures in module order. A test that asks
 for a job starts it as soon as its needs are done, idle slot or not. A job whose needed
-sign-off failed does not start; the test that asks for it fails with the sign-off's log.
+sign-off ended before the stage it reads does not start; the test that asks for it fails
+with the sign-off's log.
 
 CPU: each job's CPU seconds (its process and every process under it) are read when it
 is reaped (os.wait4); `background_cpu()` sums what has been reaped so far, so that a
@@ -122,13 +123,16 @@ class Scheduler:
         return names
 
     def _blocked(self, job):
-        """Why job cannot start (a needed sign-off failed), or None."""
-        for cell, _ in job.needs:
+        """Why job cannot start (a needed sign-off ended without the stage it reads), or
+        None: a sign-off that failed at a later stage than the one read blocks nothing
+        (its test fails on its own)."""
+        for cell, stage in job.needs:
             s = self.jobs.get(f"signoff {cell}")
             if s is None:
                 return f"no sign-off of {cell} in this session"
-            if s.done.is_set() and s.code != 0:
-                return f"the sign-off of {cell} failed (exit {s.code}); see {s.log}"
+            if s.done.is_set() and s.code != 0 and stage not in (self.stages_done(cell) or ()):
+                return (f"the sign-off of {cell} failed (exit {s.code}) before its {stage} "
+                        f"stage; see {s.log}")
         return None
 
     def _ready(self, job):

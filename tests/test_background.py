@@ -147,9 +147,20 @@ def test_a_failed_signoff_fails_what_needs_it_without_starting_it(sched, tmp_pat
     (out / "go.compile").touch()
     (out / "go.extract").touch()
     assert sched.wait("signoff c1") == 1
-    with pytest.raises(bg.JobFailed, match=r"the sign-off of c1 failed \(exit 1\)"):
+    with pytest.raises(bg.JobFailed, match=r"the sign-off of c1 failed \(exit 1\) before its "
+                                            r"extract stage"):
         sched.result("race")
     assert not mark.exists() and job.proc is None
+
+
+def test_a_signoff_failed_after_the_stage_read_blocks_nothing(sched, tmp_path):
+    out = signoff(sched, tmp_path, fail_at="lvs")
+    job, mark, go = worker(sched, tmp_path, "race", needs=[("c1", "extract")], go=False)
+    sched.begin(first=["signoff c1"], wanted=["race"])
+    for s in ("compile", "extract", "lvs"):
+        (out / f"go.{s}").touch()
+    assert sched.wait("signoff c1") == 1
+    assert sched.wait("race") == 0 and mark.exists()
 
 
 def test_a_stage_file_of_an_earlier_run_does_not_count(sched, tmp_path):

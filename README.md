@@ -452,8 +452,8 @@ own (`tests/background.py`), so that both cores stay busy:
   reference SPICE for a flow: `lvs`) and a slot has stood idle for two looks of the
   scheduler, in the order they are declared; a test that asks for one starts it at once.
   Its function runs in a process of its own with a folder of its own; its return value
-  is the fixture's. A job whose sign-off failed does not start, and the test that asks
-  for it fails with the sign-off's log.
+  is the fixture's. A job whose sign-off ended before the stage it reads does not
+  start, and the test that asks for it fails with the sign-off's log.
 A test waits only for what it reads. Planted faults run on copies, each on the smallest
 run that sees it (a corner, a part, a point of a sweep) beside the same run on the
 undamaged cell, and no test characterizes or re-checks a cell again: tests read the
