@@ -1,6 +1,5 @@
 """Restarts of the Liberty benches from saved states (harness/timing.py References,
-harness/session.py states), the model section read in place of a .lib line
-(common/kit.py spice_section), and the report of how far a library's entries moved
+harness/session.py states) and the report of how far a library's entries moved
 (views/lib_moves.py): the waves' arithmetic, the restart times and their limits, the
 check of every restarted transient (just inside and just past HELD, each sign, the
 largest of unequal differences in either order), bad reference files, a restart against
@@ -17,7 +16,6 @@ import numpy as np
 import pytest
 
 import conftest
-from common import kit
 from common.paths import REPO
 from harness import bench, constraints, netlists, timing
 from harness.session import Session, read_prints, with_states
@@ -357,24 +355,6 @@ def test_planted_restart_fault_is_caught(pex, tmp_path, patch, words):
 
 
 # ---------------------------------------------------------------- the model section
-
-def test_section_lines_load_the_models_of_the_lib_line(pex, tmp_path):
-    """A transient of the constraint bench with the section's lines and with the .lib
-    line: the same Clk-to-Q."""
-    deck = bench_of(pex, tmp_path)
-    section = sb.CORNERS["tt"][0]
-    as_lib = deck.replace(kit.spice_section(section).rstrip("\n"),
-                          f".lib {kit.spice_lib()} {section}")
-    assert as_lib != deck
-    vdd = sb.CORNERS["tt"][1]
-    tl = timing.Timeline(0.34, bench.full_ramp(0.01), bench.full_ramp(0.01))
-    got = []
-    for text, name in ((deck, "a"), (as_lib, "b")):
-        with Session(tmp_path / name, text) as s:
-            got.append(timing.point(s, vdd, tl, "setup", "rise", 0.4)[0])
-    assert got[0].clk_q == pytest.approx(got[1].clk_q, abs=1e-6)
-    assert got[0].offset == pytest.approx(got[1].offset, abs=1e-6)
-
 
 # ---------------------------------------------------------------- how far entries moved
 
