@@ -52,6 +52,7 @@ POLL = 0.2          # s between the scheduler's looks: how often, not how long
 IDLE_LOOKS = 2      # a slot free this many looks in a row: start the next job
 GRACE = 10          # looks after a start before slots count as idle again: the new job's
                     # process takes a second or two to reach its first tool
+STOP_LOOKS = 50     # looks a stopped job has to end before it is killed
 CHILD = "EC_BACKGROUND_JOB"   # set in a fixture job's process: it must not start sign-offs
 
 
@@ -266,11 +267,16 @@ class Scheduler:
             self.open = False
             self.wake.notify_all()
             running = [j for j in self.jobs.values() if j.proc is not None and not j.done.is_set()]
-        for j in running:
-            try:
-                os.killpg(j.proc.pid, signal.SIGTERM)
-            except ProcessLookupError:
-                pass
+        for sig in (signal.SIGTERM, signal.SIGKILL):
+            for j in running:
+                try:
+                    os.killpg(j.proc.pid, sig)
+                except ProcessLookupError:
+                    pass
+            # a job that outlives SIGTERM for STOP_LOOKS looks gets SIGKILL
+            for j in running:
+                j.done.wait(POLL * STOP_LOOKS)
+            running = [j for j in running if not j.done.is_set()]
         for j in running:
             j.done.wait()
         return [j for j in self.jobs.values() if j.proc is not None]
