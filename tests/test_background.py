@@ -274,3 +274,24 @@ def test_after_a_start_the_next_job_waits_some_looks(sched, tmp_path):
     assert until(lambda: b.started)
     assert sched.looks - first >= bg.GRACE
     Path(a_go).touch()
+
+
+STUBBORN = r"""
+import signal, sys, time
+from pathlib import Path
+signal.signal(signal.SIGTERM, signal.SIG_IGN)
+Path(sys.argv[1]).write_text("started")
+for _ in range(100000):
+    time.sleep(0.05)
+"""
+
+
+def test_close_kills_a_job_that_ignores_sigterm(sched, tmp_path, monkeypatch):
+    monkeypatch.setattr(bg, "STOP_LOOKS", 2)
+    mark = tmp_path / "stubborn.mark"
+    job = sched.add(bg.Job("stubborn", [sys.executable, "-c", STUBBORN, mark],
+                           tmp_path / "stubborn.log"))
+    sched.begin(first=["stubborn"])
+    assert until(mark.exists)
+    sched.close()
+    assert job.done.is_set() and job.code == -9
