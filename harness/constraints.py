@@ -60,6 +60,13 @@ SLEWS = (0.01, 0.5, 1.5)     # ns, 20-80 %: index_1 (CLK) and index_2 (D), as th
 EDGES, KINDS = timing.EDGES, timing.KINDS
 SPEC = bench.Spec()          # only its Q load is used here
 COUNTS = Counts(stable=6)
+# ngspice's relative tolerance on the constraint bench (its default is 1e-3). At the default,
+# ec_dff_ppc603_1's hold rise at ss, CLK slew 0.01 ns and D slew 1.5 ns came out -302.0 ps
+# (also at 1e-4), -293.1 ps at 1e-5, 1e-6 and 1e-7 from that point alone; the independent
+# bench (signoff/ff_check.py) saw Q pushed out more than 10 % at -297.1 ps, so the table
+# failed its +5 ps point. In the whole corner's run 1e-5 still gave -297.6 ps there, 1e-6
+# -293.2 ps (reports/hold_convergence.md, the runs and their CPU).
+RELTOL = 1e-6
 
 
 class ConstraintError(Exception):
@@ -73,7 +80,7 @@ def deck(netlist, cell, kitcells, corner, spec=SPEC):
     pins = {k: v.upper() for k, v in spec.pins.items()}
     d = [f"* ectype-ring Liberty constraint bench: {cell}, corner {corner} ({vdd} V, {temp} C)",
          kit.spice_section(section).rstrip("\n"),
-         f".temp {temp}",
+         f".temp {temp}", f".options reltol={RELTOL:g}",
          f".include {Path(kitcells).resolve()}",
          f".include {Path(netlist).resolve()}",
          f"Vdut vdut 0 {vdd}", f"Vsh vsh 0 {vdd}",

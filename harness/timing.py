@@ -7,10 +7,11 @@ cell gets proportionally longer windows and time steps.
 
   setup, edge e: D makes its e edge x ns before the capturing edge (at the
                  ideal sources); Q must follow it.
-  hold, edge e:  D takes its new level 2.5 u before the capturing edge and
-                 makes its trailing e edge x ns after it (back to the old
-                 level); Q must keep the new level. Hold "rise" is thus the
-                 Liberty hold rise_constraint: data rising just after the clock.
+  hold, edge e:  D takes its new level hold_lead before the capturing edge
+                 (2.5 u at the harness's own ramps) and makes its trailing e
+                 edge x ns after it (back to the old level); Q must keep the
+                 new level. Hold "rise" is thus the Liberty hold
+                 rise_constraint: data rising just after the clock.
 
 All times are measured at the DUT pins at 50 % VDD: offset = Clk - D (setup)
 or D - Clk (hold), Clk-to-Q = Q - Clk.
@@ -104,10 +105,21 @@ class Timeline:
         return self.setup_range if kind == "setup" else self.hold_range
 
     @property
+    def hold_lead(self):
+        """How long before the capturing edge (50 % to 50 %) a hold point's D takes its new
+        level: the setup range's end and D's extra ramp time. Its first ramp then ends at
+        least 0.5 u - EDGE before the trailing ramp of the sweep's earliest point starts,
+        so every point's D reaches the new rail first; with the setup range's end alone, a
+        slow D's two ramps overlapped (at D slew 1.5 ns the trailing edge began where the
+        first had gone 76 % of its way, and the sweep judged a D that never reached the
+        rail). At bench.EDGE it is the setup range's end, as before."""
+        return self.setup_range[1] + self._xd
+
+    @property
     def t_cap(self):
-        """The capturing clock edge at the source: D's earliest edge comes 1 u
-        after the loading pulse has ended."""
-        return T_INIT + self.w_high + self.u + self.setup_range[1] + self._xc + self._xd
+        """The capturing clock edge at the source: D's earliest edge (a hold point's first)
+        comes 1 u after the loading pulse has ended."""
+        return T_INIT + self.w_high + self.u + self.hold_lead + self._xc + self._xd
 
     @property
     def tstop(self):
@@ -134,7 +146,7 @@ def waves(kind, edge, x, tl: Timeline):
     if kind == "setup":
         d = bench.levels([(tl.t_cap - x + k, new)], old, tl.d_ramp)
     else:
-        d = bench.levels([(tl.t_cap - tl.setup_range[1] + k, new), (tl.t_cap + x + k, old)], old,
+        d = bench.levels([(tl.t_cap - tl.hold_lead + k, new), (tl.t_cap + x + k, old)], old,
                          tl.d_ramp)
     return clk, d
 
@@ -332,7 +344,7 @@ def hold_reference(session, vdd, tl: Timeline, edge, refs=()):
     edge)."""
     new = new_level("hold", edge)
     clk, _ = waves("hold", edge, 0.0, tl)
-    d = bench.levels([(tl.t_cap - tl.setup_range[1] + tl.skew, new)], 1 - new, tl.d_ramp)
+    d = bench.levels([(tl.t_cap - tl.hold_lead + tl.skew, new)], 1 - new, tl.d_ramp)
     return run_reference(session, vdd, clk, d, tl.t_cap - (LEAD - STEP) * tl.u, tl.tmax, tl.u,
                          refs)
 

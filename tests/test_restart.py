@@ -42,6 +42,28 @@ def test_level_reads_a_pwl_as_ngspice_does():
     assert timing.level(over, 3) == pytest.approx(0.5)      # the jump at the first ramp's end
 
 
+@pytest.mark.parametrize("slew", constraints.SLEWS)
+@pytest.mark.parametrize("clk_slew", constraints.SLEWS)
+@pytest.mark.parametrize("edge", timing.EDGES)
+def test_hold_waves_reach_the_rail_before_the_trailing_edge(edge, clk_slew, slew):
+    """Every hold point of a sweep, down to its range's lower end, has D's first ramp
+    done 0.5 u - EDGE or more before its trailing ramp starts (the waves' corner points
+    increase); at the harness's own ramp the lead is the setup range's end, as it was."""
+    tl = timing.Timeline(0.3, bench.full_ramp(clk_slew), bench.full_ramp(slew))
+    for x in (tl.hold_range[0], 0.0, tl.hold_range[1]):
+        _, d = timing.waves("hold", edge, x, tl)
+        times = [t for t, _ in d]
+        assert times == sorted(times)
+        first_end, trail_start = d[2][0], d[3][0]
+        assert first_end == pytest.approx(d[1][0] + tl.d_ramp)
+        gap = trail_start - first_end
+        assert gap >= 0.5 * tl.u - bench.EDGE - EPS
+        if x == tl.hold_range[0]:
+            assert gap == pytest.approx(0.5 * tl.u - min(tl.d_ramp, bench.EDGE))
+    edge_tl = timing.Timeline(0.3)
+    assert edge_tl.hold_lead == edge_tl.setup_range[1]
+
+
 def test_crossing_is_the_first_in_its_direction():
     hold = [(0, 1), (1, 1), (3, 0), (4, 0), (5, 1)]
     assert timing.crossing(hold, 0.5, "fall") == pytest.approx(2)
