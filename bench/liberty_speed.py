@@ -53,6 +53,7 @@ def run(tree, out, cells, commit=None):
     commit = commit or subprocess.run(["git", "rev-parse", "--short=7", "HEAD"], cwd=tree,
                                       capture_output=True, text=True).stdout.strip()
     (out / "commit.txt").write_text((commit or "unknown") + "\n")
+    (out / "cores.txt").write_text(",".join(map(str, sorted(os.sched_getaffinity(0)))) + "\n")
     env = dict(os.environ, PYTHONPATH=str(tree), EC_BUILD=str(out))
     for cell in cells:
         p = subprocess.run([sys.executable, "-c", RUN, cell, str(out / cell)], cwd=tree,
@@ -62,6 +63,16 @@ def run(tree, out, cells, commit=None):
             print(f"liberty_speed: {cell} failed (see {out / f'{cell}.log'})", file=sys.stderr)
             return 1
     return 0
+
+
+def cores_of(folders):
+    """The CPU sets the runs had (cores.txt), as 'cores 2,3; cores 0,1', or 'not recorded'
+    for a folder of an older run."""
+    got = []
+    for f in folders:
+        path = Path(f) / "cores.txt"
+        got.append(f"cores {path.read_text().strip()}" if path.exists() else "not recorded")
+    return "; ".join(got)
 
 
 def stage_cpu(folder, cell):
@@ -171,8 +182,9 @@ def report(befores, afters, cells, command):
     L = [f"# The Liberty stage's CPU at {b} and at {a}", "",
          f"Made by `{command}` from the folders of `python -m bench.liberty_speed run` at "
          f"commit {b} (before, {n(befores)}) and {a} (after, {n(afters)}): each cell's "
-         "stages compile, extract and liberty in check mode, one cell after the other, on 2 "
-         "cores (`taskset -c 2,3`) of a machine whose other cores ran other work. The CPU "
+         "stages compile, extract and liberty in check mode, one cell after the other, on "
+         f"the cores each run had ({cores_of(befores + afters)}) of a machine whose other "
+         "cores ran other work. The CPU "
          "seconds of the same work differ from run to run there, by up to a third for one "
          "session; each figure below is the least over the runs (another job only adds CPU "
          "seconds), and the time points ngspice kept give each session's work apart from "

@@ -462,6 +462,10 @@ def test_speed_report_gives_each_part_and_entry_type(tmp_path):
     after = speed_folder(tmp_path, "bbbbbbb", 140.0, "0.0203")
     text = liberty_speed.report([before], [after], ["c"], "cmd")
     assert "at aaaaaaa and at bbbbbbb" in text and "Made by `cmd`" in text
+    assert "(not recorded; not recorded)" in text     # folders of runs before cores.txt
+    (before / "cores.txt").write_text("0,1\n")
+    (after / "cores.txt").write_text("4,5\n")
+    assert "(cores 0,1; cores 4,5)" in liberty_speed.report([before], [after], ["c"], "cmd")
     assert "| c | tt | 30.0 -> 14.0 | 150.0 (400) -> 70.0 (400) | 60.0 (60) -> 28.0 (60) |" in text
     assert "| c | 300.0 | 140.0 | 0.47 | met |" in text
     assert "| cell_rise | 6 | 0.0003 |" in text and "Entries off: none." in text
