@@ -156,3 +156,62 @@ def test_records_refuse_a_record_without_its_figures(tmp_path):
     p = subprocess.run([sys.executable, "-m", "bench.records", str(good), str(path)], cwd=REPO,
                        capture_output=True, text=True)
     assert p.returncode == 2 and "no 'cpu'" in p.stderr and "Traceback" not in p.stderr
+
+
+def test_records_order_by_wall_in_either_order():
+    a = record(test_times={"x": {"wall": 90.0}, "y": {"wall": 10.0}})
+    b = record(test_times={"x": {"wall": 5.0, "cpu": 1.0}, "y": {"wall": 50.0, "cpu": 2.0}})
+    for one, two in ((a, b), (b, a)):
+        assert records.heaviest_rows(one, two, 1, by="wall")[2].startswith("| x |")
+
+
+RUN_OUT = """== make test ==
+..........                                                               [100%]
+============================= slowest durations ==============================
+120.50s call     tests/test_a.py::test_one[p]
+3.25s setup    tests/test_a.py::test_one[p]
+0.01s teardown tests/test_a.py::test_one[p]
+7.00s call     tests/test_b.py::test_two
+10 passed in 131.00s (0:02:11)
+"""
+
+
+def run_files(tmp_path, out=RUN_OUT, timing="WALL 140.0 USER 200.5 SYS 9.5\n"):
+    tmp_path.mkdir(parents=True, exist_ok=True)
+    (tmp_path / "out.txt").write_text(out)
+    (tmp_path / "time.txt").write_text(timing)
+    (tmp_path / "build" / "c1").mkdir(parents=True)
+    (tmp_path / "build" / "c1" / "stage_times.txt").write_text("compile 1.0 2.0\nliberty 10 30.5\n")
+    return [str(tmp_path / n) for n in ("out.txt", "time.txt", "build")]
+
+
+def test_a_record_from_a_run_without_one(tmp_path):
+    r = records.from_run(*run_files(tmp_path))
+    assert r["wall"] == 140.0 and r["cpu"] == 210.0 and r["cores"] == 2
+    assert r["passed"] and r["tests"] == 10
+    assert r["test_times"] == {"tests/test_a.py::test_one[p]": {"wall": 123.76},
+                               "tests/test_b.py::test_two": {"wall": 7.0}}
+    assert r["signoffs"]["c1"]["cpu"] == 32.5
+    assert r["signoffs"]["c1"]["stages"]["liberty"] == {"wall": 10.0, "cpu": 30.5}
+    failed = records.from_run(*run_files(tmp_path / "f", RUN_OUT.replace(
+        "10 passed", "1 failed, 9 passed")))
+    assert not failed["passed"]
+
+
+@pytest.mark.parametrize("damage", ["no durations", "no count", "no time", "bad stage"])
+def test_a_record_from_a_run_refuses_what_it_cannot_read(tmp_path, damage):
+    out = RUN_OUT
+    if damage == "no durations":
+        out = "\n".join(l for l in RUN_OUT.splitlines() if not l.endswith(("[p]", "two")))
+    if damage == "no count":
+        out = RUN_OUT.replace("10 passed", "")
+    files = run_files(tmp_path, out, "" if damage == "no time" else
+                      "WALL 140.0 USER 200.5 SYS 9.5\n")
+    if damage == "bad stage":
+        (tmp_path / "build" / "c1" / "stage_times.txt").write_text("liberty 10\n")
+    with pytest.raises(ValueError):
+        records.from_run(*files)
+    p = subprocess.run([sys.executable, "-m", "bench.records", "from-run", *files,
+                        str(tmp_path / "r.json")], cwd=REPO, capture_output=True, text=True)
+    assert p.returncode == 2 and "records:" in p.stderr and "Traceback" not in p.stderr
+    assert not (tmp_path / "r.json").exists()
