@@ -42,7 +42,7 @@ OpenROAD/OpenSTA, Icarus Verilog and the sky130A kit at `$PDK_ROOT`, as on the
 
 ```
 make library    # every cell through sign-off, its views and reports (harness included), the routed block and the ORFS test design
-make test       # the test suite, planted faults included (52 minutes on 2 cores at 0a4b532: How long CI takes)
+make test       # the test suite, planted faults included (51 minutes on 2 cores at fcdff00: How long CI takes)
 ```
 
 Both first make the project's venv (`.venv`, Python 3.11, Hdl21 7.0.0 with
@@ -474,32 +474,17 @@ mean, the rest of the session held at today's, over the session's own use of its
 (CPU / (2 x wall)). The record must come from a whole, passing suite on 2 cores
 (`taskset -c 0,1 make test`).
 
-Measured at 0a4b532 (five cells, the Release 1 block and the CI order in):
-`taskset -c 2,3 .venv/bin/python -m pytest -q -p no:cacheprovider --durations=120 tests`
-on a fresh clone with a copy of `shared/` beside it and an empty HOME, nothing else
-running: 52 min 10 s, 2347 tests passed, 88.9 min of CPU (use 0.85). The Release 1
-block's stage took about 4 minutes of it (its sign-off 137 s, the planted faults and
-checks the rest). The projection from that run's record: 96.1 minutes on 2 cores for
-the mission's 13 cells, past the project's goal of 45 (`UNMET.md`). A flip-flop's
-sign-off took 11.7 min of CPU there, 8.4 at 593c900 with the same stages: CPU seconds of
-the same work differ from run to run on this machine.
-
-Earlier, at 593c900 (five cells, min_pulse_width and the race test in): `CI=true bash
-.ci/run` on a fresh clone with a copy of `shared/` beside it and an empty HOME, on 2 cores
-(`taskset -c 0,1`, nothing else running): 38 min 41 s, 38 min 0 s of them pytest, 1985
-tests passed, 63.9 min of CPU. The projection from that run's record: 70.2 minutes on 2
-cores for the mission's 13 cells (a flip-flop's sign-off 8.4 min of CPU), past the
-project's goal of 45 (`UNMET.md`).
-
-Earlier: `CI=true bash .ci/run` on a fresh clone of 2b2b1f3 with a copy of `shared/`
-beside it and an empty HOME, on 2 cores (`taskset -c 0,1`; the session's other work ran
-on the other cores): 54 min 37 s, 1568 tests passed, 53 min 12 s of them pytest, whose
-four sign-offs side by side took the first 15.5 minutes. The flip-flop's setup and hold
-tables took 408, 446 and 416 transients at tt, ss and ff, 1314 each with the harness's
-finder (`reports/constraint_finder.md`); its whole Liberty stage 597 s of CPU against
-1426 s (`UNMET.md`, which says how that was measured). The projection from that run's
-record: 126.7 minutes on 2 cores for the mission's 13 cells, past the project's goal of
-45 (`UNMET.md` says what would close it).
+Measured at fcdff00 (reports/ci_time.md, which gives each run's tables): `CI=true
+PYTEST_ADDOPTS=--durations=0 taskset -c 6,7 bash .ci/run` on a fresh clone with a copy
+of `shared/` beside it and an empty HOME, nothing else running: green, 2480 tests passed,
+pytest 51 min 18 s, 90.1 min of the session's CPU (use of the cores 0.88). On all 8
+cores (`taskset -c 0-7`): 20 min 05 s, 103.8 min of CPU (use 0.65). The same day 2bfebde, run beside fcdff00, took 81 min 44 s against
+its 47 min 46 s in the issue that measured it: the machine's CPU seconds for the same work
+differ that much from day to day, so compare runs of one day only. The projection from
+the 2-core record: 116.0 minutes for the mission's 13 cells and 6 blocks, past the
+project's goal of 45; the project's goals of 30 minutes on 2 cores and 15 on all cores
+are rows of `UNMET.md` with their figures. Earlier runs, each on its own day: 52 min 10 s
+at 0a4b532, 38 min 41 s at 593c900 (fewer tests), 54 min 37 s at 2b2b1f3.
 
 ## The flip-flop harness (`harness/run.py`)
 

@@ -14,8 +14,12 @@ against the figure rows, and each row's words against the mission.
 |---|---|---|---|
 | ec_c2_1 area above floor | its floor: 7 sites (2.98 um for its device rows) | 9 sites, floor 7 sites | cells/ec_c2_1/ec_c2_1.stick: the two rows of 6 gates and 6 contacts need 2.98 um; the 0.23 um slot grid, the poly contacts between the rows and the li1/met1 routing take the other 1.16 um |
 | ec_c2a_1 area above floor | its floor: 5 sites (2.20 um for its device rows) | 6 sites, floor 5 sites | cells/ec_c2a_1/ec_c2a_1.stick: 4 gates with contacts between need 2.20 um at 0.21 um contact-to-gate pitch; drawn on the 0.23 um slot grid they take slots 2..10 (2.76 um) |
-| flip-flop Liberty stage CPU | at most 150 s of CPU for the three corners (the project's goal for a flip-flop's characterization) | ec_dff_c2mos_1 316.9 s, ec_dff_ppc603_1 263.9 s at 3219967, where the constraint bench runs at ngspice reltol 1e-6 to give the right hold tables; at c8e1f29, run at the same time, 273.1 and 220.0 s (one run each, `python -m bench.liberty_speed run` on 2 cores while the machine's other cores ran two CI runs: reports/hold_convergence.md). The least of two runs at 10b2e2e on a quieter machine: 196.6 and 155.8 s (340.8 and 242.1 s at 2bfebde; reports/liberty_speed.md) | reports/liberty_speed.md: the constraint sessions restart from saved states, probe once per CLK slew and load the models by the section's lines, yet 74 to 81 % of the time they still simulate comes after the capturing clock edge (the method's wait to t_cap + 4 u), which no restart skips; reltol 1e-6 costs 1.16 to 1.20 x (reports/hold_convergence.md). Tried and not taken: a 0.2 ns lead-in for the characterizer's still points (ec_dff_ppc603_1's D rise_power at ss moved 1.6 %), reusing held states up to 2 u early (ec_dff_c2mos_1's tt setup fall at 0.01 / 0.01 ns moved 3.1 ps) |
-| CI projection for the mission's cells on 2 cores | at most 45 minutes (the project's goal, under the mission's 60) | 96.1 min: `python -m bench.projection` on the record of `taskset -c 2,3 .venv/bin/python -m pytest -q -p no:cacheprovider --durations=120 tests` on a fresh clone of 0a4b532 (empty HOME, nothing else running: 52.1 min, 2347 tests passed, 88.9 min of CPU, use 0.85); a flip-flop's sign-off 11.7 min of CPU (the mean of ec_dff_c2mos_1 and ec_dff_ppc603_1), a C-element's 2.5, the arbiter's 4.8, the rest of CI 55.7 (the Release 1 block's stage among it); the 13 planned cells 108.1 | bench/projection.py: under 45 minutes at this run's use of its cores (0.85) the whole of CI may take 76.5 min of CPU, and the rest of CI alone takes 55.7 (the ORFS flows, the block, the harnesses, the race test and their checks), so the 13 cells would have 20.8 min: eight flip-flops' sign-offs alone take 93.6. The same suite's CPU per sign-off differs from run to run on this machine (a flip-flop's 8.4 min at 593c900). Closing it needs CI to sign off only the cells whose sources or flow code a landing changes, or more than 2 cores |
+| flip-flop Liberty stage CPU | at most 150 s of CPU for the three corners (the project's goal for a flip-flop's characterization) | ec_dff_c2mos_1 552 s, ec_dff_ppc603_1 418 s in CI at fcdff00 (reports/ci_time.md, run C: `CI=true PYTEST_ADDOPTS=--durations=0 taskset -c 6,7 bash .ci/run`, nothing else running, 2bfebde's took 697 and 518 s the same day, run A); 316.9 and 263.9 s at 3219967, where the constraint bench runs at ngspice reltol 1e-6 to give the right hold tables; at c8e1f29, run at the same time, 273.1 and 220.0 s (one run each, `python -m bench.liberty_speed run` on 2 cores while the machine's other cores ran two CI runs: reports/hold_convergence.md). The least of two runs at 10b2e2e on a quieter machine: 196.6 and 155.8 s (340.8 and 242.1 s at 2bfebde; reports/liberty_speed.md) | reports/liberty_speed.md: the constraint sessions restart from saved states, probe once per CLK slew and load the models by the section's lines, yet 74 to 81 % of the time they still simulate comes after the capturing clock edge (the method's wait to t_cap + 4 u), which no restart skips; reltol 1e-6 costs 1.16 to 1.20 x (reports/hold_convergence.md). Tried and not taken: a 0.2 ns lead-in for the characterizer's still points (ec_dff_ppc603_1's D rise_power at ss moved 1.6 %), reusing held states up to 2 u early (ec_dff_c2mos_1's tt setup fall at 0.01 / 0.01 ns moved 3.1 ps) |
+| CI on 2 cores at the five cells | at most 30 minutes (the project's goal, issue 48) | 51 min 18 s of pytest (52 min 52 s in all, 2480 tests passed): `CI=true PYTEST_ADDOPTS=--durations=0 taskset -c 6,7 bash .ci/run` on a fresh clone of fcdff00 (empty HOME, nothing else running; reports/ci_time.md, run C); 2bfebde took 80 min 9 s the same day beside fcdff00, against 47 min 8 s on the day its issue measured it | reports/ci_time.md: the session used its cores 0.88 of the time, so only less CPU (90.1 min) shortens it; the two flip-flops' sign-offs took 776 and 595 s of it, the gcd flow 500, the race runs 438, the Release 1 block's job 303, the harness on dfxtp_1 242 |
+| a flip-flop's sign-off CPU | at most 5 minutes of CPU (the project's goal, issue 48) | 11.4 min, the mean of ec_dff_c2mos_1's 776 s and ec_dff_ppc603_1's 595 s, in `CI=true PYTEST_ADDOPTS=--durations=0 taskset -c 6,7 bash .ci/run` on a fresh clone of fcdff00 (empty HOME, nothing else running; reports/ci_time.md, run C); 17.0 min at 2bfebde the same day | its Liberty stage is 71 % of it (the row 'flip-flop Liberty stage CPU'); its cross stage 96 and 69 s, its extracted simulation 75 and 55 s |
+| the rest of CI's CPU | at most 25 minutes of CPU (the project's goal, issue 48) | 56.4 min (all but the sign-offs: the background fixture jobs 36.3, the tests' own 20.1), in `CI=true PYTEST_ADDOPTS=--durations=0 taskset -c 6,7 bash .ci/run` on a fresh clone of fcdff00 (empty HOME, nothing else running; reports/ci_time.md, run C); 86.1 min at 2bfebde the same day | reports/ci_time.md, the background jobs: the gcd flow with the recipe 500 s, the race runs of both flip-flops at tt, ss and ff 438 s, the Release 1 block 303 s, the harness on dfxtp_1 242 s |
+| CI on all the machine's cores | at most 15 minutes (the project's goal, issue 48) | 20 min 05 s of pytest (21 min 33 s in all, 2480 tests passed): `CI=true PYTEST_ADDOPTS=--durations=0 taskset -c 0-7 bash .ci/run` on a fresh clone of fcdff00 (empty HOME, nothing else running; reports/ci_time.md, run D) | reports/ci_time.md, run D: the session's CPU grew to 103.8 min on 8 cores (90.1 on 2) and used them 0.65 of the time; the central cells' tests wait for their sign-offs, the longest of which (ec_dff_c2mos_1) took 532 s of wall there |
+| CI projection for the mission's cells and blocks on 2 cores | at most 45 minutes (the project's goal, under the mission's 60) | 116.0 min: `python -m bench.projection` on the record of `CI=true PYTEST_ADDOPTS=--durations=0 taskset -c 6,7 bash .ci/run` on a fresh clone of fcdff00 (empty HOME, nothing else running; reports/ci_time.md, run C): the 13 planned cells 107.6 min of CPU (a flip-flop's sign-off 11.4, a C-element's 2.7, the arbiter's 5.6), the 6 planned blocks 47.6 (each at the Release 1 block's 7.9), the rest of CI 48.4, use of the cores 0.88; 145.5 min at 2bfebde the same day | bench/projection.py: under 45 minutes at 0.88 the whole may take 79.2 min of CPU; the eight flip-flops' sign-offs alone take 91.2. Closing it needs less CPU per flip-flop sign-off and per block, or more than 2 cores (the mission rebuilds every cell at every landing) |
 | ec_dff_ppc603_1 area | at most 0.75 x dfxtp_1 (the goal of its issue: 6 double sites, 15.01 um2) | 0.88 x: 7 double sites, 17.52 um2 against 20.02 um2 (reports/dff_compare.md, Goals; reports/area.md) | cells/ec_dff_ppc603_1/ec_dff_ppc603_1.stick: its upper tier holds the slave latch on one strip and the local clock inverter on a strip of its own, and that row's floor is 3.08 um, above 6 sites (2.76 um). Five devices reach a rail (the three inverters and the two feedback stacks), so three rail contacts and two strips at least; the strips' ends are D, Q, CKB and one rail contact. Nets cross between the tiers only in poly, past the p rows: with the master in the lower tier and the slave in the upper, MB (a diffusion node in both) crosses on the master feedback's gate column, 0.075 um from the upper strips on each side. No arrangement of 6 sites was found in the session that drew it: the others tried put MB and M across the tiers on columns that collide with gates of the other tier |
 | ec_dff_c2mos_1 PDP pseudorandom at ss | at most 0.8 x dfxtp_1 | 0.85 x (9.03 fJ against 10.67 fJ); at tt 0.77 x, met | reports/dff_compare.md (Goals): the harness on both extractions at ss (1.60 V, 100 C); ec_dff_c2mos_1 sits at its area floor, so no device can be widened within its 7 sites |
 | ec_dff_ppc603_1 race test planted fault | caught: the pair of the patched copy fails at skew 0 at some corner | not caught: the pair of the patched copy passes at skew 0 at tt, ss and ff, margins 164.1, 515.6 and 85.9 ps (the cell's own 218.8, 460.9 and 132.8 ps), the independent re-check agreeing at each; past the margin the pair first fails where FF1's Q rises while FF2's Q is 1 (Q2 Q1 D 1 0 1 before the edge) at tt (171.9 ps) and ff (93.8 ps), and where FF1's Q falls while FF2's Q is 0 (0 1 0) at ss (523.4 ps), the state where the cell's own first fails at every corner (`python -m harness.race ec_dff_ppc603_1 --netlist` on the patched copy's extraction, at d1e6ca1 with the Liberty work of the next commit in the working tree) | tests/patches/ec_dff_ppc603_1_slow_clock_inverter.patch (both devices of the local clock inverter at L 0.60 um, 4 x, its nfet 0.42 um wide); tests/test_race.py (test_planted_slow_clock_inverter: the copy compiled, extracted and matched to the patched schematic in netgen, then the race verdict at skew 0 at tt, ss and ff, one transient a corner; the margins above are from the full search of the command named). The slowed inverter takes 54.7 ps of the margin at tt and 46.9 ps at ff and adds 54.7 ps at ss; the least margin of the copy, 85.9 ps at ff, is extra skew to the second stage's clock that the pair of the copy still holds |
