@@ -478,9 +478,10 @@ Measured at fcdff00 (reports/ci_time.md, which gives each run's tables): `CI=tru
 PYTEST_ADDOPTS=--durations=0 taskset -c 6,7 bash .ci/run` on a fresh clone with a copy
 of `shared/` beside it and an empty HOME, nothing else running: green, 2480 tests passed,
 pytest 51 min 18 s, 90.1 min of the session's CPU (use of the cores 0.88). On all 8
-cores (`taskset -c 0-7`): 20 min 05 s, 103.8 min of CPU (use 0.65). The same day 2bfebde, run beside fcdff00, took 81 min 44 s against
-its 47 min 46 s in the issue that measured it: the machine's CPU seconds for the same work
-differ that much from day to day, so compare runs of one day only. The projection from
+cores (`taskset -c 0-7`): 20 min 05 s, 103.8 min of CPU (use 0.65). The same day
+2bfebde, run beside fcdff00, took 81 min 44 s against its 47 min 46 s in the issue that
+measured it: the machine's CPU seconds for the same work differ that much from day to
+day, so compare runs of one day only. The projection from
 the 2-core record: 116.0 minutes for the mission's 13 cells and 6 blocks, past the
 project's goal of 45; the project's goals of 30 minutes on 2 cores and 15 on all cores
 are rows of `UNMET.md` with their figures. Earlier runs, each on its own day: 52 min 10 s

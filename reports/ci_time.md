@@ -264,7 +264,8 @@ capacitance, area, input pin power and limit) moved by less than 0.0005 of the r
 | ec_dff_ppc603_1 | setup_rising rise_constraint | 27 | 1.954 | 0.004955 (1.954%) | ss, values[3]: 0.24859 -> 0.253545 |
 
 Past the rule: only the flip-flops' setup and hold tables, moved by the bench's
-correction at 3219967 (ngspice reltol 1e-6 and the hold point's lead: the largest move
-8.9 ps, ec_dff_ppc603_1's hold of D rising at ss, CLK slew 0.01 ns, D slew 1.5 ns, where
-the old figure failed the cross stage). The speed work before it moved every entry
-within the rule (reports/liberty_speed.md).
+correction at 3219967 (ngspice reltol 1e-6 and the hold point's lead). The largest
+change of any entry since 2bfebde is 8.8 ps, ec_dff_ppc603_1's hold of D rising at ss
+(8.9 ps against cfe9088's file at CLK slew 0.01 ns, D slew 1.5 ns, where the old figure
+failed the cross stage: reports/hold_convergence.md). The speed work up to c8e1f29 moved
+every flip-flop entry within the rule (reports/liberty_speed.md).
